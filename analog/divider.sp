@@ -1,0 +1,3 @@
+* divider
+.subckt divider vdd vss vp vn en div_clk div4_clk
+.ends divider

@@ -1,0 +1,3 @@
+* dzpump
+.subckt dzpump vdd vss up dn en vctrl ib active
+.ends dzpump

@@ -1,0 +1,3 @@
+* loopfilter
+.subckt loopfilter vdd vss vctrl preset
+.ends loopfilter

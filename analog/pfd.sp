@@ -1,0 +1,3 @@
+* pfd
+.subckt pfd vdd vss ref div en up dn
+.ends pfd

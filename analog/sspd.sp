@@ -1,0 +1,3 @@
+* sspd
+.subckt sspd vdd vss vp vn ref_clk en vctrl ib phase_ok
+.ends sspd

@@ -1,0 +1,1 @@
+"""Crissa bench and measurement code."""

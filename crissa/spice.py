@@ -1,0 +1,91 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open input file|undefined parameter|too (few|many) parameters")
+
+
+def corner():
+    """The corner that signoff asked for, from its environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+            "cscale": float(os.environ["SIGNOFF_CSCALE"]),
+            "cwire": float(os.environ["SIGNOFF_CWIRE"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def includes():
+    """The header (models, temperature, corner parameters) and the cells' netlist."""
+    return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def run(deck, name, where=None):
+    """Run one deck in batch mode and return its log. Any error in the log fails the run."""
+    where = Path(where or folder())
+    (where / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {where / name}.log")
+    if bad := FATAL.search(log):
+        raise SimulationError(f"{name}: ngspice said '{bad.group(0).strip()}'; see {where / name}.log")
+    return log
+
+
+def values(log):
+    """The 'name = number' lines that a deck printed, as floats."""
+    found = {}
+    for key, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", log):
+        found[key.lower()] = float(number)
+    return found
+
+
+def read_wrdata(path, stop=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    stop is the transient's end: a file that ends earlier comes from an aborted run and fails.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: the waveform file is empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: garbled waveform ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: rows do not match the {len(names)} column names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: the waveform holds nan or inf")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError(f"{path}: time does not increase")
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path}: the run stopped at {time[-1]:.4g} s, before {stop:.4g} s")
+    return {name: data[:, index] for index, name in enumerate(names)}
