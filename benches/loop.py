@@ -1,0 +1,168 @@
+# Whole-loop bench
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from crissa import measure, oscillator, spice  # noqa: E402
+
+REF_PERIOD = 4e-9
+CYCLES = 120
+TARGET_HZ = 4.0e9
+START_ERROR = 40e-12
+START_TOLERANCE = 3e-12
+FIRST_EDGE = 3e-9
+MAX_STEP = 2e-12
+LOAD = 20e-15
+
+# Sampler switch gate and input of the sampling detector
+CLOCK = "xdut.ref_clk"
+SAMPLER = ("xdut.xsspd.bufp", "xdut.xsspd.bufn")
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def deck(corner, band, vctrl, delay, stop, probes):
+    """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
+    bits = [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
+    start = "\n".join(f".ic {line}" for line in oscillator.kick("xdut.") + refbuf_rest())
+    saved = " ".join(probes)
+    return f"""crissa loop at {corner['name']}
+{spice.includes()}.include "{ROOT}/analog/crissa.sp"
+
+* Supply and reference through 50 ohms
+Vdd vdd 0 {{vdd}}
+Vref src 0 PULSE(0 {{vdd}} {delay:.6e} 60p 60p 1.94n 4n)
+Rs src ref_in 50
+
+* Logic pins held: preset band, sampling pump on, helper off
+{pins}
+Vpreset vctrl_preset 0 0
+Vhelper helper_en 0 0
+Vsspd sspd_en 0 {{vdd}}
+Vpd pd 0 0
+
+Xdut vdd 0 ref_in out_p out_n band4 band3 band2 band1 band0 vctrl_preset helper_en sspd_en pd
++ ref_clk_logic div4_clk active phase_ok crissa
+
+* Loads: converter input on the outputs, flip-flop clock pins on the logic inputs
+Cout_p out_p 0 {LOAD:.3e}
+Cout_n out_n 0 {LOAD:.3e}
+Clogic_clk ref_clk_logic 0 1f
+Cdiv4 div4_clk 0 1f
+Cactive active 0 1f
+Cphase_ok phase_ok 0 1f
+
+* Preset vctrl on both filter nodes, ring kick and settled reference coupling
+.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.zero)={vctrl:.6f}
+{start}
+
+.options method=trap
+.tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt {saved}
+.endc
+.end
+"""
+
+
+def refbuf_rest():
+    """The reference buffer's coupling node as it sits with the reference running, before its first edge."""
+    return []
+
+
+def probes():
+    return [f"v({CLOCK})", "v(xdut.p1)", "v(xdut.n1)", "v(out_p)", "v(out_n)", "i(vdd)", "v(xdut.vctrl)",
+            f"v({SAMPLER[0]})", f"v({SAMPLER[1]})"]
+
+
+def simulate(corner, band, vctrl, delay, stop, name):
+    spice.run(deck(corner, band, vctrl, delay, stop, probes()), name)
+    path = spice.folder() / f"{name}.txt"
+    waves = spice.read_wrdata(path, stop)
+    path.rename(spice.folder() / f"{name}.waves.txt")
+    keys = ["time", "clock", "p1", "n1", "out_p", "out_n", "i_vdd", "vctrl", "sample_p", "sample_n"]
+    return dict(zip(keys, waves.values()))
+
+
+def first_edge_shift(waves, level):
+    """Delay to add to the reference so that ring phase 1 crosses START_ERROR after the first sampling edge."""
+    clock = measure.crossings(waves["time"], waves["clock"], level, "rise")
+    if clock.size == 0:
+        raise measure.MeasurementError("no sampling edge in the alignment run")
+    zeros = measure.crossings(waves["time"], waves["p1"] - waves["n1"], 0.0, "rise")
+    later = zeros[zeros >= clock[0] + START_ERROR]
+    if later.size == 0:
+        raise measure.MeasurementError("ring phase 1 never crosses after the first sampling edge")
+    return later[0] - START_ERROR - clock[0]
+
+
+def main():
+    began = time.monotonic()
+    corner = spice.corner()
+    level = corner["vdd"] / 2
+
+    log(f"loop: finding the preset band and vctrl at {corner['name']}")
+    band, vctrl, frequency = oscillator.preset(TARGET_HZ)
+    log(f"loop: band {band}, vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
+
+    log("loop: aligning the first sampling edge")
+    waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + 1e-9, "align")
+    delay = FIRST_EDGE + first_edge_shift(waves, level)
+
+    stop = delay + CYCLES * REF_PERIOD + 0.5e-9
+    log(f"loop: running {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
+    waves = simulate(corner, band, vctrl, delay, stop, "loop")
+    time_axis = waves["time"]
+
+    errors = measure.phase_errors(time_axis, waves["clock"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
+    errors = errors[:CYCLES]
+    np.savetxt(spice.folder() / "phase_errors_ps.txt", errors * 1e12, fmt="%.4f")
+    if abs(errors[0] - START_ERROR) > START_TOLERANCE:
+        raise measure.MeasurementError(f"the first phase error is {errors[0] * 1e12:.2f} ps, not {START_ERROR * 1e12:.0f} ps")
+
+    locked = measure.locked(errors)
+    print(f"locked = {locked}")
+    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    try:
+        settle, final = measure.settling(errors)
+        print(f"settle_cycles = {settle}")
+        print(f"static_error_ps = {abs(final) * 1e12:.3f}")
+    except measure.MeasurementError as error:
+        log(f"loop: not settled: {error}")
+
+    # Take power, swing and slope over the last 10 cycles
+    window = (stop - 10 * REF_PERIOD - 0.5e-9, stop - 0.5e-9)
+    power = measure.mean_power(time_axis, -waves["i_vdd"], corner["vdd"], *window)
+    print(f"power_mw = {power * 1e3:.4f}")
+    swing = measure.swing_pp(time_axis, waves["out_p"], waves["out_n"], *window, 1 / TARGET_HZ)
+    print(f"out_swing_mv = {swing * 1e3:.2f}")
+    clock = measure.crossings(time_axis, waves["clock"], level, "rise")
+    recent = clock[(clock >= window[0]) & (clock <= window[1])]
+    slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent)
+    print(f"sampler_slope_mv_per_ps = {abs(slope) * 1e-9:.3f}")
+    print(f"final_vctrl_v = {waves['vctrl'][-1]:.4f}")
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        log(f"loop: {error}")
+        sys.exit(1)
