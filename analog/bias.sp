@@ -2,31 +2,31 @@
 .subckt bias vdd vss pd ib_ring ib_sspd ib_dzpump ib_outbuf
 
 * core, 10 uA a branch
-Nn1 na na vss vss nmos_lvt nfin=2 l=42n   $ 2 fins: reference side of the 1:4 pair
-Nn2 pg na ns vss nmos_lvt nfin=8 l=42n   $ 8 fins: four times Nn1, sets the drop across Rs
+Nn1 na na vss vss nmos_lvt nfin=2 l=42n         $ 2 fins: reference side of the 1:4 pair
+Nn2 pg na ns vss nmos_lvt nfin=8 l=42n          $ 8 fins: four times Nn1, sets the drop across Rs
 Rs ns vss {7.8k*rscale}
-Np1 na pg vdd vdd pmos_lvt nfin=3 l=42n   $ 3 fins: 10 uA at about 0.38 V source-gate
-Np2 pg pg vdd vdd pmos_lvt nfin=3 l=42n   $ 3 fins: matches Np1
+Np1 na pg vdd vdd pmos_lvt nfin=3 l=42n         $ 3 fins: 10 uA at about 0.38 V source-gate
+Np2 pg pg vdd vdd pmos_lvt nfin=3 l=42n         $ 3 fins: matches Np1
 
 * start-up
-Nsu1 su1 vss vdd vdd pmos_rvt nfin=1 l=42n   $ 1 fin, three in series: weak pull-up, under 1 uA
-Nsu2 su2 vss su1 vdd pmos_rvt nfin=1 l=42n   $ 1 fin: second of the series pull-up
-Nsu3 su vss su2 vdd pmos_rvt nfin=1 l=42n   $ 1 fin: third of the series pull-up
-Nsd su na vss vss nmos_lvt nfin=4   $ 4 fins: holds su near vss once na is up
-Nst pg su na vss nmos_lvt nfin=1   $ 1 fin: kick current from the PMOS diode into na
+Nsu1 su1 vss vdd vdd pmos_rvt nfin=1 l=42n      $ 1 fin, three in series: weak pull-up
+Nsu2 su2 vss su1 vdd pmos_rvt nfin=1 l=42n      $ 1 fin: second of the series pull-up
+Nsu3 su vss su2 vdd pmos_rvt nfin=1 l=42n       $ 1 fin: third of the series pull-up
+Nsd su na vss vss nmos_lvt nfin=4               $ 4 fins: holds su near vss once na is up
+Nst pg su na vss nmos_lvt nfin=1                $ 1 fin: kick current from the PMOS diode into na
 
 * power-down
-Npi pdb pd vdd vdd pmos_lvt nfin=1   $ 1 fin: static inverter, no speed needed
-Nni pdb pd vss vss nmos_lvt nfin=1   $ 1 fin: static inverter, no speed needed
-Npd1 na pd vss vss nmos_lvt nfin=2   $ 2 fins: pulls na to vss against Np1
-Npd2 pg pdb vdd vdd pmos_lvt nfin=2   $ 2 fins: turns every PMOS mirror off
-Npd3 su pd vss vss nmos_lvt nfin=2   $ 2 fins: keeps the start-up from fighting Npd2
+Npi pdb pd vdd vdd pmos_lvt nfin=1              $ 1 fin: static inverter, no speed needed
+Nni pdb pd vss vss nmos_lvt nfin=1              $ 1 fin: static inverter, no speed needed
+Npd1 na pd vss vss nmos_lvt nfin=2              $ 2 fins: pulls na to vss against Np1
+Npd2 pg pdb vdd vdd pmos_lvt nfin=2             $ 2 fins: turns every PMOS mirror off
+Npd3 su pd vss vss nmos_lvt nfin=2              $ 2 fins: keeps the start-up from fighting Npd2
 
 * outputs, 20 uA each
-Np3 ib_ring pg vdd vdd pmos_lvt nfin=6 l=42n   $ 6 fins: twice Np2
-Np4 ib_sspd pg vdd vdd pmos_lvt nfin=6 l=42n   $ 6 fins: twice Np2
-Np5 ib_dzpump pg vdd vdd pmos_lvt nfin=6 l=42n   $ 6 fins: twice Np2
-Np6 ib_outbuf pg vdd vdd pmos_lvt nfin=6 l=42n   $ 6 fins: twice Np2
+Np3 ib_ring pg vdd vdd pmos_lvt nfin=6 l=42n    $ 6 fins: twice Np2
+Np4 ib_sspd pg vdd vdd pmos_lvt nfin=6 l=42n    $ 6 fins: twice Np2
+Np5 ib_dzpump pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: twice Np2
+Np6 ib_outbuf pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: twice Np2
 
 * wire load
 Cw_na na vss {cwire}

@@ -12,8 +12,8 @@ Nin preset_b preset vss vss nmos_lvt nfin=4     $ 4 fins: matches the pull-up
 
 * mid-supply divider, powered only while preset is high
 Ntop dtop preset_b vdd vdd pmos_rvt nfin=6      $ 6 fins rvt: about 0.4 kOhm on, low leakage into the floating mid node
-Rtop dtop mid {5k*rscale}
-Rbot mid dbot {5k*rscale}
+Rtop dtop mid {10k*rscale}
+Rbot mid dbot {10k*rscale}
 Nbot dbot preset vss vss nmos_rvt nfin=4        $ 4 fins rvt: same on-resistance as the pull-up
 
 * preset switches

@@ -1,3 +1,228 @@
 * sspd
 .subckt sspd vdd vss vp vn ref_clk en vctrl ib phase_ok
+
+* bias input
+Nbias ib ib vss vss nmos_lvt nfin=2                    $ 2 fins: 10 uA a fin, the unit for every mirror
+
+* isolation buffer
+Nbin1 bufn vp btail vss nmos_lvt nfin=4                $ 10 instances of 4 fins a side: offset over 3, under 3 fF input
+Nbin2 bufn vp btail vss nmos_lvt nfin=4
+Nbin3 bufn vp btail vss nmos_lvt nfin=4
+Nbin4 bufn vp btail vss nmos_lvt nfin=4
+Nbin5 bufn vp btail vss nmos_lvt nfin=4
+Nbin6 bufn vp btail vss nmos_lvt nfin=4
+Nbin7 bufn vp btail vss nmos_lvt nfin=4
+Nbin8 bufn vp btail vss nmos_lvt nfin=4
+Nbin9 bufn vp btail vss nmos_lvt nfin=4
+Nbin10 bufn vp btail vss nmos_lvt nfin=4
+Nbip1 bufp vn btail vss nmos_lvt nfin=4
+Nbip2 bufp vn btail vss nmos_lvt nfin=4
+Nbip3 bufp vn btail vss nmos_lvt nfin=4
+Nbip4 bufp vn btail vss nmos_lvt nfin=4
+Nbip5 bufp vn btail vss nmos_lvt nfin=4
+Nbip6 bufp vn btail vss nmos_lvt nfin=4
+Nbip7 bufp vn btail vss nmos_lvt nfin=4
+Nbip8 bufp vn btail vss nmos_lvt nfin=4
+Nbip9 bufp vn btail vss nmos_lvt nfin=4
+Nbip10 bufp vn btail vss nmos_lvt nfin=4
+Rlp vdd bufp {800*rscale}
+Rln vdd bufn {800*rscale}
+Nbt1 btail ib vss vss nmos_lvt nfin=30                 $ 30 fins: 15 times the bias, 0.3 mA each
+Nbt2 btail ib vss vss nmos_lvt nfin=30
+
+* clock copies
+Nck1p clk_b ref_clk vdd vdd pmos_lvt nfin=2           $ 2 fins: light load on ref_clk
+Nck1n clk_b ref_clk vss vss nmos_lvt nfin=2
+Nck2p clk clk_b vdd vdd pmos_lvt nfin=2               $ 2 fins: drives the pulse logic only
+Nck2n clk clk_b vss vss nmos_lvt nfin=2
+
+* samplers
+* Drive the switch gates from ref_clk itself, so that the sampling edge is the pin's own edge.
+Nshp hp ref_clk bufp vdd pmos_slvt nfin=8                $ 8 fins: about 1 kOhm, a few ps with 2 fF
+Nshn hn ref_clk bufn vdd pmos_slvt nfin=8
+Chp hp vss {2f*cscale}
+Chn hn vss {2f*cscale}
+
+* dummy samplers on the other phase
+Nsdp dp clk_b bufp vdd pmos_slvt nfin=8               $ 8 fins: same load as the samplers
+Nsdn dn clk_b bufn vdd pmos_slvt nfin=8
+Cdp dp vss {2f*cscale}
+Cdn dn vss {2f*cscale}
+
+* guard delay
+Rgd clk_b gd2 {10k*rscale}
+Cgd gd2 vss {8f*cscale}
+Ngd2p late gd2 vdd vdd pmos_lvt nfin=2               $ 2 fins: drives the NAND and the latches
+Ngd2n late gd2 vss vss nmos_lvt nfin=2
+
+* pump pulse: clk, late and en
+Nfp1 fire_b clk vdd vdd pmos_lvt nfin=1              $ 1 fin: NAND3 pull-ups
+Nfp2 fire_b late vdd vdd pmos_lvt nfin=1
+Nfp3 fire_b en vdd vdd pmos_lvt nfin=1
+Nfn1 fire_b clk fs1 vss nmos_lvt nfin=2              $ 2 fins: stacked pull-down
+Nfn2 fs1 late fs2 vss nmos_lvt nfin=2
+Nfn3 fs2 en vss vss nmos_lvt nfin=2
+Nfip fire fire_b vdd vdd pmos_lvt nfin=2              $ 2 fins: drives the pump's gate switches
+Nfin fire fire_b vss vss nmos_lvt nfin=2
+
+* transconductor core
+Ngp1 c1 hp gs1 vss nmos_slvt nfin=1                   $ 4 instances a side: offset over 2
+Ngp2 c1 hp gs1 vss nmos_slvt nfin=1
+Ngp3 c1 hp gs1 vss nmos_slvt nfin=1
+Ngp4 c1 hp gs1 vss nmos_slvt nfin=1
+Ngn1 c2 hn gs2 vss nmos_slvt nfin=1
+Ngn2 c2 hn gs2 vss nmos_slvt nfin=1
+Ngn3 c2 hn gs2 vss nmos_slvt nfin=1
+Ngn4 c2 hn gs2 vss nmos_slvt nfin=1
+Rgt1 gs1 vss {60k*rscale}
+Rgt2 gs2 vss {60k*rscale}
+Rdeg gs1 gs2 {200k*rscale}
+Ncl1a c1 c1 vdd vdd pmos_lvt nfin=1                   $ 5 instances a side: the output copies one fifth
+Ncl1b c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1c c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1d c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1e c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl2a c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2b c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2c c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2d c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2e c2 c2 vdd vdd pmos_lvt nfin=1
+
+* sink path, mirrored from side 1
+Nsm1 m1 c1 vdd vdd pmos_lvt nfin=1                    $ 1 fin: one fifth of side 1
+Nsd1 m1 m1 sr1 vss nmos_lvt nfin=1                    $ 1 fin: diode of the sink mirror
+Rsd1 sr1 vss {100k*rscale}
+Nsk1 vctrl gn sr2 vss nmos_lvt nfin=1                 $ 1 fin: sink output, degenerated like its diode
+Rsk1 sr2 vss {100k*rscale}
+
+* source path, mirrored from side 2
+Nso1 vctrl gp vdd vdd pmos_lvt nfin=1                 $ 1 fin: one fifth of side 2
+
+* output gate switches
+Ngsn1 gn fire m1 vss nmos_lvt nfin=1                  $ 1 fin: passes the sink bias while fire is high
+Ngsn2 gn fire_b vss vss nmos_lvt nfin=1               $ 1 fin: holds the sink off
+Ngsp1 gp fire_b c2 vdd pmos_lvt nfin=1                $ 1 fin: passes the source bias while fire is high
+Ngsp2 gp fire vdd vdd pmos_lvt nfin=1                 $ 1 fin: holds the source off
+
+* window comparator preamps
+Nwa1 wa1 hp ws1 vss nmos_slvt nfin=1                  $ 1 fin: threshold accuracy is not critical
+Nwa2 wa2 hn ws2 vss nmos_slvt nfin=1
+Rwa1 vdd wa1 {20k*rscale}
+Rwa2 vdd wa2 {30k*rscale}
+Nwb1 wb1 hp ws3 vss nmos_slvt nfin=1
+Nwb2 wb2 hn ws4 vss nmos_slvt nfin=1
+Rwb1 vdd wb1 {30k*rscale}
+Rwb2 vdd wb2 {20k*rscale}
+Rwt1 ws1 vss {40k*rscale}
+Rwt2 ws2 vss {40k*rscale}
+Rwd1 ws1 ws2 {100k*rscale}
+Rwt3 ws3 vss {40k*rscale}
+Rwt4 ws4 vss {40k*rscale}
+Rwd2 ws3 ws4 {100k*rscale}
+
+* latch above the window
+Nlat la_x late vss vss nmos_lvt nfin=2
+Nlai1 la_a wa2 la_x vss nmos_lvt nfin=2
+Nlai2 la_b wa1 la_x vss nmos_lvt nfin=2
+Nlac1 la_on la_op la_a vss nmos_lvt nfin=1
+Nlac2 la_op la_on la_b vss nmos_lvt nfin=1
+Nlap1 la_on la_op vdd vdd pmos_lvt nfin=1
+Nlap2 la_op la_on vdd vdd pmos_lvt nfin=1
+Nlar1 la_on late vdd vdd pmos_lvt nfin=1
+Nlar2 la_op late vdd vdd pmos_lvt nfin=1
+Nlar3 la_a late vdd vdd pmos_lvt nfin=1
+Nlar4 la_b late vdd vdd pmos_lvt nfin=1
+
+* latch below the window
+Nlbt lb_x late vss vss nmos_lvt nfin=2
+Nlbi1 lb_a wb1 lb_x vss nmos_lvt nfin=2
+Nlbi2 lb_b wb2 lb_x vss nmos_lvt nfin=2
+Nlbc1 lb_on lb_op lb_a vss nmos_lvt nfin=1
+Nlbc2 lb_op lb_on lb_b vss nmos_lvt nfin=1
+Nlbp1 lb_on lb_op vdd vdd pmos_lvt nfin=1
+Nlbp2 lb_op lb_on vdd vdd pmos_lvt nfin=1
+Nlbr1 lb_on late vdd vdd pmos_lvt nfin=1
+Nlbr2 lb_op late vdd vdd pmos_lvt nfin=1
+Nlbr3 lb_a late vdd vdd pmos_lvt nfin=1
+Nlbr4 lb_b late vdd vdd pmos_lvt nfin=1
+
+* hold the decisions for the cycle
+Nsa1p oka la_op vdd vdd pmos_lvt nfin=1
+Nsa2p oka oka_b vdd vdd pmos_lvt nfin=1
+Nsa1n oka la_op sa1 vss nmos_lvt nfin=1
+Nsa2n sa1 oka_b vss vss nmos_lvt nfin=1
+Nsa3p oka_b la_on vdd vdd pmos_lvt nfin=1
+Nsa4p oka_b oka vdd vdd pmos_lvt nfin=1
+Nsa3n oka_b la_on sa2 vss nmos_lvt nfin=1
+Nsa4n sa2 oka vss vss nmos_lvt nfin=1
+Nsb1p okb lb_op vdd vdd pmos_lvt nfin=1
+Nsb2p okb okb_b vdd vdd pmos_lvt nfin=1
+Nsb1n okb lb_op sb1 vss nmos_lvt nfin=1
+Nsb2n sb1 okb_b vss vss nmos_lvt nfin=1
+Nsb3p okb_b lb_on vdd vdd pmos_lvt nfin=1
+Nsb4p okb_b okb vdd vdd pmos_lvt nfin=1
+Nsb3n okb_b lb_on sb2 vss nmos_lvt nfin=1
+Nsb4n sb2 okb vss vss nmos_lvt nfin=1
+
+* both inside gives phase_ok
+Nok1p ok_b oka vdd vdd pmos_lvt nfin=1
+Nok2p ok_b okb vdd vdd pmos_lvt nfin=1
+Nok1n ok_b oka ok_s vss nmos_lvt nfin=1
+Nok2n ok_s okb vss vss nmos_lvt nfin=1
+Nokip phase_ok ok_b vdd vdd pmos_lvt nfin=2           $ 2 fins: drives the logic input
+Nokin phase_ok ok_b vss vss nmos_lvt nfin=2
+
+* local wiring
+Cw_bufn bufn vss {cwire}
+Cw_btail btail vss {cwire}
+Cw_bufp bufp vss {cwire}
+Cw_clk_b clk_b vss {cwire}
+Cw_clk clk vss {cwire}
+Cw_hp hp vss {cwire}
+Cw_hn hn vss {cwire}
+Cw_dp dp vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_gd2 gd2 vss {cwire}
+Cw_late late vss {cwire}
+Cw_fire_b fire_b vss {cwire}
+Cw_fs1 fs1 vss {cwire}
+Cw_fs2 fs2 vss {cwire}
+Cw_fire fire vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_gs1 gs1 vss {cwire}
+Cw_c2 c2 vss {cwire}
+Cw_gs2 gs2 vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_sr1 sr1 vss {cwire}
+Cw_gn gn vss {cwire}
+Cw_sr2 sr2 vss {cwire}
+Cw_gp gp vss {cwire}
+Cw_wa1 wa1 vss {cwire}
+Cw_ws1 ws1 vss {cwire}
+Cw_wa2 wa2 vss {cwire}
+Cw_ws2 ws2 vss {cwire}
+Cw_wb1 wb1 vss {cwire}
+Cw_ws3 ws3 vss {cwire}
+Cw_wb2 wb2 vss {cwire}
+Cw_ws4 ws4 vss {cwire}
+Cw_la_x la_x vss {cwire}
+Cw_la_a la_a vss {cwire}
+Cw_la_b la_b vss {cwire}
+Cw_la_on la_on vss {cwire}
+Cw_la_op la_op vss {cwire}
+Cw_lb_x lb_x vss {cwire}
+Cw_lb_a lb_a vss {cwire}
+Cw_lb_b lb_b vss {cwire}
+Cw_lb_on lb_on vss {cwire}
+Cw_lb_op lb_op vss {cwire}
+Cw_oka oka vss {cwire}
+Cw_oka_b oka_b vss {cwire}
+Cw_sa1 sa1 vss {cwire}
+Cw_sa2 sa2 vss {cwire}
+Cw_okb okb vss {cwire}
+Cw_okb_b okb_b vss {cwire}
+Cw_sb1 sb1 vss {cwire}
+Cw_sb2 sb2 vss {cwire}
+Cw_ok_b ok_b vss {cwire}
+Cw_ok_s ok_s vss {cwire}
 .ends sspd

@@ -29,11 +29,11 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck(corner, band, vctrl, delay, stop, probes):
+def deck(corner, band, vctrl, delay, stop, probes, name):
     """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
     bits = [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
-    start = "\n".join(f".ic {line}" for line in oscillator.kick("xdut.") + refbuf_rest())
+    start = ".ic v(xdut.p1)={vdd-0.1} v(xdut.n1)={vdd-0.25}"
     saved = " ".join(probes)
     return f"""crissa loop at {corner['name']}
 {spice.includes()}.include "{ROOT}/analog/crissa.sp"
@@ -61,11 +61,13 @@ Cdiv4 div4_clk 0 1f
 Cactive active 0 1f
 Cphase_ok phase_ok 0 1f
 
-* Preset vctrl on both filter nodes, ring kick and settled reference coupling
+* Preset vctrl on both filter nodes and kick the ring
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.zero)={vctrl:.6f}
 {start}
 
-.options method=trap
+* Shunt every node by 1 Gohm: the operating point of the whole loop fails without it, and 0.7 nA at most
+* is negligible against the pumps and the loop filter (10 ms on C1)
+.options method=trap rshunt=1e9
 .tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
 
 .control
@@ -73,15 +75,36 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {saved}
+wrdata {name}.txt {saved}
 .endc
 .end
 """
 
 
-def refbuf_rest():
-    """The reference buffer's coupling node as it sits with the reference running, before its first edge."""
-    return []
+def preset(corner):
+    """The band nearest TARGET_HZ at mid vctrl, and the vctrl that puts it there, from the ring with its loads."""
+    mid = corner["vdd"] / 2
+    frequencies = {}
+
+    def at_mid(band):
+        if band not in frequencies:
+            frequencies[band] = oscillator.ring_frequency(band, mid, guess_hz=TARGET_HZ)
+        return frequencies[band]
+
+    # Bisect the band code: band 0 is the fastest
+    fast, slow = 0, oscillator.BANDS - 1
+    if not at_mid(fast) >= TARGET_HZ >= at_mid(slow):
+        raise measure.MeasurementError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at mid vctrl "
+                                       f"({at_mid(slow) / 1e9:.3f} to {at_mid(fast) / 1e9:.3f} GHz)")
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if at_mid(middle) >= TARGET_HZ:
+            fast = middle
+        else:
+            slow = middle
+    band = (fast, slow)[oscillator.nearest_bands([at_mid(fast), at_mid(slow)])[0]]
+    vctrl = oscillator.find_vctrl(band, TARGET_HZ)
+    return band, vctrl, oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ)
 
 
 def probes():
@@ -90,7 +113,7 @@ def probes():
 
 
 def simulate(corner, band, vctrl, delay, stop, name):
-    spice.run(deck(corner, band, vctrl, delay, stop, probes()), name)
+    spice.run(deck(corner, band, vctrl, delay, stop, probes(), name), name)
     path = spice.folder() / f"{name}.txt"
     waves = spice.read_wrdata(path, stop)
     path.rename(spice.folder() / f"{name}.waves.txt")
@@ -116,7 +139,7 @@ def main():
     level = corner["vdd"] / 2
 
     log(f"loop: finding the preset band and vctrl at {corner['name']}")
-    band, vctrl, frequency = oscillator.preset(TARGET_HZ)
+    band, vctrl, frequency = preset(corner)
     log(f"loop: band {band}, vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
 
     log("loop: aligning the first sampling edge")

@@ -4,14 +4,71 @@ import numpy as np
 
 
 class MeasurementError(ValueError):
-    pass
+    """A waveform that cannot give the figure asked for."""
+
+
+# Fewer samples than this read a sine's peak-to-peak more than 1.2% low
+CYCLE_SAMPLES = 20
+
+# Half width of the slope fit around a crossing
+SLOPE_WINDOW = 3e-12
+
+
+def _series(time, *signals):
+    time = np.asarray(time, float)
+    signals = [np.asarray(signal, float) for signal in signals]
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError(f"time must be a flat array of two or more points, not shape {time.shape}")
+    for signal in signals:
+        if signal.shape != time.shape:
+            raise MeasurementError(f"a signal of shape {signal.shape} does not match time of shape {time.shape}")
+    for array in (time, *signals):
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError("the waveform holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return (time, *signals)
+
+
+def _window(time, start, stop):
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise MeasurementError(f"the window {start:.4g} s to {stop:.4g} s is empty or not a number")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the window {start:.4g} s to {stop:.4g} s lies outside the record "
+                               f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+
+
+def _nearest(sorted_times, targets):
+    index = np.searchsorted(sorted_times, targets)
+    before = sorted_times[np.clip(index - 1, 0, sorted_times.size - 1)]
+    after = sorted_times[np.clip(index, 0, sorted_times.size - 1)]
+    return np.where(np.abs(after - targets) < np.abs(before - targets), after, before)
+
+
+def _trajectory(errors, cycles):
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1:
+        raise MeasurementError(f"phase errors must be a flat array, not shape {errors.shape}")
+    if errors.size < cycles:
+        raise MeasurementError(f"{errors.size} cycles of phase error, at least {cycles} needed")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("the phase errors hold nan or inf")
+    return errors
+
+
+def _final(errors, block):
+    if block < 1:
+        raise MeasurementError(f"a block must hold at least one cycle, not {block}")
+    last = errors[-block:].mean()
+    previous = errors[-2 * block:-block].mean()
+    return last, abs(last - previous)
 
 
 def crossings(time, signal, level=0.0, edge="rise"):
-    """Times at which signal crosses level, by linear interpolation. edge is rise, fall or both."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float) - level
-    if time.shape != signal.shape or time.size < 2:
-        raise MeasurementError("crossings need two equal arrays of two or more points")
+    """Times (s) at which signal crosses level (V), by linear interpolation. edge is rise, fall or both."""
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"edge must be rise, fall or both, not {edge!r}")
+    time, signal = _series(time, np.asarray(signal, float) - level)
     below, above = signal[:-1] < 0, signal[1:] >= 0
     rising = np.nonzero(below & above)[0]
     falling = np.nonzero(~below & ~above)[0]
@@ -21,9 +78,157 @@ def crossings(time, signal, level=0.0, edge="rise"):
 
 
 def frequency(time, signal, level=0.0, start=0.0):
-    """Mean frequency from the rising crossings after start."""
+    """Mean frequency (Hz) from the rising crossings of level (V) after start (s)."""
     edges = crossings(time, signal, level, "rise")
     edges = edges[edges >= start]
     if edges.size < 3:
         raise MeasurementError(f"only {edges.size} rising crossings after {start:g} s, too few for a frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(time, clock, p1, n1, clock_level, period):
+    """Phase error (s) of the ring at every rising edge of the sampling clock, one value a reference cycle.
+
+    The error runs from the clock's rising crossing of clock_level (V) to the nearest rising zero
+    crossing of p1 - n1, wrapped into (-period/2, period/2] with period the oscillator's period (s).
+    A positive error means the ring crosses after the clock (oscillator late).
+    """
+    time, clock, p1, n1 = _series(time, clock, p1, n1)
+    if not period > 0:
+        raise MeasurementError(f"the oscillator period must be positive, not {period}")
+
+    # Find clock edges and ring crossings
+    edges = crossings(time, clock, clock_level, "rise")
+    if edges.size == 0:
+        raise MeasurementError(f"the sampling clock never rises through {clock_level:g} V")
+    ring = crossings(time, p1 - n1, 0.0, "rise")
+    if ring.size == 0:
+        raise MeasurementError("p1 - n1 never rises through zero")
+
+    # Pair each edge with its nearest ring crossing
+    delay = _nearest(ring, edges) - edges
+    far = np.abs(delay) > period
+    if np.any(far):
+        raise MeasurementError(f"no rising ring crossing within one period of the clock edge at {edges[far][0]:.4g} s")
+
+    # Wrap into the half-open interval
+    return delay - period * np.ceil(delay / period - 0.5)
+
+
+def settling(errors, band=10e-12, block=10, agree=1e-12):
+    """Settling of a phase error trajectory (s, one value a reference cycle).
+
+    The final value is the mean of the last block cycles (the static phase error). settle_cycles is
+    the first cycle index (0 for the first sampling edge) from which every error stays within band
+    of the final value. A trajectory whose last two block means differ by more than agree has not
+    settled and raises, and so does one that leaves the band inside its last block.
+    Returns (settle_cycles, final).
+    """
+    errors = _trajectory(errors, 2 * block)
+
+    # Refuse a trajectory that is still moving
+    final, drift = _final(errors, block)
+    if drift > agree:
+        raise MeasurementError(f"not settled: the means of the last two {block}-cycle blocks differ by "
+                               f"{drift * 1e12:.3g} ps, more than {agree * 1e12:g} ps")
+
+    # Count from the last cycle outside the band
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    settle_cycles = int(outside[-1]) + 1 if outside.size else 0
+    if settle_cycles > errors.size - block:
+        raise MeasurementError(f"not settled: cycle {outside[-1]} lies {(errors[outside[-1]] - final) * 1e12:.3g} ps "
+                               f"from the final value, inside the last {block} cycles")
+    return settle_cycles, float(final)
+
+
+def locked(errors, hold=40, band=10e-12, block=10, agree=1e-12):
+    """1 when the phase error (s) stays within band of its final value over the last hold cycles and
+    the last two block means agree within agree, else 0."""
+    errors = _trajectory(errors, max(hold, 2 * block))
+    final, drift = _final(errors, block)
+    quiet = np.all(np.abs(errors[-hold:] - final) <= band)
+    return int(bool(quiet) and drift <= agree)
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Supply power (W) averaged from start to stop (s) by trapezoidal integration.
+
+    current (A) is the current drawn from the supply. ngspice gives i(vdd) negative for a source
+    that delivers current, so pass -i(vdd).
+    """
+    time, current = _series(time, current)
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"the supply must be a positive voltage, not {vdd}")
+    _window(time, start, stop)
+
+    # Integrate with the window's ends interpolated
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    charge = np.trapezoid(np.interp(points, time, current), points)
+    power = vdd * charge / (stop - start)
+
+    # Catch a current of the wrong sign
+    if power < 0:
+        raise MeasurementError(f"negative supply power ({power:.4g} W): pass the current drawn from the supply, "
+                               "which is -i(vdd) in ngspice")
+    return float(power)
+
+
+def swing_pp(time, positive, negative, start, stop, period):
+    """Smallest differential peak-to-peak (V) of positive - negative over the whole periods (s) from start."""
+    time, positive, negative = _series(time, positive, negative)
+    if not period > 0:
+        raise MeasurementError(f"the period must be positive, not {period}")
+    _window(time, start, stop)
+    cycles = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if cycles < 1:
+        raise MeasurementError(f"the window of {stop - start:.4g} s holds no whole period of {period:.4g} s")
+
+    # Measure each cycle, ends interpolated
+    difference = positive - negative
+    bounds = start + period * np.arange(cycles + 1)
+    index = np.searchsorted(time, bounds, side="right")
+    ends = np.interp(bounds, time, difference)
+    swings = []
+    for cycle in range(cycles):
+        samples = difference[index[cycle]:index[cycle + 1]]
+        if samples.size < CYCLE_SAMPLES:
+            raise MeasurementError(f"only {samples.size} samples in the cycle from {bounds[cycle]:.4g} s, "
+                                   f"at least {CYCLE_SAMPLES} needed for a peak-to-peak")
+        swings.append(max(samples.max(), *ends[cycle:cycle + 2]) - min(samples.min(), *ends[cycle:cycle + 2]))
+    return float(min(swings))
+
+
+def slope_at_crossings(time, signal, times):
+    """Slope (V/s) of signal at its zero crossing nearest each of times (s), rising positive and falling negative.
+
+    Each slope is a least-squares line through the samples within SLOPE_WINDOW of the crossing.
+    """
+    time, signal = _series(time, signal)
+    times = np.atleast_1d(np.asarray(times, float))
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasurementError("the slope needs one or more finite times")
+    found = crossings(time, signal, 0.0, "both")
+    if found.size == 0:
+        raise MeasurementError("the signal never crosses zero")
+
+    # Fit a line around each nearest crossing
+    slopes = []
+    for crossing in _nearest(found, times):
+        low = np.searchsorted(time, crossing - SLOPE_WINDOW, side="left")
+        high = np.searchsorted(time, crossing + SLOPE_WINDOW, side="right")
+        if high - low < 3:
+            raise MeasurementError(f"only {high - low} samples within {SLOPE_WINDOW * 1e12:g} ps of the crossing "
+                                   f"at {crossing:.4g} s, too few for a slope")
+        offset = time[low:high] - time[low:high].mean()
+        slopes.append(np.sum(offset * (signal[low:high] - signal[low:high].mean())) / np.sum(offset**2))
+    return np.array(slopes)
+
+
+def median_slope(time, signal, times):
+    """Median slope (V/s) at the zero crossings nearest times. Crossings of both directions raise."""
+    slopes = slope_at_crossings(time, signal, times)
+    if np.any(slopes > 0) and np.any(slopes < 0):
+        raise MeasurementError(f"{np.sum(slopes > 0)} rising and {np.sum(slopes < 0)} falling crossings, "
+                               "and a median across both means nothing")
+    return float(np.median(slopes))

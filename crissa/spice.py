@@ -58,7 +58,8 @@ def run(deck, name, where=None):
 def values(log):
     """The 'name = number' lines that a deck printed, as floats."""
     found = {}
-    for key, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", log):
+    # Measures may print their points after the value (at=, targ=, trig=)
+    for key, number in re.findall(r"(?mi)^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?[\d.]+(?:e[-+]?\d+)?)(?:[ \t]+\w+[ \t]*=.*)?[ \t]*$", log):
         found[key.lower()] = float(number)
     return found
 

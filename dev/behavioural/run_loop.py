@@ -12,13 +12,12 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from crissa import oscillator  # noqa: E402
 
 
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "/tmp/run_lead/behavioural").resolve()
     run.mkdir(parents=True, exist_ok=True)
-    swapped = sys.argv[2].split(",") if len(sys.argv) > 2 else ["ring", "sspd", "refbuf"]
+    swapped = sys.argv[2].split(",") if len(sys.argv) > 2 else ["ring", "sspd", "refbuf", "bias", "stubs"]
 
     # Write the typical header and the netlist, behavioural blocks first
     pdk = os.environ["PDK_ROOT"]
@@ -35,13 +34,12 @@ def main():
                        "SIGNOFF_CSCALE": "1.0", "SIGNOFF_CWIRE": "1.5e-16"})
 
     # Preset the behavioural ring analytically when it stands in
-    if "ring" in swapped:
-        oscillator.preset = lambda target: (11, 0.35 + (target - 6.8e9 / (1 + 0.071 * 11)) / 1.9e9, target)
-        oscillator.kick = lambda prefix: []
 
     spec = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
+    if "ring" in swapped:
+        loop.preset = lambda corner: (11, 0.35 + (4e9 - 6.8e9 / (1 + 0.071 * 11)) / 1.9e9, 4e9)
     if "sspd" in swapped:
         loop.SAMPLER = ("xdut.xsspd.bufp", "xdut.xsspd.bufn")
     loop.main()

@@ -1,0 +1,358 @@
+"""Waveform measurement tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crissa.measure import (MeasurementError, crossings, frequency, locked, mean_power, median_slope,
+                            phase_errors, settling, slope_at_crossings, swing_pp)
+from crissa.spice import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 250e-12
+REFERENCE = 4e-9
+PS = 1e-12
+
+
+def slow_loop_trajectory(cycles):
+    """Phase error (ps) of a loop at its lowest gain, started 40 ps off. It undershoots fast, then a
+    slow tail enters 10 ps of the final value at cycle 47 and still sits near -7 ps in cycles 50 to 60."""
+    cycle = np.arange(cycles)
+    scatter = np.random.default_rng(5).normal(0.0, 0.05, 120)[:cycles]
+    return np.round(0.5 + 108.0 * 0.75**cycle - 68.5 * np.exp(-cycle / 25) + scatter, 2)
+
+
+def grid(stop, step=1e-12):
+    return np.arange(int(round(stop / step)) + 1) * step
+
+
+def clock_wave(time, first, rise=20e-12, high=1.94e-9):
+    phase = (time - first + rise / 2) % REFERENCE
+    return 0.7 * (np.clip(phase / rise, 0, 1) - np.clip((phase - rise - high) / rise, 0, 1))
+
+
+def ring_pair(time, zero, amplitude=0.3):
+    """p1 and n1 whose difference is a sine of the given amplitude rising through zero at time zero."""
+    half = 0.5 * amplitude * np.sin(2 * np.pi * (time - zero) / PERIOD)
+    return 0.5 + half, 0.5 - half
+
+
+def loop_waves(lag, cycles=5):
+    time = grid(cycles * REFERENCE)
+    first = 1e-9
+    return (time, clock_wave(time, first), *ring_pair(time, first + lag))
+
+
+def trajectory_case(cycles):
+    return np.loadtxt(CASES / f"measure_trajectory_{cycles}.txt") * PS
+
+
+# Crossings and frequency
+
+def test_crossings_find_rising_and_falling_edges_of_a_sine():
+    time = grid(1e-9)
+    signal = np.sin(2 * np.pi * (time - 10e-12) / PERIOD)
+    assert crossings(time, signal, edge="rise") == pytest.approx(10e-12 + PERIOD * np.arange(4), abs=0.01 * PS)
+    assert crossings(time, signal, edge="fall") == pytest.approx(135e-12 + PERIOD * np.arange(4), abs=0.01 * PS)
+
+
+def test_frequency_of_a_4ghz_sine():
+    time = grid(5e-9)
+    assert frequency(time, np.sin(2 * np.pi * 4e9 * time + 0.3)) == pytest.approx(4e9, rel=1e-6)
+
+
+def test_frequency_with_two_crossings_raises():
+    time = grid(0.6e-9)
+    with pytest.raises(MeasurementError, match="too few"):
+        frequency(time, np.sin(2 * np.pi * 4e9 * time))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall", "both"])
+def test_crossings_of_a_signal_with_nan_raise(edge):
+    with pytest.raises(MeasurementError, match="nan"):
+        crossings([0, 1, 2, 3], [np.nan, -1, 1, np.nan], edge=edge)
+
+
+def test_crossings_with_time_going_back_raise():
+    with pytest.raises(MeasurementError, match="time does not increase"):
+        crossings([0, 2, 1, 3], [-1, 1, -1, 1])
+
+
+def test_crossings_with_unknown_edge_raise():
+    with pytest.raises(MeasurementError, match="edge"):
+        crossings([0, 1], [-1, 1], edge="up")
+
+
+# Phase error
+
+def test_ring_lagging_clock_by_40ps_gives_plus_40ps():
+    errors = phase_errors(*loop_waves(40 * PS), 0.35, PERIOD)
+    assert errors.size == 5
+    assert errors == pytest.approx(40 * PS, abs=0.05 * PS)
+
+
+def test_ring_leading_clock_by_40ps_gives_minus_40ps():
+    assert phase_errors(*loop_waves(-40 * PS), 0.35, PERIOD) == pytest.approx(-40 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("lag, expected", [(100, 100), (-100, -100), (130, -120), (-130, 120)])
+def test_nearest_crossing_is_taken_before_or_after_the_edge(lag, expected):
+    errors = phase_errors(*loop_waves(lag * PS), 0.35, PERIOD)
+    assert errors == pytest.approx(expected * PS, abs=0.05 * PS)
+
+
+def test_error_of_a_slow_ring_is_wrapped_into_half_the_given_period():
+    time = grid(2e-9)
+    clock = clock_wave(time, 1e-9)
+    difference = 0.3 * np.sin(2 * np.pi * (time - 1.14e-9) / 300e-12)
+    errors = phase_errors(time, clock, 0.5 + difference / 2, 0.5 - difference / 2, 0.35, PERIOD)
+    assert errors == pytest.approx([-110 * PS], abs=0.05 * PS)
+
+
+def test_phase_error_from_an_ngspice_waveform():
+    wave = read_wrdata(CASES / "spice_good.txt", stop=0.6e-9)
+    errors = phase_errors(wave["time"], wave["v(ck)"], wave["v(p)"], wave["v(n)"], 0.35, PERIOD)
+    assert errors == pytest.approx([40 * PS, 40 * PS], abs=0.1 * PS)
+
+
+def test_phase_error_of_a_still_clock_raises():
+    time, clock, p1, n1 = loop_waves(40 * PS)
+    with pytest.raises(MeasurementError, match="never rises"):
+        phase_errors(time, np.zeros_like(clock), p1, n1, 0.35, PERIOD)
+
+
+def test_phase_error_of_a_still_ring_raises():
+    time, clock, p1, n1 = loop_waves(40 * PS)
+    with pytest.raises(MeasurementError, match="p1 - n1 never rises"):
+        phase_errors(time, clock, n1 * 0 + 0.5, n1 * 0 + 0.5, 0.35, PERIOD)
+
+
+def test_ring_that_stops_before_the_last_edge_raises():
+    time, clock, p1, n1 = loop_waves(40 * PS)
+    stopped = time > 3.5 * REFERENCE
+    p1[stopped], n1[stopped] = 0.6, 0.4
+    with pytest.raises(MeasurementError, match="no rising ring crossing within one period"):
+        phase_errors(time, clock, p1, n1, 0.35, PERIOD)
+
+
+def test_phase_error_of_unequal_arrays_raises():
+    time, clock, p1, n1 = loop_waves(40 * PS)
+    with pytest.raises(MeasurementError, match="does not match"):
+        phase_errors(time, clock, p1[:-1], n1, 0.35, PERIOD)
+
+
+def test_phase_error_with_nan_raises():
+    time, clock, p1, n1 = loop_waves(40 * PS)
+    p1[1234] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        phase_errors(time, clock, p1, n1, 0.35, PERIOD)
+
+
+def test_phase_error_of_empty_arrays_raises():
+    with pytest.raises(MeasurementError, match="two or more points"):
+        phase_errors([], [], [], [], 0.35, PERIOD)
+
+
+# Settling and lock
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_decay_from_40ps(sign):
+    errors = (2 + sign * 40 * 0.8 ** np.arange(60)) * PS
+    settle_cycles, final = settling(errors)
+    assert settle_cycles == 7
+    assert final == pytest.approx(2 * PS, abs=1e-3 * PS)
+
+
+def test_settling_counts_from_the_last_excursion():
+    errors = np.full(60, 3 * PS)
+    errors[[5, 30]] = 20 * PS
+    assert settling(errors)[0] == 31
+
+
+def test_slow_loop_over_60_cycles_is_not_settled():
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling(trajectory_case(60))
+
+
+def test_slow_loop_over_120_cycles_settles_at_cycle_47():
+    settle_cycles, final = settling(trajectory_case(120))
+    assert settle_cycles == 47
+    assert final == pytest.approx(-0.21 * PS, abs=0.01 * PS)
+
+
+def test_trajectory_cases_match_their_generator():
+    for cycles in (60, 120):
+        assert np.loadtxt(CASES / f"measure_trajectory_{cycles}.txt") == pytest.approx(slow_loop_trajectory(cycles))
+
+
+def test_settling_with_a_limit_cycle_raises():
+    errors = np.tile([15 * PS, -15 * PS], 30)
+    with pytest.raises(MeasurementError, match="inside the last 10 cycles"):
+        settling(errors)
+
+
+def test_settling_of_19_cycles_raises():
+    with pytest.raises(MeasurementError, match="at least 20 needed"):
+        settling(np.zeros(19))
+
+
+def test_settling_with_nan_raises():
+    errors = np.zeros(60)
+    errors[40] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        settling(errors)
+
+
+def test_lock_of_settled_and_unsettled_loops():
+    assert locked(trajectory_case(120)) == 1
+    assert locked(trajectory_case(60)) == 0
+
+
+@pytest.mark.parametrize("slip, expected", [(79, 1), (80, 0), (119, 0)])
+def test_one_slip_inside_the_hold_loses_lock(slip, expected):
+    errors = np.full(120, 2 * PS)
+    errors[slip] = 125 * PS
+    assert locked(errors) == expected
+
+
+def test_lock_of_too_few_cycles_raises():
+    with pytest.raises(MeasurementError, match="at least 40 needed"):
+        locked(np.zeros(39))
+
+
+def test_lock_with_nan_raises():
+    with pytest.raises(MeasurementError, match="nan"):
+        locked(np.full(120, np.nan))
+
+
+# Power
+
+def test_power_of_a_ramp_between_samples():
+    time = grid(2e-9)
+    current = 5e-3 * time / 1e-9
+    assert mean_power(time, current, 0.7, 0.5003e-9, 1.4997e-9) == pytest.approx(3.5e-3, rel=1e-9)
+    assert mean_power(time, current, 0.7, 0.2e-9, 0.6e-9) == pytest.approx(1.4e-3, rel=1e-9)
+
+
+def test_power_of_a_rippled_current():
+    time = grid(3e-9)
+    current = 4e-3 + 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    assert mean_power(time, current, 0.7, 0.3e-9, 2.3e-9) == pytest.approx(2.8e-3, rel=1e-6)
+
+
+def test_power_from_the_ngspice_sign_raises():
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError, match="-i\\(vdd\\)"):
+        mean_power(time, np.full_like(time, -4e-3), 0.7, 0, 1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-10, 5e-10), (5e-10, 1.1e-9), (6e-10, 5e-10), (np.nan, 5e-10)])
+def test_power_over_a_bad_window_raises(start, stop):
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError, match="window"):
+        mean_power(time, np.full_like(time, 4e-3), 0.7, start, stop)
+
+
+def test_power_of_garbled_current_raises():
+    time = grid(1e-9)
+    current = np.full_like(time, 4e-3)
+    current[10] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        mean_power(time, current, 0.7, 0, 1e-9)
+    with pytest.raises(MeasurementError, match="does not match"):
+        mean_power(time, current[:-5], 0.7, 0, 1e-9)
+
+
+# Swing
+
+def test_swing_of_a_steady_ring_is_the_differential_peak_to_peak():
+    time = grid(2e-9)
+    p1, n1 = ring_pair(time, 0, amplitude=0.15)
+    assert swing_pp(time, p1, n1, 0.5e-9, 1.5e-9, PERIOD) == pytest.approx(0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("small, expected", [(2, 0.4), (5, 0.4), (6, 0.6)])
+def test_swing_returns_the_smallest_cycle_first_or_last(small, expected):
+    time = grid(2e-9)
+    amplitude = np.where(np.floor(time / PERIOD + 1e-6) == small, 0.2, 0.3)
+    difference = amplitude * np.sin(2 * np.pi * time / PERIOD)
+    assert swing_pp(time, difference, 0 * time, 0.5e-9, 1.5e-9, PERIOD) == pytest.approx(expected, rel=1e-3)
+
+
+def test_swing_over_less_than_a_period_raises():
+    time = grid(2e-9)
+    p1, n1 = ring_pair(time, 0)
+    with pytest.raises(MeasurementError, match="no whole period"):
+        swing_pp(time, p1, n1, 0.5e-9, 0.7e-9, PERIOD)
+
+
+def test_swing_of_a_coarse_record_raises():
+    time = grid(2e-9, step=20e-12)
+    p1, n1 = ring_pair(time, 0)
+    with pytest.raises(MeasurementError, match="samples in the cycle"):
+        swing_pp(time, p1, n1, 0.5e-9, 1.5e-9, PERIOD)
+
+
+def test_swing_of_garbled_input_raises():
+    time = grid(2e-9)
+    p1, n1 = ring_pair(time, 0)
+    with pytest.raises(MeasurementError, match="does not match"):
+        swing_pp(time, p1, n1[:-1], 0.5e-9, 1.5e-9, PERIOD)
+    p1[700] = np.inf
+    with pytest.raises(MeasurementError, match="nan or inf"):
+        swing_pp(time, p1, n1, 0.5e-9, 1.5e-9, PERIOD)
+
+
+# Slope
+
+def test_slope_of_a_4ghz_sine_of_300mv():
+    time = grid(1e-9)
+    signal = 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    slopes = slope_at_crossings(time, signal, [270e-12, 480e-12, 370e-12])
+    assert slopes == pytest.approx([1, 1, -1] * np.array(2 * np.pi * 4e9 * 0.3), rel=1e-3)
+
+
+@pytest.mark.parametrize("when, expected", [(130e-12, 1e10), (170e-12, -2e10)])
+def test_slope_is_taken_at_the_nearest_crossing(when, expected):
+    time = grid(300e-12)
+    signal = np.interp(time, np.array([0, 90, 110, 195, 205, 300]) * PS, [-0.1, -0.1, 0.1, 0.1, -0.1, -0.1])
+    assert slope_at_crossings(time, signal, when) == pytest.approx([expected], rel=1e-9)
+
+
+def test_median_slope_of_three_crossings():
+    time = grid(600e-12)
+    signal = np.interp(time, np.array([0, 95, 105, 290, 310, 380, 420, 500, 590, 600]) * PS,
+                       [-0.1, -0.1, 0.1, -0.1, 0.1, -0.1, 0.1, -0.1, 0.1, 0.1])
+    assert median_slope(time, signal, [100e-12, 300e-12, 400e-12]) == pytest.approx(1e10, rel=1e-9)
+
+
+def test_median_slope_across_both_edges_raises():
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError, match="rising and 1 falling"):
+        median_slope(time, np.sin(2 * np.pi * 4e9 * time), [250e-12, 375e-12])
+
+
+def test_slope_at_the_sampler_from_an_ngspice_waveform():
+    wave = read_wrdata(CASES / "spice_good.txt", stop=0.6e-9)
+    edges = crossings(wave["time"], wave["v(ck)"], 0.35)
+    slope = median_slope(wave["time"], wave["v(p)"] - wave["v(n)"], edges)
+    assert slope == pytest.approx(2 * np.pi * 4e9 * 0.3, rel=5e-3)
+
+
+def test_slope_of_a_flat_signal_raises():
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError, match="never crosses zero"):
+        slope_at_crossings(time, np.full_like(time, 0.1), [0.5e-9])
+
+
+def test_slope_of_a_coarse_record_raises():
+    time = grid(1e-9, step=5e-12)
+    with pytest.raises(MeasurementError, match="too few for a slope"):
+        slope_at_crossings(time, np.sin(2 * np.pi * 4e9 * time + 0.1), [0.5e-9])
+
+
+def test_slope_with_no_times_raises():
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError, match="one or more finite times"):
+        slope_at_crossings(time, np.sin(2 * np.pi * 4e9 * time), [])

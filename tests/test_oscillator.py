@@ -1,0 +1,278 @@
+"""Oscillator measurement tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crissa import oscillator as osc
+from crissa.oscillator import OscillatorError
+
+CASES = Path(__file__).parent / "cases"
+GHZ = 1e9
+
+
+def sine(freq, stop, step=1e-12, phase=0.0, amplitude=0.1):
+    time = np.arange(int(round(stop / step)) + 1) * step
+    return time, amplitude * np.sin(2 * math.pi * freq * time + phase)
+
+
+def linear_ring(band, vctrl):
+    """A made-up band table: 4.4 GHz at band 0 falling 100 MHz a band, 45% a volt of tuning."""
+    return (4.4 * GHZ - 0.1 * GHZ * band) * (1 + 0.45 * (vctrl - 0.35))
+
+
+# Band codes
+
+def test_band_bits_put_band4_first():
+    print("band code 11 is 01011")
+    assert osc.band_bits(11) == [0, 1, 0, 1, 1]
+    assert osc.band_bits(0) == [0, 0, 0, 0, 0]
+    assert osc.band_bits(31) == [1, 1, 1, 1, 1]
+    assert osc.band_bits(16) == [1, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.5, "3", None, True])
+def test_band_bits_refuse_bad_codes(code):
+    with pytest.raises(OscillatorError, match="band code"):
+        osc.band_bits(code)
+
+
+# Frequency and swing
+
+def test_cycle_frequency_of_a_known_sine():
+    print("20 cycles of a 4 GHz sine")
+    time, signal = sine(4 * GHZ, 8e-9)
+    freq, first, last = osc.cycle_frequency(time, signal, start=1e-9, cycles=20)
+    assert freq == pytest.approx(4 * GHZ, rel=1e-5)
+    assert first == pytest.approx(1e-9, abs=0.05e-12)
+    assert last - first == pytest.approx(20 * 250e-12, abs=0.1e-12)
+
+
+def test_cycle_frequency_counts_rising_edges_only():
+    print("an inverted sine starts half a period later")
+    time, signal = sine(4 * GHZ, 8e-9, phase=math.pi)
+    freq, first, _ = osc.cycle_frequency(time, signal, start=1e-9, cycles=20)
+    assert freq == pytest.approx(4 * GHZ, rel=1e-5)
+    assert first == pytest.approx(1.125e-9, abs=0.05e-12)
+
+
+def test_cycle_frequency_tells_2_from_4_ghz():
+    time, signal = sine(2 * GHZ, 14e-9)
+    assert osc.cycle_frequency(time, signal, start=1e-9)[0] == pytest.approx(2 * GHZ, rel=1e-5)
+
+
+def test_cycle_frequency_needs_enough_cycles():
+    time, signal = sine(4 * GHZ, 4e-9)
+    with pytest.raises(OscillatorError, match="rising crossings"):
+        osc.cycle_frequency(time, signal, start=1e-9, cycles=20)
+
+
+def test_cycle_frequency_fails_on_a_dead_ring():
+    time = np.arange(1000) * 1e-12
+    with pytest.raises(OscillatorError, match="0 rising crossings"):
+        osc.cycle_frequency(time, np.full(time.size, 0.01), start=0.0)
+
+
+@pytest.mark.parametrize("signal", [[], [0.1, float("nan"), -0.1], "garbage"])
+def test_cycle_frequency_refuses_garbled_input(signal):
+    with pytest.raises(OscillatorError):
+        osc.cycle_frequency(np.arange(3) * 1e-12, signal)
+
+
+def test_peak_to_peak_of_a_known_sine():
+    time, signal = sine(4 * GHZ, 4e-9, amplitude=0.1)
+    assert osc.peak_to_peak(time, signal + 0.5, 1e-9, 3e-9) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_peak_to_peak_needs_samples_in_the_window():
+    time, signal = sine(4 * GHZ, 4e-9)
+    with pytest.raises(OscillatorError, match="no samples"):
+        osc.peak_to_peak(time, signal, 5e-9, 6e-9)
+
+
+# Overlap, steps and monotonicity
+
+def test_overlap_of_two_known_bands_in_both_orders():
+    print("4.0 to 4.6 GHz against 3.8 to 4.3 GHz overlap by 0.3 of a 0.5 GHz band")
+    faster, slower = (4.0 * GHZ, 4.6 * GHZ), (3.8 * GHZ, 4.3 * GHZ)
+    assert osc.band_overlap_pct(faster, slower) == pytest.approx(60.0)
+    assert osc.band_overlap_pct(slower, faster) == pytest.approx(60.0)
+
+
+def test_a_gap_between_bands_is_negative():
+    assert osc.band_overlap_pct((4.5 * GHZ, 5.0 * GHZ), (4.0 * GHZ, 4.3 * GHZ)) == pytest.approx(-200 / 3)
+
+
+@pytest.mark.parametrize("band", [(4.6 * GHZ, 4.0 * GHZ), (4.0 * GHZ, 4.0 * GHZ), (4.0 * GHZ,), "x"])
+def test_overlap_refuses_reversed_or_garbled_ranges(band):
+    with pytest.raises(OscillatorError):
+        osc.band_overlap_pct(band, (3.8 * GHZ, 4.3 * GHZ))
+
+
+def test_overlaps_of_a_band_table():
+    print("reading", CASES / "oscillator_bands.txt")
+    table = osc.read_band_table(CASES / "oscillator_bands.txt")
+    overlaps = osc.adjacent_overlaps_pct(table["f_low_hz"], table["f_high_hz"])
+    assert overlaps == pytest.approx([50.0, 80.0, 60.0])
+    assert osc.worst(overlaps) == pytest.approx(50.0)
+
+
+def test_overlaps_need_matching_lists():
+    with pytest.raises(OscillatorError, match="same length"):
+        osc.adjacent_overlaps_pct([5 * GHZ, 4 * GHZ], [6 * GHZ])
+
+
+def test_worst_picks_the_lowest_in_both_orders():
+    assert osc.worst([30.0, 25.0]) == 25.0
+    assert osc.worst([25.0, 30.0]) == 25.0
+
+
+def test_worst_picks_the_highest_in_both_orders():
+    assert osc.worst([3.0, 7.0], lowest=False) == 7.0
+    assert osc.worst([7.0, 3.0], lowest=False) == 7.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], None, "abc"])
+def test_worst_refuses_missing_or_garbled_values(values):
+    with pytest.raises(OscillatorError):
+        osc.worst(values)
+
+
+def test_band_steps_of_a_band_table():
+    table = osc.read_band_table(CASES / "oscillator_bands.txt")
+    steps = osc.band_steps_pct(table["f_mid_hz"])
+    assert steps == pytest.approx([100 * (6.4 / 6.0 - 1), 100 * (6.0 / 5.8 - 1), 100 * (5.8 / 5.5 - 1)])
+    assert osc.worst(steps, lowest=False) == pytest.approx(100 * (6.4 / 6.0 - 1))
+
+
+def test_band_steps_refuse_a_single_band():
+    with pytest.raises(OscillatorError):
+        osc.band_steps_pct([4 * GHZ])
+
+
+def test_falls_strictly():
+    assert osc.falls_strictly([5.0, 4.0, 3.0])
+    assert not osc.falls_strictly([5.0, 5.0, 3.0])
+    assert not osc.falls_strictly([3.0, 4.0, 5.0])
+    with pytest.raises(OscillatorError):
+        osc.falls_strictly([4.0])
+
+
+# Gain and interpolation
+
+def test_kvco_of_two_points_in_both_orders():
+    print("200 MHz over 0.1 V is 2 GHz/V")
+    assert osc.kvco(0.3, 3.9 * GHZ, 0.4, 4.1 * GHZ) == pytest.approx(2 * GHZ)
+    assert osc.kvco(0.4, 4.1 * GHZ, 0.3, 3.9 * GHZ) == pytest.approx(2 * GHZ)
+    assert osc.kvco(0.3, 4.1 * GHZ, 0.4, 3.9 * GHZ) == pytest.approx(-2 * GHZ)
+
+
+def test_kvco_needs_two_voltages():
+    with pytest.raises(OscillatorError):
+        osc.kvco(0.35, 4 * GHZ, 0.35, 4.1 * GHZ)
+
+
+def test_interpolate_on_a_line():
+    assert osc.interpolate(0.2, 3.8 * GHZ, 0.5, 4.4 * GHZ, 4.0 * GHZ) == pytest.approx(0.3)
+    with pytest.raises(OscillatorError, match="no slope"):
+        osc.interpolate(0.2, 4 * GHZ, 0.5, 4 * GHZ, 4.1 * GHZ)
+
+
+def test_estimate_inside_and_beyond_the_points():
+    points = [(0.5, 4.3 * GHZ), (0.2, 3.8 * GHZ), (0.35, 4.0 * GHZ)]
+    assert osc.estimate_vctrl(points, 4.15 * GHZ) == pytest.approx(0.425)
+    assert osc.estimate_vctrl(points, 3.7 * GHZ) == pytest.approx(0.125)
+    assert osc.estimate_vctrl(points, 4.45 * GHZ) == pytest.approx(0.575)
+
+
+def test_nearest_bands_in_order():
+    table = [5.0 * GHZ, 4.2 * GHZ, 3.9 * GHZ, 3.5 * GHZ]
+    assert osc.nearest_bands(table, 4.0 * GHZ, 2) == [2, 1]
+    assert osc.nearest_bands(table[::-1], 4.0 * GHZ, 2) == [1, 2]
+    with pytest.raises(OscillatorError):
+        osc.nearest_bands(table, 4.0 * GHZ, 5)
+
+
+def test_window_margin_is_negative_outside():
+    assert osc.window_margin(0.3) == pytest.approx(0.1)
+    assert osc.window_margin(0.45) == pytest.approx(0.05)
+    assert osc.window_margin(0.55) == pytest.approx(-0.05)
+    assert osc.window_margin(0.15) == pytest.approx(-0.05)
+
+
+# Control voltage search
+
+def test_find_vctrl_on_a_made_up_ring():
+    print("band 4 of the made-up ring reaches 4 GHz at 0.35 V")
+    vctrl = osc.find_vctrl(4, 4 * GHZ, frequency=linear_ring)
+    assert vctrl == pytest.approx(0.35, abs=1e-3)
+
+
+def test_find_vctrl_on_a_curved_tuning_law():
+    def curved(band, vctrl):
+        return 3.6 * GHZ * math.exp(0.5 * (vctrl - 0.2) ** 1.5)
+
+    exact = 0.2 + (2 * math.log(4 / 3.6)) ** (2 / 3)
+    assert osc.find_vctrl(0, 4 * GHZ, frequency=curved) == pytest.approx(exact, abs=1e-3)
+
+
+def test_find_vctrl_extrapolates_out_of_reach():
+    print("band 0 of the made-up ring needs 4 GHz below 0 V")
+    vctrl = osc.find_vctrl(0, 4 * GHZ, frequency=linear_ring)
+    assert vctrl < 0.2
+    assert osc.window_margin(vctrl) < 0
+
+
+def test_secant_search_stops_after_its_steps():
+    def curved(vctrl):
+        return 3.6 * GHZ * math.exp(2 * (vctrl - 0.2))
+
+    with pytest.raises(OscillatorError, match="after 1 steps"):
+        osc.secant_search(curved, 4 * GHZ, [(0.2, curved(0.2)), (0.25, curved(0.25))], steps=1)
+
+
+# Band table files
+
+def test_band_table_round_trip(tmp_path):
+    path = tmp_path / "bands.txt"
+    osc.write_band_table(path, [3e9, 2.8e9], [3.2e9, 3.0e9], [3.4e9, 3.2e9])
+    table = osc.read_band_table(path)
+    assert list(table["band"]) == [0, 1]
+    assert table["f_mid_hz"] == pytest.approx([3.2e9, 3.0e9])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("oscillator_missing.txt", "no band table"),
+    ("oscillator_empty.txt", "first line"),
+    ("oscillator_no_header.txt", "first line"),
+    ("oscillator_garbled.txt", "garbled"),
+    ("oscillator_short_row.txt", "garbled|numbers"),
+])
+def test_band_table_refuses_bad_files(name, message):
+    print("reading", name)
+    with pytest.raises(OscillatorError, match=message):
+        osc.read_band_table(CASES / name)
+
+
+# Deck text
+
+def test_ring_deck_sets_band_vctrl_and_overrides(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    deck = osc.ring_deck(11, 0.3276, 6e-9, "wave.txt", temp=125, vdd=0.735)
+    print(deck.splitlines()[0])
+    assert deck.index("header.spice") < deck.index("cells.spice") < deck.index(".temp 125")
+    assert ".param vdd=0.735" in deck
+    for line in ("Vb4 band4 0 {0*vdd}", "Vb3 band3 0 {1*vdd}", "Vb2 band2 0 {0*vdd}",
+                 "Vb1 band1 0 {1*vdd}", "Vb0 band0 0 {1*vdd}", "Vc vctrl 0 0.327600"):
+        assert line in deck
+    assert "wrdata wave.txt v(p1) v(n1)" in deck
+
+
+def test_ring_deck_keeps_the_corner_without_overrides(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    deck = osc.ring_deck(0, 0.35, 6e-9, "wave.txt")
+    assert ".temp" not in deck and ".param vdd" not in deck

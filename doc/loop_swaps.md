@@ -1,0 +1,40 @@
+# Closing the loop block by block
+
+The loop was first closed at the typical corner with behavioural blocks, and the blocks were then
+replaced by their transistor versions, with the loop run again after each swap. The behavioural
+blocks and the script that runs them are in `dev/behavioural/`. They serve development only and
+are never part of the product or of CI. Each run is `benches/loop.py` at tt, driven by
+`dev/behavioural/run_loop.py RUN_FOLDER BLOCKS`, which places the named behavioural blocks ahead of
+the transistor netlist (ngspice keeps the first definition of a subcircuit). Every figure below
+comes from these development runs on the schematic, not from CI.
+
+| Behavioural blocks | locked | settle_cycles | static_error_ps | Slope at the sampler (mV/ps) |
+|---|---|---|---|---|
+| ring, sspd, refbuf, bias, divider, pfd, dzpump, outbuf | 1 | 4 | 5.1 | 10.0 |
+| ring, sspd, bias, divider, pfd, dzpump, outbuf | no result | | | |
+| ring, bias, divider, pfd, dzpump, outbuf | 1 | 5 | 4.1 | 16.4 |
+| bias, divider, pfd, dzpump, outbuf | 1 | 23 | 6.3 | 11.7 |
+| none (every block on transistors) | 1 | 25 | 7.4 | 10.2 |
+
+## Notes on the swaps
+
+With every block behavioural, the static error is the 5 ps lag of the ideal track-and-hold (100 Ω
+into 50 fF). The loop settles in 4 cycles, as the plan's 12.8 MHz bandwidth predicts.
+
+The transistor reference buffer with the behavioural detector stopped with "timestep too small" at
+1 ns, at the loop filter's preset source. The ideal switch and transmission line of the
+behavioural detector do not solve beside the buffer's sharp edges. That step was skipped, and the
+detector was swapped in together with the buffer.
+
+With the transistor detector and buffer on the behavioural ring, the loop settles in 5 cycles and
+the static error is 4.1 ps. The behavioural ring's steeper slope (16.4 mV/ps) raises the loop gain.
+
+With the transistor ring, settling takes 23 to 25 cycles. The ring in the loop runs about 0.08%
+slower than in the oscillator bench at the same band and vctrl, so the error first grows from 40 to
+45 ps and the loop then slews vctrl by about 6 mV through the R1-C1 integrator, whose time constant
+is 25 reference cycles. The static error then matches the detector's own zero-charge phase
+(-7.2 ps at tt in `sspd_tb`).
+
+The whole transistor loop needs `.options rshunt=1e9` for its operating point. Without it ngspice
+fails every homotopy, with no single block at fault. The 1 GΩ shunts leak at most 0.7 nA, which is
+negligible against the pumps and gives a 10 ms time constant on C1.

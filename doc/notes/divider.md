@@ -1,0 +1,42 @@
+# Divider
+
+The divider turns ring phase 2 into CMOS clocks at a sixteenth and a quarter of the oscillator frequency. A differential pair (Nin1, Nin2, 4 fins each) with a PMOS mirror load converts the CML input to a single-ended swing, and two inverters square it into the first stage clock. Four TSPC toggle stages follow (divider_tspc, nine transistors each, output fed back to its input). An inverter between stages isolates each stage's dynamic output from the next clock load. div4_clk is taken after the second stage and div_clk after the fourth, both through inverter buffers.
+
+The tail device has its gate on en, so en low turns the converter off, and a 1-fin PMOS holds the converter output high. The first stage then sees a static clock and the chain stops. The TSPC stages take current only when they switch.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.7 V supply and ground |
+| vp, vn | input | ring phase 2, CML, common mode 0.45 to 0.6 V, 0.15 to 0.3 V peak-to-peak a side |
+| en | input | CMOS, low stops the divider |
+| div_clk | output | CMOS, input divided by 16 (250 MHz in lock), to the PFD |
+| div4_clk | output | CMOS, input divided by 4 (1 GHz in lock), to the logic |
+
+The load on each ring phase is the gate of a 4-fin NMOS, well under the 3 fF allowed.
+
+## Results
+
+From the schematic, with `signoff sim signoff/crissa.toml divider_tb --corner CORNER`. vp and vn are driven by a differential sine through 600 Ω at 0.15 V peak-to-peak a side, once at a common mode of 0.45 V and once at 0.6 V. div_clk drives an inverter the size of a PFD clock input (3 NMOS and 2 PMOS fins) and div4_clk a 2-fin inverter. A frequency passes when every div_clk period holds exactly 16 input cycles and every div4_clk period exactly 4, over 2 div_clk periods after one period of start-up. The tested frequencies are 2, 3, 4, 5, 6, 7, 7.5, 8.5 and 10 GHz, so f_max_ghz cannot read higher than 10.
+
+| Figure | tt | ss | ff | ff devices, 125 °C, 0.665 V |
+|---|---|---|---|---|
+| f_max_ghz | 10 | 10 | 10 | 10 |
+| count_ok_7ghz | 1 | 1 | 1 | 1 |
+| idd_4ghz_ma, at 0.525 V and 0.2 V peak-to-peak | 0.078 | 0.060 | 0.103 | 0.092 |
+| idd_off_ua, en low, same drive | 45.4 | 20.4 | 58.7 | 40.3 |
+
+The last column is the same script run outside signoff with a header for ff devices at 125 °C and 0.665 V, with passives at 0.8. The ss devices at -40 °C have not been run yet.
+
+## Operating point does not converge
+
+The TSPC loops have no unique DC solution, and the operating point fails. The testbench starts from zero with `uic` and ramps the supply and en over 200 ps. The first output edges during the ramp are irregular, so counting starts one div_clk period after 1 ns.
+
+## Waveform ended short of the stop time
+
+With a maximum step of a sixtieth of a cycle the linearized waveform ended up to one step before the requested stop time, and the testbench rejected the run as aborted. The step is now exactly 2 ps up to 5 GHz and 1 ps above, and the stop time is a whole number of picoseconds.
+
+## Current with en low stays at 45 µA
+
+With en low the converter is off, but the supply current only falls from 78 µA to 45 µA at tt. The stopped TSPC stages hold their state on floating nodes, which drift towards mid-supply and leave the following gates partly on. The planned fix is to hold the first clock low and pull each stage output high with a 1-fin PMOS while en is low, so that every node is driven. It has not been made yet. The divider stays on in lock, so this current only matters while the whole helper is powered down.

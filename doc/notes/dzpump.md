@@ -1,0 +1,83 @@
+# Dead-zone pump
+
+The dead-zone pump turns the PFD's up and dn pulses into a current on vctrl, but only for the part of a pulse that is longer than the dead zone. Two NOR gates first keep the difference of the inputs (up_only is up and not dn, dn_only the reverse), so the common reset pulse of the PFD never counts. Each difference then goes to a pass stage (dzpump_pass). There the pulse runs through two inverters into a 36 kΩ resistor that charges the gates of 24 NMOS and 24 PMOS fins, and a NAND3 of the direct pulse, the delayed pulse and en gives the switch drive. The output is low only for the pulse width less the RC delay, which is the dead zone.
+
+The delay comes from an ideal resistor into transistor gate capacitance on purpose. A chain of inverters spreads by 2:1 from ff to ss, and an ideal RC spreads by 2.25:1 because rscale and cscale move together. The resistor alone spreads by 1.5:1 and the gate capacitance hardly moves, which keeps the dead zone within 70 to 150 ps at every corner and crossing.
+
+The pump mirrors the 20 µA from ib in a 4-fin diode. An 8-fin NMOS sinks about 37 µA out of vctrl when dn passes, and an 8-fin PMOS mirror sources about 34 µA into vctrl when up passes (slope of the charge from 200 to 1000 ps at tt). Both use 42 nm length for output resistance. active is the NAND of the two pass signals, buffered, so it is high exactly while a switch is on.
+
+en low turns the NMOS source switches of the mirror off, pulls the PMOS mirror gate to vdd and holds both pass signals inactive. The ib pin then rises towards vdd and the bias output stops, so the pump draws no current. Two off devices in series separate vctrl from each rail.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.7 V supply and ground |
+| up, dn | input | CMOS pulses from the PFD |
+| en | input | CMOS, low turns the pump off |
+| vctrl | output | current into vctrl for up, out of vctrl for dn, compliance 0.2 to 0.5 V |
+| ib | input | 20 µA from the bias block into a diode-connected NMOS at about 0.4 V |
+| active | output | CMOS, high while the pump drives vctrl |
+
+## Pump current
+
+DC runs with up or dn held high and an ideal 20 µA into ib, from the schematic. These were made before the output switches became rvt devices, which lowered the current by about 4%.
+
+| vctrl | up at tt (µA) | dn at tt (µA) | up at ss (µA) | dn at ss (µA) |
+|---|---|---|---|---|
+| 0.2 V | 37.1 | -34.1 | 33.4 | -29.2 |
+| 0.35 V | 36.0 | -38.3 | 30.7 | -36.0 |
+| 0.5 V | 30.8 | -39.0 | 22.1 | -37.2 |
+
+## Results
+
+From the schematic, with `signoff sim signoff/crissa.toml helper_tb --corner CORNER` (PFD, pump and the real bias block). ref and div are PULSE sources through 50 Ω and two inverters, and vctrl is held at 0.35 V through a 0 V ammeter. Charge is per reference cycle, positive into vctrl.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| q_m1000_fc | -33.11 | -28.56 | -35.91 |
+| q_m200_fc | -3.635 | -2.514 | -4.443 |
+| q_m150_fc | -1.771 | -0.818 | -2.461 |
+| q_m100_fc | 0.000 | 0.015 | -0.277 |
+| q_0_fc | 0.000 | 0.015 | 0.000 |
+| q_p100_fc | 0.000 | 0.015 | 0.259 |
+| q_p150_fc | 1.590 | 0.738 | 2.306 |
+| q_p200_fc | 3.328 | 2.211 | 4.236 |
+| q_p1000_fc | 30.84 | 24.86 | 34.90 |
+| dead_zone_up_ps | 105.8 | 125.0 | 94.0 |
+| dead_zone_dn_ps | 104.3 | 125.9 | 94.2 |
+| polarity | 1 | 1 | 1 |
+| active_ok | 1 | 1 | 1 |
+| leak_off_na, en low, into vctrl | -0.003 | 3.49 | -0.004 |
+
+The testbench prints charge at 15 offsets from -1000 to +1000 ps, and the table keeps a few. The dead zone is where the line through the first two pumping offsets reaches zero charge, kept between the last quiet offset and the first pumping one. At ss the 125 ps offset gives only 0.015 fC, so the figure of 125 ps is that lower bound and the true value lies between 125 and 150 ps. The same script was run outside signoff at two crossings of passives against devices. With ss devices at 125 °C and passives at 0.8 the dead zone is 103.1 ps (up) and 104.1 ps (dn). With ff devices at -40 °C and passives at 1.2 it is 125 ps on both sides, again the lower bound, with 0.70 fC at 150 ps. Polarity and active_ok are 1 at both crossings.
+
+Cycles that pump more than 1 fC must raise active and cycles under 0.05 fC must not, and cycles in between hold a runt pulse and are not judged.
+
+## Testbench stalls at a clock breakpoint
+
+The first runs at ±125 ps offset stopped with "timestep too small" exactly at a ref or div breakpoint, with the trouble on the branch of a bare voltage source (pd of the bias block, or the driver supply). These branches carry only gate leakage, and their currents did not converge on the first step after a breakpoint. You must give every source in the testbench a series resistance (0.5 Ω on supplies, 1 kΩ on pd) and use `rshunt=1e12`. The waveforms are also linearized before they are written, because the recovered steps are shorter than the printed precision of the time column.
+
+## Testbench stalls at ff on an internal edge
+
+At ff and -200 ps the run still stopped 30 ps after a reference edge, with the trouble on vdd. Neither a tighter reltol nor the series resistances helped. A maximum step of 1 ps instead of 2 ps lets it finish, so the helper testbench runs at 1 ps.
+
+## Leakage into vctrl at ss
+
+With lvt output switches the pump leaked 9.6 nA into vctrl at ss with en low, and 19 nA with en high and no pulses. The two output switches are now rvt devices.
+
+## Dead zone from an inverter chain missed 70 ps at ff
+
+The first pass stage delayed the pulse with 18 minimum inverters. The dead zone was 97 ps at tt, 140 ps at ss and 69 to 72 ps at ff, which misses the 70 ps limit. The inverter chain was replaced by the resistor into gate capacitance described above.
+
+## Enable switch starved the bias diode
+
+An NMOS switch between ib and the diode had only about 0.3 V of gate drive, so with an ideal 20 µA source the ib node rose to 3.7 V and the pump gave 16 µA. The switches now sit in the sources of the diode and of every mirror, sized in the same ratio so that their drops match.
+
+## Operating point does not converge
+
+The DC operating point fails at ff with the long delay paths and the mirrors. Every testbench starts from zero with `uic` and ramps the supply over 200 ps.
+
+## active was high while idle
+
+The first draft buffered the NAND of the two active-low pass signals through one more inverter, so active was high whenever the pump was idle. active is now the NAND itself, followed by two inverters for drive.

@@ -1,0 +1,78 @@
+# Ring oscillator
+
+The ring is three fully differential CML stages in a loop, each stage inverting. Every stage has 1.1 kΩ resistor loads to vdd, an NMOS signal pair and a cross-coupled NMOS pair on the same loads, and a single NMOS tail under each pair. A stage carries about 0.35 mA at tt. Phase 1 (p1/n1) drives the sampling detector and the output buffer, and phase 2 (p2/n2) drives the divider. The frequency rises with vctrl, and the band code sets the coarse range with switched capacitors on every ring node.
+
+The fine tuning steers a constant total current between the signal pair and the cross-coupled pair of each stage. The cross-coupled pair works in weak inversion, so its negative conductance grows with its current and raises the effective load resistance, which lowers the frequency. The sum of the two tail currents, and with it the swing I·R, stays nearly constant over the window. Higher vctrl moves current from the cross-coupled pair to the signal pair and raises the frequency.
+
+The two tail gate voltages (vbs for the signal pairs, vbx for the cross-coupled pairs) are made once, in a steering circuit shared by the three stages. An NMOS pair compares vctrl with 0.6·vdd and a PMOS pair compares it with 0.4·vdd, both taps from one ideal divider. Each pair has 60 kΩ in its vctrl leg. The share that falls with vctrl flows into the diode Ndx (vbx), and the share that rises flows, with a fixed 30 µA, into the diode Nds (vbs). Each tail is a 10:1 copy of its diode. Because the two pairs work in different parts of the window, their sum is close to linear from 0.2 to 0.5 V.
+
+## Changes from the published ring
+
+The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V. The following changes were made to carry it to ASAP7 at 0.7 V.
+
+| Change | Reason |
+|---|---|
+| Resistor loads in place of active loads | The linearised model of the study (ω0 = √3/(RC)) then holds with an ideal R that the bias tracks. With resistor loads the stage delay hardly depends on the tail current, so the tail current alone cannot tune the ring. |
+| Fine tuning by steering the tail current between the signal pair and a cross-coupled pair | Steering changes the effective load resistance at a nearly constant swing. Only about 30 µA of the 0.35 mA stage current is steered, which gives the 14% fine span without latching the stage. |
+| One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 213 mV and the signal pair at least 134 mV of drain-source voltage (ring_tb). |
+| Two degenerated steering pairs against 0.6·vdd and 0.4·vdd | A single pair against vdd/2 either lost its tail headroom at one end of the window or steered as tanh, with Kvco at mid vctrl over twice its average. |
+| Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt at l=42n, which puts them in weak inversion for a small-signal gain near 3. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts (6:60 and 1:10), with nmos_slvt diodes and tails so that vbx stays low enough for the PMOS steering pair. Every device in the signal path and the mirrors uses l=42n against flicker noise, because the node capacitance is set by the ideal capacitors and not by the devices. |
+| 32 bands of binary-weighted switched capacitors | The passive spread alone moves 1/(RC) by 0.69 to 1.56 over the corners, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six nodes through an nmos_lvt switch of 3 fins a unit. |
+| 500 kΩ from each switch node to vdd | A floating switch node drifted as the off switch rectified the swing, and the period moved by 0.2% over 14 ns. |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 0.7 V supply and ground |
+| vctrl | input | control voltage, window 0.2 to 0.5 V, mid value vdd/2, gates only |
+| band4 to band0 | input | band code, CMOS levels, band 0 fastest and band 31 slowest |
+| ib | input | 20 µA from the bias block, sunk in the 8-fin diode Nib |
+| p1, n1 | output | phase 1, to the sampling detector and the output buffer |
+| p2, n2 | output | phase 2, to the divider |
+| p3, n3 | output | phase 3, unloaded |
+
+## Interface
+
+| Quantity | Value |
+|---|---|
+| Bias current drawn from ib | 20 µA |
+| Loads the ring is designed for | phase 1: 3 fF (sampler) plus 6 fF (output buffer) a side; phase 2: 3 fF (divider) a side |
+| Output common mode | 0.51 V at tt, 0.46 V at ss, 0.57 V at ff (ring_tb, band 11) |
+| Single-ended swing | 194 mV at tt, 195 mV at ss, 171 mV at ff (ring_tb, band 11) |
+| Supply current | 1.09 mA at tt, ring and steering circuit |
+| Band pin load | about 0.05 fF a fin of switch gate, 18·2^k fins on bit k (14 fF on band4) |
+| vctrl load | gates of 4 NMOS and 8 PMOS fins, under 1 fF |
+
+The ring is symmetric, so a noiseless transient never starts from the DC operating point. Every bench sets `.ic` on phase 1, with v(p1) 0.1 V and v(n1) 0.25 V below vdd.
+
+## Results
+
+The figures below come from the schematic. The oscillator bench loads the ring with the real sampler on phase 1 (tracking, pump off), the output buffer on phase 1 into 20 fF a side and the divider on phase 2, all fed from the bias block. Each column was made with `signoff sim signoff/crissa.toml osc --corner CORNER`.
+
+| Figure | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| f_low_ghz, band 31 at vctrl 0.2 V | 2.089 | SS_FLOW | FF_FLOW | at most 3.5 |
+| f_high_ghz, band 0 at vctrl 0.5 V | 7.771 | SS_FHIGH | FF_FHIGH | at least 4.5 |
+| overlap_pct, least of the 31 adjacent pairs | 61.7 | SS_OVL | FF_OVL | at least 25 |
+| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | SS_KVCO | FF_KVCO | 1.9 ± 25% (plan) |
+| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.66 | SS_STEP | FF_STEP | about 7 (plan) |
+| band_monotonic | 1 | SS_MONO | FF_MONO | 1 |
+| band_4ghz, band nearest 4 GHz at 0.35 V | 12 | SS_BAND | FF_BAND | |
+| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.761, 4.058, 4.402 | SS_FV | FF_FV | |
+| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 212, 186 | SS_SW | FF_SW | 150 to 300 |
+| drift_margin_mv | -202 | SS_DRIFT | FF_DRIFT | at least 0 |
+
+The fine span at the band nearest 4 GHz is 15.8% of its mid frequency at tt. The steered current tunes the ring as intended: more signal-pair current gives a higher frequency at a slightly smaller swing, because the cross-coupled pair no longer adds its gain.
+
+The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench takes about 12 minutes at tt on one core.
+
+### Drift over temperature and supply
+
+The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. The slower of the two bands holds 4.0 GHz inside the window in every case at tt. The attempts are recorded in the design notes.
+
+## Block testbench
+
+benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in for the loads (40 fins and 9 fF a side on phase 1, 20 fins and 3 fF a side on phase 2) and the bias block on ib. Run it with `signoff sim signoff/crissa.toml ring_tb --corner CORNER`. All figures are from the schematic.
+
+RINGTB
