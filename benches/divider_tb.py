@@ -110,6 +110,7 @@ def main():
     print(f"count_ok_7ghz = {int(f_max >= 7.0)}")
     print(f"idd_4ghz_ma = {on * 1e3:.4f}")
     print(f"idd_off_ua = {off * 1e6:.3f}")
+    spice.print_minutes()
 
 
 if __name__ == "__main__":

@@ -138,6 +138,7 @@ def main():
     every_raised = np.concatenate([r for _, r in results])
     print(f"active_ok = {int(helper.active_matches(every_charge, every_raised, QUIET_FC, PUMPING_FC))}")
     print(f"leak_off_na = {leak * 1e9:.4f}")
+    spice.print_minutes()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 # Whole-loop bench
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +32,7 @@ def deck(corner, band, vctrl, delay, stop, probes, name):
     """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
     bits = [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
-    start = ".ic v(xdut.p1)={vdd-0.1} v(xdut.n1)={vdd-0.25}"
+    start = ".ic v(xdut.p1)={vdd-0.1} v(xdut.n1)={vdd-0.25} v(xdut.xrefbuf.second)=0"
     saved = " ".join(probes)
     return f"""crissa loop at {corner['name']}
 {spice.includes()}.include "{ROOT}/analog/crissa.sp"
@@ -61,7 +60,9 @@ Cdiv4 div4_clk 0 1f
 Cactive active 0 1f
 Cphase_ok phase_ok 0 1f
 
-* Preset vctrl on both filter nodes and kick the ring
+* Preset vctrl on both filter nodes, kick the ring, and set the reference buffer's latch low
+* The buffer's hysteresis makes it bistable at the operating point, and a reference that has been
+* running and now sits low leaves it low.
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.xfilter.zero)={vctrl:.6f}
 {start}
 
@@ -134,7 +135,6 @@ def first_edge_shift(waves, level):
 
 
 def main():
-    began = time.monotonic()
     corner = spice.corner()
     level = corner["vdd"] / 2
 
@@ -180,7 +180,7 @@ def main():
     slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent)
     print(f"sampler_slope_mv_per_ps = {abs(slope) * 1e-9:.3f}")
     print(f"final_vctrl_v = {waves['vctrl'][-1]:.4f}")
-    print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
+    spice.print_minutes()
 
 
 if __name__ == "__main__":

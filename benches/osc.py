@@ -92,6 +92,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spice.print_minutes()
 
 
 if __name__ == "__main__":

@@ -221,6 +221,7 @@ def main():
 
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    spice.print_minutes()
 
 
 if __name__ == "__main__":

@@ -3,9 +3,13 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
+
+
+STARTED = time.monotonic()
 
 
 class SimulationError(RuntimeError):
@@ -90,3 +94,8 @@ def read_wrdata(path, stop=None):
     if stop is not None and time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{path}: the run stopped at {time[-1]:.4g} s, before {stop:.4g} s")
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def print_minutes():
+    """Print the bench's wall time so far as a figure."""
+    print(f"bench_minutes = {(time.monotonic() - STARTED) / 60:.2f}")

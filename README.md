@@ -34,12 +34,47 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic or the model.
-Nothing is drawn on ASAP7, so no figure comes from an extracted layout.
+Every figure comes from the schematic in ngspice; none comes from the model, which is not built
+yet, and none from an extracted layout, because nothing is drawn on ASAP7. The loop figures were
+made by `signoff sim signoff/crissa.toml loop --corner CORNER` (at tt this is `make main`), and
+the oscillator figures by `signoff sim signoff/crissa.toml osc --corner CORNER`. CI runs the same
+benches in `signoff run signoff/crissa.toml`.
 
-| Figure | Value | Limit | Run | Source |
+### Whole transistor loop
+
+From a preset band and vctrl with a 40 ps phase error, helper PFD and pump off, 120 reference
+cycles.
+
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Loop locked at tt | not run yet | 1 | `make main` | schematic |
+| Locked (`locked`) | 1 | SS_LOCKED | 1 | 1 |
+| Settling (`settle_cycles`, reference cycles) | 25 | SS_SETTLE | 22 | at most 40 |
+| Static phase error (`static_error_ps`) | 7.4 ps | SS_STATIC | 6.9 ps | at most 15 ps |
+| Power (`power_mw`) | 2.60 mW | SS_POWER | 3.00 mW | at most 12.5 mW at tt |
+| Output swing, differential peak-to-peak (`out_swing_mv`) | 631 mV | SS_SWING | 556 mV | at least 300 mV |
+| Slope at the sampler (`sampler_slope_mv_per_ps`) | 10.2 mV/ps | SS_SLOPE | 9.7 mV/ps | at least 8 mV/ps |
+| Preset band and vctrl | 12, 0.322 V | SS_PRESET | 24, 0.341 V | |
+
+The power covers every analog block with the helper's PFD and pump off; the logic is not built
+yet and is not included.
+
+### Oscillator
+
+The ring with its real loads (sampler, output buffer, divider), from the oscillator bench.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest band at vctrl 0.2 V (`f_low_ghz`) | 2.09 GHz | 1.55 GHz | 3.09 GHz | at most 3.5 GHz |
+| Highest band at vctrl 0.5 V (`f_high_ghz`) | 7.77 GHz | 5.76 GHz | 11.0 GHz | at least 4.5 GHz |
+| Least overlap of adjacent bands (`overlap_pct`) | 61.7% | 55.6% | 66.2% | at least 25% |
+| Kvco at the band nearest 4 GHz (`kvco_ghz_per_v`) | 2.09 GHz/V | 2.11 GHz/V | 1.80 GHz/V | |
+| Drift margin over temperature and supply (`drift_margin_mv`) | -202 mV | -16 mV | -460 mV | at least 0 mV (not met) |
+
+Rows that are not met, and parts that are not built yet (the logic, the phase-domain model with
+its bandwidth, phase margin, cold start and jitter, the mismatch, spur and tone benches, the
+OpenROAD flow and the planted faults), are listed in `signoff/pending`. The design review's
+findings and the runs that cover them are in `doc/design_review.rst`, and each block's design notes
+are in `doc/notes/`.
 
 ## Using it
 

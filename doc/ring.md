@@ -14,7 +14,7 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 |---|---|
 | Resistor loads in place of active loads | The linearised model of the study (ω0 = √3/(RC)) then holds with an ideal R that the bias tracks. With resistor loads the stage delay hardly depends on the tail current, so the tail current alone cannot tune the ring. |
 | Fine tuning by steering the tail current between the signal pair and a cross-coupled pair | Steering changes the effective load resistance at a nearly constant swing. Only about 30 µA of the 0.35 mA stage current is steered, which gives the 14% fine span without latching the stage. |
-| One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 213 mV and the signal pair at least 134 mV of drain-source voltage (ring_tb). |
+| One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 201 mV and the signal pair at least 133 mV of drain-source voltage (ring_tb). |
 | Two degenerated steering pairs against 0.6·vdd and 0.4·vdd | A single pair against vdd/2 either lost its tail headroom at one end of the window or steered as tanh, with Kvco at mid vctrl over twice its average. |
 | Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt at l=42n, which puts them in weak inversion for a small-signal gain near 3. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts (6:60 and 1:10), with nmos_slvt diodes and tails so that vbx stays low enough for the PMOS steering pair. Every device in the signal path and the mirrors uses l=42n against flicker noise, because the node capacitance is set by the ideal capacitors and not by the devices. |
 | 32 bands of binary-weighted switched capacitors | The passive spread alone moves 1/(RC) by 0.69 to 1.56 over the corners, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six nodes through an nmos_lvt switch of 3 fins a unit. |
@@ -38,9 +38,9 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 |---|---|
 | Bias current drawn from ib | 20 µA |
 | Loads the ring is designed for | phase 1: 3 fF (sampler) plus 6 fF (output buffer) a side; phase 2: 3 fF (divider) a side |
-| Output common mode | 0.51 V at tt, 0.46 V at ss, 0.57 V at ff (ring_tb, band 11) |
-| Single-ended swing | 194 mV at tt, 195 mV at ss, 171 mV at ff (ring_tb, band 11) |
-| Supply current | 1.09 mA at tt, ring and steering circuit |
+| Output common mode | 0.51 V at tt, 0.45 V at ss, 0.57 V at ff (ring_tb, band 11) |
+| Single-ended swing | 201 mV at tt, 203 mV at ss, 178 mV at ff (ring_tb, band 11) |
+| Supply current | 1.13 mA at tt, ring and steering circuit |
 | Band pin load | about 0.05 fF a fin of switch gate, 18·2^k fins on bit k (14 fF on band4) |
 | vctrl load | gates of 4 NMOS and 8 PMOS fins, under 1 fF |
 
@@ -52,27 +52,45 @@ The figures below come from the schematic. The oscillator bench loads the ring w
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| f_low_ghz, band 31 at vctrl 0.2 V | 2.089 | SS_FLOW | FF_FLOW | at most 3.5 |
-| f_high_ghz, band 0 at vctrl 0.5 V | 7.771 | SS_FHIGH | FF_FHIGH | at least 4.5 |
-| overlap_pct, least of the 31 adjacent pairs | 61.7 | SS_OVL | FF_OVL | at least 25 |
-| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | SS_KVCO | FF_KVCO | 1.9 ± 25% (plan) |
-| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.66 | SS_STEP | FF_STEP | about 7 (plan) |
-| band_monotonic | 1 | SS_MONO | FF_MONO | 1 |
-| band_4ghz, band nearest 4 GHz at 0.35 V | 12 | SS_BAND | FF_BAND | |
-| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.761, 4.058, 4.402 | SS_FV | FF_FV | |
-| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 212, 186 | SS_SW | FF_SW | 150 to 300 |
-| drift_margin_mv | -202 | SS_DRIFT | FF_DRIFT | at least 0 |
+| f_low_ghz, band 31 at vctrl 0.2 V | 2.089 | 1.546 | 3.092 | at most 3.5 |
+| f_high_ghz, band 0 at vctrl 0.5 V | 7.771 | 5.756 | 11.02 | at least 4.5 |
+| overlap_pct, least of the 31 adjacent pairs | 61.7 | 55.6 | 66.2 | at least 25 |
+| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | 2.11 | 1.80 | 1.9 ± 25% (plan) |
+| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.66 | 5.55 | 5.45 | about 7 (plan) |
+| band_monotonic | 1 | 1 | 1 | 1 |
+| band_4ghz, band nearest 4 GHz at 0.35 V | 12 | 6 | 24 | |
+| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.761, 4.058, 4.402 | 3.759, 3.999, 4.295 | 3.681, 4.015, 4.356 | |
+| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 212, 186 | 216, 185 | 193, 170 | 150 to 300 |
+| drift_margin_mv | -202 | -16 | -460 | at least 0 |
 
 The fine span at the band nearest 4 GHz is 15.8% of its mid frequency at tt. The steered current tunes the ring as intended: more signal-pair current gives a higher frequency at a slightly smaller swing, because the cross-coupled pair no longer adds its gain.
 
-The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench takes about 12 minutes at tt on one core.
+The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench took 12 minutes at tt, 16 minutes at ss and 13 minutes at ff on one core each, with two corners running at once.
 
 ### Drift over temperature and supply
 
-The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. The slower of the two bands holds 4.0 GHz inside the window in every case at tt. The attempts are recorded in the design notes.
+The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. At tt the slower band (13) needs 0.289 to 0.435 V, but the faster band (12) needs an extrapolated -0.002 V at 125 °C and 0.735 V. At ss band 7 needs 0.516 V at -40 °C and 0.735 V. At ff, whose own temperature is -40 °C, band 24 needs 0.196 V at 125 °C and 0.665 V and an extrapolated -0.260 V at 125 °C and 0.735 V. The attempts are recorded in the design notes.
 
 ## Block testbench
 
 benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in for the loads (40 fins and 9 fF a side on phase 1, 20 fins and 3 fF a side on phase 2) and the bias block on ib. Run it with `signoff sim signoff/crissa.toml ring_tb --corner CORNER`. All figures are from the schematic.
 
-RINGTB
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| freq_ghz | 3.959 | 2.920 | 5.783 |
+| swing_mv, phase 1 single-ended | 201 | 203 | 178 |
+| cm_v, phase 1 common mode | 0.507 | 0.446 | 0.570 |
+| idd_ma, ring and steering circuit | 1.13 | 1.06 | 1.21 |
+| tail_vds_min_mv, signal tail of stage 1 | 254 | 201 | 317 |
+| pair_vds_min_mv, signal pair of stage 1 | 128 | 133 | 135 |
+
+The same bench was run once at the crossings with `--at`. The ring oscillates in every case.
+
+| Crossing | freq_ghz | swing_mv | cm_v | idd_ma |
+|---|---|---|---|---|
+| ss at -40 °C | 2.787 | 155 | 0.518 | 0.72 |
+| ff at 125 °C and 0.665 V | 6.026 | 213 | 0.436 | 1.66 |
+| ss with passives at 0.8 | 5.915 | 144 | 0.472 | 1.41 |
+| ff with passives at 1.2 | 2.730 | 157 | 0.591 | 0.71 |
+
+Note that the swing falls to 144 mV with ss devices and low passives, and the common mode to 0.436 V at ff, 125 °C and 0.665 V. Both are slightly outside the interface ranges (0.15 to 0.3 V swing, 0.45 to 0.6 V common mode), so the sampler and output buffer must accept them.
