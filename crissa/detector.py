@@ -2,26 +2,10 @@
 
 import numpy as np
 
-from crissa.measure import MeasurementError, crossings
+from crissa.measure import MeasurementError, crossings, series
 
 # Half width of the line fitted through a zero crossing
 SLOPE_WINDOW = 2e-12
-
-
-def _series(time, *signals):
-    time = np.asarray(time, float)
-    signals = [np.asarray(signal, float) for signal in signals]
-    if time.ndim != 1 or time.size < 2:
-        raise MeasurementError(f"time must be a flat array of two or more points, not shape {time.shape}")
-    for signal in signals:
-        if signal.shape != time.shape:
-            raise MeasurementError(f"a signal of shape {signal.shape} does not match time of shape {time.shape}")
-    for array in (time, *signals):
-        if not np.all(np.isfinite(array)):
-            raise MeasurementError("the waveform holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    return (time, *signals)
 
 
 def _points(x, y, least):
@@ -41,7 +25,7 @@ def _points(x, y, least):
 
 def charges(time, current, edges):
     """Charge (C) of current (A) between each pair of consecutive edges (s)."""
-    time, current = _series(time, current)
+    time, current = series(time, current)
     edges = np.asarray(edges, float)
     if edges.ndim != 1 or edges.size < 2:
         raise MeasurementError("a charge needs at least two edges")
@@ -58,7 +42,7 @@ def charges(time, current, edges):
 
 def sample_at(time, signal, moments):
     """Values (V) of signal at each of moments (s), by linear interpolation."""
-    time, signal = _series(time, signal)
+    time, signal = series(time, signal)
     moments = np.atleast_1d(np.asarray(moments, float))
     if moments.size == 0 or np.any(moments < time[0]) or np.any(moments > time[-1]):
         raise MeasurementError("a sampling moment lies outside the record")
@@ -115,7 +99,7 @@ def zero_of_line(x, y):
 
 def slope_at_rise(time, signal, after):
     """Slope (V/s) of signal at its first rising zero crossing after the time after (s)."""
-    time, signal = _series(time, signal)
+    time, signal = series(time, signal)
     rising = crossings(time, signal, 0.0, "rise")
     rising = rising[rising > after]
     if rising.size == 0:
@@ -131,7 +115,7 @@ def slope_at_rise(time, signal, after):
 
 def delay(time, first, second, after):
     """Time (s) from the first rising zero crossing of first after the time after to the next one of second."""
-    time, first, second = _series(time, first, second)
+    time, first, second = series(time, first, second)
     start = crossings(time, first, 0.0, "rise")
     start = start[start > after]
     if start.size == 0:
@@ -145,7 +129,7 @@ def delay(time, first, second, after):
 
 def pulse_widths(time, signal, level):
     """Widths (s) of the complete high pulses of a logic signal at level (V)."""
-    time, signal = _series(time, signal)
+    time, signal = series(time, signal)
     rises = crossings(time, signal, level, "rise")
     falls = crossings(time, signal, level, "fall")
     widths = []

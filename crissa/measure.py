@@ -14,7 +14,7 @@ CYCLE_SAMPLES = 20
 SLOPE_WINDOW = 3e-12
 
 
-def _series(time, *signals):
+def series(time, *signals):
     time = np.asarray(time, float)
     signals = [np.asarray(signal, float) for signal in signals]
     if time.ndim != 1 or time.size < 2:
@@ -68,7 +68,7 @@ def crossings(time, signal, level=0.0, edge="rise"):
     """Times (s) at which signal crosses level (V), by linear interpolation. edge is rise, fall or both."""
     if edge not in ("rise", "fall", "both"):
         raise MeasurementError(f"edge must be rise, fall or both, not {edge!r}")
-    time, signal = _series(time, np.asarray(signal, float) - level)
+    time, signal = series(time, np.asarray(signal, float) - level)
     below, above = signal[:-1] < 0, signal[1:] >= 0
     rising = np.nonzero(below & above)[0]
     falling = np.nonzero(~below & ~above)[0]
@@ -93,7 +93,7 @@ def phase_errors(time, clock, p1, n1, clock_level, period):
     crossing of p1 - n1, wrapped into (-period/2, period/2] with period the oscillator's period (s).
     A positive error means the ring crosses after the clock (oscillator late).
     """
-    time, clock, p1, n1 = _series(time, clock, p1, n1)
+    time, clock, p1, n1 = series(time, clock, p1, n1)
     if not period > 0:
         raise MeasurementError(f"the oscillator period must be positive, not {period}")
 
@@ -156,7 +156,7 @@ def mean_power(time, current, vdd, start, stop):
     current (A) is the current drawn from the supply. ngspice gives i(vdd) negative for a source
     that delivers current, so pass -i(vdd).
     """
-    time, current = _series(time, current)
+    time, current = series(time, current)
     if not (np.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"the supply must be a positive voltage, not {vdd}")
     _window(time, start, stop)
@@ -176,7 +176,7 @@ def mean_power(time, current, vdd, start, stop):
 
 def swing_pp(time, positive, negative, start, stop, period):
     """Smallest differential peak-to-peak (V) of positive - negative over the whole periods (s) from start."""
-    time, positive, negative = _series(time, positive, negative)
+    time, positive, negative = series(time, positive, negative)
     if not period > 0:
         raise MeasurementError(f"the period must be positive, not {period}")
     _window(time, start, stop)
@@ -204,7 +204,7 @@ def slope_at_crossings(time, signal, times):
 
     Each slope is a least-squares line through the samples within SLOPE_WINDOW of the crossing.
     """
-    time, signal = _series(time, signal)
+    time, signal = series(time, signal)
     times = np.atleast_1d(np.asarray(times, float))
     if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
         raise MeasurementError("the slope needs one or more finite times")

@@ -277,6 +277,15 @@ Rk5 out_n 0 1meg
 Rk6 div_clk 0 1meg
 Rk7 div4_clk 0 1meg
 
+* wire load of the top-level phase nets, as in the top netlist
+* A ring node carries only tens of fF, so these 0.15 fF each move the frequency by about 0.3%.
+Cw_p1 p1 0 {{cwire}}
+Cw_n1 n1 0 {{cwire}}
+Cw_p2 p2 0 {{cwire}}
+Cw_n2 n2 0 {{cwire}}
+Cw_p3 p3 0 {{cwire}}
+Cw_n3 n3 0 {{cwire}}
+
 * start the symmetric ring with a small imbalance
 .ic v(p1)={{vdd-0.1}} v(n1)={{vdd-0.25}}
 

@@ -47,13 +47,14 @@ cycles.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Locked (`locked`) | 1 | SS_LOCKED | 1 | 1 |
-| Settling (`settle_cycles`, reference cycles) | 25 | SS_SETTLE | 22 | at most 40 |
-| Static phase error (`static_error_ps`) | 7.4 ps | SS_STATIC | 6.9 ps | at most 15 ps |
-| Power (`power_mw`) | 2.60 mW | SS_POWER | 3.00 mW | at most 12.5 mW at tt |
-| Output swing, differential peak-to-peak (`out_swing_mv`) | 631 mV | SS_SWING | 556 mV | at least 300 mV |
-| Slope at the sampler (`sampler_slope_mv_per_ps`) | 10.2 mV/ps | SS_SLOPE | 9.7 mV/ps | at least 8 mV/ps |
-| Preset band and vctrl | 12, 0.322 V | SS_PRESET | 24, 0.341 V | |
+| Locked (`locked`) | 1 | 1 | 1 | 1 |
+| Settling (`settle_cycles`, reference cycles) | 5 | 7 | 7 | at most 40 |
+| Static phase error (`static_error_ps`) | 7.6 ps | 9.9 ps | 6.9 ps | at most 15 ps |
+| Power (`power_mw`) | 2.60 mW | 2.20 mW | 3.00 mW | at most 12.5 mW at tt |
+| Output swing, differential peak-to-peak (`out_swing_mv`) | 631 mV | 624 mV | 556 mV | at least 300 mV |
+| Slope at the sampler (`sampler_slope_mv_per_ps`) | 10.2 mV/ps | 8.7 mV/ps | 9.7 mV/ps | at least 8 mV/ps |
+| Preset band and vctrl | 12, 0.327 V | 6, 0.357 V | 24, 0.346 V | |
+| Bench wall time on one core | 15 min | 16 min | 15 min | |
 
 The power covers every analog block with the helper's PFD and pump off; the logic is not built
 yet and is not included.
