@@ -65,11 +65,13 @@ The ring with its real loads (sampler, output buffer, divider), from the oscilla
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest band at vctrl 0.2 V (`f_low_ghz`) | 2.09 GHz | 1.55 GHz | 3.09 GHz | at most 3.5 GHz |
-| Highest band at vctrl 0.5 V (`f_high_ghz`) | 7.77 GHz | 5.76 GHz | 11.0 GHz | at least 4.5 GHz |
-| Least overlap of adjacent bands (`overlap_pct`) | 61.7% | 55.6% | 66.2% | at least 25% |
-| Kvco at the band nearest 4 GHz (`kvco_ghz_per_v`) | 2.09 GHz/V | 2.11 GHz/V | 1.80 GHz/V | |
-| Drift margin over temperature and supply (`drift_margin_mv`) | -202 mV | -16 mV | -460 mV | at least 0 mV (not met) |
+| Lowest band at vctrl 0.2 V (`f_low_ghz`) | 2.09 GHz | 1.54 GHz | 3.09 GHz | at most 3.5 GHz |
+| Highest band at vctrl 0.5 V (`f_high_ghz`) | 7.74 GHz | 5.73 GHz | 11.0 GHz | at least 4.5 GHz |
+| Least overlap of adjacent bands (`overlap_pct`) | 61.8% | 55.7% | 66.3% | at least 25% |
+| Kvco at the band nearest 4 GHz (`kvco_ghz_per_v`) | 2.09 GHz/V | 2.10 GHz/V | 1.80 GHz/V | |
+| Bands in order, band 0 fastest (`band_monotonic`) | 1 | 1 | 1 | 1 (the project's own row) |
+| Drift margin over temperature and supply (`drift_margin_mv`) | -130 mV | -62 mV | -344 mV | at least 0 mV (the project's own row, not met) |
+| Bench wall time on one core | 16 min | 17 min | 13 min | |
 
 Rows that are not met, and parts that are not built yet (the logic, the phase-domain model with
 its bandwidth, phase margin, cold start and jitter, the mismatch, spur and tone benches, the

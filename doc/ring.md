@@ -48,28 +48,28 @@ The ring is symmetric, so a noiseless transient never starts from the DC operati
 
 ## Results
 
-The figures below come from the schematic. The oscillator bench loads the ring with the real sampler on phase 1 (tracking, pump off), the output buffer on phase 1 into 20 fF a side and the divider on phase 2, all fed from the bias block. Each column was made with `signoff sim signoff/crissa.toml osc --corner CORNER`.
+The figures below come from the schematic. The oscillator bench loads the ring with the real sampler on phase 1 (tracking, pump off), the output buffer on phase 1 into 20 fF a side and the divider on phase 2, all fed from the bias block. Each column was made with `signoff sim signoff/crissa.toml osc --corner CORNER`, with the top netlist's wire load on the six phase nets.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| f_low_ghz, band 31 at vctrl 0.2 V | 2.089 | 1.546 | 3.092 | at most 3.5 |
-| f_high_ghz, band 0 at vctrl 0.5 V | 7.771 | 5.756 | 11.02 | at least 4.5 |
-| overlap_pct, least of the 31 adjacent pairs | 61.7 | 55.6 | 66.2 | at least 25 |
-| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | 2.11 | 1.80 | 1.9 ± 25% (plan) |
-| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.66 | 5.55 | 5.45 | about 7 (plan) |
+| f_low_ghz, band 31 at vctrl 0.2 V | 2.086 | 1.544 | 3.087 | at most 3.5 |
+| f_high_ghz, band 0 at vctrl 0.5 V | 7.737 | 5.733 | 10.96 | at least 4.5 |
+| overlap_pct, least of the 31 adjacent pairs | 61.8 | 55.7 | 66.3 | at least 25 |
+| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | 2.10 | 1.80 | 1.9 ± 25% (plan) |
+| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.64 | 5.54 | 5.44 | about 7 (plan) |
 | band_monotonic | 1 | 1 | 1 | 1 |
 | band_4ghz, band nearest 4 GHz at 0.35 V | 12 | 6 | 24 | |
-| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.761, 4.058, 4.402 | 3.759, 3.999, 4.295 | 3.681, 4.015, 4.356 | |
-| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 212, 186 | 216, 185 | 193, 170 | 150 to 300 |
-| drift_margin_mv | -202 | -16 | -460 | at least 0 |
+| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.751, 4.047, 4.389 | 3.747, 3.986, 4.281 | 3.674, 4.007, 4.347 | |
+| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 213, 186 | 216, 185 | 193, 170 | 150 to 300 |
+| drift_margin_mv | -130 | -62 | -344 | at least 0 |
 
 The fine span at the band nearest 4 GHz is 15.8% of its mid frequency at tt. The steered current tunes the ring as intended: more signal-pair current gives a higher frequency at a slightly smaller swing, because the cross-coupled pair no longer adds its gain.
 
-The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench took 12 minutes at tt, 16 minutes at ss and 13 minutes at ff on one core each, with two corners running at once.
+The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench took 16 minutes at tt, 17 minutes at ss and 13 minutes at ff on one core each, with several benches running at once.
 
 ### Drift over temperature and supply
 
-The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. At tt the slower band (13) needs 0.289 to 0.435 V, but the faster band (12) needs an extrapolated -0.002 V at 125 °C and 0.735 V. At ss band 7 needs 0.516 V at -40 °C and 0.735 V. At ff, whose own temperature is -40 °C, band 24 needs 0.196 V at 125 °C and 0.665 V and an extrapolated -0.260 V at 125 °C and 0.735 V. The attempts are recorded in the design notes.
+The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. At tt, band 12 needs an extrapolated 0.07 V at 125 °C and 0.735 V, far below the window. The attempts are recorded in the design notes.
 
 ## Block testbench
 

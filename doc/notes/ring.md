@@ -30,7 +30,7 @@ The first osc run at tt gave drift_margin_mv = -441. Band 12, the band nearest 4
 
 ## Band 12 still cannot reach 4.0 GHz at 125 °C and 0.735 V
 
-After the change above the osc runs give drift_margin_mv = -202 at tt, -16 at ss and -460 at ff. Band 13 needs 0.289 to 0.435 V over the four cases, but band 12 needs 0.227 V at 125 °C and 0.665 V and an extrapolated -0.002 V at 125 °C and 0.735 V. The ring runs about 3% faster from 25 °C to 125 °C and about 2% faster from 0.665 V to 0.735 V at a fixed vctrl, and the bands step by 4.5% near 4 GHz, so a band chosen near the top of its range at 25 °C runs out of range when hot. The cause is the rise of the stage current with temperature: the fixed signal share comes from the bias block, which gives more current when hot at the higher supply. This is recorded as an open figure with two attempts. A fix needs a stage current with a smaller temperature coefficient or a wider fine span, and the Kvco limit (±25%) leaves little room for the latter.
+After the change above the osc runs give drift_margin_mv = -202 at tt, -16 at ss and -460 at ff. Band 13 needs 0.289 to 0.435 V over the four cases, but band 12 needs 0.227 V at 125 °C and 0.665 V and an extrapolated -0.002 V at 125 °C and 0.735 V. The ring runs about 3% faster from 25 °C to 125 °C and about 2% faster from 0.665 V to 0.735 V at a fixed vctrl, and the bands step by 4.5% near 4 GHz, so a band chosen near the top of its range at 25 °C runs out of range when hot. The cause is the rise of the stage current with temperature: the fixed signal share comes from the bias block, which gives more current when hot at the higher supply. This is recorded as an open figure with two attempts. With the top netlist's wire load added to the oscillator bench on the six phase nets, the figures became -130 mV at tt, -62 mV at ss and -344 mV at ff. A fix needs a stage current with a smaller temperature coefficient or a wider fine span, and the Kvco limit (±25%) leaves little room for the latter.
 
 ## The oscillator bench took too long
 
