@@ -19,9 +19,10 @@ FIRST_EDGE = 3e-9
 MAX_STEP = 2e-12
 LOAD = 20e-15
 
-# Sampler switch gate and input of the sampling detector
-CLOCK = "xdut.ref_clk"
-SAMPLER = ("xdut.xsspd.bufp", "xdut.xsspd.bufn")
+# Waveforms by name: the sampler's switch gate is ref_clk, its input the buffer outputs
+PROBES = {"time": "time", "clock": "v(xdut.ref_clk)", "p1": "v(xdut.p1)", "n1": "v(xdut.n1)", "out_p": "v(out_p)",
+          "out_n": "v(out_n)", "i_vdd": "i(vdd)", "vctrl": "v(xdut.vctrl)", "sample_p": "v(xdut.xsspd.bufp)",
+          "sample_n": "v(xdut.xsspd.bufn)"}
 
 
 def log(text):
@@ -30,10 +31,9 @@ def log(text):
 
 def deck(corner, band, vctrl, delay, stop, probes, name):
     """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
-    bits = [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    bits = oscillator.band_bits(band)
     pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
     start = ".ic v(xdut.p1)={vdd-0.1} v(xdut.n1)={vdd-0.25} v(xdut.xrefbuf.second)=0"
-    saved = " ".join(probes)
     return f"""crissa loop at {corner['name']}
 {spice.includes()}.include "{ROOT}/analog/crissa.sp"
 
@@ -69,16 +69,7 @@ Cphase_ok phase_ok 0 1f
 * Shunt every node by 1 Gohm: the operating point of the whole loop fails without it, and 0.7 nA at most
 * is negligible against the pumps and the loop filter (10 ms on C1)
 .options method=trap rshunt=1e9
-.tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
-
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {saved}
-.endc
-.end
+{spice.transient(MAX_STEP, stop, name, probes)}.end
 """
 
 
@@ -108,30 +99,13 @@ def preset(corner):
     return band, vctrl, oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ)
 
 
-def probes():
-    return [f"v({CLOCK})", "v(xdut.p1)", "v(xdut.n1)", "v(out_p)", "v(out_n)", "i(vdd)", "v(xdut.vctrl)",
-            f"v({SAMPLER[0]})", f"v({SAMPLER[1]})"]
-
-
 def simulate(corner, band, vctrl, delay, stop, name):
-    spice.run(deck(corner, band, vctrl, delay, stop, probes(), name), name)
+    saved = [probe for key, probe in PROBES.items() if key != "time"]
+    spice.run(deck(corner, band, vctrl, delay, stop, saved, name), name)
     path = spice.folder() / f"{name}.txt"
     waves = spice.read_wrdata(path, stop)
     path.rename(spice.folder() / f"{name}.waves.txt")
-    keys = ["time", "clock", "p1", "n1", "out_p", "out_n", "i_vdd", "vctrl", "sample_p", "sample_n"]
-    return dict(zip(keys, waves.values()))
-
-
-def first_edge_shift(waves, level):
-    """Delay to add to the reference so that ring phase 1 crosses START_ERROR after the first sampling edge."""
-    clock = measure.crossings(waves["time"], waves["clock"], level, "rise")
-    if clock.size == 0:
-        raise measure.MeasurementError("no sampling edge in the alignment run")
-    zeros = measure.crossings(waves["time"], waves["p1"] - waves["n1"], 0.0, "rise")
-    later = zeros[zeros >= clock[0] + START_ERROR]
-    if later.size == 0:
-        raise measure.MeasurementError("ring phase 1 never crosses after the first sampling edge")
-    return later[0] - START_ERROR - clock[0]
+    return {key: waves[probe] for key, probe in PROBES.items()}
 
 
 def main():
@@ -144,7 +118,8 @@ def main():
 
     log("loop: aligning the first sampling edge")
     waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + 1e-9, "align")
-    delay = FIRST_EDGE + first_edge_shift(waves, level)
+    delay = FIRST_EDGE + measure.first_edge_shift(waves["time"], waves["clock"], waves["p1"], waves["n1"], level,
+                                                  START_ERROR)
 
     stop = delay + CYCLES * REF_PERIOD + 0.5e-9
     log(f"loop: running {CYCLES} reference cycles to {stop * 1e9:.1f} ns")

@@ -75,16 +75,7 @@ def deck(title, inputs, enable, stop, probes, name):
     return f"""{title}
 {fixture(inputs, enable)}
 .options method=trap rshunt=1e12
-.tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}
-
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt {" ".join(probes)}
-.endc
-.end
+{spice.transient(MAX_STEP, stop, name, probes)}.end
 """
 
 

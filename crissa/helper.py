@@ -71,26 +71,27 @@ def highest_passing(frequencies, passed):
     return float(frequencies[failing[0] - 1])
 
 
-def charge_per_cycle(time, current, edges):
-    """Charge of current between consecutive edges, by the trapezoid rule with interpolated ends."""
-    time, current = _series(time, current, "current")
+def _cycles(time, signal, edges, what):
+    """A waveform and at least one whole reference cycle of edges inside it."""
+    time, signal = _series(time, signal, what)
     edges = _edges(edges, "reference")
     if edges.size < 2:
         raise MeasurementError(f"only {edges.size} reference edges, so no whole cycle")
     if edges[0] < time[0] or edges[-1] > time[-1]:
         raise MeasurementError("the reference edges run past the waveform")
+    return time, signal, edges
+
+
+def charge_per_cycle(time, current, edges):
+    """Charge of current between consecutive edges, by the trapezoid rule with interpolated ends."""
+    time, current, edges = _cycles(time, current, edges, "current")
     cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     return np.diff(np.interp(edges, time, cumulative))
 
 
 def raised_per_cycle(time, signal, edges, level):
     """Whether signal goes above level anywhere between consecutive edges."""
-    time, signal = _series(time, signal, "signal")
-    edges = _edges(edges, "reference")
-    if edges.size < 2:
-        raise MeasurementError(f"only {edges.size} reference edges, so no whole cycle")
-    if edges[0] < time[0] or edges[-1] > time[-1]:
-        raise MeasurementError("the reference edges run past the waveform")
+    time, signal, edges = _cycles(time, signal, edges, "signal")
     raised = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time < stop)

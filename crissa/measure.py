@@ -115,6 +115,24 @@ def phase_errors(time, clock, p1, n1, clock_level, period):
     return delay - period * np.ceil(delay / period - 0.5)
 
 
+def first_edge_shift(time, clock, p1, n1, clock_level, lag):
+    """Delay (s) to add to the reference so that ring phase 1 rises through zero lag after the first sampling edge.
+
+    The first edge is the clock's first rising crossing of clock_level (V). The shift runs to the
+    first rising zero crossing of p1 - n1 at least lag after that edge, so it lies within one
+    oscillator period and is never negative.
+    """
+    time, clock, p1, n1 = series(time, clock, p1, n1)
+    edges = crossings(time, clock, clock_level, "rise")
+    if edges.size == 0:
+        raise MeasurementError(f"the sampling clock never rises through {clock_level:g} V")
+    zeros = crossings(time, p1 - n1, 0.0, "rise")
+    later = zeros[zeros >= edges[0] + lag]
+    if later.size == 0:
+        raise MeasurementError("p1 - n1 never rises through zero after the first sampling edge")
+    return later[0] - lag - edges[0]
+
+
 def settling(errors, band=10e-12, block=10, agree=1e-12):
     """Settling of a phase error trajectory (s, one value a reference cycle).
 

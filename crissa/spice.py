@@ -59,6 +59,20 @@ def run(deck, name, where=None):
     return log
 
 
+def transient(step, stop, name, probes):
+    """A fixed-step-limited transient that writes the probes to NAME.txt for read_wrdata()."""
+    return f""".tran {step:.1e} {stop:.6e} 0 {step:.1e}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {" ".join(probes)}
+.endc
+"""
+
+
 def values(log):
     """The 'name = number' lines that a deck printed, as floats."""
     found = {}

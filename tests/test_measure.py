@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crissa.measure import (MeasurementError, crossings, frequency, locked, mean_power, median_slope,
-                            phase_errors, settling, slope_at_crossings, swing_pp)
+from crissa.measure import (MeasurementError, crossings, first_edge_shift, frequency, locked, mean_power,
+                            median_slope, phase_errors, settling, slope_at_crossings, swing_pp)
 from crissa.spice import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -356,3 +356,43 @@ def test_slope_with_no_times_raises():
     time = grid(1e-9)
     with pytest.raises(MeasurementError, match="one or more finite times"):
         slope_at_crossings(time, np.sin(2 * np.pi * 4e9 * time), [])
+
+
+# First sampling edge alignment
+
+def test_first_edge_shift_puts_the_ring_40_ps_after_the_edge():
+    time = grid(3e-9)
+    clock = clock_wave(time, 1.0e-9)
+    p1, n1 = ring_pair(time, 1.1e-9)
+    shift = first_edge_shift(time, clock, p1, n1, 0.35, 40 * PS)
+    assert shift == pytest.approx(60 * PS, abs=0.05 * PS)
+    aligned = phase_errors(time, clock_wave(time, 1.0e-9 + shift), p1, n1, 0.35, PERIOD)
+    assert aligned[0] == pytest.approx(40 * PS, abs=0.05 * PS)
+
+
+def test_first_edge_shift_skips_a_crossing_closer_than_the_lag():
+    time = grid(3e-9)
+    p1, n1 = ring_pair(time, 1.02e-9)
+    shift = first_edge_shift(time, clock_wave(time, 1.0e-9), p1, n1, 0.35, 40 * PS)
+    assert shift == pytest.approx(PERIOD - 20 * PS, abs=0.05 * PS)
+
+
+def test_first_edge_shift_ignores_a_falling_crossing():
+    time = grid(3e-9)
+    n1, p1 = ring_pair(time, 1.1e-9)
+    shift = first_edge_shift(time, clock_wave(time, 1.0e-9), p1, n1, 0.35, 40 * PS)
+    assert shift == pytest.approx(60 * PS + PERIOD / 2, abs=0.05 * PS)
+
+
+def test_first_edge_shift_fails_without_a_clock_edge():
+    time = grid(3e-9)
+    p1, n1 = ring_pair(time, 1.1e-9)
+    with pytest.raises(MeasurementError, match="never rises"):
+        first_edge_shift(time, np.zeros_like(time), p1, n1, 0.35, 40 * PS)
+
+
+def test_first_edge_shift_fails_when_the_ring_stops():
+    time = grid(3e-9)
+    flat = np.full_like(time, 0.5)
+    with pytest.raises(MeasurementError, match="never rises through zero"):
+        first_edge_shift(time, clock_wave(time, 1.0e-9), flat, flat, 0.35, 40 * PS)

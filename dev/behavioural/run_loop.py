@@ -40,8 +40,6 @@ def main():
     spec.loader.exec_module(loop)
     if "ring" in swapped:
         loop.preset = lambda corner: (11, 0.35 + (4e9 - 6.8e9 / (1 + 0.071 * 11)) / 1.9e9, 4e9)
-    if "sspd" in swapped:
-        loop.SAMPLER = ("xdut.xsspd.bufp", "xdut.xsspd.bufn")
     loop.main()
 
 

@@ -9,8 +9,10 @@ Rdn dn vss 10k
 .ends pfd
 .subckt dzpump vdd vss up dn en vctrl ib active
 Ractive active vss 10k
+Rib ib vss 20k
 .ends dzpump
 .subckt outbuf vdd vss vp vn out_p out_n ib
+Rib ib vss 20k
 Bp out_p vss v = '0.5 + v(vp) - v(vn)'
 Bn out_n vss v = '0.5 - v(vp) + v(vn)'
 .ends outbuf

@@ -11,7 +11,7 @@ below comes from the schematic, in development runs outside CI.
 
 | Behavioural blocks | locked | settle_cycles | static_error_ps | Slope at the sampler (mV/ps) |
 |---|---|---|---|---|
-| ring, sspd, refbuf, bias, divider, pfd, dzpump, outbuf | 1 | 4 | 5.1 | 10.0 |
+| ring, sspd, refbuf, bias, divider, pfd, dzpump, outbuf | 1 | 4 | 3.7 | 10.0 |
 | ring, sspd, bias, divider, pfd, dzpump, outbuf | no result | | | |
 | ring, bias, divider, pfd, dzpump, outbuf | 1 | 5 | 4.1 | 16.4 |
 | bias, divider, pfd, dzpump, outbuf | 1 | 23 | 6.3 | 11.7 |
@@ -20,8 +20,10 @@ below comes from the schematic, in development runs outside CI.
 
 ## Notes on the swaps
 
-With every block behavioural, the static error is the 5 ps lag of the ideal track-and-hold (100 Ω
-into 50 fF). The loop settles in 4 cycles, as the plan's 12.8 MHz bandwidth predicts.
+With every block behavioural, the loop settles in 4 cycles, as the plan's 12.8 MHz bandwidth
+predicts. The static error of 3.7 ps is of the order of the ideal track-and-hold's RC lag (100 Ω
+into 50 fF, 5 ps). This row was run again with the final bench (`dev/behavioural/run_loop.py
+RUN_FOLDER` with its default blocks); an earlier run of the first bench draft gave 5.1 ps.
 
 The transistor reference buffer with the behavioural detector stopped with "timestep too small" at
 1 ns, at the loop filter's preset source. The ideal switch and transmission line of the

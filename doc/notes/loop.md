@@ -1,5 +1,8 @@
 # Loop bench design notes
 
+The figures in these notes come from `signoff sim signoff/crissa.toml loop --corner CORNER` and
+`osc --corner CORNER` on the schematic, and from scratch decks cut from those runs.
+
 ## The whole loop had no operating point
 
 With every block on transistors, ngspice failed gmin stepping, source stepping and the transient

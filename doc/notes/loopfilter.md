@@ -12,7 +12,7 @@ The filter is a series R1 and C1 from vctrl to vss with C2 in parallel. The junc
 
 While preset is high, two transmission gates connect both vctrl and `zero` to a 10 kΩ and 10 kΩ divider from vdd to vss. The divider is switched by its own PMOS and NMOS, so it draws about 30 µA only while preset is high. When preset is low, the divider's middle node floats and the gates leak only into it.
 
-You can run the testbench with `signoff sim signoff/crissa.toml loopfilter_tb --corner tt`. It starts from empty capacitors, holds preset high for 1 µs and then releases it.
+You can run the testbench with `signoff sim signoff/crissa.toml loopfilter_tb --corner tt`. It starts from empty capacitors, holds preset high for 1 µs and then releases it. The figures below come from that bench on the schematic.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -1,5 +1,8 @@
 # Ring oscillator design notes
 
+The figures in these notes come from ngspice runs of the schematic: `ring_tb` and `osc` through
+`signoff sim`, and scratch decks of the ring with the same loads.
+
 ## The first stage had too little gain to oscillate
 
 The first stage ran 0.5 mA through 700 Ω loads with 40-fin signal pairs. Its small-signal differential gain was 1.8, below the 2 that a three-stage ring needs, and the oscillation died out within a few nanoseconds. In weak inversion the gain of a pair is about I·R/(2·n·Vt), so the fix was to move the pair deeper into weak inversion (80 fins of nmos_slvt at l=42n) and to raise I·R (1.1 kΩ at about 0.35 mA). The gain is now near 3 at full signal current.
