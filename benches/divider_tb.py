@@ -1,7 +1,6 @@
 """Divider testbench"""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -13,6 +12,10 @@ FREQUENCIES_GHZ = [2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 7.5, 8.5, 10.0]
 LEVELS = [(0.45, 0.15), (0.60, 0.15)]
 NOMINAL = (0.525, 0.20)
 DIV_PERIODS = 2
+# A hundred steps an input cycle, from 1 ps to 5 ps. At tt and 2 GHz, 8 ps steps stalled on the
+# supply node; a run that ngspice fails is repeated once with half the step.
+STEPS_PER_CYCLE = 100
+STEP_RANGE = (1e-12, 5e-12)
 
 DECK = """\
 * divider count at {ghz} GHz
@@ -52,7 +55,7 @@ Cw_div4 div4_clk 0 {{cwire}}
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
-tran {step} {stop} uic
+tran 1p {stop} 0 {step} uic
 linearize v(vp) v(vn) v(div_clk) v(div4_clk) i(Vdd)
 set wr_singlescale
 set wr_vecnames
@@ -68,10 +71,18 @@ def simulate(ghz, cm, amp, enable=True):
     stop = round(start + (DIV_PERIODS + 1.5) * 16 * cycle, 12)
     name = f"divider_{ghz:g}ghz_{cm * 1000:.0f}mv_{amp * 1000:.0f}mv" + ("" if enable else "_off")
     data = spice.folder() / f"{name}.txt"
-    step = 2 if ghz <= 5 else 1
-    deck = DECK.format(ghz=ghz, cm=cm, amp=amp, includes=spice.includes(), step=f"{step}p",
-                       stop=f"{stop * 1e12:.0f}p", data=data, enable="{vdd}" if enable else "0")
-    spice.run(deck, name)
+    step = min(max(cycle / STEPS_PER_CYCLE, STEP_RANGE[0]), STEP_RANGE[1])
+    for attempt in range(2):
+        deck = DECK.format(ghz=ghz, cm=cm, amp=amp, includes=spice.includes(), step=f"{step * 1e12:.3g}p",
+                           stop=f"{stop * 1e12:.0f}p", data=data, enable="{vdd}" if enable else "0")
+        try:
+            spice.run(deck, name)
+            break
+        except spice.SimulationError as error:
+            if attempt:
+                raise
+            step /= 2
+            print(f"{name}: {error}; again with {step * 1e12:.3g} ps steps", file=sys.stderr, flush=True)
     return spice.read_wrdata(data, stop), start
 
 
@@ -99,9 +110,8 @@ def main():
     # Count every frequency at both common modes
     runs = [(ghz, cm, amp) for ghz in FREQUENCIES_GHZ for cm, amp in LEVELS]
     print(f"counting at {len(runs)} frequency and level pairs", file=sys.stderr, flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda run: count(*run, vdd), runs))
-        on, off = pool.map(lambda enable: supply_current(*NOMINAL, enable), [True, False])
+    results = [count(*run, vdd) for run in runs]
+    on, off = (supply_current(*NOMINAL, enable) for enable in (True, False))
 
     # Report the frequency range and the supply current
     passed = [all(ok for (ghz, _, _), ok in zip(runs, results) if ghz == tested) for tested in FREQUENCIES_GHZ]

@@ -1,7 +1,6 @@
 """Helper PFD and dead-zone pump testbench"""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,10 @@ OFFSETS_PS = [-1000, -500, -200, -150, -125, -100, -50, 0, 50, 100, 125, 150, 20
 FIRST_EDGE = 3e-9
 PERIOD = 4e-9
 SETTLE_CYCLES = 1
-CYCLES = 3
+CYCLES = 2
+# At tt with ref 500 ps ahead, steps of 2 ps gave the charge of 1 ps within 0.01%, and 3 ps
+# stalled on the supply node. A run that ngspice fails is repeated once with 1 ps.
+STEPS = (2e-12, 1e-12)
 FLOOR_FC = 0.1
 QUIET_FC = 0.05
 PUMPING_FC = 1.0
@@ -68,7 +70,7 @@ Vfilter vfilter 0 0.35
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
-tran 1p {stop} uic
+tran 1p {stop} 0 {step} uic
 linearize v(ref) v(active) i(Vam)
 set wr_singlescale
 set wr_vecnames
@@ -84,10 +86,17 @@ def simulate(offset_ps, enable=True):
     name = f"helper_{'p' if offset_ps > 0 else 'm' if offset_ps < 0 else ''}{abs(offset_ps)}ps" + (
         "" if enable else "_off")
     data = spice.folder() / f"{name}.txt"
-    deck = DECK.format(offset=offset_ps, includes=spice.includes(), ref_delay=f"{FIRST_EDGE:.4g}",
-                       div_delay=f"{FIRST_EDGE + offset:.4g}", stop=f"{stop:.4g}", data=data,
-                       enable="{vdd}" if enable else "0")
-    spice.run(deck, name)
+    for step in STEPS:
+        deck = DECK.format(offset=offset_ps, includes=spice.includes(), ref_delay=f"{FIRST_EDGE:.4g}",
+                           div_delay=f"{FIRST_EDGE + offset:.4g}", stop=f"{stop:.4g}", data=data,
+                           enable="{vdd}" if enable else "0", step=f"{step * 1e12:g}p")
+        try:
+            spice.run(deck, name)
+            break
+        except spice.SimulationError as error:
+            if step == STEPS[-1]:
+                raise
+            print(f"{name}: {error}; again with {STEPS[-1] * 1e12:g} ps steps", file=sys.stderr, flush=True)
     return spice.read_wrdata(data, stop)
 
 
@@ -113,10 +122,9 @@ def leakage():
 def main():
     vdd = spice.corner()["vdd"]
     print(f"sweeping {len(OFFSETS_PS)} offsets of div against ref", file=sys.stderr, flush=True)
-    # Sweep the phase error, then measure leakage with en low
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda offset: cycles(offset, vdd), OFFSETS_PS))
-        leak = pool.submit(leakage).result()
+    # Sweep the phase error, then measure leakage with en low, one run at a time
+    results = [cycles(offset, vdd) for offset in OFFSETS_PS]
+    leak = leakage()
 
     offsets = np.array(OFFSETS_PS, float)
     charges = np.array([np.mean(q) for q, _ in results])

@@ -16,6 +16,8 @@ TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
 START_TOLERANCE = 3e-12
 FIRST_EDGE = 3e-9
+# At tt, 4 ps steps cut the run from 11 to 7 minutes but shrank the first correction from 7.5 ps
+# to 4.5 ps, so the sampler's charge is not resolved: keep 2 ps.
 MAX_STEP = 2e-12
 LOAD = 20e-15
 

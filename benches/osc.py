@@ -20,13 +20,12 @@ def progress(text):
 
 
 def sweep_bands():
-    # Use 12 cycles a run here, because 96 runs of 20 cycles with the sampler in place take
-    # over 15 minutes. The gain and the drift search still use 20 cycles.
+    # The sweep's 96 runs use the short run; the gain and the drift searches use the search run.
     table = {}
     guess = {LOW: 6e9, MID: 6e9, HIGH: 6e9}
     for band in range(osc.BANDS):
         for vctrl in (LOW, MID, HIGH):
-            freq, swing = osc.simulate(band, vctrl, guess_hz=guess[vctrl], cycles=osc.SWEEP_CYCLES)
+            freq, swing = osc.simulate(band, vctrl, guess_hz=guess[vctrl], run=osc.SWEEP)
             table[band, vctrl] = (freq, swing)
             guess[vctrl] = 0.92 * freq
     return table

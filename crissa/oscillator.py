@@ -12,11 +12,30 @@ from crissa.measure import crossings
 TARGET_HZ = 4.0e9
 WINDOW = (0.2, 0.5)
 BANDS = 32
-SETTLE = 1e-9
-CYCLES = 20
-SWEEP_CYCLES = 12
-STEPS_PER_CYCLE = 125
 TOLERANCE = 1e-3
+
+
+class Run:
+    """How long one ring run lasts and how finely it steps.
+
+    The ring is noiseless in a transient, so a few cycles after a short start give its frequency.
+    Against 20 cycles at 125 steps a cycle from 1 ns, at tt and 0.35 V with band 12 (4.05 GHz),
+    12 cycles at 80 steps from 0.5 ns read 0.022% low and 6 cycles at 60 steps from 0.3 ns 0.061%
+    low; at 0.5 V with band 0 (7.73 GHz), 0.10% and 0.23% low. At 2 GHz/V, 0.022% of 4 GHz is
+    0.4 mV of vctrl. The searches for a vctrl use the first, the band sweep the second.
+    """
+
+    def __init__(self, settle, cycles, steps_per_cycle):
+        self.settle, self.cycles, self.steps_per_cycle = settle, cycles, steps_per_cycle
+
+
+# Longer steps than this stall the bias core at the start: band 20 at 0.2 V (2.7 GHz) with 6.2 ps
+# steps failed on a time step too small at node xbias.na, and ran with 5 ps and 4 ps.
+LONGEST_STEP = 4e-12
+
+SEARCH = Run(0.5e-9, 12, 80)
+SWEEP = Run(0.3e-9, 6, 60)
+CYCLES = SEARCH.cycles
 
 
 class OscillatorError(ValueError):
@@ -221,8 +240,13 @@ def read_band_table(path):
 
 # Decks and simulation
 
-def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12):
-    """Deck of the ring with its real loads at one band and control voltage."""
+def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12, stepping="source"):
+    """Deck of the ring with its real loads at one band and control voltage.
+
+    stepping "source" takes the operating point by source stepping straight after direct Newton
+    (193 iterations at tt, against 495 through gmin stepping, with the same node voltages to
+    35 uV); "gmin" leaves ngspice's default order.
+    """
     bits = band_bits(band)
     override = ""
     if temp is not None:
@@ -234,7 +258,7 @@ def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12)
 {spice.includes()}{override}.options method=trap
 * A 1 Gohm shunt on every node lets the operating point converge with the sampler and the
 * divider in place. Without it the operating point fails and ngspice blames the bias core.
-.options rshunt=1e9
+.options rshunt=1e9{" gminsteps=0" if stepping == "source" else ""}
 
 * supply and bias
 Vdd vdd 0 {{vdd}}
@@ -309,27 +333,32 @@ def _condition_name(band, vctrl, temp, vdd):
     return name
 
 
-def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, cycles=CYCLES, log=sys.stderr):
-    """Frequency and single-ended swing of phase 1 over the given cycles at one band and vctrl.
+def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys.stderr):
+    """Frequency and single-ended swing of phase 1 over run.cycles at one band and vctrl.
 
     guess_hz sets the run length and the time step. A run that ends with too few cycles is
-    repeated once with the length taken from its own measurement.
+    repeated once with the length taken from its own measurement. A run that ngspice fails is
+    repeated once with half the step and ngspice's default order for the operating point.
     """
     name = _condition_name(band, vctrl, temp, vdd)
     folder = spice.folder()
     guess = guess_hz
     for attempt in range(2):
-        stop = float(f"{SETTLE + (cycles + 1.5) / guess:.4e}")
-        step = 1.0 / (STEPS_PER_CYCLE * guess)
+        stop = float(f"{run.settle + (run.cycles + 1.5) / guess:.4e}")
+        step = min(1.0 / (run.steps_per_cycle * guess), LONGEST_STEP)
         waveforms = folder / f"{name}.txt"
-        spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step), name)
+        try:
+            spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step), name)
+        except spice.SimulationError as error:
+            print(f"  {name}: {error}; again with half the step and gmin stepping", file=log, flush=True)
+            spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step / 2, "gmin"), name)
         data = spice.read_wrdata(waveforms, stop=stop)
         time, signal = data["time"], data["v(p1)"] - data["v(n1)"]
         try:
-            freq, first, last = cycle_frequency(time, signal, SETTLE, cycles)
+            freq, first, last = cycle_frequency(time, signal, run.settle, run.cycles)
         except OscillatorError:
             edges = crossings(time, signal, 0.0, "rise")
-            edges = edges[edges >= SETTLE]
+            edges = edges[edges >= run.settle]
             if attempt or edges.size < 3:
                 raise OscillatorError(f"{name}: the ring does not oscillate or runs far slower than "
                                       f"{guess / 1e9:.2f} GHz") from None

@@ -276,3 +276,12 @@ def test_ring_deck_keeps_the_corner_without_overrides(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     deck = osc.ring_deck(0, 0.35, 6e-9, "wave.txt")
     assert ".temp" not in deck and ".param vdd" not in deck
+
+
+def test_ring_deck_takes_the_operating_point_by_source_stepping_unless_told(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    assert ".options rshunt=1e9 gminsteps=0\n" in osc.ring_deck(0, 0.35, 6e-9, "wave.txt")
+    fallback = osc.ring_deck(0, 0.35, 6e-9, "wave.txt", stepping="gmin")
+    assert ".options rshunt=1e9\n" in fallback and "gminsteps" not in fallback
+
