@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb divider_tb helper_tb
 ROW_BENCHES := osc loop
 
-.PHONY: setup test main signoff pending $(BLOCK_BENCHES) $(ROW_BENCHES)
+.PHONY: setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
 
 # Python environment for benches, model and tests
 setup: .venv/ready
@@ -30,3 +30,7 @@ signoff: setup
 
 pending:
 	@cat signoff/pending
+
+# Tuning curves and lock transient from the last sign-off run, for example make plots RUN="signoff run of 1a2b3c4"
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/crissa --run "$(RUN)"

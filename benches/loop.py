@@ -16,8 +16,9 @@ TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
 START_TOLERANCE = 3e-12
 FIRST_EDGE = 3e-9
-# At tt, 4 ps steps cut the run from 11 to 7 minutes but shrank the first correction from 7.5 ps
-# to 4.5 ps, so the sampler's charge is not resolved: keep 2 ps.
+# Keep 2 ps steps, because the sampler's charge needs them. At tt the first correction was 5.1 ps
+# with 4 ps steps, 8.4 ps with 2 ps and 9.0 ps with 1 ps, and the static error moved by 0.17 ps
+# from 2 ps to 1 ps.
 MAX_STEP = 2e-12
 LOAD = 20e-15
 

@@ -29,9 +29,9 @@ class Run:
         self.settle, self.cycles, self.steps_per_cycle = settle, cycles, steps_per_cycle
 
 
-# Longer steps than this stall the bias core at the start: band 20 at 0.2 V (2.7 GHz) with 6.2 ps
-# steps failed on a time step too small at node xbias.na, and ran with 5 ps and 4 ps.
-LONGEST_STEP = 4e-12
+# Longer steps stall ngspice on a time step too small: at tt band 20 at 0.2 V failed with 6.2 ps
+# (node xbias.na), and at ff band 31 at 0.2 V failed with 4 ps (node n1) and ran with 3 ps.
+LONGEST_STEP = 3e-12
 
 SEARCH = Run(0.5e-9, 12, 80)
 SWEEP = Run(0.3e-9, 6, 60)
