@@ -69,6 +69,8 @@ def main():
     parser.add_argument("--run", required=True, help="the run's name, printed on each plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
+    if not args.run.strip():
+        parser.error("name the run that made the figures with --run")
     spec = args.build / "spec"
     try:
         tuning(spec, args.run, args.out)
