@@ -9,14 +9,20 @@ Cp op vss {24f*cscale}
 Cn on vss {24f*cscale}
 
 * signal pair and its tail
+* The tail mixes flavours against the lvt diode Nds. The slvt fins carry a current that hardly
+* rises with temperature, so the stage current and the ring speed up less when hot.
 Nsp on ip ts vss nmos_slvt nfin=80 l=42n      $ 80 fins: weak inversion at 175 uA, small-signal gain near 3
 Nsn op in ts vss nmos_slvt nfin=80 l=42n      $ 80 fins: matches Nsp
-Nts ts vbs vss vss nmos_slvt nfin=60 l=42n    $ 60 fins: ten times Nds, about 0.33 mA
+Nts ts vbs vss vss nmos_lvt nfin=60 l=42n     $ 60 fins: six times Nds, about 0.19 mA that tracks the bias
+Nts2 ts vbs vss vss nmos_slvt nfin=19 l=42n   $ 19 fins: about 0.13 mA, 41% of the tail, sets the weaker rise when hot
 
 * cross-coupled pair and its tail
+* The lvt fins against the slvt diode Ndx gain current faster than the bias when hot, which
+* keeps the negative conductance, and with it the frequency, steady over temperature.
 Nxp op on tx vss nmos_slvt nfin=16 l=42n      $ 16 fins: weak inversion over the whole tuning range
 Nxn on op tx vss nmos_slvt nfin=16 l=42n      $ 16 fins: matches Nxp
-Ntx tx vbx vss vss nmos_slvt nfin=10 l=42n    $ 10 fins: ten times Ndx
+Ntx tx vbx vss vss nmos_slvt nfin=37 l=42n    $ 37 fins: about nine times Ndx, the share that tracks the steering
+Ntx2 tx vbx vss vss nmos_lvt nfin=30 l=42n    $ 30 fins: a tenth of the tail at 25 C, a sixth at 125 C
 
 * band capacitors, bit k switches 2^k units of 2.7 fF
 * Each switch node is held at vdd through 500k while its bit is low. A floating node
@@ -91,7 +97,7 @@ Npfd pf pf vdd vdd pmos_lvt nfin=2 l=42n      $ 2 fins: PMOS reference at 2.5 uA
 * NMOS steering pair, active at the upper end of vctrl
 Ntn tn ib vss vss nmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
 Ncn pcn vctrl scn vss nmos_slvt nfin=4 l=42n  $ 4 fins: weak inversion, low gate-source voltage
-Rdn scn tn {60k*rscale}
+Rdn scn tn {78k*rscale}
 Nrn prn vrn tn vss nmos_slvt nfin=4 l=42n     $ 4 fins: matches Ncn
 Npcn pcn pcn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the signal share
 Nprn prn prn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the cross-coupled share
@@ -101,13 +107,13 @@ Nprn2 vbx prn vdd vdd pmos_lvt nfin=1 l=42n   $ 1 fin: 1:1 copy into Ndx
 * PMOS steering pair, active at the lower end of vctrl
 Ntp tp pf vdd vdd pmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
 Ncp vbx vctrl scp vdd pmos_slvt nfin=8 l=42n  $ 8 fins: weak inversion, low source-gate voltage
-Rdp scp tp {60k*rscale}
+Rdp scp tp {78k*rscale}
 Nrp vbs vrp tp vdd pmos_slvt nfin=8 l=42n     $ 8 fins: matches Ncp
 
 * tail references, 35 uA in all
 Nsf vbs pf vdd vdd pmos_lvt nfin=12 l=42n     $ 12 fins: 30 uA fixed signal share
-Nds vbs vbs vss vss nmos_slvt nfin=6 l=42n    $ 6 fins: about 0.32 V at 31 to 34 uA
-Ndx vbx vbx vss vss nmos_slvt nfin=1 l=42n    $ 1 fin: 1 to 4 uA, a tenth of Ntx
+Nds vbs vbs vss vss nmos_lvt nfin=10 l=42n    $ 10 fins: about 0.34 V at 33 uA, leaves Nrp some drain headroom
+Ndx vbx vbx vss vss nmos_slvt nfin=4 l=42n    $ 4 fins: weak inversion at 1 to 5 uA, so Ntx2 follows it in proportion
 
 * wire load
 Cw_vrn vrn vss {cwire}

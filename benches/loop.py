@@ -16,10 +16,15 @@ TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
 START_TOLERANCE = 3e-12
 FIRST_EDGE = 3e-9
-# Keep 2 ps steps, because the sampler's charge needs them. At tt the first correction was 5.1 ps
-# with 4 ps steps, 8.4 ps with 2 ps and 9.0 ps with 1 ps, and the static error moved by 0.17 ps
-# from 2 ps to 1 ps.
-MAX_STEP = 2e-12
+# The ring's own frequency depends on the time step (0.09% lower with 4 ps steps than with 1 ps), so
+# the preset search steps the ring as the loop deck does. With the pump off, the phase then drifts
+# by under 0.4 ps a cycle, and the pump's first correction at tt was 8.4 to 8.7 ps with steps of 4,
+# 2 and 1 ps once that drift is taken out. At ff the deck stalled on a time step too small with
+# 4 ps steps and ran with 3.5 ps and 3 ps.
+MAX_STEP = 3e-12
+PRESET = oscillator.Run(0.5e-9, 12, step=MAX_STEP)
+# The slope fit spans a few steps either side of the crossing
+SLOPE_WINDOW = 2.5 * MAX_STEP
 LOAD = 20e-15
 
 # Waveforms by name: the sampler's switch gate is ref_clk, its input the buffer outputs
@@ -83,7 +88,7 @@ def preset(corner):
 
     def at_mid(band):
         if band not in frequencies:
-            frequencies[band] = oscillator.ring_frequency(band, mid, guess_hz=TARGET_HZ)
+            frequencies[band] = oscillator.ring_frequency(band, mid, guess_hz=TARGET_HZ, run=PRESET)
         return frequencies[band]
 
     # Bisect the band code: band 0 is the fastest
@@ -98,8 +103,8 @@ def preset(corner):
         else:
             slow = middle
     band = (fast, slow)[oscillator.nearest_bands([at_mid(fast), at_mid(slow)])[0]]
-    vctrl = oscillator.find_vctrl(band, TARGET_HZ)
-    return band, vctrl, oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ)
+    vctrl = oscillator.find_vctrl(band, TARGET_HZ, run=PRESET)
+    return band, vctrl, oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ, run=PRESET)
 
 
 def simulate(corner, band, vctrl, delay, stop, name):
@@ -155,7 +160,7 @@ def main():
     print(f"out_swing_mv = {swing * 1e3:.2f}")
     clock = measure.crossings(time_axis, waves["clock"], level, "rise")
     recent = clock[(clock >= window[0]) & (clock <= window[1])]
-    slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent)
+    slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent, SLOPE_WINDOW)
     print(f"sampler_slope_mv_per_ps = {abs(slope) * 1e-9:.3f}")
     print(f"final_vctrl_v = {waves['vctrl'][-1]:.4f}")
     spice.print_minutes()

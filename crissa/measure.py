@@ -217,10 +217,10 @@ def swing_pp(time, positive, negative, start, stop, period):
     return float(min(swings))
 
 
-def slope_at_crossings(time, signal, times):
+def slope_at_crossings(time, signal, times, window=SLOPE_WINDOW):
     """Slope (V/s) of signal at its zero crossing nearest each of times (s), rising positive and falling negative.
 
-    Each slope is a least-squares line through the samples within SLOPE_WINDOW of the crossing.
+    Each slope is a least-squares line through the samples within window (s) of the crossing.
     """
     time, signal = series(time, signal)
     times = np.atleast_1d(np.asarray(times, float))
@@ -233,19 +233,19 @@ def slope_at_crossings(time, signal, times):
     # Fit a line around each nearest crossing
     slopes = []
     for crossing in _nearest(found, times):
-        low = np.searchsorted(time, crossing - SLOPE_WINDOW, side="left")
-        high = np.searchsorted(time, crossing + SLOPE_WINDOW, side="right")
+        low = np.searchsorted(time, crossing - window, side="left")
+        high = np.searchsorted(time, crossing + window, side="right")
         if high - low < 3:
-            raise MeasurementError(f"only {high - low} samples within {SLOPE_WINDOW * 1e12:g} ps of the crossing "
+            raise MeasurementError(f"only {high - low} samples within {window * 1e12:g} ps of the crossing "
                                    f"at {crossing:.4g} s, too few for a slope")
         offset = time[low:high] - time[low:high].mean()
         slopes.append(np.sum(offset * (signal[low:high] - signal[low:high].mean())) / np.sum(offset**2))
     return np.array(slopes)
 
 
-def median_slope(time, signal, times):
+def median_slope(time, signal, times, window=SLOPE_WINDOW):
     """Median slope (V/s) at the zero crossings nearest times. Crossings of both directions raise."""
-    slopes = slope_at_crossings(time, signal, times)
+    slopes = slope_at_crossings(time, signal, times, window)
     if np.any(slopes > 0) and np.any(slopes < 0):
         raise MeasurementError(f"{np.sum(slopes > 0)} rising and {np.sum(slopes < 0)} falling crossings, "
                                "and a median across both means nothing")

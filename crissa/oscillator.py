@@ -25,8 +25,16 @@ class Run:
     0.4 mV of vctrl. The searches for a vctrl use the first, the band sweep the second.
     """
 
-    def __init__(self, settle, cycles, steps_per_cycle):
-        self.settle, self.cycles, self.steps_per_cycle = settle, cycles, steps_per_cycle
+    def __init__(self, settle, cycles, steps_per_cycle=None, step=None):
+        if (steps_per_cycle is None) == (step is None):
+            raise OscillatorError("a run needs either steps a cycle or a fixed step")
+        self.settle, self.cycles, self.steps_per_cycle, self.step = settle, cycles, steps_per_cycle, step
+
+    def max_step(self, frequency):
+        """The longest time step at the expected frequency: the fixed step, or a share of a cycle."""
+        if self.step is not None:
+            return self.step
+        return min(1.0 / (self.steps_per_cycle * frequency), LONGEST_STEP)
 
 
 # Longer steps stall ngspice on a time step too small: at tt band 20 at 0.2 V failed with 6.2 ps
@@ -345,7 +353,7 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
     guess = guess_hz
     for attempt in range(2):
         stop = float(f"{run.settle + (run.cycles + 1.5) / guess:.4e}")
-        step = min(1.0 / (run.steps_per_cycle * guess), LONGEST_STEP)
+        step = run.max_step(guess)
         waveforms = folder / f"{name}.txt"
         try:
             spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step), name)
@@ -370,12 +378,12 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
     raise OscillatorError(f"{name}: no frequency")
 
 
-def ring_frequency(band, vctrl, temp=None, vdd=None, guess_hz=3e9):
+def ring_frequency(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH):
     """Frequency of the ring with its real loads at one band and control voltage."""
-    return simulate(band, vctrl, temp, vdd, guess_hz)[0]
+    return simulate(band, vctrl, temp, vdd, guess_hz, run)[0]
 
 
-def find_vctrl(band, target_hz, temp=None, vdd=None, start=None, frequency=None):
+def find_vctrl(band, target_hz, temp=None, vdd=None, start=None, frequency=None, run=SEARCH):
     """Control voltage that puts band at target_hz, to within 1 mV.
 
     start gives two (vctrl, frequency) points to begin from, by default the window's ends.
@@ -383,7 +391,7 @@ def find_vctrl(band, target_hz, temp=None, vdd=None, start=None, frequency=None)
     """
     if frequency is None:
         def frequency(code, vctrl):
-            return ring_frequency(code, vctrl, temp, vdd, guess_hz=target_hz)
+            return ring_frequency(code, vctrl, temp, vdd, guess_hz=target_hz, run=run)
     if start is None:
         start = [(v, frequency(band, v)) for v in WINDOW]
     return secant_search(lambda v: frequency(band, v), target_hz, start)

@@ -352,6 +352,13 @@ def test_slope_of_a_coarse_record_raises():
         slope_at_crossings(time, np.sin(2 * np.pi * 4e9 * time + 0.1), [0.5e-9])
 
 
+def test_slope_of_a_coarse_record_with_a_wider_window():
+    time = grid(1e-9, step=4e-12)
+    signal = 0.3 * np.sin(2 * np.pi * 4e9 * time)
+    assert median_slope(time, signal, [270e-12, 520e-12], window=10e-12) == pytest.approx(
+        2 * np.pi * 4e9 * 0.3, rel=1e-2)
+
+
 def test_slope_with_no_times_raises():
     time = grid(1e-9)
     with pytest.raises(MeasurementError, match="one or more finite times"):

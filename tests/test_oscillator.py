@@ -285,3 +285,19 @@ def test_ring_deck_takes_the_operating_point_by_source_stepping_unless_told(monk
     fallback = osc.ring_deck(0, 0.35, 6e-9, "wave.txt", stepping="gmin")
     assert ".options rshunt=1e9\n" in fallback and "gminsteps" not in fallback
 
+
+
+def test_a_run_steps_by_a_share_of_the_cycle_up_to_the_longest_step():
+    run = osc.Run(0.3e-9, 6, 60)
+    assert run.max_step(10e9) == pytest.approx(1 / 600e9)
+    assert run.max_step(2e9) == osc.LONGEST_STEP
+
+
+def test_a_run_with_a_fixed_step_keeps_it():
+    assert osc.Run(0.5e-9, 12, step=4e-12).max_step(2e9) == 4e-12
+
+
+@pytest.mark.parametrize("steps, step", [(None, None), (60, 4e-12)])
+def test_a_run_needs_exactly_one_step_rule(steps, step):
+    with pytest.raises(OscillatorError, match="either steps a cycle or a fixed step"):
+        osc.Run(0.5e-9, 12, steps, step)

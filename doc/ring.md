@@ -4,7 +4,9 @@ The ring is three fully differential CML stages in a loop, each stage inverting.
 
 The fine tuning steers a constant total current between the signal pair and the cross-coupled pair of each stage. The cross-coupled pair works in weak inversion, so its negative conductance grows with its current and raises the effective load resistance, which lowers the frequency. The sum of the two tail currents, and with it the swing I·R, stays nearly constant over the window. Higher vctrl moves current from the cross-coupled pair to the signal pair and raises the frequency.
 
-The two tail gate voltages (vbs for the signal pairs, vbx for the cross-coupled pairs) are made once, in a steering circuit shared by the three stages. An NMOS pair compares vctrl with 0.6·vdd and a PMOS pair compares it with 0.4·vdd, both taps from one ideal divider. Each pair has 60 kΩ in its vctrl leg. The share that falls with vctrl flows into the diode Ndx (vbx), and the share that rises flows, with a fixed 30 µA, into the diode Nds (vbs). Each tail is a 10:1 copy of its diode. Because the two pairs work in different parts of the window, their sum is close to linear from 0.2 to 0.5 V.
+The two tail gate voltages (vbs for the signal pairs, vbx for the cross-coupled pairs) are made once, in a steering circuit shared by the three stages. An NMOS pair compares vctrl with 0.6·vdd and a PMOS pair compares it with 0.4·vdd, both taps from one ideal divider. Each pair has 78 kΩ in its vctrl leg. The share that falls with vctrl flows into the diode Ndx (vbx), and the share that rises flows, with a fixed 30 µA, into the diode Nds (vbs). Because the two pairs work in different parts of the window, their sum is close to linear from 0.2 to 0.5 V.
+
+The bias current rises almost in proportion to absolute temperature, and a ring whose tails simply copied it ran 4 to 5% faster at 125 °C than at 25 °C. Each tail therefore mixes threshold flavours against its diode. The signal tail is 60 lvt fins and 19 slvt fins against the 10-fin lvt diode Nds, so its current rises less than the bias when hot. The cross-coupled tail is 37 slvt fins and 30 lvt fins against the 4-fin slvt diode Ndx, so its current rises faster. The frequency at a fixed band and vctrl then stays within about 2% from -40 to 125 °C.
 
 ## Changes from the published ring
 
@@ -14,9 +16,9 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 |---|---|
 | Resistor loads in place of active loads | The linearised model of the study (ω0 = √3/(RC)) then holds with an ideal R that the bias tracks. With resistor loads the stage delay hardly depends on the tail current, so the tail current alone cannot tune the ring. |
 | Fine tuning by steering the tail current between the signal pair and a cross-coupled pair | Steering changes the effective load resistance at a nearly constant swing. Only about 30 µA of the 0.35 mA stage current is steered, which gives the 14% fine span without latching the stage. |
-| One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 201 mV and the signal pair at least 133 mV of drain-source voltage (ring_tb). |
+| One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 208 mV and the signal pair at least 130 mV of drain-source voltage (ring_tb). |
 | Two degenerated steering pairs against 0.6·vdd and 0.4·vdd | A single pair against vdd/2 either lost its tail headroom at one end of the window or steered as tanh, with Kvco at mid vctrl over twice its average. |
-| Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt at l=42n, which puts them in weak inversion for a small-signal gain near 3. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts (6:60 and 1:10), with nmos_slvt diodes and tails so that vbx stays low enough for the PMOS steering pair. Every device in the signal path and the mirrors uses l=42n against flicker noise, because the node capacitance is set by the ideal capacitors and not by the devices. |
+| Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt at l=42n, which puts them in weak inversion for a small-signal gain near 3. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts, with an nmos_slvt diode for vbx so that it stays low enough for the PMOS steering pair, and with mixed flavours in the tails for a flat frequency over temperature. Every device in the signal path and the mirrors uses l=42n against flicker noise, because the node capacitance is set by the ideal capacitors and not by the devices. |
 | 32 bands of binary-weighted switched capacitors | The passive spread alone moves 1/(RC) by 0.69 to 1.56 over the corners, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six nodes through an nmos_lvt switch of 3 fins a unit. |
 | 500 kΩ from each switch node to vdd | A floating switch node drifted as the off switch rectified the swing, and the period moved by 0.2% over 14 ns. |
 
@@ -40,7 +42,7 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 | Loads the ring is designed for | phase 1: 3 fF (sampler) plus 6 fF (output buffer) a side; phase 2: 3 fF (divider) a side |
 | Output common mode | 0.51 V at tt, 0.45 V at ss, 0.57 V at ff (ring_tb, band 11) |
 | Single-ended swing | 201 mV at tt, 203 mV at ss, 178 mV at ff (ring_tb, band 11) |
-| Supply current | 1.13 mA at tt, ring and steering circuit |
+| Supply current | 1.14 mA at tt, ring and steering circuit |
 | Band pin load | about 0.05 fF a fin of switch gate, 18·2^k fins on bit k (14 fF on band4) |
 | vctrl load | gates of 4 NMOS and 8 PMOS fins, under 1 fF |
 
@@ -52,24 +54,24 @@ The figures below come from the schematic. The oscillator bench loads the ring w
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| f_low_ghz, band 31 at vctrl 0.2 V | 2.086 | 1.544 | 3.087 | at most 3.5 |
-| f_high_ghz, band 0 at vctrl 0.5 V | 7.737 | 5.733 | 10.96 | at least 4.5 |
-| overlap_pct, least of the 31 adjacent pairs | 61.8 | 55.7 | 66.3 | at least 25 |
-| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 2.09 | 2.10 | 1.80 | 1.9 ± 25% (plan) |
-| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.64 | 5.54 | 5.44 | about 7 (plan) |
+| f_low_ghz, band 31 at vctrl 0.2 V | 2.080 | 1.469 | 3.198 | at most 3.5 |
+| f_high_ghz, band 0 at vctrl 0.5 V | 7.661 | 5.579 | 11.03 | at least 4.5 |
+| overlap_pct, least of the 31 adjacent pairs | 57.8 | 58.7 | 58.9 | at least 25 |
+| kvco_ghz_per_v, band nearest 4 GHz at 0.35 ± 0.05 V | 1.95 | 2.20 | 1.54 | 1.9 ± 25% (plan) |
+| band_step_pct, largest step f(b)/f(b+1) - 1 at 0.35 V | 5.66 | 5.63 | 5.42 | about 7 (plan) |
 | band_monotonic | 1 | 1 | 1 | 1 |
-| band_4ghz, band nearest 4 GHz at 0.35 V | 12 | 6 | 24 | |
-| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.751, 4.047, 4.389 | 3.747, 3.986, 4.281 | 3.674, 4.007, 4.347 | |
-| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 213, 186 | 216, 185 | 193, 170 | 150 to 300 |
-| drift_margin_mv | -130 | -62 | -344 | at least 0 |
+| band_4ghz, band nearest 4 GHz at 0.35 V | 12 | 5 | 25 | |
+| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz at that band | 3.755, 4.030, 4.335 | 3.767, 4.050, 4.347 | 3.708, 3.987, 4.264 | |
+| swing_vlow_mv, swing_vhigh_mv, phase 1 single-ended | 217, 190 | 222, 188 | 205, 183 | 150 to 300 |
+| drift_margin_mv | 92.5 | 73.1 | 85.0 | at least 0 |
 
-The fine span at the band nearest 4 GHz is 15.8% of its mid frequency at tt. The steered current tunes the ring as intended: more signal-pair current gives a higher frequency at a slightly smaller swing, because the cross-coupled pair no longer adds its gain.
+The fine span at the band nearest 4 GHz is 14.4% of its mid frequency at tt. The steered current tunes the ring as intended: more signal-pair current gives a higher frequency at a slightly smaller swing, because the cross-coupled pair no longer adds its gain.
 
-The band sweep measures 12 cycles a run, and the gain and drift runs measure 20. At tt the 12-cycle sweep gave the same figures to four digits as a 20-cycle sweep. The bench took 16 minutes at tt, 17 minutes at ss and 13 minutes at ff on one core each, with several benches running at once.
+The band sweep measures 6 cycles a run at 60 steps a cycle after 0.3 ns, and the gain and drift searches measure 12 cycles at 80 steps after 0.5 ns, with steps of at most 3 ps. Against 20 cycles at 125 steps after 1 ns, these read 0.06% and 0.02% low at band 12 (tt), which is under 1.5 mV of vctrl.
 
 ### Drift over temperature and supply
 
-The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window. It is negative at every corner, so this figure is not met. The ring runs about 3% faster from 25 to 125 °C and about 2% faster from 0.665 to 0.735 V, while the bands are 4.5% apart near 4 GHz, so the faster of the two bands cannot come down to 4.0 GHz when hot. At tt, band 12 needs an extrapolated 0.07 V at 125 °C and 0.735 V, far below the window. The attempts are recorded in the design notes.
+The band is chosen once at the corner's own temperature and supply and then held. The bench takes the two bands nearest 4.0 GHz at 0.35 V and finds the vctrl that gives 4.0 GHz at -40 and 125 °C with 0.665 and 0.735 V. drift_margin_mv is the least distance of that vctrl from the nearer edge of the 0.2 to 0.5 V window, and it is positive at every corner. The mixed-flavour tails keep the frequency at a fixed vctrl within about 2% over temperature, against 4 to 5% before, and the held bands need 0.27 to 0.43 V. The three attempts are recorded in the design notes.
 
 ## Block testbench
 
@@ -77,20 +79,20 @@ benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in fo
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| freq_ghz | 3.959 | 2.920 | 5.783 |
-| swing_mv, phase 1 single-ended | 201 | 203 | 178 |
-| cm_v, phase 1 common mode | 0.507 | 0.446 | 0.570 |
-| idd_ma, ring and steering circuit | 1.13 | 1.06 | 1.21 |
-| tail_vds_min_mv, signal tail of stage 1 | 254 | 201 | 317 |
-| pair_vds_min_mv, signal pair of stage 1 | 128 | 133 | 135 |
+| freq_ghz | 3.943 | 2.817 | 5.913 |
+| swing_mv, phase 1 single-ended | 204 | 204 | 189 |
+| cm_v, phase 1 common mode | 0.505 | 0.451 | 0.559 |
+| idd_ma, ring and steering circuit | 1.14 | 1.04 | 1.29 |
+| tail_vds_min_mv, signal tail of stage 1 | 252 | 208 | 303 |
+| pair_vds_min_mv, signal pair of stage 1 | 126 | 130 | 130 |
 
-The same bench was run once at the crossings with `--at`. The ring oscillates in every case.
+The same bench was run once at the crossings, for example with `signoff sim signoff/crissa.toml ring_tb --corner ff --at temp=125 --at vdd=0.665`. The ring oscillates in every case.
 
 | Crossing | freq_ghz | swing_mv | cm_v | idd_ma |
 |---|---|---|---|---|
-| ss at -40 °C | 2.787 | 155 | 0.518 | 0.72 |
-| ff at 125 °C and 0.665 V | 6.026 | 213 | 0.436 | 1.66 |
-| ss with passives at 0.8 | 5.915 | 144 | 0.472 | 1.41 |
-| ff with passives at 1.2 | 2.730 | 157 | 0.591 | 0.71 |
+| ss at -40 °C | 2.852 | 166 | 0.508 | 0.77 |
+| ff at 125 °C and 0.665 V | 5.813 | 213 | 0.441 | 1.63 |
+| ss with passives at 0.8 | 5.659 | 147 | 0.479 | 1.37 |
+| ff with passives at 1.2 | 2.872 | 182 | 0.566 | 0.82 |
 
-Note that the swing falls to 144 mV with ss devices and low passives, and the common mode to 0.436 V at ff, 125 °C and 0.665 V. Both are slightly outside the interface ranges (0.15 to 0.3 V swing, 0.45 to 0.6 V common mode), so the sampler and output buffer must accept them.
+Note that the swing falls to 147 mV with ss devices and low passives, and the common mode to 0.441 V at ff, 125 °C and 0.665 V. Both are slightly outside the interface ranges (0.15 to 0.3 V swing, 0.45 to 0.6 V common mode), so the sampler and output buffer must accept them.

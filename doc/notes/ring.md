@@ -35,9 +35,50 @@ The first osc run at tt gave drift_margin_mv = -441. Band 12, the band nearest 4
 
 After the change above the osc runs give drift_margin_mv = -202 at tt, -16 at ss and -460 at ff. Band 13 needs 0.289 to 0.435 V over the four cases, but band 12 needs 0.227 V at 125 °C and 0.665 V and an extrapolated -0.002 V at 125 °C and 0.735 V. The ring runs about 3% faster from 25 °C to 125 °C and about 2% faster from 0.665 V to 0.735 V at a fixed vctrl, and the bands step by 4.5% near 4 GHz, so a band chosen near the top of its range at 25 °C runs out of range when hot. The cause is the rise of the stage current with temperature: the fixed signal share comes from the bias block, which gives more current when hot at the higher supply. This is recorded as an open figure with two attempts. With the top netlist's wire load added to the oscillator bench on the six phase nets, the figures became -130 mV at tt, -62 mV at ss and -344 mV at ff. A fix needs a stage current with a smaller temperature coefficient or a wider fine span, and the Kvco limit (±25%) leaves little room for the latter.
 
+## Third attempt
+
+The cause of the drift was measured first, on scratch decks of the ring with the oscillator bench's loads at band 12 and vctrl = 0.35 V with the tt models. Relative to 25 °C and 0.7 V the ring ran 1.1 to 1.5% slower at -40 °C and 4.2 to 5.0% faster at 125 °C. At 25 °C the supply moved it by less than 0.2%, and it added 0.8% only when hot. Temperature was therefore the cause. The bias current rises almost in proportion to absolute temperature (ib is 16.0, 20.1 and 26.3 µA at -40, 25 and 125 °C), and both tail currents follow it.
+
+The two tails were then driven from ideal currents. Held constant, they left a drift of only +1.7% at -40 °C and +0.6% at 125 °C. Scaling only the signal tail with absolute temperature gave -5.2% and +9.1%, and scaling only the cross-coupled tail gave +4.9% and -3.6%. The frequency rises by about 0.28% for each 1% of signal current and falls by about 0.14% for each 1% of cross-coupled current, so the PTAT rise of the signal current was the main cause. With the band capacitors tied straight to vss the hot drift was 1.3% smaller, which is the rise of the switch resistance when hot. The resistor loads carry no temperature coefficient.
+
+A second fault made it worse. At 125 °C and 0.735 V the tuning at vctrl = 0.2 V reached only 4.9% below the mid frequency, against 7.3% at 25 °C, so the faster of the two bands could not come down to 4.0 GHz. The degenerated steering pairs move a nearly fixed current per volt, while the steered current grows with the bias.
+
+Steering tails that rise faster than the bias (lvt fins against an slvt copy of ib) were tried and dropped. They cut the mid-window drift to about 2%, but the tuning at the low end of the window flattened further when hot, for the reason above.
+
+The fix is a mix of threshold flavours in the two stage tail mirrors, with the steering circuit unchanged. An lvt fin carries about exp(-ΔVth/(n·Vt)) of an slvt fin at the same gate voltage, and this ratio grows with temperature.
+
+| Mirror | Before | After | Effect when hot |
+|---|---|---|---|
+| Cross-coupled diode Ndx | slvt, 1 fin | slvt, 4 fins | weak inversion, so the lvt fins follow it in proportion |
+| Cross-coupled tail | slvt, 10 fins | slvt 37 fins and lvt 30 fins (Ntx2) | current rises faster than the bias, and the tuning range scales with it |
+| Signal diode Nds | slvt, 6 fins | lvt, 10 fins | vbs about 0.34 V |
+| Signal tail | slvt, 60 fins | lvt 60 fins and slvt 19 fins (Nts2) | the slvt share changes by -5% at -40 °C and +6% at 125 °C (the lvt fins by -20% and +28%), so the stage current and the swing rise less |
+| Degeneration Rdn, Rdp | 60 kΩ | 78 kΩ | brings Kvco back to 1.95 GHz/V at tt |
+
+At band 12 the scratch decks now give +1.2 to +1.8% at -40 °C and +1.0 to +1.2% at 125 °C. The remaining drift is convex, with 25 °C as the slowest point, because the flavour ratios change faster when cold and the switch resistance rises faster when hot. The tuning curve hot is now close to the one at 25 °C. The figures below come from the schematic, each column from `signoff sim signoff/crissa.toml osc --corner CORNER`.
+
+| Figure | tt | ss | ff | Before (tt, ss, ff) |
+|---|---|---|---|---|
+| f_low_ghz | 2.080 | 1.469 | 3.198 | 2.086, 1.544, 3.087 |
+| f_high_ghz | 7.661 | 5.579 | 11.03 | 7.737, 5.733, 10.96 |
+| overlap_pct | 57.8 | 58.5 | 58.9 | 61.8, 55.7, 66.3 |
+| kvco_ghz_per_v | 1.946 | 2.200 | 1.543 | 2.09, 2.10, 1.80 |
+| band_step_pct | 5.66 | 5.63 | 5.42 | 5.64, 5.54, 5.44 |
+| band_monotonic | 1 | 1 | 1 | 1, 1, 1 |
+| band_4ghz | 12 | 5 | 25 | 12, 6, 24 |
+| f_vlow_ghz, f_vmid_ghz, f_vhigh_ghz | 3.754, 4.029, 4.333 | 3.765, 4.048, 4.345 | 3.709, 3.988, 4.266 | |
+| swing_vlow_mv, swing_vhigh_mv | 217, 191 | 222, 188 | 205, 183 | 213, 186; 216, 185; 193, 170 |
+| drift_margin_mv | 92.6 | 73.2 | 85.2 | -130, -62, -344 |
+
+Over the four drift cases the two held bands need vctrl from 0.273 to 0.425 V at every corner, and one band moves by at most 55 mV. The loop bench at tt (`signoff sim signoff/crissa.toml loop --corner tt`) locks with a static phase error of 7.4 ps, from band 12 at 0.335 V. The ring testbench gives 3.943, 2.817 and 5.913 GHz at tt, ss and ff, a swing of 204, 204 and 189 mV, at least 208 mV across the signal tail and at least 126 mV across the signal pair.
+
+The change has costs. Kvco now rises with temperature, because the stronger cross-coupled share when hot makes the frequency more sensitive to it, so ss and ff are 2.20 and 1.54 GHz/V (within 1.9 GHz/V ± 25%, with 7 to 8% to spare at each end). The swing at ss and low vctrl is 222 mV. The lvt diode raises vbs by 20 to 30 mV, which leaves the PMOS steering device Nrp only about 50 mV of drain-source voltage at 125 °C, 0.665 V and vctrl = 0.2 V (70 mV before). Nrp then works below saturation, and the tuning still holds there in the runs above.
+
 ## The oscillator bench took too long
 
-With the real sampler (99 devices) and divider in the deck, one ring run of 20 cycles at 125 steps a cycle takes about 7 s, and the bench took 16 minutes at tt and 19.5 minutes at ss, against a limit of 20. The band sweep (96 runs) now measures 12 cycles a run. The gain at the band nearest 4 GHz and every step of the drift search still measure 20 cycles. The settling time before the measurement was cut from 2 ns to 1 ns, which the constant period after 1 ns allows.
+With the real sampler (99 devices) and divider in the deck, one ring run of 20 cycles at 125 steps a cycle took about 7 s in a session, and the bench took 16 minutes at tt and 19.5 minutes at ss. CI runs a stock build of ngspice that is about 3.5 times slower, and there the bench did not finish in 40 minutes. The runs are now shorter. The band sweep measures 6 cycles at 60 steps a cycle after 0.3 ns, and the searches measure 12 cycles at 80 steps after 0.5 ns. The operating point is taken by source stepping (193 Newton iterations against 495 by gmin stepping, with the same node voltages to 35 µV). At band 12 and tt the two runs read 0.06% and 0.02% below the long run.
+
+Steps longer than about 3 ps stall ngspice on a time step too small at some bands and corners (band 20 at 0.2 V at tt with 6.2 ps, band 31 at 0.2 V at ff with 4 ps), so every ring run steps by at most 3 ps, and a run that fails is repeated once with half the step.
 
 ## The operating point failed with the real sampler and divider
 
