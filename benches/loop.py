@@ -23,8 +23,10 @@ FIRST_EDGE = 3e-9
 # 4 ps steps and ran with 3.5 ps and 3 ps.
 MAX_STEP = 3e-12
 PRESET = oscillator.Run(0.5e-9, 12, step=MAX_STEP)
-# The slope fit spans a few steps either side of the crossing
-SLOPE_WINDOW = 2.5 * MAX_STEP
+# Fit the slope to the three samples around the crossing. The sampling edge follows the crossing
+# by about 5 ps in lock, and a wider fit reaches the kick of the opening switch (at tt, 10.4 mV/ps
+# over 4.5 ps either side, 11.9 over 6 ps and 11.4 over 7.5 ps).
+SLOPE_WINDOW = 1.5 * MAX_STEP
 LOAD = 20e-15
 
 # Waveforms by name: the sampler's switch gate is ref_clk, its input the buffer outputs

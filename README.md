@@ -35,10 +35,16 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 ## Results
 
 Every figure comes from the schematic in ngspice; none comes from the model, which is not built
-yet, and none from an extracted layout, because nothing is drawn on ASAP7. The loop figures were
-made by `signoff sim signoff/crissa.toml loop --corner CORNER` (at tt this is `make main`), and
-the oscillator figures by `signoff sim signoff/crissa.toml osc --corner CORNER`. CI runs the same
-benches in `signoff run signoff/crissa.toml`.
+yet, and none from an extracted layout, because nothing is drawn on ASAP7. The figures below were
+made at commit bbb4830 by `signoff sim signoff/crissa.toml loop --corner CORNER` (at tt this is
+`make main`) and `signoff sim signoff/crissa.toml osc --corner CORNER`, except the sampler slope,
+which the loop bench's present fit (three samples around each crossing) took from the waveforms of
+those runs. CI runs the same benches in `signoff run signoff/crissa.toml` and prints each bench's
+wall time.
+
+![Tuning curves at tt, ss and ff](doc/tuning.png)
+
+![Lock transient at tt, ss and ff](doc/lock.png)
 
 ### Whole transistor loop
 
@@ -48,13 +54,12 @@ cycles.
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Locked (`locked`) | 1 | 1 | 1 | 1 |
-| Settling (`settle_cycles`, reference cycles) | 5 | 7 | 7 | at most 40 |
-| Static phase error (`static_error_ps`) | 7.6 ps | 9.9 ps | 6.9 ps | at most 15 ps |
-| Power (`power_mw`) | 2.60 mW | 2.20 mW | 3.00 mW | at most 12.5 mW at tt |
-| Output swing, differential peak-to-peak (`out_swing_mv`) | 631 mV | 624 mV | 556 mV | at least 300 mV |
-| Slope at the sampler (`sampler_slope_mv_per_ps`) | 10.2 mV/ps | 8.7 mV/ps | 9.7 mV/ps | at least 8 mV/ps |
-| Preset band and vctrl | 12, 0.327 V | 6, 0.357 V | 24, 0.346 V | |
-| Bench wall time on one core | 15 min | 16 min | 15 min | |
+| Settling (`settle_cycles`, reference cycles) | 6 | 7 | 9 | at most 40 |
+| Static phase error (`static_error_ps`) | 7.7 ps | 10.6 ps | 7.0 ps | at most 15 ps |
+| Power (`power_mw`) | 2.61 mW | 2.19 mW | 3.06 mW | at most 12.5 mW at tt |
+| Output swing, differential peak-to-peak (`out_swing_mv`) | 631 mV | 627 mV | 557 mV | at least 300 mV |
+| Slope at the sampler (`sampler_slope_mv_per_ps`) | 10.4 mV/ps | 8.9 mV/ps | 10.3 mV/ps | at least 8 mV/ps (the project's own row) |
+| Preset band and vctrl | 12, 0.335 V | 5, 0.328 V | 25, 0.360 V | |
 
 The power covers every analog block with the helper's PFD and pump off; the logic is not built
 yet and is not included.
@@ -65,19 +70,18 @@ The ring with its real loads (sampler, output buffer, divider), from the oscilla
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest band at vctrl 0.2 V (`f_low_ghz`) | 2.09 GHz | 1.54 GHz | 3.09 GHz | at most 3.5 GHz |
-| Highest band at vctrl 0.5 V (`f_high_ghz`) | 7.74 GHz | 5.73 GHz | 11.0 GHz | at least 4.5 GHz |
-| Least overlap of adjacent bands (`overlap_pct`) | 61.8% | 55.7% | 66.3% | at least 25% |
-| Kvco at the band nearest 4 GHz (`kvco_ghz_per_v`) | 2.09 GHz/V | 2.10 GHz/V | 1.80 GHz/V | |
+| Lowest band at vctrl 0.2 V (`f_low_ghz`) | 2.08 GHz | 1.47 GHz | 3.20 GHz | at most 3.5 GHz |
+| Highest band at vctrl 0.5 V (`f_high_ghz`) | 7.66 GHz | 5.58 GHz | 11.0 GHz | at least 4.5 GHz |
+| Least overlap of adjacent bands (`overlap_pct`) | 57.8% | 58.7% | 58.9% | at least 25% |
+| Kvco at the band nearest 4 GHz (`kvco_ghz_per_v`) | 1.95 GHz/V | 2.20 GHz/V | 1.54 GHz/V | |
 | Bands in order, band 0 fastest (`band_monotonic`) | 1 | 1 | 1 | 1 (the project's own row) |
-| Drift margin over temperature and supply (`drift_margin_mv`) | -130 mV | -62 mV | -344 mV | at least 0 mV (the project's own row, not met) |
-| Bench wall time on one core | 16 min | 17 min | 13 min | |
+| Drift margin over temperature and supply (`drift_margin_mv`) | 92.5 mV | 73.1 mV | 85.0 mV | at least 0 mV (the project's own row) |
 
 Rows that are not met, and parts that are not built yet (the logic, the phase-domain model with
 its bandwidth, phase margin, cold start and jitter, the mismatch, spur and tone benches, the
 OpenROAD flow and the planted faults), are listed in `signoff/pending`. The design review's
 findings and the runs that cover them are in `doc/design_review.rst`, and each block's design notes
-are in `doc/notes/`.
+are in `doc/notes/`. `make plots RUN="..."` draws the two plots from the last sign-off run.
 
 ## Using it
 

@@ -35,7 +35,7 @@ The TSPC loops have no unique DC solution, and the operating point fails. The te
 
 ## Waveform ended short of the stop time
 
-With a maximum step of a sixtieth of a cycle the linearized waveform ended up to one step before the requested stop time, and the testbench rejected the run as aborted. The step is now exactly 2 ps up to 5 GHz and 1 ps above, and the stop time is a whole number of picoseconds.
+With a maximum step of a sixtieth of a cycle the linearized waveform ended up to one step before the requested stop time, and the testbench rejected the run as aborted. The waveform is now linearized on a 1 ps grid whatever the maximum step, and the stop time is a whole number of picoseconds. The maximum step is a hundredth of an input cycle from 1 ps to 5 ps, because 8 ps steps stalled on the supply node at 2 GHz.
 
 ## Current with en low stays at 45 µA
 

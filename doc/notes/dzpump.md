@@ -60,7 +60,7 @@ The first runs at ±125 ps offset stopped with "timestep too small" exactly at a
 
 ## Testbench stalls at ff on an internal edge
 
-At ff and -200 ps the run still stopped 30 ps after a reference edge, with the trouble on vdd. Neither a tighter reltol nor the series resistances helped. A maximum step of 1 ps instead of 2 ps lets it finish, so the helper testbench runs at 1 ps.
+At ff and -200 ps the run still stopped 30 ps after a reference edge, with the trouble on vdd. Neither a tighter reltol nor the series resistances helped. A maximum step of 1 ps instead of 2 ps lets it finish. The helper testbench runs at 2 ps and repeats a run that fails at 1 ps.
 
 ## Leakage into vctrl at ss
 
