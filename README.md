@@ -39,8 +39,10 @@ yet, and none from an extracted layout, because nothing is drawn on ASAP7. The f
 made at commit bbb4830 by `signoff sim signoff/crissa.toml loop --corner CORNER` (at tt this is
 `make main`) and `signoff sim signoff/crissa.toml osc --corner CORNER`, except the sampler slope,
 which the loop bench's present fit (three samples around each crossing) took from the waveforms of
-those runs. CI runs the same benches in `signoff run signoff/crissa.toml` and prints each bench's
-wall time.
+those runs. A run of `.ci/run` in a fresh clone of commit 3a808a4 printed the same figures, the
+sampler slope included. CI runs the same benches in `signoff run signoff/crissa.toml` and prints
+each bench's wall time. In that run the whole job took 50 minutes, of which the loop bench took 45
+to 50 minutes a corner and the oscillator bench 17 to 25.
 
 ![Tuning curves at tt, ss and ff](doc/tuning.png)
 

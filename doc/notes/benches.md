@@ -13,6 +13,8 @@ The benches were cut as follows.
 | helper_tb | one run at a time, 2 ps steps (1 ps on a failed run), two measured cycles in place of three |
 | divider_tb | one run at a time, 100 steps an input cycle from 1 ps to 5 ps (half that on a failed run) |
 
+After these changes a run of `.ci/run` in a fresh clone (commit 3a808a4, stock ngspice) took 50 minutes. The bench wall times were 45 to 50 minutes for loop, 17 to 25 for osc, 6 to 9 for helper_tb and 5 to 6 for divider_tb. The loop bench sets the total, because its 120 reference cycles at 3 ps steps take about 40 minutes with 350 FinFETs in the deck, a third of them in the sampling detector. By the sum of these times, a machine with two cores would need about two hours for the same job.
+
 ## The loop's settling changed with the time step
 
 With steps of 4, 2 and 1 ps, and the ring as it was before its third drift attempt, the loop at tt made a first correction of 5.1, 8.4 and 9.0 ps, and it settled in 7, 5 and 4 cycles, while the static error moved by only 0.3 ps. The cause is the ring's own frequency, which falls by about 0.09% with 4 ps steps against 1 ps. The preset vctrl had been found with another step, so the loop started with a frequency error of up to 3.7 ps a reference cycle. With the pump off, the phase drifted by +3.3, +0.3 and -0.4 ps a cycle at 4, 2 and 1 ps, and once that drift is taken out the pump's correction is 8.4 to 8.7 ps at every step. The preset search now steps the ring exactly as the loop deck does. The loop deck stalled on a time step too small at ff with 4 ps steps and ran with 3.5 and 3 ps, so it uses 3 ps.
