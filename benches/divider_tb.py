@@ -72,17 +72,10 @@ def simulate(ghz, cm, amp, enable=True):
     name = f"divider_{ghz:g}ghz_{cm * 1000:.0f}mv_{amp * 1000:.0f}mv" + ("" if enable else "_off")
     data = spice.folder() / f"{name}.txt"
     step = min(max(cycle / STEPS_PER_CYCLE, STEP_RANGE[0]), STEP_RANGE[1])
-    for attempt in range(2):
-        deck = DECK.format(ghz=ghz, cm=cm, amp=amp, includes=spice.includes(), step=f"{step * 1e12:.3g}p",
-                           stop=f"{stop * 1e12:.0f}p", data=data, enable="{vdd}" if enable else "0")
-        try:
-            spice.run(deck, name)
-            break
-        except spice.SimulationError as error:
-            if attempt:
-                raise
-            step /= 2
-            print(f"{name}: {error}; again with {step * 1e12:.3g} ps steps", file=sys.stderr, flush=True)
+    decks = [DECK.format(ghz=ghz, cm=cm, amp=amp, includes=spice.includes(), step=f"{each * 1e12:.3g}p",
+                         stop=f"{stop * 1e12:.0f}p", data=data, enable="{vdd}" if enable else "0")
+             for each in (step, step / 2)]
+    spice.run_first_passing(decks, name, f"with {step / 2 * 1e12:.3g} ps steps")
     return spice.read_wrdata(data, stop), start
 
 

@@ -86,17 +86,10 @@ def simulate(offset_ps, enable=True):
     name = f"helper_{'p' if offset_ps > 0 else 'm' if offset_ps < 0 else ''}{abs(offset_ps)}ps" + (
         "" if enable else "_off")
     data = spice.folder() / f"{name}.txt"
-    for step in STEPS:
-        deck = DECK.format(offset=offset_ps, includes=spice.includes(), ref_delay=f"{FIRST_EDGE:.4g}",
-                           div_delay=f"{FIRST_EDGE + offset:.4g}", stop=f"{stop:.4g}", data=data,
-                           enable="{vdd}" if enable else "0", step=f"{step * 1e12:g}p")
-        try:
-            spice.run(deck, name)
-            break
-        except spice.SimulationError as error:
-            if step == STEPS[-1]:
-                raise
-            print(f"{name}: {error}; again with {STEPS[-1] * 1e12:g} ps steps", file=sys.stderr, flush=True)
+    decks = [DECK.format(offset=offset_ps, includes=spice.includes(), ref_delay=f"{FIRST_EDGE:.4g}",
+                         div_delay=f"{FIRST_EDGE + offset:.4g}", stop=f"{stop:.4g}", data=data,
+                         enable="{vdd}" if enable else "0", step=f"{step * 1e12:g}p") for step in STEPS]
+    spice.run_first_passing(decks, name, f"with {STEPS[-1] * 1e12:g} ps steps")
     return spice.read_wrdata(data, stop)
 
 

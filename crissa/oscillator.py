@@ -14,6 +14,10 @@ WINDOW = (0.2, 0.5)
 BANDS = 32
 TOLERANCE = 1e-3
 
+# Longer steps stall ngspice on a time step too small: at tt band 20 at 0.2 V failed with 6.2 ps
+# (node xbias.na), and at ff band 31 at 0.2 V failed with 4 ps (node n1) and ran with 3 ps.
+LONGEST_STEP = 3e-12
+
 
 class Run:
     """How long one ring run lasts and how finely it steps.
@@ -36,10 +40,6 @@ class Run:
             return self.step
         return min(1.0 / (self.steps_per_cycle * frequency), LONGEST_STEP)
 
-
-# Longer steps stall ngspice on a time step too small: at tt band 20 at 0.2 V failed with 6.2 ps
-# (node xbias.na), and at ff band 31 at 0.2 V failed with 4 ps (node n1) and ran with 3 ps.
-LONGEST_STEP = 3e-12
 
 SEARCH = Run(0.5e-9, 12, 80)
 SWEEP = Run(0.3e-9, 6, 60)
@@ -355,11 +355,9 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
         stop = float(f"{run.settle + (run.cycles + 1.5) / guess:.4e}")
         step = run.max_step(guess)
         waveforms = folder / f"{name}.txt"
-        try:
-            spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step), name)
-        except spice.SimulationError as error:
-            print(f"  {name}: {error}; again with half the step and gmin stepping", file=log, flush=True)
-            spice.run(ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step / 2, "gmin"), name)
+        decks = [ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step),
+                 ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step / 2, "gmin")]
+        spice.run_first_passing(decks, name, "with half the step and gmin stepping")
         data = spice.read_wrdata(waveforms, stop=stop)
         time, signal = data["time"], data["v(p1)"] - data["v(n1)"]
         try:

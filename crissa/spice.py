@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -57,6 +58,21 @@ def run(deck, name, where=None):
     if bad := FATAL.search(log):
         raise SimulationError(f"{name}: ngspice said '{bad.group(0).strip()}'; see {where / name}.log")
     return log
+
+
+def run_first_passing(decks, name, fallback):
+    """Run the decks in turn until one passes, and return its log. A failure of the last deck raises.
+
+    fallback says, for the progress report, how the later decks differ from the first.
+    """
+    if not decks:
+        raise SimulationError(f"{name}: no deck to run")
+    for deck in decks[:-1]:
+        try:
+            return run(deck, name)
+        except SimulationError as error:
+            print(f"  {name}: {error}; again {fallback}", file=sys.stderr, flush=True)
+    return run(decks[-1], name)
 
 
 def transient(step, stop, name, probes):

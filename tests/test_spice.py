@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from crissa import spice
 from crissa.spice import SimulationError, read_wrdata, values
 
 CASES = Path(__file__).parent / "cases"
@@ -92,3 +93,42 @@ def test_values_skips_lines_that_are_not_figures():
 def test_values_with_a_garbled_number_raises():
     with pytest.raises(ValueError):
         values("freq = 4.0.1e9\n")
+
+
+# Runs with a fallback
+
+def fake_runs(monkeypatch, failing):
+    ran = []
+
+    def run(deck, name):
+        ran.append(deck)
+        if deck in failing:
+            raise SimulationError(f"{name}: {deck} failed")
+        return f"log of {deck}"
+
+    monkeypatch.setattr(spice, "run", run)
+    return ran
+
+
+def test_the_first_passing_deck_ends_the_runs(monkeypatch):
+    ran = fake_runs(monkeypatch, failing=set())
+    assert spice.run_first_passing(["fine", "finer"], "x", "with finer steps") == "log of fine"
+    assert ran == ["fine"]
+
+
+def test_a_failed_deck_is_followed_by_the_next(monkeypatch, capsys):
+    ran = fake_runs(monkeypatch, failing={"fine"})
+    assert spice.run_first_passing(["fine", "finer"], "x", "with finer steps") == "log of finer"
+    assert ran == ["fine", "finer"]
+    assert "again with finer steps" in capsys.readouterr().err
+
+
+def test_a_failed_last_deck_raises(monkeypatch):
+    fake_runs(monkeypatch, failing={"fine", "finer"})
+    with pytest.raises(SimulationError, match="finer failed"):
+        spice.run_first_passing(["fine", "finer"], "x", "with finer steps")
+
+
+def test_no_deck_raises():
+    with pytest.raises(SimulationError, match="no deck"):
+        spice.run_first_passing([], "x", "with finer steps")
