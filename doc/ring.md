@@ -50,7 +50,7 @@ The ring is symmetric, so a noiseless transient never starts from the DC operati
 
 ## Results
 
-The figures below come from the schematic. The oscillator bench loads the ring with the real sampler on phase 1 (tracking, pump off), the output buffer on phase 1 into 20 fF a side and the divider on phase 2, all fed from the bias block. Each column was made with `signoff sim signoff/crissa.toml osc --corner CORNER`, with the top netlist's wire load on the six phase nets.
+The figures below come from the schematic. The oscillator bench loads the ring with the real sampler on phase 1 (tracking, pump off), the output buffer on phase 1 into 20 fF a side and the divider on phase 2, all fed from the bias block. Each column was made at commit bbb4830 with `signoff sim signoff/crissa.toml osc --corner CORNER`, with the top netlist's wire load on the six phase nets, and a clean-clone run of `.ci/run` at commit 3a808a4 printed the same figures.
 
 | Figure | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The band is chosen once at the corner's own temperature and supply and then held
 
 ## Block testbench
 
-benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in for the loads (40 fins and 9 fF a side on phase 1, 20 fins and 3 fF a side on phase 2) and the bias block on ib. Run it with `signoff sim signoff/crissa.toml ring_tb --corner CORNER`. All figures are from the schematic.
+benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in for the loads (40 fins and 9 fF a side on phase 1, 20 fins and 3 fF a side on phase 2) and the bias block on ib. Run it with `signoff sim signoff/crissa.toml ring_tb --corner CORNER`. The figures below are from the schematic, run with the ring of commit bbb4830.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,7 +86,7 @@ benches/ring_tb.sp runs band 11 at vctrl = vdd/2 with input pairs standing in fo
 | tail_vds_min_mv, signal tail of stage 1 | 252 | 208 | 303 |
 | pair_vds_min_mv, signal pair of stage 1 | 126 | 130 | 130 |
 
-The same bench was run once at the crossings, for example with `signoff sim signoff/crissa.toml ring_tb --corner ff --at temp=125 --at vdd=0.665`. The ring oscillates in every case.
+The same bench was run once at the crossings with the same ring, for example with `signoff sim signoff/crissa.toml ring_tb --corner ff --at temp=125 --at vdd=0.665`. The ring oscillates in every case.
 
 | Crossing | freq_ghz | swing_mv | cm_v | idd_ma |
 |---|---|---|---|---|

@@ -18,3 +18,7 @@ After these changes a run of `.ci/run` in a fresh clone (commit 3a808a4, stock n
 ## The loop's settling changed with the time step
 
 With steps of 4, 2 and 1 ps, and the ring as it was before its third drift attempt, the loop at tt made a first correction of 5.1, 8.4 and 9.0 ps, and it settled in 7, 5 and 4 cycles, while the static error moved by only 0.3 ps. The cause is the ring's own frequency, which falls by about 0.09% with 4 ps steps against 1 ps. The preset vctrl had been found with another step, so the loop started with a frequency error of up to 3.7 ps a reference cycle. With the pump off, the phase drifted by +3.3, +0.3 and -0.4 ps a cycle at 4, 2 and 1 ps, and once that drift is taken out the pump's correction is 8.4 to 8.7 ps at every step. The preset search now steps the ring exactly as the loop deck does. The loop deck stalled on a time step too small at ff with 4 ps steps and ran with 3.5 and 3 ps, so it uses 3 ps.
+
+## The sampler slope depended on the fit width
+
+With 3 ps steps a fit over ±3 ps held only two samples and the loop bench failed. Wider fits gave 10.4, 11.9 and 11.4 mV/ps at tt over ±4.5, ±6 and ±7.5 ps, because the sampling edge comes about 5 ps after the crossing in lock and the opening switch kicks the buffer outputs there. The bench now fits the three samples around the crossing (±1.5 steps), which matches the 10.3 mV/ps of a ±3 ps fit at 2 ps steps.

@@ -76,7 +76,7 @@ The change has costs. Kvco now rises with temperature, because the stronger cros
 
 ## The oscillator bench took too long
 
-With the real sampler (99 devices) and divider in the deck, one ring run of 20 cycles at 125 steps a cycle took about 7 s in a session, and the bench took 16 minutes at tt and 19.5 minutes at ss. CI runs a stock build of ngspice that is about 3.5 times slower, and there the bench did not finish in 40 minutes. The runs are now shorter. The band sweep measures 6 cycles at 60 steps a cycle after 0.3 ns, and the searches measure 12 cycles at 80 steps after 0.5 ns. The operating point is taken by source stepping (193 Newton iterations against 495 by gmin stepping, with the same node voltages to 35 µV). At band 12 and tt the two runs read 0.06% and 0.02% below the long run.
+With the real sampler (115 devices) and divider in the deck, one ring run of 20 cycles at 125 steps a cycle took about 7 s in a session, and the bench took 16 minutes at tt and 19.5 minutes at ss. CI runs a stock build of ngspice that is about 3.5 times slower, and there the bench did not finish in 40 minutes. The runs are now shorter. The band sweep measures 6 cycles at 60 steps a cycle after 0.3 ns, and the searches measure 12 cycles at 80 steps after 0.5 ns. The operating point is taken by source stepping (193 Newton iterations against 495 by gmin stepping, with the same node voltages to 35 µV). At band 12 and tt the two runs read 0.06% and 0.02% below the long run.
 
 Steps longer than about 3 ps stall ngspice on a time step too small at some bands and corners (band 20 at 0.2 V at tt with 6.2 ps, band 31 at 0.2 V at ff with 4 ps), so every ring run steps by at most 3 ps, and a run that fails is repeated once with half the step.
 
