@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -126,6 +127,14 @@ def read_wrdata(path, stop=None):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def cpu_minutes():
+    """Processor time of this process and of every child it has waited for, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def print_minutes():
-    """Print the bench's wall time so far as a figure."""
+    """Print the bench's wall time and processor time so far as figures."""
     print(f"bench_minutes = {(time.monotonic() - STARTED) / 60:.2f}")
+    print(f"bench_cpu_minutes = {cpu_minutes():.2f}")

@@ -1,0 +1,93 @@
+"""Block figures that the model and its plant are built from"""
+
+import json
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+BANDS = 32
+REF_HZ = 250e6
+HARMONIC = 16
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass
+class Parameters:
+    """One corner's block figures, each measured in ngspice by the bench that uses them.
+
+    Signs follow the circuit. A positive phase error means ring phase 1's rising differential
+    zero crossing comes before the sampling edge. A positive held voltage v(hp)-v(hn) draws
+    charge from vctrl, and a higher vctrl raises the frequency.
+    """
+
+    corner: str
+    vdd: float
+
+    # band table, indexed by the band[4:0] pin value, band 0 the fastest
+    vctrl_points: list            # V, the control voltages of the table's columns, rising
+    band_table_hz: list           # [band][point] ring frequency in Hz
+
+    # ring, linearised as in Razavi's study
+    ring_r_ohm: float             # load resistance of a stage
+    ring_c_f: float               # node capacitance of a stage
+    ring_gm_s: float              # transconductance of a signal pair at the zero crossing
+    ring_k_rad_per_s_per_a: float  # K = d(omega)/d(I_SS) of one stage's tail
+    kvco_hz_per_v: float          # at the preset band, at the lock point
+
+    # sampling detector and its pump
+    sampler_slope_v_per_s: float  # differential slope at the hold capacitors at the zero crossing
+    pump_curve_v: list            # held differential voltage, rising
+    pump_curve_c: list            # charge into vctrl per reference cycle at each held voltage
+    pulse_delay_s: float          # sampling edge to the middle of the pump pulse
+    window_low_v: float           # phase_ok is high for held voltages inside (low, high)
+    window_high_v: float
+
+    # loop filter: C2 on vctrl, R1 in series with C1 from vctrl to ground
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+
+    # helper loop
+    helper_current_a: float       # pump current while the dead-zone pump passes a pulse
+    dead_zone_up_s: float         # reference leading the divided clock
+    dead_zone_dn_s: float         # reference lagging
+    helper_polarity: int          # +1 when charge flows into vctrl with the reference leading
+    divider_limit_hz: float       # highest ring frequency that the divider counts correctly
+
+    # noise, as one-sided spectral densities at the named node, from stage .noise
+    noise: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)   # figure name -> the ngspice run that gave it
+
+    def __post_init__(self):
+        table = self.band_table_hz
+        if len(table) != BANDS or any(len(row) != len(self.vctrl_points) for row in table):
+            raise ParameterError(f"the band table needs {BANDS} rows of {len(self.vctrl_points)} frequencies")
+        if list(self.vctrl_points) != sorted(self.vctrl_points):
+            raise ParameterError("the band table's control voltages must rise")
+        if len(self.pump_curve_v) != len(self.pump_curve_c) or len(self.pump_curve_v) < 3:
+            raise ParameterError("the pump curve needs three or more points of voltage and charge")
+        if self.helper_polarity not in (-1, 1):
+            raise ParameterError("the helper's polarity must be +1 or -1")
+        for name in ("ring_r_ohm", "ring_c_f", "r1_ohm", "c1_f", "c2_f", "sampler_slope_v_per_s",
+                     "divider_limit_hz", "helper_current_a"):
+            if not getattr(self, name) > 0:
+                raise ParameterError(f"{name} must be positive, not {getattr(self, name)!r}")
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ParameterError(f"{path}: {error}") from None
+        names = {item.name for item in fields(cls)}
+        if not isinstance(data, dict) or set(data) - names:
+            raise ParameterError(f"{path}: unknown or missing fields")
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ParameterError(f"{path}: {error}") from None

@@ -1,0 +1,120 @@
+"""Cycle-by-cycle sampling loop: sampled sine, measured pump curve, loop filter and ring"""
+
+import math
+
+import numpy as np
+from scipy.linalg import expm
+
+from model.parameters import HARMONIC, REF_HZ, ParameterError
+
+REF_PERIOD = 1 / REF_HZ
+SUBSTEPS = 40
+
+
+def band_frequency(params, band, vctrl):
+    """Ring frequency of a band at a control voltage, quadratic through the band table's columns."""
+    if not 0 <= band < len(params.band_table_hz):
+        raise ParameterError(f"band {band} is not in the table")
+    points = np.asarray(params.vctrl_points, float)
+    row = np.asarray(params.band_table_hz[band], float)
+    order = min(2, points.size - 1)
+    return float(np.polyval(np.polyfit(points, row, order), vctrl))
+
+
+def held_voltage(params, error_s, frequency_hz):
+    """Differential voltage held at the sampling edge: the sampled sine with the measured slope."""
+    omega = 2 * math.pi * frequency_hz
+    return params.sampler_slope_v_per_s / omega * math.sin(omega * error_s)
+
+
+def pump_charge(params, held_v):
+    """Charge into vctrl in one pump pulse, interpolated on the measured curve and held at its ends."""
+    return float(np.interp(held_v, params.pump_curve_v, params.pump_curve_c))
+
+
+def phase_ok(params, held_v):
+    return params.window_low_v < held_v < params.window_high_v
+
+
+def wrap_error(cycles_ahead, frequency_hz):
+    """Phase error (s) of the nearest rising zero crossing, from the ring's phase in cycles past the sampling edge."""
+    return (cycles_ahead - math.floor(cycles_ahead + 0.5)) / frequency_hz
+
+
+class Filter:
+    """C2 on vctrl, R1 in series with C1 to ground, driven by a pump current."""
+
+    def __init__(self, params, vctrl):
+        r1, c1, c2 = params.r1_ohm, params.c1_f, params.c2_f
+        # States vctrl and the C1 node, with the pump current as input
+        self.a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2)], [1 / (r1 * c1), -1 / (r1 * c1)]])
+        self.b = np.array([1 / c2, 0.0])
+        self.state = np.array([vctrl, vctrl], float)
+        self._steps = {}
+
+    @property
+    def vctrl(self):
+        return float(self.state[0])
+
+    def _step(self, dt):
+        key = round(dt, 18)
+        if key not in self._steps:
+            # Exact zero-order hold over dt
+            block = np.zeros((3, 3))
+            block[:2, :2] = self.a * dt
+            block[:2, 2] = self.b * dt
+            whole = expm(block)
+            self._steps[key] = (whole[:2, :2], whole[:2, 2])
+        return self._steps[key]
+
+    def advance(self, dt, current=0.0):
+        """Advance dt seconds with a constant pump current, and return the mean vctrl over the interval."""
+        total, count = 0.0, SUBSTEPS
+        phi, gamma = self._step(dt / count)
+        for _ in range(count):
+            before = self.state[0]
+            self.state = phi @ self.state + gamma * current
+            total += (before + self.state[0]) / 2
+        return total / count
+
+
+class SamplingLoop:
+    """The sampling loop around one band, linear in vctrl about its preset point.
+
+    cycle() takes one reference period: sample the ring's phase, fire the pump over its pulse,
+    and let the ring run at the frequency that vctrl sets.
+    """
+
+    def __init__(self, params, vctrl, error_s, pulse_s=1.9e-9):
+        self.params = params
+        self.filter = Filter(params, vctrl)
+        self.vctrl0 = vctrl
+        self.f0 = HARMONIC * REF_HZ
+        self.error = error_s
+        self.pulse = pulse_s
+        self.held = 0.0
+
+    def frequency(self, vctrl):
+        return self.f0 + self.params.kvco_hz_per_v * (vctrl - self.vctrl0)
+
+    def cycle(self, pump_on=True):
+        """One reference cycle from a sampling edge to the next; returns the next edge's phase error."""
+        frequency = self.frequency(self.filter.vctrl)
+        self.held = held_voltage(self.params, self.error, frequency)
+        charge = pump_charge(self.params, self.held) if pump_on else 0.0
+        start = self.params.pulse_delay_s - self.pulse / 2
+        quiet = REF_PERIOD - start - self.pulse
+        cycles = self.error * frequency
+        for dt, current in ((start, 0.0), (self.pulse, charge / self.pulse), (quiet, 0.0)):
+            cycles += self.frequency(self.filter.advance(dt, current)) * dt
+        self.error = wrap_error(cycles - HARMONIC, self.frequency(self.filter.vctrl))
+        return self.error
+
+
+def step_response(params, vctrl, start_error_s, cycles, pulse_s=1.9e-9):
+    """Phase error at each sampling edge, the first being the start error."""
+    loop = SamplingLoop(params, vctrl, start_error_s, pulse_s)
+    errors = [start_error_s]
+    for _ in range(cycles - 1):
+        errors.append(loop.cycle())
+    return np.array(errors)
