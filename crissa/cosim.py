@@ -1,0 +1,129 @@
+"""Logic co-simulation: cocotb on Icarus, and d_cosim inside ngspice"""
+
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "freq_count.sv", "lock_detect.sv", "crissa_ctrl.sv"]
+BENCH = ROOT / "benches" / "logic"
+IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def rtl_sources():
+    sources = [ROOT / "rtl" / name for name in RTL]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise CosimError(f"RTL missing: {', '.join(missing)}")
+    return sources
+
+
+def run_cocotb(folder, test_module, testcase, env):
+    """Build the closed-loop harness in folder and run one cocotb test of test_module.
+
+    env carries the test's settings. Raises CosimError when the build or the simulator fails
+    or the test does not pass.
+    """
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (str(ROOT), str(BENCH)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    # Keep the plant's linear algebra on one thread
+    env = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1", **env}
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=rtl_sources() + [BENCH / "harness.sv"], hdl_toplevel="harness",
+                     build_dir=folder / "build", timescale=("1ps", "1fs"), build_args=["-g2012"],
+                     always=True)
+        results = runner.test(test_module=test_module, testcase=testcase, hdl_toplevel="harness",
+                              build_dir=folder / "build", test_dir=folder, extra_env=dict(env),
+                              seed=1)
+    except SystemExit as stop:
+        raise CosimError(f"{test_module}.{testcase}: the simulator stopped with {stop.code}") from None
+    except subprocess.CalledProcessError as error:
+        raise CosimError(f"{test_module}.{testcase}: {error}") from None
+    try:
+        total, failed = get_results(results)
+    except RuntimeError as error:
+        raise CosimError(f"{test_module}.{testcase}: {error}") from None
+    if total < 1 or failed:
+        raise CosimError(f"{test_module}.{testcase}: {failed} of {total} tests failed")
+    return results
+
+
+def case_failures(path):
+    """Missed cases in a bench's result file: a list of rows with name, passed and detail."""
+    try:
+        rows = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CosimError(f"{path}: {error}") from None
+    if not isinstance(rows, list) or not rows:
+        raise CosimError(f"{path}: no cases")
+    for row in rows:
+        if not (isinstance(row, dict) and isinstance(row.get("name"), str) and isinstance(row.get("passed"), bool)):
+            raise CosimError(f"{path}: garbled case {row!r}")
+    names = [row["name"] for row in rows]
+    if len(set(names)) != len(names):
+        raise CosimError(f"{path}: a case appears twice")
+    return [row["name"] for row in rows if not row["passed"]]
+
+
+def unknown_outputs(log):
+    """The unknown output count that the reset testbench printed; a log without exactly one fails."""
+    found = re.findall(r"(?m)^unknown_outputs = (\d+)\s*$", log)
+    if len(found) != 1:
+        raise CosimError(f"the reset testbench printed {len(found)} unknown_outputs lines, not one")
+    return int(found[0])
+
+
+def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12):
+    """Compile the lock logic for ngspice's d_cosim into folder and return its netlist lines.
+
+    nodes maps ref_clk, div4_clk, phase_ok (analog inputs) and sspd_en, helper_en, locked
+    (analog outputs) to the deck's node names. The logic starts with band written over the bus
+    with its override and bypass bits, so the sampling pump is on and the helper off.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not IVLNG.is_file():
+        raise CosimError(f"{IVLNG} is missing, so ngspice cannot run Icarus")
+    if not 0 <= int(band) < 32:
+        raise CosimError(f"band {band} is not a band code")
+    wanted = ("ref_clk", "div4_clk", "phase_ok", "sspd_en", "helper_en", "locked")
+    if set(nodes) != set(wanted):
+        raise CosimError(f"nodes must name exactly {', '.join(wanted)}")
+    compiled = subprocess.run(["iverilog", "-g2012", f"-P{name}.BAND={int(band)}", "-s", name,
+                               "-o", str(folder / name)]
+                              + [str(path) for path in rtl_sources() + [BENCH / "lock_top.sv"]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise CosimError(f"iverilog: {compiled.stdout}{compiled.stderr}")
+
+    inputs, outputs = wanted[:3], wanted[3:]
+    half = vdd / 2
+    lines = [
+        f"* Lock logic in Icarus, band {int(band)}",
+        f".model {name}_in adc_bridge(in_low={half - 0.01:.4g} in_high={half + 0.01:.4g} "
+        f"rise_delay={delay:.3g} fall_delay={delay:.3g})",
+        f".model {name}_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} "
+        f"t_rise=20p t_fall=20p)",
+        f".model {name}_model d_cosim simulation=\"{IVLNG.with_suffix('')}\" sim_args=[\"{folder / name}\"] "
+        f"delay={delay:.3g}",
+    ]
+    for pin in inputs:
+        lines.append(f"a{name}_{pin} [{nodes[pin]}] [{name}_{pin}] {name}_in")
+    lines.append(f"a{name} [{' '.join(f'{name}_{pin}' for pin in inputs)}] "
+                 f"[{' '.join(f'{name}_{pin}' for pin in outputs)}] {name}_model")
+    for pin in outputs:
+        lines.append(f"a{name}_{pin} [{name}_{pin}] [{nodes[pin]}] {name}_out")
+    return lines

@@ -1,0 +1,93 @@
+# Control logic
+
+The control logic starts Crissa from reset, finds the oscillator band, hands the loop from the helper to the sampling detector, watches the lock and holds the registers. It is synthesisable SystemVerilog in `rtl/`, clocked by ref_clk at 250 MHz. The reset is asserted asynchronously and released synchronously to ref_clk. The top module is `crissa_ctrl`.
+
+| Module | Contents |
+|---|---|
+| crissa_ctrl | Pins, reset synchronisers for the power-on reset and the loop reset |
+| sequencer | Start-up states, helper and handoff, retries, timeouts, the catcher for active |
+| band_search | Successive approximation over band[4:0] and the neighbour check |
+| freq_count | Gray counter of div4_clk in its own domain, two-flip-flop synchroniser, 32-cycle window |
+| lock_detect | Lock and loss of lock from phase_ok and the window count, reference watchdog on div4_clk |
+| regs | Register bus and status |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| ref_clk | input | 250 MHz reference from the reference buffer (ref_clk_logic) |
+| rst_n | input | Active-low reset, asserted asynchronously |
+| div4_clk | input | Ring divided by 4 (1 GHz in lock), counted in its own domain |
+| active | input | High while the dead-zone pump passes a pulse, caught by a flip-flop |
+| phase_ok | input | Window comparator on the held sample, valid for the whole reference cycle |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | input | Register bus, synchronous to ref_clk |
+| reg_rdata[7:0] | output | Read data, registered, one cycle after the address |
+| band[4:0] | output | Ring band, band 0 the fastest (reset 16) |
+| vctrl_preset | output | High holds vctrl at vdd/2 during the band search |
+| helper_en | output | Enables the helper PFD and dead-zone pump |
+| sspd_en | output | Enables the sampling pump |
+| pd | output | High powers the analog blocks down (the inverse of the enable bit) |
+| locked | output | Lock flag, the same as status bit 0 |
+
+Every output is reset. helper_en and sspd_en are never high together.
+
+## Registers
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | Control | [0] enable | 1 | read, write |
+| 1 | Manual band | [4:0] band, [6] bypass the helper, [7] override | 16 | read, write |
+| 2 | Helper timeout | [7:0] limit in units of 16 reference cycles | 32 (2.05 µs) | read, write |
+| 3 | Status | [0] locked, [1] calibration done, [2] calibration failed, [3] loss of lock (sticky), [4] reference lost (sticky) | 0 | read, write 1 to clear bits 3 and 4 |
+| 4 | Band | [4:0] current band | 16 | read |
+
+A write to the manual band register acts at once. With the override bit set the band is taken as written and the helper and handoff start again, also in lock. With the bypass bit set as well, the logic goes straight to the sampling loop with the helper off. This is how a preset band and vctrl are started, for example in the transistor loop. A write with the override bit clear starts a new band search.
+
+## Operating sequence
+
+With the enable bit set (its reset value), the sequencer waits 25 reference cycles for the bias. It then raises vctrl_preset and searches the band. Each step sets a band, waits 4 cycles and counts div4_clk over 32 reference cycles, where 128 counts is the target. The search keeps a bit while the count is at least 128, so after five steps it holds the slowest band that still runs at or above the target. It then counts the next slower band and keeps the one whose count is nearer 128. When no trial reaches 128, band 0 is counted before the neighbour check.
+
+The helper then pulls vctrl. After 64 reference cycles in which active was never seen, helper_en falls and sspd_en rises on the same edge. Lock is flagged after 32 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. Lock is lost on 4 bad phase_ok cycles among the last 16 or on a window count outside 128 ± 1. The sticky loss-of-lock bit is then set, the sampling pump is turned off and the helper and handoff repeat.
+
+If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles of the handoff, the search runs again. After two repeats the calibration-failed bit is set and the loop is left on the helper with lock never flagged. A manual band does not repeat the search and fails at its first timeout. A lock clears the repeat count.
+
+The watchdog counts div4_clk cycles since the last reference edge. After 64 of them it clears the lock, turns both pumps off and holds the loop state in reset. When the reference returns, the reset is released on the second reference edge, the sticky reference-lost bit is set, and the helper and handoff repeat on the band already found. Clearing the enable bit raises pd, turns every pump off and clears the calibration.
+
+Note that sspd_en cannot rise before the third ref_clk edge after reset, because the reset is released through two flip-flops and the bus write is taken on the next edge.
+
+## Logic bench
+
+The bench `logic` closes the logic's loops around the plant in `model/plant.py`, a cycle-accurate behavioural PLL built on the model's sampling loop. It runs in Icarus under cocotb and is run by `signoff sim signoff/crissa.toml logic --corner tt` (`no_corners`, because the cases carry their own corner parameters). It prints each case as it runs, then `failures = N`, the number of missed cases and missed sweep points.
+
+The plant's parameters for tt, ss and ff are typed in `tests/cases/logic/` with the bench run that gave each figure. The band table is not a measured table. It is a 1/(c0 + band) curve through the oscillator bench's lowest and highest frequency at the corner, with the fine span of the band nearest 4 GHz. The helper current is the smaller of the up and down currents from the helper testbench, and the divider limit is the highest frequency that the divider testbench tries (10 GHz).
+
+| Case | Passes when |
+|---|---|
+| cold_start_tt, _ss, _ff | the corner's parameters lock within 3 µs with no repeat |
+| band_sweep, 401 scales from 0.65 to 1.65 of the band table in 0.25% steps | each scale locks on the first search, on a band that reaches 4.0 GHz inside the vctrl table, at a random ring phase, with the helper's dead zone and current stepped through their corner extremes |
+| scale_0.675, scale_1.02 | as for the sweep |
+| no_band_fits (table at twice the typical) | calibration failed, the loop left on the helper, lock never flagged |
+| handoff_residual_low_gain | at ss with Kvco at 0.75 and the sampling pump at 0.8 of the parameters, a 150 ps dead zone and a 4.69 MHz frequency error put in at the handoff, the loop locks with one handoff |
+| sampling_pump_stuck_off | calibration failed, never locked |
+| cycle_slip_after_lock | one cycle pushed in over 8 reference cycles clears the lock, sets the sticky bit, and the loop locks again |
+| vctrl_pinned_low, vctrl_pinned_high | calibration failed, never locked |
+| reference_stopped_2us | lock and sampling pump off 500 ns into the stop, the sticky bit set, the helper run again and the loop locked again on the same band after a restart at a random phase |
+| band_write_in_lock | the lock drops, the helper restarts and the loop locks on the written band |
+| helper_up_dn_swapped | calibration failed, never locked |
+| divider_miscounts_above_5ghz | with the table at 1.15, where the second trial runs above 5 GHz, calibration failed, never locked |
+
+Every case also fails if helper_en and sspd_en are ever high together, or if the lock flag stays high for more than 16 cycles while the ring is more than 0.1% from 4.0 GHz. Above its limit the plant's divider passes a random 30 to 70% of the ring's cycles, so its counts are erratic.
+
+The bench does not cover gate-level timing, metastability of the synchronisers, leakage on vctrl, or the helper pump's charge curve beyond a constant current past the dead zone. A divider that halved the count cleanly at a frequency that some band reaches (8 GHz) could not be told apart from a good lock by counting, and no case tries it. The last measured run (`signoff sim signoff/crissa.toml logic --corner tt`) gave `failures = 0` over 416 cases and sweep points in 1.1 CPU minutes.
+
+## Reset test
+
+The bench `reset` runs `benches/reset/reset_tb.sv` in Icarus and prints `unknown_outputs = N`, the number of output bits that are x or z at its checks. It checks in and after reset with no clocks and the analog inputs unknown, with both clocks running, after the reference stops in operation, and in and after a reset while the reference is stopped. A test plants an output left out of the reset in a copy of the RTL and checks that the count rises.
+
+## Cold start for the model
+
+`model.plant.cold_start(params, folder)` runs the RTL against the plant with one corner's parameters and returns `lock_us`, the later of the last rise of the lock flag and the time after which the plant's sampled phase error stays within 10 ps of its mean over the last 32 cycles. It also returns the band, vctrl, the ring frequency, the static error and the counts of repeats, helper starts, overlapping pump cycles and false lock cycles. It raises when the loop does not lock in 3000 cycles. One call takes about 4 s, most of it starting Icarus.
+
+## Lock logic in the transistor loop
+
+`crissa.cosim.lock_logic(folder, band, vdd, nodes)` compiles `crissa_lock` (the top of `benches/logic/lock_top.sv`) for ngspice's d_cosim and returns the netlist lines: input bridges on ref_clk, div4_clk and phase_ok, the d_cosim instance, and output bridges for sspd_en, helper_en and locked. The wrapper resets the logic at the start of the run and writes the band with its override and bypass bits, so the sampling pump is on and the helper off from the third reference edge. The bridges and d_cosim use 10 ps delays. `tests/test_logic_cosim.py` runs it in a small deck with sources standing in for phase_ok and div4_clk.
