@@ -2,8 +2,8 @@
 
 PYTHON := .venv/bin/python
 CORNER ?= tt
-BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb divider_tb helper_tb
-ROW_BENCHES := osc loop
+BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb
+ROW_BENCHES := osc tone pdcp model loop logic reset
 
 .PHONY: setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
 

@@ -95,9 +95,11 @@ Npf pf ib vss vss nmos_lvt nfin=2 l=42n       $ 2 fins: 5 uA into Npfd
 Npfd pf pf vdd vdd pmos_lvt nfin=2 l=42n      $ 2 fins: PMOS reference at 2.5 uA a fin
 
 * NMOS steering pair, active at the upper end of vctrl
+* The two degenerations are unequal on purpose. A held band mostly runs faster away from its own
+* temperature and supply, so the tuning reaches further below mid vctrl (60k) than above it (100k).
 Ntn tn ib vss vss nmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
 Ncn pcn vctrl scn vss nmos_slvt nfin=4 l=42n  $ 4 fins: weak inversion, low gate-source voltage
-Rdn scn tn {78k*rscale}
+Rdn scn tn {100k*rscale}
 Nrn prn vrn tn vss nmos_slvt nfin=4 l=42n     $ 4 fins: matches Ncn
 Npcn pcn pcn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the signal share
 Nprn prn prn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the cross-coupled share
@@ -107,7 +109,7 @@ Nprn2 vbx prn vdd vdd pmos_lvt nfin=1 l=42n   $ 1 fin: 1:1 copy into Ndx
 * PMOS steering pair, active at the lower end of vctrl
 Ntp tp pf vdd vdd pmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
 Ncp vbx vctrl scp vdd pmos_slvt nfin=8 l=42n  $ 8 fins: weak inversion, low source-gate voltage
-Rdp scp tp {78k*rscale}
+Rdp scp tp {60k*rscale}
 Nrp vbs vrp tp vdd pmos_slvt nfin=8 l=42n     $ 8 fins: matches Ncp
 
 * tail references, 35 uA in all

@@ -13,6 +13,7 @@ LOW, HIGH = osc.WINDOW
 MID = round((LOW + HIGH) / 2, 3)
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_SUPPLIES = (0.665, 0.735)
+DRIFT = osc.Run(0.0, 4, 80, skip=2, options=osc.LOOSE)
 
 
 def progress(text):
@@ -20,14 +21,18 @@ def progress(text):
 
 
 def sweep_bands():
-    # The sweep's 96 runs use the short run; the gain and the drift searches use the search run.
     table = {}
-    guess = {LOW: 6e9, MID: 6e9, HIGH: 6e9}
-    for band in range(osc.BANDS):
-        for vctrl in (LOW, MID, HIGH):
-            freq, swing = osc.simulate(band, vctrl, guess_hz=guess[vctrl], run=osc.SWEEP)
+    for vctrl in (LOW, MID, HIGH):
+        found = []
+        for band in range(osc.BANDS):
+            # Guess each band from the step between the two before it, a little low so the run holds its cycles
+            if len(found) >= 2:
+                guess = 0.97 * found[-1] ** 2 / found[-2]
+            else:
+                guess = 0.92 * found[-1] if found else 5e9
+            freq, swing = osc.simulate(band, vctrl, guess_hz=guess, run=osc.SWEEP)
             table[band, vctrl] = (freq, swing)
-            guess[vctrl] = 0.92 * freq
+            found.append(freq)
     return table
 
 
@@ -52,8 +57,8 @@ def main():
     # Measure the gain at the band nearest 4 GHz
     band = osc.nearest_bands(f_at[MID], osc.TARGET_HZ, 1)[0]
     progress(f"band {band} is nearest {osc.TARGET_HZ / 1e9:g} GHz; gain at {MID} V")
-    f_below = osc.ring_frequency(band, MID - 0.05, guess_hz=f_at[MID][band])
-    f_above = osc.ring_frequency(band, MID + 0.05, guess_hz=f_at[MID][band])
+    f_below = osc.ring_frequency(band, MID - 0.05, guess_hz=0.97 * f_at[LOW][band], run=DRIFT)
+    f_above = osc.ring_frequency(band, MID + 0.05, guess_hz=0.97 * f_at[MID][band], run=DRIFT)
     gain = osc.kvco(MID - 0.05, f_below, MID + 0.05, f_above)
 
     # Hold the two nearest bands over temperature and supply
@@ -66,12 +71,14 @@ def main():
             for vdd in DRIFT_SUPPLIES:
                 progress(f"band {code} at {temp:g} C, {vdd} V: searching vctrl for 4 GHz")
                 # Pair the first run with a point on the nominal slope, so the first step is a Newton step
-                f_first = osc.ring_frequency(code, first, temp, vdd, guess_hz=osc.TARGET_HZ)
+                f_first = osc.ring_frequency(code, first, temp, vdd, guess_hz=0.95 * osc.TARGET_HZ, run=DRIFT)
                 start = [(first - 0.05, f_first - 0.05 * slope), (first, f_first)]
-                vctrl = osc.find_vctrl(code, osc.TARGET_HZ, temp, vdd, start=start)
+                vctrl = osc.find_vctrl(code, osc.TARGET_HZ, temp, vdd, start=start, run=DRIFT)
                 note = "" if LOW <= vctrl <= HIGH else " (out of the window)"
                 progress(f"  band {code} at {temp:g} C, {vdd} V needs {vctrl:.4f} V{note}")
                 margins.append(osc.window_margin(vctrl))
+                # Start the next case from this one, which lies nearer than the nominal estimate
+                first = min(max(vctrl, LOW), HIGH)
 
     # Print the figures
     figures = {

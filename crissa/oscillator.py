@@ -22,27 +22,37 @@ LONGEST_STEP = 3e-12
 class Run:
     """How long one ring run lasts and how finely it steps.
 
-    The ring is noiseless in a transient, so a few cycles after a short start give its frequency.
-    Against 20 cycles at 125 steps a cycle from 1 ns, at tt and 0.35 V with band 12 (4.05 GHz),
-    12 cycles at 80 steps from 0.5 ns read 0.022% low and 6 cycles at 60 steps from 0.3 ns 0.061%
-    low; at 0.5 V with band 0 (7.73 GHz), 0.10% and 0.23% low. At 2 GHz/V, 0.022% of 4 GHz is
-    0.4 mV of vctrl. The searches for a vctrl use the first, the band sweep the second.
+    The ring is noiseless in a transient, so a few settled cycles give its frequency. The first
+    cycle after the kick reads 1 to 2% slow and the second within 0.07%, so a run skips the first
+    skip rising crossings after settle and measures the next cycles. The error against a run of
+    20 cycles at 125 steps a cycle is recorded in the ring's design notes.
     """
 
-    def __init__(self, settle, cycles, steps_per_cycle=None, step=None):
+    def __init__(self, settle, cycles, steps_per_cycle=None, step=None, skip=0, longest=LONGEST_STEP,
+                 options=""):
         if (steps_per_cycle is None) == (step is None):
             raise OscillatorError("a run needs either steps a cycle or a fixed step")
         self.settle, self.cycles, self.steps_per_cycle, self.step = settle, cycles, steps_per_cycle, step
+        self.skip, self.longest, self.options = skip, longest, options
 
     def max_step(self, frequency):
         """The longest time step at the expected frequency: the fixed step, or a share of a cycle."""
         if self.step is not None:
             return self.step
-        return min(1.0 / (self.steps_per_cycle * frequency), LONGEST_STEP)
+        return min(1.0 / (self.steps_per_cycle * frequency), self.longest)
+
+    def stop(self, frequency):
+        """End of a run at the expected frequency, with about a cycle to spare."""
+        return float(f"{self.settle + (self.skip + self.cycles + 1.5) / frequency:.4e}")
 
 
-SEARCH = Run(0.5e-9, 12, 80)
-SWEEP = Run(0.3e-9, 6, 60)
+# Searches for a vctrl: 8 settled cycles at 80 steps. The band sweep: 2 cycles at 50 steps after the
+# first, with steps up to 6 ps at the slow bands, where a cycle still holds 80 steps or more, and
+# with looser absolute tolerances, which save 14% of the Newton iterations and move the frequency
+# by under 1e-5.
+SEARCH = Run(0.0, 8, 80, skip=2)
+LOOSE = "abstol=1e-10 vntol=1e-5"
+SWEEP = Run(0.0, 2, 50, skip=1, longest=6e-12, options=LOOSE)
 CYCLES = SEARCH.cycles
 
 
@@ -71,16 +81,20 @@ def _finite(values, what):
     return array
 
 
-def cycle_frequency(time, signal, start=0.0, cycles=CYCLES):
-    """Frequency over the first given number of whole cycles after start, from rising zero crossings."""
+def cycle_frequency(time, signal, start=0.0, cycles=CYCLES, skip=0):
+    """Frequency over the given number of whole cycles from rising zero crossings after start.
+
+    The first skip crossings after start are passed over.
+    """
     time = _finite(time, "time")
     signal = _finite(signal, "signal")
     if time.shape != signal.shape:
         raise OscillatorError("time and signal differ in length")
     edges = crossings(time, signal, 0.0, "rise")
     edges = edges[edges >= start]
-    if edges.size < cycles + 1:
-        raise OscillatorError(f"only {edges.size} rising crossings after {start:g} s, {cycles + 1} needed")
+    if edges.size < skip + cycles + 1:
+        raise OscillatorError(f"only {edges.size} rising crossings after {start:g} s, {skip + cycles + 1} needed")
+    edges = edges[skip:]
     return cycles / (edges[cycles] - edges[0]), edges[0], edges[cycles]
 
 
@@ -248,12 +262,15 @@ def read_band_table(path):
 
 # Decks and simulation
 
-def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12, stepping="source"):
+def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12, stepping="source", options="",
+              start="", snapshot=None):
     """Deck of the ring with its real loads at one band and control voltage.
 
     stepping "source" takes the operating point by source stepping straight after direct Newton
     (193 iterations at tt, against 495 through gmin stepping, with the same node voltages to
-    35 uV); "gmin" leaves ngspice's default order.
+    35 uV); "gmin" leaves ngspice's default order. options are added to the deck's .options,
+    for runs that must converge as another deck does. start holds .nodeset lines from an earlier
+    run, and snapshot names a raw file that the run writes its node voltages to.
     """
     bits = band_bits(band)
     override = ""
@@ -262,11 +279,12 @@ def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12,
     if vdd is not None:
         override += f".param vdd={vdd:g}\n"
     levels = "\n".join(f"Vb{4 - index} band{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+    keep = f"set filetype=binary\nwrite {snapshot}\n" if snapshot else ""
     return f"""* Ring with its loads, band {band}, vctrl {vctrl:.4f} V
 {spice.includes()}{override}.options method=trap
 * A 1 Gohm shunt on every node lets the operating point converge with the sampler and the
 * divider in place. Without it the operating point fails and ngspice blames the bias core.
-.options rshunt=1e9{" gminsteps=0" if stepping == "source" else ""}
+.options rshunt=1e9{" gminsteps=0" if stepping == "source" else ""}{" " + options if options else ""}
 
 * supply and bias
 Vdd vdd 0 {{vdd}}
@@ -320,16 +338,90 @@ Cw_n3 n3 0 {{cwire}}
 
 * start the symmetric ring with a small imbalance
 .ic v(p1)={{vdd-0.1}} v(n1)={{vdd-0.25}}
-
+{start}
 .control
 set num_threads=1
 tran 0.5p {stop:.4e} 0 {max_step:.3e}
 set wr_singlescale
 set wr_vecnames
 wrdata {waveforms} v(p1) v(n1)
-.endc
+{keep}.endc
 .end
 """
+
+
+def read_start(path):
+    """Node voltages at the first point of a binary raw file, by name, as v(name)."""
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError:
+        raise OscillatorError(f"{path}: no raw file") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise OscillatorError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        first = header.index("Variables:") + 1
+        names = [header[first + index].split()[1] for index in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise OscillatorError(f"{path}: garbled raw header") from None
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) < 8 * count:
+        raise OscillatorError(f"{path}: the first point is cut short")
+    values = np.frombuffer(data, dtype="<f8", count=count)
+    if not np.all(np.isfinite(values)):
+        raise OscillatorError(f"{path}: the first point is not finite")
+    return dict(zip(names, values.tolist()))
+
+
+# Nodes that a start from another run leaves free: the sources' own nets and the models' internal nodes
+FREE_NODES = ("vdd", "vctrl", "0")
+
+
+def nodeset_lines(state, band, supply):
+    """.nodeset lines from an earlier run's start, which ngspice takes as its first guess.
+
+    A band switch node is set from the band: 0 V under a closed switch, the supply under an open
+    one. Without the switch nodes, direct Newton fails and ngspice falls back to source stepping.
+    """
+    bits = dict(zip((4, 3, 2, 1, 0), band_bits(band)))
+    lines = []
+    for name, value in state.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node in FREE_NODES or node.startswith("band"):
+            continue
+        switch = node.rsplit(".", 1)[-1]
+        if switch.startswith("sw") and switch[2:-1].isdigit():
+            value = 0.0 if bits[int(switch[2:-1])] else supply
+        lines.append(f".nodeset v({node})={value:.9g}")
+    return "\n".join(lines) + "\n" if lines else ""
+
+
+# Starts by temperature and supply, each a list of (vctrl, .nodeset lines), kept for this process
+STARTS = {}
+
+# A start from a vctrl further away than this fails direct Newton and costs more than it saves
+START_REACH = 0.05
+
+
+def _start_for(band, vctrl, temp, vdd):
+    known = STARTS.get((temp, vdd), [])
+    near = [(abs(held - vctrl), state) for held, state in known if abs(held - vctrl) <= START_REACH]
+    if not near:
+        return ""
+    supply = vdd if vdd is not None else spice.corner()["vdd"]
+    return nodeset_lines(min(near, key=lambda item: item[0])[1], band, supply)
+
+
+def _keep_start(vctrl, temp, vdd, path):
+    state = read_start(path)
+    known = [item for item in STARTS.get((temp, vdd), []) if item[0] != vctrl]
+    STARTS[(temp, vdd)] = known + [(vctrl, state)]
+    Path(path).unlink()
 
 
 def _condition_name(band, vctrl, temp, vdd):
@@ -347,21 +439,27 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
     guess_hz sets the run length and the time step. A run that ends with too few cycles is
     repeated once with the length taken from its own measurement. A run that ngspice fails is
     repeated once with half the step and ngspice's default order for the operating point.
+    The operating point starts from the node voltages of the last run at the same temperature and
+    supply and a nearby vctrl, which cuts its Newton iterations from about 200 to about 10.
     """
     name = _condition_name(band, vctrl, temp, vdd)
     folder = spice.folder()
     guess = guess_hz
     for attempt in range(2):
-        stop = float(f"{run.settle + (run.cycles + 1.5) / guess:.4e}")
+        stop = run.stop(guess)
         step = run.max_step(guess)
         waveforms = folder / f"{name}.txt"
-        decks = [ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step),
-                 ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step / 2, "gmin")]
+        snapshot = f"{name}.raw"
+        decks = [ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step, options=run.options,
+                           start=_start_for(band, vctrl, temp, vdd), snapshot=snapshot),
+                 ring_deck(band, vctrl, stop, waveforms.name, temp, vdd, step / 2, "gmin", run.options,
+                           snapshot=snapshot)]
         spice.run_first_passing(decks, name, "with half the step and gmin stepping")
+        _keep_start(vctrl, temp, vdd, folder / snapshot)
         data = spice.read_wrdata(waveforms, stop=stop)
         time, signal = data["time"], data["v(p1)"] - data["v(n1)"]
         try:
-            freq, first, last = cycle_frequency(time, signal, run.settle, run.cycles)
+            freq, first, last = cycle_frequency(time, signal, run.settle, run.cycles, run.skip)
         except OscillatorError:
             edges = crossings(time, signal, 0.0, "rise")
             edges = edges[edges >= run.settle]
@@ -369,6 +467,7 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
                 raise OscillatorError(f"{name}: the ring does not oscillate or runs far slower than "
                                       f"{guess / 1e9:.2f} GHz") from None
             guess = 0.9 * (edges.size - 1) / (edges[-1] - edges[0])
+            print(f"  {name}: too few cycles, again at {guess / 1e9:.3f} GHz", file=log, flush=True)
             continue
         swing = peak_to_peak(time, data["v(p1)"], first, last)
         print(f"  {name}: {freq / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV", file=log, flush=True)

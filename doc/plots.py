@@ -17,6 +17,7 @@ from crissa import oscillator, spice  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 STAMP = "Schematic, from {run}. Made by doc/plots.py."
+LOCK_STAMP = "Schematic, from {run}. Dashed: the phase-domain model from the same start. Made by doc/plots.py."
 
 
 def tuning(spec, run, out):
@@ -44,7 +45,10 @@ def lock(spec, run, out):
     for corner in CORNERS:
         folder = spec / "loop" / corner
         phase = np.loadtxt(folder / "phase_errors_ps.txt")
-        errors.plot(np.arange(phase.size), phase, label=corner)
+        line, = errors.plot(np.arange(phase.size), phase, label=corner)
+        model = np.loadtxt(folder / "model_errors_ps.txt")
+        errors.plot(np.arange(model.size), model, linestyle="--", color=line.get_color(), linewidth=0.8,
+                    label=f"{corner} model")
         waves = spice.read_wrdata(folder / "loop.waves.txt")
         control.plot(waves["time"] * 1e9, waves["v(xdut.vctrl)"], linewidth=0.6, label=corner)
 
@@ -57,7 +61,7 @@ def lock(spec, run, out):
     for axis in (errors, control):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8, loc="upper right")
-    figure.text(0.01, 0.01, STAMP.format(run=run), fontsize=7)
+    figure.text(0.01, 0.01, LOCK_STAMP.format(run=run), fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out / "lock.png", dpi=90)
     print(f"wrote {out / 'lock.png'}", file=sys.stderr)
@@ -68,13 +72,16 @@ def main():
     parser.add_argument("build", type=Path, help="the run's folder, for example build/signoff/crissa")
     parser.add_argument("--run", required=True, help="the run's name, printed on each plot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--only", choices=("tuning", "lock"), help="draw one plot only")
     args = parser.parse_args()
     if not args.run.strip():
         parser.error("name the run that made the figures with --run")
     spec = args.build / "spec"
     try:
-        tuning(spec, args.run, args.out)
-        lock(spec, args.run, args.out)
+        if args.only != "lock":
+            tuning(spec, args.run, args.out)
+        if args.only != "tuning":
+            lock(spec, args.run, args.out)
     except (OSError, ValueError, spice.SimulationError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

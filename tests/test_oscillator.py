@@ -293,6 +293,33 @@ def test_a_run_steps_by_a_share_of_the_cycle_up_to_the_longest_step():
     assert run.max_step(2e9) == osc.LONGEST_STEP
 
 
+def test_a_run_may_have_its_own_longest_step():
+    assert osc.Run(0.0, 3, 50, longest=6e-12).max_step(1.5e9) == 6e-12
+    assert osc.Run(0.0, 3, 50, longest=6e-12).max_step(5e9) == pytest.approx(4e-12)
+
+
+def test_a_run_lasts_its_skipped_and_measured_cycles_and_a_half_more():
+    print("2 skipped and 3 measured cycles at 2 GHz after 0.1 ns: 3.35 ns")
+    assert osc.Run(0.1e-9, 3, 50, skip=2).stop(2e9) == pytest.approx(3.35e-9)
+    assert osc.Run(0.1e-9, 3, 50).stop(2e9) == pytest.approx(2.35e-9)
+
+
+def test_cycle_frequency_skips_the_first_crossings():
+    print("a sine that runs 1% slow for its first two cycles")
+    step = 0.5e-12
+    time = np.arange(int(4e-9 / step)) * step
+    slow, fast = 0.99 * 4 * GHZ, 4 * GHZ
+    knee = 2 / slow
+    phase = np.where(time < knee, slow * time, 2 + fast * (time - knee))
+    signal = np.sin(2 * math.pi * phase - 1e-3)
+    settled, first, _ = osc.cycle_frequency(time, signal, 0.0, 8, skip=2)
+    assert settled == pytest.approx(fast, rel=1e-5)
+    assert first == pytest.approx(knee, abs=0.2e-12)
+    assert osc.cycle_frequency(time, signal, 0.0, 8)[0] < 0.998 * fast
+    with pytest.raises(OscillatorError, match="17 needed"):
+        osc.cycle_frequency(time, signal, 0.0, 14, skip=2)
+
+
 def test_a_run_with_a_fixed_step_keeps_it():
     assert osc.Run(0.5e-9, 12, step=4e-12).max_step(2e9) == 4e-12
 
@@ -301,3 +328,33 @@ def test_a_run_with_a_fixed_step_keeps_it():
 def test_a_run_needs_exactly_one_step_rule(steps, step):
     with pytest.raises(OscillatorError, match="either steps a cycle or a fixed step"):
         osc.Run(0.5e-9, 12, steps, step)
+
+
+# Starts from an earlier run
+
+def test_read_start_takes_the_first_point_of_a_binary_raw_file():
+    print("the first of two points, by name")
+    state = osc.read_start(CASES / "oscillator_start.raw")
+    assert state["v(p1)"] == 0.6
+    assert state["v(xring.vbs)"] == 0.3417
+    assert state["time"] == 0.0
+
+
+@pytest.mark.parametrize("name", ["oscillator_start_cut.raw", "oscillator_start_ascii.raw", "no_such.raw",
+                                  "oscillator_garbled.txt"])
+def test_read_start_refuses_cut_ascii_missing_or_garbled_files(name):
+    with pytest.raises(OscillatorError):
+        osc.read_start(CASES / name)
+
+
+def test_nodeset_sets_switch_nodes_from_the_band_and_leaves_sources_free():
+    print("band 1 closes bit 0 and opens bit 4, whatever the earlier run had")
+    state = osc.read_start(CASES / "oscillator_start.raw")
+    lines = osc.nodeset_lines(state, 1, 0.665).splitlines()
+    assert ".nodeset v(xring.x1.sw0p)=0" in lines
+    assert ".nodeset v(xring.x1.sw4n)=0.665" in lines
+    assert ".nodeset v(xring.vbs)=0.3417" in lines
+    assert ".nodeset v(p1)=0.6" in lines
+    assert not any(word in line for line in lines for word in ("#", "i(vdd)", "band0", "v(vdd)"))
+    flipped = osc.nodeset_lines(state, 16, 0.665).splitlines()
+    assert ".nodeset v(xring.x1.sw0p)=0.665" in flipped and ".nodeset v(xring.x1.sw4n)=0" in flipped

@@ -83,3 +83,53 @@ Steps longer than about 3 ps stall ngspice on a time step too small at some band
 ## The operating point failed with the real sampler and divider
 
 With the real sampler at -40 °C and 0.665 V, and later with the real divider at every corner, the DC operating point of the oscillator deck failed and ngspice reported the bias core (xbias.na). Each block solves on its own. The deck now sets `.options rshunt=1e9`, which puts 1 GΩ from every node to ground and lets the operating point converge. At 0.7 V this leaks under 1 nA a node.
+
+## Band 4 could not reach 4.0 GHz cold at ss with the doubled wire load
+
+With the wire load doubled (cwire 0.3 fF on every local net), `signoff sim signoff/crissa.toml osc --corner ss` (run osc-ss-base, ring of commit 3d1919b) kept every locked row but gave drift_margin_mv = -1.31. The two bands nearest 4.0 GHz at 0.35 V were now 5 (3.999 GHz) and 4 (4.190 GHz), a full band step apart. Band 4 needed 0.1987 V at -40 °C and 0.665 V, just below the window.
+
+The cause is the shape of the drift. A band held at ss (125 °C, 0.665 V) runs 2.7% faster at -40 °C and 1.5% faster at 0.735 V, and never slower, so the faster of the two held bands must come down by a whole step plus the drift, while the slower one hardly moves up. The fine tuning was symmetric: band 4 reached 6.8% below its mid frequency at 0.2 V and 7.1% above it at 0.5 V, against the 4.75% step plus 2.7% drift that it needed below.
+
+The fix makes the tuning reach further below mid vctrl than above it, with Kvco at mid vctrl unchanged. The PMOS steering pair, which works at the low end of the window, now has 60 kΩ of degeneration (78 kΩ before), and the NMOS pair, which works at the high end, 100 kΩ. Scratch runs of band 4 at ss with the bench's loads compared three settings.
+
+| Rdp, Rdn | Span below 0.35 V | Span above 0.35 V | Kvco, 0.3 to 0.4 V | Band 4 at 0.2 V, -40 °C, 0.665 V |
+|---|---|---|---|---|
+| 78 kΩ, 78 kΩ | -6.84% | +7.11% | 2.21 GHz/V | 4.006 GHz |
+| 66 kΩ, 92 kΩ | -7.22% | +6.65% | 2.18 GHz/V | 3.981 GHz |
+| 60 kΩ, 100 kΩ | -7.46% | +6.43% | 2.18 GHz/V | 3.966 GHz |
+
+The last setting was kept. The smaller span above mid vctrl costs nothing at the three corners, since the slower held band needs at most 0.39 V (ff, band 25). The oscillator bench with the new ring (runs osc-tt-4, osc-ss-4 and osc-ff-4, below) gives drift margins of 45.2, 23.6 and 109.9 mV, and Kvco of 1.91, 2.11 and 1.66 GHz/V, within the plan's 1.9 GHz/V ± 25%.
+
+Note that the worst case is still tight. If 4.0 GHz fell exactly on one band at ss, with the largest step of 5.9% (the carry from band 3 to band 4) above it, the faster band would need 8.6% below its mid frequency, and the tuning reaches 7.5%. The row holds at the three corners as they fall now.
+
+## The oscillator bench took too long again
+
+The same run osc-ss-base took 12.5 CPU minutes, and CI had measured 15 to 20 minutes a corner with the stock build. Four things made it slow, and each was changed.
+
+| Cause | Change |
+|---|---|
+| The first cycle after the kick reads 1 to 2% slow, so the runs waited 0.3 to 0.5 ns and still included it at the slow bands | A run skips the first rising crossings instead (one in the sweep, two in the searches) and measures whole settled cycles after them |
+| Every run stepped by at most 3 ps, which gives over 200 steps a cycle at the slow bands | The sweep steps by 50 steps a cycle and at most 6 ps |
+| The operating point took about 200 Newton iterations by source stepping, a fifth of a sweep run | Each run starts from the node voltages of the last run at the same temperature and supply and a vctrl within 50 mV (`.nodeset`), with the band switch nodes set from the band. Direct Newton then converges in about 10 iterations. |
+| 12 cycles in each drift run, and each drift search started from the nominal estimate | The gain and drift runs measure 4 cycles at 80 steps, with abstol 1e-10 and vntol 1e-5, and each drift search starts from the vctrl of the case before it |
+
+The sweep now measures 2 cycles and the gain and drift runs 4 cycles. Against a run of 20 cycles at 125 steps a cycle after 1 ns (scratch runs at tt, with the bench's loads), the new runs read as follows.
+
+| Run | Band 0 at 0.5 V | Band 12 at 0.35 V | Band 31 at 0.2 V |
+|---|---|---|---|
+| Sweep, 2 cycles at 50 steps | -0.165% | -0.103% | -0.046% |
+| Gain and drift, 4 cycles at 80 steps | +0.009% | +0.017% | +0.006% |
+
+The gain and drift runs are within 0.4 mV of vctrl. The looser tolerances moved these figures by under 1e-5. At ff the sweep runs of bands 27 and 28 at 0.2 V stopped on a time step too small with 6 ps steps and passed when repeated with 3 ps, as the runner does by itself.
+
+With `FARM_NGSPICE=0` (the stock build) the bench now takes 4.39, 4.30 and 3.88 CPU minutes at tt, ss and ff (runs osc-tt-4, osc-ss-4 and osc-ff-4). The machine was shared with other simulations during these runs, and a run of the same deck varied by up to 1.5 times in time.
+
+## The tone sideband is below the linear ring's shaping
+
+The tone bench injects a 0.5 µA sine at 5% above the carrier into p1 of the free-running ring, with its loads, and reads the differential sideband at the tone's frequency with a Blackman-Harris window over six periods of the offset. The first version took R as the small-signal resistance of one node at the zero crossing, from an AC run of one stage held there, and C as sqrt(3)/(omega0·R). The measured sideband was 5.28, 5.30 and 5.55 dB below equation (14) at tt, ss and ff (runs tone-tt-1, tone-ss-1, tone-ff-1).
+
+Two checks showed that the measurement is sound. With 0.25 µA the sideband halved exactly (817 against 1635 µV at tt), so the ring responds linearly to the tone. With the tone at 10% above the carrier, the mirror sideband fell as 1/d_omega to within 0.1 dB and the direct one to within 0.9 dB.
+
+The small-signal gain at the zero crossing is far from the linear ring's Gm·R = 2. The AC runs give 4.85, 3.88 and 5.55 at tt, ss and ff, so a stage is strongly limiting, and the R at the zero crossing (1571 Ω at tt) does not put the linear ring at the carrier with the ring's real node capacitance. The bench now measures that capacitance from the ring itself. Two runs, the second with 2 fF more on each of the six phase nets, give C = added·f1/(f0 - f1), and R = sqrt(3)/(omega0·C). Equation (14) then reduces to 1/(3·C·d_omega)^2, whatever R is. This brought the error to 3.15, 3.74 and 2.79 dB (runs tone-tt-2, tone-ss-2, tone-ff-2), still over the 2 dB of the ring_shaping row.
+
+Both sidebands have about the same level (the mirror 0.7 to 0.8 dB above the direct one), as Razavi's study reports for its ring (section VI-B). A limiting ring keeps the part of the tone that moves its phase and rejects the part that moves its amplitude. The phase part gives two equal sidebands, each half as large as the linear ring's response, and the direct sideband then sits about 6 dB below equation (14) less the amplitude part that survives. The root-sum-square of the two sidebands lies within 0.6 dB of equation (14) at every corner (runs tone-tt-3, tone-ss-3 and tone-ff-3 repeat the figures of tone-tt-2 to tone-ff-2). The row stays unmet. Meeting it needs either a ring whose stages work closer to Gm·R = 2 or a shaping row that counts both sidebands, and neither was tried here.
