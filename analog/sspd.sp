@@ -5,7 +5,7 @@
 Nbias ib ib vss vss nmos_lvt nfin=2                    $ 2 fins: 10 uA a fin, the unit for every mirror
 
 * isolation buffer
-Nbin1 bufn vp btail vss nmos_lvt nfin=4                $ 10 instances of 4 fins a side: offset over 3, under 3 fF input
+Nbin1 bufn vp btail vss nmos_lvt nfin=4                $ 15 instances of 4 fins a side: 3.3 uA a fin keeps gm/I high with the passives at 0.8
 Nbin2 bufn vp btail vss nmos_lvt nfin=4
 Nbin3 bufn vp btail vss nmos_lvt nfin=4
 Nbin4 bufn vp btail vss nmos_lvt nfin=4
@@ -15,6 +15,11 @@ Nbin7 bufn vp btail vss nmos_lvt nfin=4
 Nbin8 bufn vp btail vss nmos_lvt nfin=4
 Nbin9 bufn vp btail vss nmos_lvt nfin=4
 Nbin10 bufn vp btail vss nmos_lvt nfin=4
+Nbin11 bufn vp btail vss nmos_lvt nfin=4
+Nbin12 bufn vp btail vss nmos_lvt nfin=4
+Nbin13 bufn vp btail vss nmos_lvt nfin=4
+Nbin14 bufn vp btail vss nmos_lvt nfin=4
+Nbin15 bufn vp btail vss nmos_lvt nfin=4
 Nbip1 bufp vn btail vss nmos_lvt nfin=4
 Nbip2 bufp vn btail vss nmos_lvt nfin=4
 Nbip3 bufp vn btail vss nmos_lvt nfin=4
@@ -25,10 +30,15 @@ Nbip7 bufp vn btail vss nmos_lvt nfin=4
 Nbip8 bufp vn btail vss nmos_lvt nfin=4
 Nbip9 bufp vn btail vss nmos_lvt nfin=4
 Nbip10 bufp vn btail vss nmos_lvt nfin=4
-Rlp vdd bufp {800*rscale}
-Rln vdd bufn {800*rscale}
-Nbt1 btail ib vss vss nmos_lvt nfin=30                 $ 30 fins: 15 times the bias, 0.3 mA each
-Nbt2 btail ib vss vss nmos_lvt nfin=30
+Nbip11 bufp vn btail vss nmos_lvt nfin=4
+Nbip12 bufp vn btail vss nmos_lvt nfin=4
+Nbip13 bufp vn btail vss nmos_lvt nfin=4
+Nbip14 bufp vn btail vss nmos_lvt nfin=4
+Nbip15 bufp vn btail vss nmos_lvt nfin=4
+Rlp vdd bufp {1200*rscale}                $ 1.2 kOhm: 0.24 V drop at tt, so the gain holds with the passives at 0.8
+Rln vdd bufn {1200*rscale}
+Nbt1 btail ib vss vss nmos_lvt nfin=20                 $ 20 fins: 10 times the bias, 0.2 mA each
+Nbt2 btail ib vss vss nmos_lvt nfin=20
 
 * clock copies
 Nck1p clk_b ref_clk vdd vdd pmos_lvt nfin=2           $ 2 fins: light load on ref_clk
@@ -38,16 +48,16 @@ Nck2n clk clk_b vss vss nmos_lvt nfin=2
 
 * samplers
 * Drive the switch gates from ref_clk itself, so that the sampling edge is the pin's own edge.
-Nshp hp ref_clk bufp vdd pmos_slvt nfin=8                $ 8 fins: about 1 kOhm, a few ps with 2 fF
+Nshp hp ref_clk bufp vdd pmos_slvt nfin=8                $ 8 fins: about 1 kOhm, a few ps with 1 fF
 Nshn hn ref_clk bufn vdd pmos_slvt nfin=8
-Chp hp vss {2f*cscale}
-Chn hn vss {2f*cscale}
+Chp hp vss {1f*cscale}                                 $ 1 fF: 3.3 mV rms kT/C at 125 C, half the tracking lag of 2 fF
+Chn hn vss {1f*cscale}
 
 * dummy samplers on the other phase
 Nsdp dp clk_b bufp vdd pmos_slvt nfin=8               $ 8 fins: same load as the samplers
 Nsdn dn clk_b bufn vdd pmos_slvt nfin=8
-Cdp dp vss {2f*cscale}
-Cdn dn vss {2f*cscale}
+Cdp dp vss {1f*cscale}
+Cdn dn vss {1f*cscale}
 
 * guard delay
 Rgd clk_b gd2 {10k*rscale}
@@ -77,26 +87,32 @@ Ngn4 c2 hn gs2 vss nmos_slvt nfin=1
 Rgt1 gs1 vss {60k*rscale}
 Rgt2 gs2 vss {60k*rscale}
 Rdeg gs1 gs2 {200k*rscale}
-Ncl1a c1 c1 vdd vdd pmos_lvt nfin=1                   $ 5 instances a side: the output copies one fifth
+Ncl1a c1 c1 vdd vdd pmos_lvt nfin=1                   $ 8 instances a side: the output copies one eighth, for Kpd 0.7 uA/rad at 14 mV/ps
 Ncl1b c1 c1 vdd vdd pmos_lvt nfin=1
 Ncl1c c1 c1 vdd vdd pmos_lvt nfin=1
 Ncl1d c1 c1 vdd vdd pmos_lvt nfin=1
 Ncl1e c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1f c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1g c1 c1 vdd vdd pmos_lvt nfin=1
+Ncl1h c1 c1 vdd vdd pmos_lvt nfin=1
 Ncl2a c2 c2 vdd vdd pmos_lvt nfin=1
 Ncl2b c2 c2 vdd vdd pmos_lvt nfin=1
 Ncl2c c2 c2 vdd vdd pmos_lvt nfin=1
 Ncl2d c2 c2 vdd vdd pmos_lvt nfin=1
 Ncl2e c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2f c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2g c2 c2 vdd vdd pmos_lvt nfin=1
+Ncl2h c2 c2 vdd vdd pmos_lvt nfin=1
 
 * sink path, mirrored from side 1
-Nsm1 m1 c1 vdd vdd pmos_lvt nfin=1                    $ 1 fin: one fifth of side 1
+Nsm1 m1 c1 vdd vdd pmos_lvt nfin=1                    $ 1 fin: one eighth of side 1
 Nsd1 m1 m1 sr1 vss nmos_lvt nfin=1                    $ 1 fin: diode of the sink mirror
 Rsd1 sr1 vss {100k*rscale}
 Nsk1 vctrl gn sr2 vss nmos_lvt nfin=1                 $ 1 fin: sink output, degenerated like its diode
 Rsk1 sr2 vss {100k*rscale}
 
 * source path, mirrored from side 2
-Nso1 vctrl gp vdd vdd pmos_lvt nfin=1                 $ 1 fin: one fifth of side 2
+Nso1 vctrl gp vdd vdd pmos_lvt nfin=1                 $ 1 fin: one eighth of side 2
 
 * output gate switches
 Ngsn1 gn fire m1 vss nmos_lvt nfin=1                  $ 1 fin: passes the sink bias while fire is high

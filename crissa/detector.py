@@ -160,3 +160,60 @@ def window_edges(held, inside):
     if first == 0 or last == held.size - 1:
         raise MeasurementError("the window flag is inside at an end of the sweep, so an edge is not reached")
     return float((held[first - 1] + held[first]) / 2), float((held[last] + held[last + 1]) / 2)
+
+
+def pulse_timing(time, edges, signal, level):
+    """Delay (s) from each sampling edge to the middle of the pulse that follows it, and that pulse's width (s).
+
+    Each complete high pulse of signal at level (V) is taken with the last edge before its rise,
+    and a pulse must rise after one edge and fall before the next.
+    """
+    time, signal = series(time, signal)
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("the sampling edges must be a rising list of times")
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    delays, widths = [], []
+    for rise in rises[rises > edges[0]]:
+        later = falls[falls > rise]
+        if not later.size:
+            break
+        edge = edges[np.searchsorted(edges, rise) - 1]
+        following = edges[edges > edge]
+        if following.size and later[0] > following[0]:
+            raise MeasurementError(f"the pulse rising at {rise:.4g} s runs past the next sampling edge")
+        delays.append((rise + later[0]) / 2 - edge)
+        widths.append(later[0] - rise)
+    if not delays:
+        raise MeasurementError(f"no complete pulse crosses {level:.3g} V after a sampling edge")
+    return np.array(delays), np.array(widths)
+
+
+def zero_of_curve(x, y):
+    """The x at which a curve crosses zero, by linear interpolation between its two points either side.
+
+    The curve must change sign exactly once.
+    """
+    x, y = _points(x, y, 2)
+    signs = np.sign(y)
+    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    if changes.size == 0:
+        raise MeasurementError("the curve does not cross zero")
+    exact = np.nonzero(y == 0)[0]
+    if exact.size == 1 and changes.size <= 2:
+        return float(x[exact[0]])
+    if changes.size > 1:
+        raise MeasurementError("the curve crosses zero more than once")
+    low = changes[0]
+    return float(x[low] - y[low] * (x[low + 1] - x[low]) / (y[low + 1] - y[low]))
+
+
+def sampling_moment(time, signal, held, edge, span):
+    """Time (s) within span of edge at which signal passed through the held value: the effective sampling moment."""
+    time, signal = series(time, signal)
+    found = crossings(time, signal, held, "both")
+    found = found[np.abs(found - edge) <= span]
+    if found.size == 0:
+        raise MeasurementError(f"the signal does not pass {held:.4g} V within {span * 1e12:g} ps of the edge")
+    return float(found[np.argmin(np.abs(found - edge))])

@@ -202,3 +202,86 @@ def test_window_with_two_runs_fails():
 def test_window_flags_must_be_logic():
     with pytest.raises(MeasurementError, match="0 or 1"):
         detector.window_edges([-0.1, 0.0, 0.1], [0, 0.5, 0])
+
+
+# Pulse timing from the sampling edge
+
+def clock_and_pulse(guard=140e-12, width=1.9e-9):
+    time = np.arange(0, 12e-9, 1e-12)
+    phase = time % 4e-9
+    clock = np.where(phase < 2e-9, 0.7, 0.0)
+    pulse = np.where((phase > guard) & (phase < guard + width), 0.7, 0.0)
+    return time, clock, pulse
+
+
+def test_pulse_delay_to_the_middle():
+    time, clock, pulse = clock_and_pulse()
+    edges = np.array([0.0, 4e-9, 8e-9])
+    delays, widths = detector.pulse_timing(time, edges, pulse, 0.35)
+    assert delays == pytest.approx(np.full(3, 140e-12 + 0.95e-9), abs=2e-12)
+    assert widths == pytest.approx(np.full(3, 1.9e-9), abs=2e-12)
+
+
+def test_pulse_delay_follows_the_guard():
+    time, _, early = clock_and_pulse(guard=100e-12)
+    _, _, late = clock_and_pulse(guard=300e-12)
+    edges = np.array([0.0, 4e-9, 8e-9])
+    assert np.mean(detector.pulse_timing(time, edges, late, 0.35)[0]) - \
+        np.mean(detector.pulse_timing(time, edges, early, 0.35)[0]) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_pulse_past_the_next_edge_fails():
+    time = np.arange(0, 12e-9, 1e-12)
+    pulse = np.where((time > 3e-9) & (time < 5e-9), 0.7, 0.0)
+    with pytest.raises(MeasurementError, match="past the next"):
+        detector.pulse_timing(time, np.array([0.0, 4e-9, 8e-9]), pulse, 0.35)
+
+
+def test_pulse_timing_without_a_pulse_fails():
+    time = np.linspace(0, 8e-9, 801)
+    with pytest.raises(MeasurementError, match="no complete pulse"):
+        detector.pulse_timing(time, np.array([0.0, 4e-9]), np.zeros_like(time), 0.35)
+
+
+def test_pulse_timing_with_edges_backwards_fails():
+    time, _, pulse = clock_and_pulse()
+    with pytest.raises(MeasurementError, match="rising list"):
+        detector.pulse_timing(time, np.array([4e-9, 0.0]), pulse, 0.35)
+
+
+# Zero of the pump curve and the effective sampling moment
+
+def test_zero_of_a_falling_curve():
+    held = np.array([-0.3, -0.1, 0.0, 0.1, 0.3])
+    charge = 0.1 - 5.0 * held
+    assert detector.zero_of_curve(held, charge) == pytest.approx(0.02)
+    assert detector.zero_of_curve(held[::-1], charge[::-1]) == pytest.approx(0.02)
+    assert detector.zero_of_curve(held, -charge) == pytest.approx(0.02)
+
+
+def test_zero_of_a_curve_through_a_point():
+    assert detector.zero_of_curve([-0.1, 0.0, 0.1], [0.5, 0.0, -0.5]) == pytest.approx(0.0)
+
+
+def test_curve_without_zero_fails():
+    with pytest.raises(MeasurementError, match="does not cross"):
+        detector.zero_of_curve([-0.1, 0.0, 0.1], [1.0, 2.0, 3.0])
+
+
+def test_curve_with_two_zeros_fails():
+    with pytest.raises(MeasurementError, match="more than once"):
+        detector.zero_of_curve([-0.2, -0.1, 0.1, 0.2], [1.0, -1.0, 1.0, -1.0])
+
+
+def test_sampling_moment_on_a_sine():
+    time, signal = sine(0.2, 5e-12)
+    slope = 0.2 * 2 * np.pi * 4e9
+    held = slope * 3e-12
+    assert detector.sampling_moment(time, signal, held, 1e-9, 30e-12) == pytest.approx(1e-9 + 8e-12, abs=0.1e-12)
+    assert detector.sampling_moment(time, signal, -held, 1e-9, 30e-12) == pytest.approx(1e-9 + 2e-12, abs=0.1e-12)
+
+
+def test_sampling_moment_out_of_reach_fails():
+    time, signal = sine(0.2)
+    with pytest.raises(MeasurementError, match="does not pass"):
+        detector.sampling_moment(time, signal, 0.5, 1e-9, 30e-12)

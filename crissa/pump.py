@@ -1,0 +1,240 @@
+"""Charge per pump pulse against the held voltage"""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from crissa import detector, spice
+from crissa.measure import MeasurementError
+
+REF_PERIOD = 4e-9
+OSC_HZ = 4e9
+COMMON_MODE = 0.5
+RING_AMPLITUDE = 0.0875
+SOURCE_OHMS = 600
+SPAN = 0.3
+
+# Held levels change in the track half, this long after the previous sampling edge
+LEVEL_CHANGE = 2.5e-9
+
+# Longest time steps. With DC inputs, 5 ps steps read the held voltage 1.2% low and the charge
+# 0.3% low against 1 ps steps (tt). Steps of 10 ps and more stall the bias core on a time step too
+# small at the first reference edges. The sine needs 1 ps for the slope fit at the crossing.
+LEVEL_STEP = 5e-12
+SINE_STEP = 1e-12
+FALLBACK_STEP = 2e-12
+SETTLE_CYCLES = 1
+
+# Differential input levels (V): coarse over the whole curve, fine where phase_ok changes
+CURVE_INPUTS = (-0.24, -0.18, -0.13, -0.09, -0.01, 0.0, 0.01, 0.09, 0.13, 0.18, 0.24)
+WINDOW_STEPS = np.round(np.arange(0.020, 0.1245, 0.008), 4)
+INPUTS = np.sort(np.concatenate([CURVE_INPUTS, -WINDOW_STEPS, WINDOW_STEPS]))
+
+
+@dataclass
+class Curve:
+    """The detector's figures that the model takes, with the runs that gave them."""
+
+    pump_curve_v: list
+    pump_curve_c: list
+    sampler_slope_v_per_s: float
+    pulse_delay_s: float
+    window_low_v: float
+    window_high_v: float
+    pulse_width_s: float = 0.0
+    linearity_error_pct: float = 0.0
+    first_edge_s: float = 0.0
+    charge_off_c: float = 0.0
+    runs: list = field(default_factory=list)
+
+    def parameters(self):
+        """The fields of the model's Parameters, by name."""
+        return {name: getattr(self, name) for name in ("pump_curve_v", "pump_curve_c", "sampler_slope_v_per_s",
+                                                        "pulse_delay_s", "window_low_v", "window_high_v")}
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# Decks
+
+def fixture(inputs, enable, vctrl=0.35):
+    """Bias, reference buffer, detector with its own supply, and the loop filter through an ammeter."""
+    return f"""{spice.includes()}
+* supplies, the detector on its own source
+Vdd vdd 0 {{vdd}}
+Vdds vdds 0 {{vdd}}
+Vpd pd 0 0
+
+* bias with the other branches loaded by their diodes
+Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias
+Nload_ring ib_ring ib_ring 0 0 nmos_lvt nfin=2
+Nload_dz ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=2
+Nload_out ib_outbuf ib_outbuf 0 0 nmos_lvt nfin=2
+
+* reference through 50 ohms
+Vref src 0 PULSE(0 {{vdd}} 0 60p 60p 1.94n 4n)
+Rs src ref_in 50
+Xref vdd 0 ref_in ref_clk ref_clk_pfd ref_clk_logic refbuf
+Cpfd ref_clk_pfd 0 1f
+Clogic ref_clk_logic 0 1f
+
+* ring phase 1 through its source resistance
+{inputs}
+Rsp sp vp {SOURCE_OHMS}
+Rsn sn vn {SOURCE_OHMS}
+
+* detector into the loop filter
+{enable}
+Xd vdds 0 vp vn ref_clk en vx ib_sspd phase_ok sspd
+Vam vx vctrl 0
+Xlf vdd 0 vctrl preset loopfilter
+Vpre preset 0 0
+Cok phase_ok 0 1f
+.ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f}
+"""
+
+
+def deck(title, inputs, enable, stop, step, probes, name, vctrl=0.35):
+    # The first step stays at 1 ps: a longer one stalls the bias core at the first reference edge.
+    # The operating point at ss and -40 C fails with a 1 Tohm shunt on every node and converges with
+    # 1 Gohm. Its 1 nA at most adds 4 aC a cycle, under 0.01% of the pump's charge at 0.3 V held.
+    return f"""{title}
+{fixture(inputs, enable, vctrl)}
+.options method=trap rshunt=1e9
+{spice.transient(step, stop, name, probes).replace(f".tran {step:.1e}", ".tran 1.0e-12", 1)}.end
+"""
+
+
+def step_inputs(levels, start=0.0):
+    """PWL sources that hold one differential level for each reference cycle, changed in the track half."""
+    points_p, points_n = [(0.0, COMMON_MODE + levels[0] / 2)], [(0.0, COMMON_MODE - levels[0] / 2)]
+    for cycle, level in enumerate(levels[1:], start=1):
+        moment = start + (cycle - 1) * REF_PERIOD + LEVEL_CHANGE
+        points_p += [(moment, points_p[-1][1]), (moment + 100e-12, COMMON_MODE + level / 2)]
+        points_n += [(moment, points_n[-1][1]), (moment + 100e-12, COMMON_MODE - level / 2)]
+
+    def text(points):
+        return " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
+    return f"Vsp sp 0 PWL({text(points_p)})\nVsn sn 0 PWL({text(points_n)})"
+
+
+def sine_inputs(phase, amplitude=RING_AMPLITUDE):
+    return (f"Vsp sp 0 SIN({COMMON_MODE} {amplitude} {OSC_HZ:.4g} 0 0 {phase:.4f})\n"
+            f"Vsn sn 0 SIN({COMMON_MODE} {-amplitude} {OSC_HZ:.4g} 0 0 {phase:.4f})")
+
+
+PROBES = {"clock": "v(ref_clk)", "vp": "v(vp)", "vn": "v(vn)", "hp": "v(xd.hp)", "hn": "v(xd.hn)",
+          "bufp": "v(xd.bufp)", "bufn": "v(xd.bufn)", "fire": "v(xd.fire)", "phase_ok": "v(phase_ok)",
+          "pump": "i(vam)", "supply": "i(vdds)", "vctrl": "v(vctrl)"}
+
+
+def simulate(title, inputs, enable, stop, step, name, vctrl=0.35):
+    # Retry with a finer step: at ff with -40 C and the passives at 1.2 the bias core stalled at 42 ns with 5 ps
+    steps = [step] + ([FALLBACK_STEP] if step > FALLBACK_STEP else [])
+    decks = [deck(title, inputs, enable, stop, each, list(PROBES.values()), name, vctrl) for each in steps]
+    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps")
+    waves = spice.read_wrdata(spice.folder() / f"{name}.txt", stop)
+    return {"time": waves["time"], **{key: waves[probe] for key, probe in PROBES.items()}}
+
+
+# Measurements
+
+def sampling_edges(time, clock, vdd, settle=SETTLE_CYCLES):
+    """Rising edges of ref_clk from the first measured cycle on."""
+    found = detector.crossings(time, clock, vdd / 2, "rise")
+    found = found[found > (settle - 0.5) * REF_PERIOD]
+    if found.size < 2:
+        raise MeasurementError(f"only {found.size} sampling edges after the settling cycles")
+    return found
+
+
+def stepped(waves, vdd, count, settle=SETTLE_CYCLES):
+    """Held voltage, charge into vctrl and phase_ok of each stepped cycle after the settling cycles."""
+    clock = sampling_edges(waves["time"], waves["clock"], vdd, settle)[:count + 1]
+    if clock.size < count + 1:
+        raise MeasurementError(f"{clock.size - 1} stepped cycles recorded, {count} expected")
+    held = detector.sample_at(waves["time"], waves["hp"] - waves["hn"], clock[:-1] + 1e-9)
+    charge = detector.charges(waves["time"], waves["pump"], clock - 0.5e-9)
+    flag = detector.sample_at(waves["time"], waves["phase_ok"], clock[:-1] + 1.5e-9) > vdd / 2
+    return held, charge, flag.astype(float)
+
+
+def curve_points(held, charge, span=SPAN):
+    """Held voltages and charges in rising order. They must cover +-span, so that the model never extrapolates."""
+    held, charge = np.asarray(held, float), np.asarray(charge, float)
+    if held.ndim != 1 or held.shape != charge.shape or held.size < 3:
+        raise MeasurementError("a pump curve needs three or more pairs of held voltage and charge")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(charge))):
+        raise MeasurementError("the pump curve holds nan or inf")
+    order = np.argsort(held)
+    held, charge = held[order], charge[order]
+    if np.any(np.diff(held) <= 0):
+        raise MeasurementError("the pump curve has two cycles at the same held voltage")
+    if held[0] > -span or held[-1] < span:
+        raise MeasurementError(f"the held voltages from {held[0]:.3f} V to {held[-1]:.3f} V do not cover "
+                               f"+-{span:.2f} V")
+    return held, charge
+
+
+def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0, window=True):
+    """Pump curve, sampler slope, pulse delay and phase_ok window of the detector at the signoff corner.
+
+    The stepped run holds one input level for each reference cycle. The sine run gives the slope at
+    the hold capacitors for a ring phase of the given amplitude (V, each side) through 600 ohms.
+    vctrl is where the loop filter starts. off_cycles adds cycles at the last level with en low, whose
+    last charge is charge_off_c. Without window, only the coarse levels are run and the window's
+    edges are nan. The runs go to NAME_levels and NAME_sine.
+    """
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    enable = "Ven en 0 {vdd}"
+    inputs = INPUTS if window else np.array(CURVE_INPUTS)
+    levels = np.concatenate([np.full(SETTLE_CYCLES, inputs[0]), inputs, np.full(off_cycles, inputs[-1])])
+    stepped_enable = enable
+    if off_cycles:
+        off_at = (SETTLE_CYCLES + inputs.size) * REF_PERIOD - 1e-9
+        stepped_enable = f"Ven en 0 PWL(0 {{vdd}} {off_at:.5e} {{vdd}} {off_at + 50e-12:.5e} 0)"
+    level_stop = (levels.size + 0.8) * REF_PERIOD
+    sine_stop = 3e-9
+
+    # Run the stepped levels and the sine together
+    log(f"pump: {inputs.size} held levels and a sine at {corner['name']}, vctrl {vctrl:.3f} V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        level_job = pool.submit(simulate, f"{name} stepped levels", step_inputs(levels), stepped_enable, level_stop,
+                                LEVEL_STEP, f"{name}_levels", vctrl)
+        sine_job = pool.submit(simulate, f"{name} sine", sine_inputs(0.0, amplitude), enable, sine_stop,
+                               SINE_STEP, f"{name}_sine", vctrl)
+        waves, sine = level_job.result(), sine_job.result()
+
+    # Curve and window from the stepped cycles
+    held, charge, flag = stepped(waves, vdd, inputs.size + off_cycles)
+    charge_off = charge[-1] if off_cycles else 0.0
+    held, charge, flag = held[:inputs.size], charge[:inputs.size], flag[:inputs.size]
+    points_v, points_c = curve_points(held, charge)
+    low, high = detector.window_edges(held, flag) if window else (float("nan"), float("nan"))
+    log(f"pump: held {points_v[0]:.3f} to {points_v[-1]:.3f} V, phase_ok from {low * 1e3:.1f} to "
+        f"{high * 1e3:.1f} mV")
+
+    # Pulse timing from the sampling edges
+    edges = sampling_edges(waves["time"], waves["clock"], vdd)
+    delays, widths = detector.pulse_timing(waves["time"], edges, waves["fire"], vdd / 2)
+
+    # Slope while tracking in the first cycle, which at tt read the same as the second to 0.001%.
+    # Take it from the clock's fall: at ss the reference buffer may start high with no first rise.
+    falls = detector.crossings(sine["time"], sine["clock"], vdd / 2, "fall")
+    if falls.size == 0:
+        raise MeasurementError("the sine run has no falling reference edge")
+    track = falls[0] + 0.3e-9
+    slope = detector.slope_at_rise(sine["time"], sine["hp"] - sine["hn"], track)
+    log(f"pump: slope {slope * 1e-9:.2f} mV/ps, pulse {np.mean(delays) * 1e12:.0f} ps to its middle")
+
+    return Curve(pump_curve_v=[float(v) for v in points_v], pump_curve_c=[float(c) for c in points_c],
+                 sampler_slope_v_per_s=float(slope), pulse_delay_s=float(np.mean(delays)),
+                 window_low_v=low, window_high_v=high, pulse_width_s=float(np.mean(widths)),
+                 linearity_error_pct=detector.linearity_error_pct(points_v, points_c, SPAN),
+                 first_edge_s=float(edges[0]), charge_off_c=float(charge_off),
+                 runs=[f"{name}_levels", f"{name}_sine"])
