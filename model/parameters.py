@@ -60,6 +60,9 @@ class Parameters:
     noise: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)   # figure name -> the ngspice run that gave it
 
+    # ring, the cross-coupled tail's K, which lowers the frequency as it rises
+    ring_k_cross_rad_per_s_per_a: float = 0.0
+
     def __post_init__(self):
         table = self.band_table_hz
         if len(table) != BANDS or any(len(row) != len(self.vctrl_points) for row in table):

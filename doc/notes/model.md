@@ -1,0 +1,143 @@
+# Phase-domain model
+
+The model is the sampling loop in the phase of the ring, with no divider in its path, so the loop gain has no 1/N. Its parameters come from ngspice runs that the `model` bench makes at the corner being judged, and the bench then gives the bandwidth, the phase margin, the cold start and the random jitter. Every figure below comes from the model with parameters measured on the schematic. None comes from an extracted layout.
+
+## Equations
+
+The detector holds the ring's differential phase 1 at the sampling edge. With the slope S at the hold capacitors (the sampled sine's slope at its zero crossing), a phase error of φ radians of the 4.0 GHz ring holds
+
+    v = (S/ω0) · sin φ
+
+The pump delivers the measured charge Q(v) once a reference period T, so the detector gain is
+
+    Kpd = -(dQ/dv at 0) · (S/ω0) / T        (A/rad, positive for a loop that corrects)
+
+dQ/dv at zero is the derivative of a cubic through the five points of the measured curve nearest zero (a parabola with three). With the loop filter Z(s) of R1 in series with C1, in parallel with C2, and the sample-to-pulse delay τ (the sampling edge to the middle of the pump pulse), the loop gain is
+
+    L(s) = Kpd · 2π·Kvco · Z(s)/s · exp(-sτ)
+    Z(s) = (1 + s·R1·C1) / (s·(C1 + C2) · (1 + s·R1·C1·C2/(C1 + C2)))
+
+The bandwidth is the frequency where |L| = 1, and the phase margin is 180° plus the phase of L there. Both come from the `control` package with a sixth-order Padé form of the delay, and a test checks them against the exact L(j2πf). The time-domain loop is `model/sampling.py`, which runs cycle by cycle through the sampled sine and the measured pump curve. The loop bench compares it with the transistors after a 40 ps step, and the cold start runs it inside the plant.
+
+### Noise
+
+Each source has its own open-loop phase density S_φ(f), one-sided in rad²/Hz. Sources at the ring are shaped by |1/(1 + L)|², and sources at the detector by |L/(1 + L)|², with L evaluated exactly. The jitter is
+
+    σ_t = sqrt(∫ S_φ,out df) / ω0,   from 10 kHz to 100 MHz
+
+integrated as a power law between neighbouring points of a grid of 40 points a decade.
+
+| Source | Open-loop S_φ | Measured in |
+|---|---|---|
+| Ring nodes | 2 · 2 · 3 · ((2R)²/27)·(ω0/Δω)² · In²/V² (Razavi, section V, equation 14, doubled for folding as in section VI-B, and twice the single-sideband ratio), taken differentially | `stage`: In² is a stage's differential output noise at ω0 over its differential impedance squared; R from `model/ring.py` (`ring_stage_resistance`); V is the differential rms of phase 1 in lock (`ring_lock`) |
+| Ring tail | 3 · (Ks²·Its² + Kx²·Itx²) / (2πf)², with K = dω/dI_SS (Razavi, section VI-C, equations 17 to 20) | `stage`: each tail device's share of the common-mode output noise over the common-mode impedance; K from `ring_lock` |
+| Bias | S of 3·Ks·gs·vbs + 3·Kx·gx·vbx, over (2πf)² | `ring_bias_noise`: noise on the tail references vbs and vbx, and on their difference for the correlation; gs, gx from `stage` |
+| Loop filter R1 | (2π·Kvco)² · 4kT·R1·\|C1/(C1 + C2 + s·R1·C1·C2)\|² / (2πf)² | R1, C1, C2 from `filter` |
+| Reference buffer | ω0² · S_t, with S_t the input inverter's output noise over its slope squared, noise above 125 MHz folded into a white floor | `refbuf_trip`, `refbuf_noise`, `refbuf_edges` |
+| Sampler kT/C | 2·(2kT/C)/f_ref over (S/ω0)² | C is the hold capacitor Chp as the netlist writes it, times cscale, plus cwire; S from `pump_sine` |
+| Pump | S_I · d / Kpd², d the pulse's share of the period | `pump_noise`: the pump's output current noise while it fires, its inputs held at the buffer's outputs |
+
+The ASAP7 model cards set no noise parameters, so flicker noise comes from the BSIM-CMG defaults, and every jitter figure is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis, so each source is taken at one operating point: the ring's balanced DC point (each stage at its zero crossing), the reference buffer's trip point, and the pump while it fires. The reference buffer counts only its input inverter and its feedback resistor. Later stages have steeper edges and are left out.
+
+Stage `.noise` runs use ngspice's default solver, because KLU breaks `.noise`.
+
+## Measurements of the bench
+
+| Parameter | Run | How |
+|---|---|---|
+| Band table, 32 bands at 0.2, 0.35 and 0.5 V | `ring_probe`, `ring_table` | the ring with its real loads (sampler, output buffer, divider), one transient a band, vctrl stepped within it |
+| Preset band and vctrl | from the table | the band nearest 4.0 GHz at mid-window, and its quadratic through the three points |
+| Kvco, Ks, Kx | `ring_lock` | one transient at the preset band: vctrl ± 25 mV, then 10 µA drawn from every stage's signal tail, then from every cross-coupled tail |
+| R and Gm of the linearised ring | `ring_point`, `ring_stage_resistance`, `ring_stage_gain` | `model.ring.stage_parameters`: one stage held at the ring's zero crossing and loaded by the next, AC at 1 MHz |
+| C of the linearised ring | from R and the frequency in `ring_lock` | C = √3/(ω0·R) |
+| Node noise current, tail noise, tail transconductances | `stage` | one stage at the ring's balanced point, AC and `.noise`, unloaded (the load adds no noise, and the noise current is taken over the same stage's impedance) |
+| Pump curve, slope, pulse delay and width, phase_ok window | `pump_levels`, `pump_sine` | `crissa.pump.charge_curve` with vctrl at the preset point |
+| R1, C1, C2 | `filter` | AC impedance at vctrl from 100 kHz to 10 GHz, fitted within 2% |
+| Helper charge, dead zones, polarity, active, current | `helper` | one transient, one offset of the divided clock a reference cycle |
+| Divider limit | `divider` | 2, 4.5, 7 and 10 GHz at two input levels, 40 steps an input cycle |
+| Cold start | `cold_start/` | `model.plant.cold_start` with the corner's parameters |
+
+Benches share no results. The bench writes its parameters to `parameters.json` in its own folder for the record and for the phase-noise plot.
+
+## Run lengths and their errors
+
+A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. Each band runs in one transient. The first segment passes over the first two cycles after the start, which read 1 to 2% slow, and measures two cycles at mid-window. vctrl then steps to 0.2 V and to 0.5 V, and each segment waits 0.6 ns before it measures, because the tail references follow a 0.15 V step of vctrl within about 0.5 ns. Steps are 50 a cycle up to 3 ps, or 80 a cycle up to 6 ps at the slow bands. Against runs of 12 cycles at 200 steps a cycle (1 ps at most) of the same netlist at tt, the table read:
+
+| Band | 0.2 V | 0.35 V | 0.5 V |
+|---|---|---|---|
+| 0 | -0.14% | -0.09% | -0.41% |
+| 12 | -0.03% | -0.01% | -0.18% |
+| 31 | -0.05% | -0.06% | -0.14% |
+
+One count of the band search is 0.8%. With a wait of one cycle after each step in place of 0.6 ns, the 0.5 V column read up to 2.1% low.
+
+The helper's offsets run in one transient, one offset a reference cycle. At tt the offsets of +150 and -150 ps gave 1.061 and -1.178 fC a cycle, exactly as separate runs of the earlier helper bench gave them. The divider's count needs no fine step: at tt every frequency and level counted alike with 40 and with 100 steps an input cycle.
+
+## Design failures met
+
+- ngspice names the plots of a control section with one counter for every analysis, so a noise run after AC runs does not leave its density in `noise1`. The bench writes each noise run from `setplot previous`, the plot before the integrated one.
+- A noise run needs an AC magnitude on its input source, even when the output is all that is used.
+- The helper deck stalls on a time step too small during the supply ramp with a 10 ps maximum step, and runs with 2 ps. At ff it stalled with 2 ps at 27 ns on the supply node, so a failed helper run is repeated once with 1 ps, and a failed divider run once with half its steps.
+- The first band table guessed each band's frequency from a line through the log frequencies of bands 0 and 31. That line reads up to 13% high in the middle bands, and at ss band 14 ran out of cycles. The guess now takes the period as linear in the band code, which reads a few percent low, and allows 8% more for the low end of the window.
+- At ss the divider miscounts at 10 GHz with the input at 0.6 V common mode, with 40 steps an input cycle and also with the earlier divider bench's 100 steps, so its limit there reads 7 GHz, the next tested frequency below. The band search never tries above 5.1 GHz at ss.
+
+## Results
+
+From `signoff sim signoff/crissa.toml model --corner CORNER`, on the schematic with the circuits of commit 7893044 and the bench as it stood before the hold capacitance was read from the netlist (see below). The tt and ff runs were made with `FARM_NGSPICE=0`.
+
+| Figure | tt | ss | ff | Limit | Row |
+|---|---|---|---|---|---|
+| Bandwidth (`bw_mhz`) | 12.1 MHz | 10.7 MHz | 7.19 MHz | 6 to 24 MHz | met |
+| Phase margin (`pm_deg`) | 67.2° | 66.5° | 64.1° | at least 50° | met |
+| Cold start (`lock_us`) | 1.93 µs | 2.66 µs | 2.07 µs | at most 3 µs | met |
+| Random jitter (`rj_ps`), estimate | 7.89 ps | 8.83 ps | 9.42 ps | at most 5 ps (stretch 4 ps) | missed |
+| of which ring nodes | 4.90 ps | 5.95 ps | 5.78 ps | | |
+| of which bias (tail references) | 6.15 ps | 6.47 ps | 7.40 ps | | |
+| of which ring tail | 0.51 ps | 0.59 ps | 0.60 ps | | |
+| of which loop filter R1 | 0.34 ps | 0.51 ps | 0.36 ps | | |
+| of which pump, reference buffer, sampler kT/C | 0.14, 0.08, 0.06 ps | 0.18, 0.11, 0.07 ps | 0.20, 0.05, 0.04 ps | | |
+| Kpd (`kpd_ua_per_rad`) | 0.688 µA/rad | 0.465 µA/rad | 0.480 µA/rad | | |
+| Kvco at the preset band (`kvco_ghz_per_v`) | 1.82 GHz/V | 2.02 GHz/V | 1.82 GHz/V | | |
+| Preset band and vctrl | 12, 0.373 V | 5, 0.376 V | 24, 0.329 V | | |
+| Slope at the sampler | 15.0 mV/ps | 12.2 mV/ps | 15.9 mV/ps | | |
+| Sample to pulse middle | 1090 ps | 1128 ps | 1063 ps | | |
+| phase_ok window | -91 to 119 mV | -73 to 97 mV | -129 to 129 mV | | |
+| R1, C1, C2 | 10.0 kΩ, 10.0 pF, 0.250 pF | 11.9 kΩ, 12.0 pF, 0.300 pF | 8.0 kΩ, 8.0 pF, 0.200 pF | | |
+| Linearised ring R, C, Gm, GmR | 1532 Ω, 45.0 fF, 3.09 mS, 4.74 | 1722 Ω, 39.9 fF, 2.20 mS, 3.80 | 1337 Ω, 51.5 fF, 4.25 mS, 5.67 | | |
+| Node noise current, differential | 5.08 pA/√Hz | 5.15 pA/√Hz | 5.19 pA/√Hz | | |
+| K of the signal and cross-coupled tails | 1.11, -6.82 MHz/µA | 1.27, -6.88 MHz/µA | 0.97, -6.05 MHz/µA | | |
+| Band 0 and band 31 at 0.35 V | 6.97, 2.22 GHz | 5.09, 1.57 GHz | 10.08, 3.41 GHz | | |
+| Helper dead zone up, down (`dead_zone_up_ps`, `dead_zone_dn_ps`) | 125, 125 ps | 150, 150 ps | 102, 100 ps | 70 to 150 ps | met |
+| Helper polarity, active (`polarity`, `active_ok`) | 1, 1 | 1, 1 | 1, 1 | 1 | met |
+| Helper current | 35.6 µA | 30.4 µA | 38.8 µA | | |
+| Divider limit, count at 7 GHz (`divider_f_max_ghz`, `count_ok_7ghz`) | 10 GHz, 1 | 7 GHz, 1 | 10 GHz, 1 | count at 7 GHz | met |
+| CPU minutes of the bench (`bench_cpu_minutes`) | 6.95 | 6.45 | 8.44 | 12 a corner | |
+
+The dead zones read on the grid of offsets (100, 125, 150 and 200 ps), where the line through the first two pumping offsets is clipped to the last quiet one. At ss both sides sit at 150 ps, the row's upper bound: the offset of 150 ps pumps less than the 0.1 fC floor there (0.018 fC) and 200 ps pumps 1.6 fC. The linearised ring's GmR is the small-signal gain of a stage at its zero crossing, 3.8 to 5.7, against the 2 of the linear model that oscillates at constant amplitude; R enters the node shaping, and C is the value that puts the linear ring at the measured frequency.
+
+The runs in this table took the hold capacitance as 2 fF, while the detector's netlist had already changed it to 1 fF. The bench now reads Chp from the netlist. Scaled to 1 fF from the same runs' spectra, the sampler's share is 0.07 ps at tt, 0.09 ps at ss and 0.05 ps at ff, and the totals do not move in the third digit. A last tt run of the bench as it stands (with `FARM_NGSPICE=0`) read Chp as 1 fF and gave the same bandwidth, margin, cold start and total (12.1 MHz, 67.2°, 1.93 µs, 7.90 ps), the sampler's share at 0.07 ps, in 6.21 CPU minutes. The plot comes from that run.
+
+The bench prints bw_mhz, pm_deg, lock_us and rj_ps, the figures of the helper and divider rows, and the parameters above. In this session `FARM_NGSPICE=0` selected the same ngspice binary as the default, and a ring deck took 10.1 s with it unset and 10.4 s with it set, so the CPU minutes above are the figures that the shell's ngspice gave. Each corner's run used 6.5 to 8.5 minutes, of which the band table took about 4. At ff the helper run stalls with 2 ps steps and is repeated with 1 ps, which costs about a minute more.
+
+The bandwidth is lowest at ff (7.2 MHz, 1.2 MHz above the specification's limit). There Kpd·Kvco is 0.70 of its tt value, because the pump delivers 3.0 fC/V at zero held voltage against 4.6 fC/V at tt (and holds 0.14 fC at zero), and R1 is at 0.8 of its value.
+
+`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, from the bench's `parameters.json` of a tt run, drawn by `doc/phase_noise.py`, which names the run on the plot.
+
+## Jitter misses the specification's limit
+
+The estimate misses the 5 ps row at tt (7.9 ps). Two sources carry it, and both enter at the ring, so the loop suppresses them only below its bandwidth:
+
+- The bias source (6.2 ps at tt) is the noise on the tail references vbs and vbx, which move every stage's tails together. At tt, vbs carries 34 nV/√Hz at 1 MHz, and 3·Ks·gs is 14 GHz/V, so vbs alone moves the ring by about 480 Hz/√Hz. A `.noise` run of the ring at its balanced point (`ring_bias_noise`, contributions by device at 1 MHz) gives these shares of vbs's noise among the devices that were listed: the PMOS reference of the fixed signal share (Npf 12.3 nV/√Hz and Npfd 11.0 nV/√Hz, mirrored six to one into Nsf), Nib (6.0), the bias block's output mirror Np3 (5.3), Nds (5.1) and Nsf (4.4). Together they are a third of the power; the bias block's core was not listed and is the likely rest, since it reaches vbs through ib as well.
+- The ring nodes (4.9 ps at tt) are the stage's own thermal noise, 5.1 pA/√Hz differentially at 4 GHz, against a differential swing of 135 mV rms.
+
+The fixes belong in the ring and the bias, and they were analysed with the model only (no circuit was changed here):
+
+| Change, analysed on the tt parameters | Bias | Ring nodes | Total |
+|---|---|---|---|
+| none | 6.15 ps | 4.90 ps | 7.89 ps |
+| bias source low-passed at 1 MHz | 1.04 ps | 4.90 ps | 5.05 ps |
+| bias source low-passed at 0.3 MHz | 0.38 ps | 4.90 ps | 4.96 ps |
+| loop gain × 1.6 (18.8 MHz, 61.7°) | 5.14 ps | 4.11 ps | 6.60 ps |
+| loop gain × 1.9 (22.0 MHz, 58.5°) | 4.85 ps | 3.88 ps | 6.23 ps |
+
+A wider loop alone cannot meet the row inside the bandwidth limit. The low-pass rows filter the whole bias source, so they are the most that a filter on the tail references' own bias (pf and the ring's ib input, which do not carry vctrl) can give. With that, the ring nodes then need about 13% more swing, or 22% less noise power, for a total of 4.5 ps. A filter on vbs or vbx themselves would put a pole in Kvco's path.
