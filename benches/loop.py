@@ -1,5 +1,6 @@
 # Whole-loop bench
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,38 +9,62 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from crissa import measure, oscillator, spice  # noqa: E402
+from crissa import cosim, measure, oscillator, pump, spice  # noqa: E402
+from model import extract, sampling  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
 
 REF_PERIOD = 4e-9
 CYCLES = 120
+MODEL_CYCLES = 40
 TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
 START_TOLERANCE = 3e-12
 FIRST_EDGE = 3e-9
-# The ring's own frequency depends on the time step (0.09% lower with 4 ps steps than with 1 ps), so
-# the preset search steps the ring as the loop deck does. With the pump off, the phase then drifts
-# by under 0.4 ps a cycle, and the pump's first correction at tt was 8.4 to 8.7 ps with steps of 4,
-# 2 and 1 ps once that drift is taken out. At ff the deck stalled on a time step too small with
-# 4 ps steps and ran with 3.5 ps and 3 ps.
-MAX_STEP = 3e-12
-PRESET = oscillator.Run(0.5e-9, 12, step=MAX_STEP)
-# Fit the slope to the three samples around the crossing. The sampling edge follows the crossing
-# by about 5 ps in lock, and a wider fit reaches the kick of the opening switch (at tt, 10.4 mV/ps
-# over 4.5 ps either side, 11.9 over 6 ps and 11.4 over 7.5 ps).
+
+# The logic takes a few reference cycles after its reset to write the band and raise sspd_en. The
+# loop closes at the first edge whose pump pulse sspd_en opens, which starts about 100 ps after the
+# edge, and the 40 ps error is set at that edge.
+ALIGN_CYCLES = 8
+PUMP_OPENS = 100e-12
+LOGIC_NODES = {"ref_clk": "ref_clk_logic", "div4_clk": "div4_clk", "phase_ok": "phase_ok", "sspd_en": "sspd_en",
+               "helper_en": "helper_en", "locked": "logic_locked"}
+
+# The ring's own frequency depends on the time step and on the Newton tolerances, so every ring
+# run of the preset search steps and converges exactly as the loop deck does. The errors of this
+# step and these tolerances against finer runs are in the bench notes.
+MAX_STEP = 4e-12
+TOLERANCES = "abstol=1e-10 vntol=1e-5"
+
+# Band choice takes short ring runs, the vctrl search long ones
+BAND_RUN = oscillator.Run(0.3e-9, 6, step=MAX_STEP, options=TOLERANCES)
+PRESET = oscillator.Run(0.5e-9, 12, step=MAX_STEP, options=TOLERANCES)
+FIRST_BANDS = (8, 20)
+KVCO_GUESS = 1.9e9
+KVCO_SPAN = 0.01
+
+# Fit the slope to the three samples around the crossing one ring period before each sampling
+# edge, where the sampler tracks with the same load. At the sampling edge itself the opening
+# switch kicks the buffer outputs about 5 ps after the crossing, and with 4 ps steps the fit
+# reached that kick and read 18% high.
 SLOPE_WINDOW = 1.5 * MAX_STEP
 LOAD = 20e-15
+
+# Loop filter AC sweep. It starts at 100 kHz because at ss the leakage of the preset switches
+# showed at 10 kHz, and the fit missed the sweep there by 9.4%.
+FILTER_SWEEP = (1e5, 1e10, 10)
 
 # Waveforms by name: the sampler's switch gate is ref_clk, its input the buffer outputs
 PROBES = {"time": "time", "clock": "v(xdut.ref_clk)", "p1": "v(xdut.p1)", "n1": "v(xdut.n1)", "out_p": "v(out_p)",
           "out_n": "v(out_n)", "i_vdd": "i(vdd)", "vctrl": "v(xdut.vctrl)", "sample_p": "v(xdut.xsspd.bufp)",
-          "sample_n": "v(xdut.xsspd.bufn)"}
+          "sample_n": "v(xdut.xsspd.bufn)", "sspd_en": "v(sspd_en)", "helper_en": "v(helper_en)",
+          "locked": "v(logic_locked)", "div4": "v(div4_clk)", "phase_ok": "v(phase_ok)"}
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck(corner, band, vctrl, delay, stop, probes, name):
+def deck(corner, band, vctrl, delay, stop, probes, name, logic):
     """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
     bits = oscillator.band_bits(band)
     pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
@@ -52,12 +77,12 @@ Vdd vdd 0 {{vdd}}
 Vref src 0 PULSE(0 {{vdd}} {delay:.6e} 60p 60p 1.94n 4n)
 Rs src ref_in 50
 
-* Logic pins held: preset band, sampling pump on, helper off
+* Preset band and vctrl held, powered up
 {pins}
 Vpreset vctrl_preset 0 0
-Vhelper helper_en 0 0
-Vsspd sspd_en 0 {{vdd}}
 Vpd pd 0 0
+
+{chr(10).join(logic)}
 
 Xdut vdd 0 ref_in out_p out_n band4 band3 band2 band1 band0 vctrl_preset helper_en sspd_en pd
 + ref_clk_logic div4_clk active phase_ok crissa
@@ -69,6 +94,7 @@ Clogic_clk ref_clk_logic 0 1f
 Cdiv4 div4_clk 0 1f
 Cactive active 0 1f
 Cphase_ok phase_ok 0 1f
+Clocked logic_locked 0 1f
 
 * Preset vctrl on both filter nodes, kick the ring, and set the reference buffer's latch low
 * The buffer's hysteresis makes it bistable at the operating point, and a reference that has been
@@ -78,40 +104,125 @@ Cphase_ok phase_ok 0 1f
 
 * Shunt every node by 1 Gohm: the operating point of the whole loop fails without it, and 0.7 nA at most
 * is negligible against the pumps and the loop filter (10 ms on C1)
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 {TOLERANCES}
 {spice.transient(MAX_STEP, stop, name, probes)}.end
 """
 
 
-def preset(corner):
-    """The band nearest TARGET_HZ at mid vctrl, and the vctrl that puts it there, from the ring with its loads."""
-    mid = corner["vdd"] / 2
-    frequencies = {}
+def ring(band, vctrl, guess_hz, run):
+    """Frequency and single-ended swing of the ring with its loads, stepped as the loop deck."""
+    return oscillator.simulate(band, vctrl, guess_hz=guess_hz, run=run)
 
-    def at_mid(band):
-        if band not in frequencies:
-            frequencies[band] = oscillator.ring_frequency(band, mid, guess_hz=TARGET_HZ, run=PRESET)
-        return frequencies[band]
 
-    # Bisect the band code: band 0 is the fastest
-    fast, slow = 0, oscillator.BANDS - 1
-    if not at_mid(fast) >= TARGET_HZ >= at_mid(slow):
-        raise measure.MeasurementError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at mid vctrl "
-                                       f"({at_mid(slow) / 1e9:.3f} to {at_mid(fast) / 1e9:.3f} GHz)")
-    while slow - fast > 1:
-        middle = (fast + slow) // 2
-        if at_mid(middle) >= TARGET_HZ:
-            fast = middle
+def choose_band(frequency, target=TARGET_HZ, first=FIRST_BANDS):
+    """The band nearest target, and every band's frequency that was run.
+
+    frequency(band, guess_hz) gives a band's frequency at mid vctrl. The period is taken as a line
+    in the band code through two bands, which puts the target within a band or two, and the search
+    then steps until two adjacent bands straddle the target.
+    """
+    known = {}
+
+    def at(band, guess):
+        if band not in known:
+            known[band] = frequency(band, guess)
+        return known[band]
+
+    # Place the target on the period's line through two bands
+    low, high = first
+    f_low = at(low, target)
+    f_high = at(high, 0.6 * f_low)
+    per_band = (1 / f_high - 1 / f_low) / (high - low)
+    if not per_band > 0:
+        raise measure.MeasurementError(f"band {high} ({f_high / 1e9:.3f} GHz) is not slower than band {low} "
+                                       f"({f_low / 1e9:.3f} GHz)")
+    estimate = low + (1 / target - 1 / f_low) / per_band
+    fast = int(np.clip(math.floor(estimate), 0, oscillator.BANDS - 2))
+
+    def guess(band):
+        return 0.9 / (1 / f_low + per_band * (band - low))
+
+    # Step until the pair straddles the target
+    for _ in range(oscillator.BANDS):
+        if at(fast, guess(fast)) < target:
+            if fast == 0:
+                raise measure.MeasurementError(f"band 0 runs at {known[0] / 1e9:.3f} GHz, below {target / 1e9:g} GHz")
+            fast -= 1
+        elif at(fast + 1, guess(fast + 1)) > target:
+            if fast + 1 == oscillator.BANDS - 1:
+                raise measure.MeasurementError(f"band {fast + 1} runs at {known[fast + 1] / 1e9:.3f} GHz, "
+                                               f"above {target / 1e9:g} GHz")
+            fast += 1
         else:
-            slow = middle
-    band = (fast, slow)[oscillator.nearest_bands([at_mid(fast), at_mid(slow)])[0]]
-    vctrl = oscillator.find_vctrl(band, TARGET_HZ, run=PRESET)
-    return band, vctrl, oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ, run=PRESET)
+            break
+    pair = (fast, fast + 1)
+    return pair[oscillator.nearest_bands([known[fast], known[fast + 1]], target)[0]], known
 
 
-def simulate(corner, band, vctrl, delay, stop, name):
+def preset(corner):
+    """Preset band, the vctrl that puts it at TARGET_HZ, Kvco there, and the ring's swing."""
+    mid = corner["vdd"] / 2
+    band, known = choose_band(lambda code, guess: ring(code, mid, guess, BAND_RUN)[0])
+    log(f"loop: band {band} is nearest at mid vctrl, after {len(known)} short runs")
+
+    # Search vctrl from two long runs about the short run's estimate
+    points = {}
+
+    def frequency(vctrl):
+        points[vctrl] = ring(band, vctrl, TARGET_HZ, PRESET)
+        return points[vctrl][0]
+
+    first = mid + (TARGET_HZ - known[band]) / KVCO_GUESS
+    start = [(v, frequency(v)) for v in (first, first + KVCO_SPAN)]
+    vctrl = oscillator.secant_search(frequency, TARGET_HZ, start)
+
+    # Take Kvco and the swing from the two runs nearest the result
+    (v_a, (f_a, _)), (v_b, (f_b, swing)) = sorted(points.items(), key=lambda item: abs(item[0] - vctrl))[:2]
+    kvco = oscillator.kvco(v_a, f_a, v_b, f_b)
+    log(f"loop: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V from {len(points)} long runs")
+    return band, vctrl, kvco, swing
+
+
+def filter_values(name="filter"):
+    """R1, C1 and C2 of the loop filter at this corner, fitted to an AC sweep of its vctrl node."""
+    start, stop, per_decade = FILTER_SWEEP
+    text = f"""loop filter impedance
+{spice.includes()}
+Vdd vdd 0 {{vdd}}
+Vpre preset 0 0
+Xlf vdd 0 vctrl preset loopfilter
+Iac 0 vctrl DC 0 AC 1
+Rbias vctrl 0 1e12
+.options rshunt=1e12
+
+.control
+set num_threads=1
+ac dec {per_decade} {start:.3e} {stop:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))
+.endc
+.end
+"""
+    spice.run(text, name)
+    waves = spice.read_wrdata(spice.folder() / f"{name}.txt")
+    impedance = waves["real(v(vctrl))"] + 1j * waves["imag(v(vctrl))"]
+    return extract.fit_filter(waves["frequency"], impedance)
+
+
+class LoopFigures:
+    """The sampling loop's figures that model.sampling reads, measured by this bench at its corner."""
+
+    def __init__(self, curve, kvco, filter_rc):
+        for name, value in curve.parameters().items():
+            setattr(self, name, value)
+        self.kvco_hz_per_v = kvco
+        self.r1_ohm, self.c1_f, self.c2_f = filter_rc
+
+
+def simulate(corner, band, vctrl, delay, stop, name, logic):
     saved = [probe for key, probe in PROBES.items() if key != "time"]
-    spice.run(deck(corner, band, vctrl, delay, stop, saved, name), name)
+    spice.run(deck(corner, band, vctrl, delay, stop, saved, name, logic), name)
     path = spice.folder() / f"{name}.txt"
     waves = spice.read_wrdata(path, stop)
     path.rename(spice.folder() / f"{name}.waves.txt")
@@ -123,36 +234,72 @@ def main():
     level = corner["vdd"] / 2
 
     log(f"loop: finding the preset band and vctrl at {corner['name']}")
-    band, vctrl, frequency = preset(corner)
-    log(f"loop: band {band}, vctrl {vctrl:.4f} V gives {frequency / 1e9:.5f} GHz")
+    band, vctrl, kvco, swing = preset(corner)
 
-    log("loop: aligning the first sampling edge")
-    waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + 1e-9, "align")
-    delay = FIRST_EDGE + measure.first_edge_shift(waves["time"], waves["clock"], waves["p1"], waves["n1"], level,
-                                                  START_ERROR)
+    log("loop: measuring the detector, the pump and the loop filter for the model")
+    curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump")
+    filter_rc = filter_values()
+    log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
 
-    stop = delay + CYCLES * REF_PERIOD + 0.5e-9
-    log(f"loop: running {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
-    waves = simulate(corner, band, vctrl, delay, stop, "loop")
+    log("loop: compiling the lock logic for d_cosim")
+    logic = cosim.lock_logic(spice.folder() / "logic", band, corner["vdd"], LOGIC_NODES)
+
+    log("loop: aligning the sampling edge that closes the loop")
+    waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + ALIGN_CYCLES * REF_PERIOD + 1e-9, "align", logic)
+    closing = measure.enabled_edge(waves["time"], waves["clock"], waves["sspd_en"], level, PUMP_OPENS)
+    edge = measure.crossings(waves["time"], waves["clock"], level, "rise")[closing]
+    after = waves["time"] >= edge - REF_PERIOD / 2
+    delay = FIRST_EDGE + measure.first_edge_shift(waves["time"][after], waves["clock"][after], waves["p1"][after],
+                                                  waves["n1"][after], level, START_ERROR)
+    log(f"loop: the logic closes the loop at reference edge {closing}")
+
+    stop = delay + (closing + CYCLES) * REF_PERIOD + 0.5e-9
+    log(f"loop: running {closing} + {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
+    waves = simulate(corner, band, vctrl, delay, stop, "loop", logic)
     time_axis = waves["time"]
+    again = measure.enabled_edge(time_axis, waves["clock"], waves["sspd_en"], level, PUMP_OPENS)
+    if again != closing:
+        raise measure.MeasurementError(f"the logic closed the loop at edge {again}, not at edge {closing} as aligned")
 
     errors = measure.phase_errors(time_axis, waves["clock"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
-    errors = errors[:CYCLES]
+    errors = errors[closing:closing + CYCLES]
     np.savetxt(spice.folder() / "phase_errors_ps.txt", errors * 1e12, fmt="%.4f")
     if abs(errors[0] - START_ERROR) > START_TOLERANCE:
         raise measure.MeasurementError(f"the first phase error is {errors[0] * 1e12:.2f} ps, not {START_ERROR * 1e12:.0f} ps")
 
     locked = measure.locked(errors)
     print(f"locked = {locked}")
+
+    # Read the logic's own flag and its enables
+    edges = measure.crossings(time_axis, waves["clock"], level, "rise")
+    flag_from = measure.flag_held_from(time_axis, waves["locked"], level)
+    print(f"logic_locked = {int(flag_from is not None)}")
+    if flag_from is not None:
+        print(f"logic_lock_cycles = {(flag_from - edges[closing]) / REF_PERIOD:.1f}")
+    closed = time_axis > edges[closing] + PUMP_OPENS
+    helper_on = np.max(waves["helper_en"]) > level
+    sspd_off = np.min(waves["sspd_en"][closed]) < level
+    print(f"logic_helper_on = {int(helper_on)}")
+    print(f"logic_sspd_dropped = {int(sspd_off)}")
+    print(f"logic_close_edge = {closing}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     try:
         settle, final = measure.settling(errors)
         print(f"settle_cycles = {settle}")
         print(f"static_error_ps = {abs(final) * 1e12:.3f}")
     except measure.MeasurementError as error:
         log(f"loop: not settled: {error}")
+
+    # Run the model from the same start
+    # The model counts a phase error positive when the ring crosses before the sampling edge, and
+    # the bench when it crosses after, so the model runs on the negated error.
+    model = -sampling.step_response(LoopFigures(curve, kvco, filter_rc), vctrl, -errors[0], MODEL_CYCLES,
+                                    pulse_s=curve.pulse_width_s)
+    np.savetxt(spice.folder() / "model_errors_ps.txt", model * 1e12, fmt="%.4f")
+    print(f"model_error_pct = {measure.model_error_pct(model, errors, START_ERROR, MODEL_CYCLES):.2f}")
 
     # Take power, swing and slope over the last 10 cycles
     window = (stop - 10 * REF_PERIOD - 0.5e-9, stop - 0.5e-9)
@@ -162,7 +309,7 @@ def main():
     print(f"out_swing_mv = {swing * 1e3:.2f}")
     clock = measure.crossings(time_axis, waves["clock"], level, "rise")
     recent = clock[(clock >= window[0]) & (clock <= window[1])]
-    slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent, SLOPE_WINDOW)
+    slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent - 1 / TARGET_HZ, SLOPE_WINDOW)
     print(f"sampler_slope_mv_per_ps = {abs(slope) * 1e-9:.3f}")
     print(f"final_vctrl_v = {waves['vctrl'][-1]:.4f}")
     spice.print_minutes()
@@ -171,6 +318,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, oscillator.OscillatorError, ParameterError,
+            cosim.CosimError) as error:
         log(f"loop: {error}")
+        spice.print_minutes()
         sys.exit(1)

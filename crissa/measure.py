@@ -250,3 +250,46 @@ def median_slope(time, signal, times, window=SLOPE_WINDOW):
         raise MeasurementError(f"{np.sum(slopes > 0)} rising and {np.sum(slopes < 0)} falling crossings, "
                                "and a median across both means nothing")
     return float(np.median(slopes))
+
+
+def model_error_pct(model, transistor, step, cycles):
+    """Largest difference (%) of two phase error trajectories (s) over their first cycles, as a share of step (s).
+
+    Both trajectories count cycles from the same first sampling edge and use the same sign.
+    """
+    if not (np.isfinite(step) and step > 0):
+        raise MeasurementError(f"the step must be a positive number of seconds, not {step}")
+    model = _trajectory(model, cycles)[:cycles]
+    transistor = _trajectory(transistor, cycles)[:cycles]
+    return float(100 * np.max(np.abs(model - transistor)) / step)
+
+
+def enabled_edge(time, clock, enable, level, after):
+    """Index of the first rising edge of clock at which enable is high a time after (s) the edge.
+
+    Both signals are logic levels crossing level (V). This is the first edge whose pump pulse an
+    enable clocked by that same edge still opens.
+    """
+    time, clock, enable = series(time, clock, enable)
+    edges = crossings(time, clock, level, "rise")
+    edges = edges[edges + after <= time[-1]]
+    if edges.size == 0:
+        raise MeasurementError(f"the clock never rises through {level:g} V early enough to look {after:g} s on")
+    high = np.interp(edges + after, time, enable) > level
+    if not np.any(high):
+        raise MeasurementError(f"the enable is never high {after * 1e12:g} ps after a clock edge")
+    return int(np.argmax(high))
+
+
+def flag_held_from(time, flag, level):
+    """Time (s) from which a logic flag stays at or above level (V) to the end of the record.
+
+    Returns None when the flag ends low, and the record's start when it never falls below level.
+    """
+    time, flag = series(time, flag)
+    if flag[-1] < level:
+        return None
+    low = np.nonzero(flag < level)[0]
+    if low.size == 0:
+        return float(time[0])
+    return float(crossings(time[low[-1]:], flag[low[-1]:], level, "rise")[0])

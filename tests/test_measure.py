@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from crissa.measure import (MeasurementError, crossings, first_edge_shift, frequency, locked, mean_power,
-                            median_slope, phase_errors, settling, slope_at_crossings, swing_pp)
+                            enabled_edge, flag_held_from, median_slope, model_error_pct, phase_errors, settling,
+                            slope_at_crossings, swing_pp)
 from crissa.spice import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -403,3 +404,144 @@ def test_first_edge_shift_fails_when_the_ring_stops():
     flat = np.full_like(time, 0.5)
     with pytest.raises(MeasurementError, match="never rises through zero"):
         first_edge_shift(time, clock_wave(time, 1.0e-9), flat, flat, 0.35, 40 * PS)
+
+
+# Model against transistors
+
+def test_model_error_of_a_trajectory_4ps_off_is_10_pct():
+    transistor = 40 * PS * 0.7 ** np.arange(60)
+    model = transistor + 4 * PS * (np.arange(60) == 3)
+    assert model_error_pct(model, transistor, 40 * PS, 40) == pytest.approx(10.0)
+    assert model_error_pct(model, -transistor, 40 * PS, 40) > 150
+
+
+@pytest.mark.parametrize("where", [1, 38])
+def test_model_error_takes_the_largest_difference_early_or_late(where):
+    transistor = np.zeros(40)
+    model = np.full(40, 2 * PS)
+    model[where] = -6 * PS
+    assert model_error_pct(model, transistor, 40 * PS, 40) == pytest.approx(15.0)
+    assert model_error_pct(transistor, model, 40 * PS, 40) == pytest.approx(15.0)
+
+
+def test_model_error_ignores_cycles_after_the_window():
+    transistor = np.zeros(60)
+    model = np.zeros(60)
+    model[40:] = 30 * PS
+    assert model_error_pct(model, transistor, 40 * PS, 40) == 0.0
+
+
+@pytest.mark.parametrize("model, transistor, step", [
+    (np.zeros(39), np.zeros(40), 40 * PS),
+    (np.zeros(40), np.zeros(30), 40 * PS),
+    (np.r_[np.zeros(39), np.nan], np.zeros(40), 40 * PS),
+    (np.zeros((40, 2)), np.zeros(40), 40 * PS),
+    (np.zeros(40), np.zeros(40), 0.0),
+    (np.zeros(40), np.zeros(40), np.nan),
+])
+def test_model_error_of_garbled_trajectories_raises(model, transistor, step):
+    with pytest.raises(MeasurementError):
+        model_error_pct(model, transistor, step, 40)
+
+
+# Logic enables and flags
+
+def logic_step(time, at, high=0.7, rise=20e-12):
+    return high * np.clip((time - at) / rise + 0.5, 0, 1)
+
+
+def test_enabled_edge_is_the_edge_that_clocks_the_enable():
+    time = grid(6 * REFERENCE)
+    clock = clock_wave(time, 1e-9)
+    enable = logic_step(time, 2 * REFERENCE + 1e-9 + 40e-12)
+    assert enabled_edge(time, clock, enable, 0.35, 150e-12) == 2
+
+
+def test_enabled_edge_skips_an_enable_that_comes_after_the_pulse_opens():
+    time = grid(6 * REFERENCE)
+    clock = clock_wave(time, 1e-9)
+    enable = logic_step(time, 2 * REFERENCE + 1e-9 + 400e-12)
+    assert enabled_edge(time, clock, enable, 0.35, 150e-12) == 3
+
+
+@pytest.mark.parametrize("enable_at", [None, 1e-6])
+def test_enabled_edge_without_an_enable_raises(enable_at):
+    time = grid(6 * REFERENCE)
+    clock = clock_wave(time, 1e-9)
+    enable = np.zeros_like(time) if enable_at is None else logic_step(time, enable_at)
+    with pytest.raises(MeasurementError):
+        enabled_edge(time, clock, enable, 0.35, 150e-12)
+
+
+def test_enabled_edge_of_garbled_input_raises():
+    time = grid(6 * REFERENCE)
+    clock = clock_wave(time, 1e-9)
+    with pytest.raises(MeasurementError):
+        enabled_edge(time, clock, np.full_like(time, np.nan), 0.35, 150e-12)
+    with pytest.raises(MeasurementError):
+        enabled_edge(time, np.zeros_like(time), logic_step(time, 5e-9), 0.35, 150e-12)
+
+
+def test_flag_held_from_its_last_rise():
+    time = grid(100e-9, 10e-12)
+    flag = logic_step(time, 20e-9) - logic_step(time, 30e-9) + logic_step(time, 60e-9)
+    assert flag_held_from(time, flag, 0.35) == pytest.approx(60e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("fall", [70e-9, 99.9e-9])
+def test_flag_that_ends_low_is_not_held(fall):
+    time = grid(100e-9, 10e-12)
+    flag = logic_step(time, 20e-9) - logic_step(time, fall)
+    assert flag_held_from(time, flag, 0.35) is None
+
+
+def test_flag_high_throughout_is_held_from_the_start():
+    time = grid(10e-9, 10e-12)
+    assert flag_held_from(time, np.full_like(time, 0.7), 0.35) == 0.0
+
+
+def test_flag_with_nan_raises():
+    time = grid(10e-9, 10e-12)
+    with pytest.raises(MeasurementError):
+        flag_held_from(time, np.r_[np.zeros(time.size - 1), np.nan], 0.35)
+
+
+# Preset band choice of the loop bench
+
+def loop_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).parents[1] / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bowed_ring(fastest, per_band, bow=0.0):
+    """Band frequencies whose period grows with the band code, slightly bowed."""
+    return lambda band, guess: 1 / (1 / fastest + per_band * band + bow * band**2)
+
+
+@pytest.mark.parametrize("fastest, per_band, bow, expected", [
+    (7.04e9, 9.86e-12, 0.0, 11),      # 4.16 and 3.99 GHz straddle, and 11 is nearer
+    (5.0e9, 5e-12, 0.0, 10),
+    (7.04e9, 9.86e-12, 4e-13, None),   # bowed, so the line through bands 8 and 20 misses
+    (12e9, 6e-12, 0.0, None),          # the target lies beyond band 20
+])
+def test_band_choice_finds_the_band_nearest_4ghz(fastest, per_band, bow, expected):
+    ring = bowed_ring(fastest, per_band, bow)
+    band, known = loop_bench().choose_band(ring)
+    frequencies = np.array([ring(code, 0) for code in range(32)])
+    assert band == int(np.argmin(np.abs(frequencies - 4e9)))
+    assert expected is None or band == expected
+    assert len(known) <= 6
+
+
+@pytest.mark.parametrize("fastest", [3.9e9, 40e9])
+def test_band_choice_without_a_band_at_4ghz_raises(fastest):
+    with pytest.raises(MeasurementError):
+        loop_bench().choose_band(bowed_ring(fastest, 1e-12 if fastest > 1e10 else 9.86e-12))
+
+
+def test_band_choice_of_a_ring_that_speeds_up_with_the_code_raises():
+    with pytest.raises(MeasurementError):
+        loop_bench().choose_band(lambda band, guess: 2e9 + 0.1e9 * band)

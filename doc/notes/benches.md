@@ -21,4 +21,44 @@ With steps of 4, 2 and 1 ps, and the ring as it was before its third drift attem
 
 ## The sampler slope depended on the fit width
 
-With 3 ps steps a fit over ±3 ps held only two samples and the loop bench failed. Wider fits gave 10.4, 11.9 and 11.4 mV/ps at tt over ±4.5, ±6 and ±7.5 ps, because the sampling edge comes about 5 ps after the crossing in lock and the opening switch kicks the buffer outputs there. The bench now fits the three samples around the crossing (±1.5 steps), which matches the 10.3 mV/ps of a ±3 ps fit at 2 ps steps.
+With 3 ps steps a fit over ±3 ps held only two samples and the loop bench failed. Wider fits gave 10.4, 11.9 and 11.4 mV/ps at tt over ±4.5, ±6 and ±7.5 ps, because the sampling edge comes about 5 ps after the crossing in lock and the opening switch kicks the buffer outputs there. The bench then fitted the three samples around the crossing (±1.5 steps), which matched the 10.3 mV/ps of a ±3 ps fit at 2 ps steps. With 4 ps steps that fit failed in turn, as described below.
+
+## The loop bench's CPU time
+
+The loop bench took 23.2 CPU minutes at tt with the stock ngspice build on this machine (commit 3d1919b, `signoff sim signoff/crissa.toml loop --corner tt`), and 38 to 43 minutes a corner in CI. The preset search took 2.2 minutes of it in 12 ring runs, the alignment run a few seconds, and the 120 reference cycles the rest. In the loop deck nearly every time point sat at the 3 ps maximum step, with 3.7 Newton iterations a point and the time spent in device evaluation. The bench was cut in three ways.
+
+| Change | Effect on a 20 ns piece of the loop deck at tt |
+|---|---|
+| `abstol=1e-10 vntol=1e-5` in place of ngspice's defaults, in the loop deck and in every ring run of the preset search | 11% fewer Newton iterations at 3 ps steps, 15% fewer at 4 ps |
+| Maximum step of 4 ps in place of 3 ps (62 steps a ring cycle) | 25% fewer time points, 18% fewer iterations |
+| Both | 17274 iterations in place of 24871, 36 s in place of 56 s |
+
+The preset search now places the target on a straight line of period against band code through two short runs (bands 8 and 20, 6 ring cycles), steps to the pair of adjacent bands that straddles 4.0 GHz, and searches vctrl by the secant method from two long runs 10 mV apart. At tt this takes 4 short and 3 long runs (40 s) where the bisection took 12 long runs.
+
+Looser tolerances and longer steps did not help further. `method=gear` took as many iterations as trapezoidal integration. `abstol=1e-9` or `vntol=1e-4` saved under 3% more. A 5 ps step saved another 11% of the time but leaves only 50 steps a ring cycle, and 4 ps had already stalled the old loop deck at ff with default tolerances, so it was not taken.
+
+### Error of each change
+
+Each setting ran the same snapshot of the cells at tt for 60 cycles (120 for the chosen one) with the new preset search, so the preset vctrl follows each setting's ring. The reference is 2 ps steps with default tolerances. The static error here is the mean of cycles 50 to 59, and the minutes of the 60-cycle runs are doubled. Two runs shared the machine at a time, so the minutes are wall times with a few percent of spread.
+
+| Run | Step | Tolerances | Preset vctrl | First correction | Settling | Static error | Loop run, minutes for 120 cycles |
+|---|---|---|---|---|---|---|---|
+| reference | 2 ps | default | 0.3711 V | 5.96 ps | 6 cycles | 8.71 ps | 28 |
+| step only | 4 ps | default | 0.3727 V | 5.82 ps | 6 cycles | 9.36 ps | 18 |
+| tolerances only | 3 ps | loosened | 0.3718 V | 5.80 ps | 6 cycles | 8.67 ps | 19 |
+| chosen | 4 ps | loosened | 0.3727 V | 5.82 ps | 6 cycles | 9.36 ps | 14.3 |
+
+The loosened tolerances changed no figure by more than 0.05 ps. The 4 ps step moved the ring's frequency by 0.07% (1.6 mV of preset vctrl at 1.82 GHz/V), which the preset search takes up because its ring runs step as the loop deck does. It cut the pump's first correction by 0.14 ps (2.4%) and raised the static error by 0.65 ps. The higher static error errs on the side of the row's limit.
+
+### The sampler slope read high at 4 ps steps
+
+With 4 ps steps the three-sample fit at the sampling edge spans ±6 ps and reaches the kick of the opening switch, so it read 17.5 mV/ps where 2 ps steps read 14.9. The slope is now fitted at the crossing one ring period before each sampling edge, where the sampler tracks with the same load and nothing kicks. There the 2 ps and 4 ps runs agree to 0.3% (14.82 and 14.78 mV/ps).
+
+### The bench with the lock logic
+
+On one snapshot of the cells at tt, the bench took 16.3 CPU minutes with sspd_en and helper_en
+held by sources and 19.6 with the lock logic in d_cosim driving them (stock build, one run each on
+a shared machine). The logic run had the same number of time points a nanosecond and two more reference cycles
+before the loop closes. Part of the 3 minutes may be the machine's load, and the split was not
+measured further. At ss and ff the runs took about 19 and 18 minutes
+of wall time before they failed.

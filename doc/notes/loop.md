@@ -1,7 +1,78 @@
 # Loop bench design notes
 
-The figures in these notes come from `signoff sim signoff/crissa.toml loop --corner CORNER` and
-`osc --corner CORNER` on the schematic, and from scratch decks cut from those runs.
+The loop bench runs the whole transistor loop for 120 reference cycles from a preset band and
+vctrl with a 40 ps phase error, with the lock logic running in Icarus inside the deck. It also
+measures the blocks that the phase-domain model needs at the same corner and runs the model's
+sampling loop from the same start. The figures in these notes come from
+`signoff sim signoff/crissa.toml loop --corner CORNER` on the schematic, and from scratch decks
+cut from those runs.
+
+## How a run goes
+
+| Step | Runs | What it gives |
+|---|---|---|
+| Preset band | ring with its loads at mid vctrl, 6 cycles, about 4 runs | the band nearest 4.0 GHz |
+| Preset vctrl | the same ring, 12 cycles, 2 or 3 runs | vctrl within 1 mV of 4.0 GHz, Kvco from the two runs nearest it, the ring's swing |
+| Detector and pump | `crissa.pump.charge_curve` at the preset vctrl with the ring's swing | pump curve, slope at the hold capacitors, pulse delay and width |
+| Loop filter | AC sweep of the filter's vctrl node, 100 kHz to 10 GHz | R1, C1 and C2, fitted |
+| Alignment | the whole deck for 8 reference cycles | the reference edge at which the logic closes the loop, and the reference delay that puts ring phase 1 40 ps after it |
+| Loop | the whole deck for the closing edge plus 120 cycles | every loop figure |
+| Model | `model.sampling.step_response` from the first measured error, 40 cycles | model_error_pct |
+
+Every ring run steps and converges exactly as the loop deck does (4 ps, `abstol=1e-10 vntol=1e-5`),
+because the ring's frequency moves with both. The bench notes give the error of this setting
+against 2 ps steps and default tolerances.
+
+## Lock logic in the loop
+
+The lock logic runs through ngspice's d_cosim with Icarus (`crissa.cosim.lock_logic`). It reads
+ref_clk_logic, div4_clk and phase_ok through bridges with thresholds at mid-supply, and drives
+sspd_en, helper_en and its lock flag (node logic_locked). After its reset it writes the preset
+band over the register bus with the override and bypass bits set, so the sequencer goes straight
+to the sampling loop with the helper off. It raises sspd_en just after reference edge 2, in time
+for that edge's pump pulse, so the loop closes at edge 2 and the phase error is counted from there.
+The band pins, vctrl_preset and pd stay held by sources, and the logic's power is not in
+power_mw.
+
+| Figure | Meaning |
+|---|---|
+| logic_locked | 1 when the lock flag rises and stays high to the end of the run |
+| logic_lock_cycles | reference cycles from the closing edge to the flag's last rise |
+| logic_close_edge | reference edge at which sspd_en first opens a pump pulse |
+| logic_helper_on | 1 if helper_en was ever high |
+| logic_sspd_dropped | 1 if sspd_en fell after the loop closed |
+
+## Model comparison
+
+The model runs on the figures measured by the same bench at the same corner. The phase-domain
+model counts the error with the opposite sign, so it runs on the negated error. model_error_pct is
+the largest difference of the two trajectories over the first 40 cycles, as a percentage of 40 ps.
+The model's sampling loop is run with an object that carries only the fields it reads, because the
+model's Parameters also need the whole band table and the helper's figures, which this bench does
+not measure.
+
+## Results
+
+These figures come from `FARM_NGSPICE=0 signoff sim signoff/crissa.toml loop --corner CORNER` on
+the schematic, on the working tree after commit b99c293 with the ring and detector edits then in
+progress. At ss and ff the logic dropped lock part-way through (see below), so those runs failed and
+their later figures describe an open loop. doc/lock.png shows the three trajectories with the
+model's.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 0 | 0 |
+| logic_locked | 1 | 0 (flag from cycle 65 to 96) | 0 (flag from cycle 47 to 64) |
+| logic_lock_cycles | 65 | | |
+| settle_cycles | 9 | not settled | not settled |
+| static_error_ps | 8.17 | -8.1 ps at cycle 95, before the drop | -4.7 ps at cycle 63, before the drop |
+| model_error_pct | 25.5 | 30.7 | 27.6 |
+| power_mw | 2.51 | | 2.98 |
+| out_swing_mv | 631 | | 557 |
+| sampler_slope_mv_per_ps | 14.7 | failed | failed |
+| preset band, vctrl | 12, 0.3728 V | 5, 0.3731 V | 25, 0.3927 V |
+| kvco_ghz_per_v | 1.82 | 2.05 | 1.38 |
+| bench CPU minutes, stock build | 19.6 | about 19 (wall, run failed before printing) | about 18 (wall, run failed before printing) |
 
 ## The whole loop had no operating point
 
@@ -27,3 +98,33 @@ left out: a ring node carries only tens of femtofarads, so this small load moved
 0.27%. The oscillator bench now loads the six phase nets with the same wire capacitance, and the
 preset vctrl comes from a ring that matches the one in the loop. Settling is now 5 cycles at tt
 and 7 at ss and ff.
+
+## The filter fit failed at ss
+
+At ss (125 °C) the fit of R1, C1 and C2 missed the AC sweep by 9.4% at its lowest point, 10 kHz,
+because the leakage of the preset switches showed there. From 100 kHz the misfit is under 1% and the
+fit gives 11.94 kΩ, 12.01 pF and 0.300 pF against the netlist's 12 kΩ, 12 pF and 0.3 pF. The sweep
+now starts at 100 kHz, well below the zero at about 1.3 MHz.
+
+## The logic dropped lock at ss
+
+In the run at ss (`signoff sim signoff/crissa.toml loop --corner ss`, working tree after commit
+b99c293) the loop settled to -7 to -8 ps and the logic raised its lock flag 65 cycles after the
+loop closed. At cycle 96 it declared a loss of lock, turned sspd_en off and helper_en on, and the
+ring drifted away, while the transistor phase error had been steady at -8.1 ps for 20 cycles. Cycle
+96 ends the first 32-cycle count window after lock, so the divided clock's count is the first
+suspect. That run did not record div4_clk or phase_ok, and the bench now saves both. The bench
+then failed on the sampler slope, because the drifting ring gave crossings of both directions, so
+no figure of that run counts. This is not mended yet.
+
+## The model and the transistors differ
+
+At tt the model's first correction is 5.2 ps where the transistors make 2.4 ps, and its phase error
+settles to -3.5 ps where the transistors settle to -8.2 ps. The largest difference over 40 cycles
+is 25.5% of the 40 ps step, against the specification's 20%. Two causes are known. The model has
+no term for the detector's own timing (the buffer delay and the sampler's aperture, 6 to 9 ps in
+the detector bench), so its static error lacks that offset. And the slope it takes from the
+detector's sine run at the hold capacitors (16.7 mV/ps) is steeper than the slope of the buffer
+outputs in the loop (14.7 mV/ps), because the sine through 600 Ω is not the ring's waveform. On the earlier
+detector of the step study in the bench notes, with a stronger pump, the same comparison gave
+20.2% with 4 ps steps and 18.5% with 2 ps steps. This is not mended yet.
