@@ -1,12 +1,14 @@
 * Beta-multiplier bias
 .subckt bias vdd vss pd ib_ring ib_sspd ib_dzpump ib_outbuf
 
-* core, 10 uA a branch
-Nn1 na na vss vss nmos_lvt nfin=2 l=42n         $ 2 fins: reference side of the 1:4 pair
-Nn2 pg na ns vss nmos_lvt nfin=8 l=42n          $ 8 fins: four times Nn1, sets the drop across Rs
-Rs ns vss {7.8k*rscale}
-Np1 na pg vdd vdd pmos_lvt nfin=3 l=42n         $ 3 fins: 10 uA at about 0.38 V source-gate
-Np2 pg pg vdd vdd pmos_lvt nfin=3 l=42n         $ 3 fins: matches Np1
+* core, 40 uA a branch
+* The core's shot noise reaches every ring tail at once, so it runs at 40 uA rather than 10 uA,
+* with every device four times wider and Rs a quarter to keep the same voltages.
+Nn1 na na vss vss nmos_lvt nfin=8 l=42n         $ 8 fins: reference side of the 1:4 pair
+Nn2 pg na ns vss nmos_lvt nfin=32 l=42n         $ 32 fins: four times Nn1, sets the drop across Rs
+Rs ns vss {1.95k*rscale}
+Np1 na pg vdd vdd pmos_lvt nfin=12 l=42n        $ 12 fins: 40 uA at about 0.38 V source-gate
+Np2 pg pg vdd vdd pmos_lvt nfin=12 l=42n        $ 12 fins: matches Np1
 
 * start-up
 Nsu1 su1 vss vdd vdd pmos_rvt nfin=1 l=42n      $ 1 fin, three in series: weak pull-up
@@ -22,11 +24,11 @@ Npd1 na pd vss vss nmos_lvt nfin=2              $ 2 fins: pulls na to vss agains
 Npd2 pg pdb vdd vdd pmos_lvt nfin=2             $ 2 fins: turns every PMOS mirror off
 Npd3 su pd vss vss nmos_lvt nfin=2              $ 2 fins: keeps the start-up from fighting Npd2
 
-* outputs, 20 uA each
-Np3 ib_ring pg vdd vdd pmos_lvt nfin=6 l=42n    $ 6 fins: twice Np2
-Np4 ib_sspd pg vdd vdd pmos_lvt nfin=6 l=42n    $ 6 fins: twice Np2
-Np5 ib_dzpump pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: twice Np2
-Np6 ib_outbuf pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: twice Np2
+* outputs, 80 uA to the ring and 20 uA to the others
+Np3 ib_ring pg vdd vdd pmos_lvt nfin=24 l=42n   $ 24 fins: twice Np2, for the ring's low-noise reference chain
+Np4 ib_sspd pg vdd vdd pmos_lvt nfin=6 l=42n    $ 6 fins: half of Np2
+Np5 ib_dzpump pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: half of Np2
+Np6 ib_outbuf pg vdd vdd pmos_lvt nfin=6 l=42n  $ 6 fins: half of Np2
 
 * wire load
 Cw_na na vss {cwire}

@@ -13,7 +13,7 @@ Cn on vss {24f*cscale}
 * rises with temperature, so the stage current and the ring speed up less when hot.
 Nsp on ip ts vss nmos_slvt nfin=80 l=42n      $ 80 fins: weak inversion at 175 uA, small-signal gain near 3
 Nsn op in ts vss nmos_slvt nfin=80 l=42n      $ 80 fins: matches Nsp
-Nts ts vbs vss vss nmos_lvt nfin=60 l=42n     $ 60 fins: six times Nds, about 0.19 mA that tracks the bias
+Nts ts vbs vss vss nmos_lvt nfin=60 l=42n     $ 60 fins: 1.5 times Nds, about 0.19 mA that tracks the bias
 Nts2 ts vbs vss vss nmos_slvt nfin=19 l=42n   $ 19 fins: about 0.13 mA, 41% of the tail, sets the weaker rise when hot
 
 * cross-coupled pair and its tail
@@ -21,7 +21,7 @@ Nts2 ts vbs vss vss nmos_slvt nfin=19 l=42n   $ 19 fins: about 0.13 mA, 41% of t
 * keeps the negative conductance, and with it the frequency, steady over temperature.
 Nxp op on tx vss nmos_slvt nfin=16 l=42n      $ 16 fins: weak inversion over the whole tuning range
 Nxn on op tx vss nmos_slvt nfin=16 l=42n      $ 16 fins: matches Nxp
-Ntx tx vbx vss vss nmos_slvt nfin=37 l=42n    $ 37 fins: about nine times Ndx, the share that tracks the steering
+Ntx tx vbx vss vss nmos_slvt nfin=37 l=42n    $ 37 fins: about 2.3 times Ndx, the share that tracks the steering
 Ntx2 tx vbx vss vss nmos_lvt nfin=30 l=42n    $ 30 fins: a tenth of the tail at 25 C, a sixth at 125 C
 
 * band capacitors, bit k switches 2^k units of 2.7 fF
@@ -90,32 +90,37 @@ Cmn vrn vss {2p*cscale}
 Cmp vrp vss {2p*cscale}
 
 * input current
-Nib ib ib vss vss nmos_lvt nfin=8 l=42n       $ 8 fins: 2.5 uA a fin from the 20 uA bias
-Npf pf ib vss vss nmos_lvt nfin=2 l=42n       $ 2 fins: 5 uA into Npfd
-Npfd pf pf vdd vdd pmos_lvt nfin=2 l=42n      $ 2 fins: PMOS reference at 2.5 uA a fin
+* The chain carries 80 uA, and 20 uA in Npfd, so that its shot noise, which moves every tail
+* at once, stays small against the signal.
+Nib ib ib vss vss nmos_lvt nfin=32 l=42n      $ 32 fins: 2.5 uA a fin from the 80 uA bias
+Npf pf ib vss vss nmos_lvt nfin=8 l=42n       $ 8 fins: 20 uA into Npfd
+Npfd pf pf vdd vdd pmos_lvt nfin=8 l=42n      $ 8 fins: PMOS reference at 2.5 uA a fin
 
 * NMOS steering pair, active at the upper end of vctrl
 * The two degenerations are unequal on purpose. A held band mostly runs faster away from its own
-* temperature and supply, so the tuning reaches further below mid vctrl (60k) than above it (100k).
-Ntn tn ib vss vss nmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
-Ncn pcn vctrl scn vss nmos_slvt nfin=4 l=42n  $ 4 fins: weak inversion, low gate-source voltage
-Rdn scn tn {100k*rscale}
-Nrn prn vrn tn vss nmos_slvt nfin=4 l=42n     $ 4 fins: matches Ncn
-Npcn pcn pcn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the signal share
-Nprn prn prn vdd vdd pmos_lvt nfin=1 l=42n    $ 1 fin: diode for the cross-coupled share
-Npcn2 vbs pcn vdd vdd pmos_lvt nfin=1 l=42n   $ 1 fin: 1:1 copy into Nds
-Nprn2 vbx prn vdd vdd pmos_lvt nfin=1 l=42n   $ 1 fin: 1:1 copy into Ndx
+* temperature and supply, so the tuning reaches further below mid vctrl (15k) than above it (25k).
+* The steering and tail-reference devices are sized for a large current at the tails' voltages
+* (the degenerations scaled down with it), because the cross-coupled tails multiply the shot
+* noise on vbx.
+Ntn tn ib vss vss nmos_lvt nfin=4 l=42n       $ 4 fins: 10 uA tail
+Ncn pcn vctrl scn vss nmos_slvt nfin=16 l=42n $ 16 fins: weak inversion, low gate-source voltage
+Rdn scn tn {25k*rscale}
+Nrn prn vrn tn vss nmos_slvt nfin=16 l=42n    $ 16 fins: matches Ncn
+Npcn pcn pcn vdd vdd pmos_lvt nfin=4 l=42n    $ 4 fins: diode for the signal share
+Nprn prn prn vdd vdd pmos_lvt nfin=4 l=42n    $ 4 fins: diode for the cross-coupled share
+Npcn2 vbs pcn vdd vdd pmos_lvt nfin=4 l=42n   $ 4 fins: 1:1 copy into Nds
+Nprn2 vbx prn vdd vdd pmos_lvt nfin=4 l=42n   $ 4 fins: 1:1 copy into Ndx
 
 * PMOS steering pair, active at the lower end of vctrl
-Ntp tp pf vdd vdd pmos_lvt nfin=1 l=42n       $ 1 fin: 2.5 uA tail
-Ncp vbx vctrl scp vdd pmos_slvt nfin=8 l=42n  $ 8 fins: weak inversion, low source-gate voltage
-Rdp scp tp {60k*rscale}
-Nrp vbs vrp tp vdd pmos_slvt nfin=8 l=42n     $ 8 fins: matches Ncp
+Ntp tp pf vdd vdd pmos_lvt nfin=4 l=42n       $ 4 fins: 10 uA tail
+Ncp vbx vctrl scp vdd pmos_slvt nfin=32 l=42n $ 32 fins: weak inversion, low source-gate voltage
+Rdp scp tp {15k*rscale}
+Nrp vbs vrp tp vdd pmos_slvt nfin=32 l=42n    $ 32 fins: matches Ncp
 
-* tail references, 35 uA in all
-Nsf vbs pf vdd vdd pmos_lvt nfin=12 l=42n     $ 12 fins: 30 uA fixed signal share
-Nds vbs vbs vss vss nmos_lvt nfin=10 l=42n    $ 10 fins: about 0.34 V at 33 uA, leaves Nrp some drain headroom
-Ndx vbx vbx vss vss nmos_slvt nfin=4 l=42n    $ 4 fins: weak inversion at 1 to 5 uA, so Ntx2 follows it in proportion
+* tail references, 140 uA in all
+Nsf vbs pf vdd vdd pmos_lvt nfin=48 l=42n     $ 48 fins: 120 uA fixed signal share
+Nds vbs vbs vss vss nmos_lvt nfin=40 l=42n    $ 40 fins: about 0.34 V at 130 uA, leaves Nrp some drain headroom
+Ndx vbx vbx vss vss nmos_slvt nfin=16 l=42n   $ 16 fins: weak inversion at 4 to 20 uA, so Ntx2 follows it in proportion
 
 * wire load
 Cw_vrn vrn vss {cwire}

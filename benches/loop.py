@@ -213,11 +213,22 @@ wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))
 class LoopFigures:
     """The sampling loop's figures that model.sampling reads, measured by this bench at its corner."""
 
-    def __init__(self, curve, kvco, filter_rc):
+    def __init__(self, curve, kvco, filter_rc, ring_hz, zero_charge_s):
         for name, value in curve.parameters().items():
             setattr(self, name, value)
         self.kvco_hz_per_v = kvco
         self.r1_ohm, self.c1_f, self.c2_f = filter_rc
+        self.ring_offset_hz = ring_hz - TARGET_HZ
+        self.detector_lag_s = sampling.detector_lag(self, zero_charge_s)
+
+
+def free_running(waves, closing, level):
+    """Ring frequency over the reference cycle before the closing edge, while the pump is still off."""
+    if closing < 1:
+        raise measure.MeasurementError("the loop closes at the first reference edge, so no open cycle precedes it")
+    edges = measure.crossings(waves["time"], waves["clock"], level, "rise")
+    span = (waves["time"] >= edges[closing - 1]) & (waves["time"] <= edges[closing])
+    return measure.frequency(waves["time"][span], waves["p1"][span] - waves["n1"][span])
 
 
 def simulate(corner, band, vctrl, delay, stop, name, logic):
@@ -238,6 +249,7 @@ def main():
 
     log("loop: measuring the detector, the pump and the loop filter for the model")
     curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump")
+    zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
     filter_rc = filter_values()
     log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
 
@@ -252,6 +264,8 @@ def main():
     delay = FIRST_EDGE + measure.first_edge_shift(waves["time"][after], waves["clock"][after], waves["p1"][after],
                                                   waves["n1"][after], level, START_ERROR)
     log(f"loop: the logic closes the loop at reference edge {closing}")
+    ring_hz = free_running(waves, closing, level)
+    log(f"loop: the ring runs at {ring_hz / 1e9:.5f} GHz before the loop closes")
 
     stop = delay + (closing + CYCLES) * REF_PERIOD + 0.5e-9
     log(f"loop: running {closing} + {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
@@ -296,8 +310,11 @@ def main():
     # Run the model from the same start
     # The model counts a phase error positive when the ring crosses before the sampling edge, and
     # the bench when it crosses after, so the model runs on the negated error.
-    model = -sampling.step_response(LoopFigures(curve, kvco, filter_rc), vctrl, -errors[0], MODEL_CYCLES,
-                                    pulse_s=curve.pulse_width_s)
+    figures = LoopFigures(curve, kvco, filter_rc, ring_hz, zero_charge)
+    print(f"zero_charge_ps = {zero_charge * 1e12:.3f}")
+    print(f"model_detector_lag_ps = {figures.detector_lag_s * 1e12:.3f}")
+    print(f"model_ring_offset_mhz = {figures.ring_offset_hz / 1e6:.4f}")
+    model = -sampling.step_response(figures, vctrl, -errors[0], MODEL_CYCLES, pulse_s=curve.pulse_width_s)
     np.savetxt(spice.folder() / "model_errors_ps.txt", model * 1e12, fmt="%.4f")
     print(f"model_error_pct = {measure.model_error_pct(model, errors, START_ERROR, MODEL_CYCLES):.2f}")
 

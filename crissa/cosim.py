@@ -113,7 +113,9 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12):
     half = vdd / 2
     lines = [
         f"* Lock logic in Icarus, band {int(band)}",
-        f".model {name}_in adc_bridge(in_low={half - 0.01:.4g} in_high={half + 0.01:.4g} "
+        # One threshold for both levels: between two thresholds the bridge gives x, and Icarus takes 0 to x
+        # and x to 1 as two rising edges, which counted slow div4_clk edges twice in the loop at ss and ff.
+        f".model {name}_in adc_bridge(in_low={half:.6g} in_high={half:.6g} "
         f"rise_delay={delay:.3g} fall_delay={delay:.3g})",
         f".model {name}_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} "
         f"t_rise=20p t_fall=20p)",

@@ -27,6 +27,11 @@ SINE_STEP = 1e-12
 FALLBACK_STEP = 2e-12
 SETTLE_CYCLES = 1
 
+# Sine runs of the zero-charge phase: ring crossings from the sampling edge, and one settling cycle
+# before the measured one, at the sine's 1 ps steps
+ZERO_OFFSETS = (0.0, -16e-12)
+ZERO_STOP = REF_PERIOD + 4.1e-9
+
 # Differential input levels (V): coarse over the whole curve, fine where phase_ok changes
 CURVE_INPUTS = (-0.24, -0.18, -0.13, -0.09, -0.01, 0.0, 0.01, 0.09, 0.13, 0.18, 0.24)
 WINDOW_STEPS = np.round(np.arange(0.020, 0.1245, 0.008), 4)
@@ -238,3 +243,45 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
                  linearity_error_pct=detector.linearity_error_pct(points_v, points_c, SPAN),
                  first_edge_s=float(edges[0]), charge_off_c=float(charge_off),
                  runs=[f"{name}_levels", f"{name}_sine"])
+
+
+def offset_and_charge(waves, vdd):
+    """Ring phase 1's rising zero crossing from the measured sampling edge (s), and that cycle's charge into vctrl (C)."""
+    clock = sampling_edges(waves["time"], waves["clock"], vdd)[:2]
+    if clock.size < 2:
+        raise MeasurementError("the sine run has no whole measured cycle")
+    zeros = detector.crossings(waves["time"], waves["vp"] - waves["vn"], 0.0, "rise")
+    if zeros.size == 0:
+        raise MeasurementError("the ring's sine never rises through zero")
+    offset = zeros[np.argmin(np.abs(zeros - clock[0]))] - clock[0]
+    if abs(offset) > 0.5 / OSC_HZ:
+        raise MeasurementError(f"the nearest ring crossing is {offset * 1e12:.1f} ps from the sampling edge")
+    charge = detector.charges(waves["time"], waves["pump"], clock - 0.5e-9)[0]
+    return float(offset), float(charge)
+
+
+def zero_charge_phase(vctrl, amplitude, first_edge_s, name="zero"):
+    """Position (s) of ring phase 1's rising zero crossing after the sampling edge at which the pump delivers no charge.
+
+    Two sine runs put the crossing at each of ZERO_OFFSETS from the second sampling edge, taken from
+    first_edge_s of the stepped run, and the zero lies on the line through their charges. amplitude
+    is each side's (V), and vctrl is where the loop filter starts. The runs go to NAME_sine0 and NAME_sine1.
+    """
+    vdd = spice.corner()["vdd"]
+    edge = first_edge_s % REF_PERIOD + REF_PERIOD
+
+    # Run both crossings together
+    log(f"pump: zero-charge phase from crossings {', '.join(f'{o * 1e12:+.0f}' for o in ZERO_OFFSETS)} ps")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(simulate, f"{name} sine crossing {offset * 1e12:+.0f} ps",
+                            sine_inputs((-360 * OSC_HZ * (edge + offset)) % 360, amplitude), "Ven en 0 {vdd}",
+                            ZERO_STOP, SINE_STEP, f"{name}_sine{index}", vctrl)
+                for index, offset in enumerate(ZERO_OFFSETS)]
+        runs = [job.result() for job in jobs]
+
+    # Take the zero of the line through both cycles
+    offsets, charges = zip(*(offset_and_charge(waves, vdd) for waves in runs))
+    zero = detector.zero_of_line(offsets, charges)
+    log(f"pump: {' and '.join(f'{q * 1e15:.3f} fC at {o * 1e12:+.2f} ps' for o, q in zip(offsets, charges))}, "
+        f"no charge at {zero * 1e12:+.2f} ps")
+    return zero

@@ -1,6 +1,7 @@
 """Block figures that the model and its plant are built from"""
 
 import json
+import math
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
@@ -63,6 +64,10 @@ class Parameters:
     # ring, the cross-coupled tail's K, which lowers the frequency as it rises
     ring_k_cross_rad_per_s_per_a: float = 0.0
 
+    # sampling loop in the whole transistor deck, from the loop bench
+    ring_offset_hz: float = 0.0   # ring at the preset vctrl with the pump off, less 4.0 GHz
+    detector_lag_s: float = 0.0   # held voltage lags ring phase 1 by this (switch, buffer, feedthrough)
+
     def __post_init__(self):
         table = self.band_table_hz
         if len(table) != BANDS or any(len(row) != len(self.vctrl_points) for row in table):
@@ -77,6 +82,9 @@ class Parameters:
                      "divider_limit_hz", "helper_current_a"):
             if not getattr(self, name) > 0:
                 raise ParameterError(f"{name} must be positive, not {getattr(self, name)!r}")
+        for name in ("ring_offset_hz", "detector_lag_s"):
+            if not math.isfinite(getattr(self, name)):
+                raise ParameterError(f"{name} must be a finite number, not {getattr(self, name)!r}")
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

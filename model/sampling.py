@@ -22,9 +22,37 @@ def band_frequency(params, band, vctrl):
 
 
 def held_voltage(params, error_s, frequency_hz):
-    """Differential voltage held at the sampling edge: the sampled sine with the measured slope."""
+    """Differential voltage held at the sampling edge: the sampled sine with the measured slope and lag."""
     omega = 2 * math.pi * frequency_hz
-    return params.sampler_slope_v_per_s / omega * math.sin(omega * error_s)
+    return params.sampler_slope_v_per_s / omega * math.sin(omega * (error_s - params.detector_lag_s))
+
+
+def detector_lag(params, zero_charge_s):
+    """Lag (s) of the held voltage behind ring phase 1, from the detector's measured zero-charge phase.
+
+    zero_charge_s is where ring phase 1's rising zero crossing sits, after the sampling edge, when
+    the pump delivers no net charge (the sign of crissa.measure, opposite to the model's). The pump
+    curve's own zero is left out, because pump_charge already holds it.
+    """
+    if not math.isfinite(zero_charge_s) or abs(zero_charge_s) > REF_PERIOD / (2 * HARMONIC):
+        raise ParameterError(f"a zero-charge phase of {zero_charge_s!r} s is not within half a ring period")
+    held = np.asarray(params.pump_curve_v, float)
+    charge = np.asarray(params.pump_curve_c, float)
+    if held.size < 2 or held.shape != charge.shape or not np.all(np.isfinite(held) & np.isfinite(charge)):
+        raise ParameterError("the pump curve is garbled")
+    if np.any(np.diff(held) <= 0):
+        raise ParameterError("the pump curve's held voltages must rise")
+    signs = np.sign(charge)
+    changes = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
+    exact = np.nonzero(charge == 0)[0]
+    if exact.size == 1 and changes.size <= 2:
+        zero_v = held[exact[0]]
+    elif changes.size == 1 and exact.size == 0:
+        low = changes[0]
+        zero_v = held[low] - charge[low] * (held[low + 1] - held[low]) / (charge[low + 1] - charge[low])
+    else:
+        raise ParameterError("the pump curve must cross zero charge exactly once")
+    return -zero_charge_s - zero_v / params.sampler_slope_v_per_s
 
 
 def pump_charge(params, held_v):
@@ -89,7 +117,7 @@ class SamplingLoop:
         self.params = params
         self.filter = Filter(params, vctrl)
         self.vctrl0 = vctrl
-        self.f0 = HARMONIC * REF_HZ
+        self.f0 = HARMONIC * REF_HZ + params.ring_offset_hz
         self.error = error_s
         self.pulse = pulse_s
         self.held = 0.0

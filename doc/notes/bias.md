@@ -1,6 +1,6 @@
 # Bias
 
-The bias block is a beta multiplier. Nn1 (2 fins) and Nn2 (8 fins) run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (7.8 kΩ). Each core branch carries about 10 µA, and four PMOS outputs (6 fins each, twice Np2) source 20 µA into the diode-connected NMOS of the receiving blocks. The pairs work near moderate inversion, so a receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
+The bias block is a beta multiplier. Nn1 (8 fins) and Nn2 (32 fins) run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (1.95 kΩ). Each core branch carries about 40 µA. Four PMOS outputs source current into the diode-connected NMOS of the receiving blocks: 80 µA to the ring (24 fins, twice Np2) and 20 µA to each of the others (6 fins, half of Np2). The pairs work near moderate inversion, so a receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
 
 A weak start-up pulls current from the PMOS diode into na while na is low. Once the core runs, Nsd holds su near vss and only the small current of the series pull-up flows. pd high pulls na to vss, pulls the PMOS gate pg to vdd and holds su low, which turns every output off.
 
@@ -10,19 +10,22 @@ A weak start-up pulls current from the PMOS diode into na while na is low. Once 
 |---|---|---|
 | vdd, vss | supply | 0.7 V supply and ground |
 | pd | input | power-down, CMOS level, high turns every output off |
-| ib_ring, ib_sspd, ib_dzpump, ib_outbuf | output | 20 µA each at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
+| ib_ring | output | 80 µA at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
+| ib_sspd, ib_dzpump, ib_outbuf | output | 20 µA each at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
 
 ## Results
 
-From the schematic, with `signoff sim signoff/crissa.toml bias_tb --corner CORNER`. Every output drives a 4-fin diode-connected nmos_lvt.
+From the schematic, with `signoff sim signoff/crissa.toml bias_tb --corner CORNER` (runs build/work/jitter/bias_tb-CORNER). Every output drives a 4-fin diode-connected nmos_lvt. That diode is too small for 80 µA (0.48 V at tt), which leaves Np3 short of headroom and reads ib_ring low. In the ring, the 32-fin Nib sits at 0.326 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ib_ring_ua (each output is the same) | 20.06 | 20.16 | 20.54 |
-| idd_ua, bias alone with four outputs | 107.0 | 104.9 | 114.3 |
-| vload_v, load diode voltage | 0.339 | 0.347 | 0.332 |
-| ib_pd_na, output with pd high | 0.30 | 13.8 | 0.005 |
-| startup_ns, 90% of final current from the start of a 100 ns supply ramp | 89.1 | 92.6 | 86.1 |
+| ib_sspd_ua (ib_dzpump and ib_outbuf are the same) | 20.06 | 20.19 | 20.54 |
+| ib_ring_ua, into the testbench's 4-fin diode | 74.4 | 65.1 | 79.4 |
+| idd_ua, bias alone with four outputs | 221.3 | 210.7 | 234.4 |
+| ib_pd_na, output with pd high | 1.21 | 54.7 | 0.02 |
+| startup_ns, 90% of final current from the start of a 100 ns supply ramp | 91.3 | 94.3 | 87.5 |
+
+The supply, crossing and passive figures below were taken with the first cut's sizes (10 µA a branch, 20 µA on every output) and were not repeated after the core was scaled for noise.
 
 In raw ngspice runs the output moves by ±4.2% over a ±5% supply at tt. At the crossings it gives 23.5 µA (ss, -40 °C, passives 0.8) and 18.8 µA (ff, 125 °C, 0.665 V, passives 1.2).
 
@@ -37,3 +40,11 @@ The first cut used 5 kΩ for Rs. Nn1 and Nn2 then sat in strong inversion, where
 ## Supply sensitivity
 
 The output mirror runs at a lower drain-source voltage than the PMOS diode it copies, and FinFET output resistance is low, so the outputs move with the supply. No cascode fits under 0.7 V, so the ±4.2% over ±5% supply was accepted. The lengths of the mirror devices were doubled (l=42n) to keep it at this level.
+
+## Core noise moved the ring's frequency
+
+The model bench's jitter estimate (see the model's notes) found that the shot noise of the core reached every tail of the ring at once, through ib_ring and the ring's own reference chain. At tt the core gave 65% of the noise power on the ring's signal tail reference at 10 MHz. The core, its resistor and the ring's output were scaled by four, with every device four times wider and Rs a quarter, so the node voltages and the other outputs are unchanged and the core's noise relative to its current is half. The extra current is 120 µA in the core and the ring's output together.
+
+An RC low-pass on the ring's copy of the bias was tried first and dropped. With a pole low enough to help (318 kHz) the ring's tail current needed 2.8 µs after the supply ramp to come within 1%, while the cold start allows the bias 0.1 µs.
+
+Before the change the block drew 107.0, 104.9 and 114.3 µA with four outputs, the output leaked 0.30, 13.8 and 0.005 nA with pd high, and the start-up took 89.1, 92.6 and 86.1 ns at tt, ss and ff. The leakage rose with the wider core devices.

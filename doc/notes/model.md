@@ -125,19 +125,86 @@ The bandwidth is lowest at ff (7.2 MHz, 1.2 MHz above the specification's limit)
 
 ## Jitter misses the specification's limit
 
-The estimate misses the 5 ps row at tt (7.9 ps). Two sources carry it, and both enter at the ring, so the loop suppresses them only below its bandwidth:
+The estimate missed the 5 ps row at every corner, 7.9 ps at tt with the circuits of commit 7893044. Two sources carried it, and both enter at the ring, so the loop suppresses them only below its bandwidth:
 
-- The bias source (6.2 ps at tt) is the noise on the tail references vbs and vbx, which move every stage's tails together. At tt, vbs carries 34 nV/√Hz at 1 MHz, and 3·Ks·gs is 14 GHz/V, so vbs alone moves the ring by about 480 Hz/√Hz. A `.noise` run of the ring at its balanced point (`ring_bias_noise`, contributions by device at 1 MHz) gives these shares of vbs's noise among the devices that were listed: the PMOS reference of the fixed signal share (Npf 12.3 nV/√Hz and Npfd 11.0 nV/√Hz, mirrored six to one into Nsf), Nib (6.0), the bias block's output mirror Np3 (5.3), Nds (5.1) and Nsf (4.4). Together they are a third of the power; the bias block's core was not listed and is the likely rest, since it reaches vbs through ib as well.
+- The bias source (6.2 ps at tt) is the noise on the tail references vbs and vbx, which move every stage's tails together. At tt, vbs carried 34 nV/√Hz at 1 MHz, and 3·Ks·gs is 14 GHz/V, so vbs alone moved the ring by about 480 Hz/√Hz. The cross-coupled tails weigh vbx far more, because Kx is six times Ks and the tails copied Ndx about nine to one.
 - The ring nodes (4.9 ps at tt) are the stage's own thermal noise, 5.1 pA/√Hz differentially at 4 GHz, against a differential swing of 135 mV rms.
 
-The fixes belong in the ring and the bias, and they were analysed with the model only (no circuit was changed here):
+A wider loop alone cannot meet the row inside the bandwidth limit. With the loop gain 1.9 times larger (22.0 MHz, 58.5°) the tt parameters give 6.2 ps.
 
-| Change, analysed on the tt parameters | Bias | Ring nodes | Total |
+### Where the bias noise came from
+
+Scratch `.noise` runs of the model bench's `ring_bias_noise` deck at tt, band 12 and vctrl 0.373 V, with the contributions by device at 10 MHz (near the loop bandwidth, where the shaped FM noise peaks), gave:
+
+| Node | Total | Largest shares of the power |
+|---|---|---|
+| vbs | 30 nV/√Hz | bias core 65% (Np2 24%, Rs 16%, Nn1 11%, Np1 9%, Nn2 5%), Npf 14%, Npfd 11%, Nib 3%, Np3 2% |
+| vbx | 24 nV/√Hz | Ndx 22%, Ntn 15%, Nprn 12%, Nprn2 12%, bias core 34% through ib |
+
+The vbs noise is the shot noise of the reference chain from the bias core to Npfd, which runs at 10 µA a branch and 5 µA in Npfd and is then mirrored up to the tails. The vbx noise is the shot noise of the steering path, whose few microamperes are multiplied into the cross-coupled tails. The two need different fixes.
+
+### Attempts
+
+Each attempt was run as `signoff sim signoff/crissa.toml model --corner CORNER --out build/work/jitter/model-CORNER-N` with `FARM_NGSPICE=0`. Every figure is the model's estimate with parameters from the schematic.
+
+| Attempt | Run | rj_ps (tt, ss, ff) | Ring nodes | Bias | Kept |
+|---|---|---|---|---|---|
+| none (commit 7893044) | as in Results | 7.89, 8.83, 9.42 | 4.90, 5.95, 5.78 | 6.15, 6.47, 7.40 | |
+| 1. RC low-pass at the tail references' own bias | model-tt-1, model-ff-1 | 6.89, not run, failed | 4.90 | 4.80 | no |
+| 2. as 1, with the steering path and the tail references at four times the current | model-tt-2, model-ss-2, model-ff-2 | 5.51, 6.59, failed | 4.90, 5.93 | 2.45, 2.76 | no |
+| 3. no filter, the reference chain, the bias core, the steering path and the tail references at four times the current | model-tt-3, model-ss-3, model-ff-3 | 5.82, 6.79, 6.92 | 4.90, 5.93, 5.78 | 3.08, 3.21, 3.73 | yes |
+
+In every kept and tried change the ring's tails carry the same currents as before, because each scaled path has every device four times wider and its resistors a quarter. The bench's figures confirm it at tt: band 0 and band 31 at 6.970 and 2.220 GHz, Kvco 1.823 GHz/V, the preset at band 12 and 0.373 V, and a bandwidth of 12.1 MHz with 67.2° of margin.
+
+Attempt 1 put a 100 kΩ and 5 pF low-pass (318 kHz) between pf and the gates of Nsf and Ntp, and another between ib and the gate of Ntn. vctrl steers current between the pairs and never reaches these gates, so Kvco's path gained no pole. At tt the vbs noise at 10 MHz fell from 30 to 6.2 nV/√Hz, now mostly Nds and Nsf, but vbx only fell from 24 to 19.5 nV/√Hz, because Ndx, Ntn, Nprn and Nprn2 sit after the filter. The bias share fell only to 4.80 ps. At ff the band table's first ring run stopped on a time step too small at 1.35 ns (node xbias.na) with 6 ps steps. The same deck ran through with the filter on Ntn's gate left out, and failed in other places with other filter values, which points to the deck's numerics rather than to the circuit. The bench's ring runs have no retry with a shorter step, so no ff figure was made for this attempt or the next.
+
+Attempt 2 kept the filters and scaled the steering pairs, their tails and diodes, Nsf, Nds and Ndx by four, with the degenerations at 25 and 15 kΩ. The shot noise on vbx then halved, and the bias share fell to 2.45 ps at tt and 2.76 ps at ss. ff failed in the same way as in attempt 1. The filters were then dropped because they cannot settle in the cold-start budget. From a 100 ns supply ramp, a scratch transient of the bias and the ring's reference path (stages held at their balanced point, `build/work/jitter/settle`) gave the stage current within 10% of its final value after 2.05 µs and within 1% after 2.80 µs, against 0.1 µs in the budget and 3 µs for the whole cold start. The Nsf gate starts at vdd behind its capacitor and has to move 0.35 V through a time constant of 0.5 µs, and the tail current follows its gate exponentially. A pole low enough to filter noise near the loop bandwidth has a time constant near or above 0.16 µs, so a linear filter there cannot meet the budget.
+
+Attempt 3 lowers the noise at its source. The bias core runs at 40 µA a branch, ib_ring gives 80 µA, and Npf and Npfd carry 20 µA, all four times the earlier currents with the same voltages. The steering path and the tail references stay as in attempt 2, and the filters are gone. The bias share is 3.08 ps at tt, between attempts 1 and 2, with no cost in start-up time. The same settling transient gives the stage current within 1% at 147 ns from the start of the 100 ns supply ramp, exactly as with the earlier circuits, so the bias settles 47 ns after the supply is up. The supply current of that deck rose from 1.225 to 1.474 mA, which is 0.17 mW more at tt, and the ring alone in `ring_tb` draws 1.269 mA against 1.140 mA before.
+
+The ring's operating point did not move. `ring_tb` at tt gives 3.921 GHz, a swing of 204.7 mV, at least 251.8 mV across the signal tail and 125.6 mV across the signal pair, against 3.921 GHz, 204.7, 252.0 and 125.6 mV with the earlier circuits. The oscillator bench (`signoff sim signoff/crissa.toml osc --corner CORNER --out build/work/jitter/osc-CORNER`) keeps every row:
+
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| none | 6.15 ps | 4.90 ps | 7.89 ps |
-| bias source low-passed at 1 MHz | 1.04 ps | 4.90 ps | 5.05 ps |
-| bias source low-passed at 0.3 MHz | 0.38 ps | 4.90 ps | 4.96 ps |
-| loop gain × 1.6 (18.8 MHz, 61.7°) | 5.14 ps | 4.11 ps | 6.60 ps |
-| loop gain × 1.9 (22.0 MHz, 58.5°) | 4.85 ps | 3.88 ps | 6.23 ps |
+| f_low_ghz | 2.052 | 1.451 | 3.136 |
+| f_high_ghz | 7.338 | 5.364 | 10.54 |
+| overlap_pct | 58.5 | 59.4 | 59.7 |
+| band_monotonic | 1 | 1 | 1 |
+| drift_margin_mv | 46.2 | 25.0 | 109.0 |
+| kvco_ghz_per_v | 1.909 | 2.108 | 1.655 |
+| band_4ghz | 12 | 5 | 24 |
+| CPU minutes (stock build) | 3.60 | 4.64 | 3.99 |
 
-A wider loop alone cannot meet the row inside the bandwidth limit. The low-pass rows filter the whole bias source, so they are the most that a filter on the tail references' own bias (pf and the ring's ib input, which do not carry vctrl) can give. With that, the ring nodes then need about 13% more swing, or 22% less noise power, for a total of 4.5 ps. A filter on vbs or vbx themselves would put a pole in Kvco's path.
+The model bench's other rows stay met at every corner: bandwidth 12.1, 10.8 and 7.18 MHz, phase margin 67.2°, 66.4° and 64.1°, and cold start 1.92, 2.45 and 2.07 µs at tt, ss and ff. It took 6.85, 6.60 and 8.25 CPU minutes with the stock build.
+
+### What remains
+
+The ring nodes now carry the estimate, and at ss and ff they alone exceed 5 ps. The signal pair gives 62% of the node noise at 4 GHz and the load resistors 29% (`.noise` of one stage at the balanced point, tt). Meeting the row needs a larger swing for the same noise, which means more signal tail current. With the load resistors kept, the model suggests about 1.5 times the signal current for ss and ff, which moves the ring's frequency by about 14%, its common-mode level and its tail headroom, and with them every band and the loop's preset. That is a new ring design with new oscillator and loop runs, and it was not tried here. The row stays unmet with 5.82, 6.79 and 6.92 ps at tt, ss and ff.
+
+## Agreement with the transistor loop
+
+The loop bench runs `model.sampling.step_response` from the transistor loop's first phase error and compares the two trajectories over 40 reference cycles (`model_error_pct`, at most 20%). Two terms of the time-domain loop come from the loop bench only, and the model bench leaves them at zero:
+
+| Parameter | Meaning | How the loop bench measures it |
+|---|---|---|
+| `ring_offset_hz` | the ring's frequency at the preset vctrl in the whole loop, less 4.0 GHz | rising crossings of phase 1 over the reference cycle before the closing edge of the alignment run, while the pump is still off (`free_running`) |
+| `detector_lag_s` | the time by which the held voltage lags ring phase 1 | `crissa.pump.zero_charge_phase` at the preset vctrl and the ring's own amplitude, less the pump curve's own zero over the slope (`model.sampling.detector_lag`) |
+
+The held voltage is then (S/ω0)·sin(ω0·(φ − lag)), and the ring runs at 4.0 GHz + ring_offset_hz + Kvco·(vctrl − preset). The zero-charge phase comes from two sine runs of 8.1 ns at 1 ps steps, with ring phase 1 crossing about 0 and 16 ps ahead of the second sampling edge, as in the detector bench. They cost about 0.6 CPU minutes a corner with the stock ngspice build. The bench prints `zero_charge_ps`, `model_detector_lag_ps` and `model_ring_offset_mhz` with the comparison.
+
+Before these terms the model missed the row at every corner (25.5%, 30.7% and 27.6% at tt, ss and ff). The model corrected about 2.5 ps a cycle faster than the transistors over the first cycles and settled near zero error where the transistors settled near -8 ps. The first difference is the ring's frequency. The preset search puts the ring at 4.000 GHz in the oscillator's own deck, but in the whole loop it ran 1.9 to 2.4 MHz slower at the same band and vctrl, which is 1.9 to 2.4 ps a reference cycle. The lock point confirms it: at tt the loop locked with vctrl 1.3 mV above the preset. The second difference is the detector's timing. The switch, the buffer and the feedthrough set the pump's zero-charge point 4 to 8 ps ahead of the sampling edge, and the model had no such term.
+
+### Attempts
+
+Each attempt was run by `build/work/agreement/attempt.py`, which rebuilds the bench's model inputs from the files of a finished loop run (pump curve, sine slope, pulse timing, filter sweep, Kvco and the alignment run) and compares the model with that run's saved transistor trajectory. The transistor trajectories are those of the loop runs `build/work/loop/final-CORNER` on the schematic (the tt run with 2 fF hold capacitors, ss and ff with 1 fF). The zero-charge phases were simulated on each run's own netlist and corner in `build/work/agreement/zc-CORNER-final` (-7.84, -7.96 and -3.91 ps at tt, ss and ff).
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| none | the model as it was | 25.5% | 30.7% | 27.6% |
+| 1 | ring offset only (-2.38, -2.18, -1.87 MHz) | 22.2% | 22.0% | 13.1% |
+| 2 | detector lag only (7.75, 7.94, 3.86 ps) | 33.4% | 39.6% | 32.0% |
+| 3, kept | ring offset and detector lag | 6.1% | 14.3% | 3.9% |
+
+The lag alone makes the agreement worse, because it moves the settled error to that of the transistors while the model still corrects too fast in the first cycles. Together they keep the model within 2.5 ps of the transistors at every cycle at tt and within 1.6 ps at ff. The largest remaining difference is at ss, where the model gains about 0.8 ps a cycle on the transistors over the first 7 cycles and is 5.7 ps ahead at cycle 7. Its cause was not found. Two candidates remain. The buffer outputs reach -387 mV at the first sampling edge, past the ±0.36 V that the pump curve covers, so the model takes the curve's end charge there. And the ring was still slowing over the cycles before the loop closed (3.9987, 3.9980 and 3.9978 GHz over spans of 3 ns), so its offset may have grown after the measured cycle. The slope at the sampler, the pulse timing and the filter values were left as measured.
+
+A run of the bench as it now stands at tt (`FARM_NGSPICE=0 signoff sim signoff/crissa.toml loop --corner tt`, run `build/work/agreement/loop-tt`, on the working tree after commit 650d641 with 1 fF hold capacitors and the ring's tail-reference filters then in progress) measured a zero-charge phase of -5.94 ps, a lag of 5.78 ps and a ring offset of -2.38 MHz. It gave `model_error_pct` 6.30% with a static error of 5.78 ps, in 20.6 CPU minutes with the stock ngspice build. The bench was not run at ss or ff after this change. Their figures above come from the saved trajectories.
