@@ -1,5 +1,6 @@
 """Logic bench, reset test and cold start tests"""
 
+import functools
 import os
 import shutil
 import subprocess
@@ -14,7 +15,20 @@ from model.plant import cold_start
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "logic"
-needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
+
+
+def needs_tool(name):
+    """A missing tool fails the test, never skips it."""
+    def wrap(test):
+        @functools.wraps(test)
+        def checked(*args, **kwargs):
+            assert shutil.which(name), f"{name} is not installed"
+            return test(*args, **kwargs)
+        return checked
+    return wrap
+
+
+needs_icarus = needs_tool("iverilog")
 
 
 # Case results
@@ -91,7 +105,7 @@ def test_reset_bench_fails_without_rtl(tmp_path):
 
 # Synthesis
 
-@pytest.mark.skipif(not shutil.which("yosys"), reason="Yosys is not installed")
+@needs_tool("yosys")
 def test_rtl_synthesises_without_latches(tmp_path):
     print("synthesising crissa_ctrl in Yosys")
     sources = " ".join(str(path) for path in cosim.rtl_sources())

@@ -1,5 +1,6 @@
 """Lock logic inside ngspice through d_cosim"""
 
+import functools
 import re
 import shutil
 import subprocess
@@ -9,15 +10,23 @@ import pytest
 from crissa import cosim
 
 NODES = dict(ref_clk="ref", div4_clk="div4", phase_ok="ok", sspd_en="sspd", helper_en="helper", locked="lock")
-needs_tools = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("iverilog") and cosim.IVLNG.is_file()),
-                                 reason="ngspice with Icarus is not installed")
 
 
-def run_deck(folder, phase_ok_source, div4_period_ns=1.0):
+def needs_tools(test):
+    """A missing simulator fails the test, never skips it."""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        assert shutil.which("ngspice") and shutil.which("iverilog") and cosim.IVLNG.is_file(), \
+            "ngspice with Icarus is not installed"
+        return test(*args, **kwargs)
+    return checked
+
+
+def run_deck(folder, phase_ok_source, div4_period_ns=1.0, edge_ps=20):
     lines = cosim.lock_logic(folder, 12, 0.7, NODES)
     deck = "\n".join(["lock logic in ngspice"] + lines + [
         "vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)",
-        f"vdiv div4 0 pulse(0 0.7 0.3n 20p 20p {div4_period_ns / 2 - 0.02:.3f}n {div4_period_ns}n)",
+        f"vdiv div4 0 pulse(0 0.7 0.3n {edge_ps}p {edge_ps}p {div4_period_ns / 2 - edge_ps / 1000:.3f}n {div4_period_ns}n)",
         f"vok ok 0 {phase_ok_source}",
         "rs sspd 0 1meg", "rh helper 0 1meg", "rl lock 0 1meg",
         ".tran 10p 300n",
@@ -42,6 +51,14 @@ def test_locks_on_good_phase_and_count(tmp_path):
     assert figures["lock_end"] > 0.6
     # Sampling pump on from the third reference edge at 9 ns, through the 10 ps delays
     assert 9.0e-9 < figures["sspd_rise"] < 9.2e-9
+
+
+@needs_tools
+def test_slow_edges_count_once(tmp_path):
+    print("running the lock logic in ngspice with div4_clk edges of 400 ps")
+    # Two bridge thresholds made each slow edge 0 to x to 1, two rising edges for Icarus, and the count read high
+    figures = run_deck(tmp_path, "dc 0.7", edge_ps=400)
+    assert figures["lock_end"] > 0.6
 
 
 @needs_tools
