@@ -44,35 +44,35 @@ power_mw.
 
 ## Model comparison
 
-The model runs on the figures measured by the same bench at the same corner. The phase-domain
-model counts the error with the opposite sign, so it runs on the negated error. model_error_pct is
-the largest difference of the two trajectories over the first 40 cycles, as a percentage of 40 ps.
-The model's sampling loop is run with an object that carries only the fields it reads, because the
-model's Parameters also need the whole band table and the helper's figures, which this bench does
-not measure.
+The model runs on the figures measured by the same bench at the same corner, with two terms taken
+from the transistors before the loop closes: the ring's frequency over the last reference cycle of
+the alignment run (pump still off), and the detector's zero-charge phase at the preset vctrl, which
+sets the model's detector lag. `doc/notes/model.md` (Agreement with the transistor loop) gives the
+attempts. The phase-domain model counts the error with the opposite sign, so it runs on the negated
+error. model_error_pct is the largest difference of the two trajectories over the first 40 cycles,
+as a percentage of 40 ps.
 
 ## Results
 
-These figures come from `FARM_NGSPICE=0 signoff sim signoff/crissa.toml loop --corner CORNER` on
-the schematic, on the working tree after commit b99c293 with the ring and detector edits then in
-progress. At ss and ff the logic dropped lock part-way through (see below), so those runs failed and
-their later figures describe an open loop. doc/lock.png shows the three trajectories with the
-model's.
+These figures come from `signoff sim signoff/crissa.toml loop --corner CORNER` on the schematic at
+commit ad9fd9b, with ngspice's stock build. doc/lock.png is drawn from the same runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 0 | 0 |
-| logic_locked | 1 | 0 (flag from cycle 65 to 96) | 0 (flag from cycle 47 to 64) |
-| logic_lock_cycles | 65 | | |
-| settle_cycles | 9 | not settled | not settled |
-| static_error_ps | 8.17 | -8.1 ps at cycle 95, before the drop | -4.7 ps at cycle 63, before the drop |
-| model_error_pct | 25.5 | 30.7 | 27.6 |
-| power_mw | 2.51 | | 2.98 |
-| out_swing_mv | 631 | | 557 |
-| sampler_slope_mv_per_ps | 14.7 | failed | failed |
-| preset band, vctrl | 12, 0.3728 V | 5, 0.3731 V | 25, 0.3927 V |
+| locked | 1 | 1 | 1 |
+| logic_locked | 1 | 1 | 1 |
+| logic_lock_cycles | 65 | 65 | 65 |
+| settle_cycles | 9 | 10 | 12 |
+| static_error_ps | 5.77 | 8.32 | 4.44 |
+| model_error_pct | 6.55 | 13.59 | 3.63 |
+| power_mw | 2.68 | 2.30 | 3.12 |
+| out_swing_mv | 631 | 624 | 557 |
+| sampler_slope_mv_per_ps | 15.0 | 13.1 | 14.8 |
+| preset band, vctrl | 12, 0.3737 V | 5, 0.3730 V | 25, 0.3928 V |
 | kvco_ghz_per_v | 1.82 | 2.05 | 1.38 |
-| bench CPU minutes, stock build | 19.6 | about 19 (wall, run failed before printing) | about 18 (wall, run failed before printing) |
+| zero_charge_ps | -5.94 | -7.96 | -3.90 |
+| model_ring_offset_mhz | -2.28 | -2.09 | -1.77 |
+| bench CPU minutes | 17.7 | 18.0 | 18.0 |
 
 ## The whole loop had no operating point
 
@@ -106,25 +106,21 @@ because the leakage of the preset switches showed there. From 100 kHz the misfit
 fit gives 11.94 kΩ, 12.01 pF and 0.300 pF against the netlist's 12 kΩ, 12 pF and 0.3 pF. The sweep
 now starts at 100 kHz, well below the zero at about 1.3 MHz.
 
-## The logic dropped lock at ss
+## The logic dropped lock at ss and ff
 
-In the run at ss (`signoff sim signoff/crissa.toml loop --corner ss`, working tree after commit
-b99c293) the loop settled to -7 to -8 ps and the logic raised its lock flag 65 cycles after the
-loop closed. At cycle 96 it declared a loss of lock, turned sspd_en off and helper_en on, and the
-ring drifted away, while the transistor phase error had been steady at -8.1 ps for 20 cycles. Cycle
-96 ends the first 32-cycle count window after lock, so the divided clock's count is the first
-suspect. That run did not record div4_clk or phase_ok, and the bench now saves both. The bench
-then failed on the sampler slope, because the drifting ring gave crossings of both directions, so
-no figure of that run counts. This is not mended yet.
+In the runs at ss and ff on the working tree after commit b99c293 the loop settled and the logic
+raised its lock flag, then declared a loss of lock at the end of a 32-cycle count window, turned
+sspd_en off and helper_en on, and the ring drifted away. A rerun at ff with the logic's signals
+dumped from Icarus showed window counts of 127 and 135, where the recorded div4_clk had exactly 4
+edges a reference cycle. The bridges into Icarus had two thresholds 20 mV apart, and a slow
+div4_clk edge that spent a time step between them became 0 to x to 1, which Icarus takes as two
+rising edges. The bridges now use one threshold at mid-supply, `tests/test_logic_cosim.py` runs
+400 ps edges through them, and the logic holds lock at all three corners.
 
-## The model and the transistors differ
+## The model and the transistors differed
 
-At tt the model's first correction is 5.2 ps where the transistors make 2.4 ps, and its phase error
-settles to -3.5 ps where the transistors settle to -8.2 ps. The largest difference over 40 cycles
-is 25.5% of the 40 ps step, against the specification's 20%. Two causes are known. The model has
-no term for the detector's own timing (the buffer delay and the sampler's aperture, 6 to 9 ps in
-the detector bench), so its static error lacks that offset. And the slope it takes from the
-detector's sine run at the hold capacitors (16.7 mV/ps) is steeper than the slope of the buffer
-outputs in the loop (14.7 mV/ps), because the sine through 600 Ω is not the ring's waveform. On the earlier
-detector of the step study in the bench notes, with a stronger pump, the same comparison gave
-20.2% with 4 ps steps and 18.5% with 2 ps steps. This is not mended yet.
+At tt the model's first correction was 5.2 ps where the transistors made 2.4 ps, and its phase
+error settled to -3.5 ps where the transistors settled to -8.2 ps, a largest difference of 25.5% of
+the 40 ps step against the specification's 20%. The model lacked the ring's frequency offset in
+the loop (about 2 MHz slow against the preset search) and the detector's own lag. Both are now
+measured by the bench, and the figure is 3.6 to 13.6% (Results above).

@@ -83,6 +83,8 @@ The helper's offsets run in one transient, one offset a reference cycle. At tt t
 
 ## Results
 
+The last runs, `signoff sim signoff/crissa.toml model --corner CORNER` at commit ad9fd9b with the bias at four times its current, gave a bandwidth of 12.1, 10.8 and 7.2 MHz at tt, ss and ff, a phase margin of 67.2°, 66.4° and 64.1°, a cold start of 1.92, 2.45 and 2.07 µs and a jitter estimate of 5.82, 6.79 and 6.92 ps, in 7.8, 6.7 and 6.8 CPU minutes. The helper and divider rows read as in the table. doc/phase_noise.png is drawn from the tt run. The table below comes from the earlier circuits.
+
 From `signoff sim signoff/crissa.toml model --corner CORNER`, on the schematic with the circuits of commit 7893044 and the bench as it stood before the hold capacitance was read from the netlist (see below). The tt and ff runs were made with `FARM_NGSPICE=0`.
 
 | Figure | tt | ss | ff | Limit | Row |
@@ -115,7 +117,7 @@ From `signoff sim signoff/crissa.toml model --corner CORNER`, on the schematic w
 
 The dead zones read on the grid of offsets (100, 125, 150 and 200 ps), where the line through the first two pumping offsets is clipped to the last quiet one. At ss both sides sit at 150 ps, the row's upper bound: the offset of 150 ps pumps less than the 0.1 fC floor there (0.018 fC) and 200 ps pumps 1.6 fC. The linearised ring's GmR is the small-signal gain of a stage at its zero crossing, 3.8 to 5.7, against the 2 of the linear model that oscillates at constant amplitude; R enters the node shaping, and C is the value that puts the linear ring at the measured frequency.
 
-The runs in this table took the hold capacitance as 2 fF, while the detector's netlist had already changed it to 1 fF. The bench now reads Chp from the netlist. Scaled to 1 fF from the same runs' spectra, the sampler's share is 0.07 ps at tt, 0.09 ps at ss and 0.05 ps at ff, and the totals do not move in the third digit. A last tt run of the bench as it stands (with `FARM_NGSPICE=0`) read Chp as 1 fF and gave the same bandwidth, margin, cold start and total (12.1 MHz, 67.2°, 1.93 µs, 7.90 ps), the sampler's share at 0.07 ps, in 6.21 CPU minutes. The plot comes from that run.
+The runs in this table took the hold capacitance as 2 fF, while the detector's netlist had already changed it to 1 fF. The bench now reads Chp from the netlist. Scaled to 1 fF from the same runs' spectra, the sampler's share is 0.07 ps at tt, 0.09 ps at ss and 0.05 ps at ff, and the totals do not move in the third digit. A last tt run of the bench as it stands (with `FARM_NGSPICE=0`) read Chp as 1 fF and gave the same bandwidth, margin, cold start and total (12.1 MHz, 67.2°, 1.93 µs, 7.90 ps), the sampler's share at 0.07 ps, in 6.21 CPU minutes.
 
 The bench prints bw_mhz, pm_deg, lock_us and rj_ps, the figures of the helper and divider rows, and the parameters above. In this session `FARM_NGSPICE=0` selected the same ngspice binary as the default, and a ring deck took 10.1 s with it unset and 10.4 s with it set, so the CPU minutes above are the figures that the shell's ngspice gave. Each corner's run used 6.5 to 8.5 minutes, of which the band table took about 4. At ff the helper run stalls with 2 ps steps and is repeated with 1 ps, which costs about a minute more.
 

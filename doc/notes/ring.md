@@ -133,3 +133,14 @@ Two checks showed that the measurement is sound. With 0.25 µA the sideband halv
 The small-signal gain at the zero crossing is far from the linear ring's Gm·R = 2. The AC runs give 4.85, 3.88 and 5.55 at tt, ss and ff, so a stage is strongly limiting, and the R at the zero crossing (1571 Ω at tt) does not put the linear ring at the carrier with the ring's real node capacitance. The bench now measures that capacitance from the ring itself. Two runs, the second with 2 fF more on each of the six phase nets, give C = added·f1/(f0 - f1), and R = sqrt(3)/(omega0·C). Equation (14) then reduces to 1/(3·C·d_omega)^2, whatever R is. This brought the error to 3.15, 3.74 and 2.79 dB (runs tone-tt-2, tone-ss-2, tone-ff-2), still over the 2 dB of the ring_shaping row.
 
 Both sidebands have about the same level (the mirror 0.7 to 0.8 dB above the direct one), as Razavi's study reports for its ring (section VI-B). A limiting ring keeps the part of the tone that moves its phase and rejects the part that moves its amplitude. The phase part gives two equal sidebands, each half as large as the linear ring's response, and the direct sideband then sits about 6 dB below equation (14) less the amplitude part that survives. The root-sum-square of the two sidebands lies within 0.6 dB of equation (14) at every corner (runs tone-tt-3, tone-ss-3 and tone-ff-3 repeat the figures of tone-tt-2 to tone-ff-2). The row stays unmet. Meeting it needs either a ring whose stages work closer to Gm·R = 2 or a shaping row that counts both sidebands, and neither was tried here.
+
+## Bias input at four times the current
+
+The ring's bias input, its steering path and its tail references now run at four times their
+current, with every device four times wider and every resistor a quarter (80 µA into ib, and the
+steering degenerations now 15 kΩ and 25 kΩ in place of 60 kΩ and 100 kΩ), so the voltages are as
+before. Noise on the tail references moves all three stages together, and this cut the bias share
+of the jitter estimate from 6.2 to 3.1 ps at tt. The oscillator bench kept every row (drift margin
+46.2, 25.0 and 109.0 mV at tt, ss and ff, run `signoff sim signoff/crissa.toml osc --corner CORNER`
+after the change). The sections above give the figures of the first-cut bias input. The attempts
+are in the model notes, under the jitter.
