@@ -144,3 +144,42 @@ of the jitter estimate from 6.2 to 3.1 ps at tt. The oscillator bench kept every
 46.2, 25.0 and 109.0 mV at tt, ss and ff, run `signoff sim signoff/crissa.toml osc --corner CORNER`
 after the change). The sections above give the figures of the first-cut bias input. The attempts
 are in the model notes, under the jitter.
+
+## Third attempt at the tone shaping
+
+This attempt made the ring stages more linear on a scratch copy of the ring, to bring the small-signal Gm·R at the zero crossing nearer the linear ring's 2. It was a scratch experiment only, and the product ring is unchanged. The copies, decks and logs are under build/work/shaping/. Each tone figure comes from benches/tone.py, run by hand against a netlist of the copy and the real loads, with the corner's header and the stock ngspice build. The same harness run on the product ring at tt reproduced the committed figure exactly (3.17294 dB).
+
+Two changes were tried. The first splits each signal tail into two halves, one under each source of the signal pair, with a resistor Rdeg between the two sources, so the pair is degenerated with no DC drop (the slvt share of each half took 9.5 fins, against 19 in the product). The second keeps the tail and shrinks the signal pair from 80 fins to 24 or 12, so the pair leaves weak inversion and its linear range widens. The loads, the band capacitors and the cross-coupled pair were kept. The product figures below are those of the committed ring (commit ad9fd9b).
+
+| Ring at tt | Band | Carrier (GHz) | Gm·R at zero crossing | Carrier amplitude (mV) | C (fF) | Direct (µV) | Mirror (µV) | Equation (14) (µV) | Shaping error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| Product | 12 | 3.956 | 4.85 | 193 | 56.7 | 1632 | 1777 | 2351 | 3.17 |
+| Rdeg 400 Ω | 9 | 3.973 | 3.11 | 170 | 53.1 | 1345 | 1575 | 2502 | 5.39 |
+| Rdeg 800 Ω | 5 | 3.947 | 2.31 | 73 | 47.2 | 1710 | 1118 | 2840 | 4.41 |
+| 24-fin pair | 9 | 3.941 | 2.69 | 114 | 52.4 | 1158 | 1278 | 2579 | 6.96 |
+
+With the 12-fin pair the ring hardly oscillates (16 to 19 mV of swing at bands 0, 15 and 31), and the tone bench stopped with too few cycles at band 1. The two degenerated copies were also run at ss and ff.
+
+| Ring | Corner | Band | Carrier (GHz) | Gm·R at zero crossing | Carrier amplitude (mV) | Direct (µV) | Mirror (µV) | Equation (14) (µV) | Shaping error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| Rdeg 400 Ω | ss | 2 | 4.021 | 2.66 | 157 | 1449 | 1681 | 3010 | 6.35 |
+| Rdeg 400 Ω | ff | 21 | 3.924 | 3.42 | 172 | 1207 | 1368 | 1976 | 4.28 |
+| Rdeg 800 Ω | ss | 0 | 3.771 | 2.05 | 40 | 3173 | 594 | 3649 | 1.22 |
+| Rdeg 800 Ω | ff | 15 | 3.955 | 2.49 | 85 | 1189 | 960 | 2196 | 5.33 |
+
+The stated cause holds only near the limit. At Gm·R = 2.05 (Rdeg 800 Ω at ss) the mirror sideband falls 15 dB below the direct one and the direct one comes within 1.2 dB of equation (14), which would meet the 2 dB row. Between Gm·R of 2.3 and 3.4 the error grows instead of shrinking. The more linear copies are slower, so the band nearest 4.0 GHz has fewer band capacitors on and a smaller C, which raises the prediction, while the direct sideband stays between 1.2 and 1.7 mV and the mirror stays within 2 dB of it.
+
+A ring at Gm·R near 2 has little compression to hold its amplitude, so the amplitude settles at a small share of the stage's linear range (40 mV against about 130 mV for Rdeg 800 Ω at ss). A carrier of about 200 mV that still follows equation (14) would need a linear range of several hundred millivolts, which a 0.7 V stage cannot give.
+
+The costs to the oscillator rows were measured with scratch ring runs (costs.py under build/work/shaping/, 8 settled cycles at 80 steps, with the oscillator bench's loads). The range figures are band 0 at 0.5 V and band 31 at 0.2 V, Kvco is taken over 0.3 to 0.4 V at the band nearest 4.0 GHz, and the swing is single-ended peak to peak at phase 1 of that band.
+
+| Figure | Product, tt | Rdeg 400 Ω, tt | Rdeg 800 Ω, tt | Product, ss | Rdeg 400 Ω, ss |
+|---|---|---|---|---|---|
+| Band 0 at 0.5 V (GHz) | 7.353 | 6.589 | 5.428 | 5.368 | 4.746 |
+| Band 31 at 0.2 V (GHz) | 2.053 | 1.852 | 1.579 | 1.452 | 1.278 |
+| Kvco (GHz/V) | 1.909 | 1.690 | 0.524 | 2.163 | 1.650 |
+| Swing at 0.2 V and 0.5 V (mV) | 218, 191 | 200, 144 | 136, 41 | 225, 192 | 194, 123 |
+
+The Rdeg 800 Ω copy is not usable. Its Kvco is less than a third of the plan's 1.9 GHz/V ± 25%, its swing at 0.5 V is 41 mV into the sampler and divider, and at ss its fastest band runs at 3.77 GHz at mid vctrl, so it reaches neither 4.0 GHz with margin nor the 4.5 GHz of the range row. The Rdeg 400 Ω copy keeps Kvco within its window and the range at both corners, but it loses 8 to 36% of the swing, leaves only two bands above the one nearest 4.0 GHz at ss, and makes the shaping error worse at every corner.
+
+The row stays unmet with its best figures from the product ring, 3.17, 3.74 and 2.82 dB at tt, ss and ff, and this is its third recorded attempt. A stage linear enough to follow equation (14) gives up the swing and the tuning that the sampler, the divider and the loop need, so the change is not worth taking into the product. Any change to the ring would also need the oscillator, model and loop benches rerun, since every bench shares it.
