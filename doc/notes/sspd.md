@@ -141,3 +141,18 @@ An RC source degeneration (split tails, 300 Ω to 1 kΩ with 20 fF to 50 fF) was
 
 ### Guard delay had the wrong polarity
 The first guard chain had three inversions, so `late` was the inverse of the clock and the pump fired only for a few picoseconds at each edge. The chain is now the clock inverter, the RC and one inverter.
+
+## Offset under mismatch, estimated by hand
+
+This estimate was made by hand from the figures above at tt and has not been simulated. A 15 mV threshold offset moves a single-fin device's current by about 40% in weak inversion (a 1-fin nmos_lvt at 0.25 V gate: 0.96 µA, 1.41 µA and 0.63 µA at 0, +15 and -15 mV of delvtrand).
+
+| Device | Current | Held-voltage sigma | Timing sigma at 14.7 mV/ps |
+|---|---|---|---|
+| Nso1, source copy of one fin | about 0.6 µA | about 100 mV | about 7 ps |
+| Nsm1, sink copy of one fin | about 0.6 µA | about 100 mV | about 7 ps |
+| Nsd1 and Nsk1, sink mirror with 100 kΩ | about 0.6 µA | about 35 mV each | about 2.5 ps each |
+| Ncl1 and Ncl2, eight diodes a side | about 5 µA a side | about 35 mV a side | about 2.4 ps a side |
+| transconductor pair, four fins a side | about 5 µA a side | about 11 mV | about 0.7 ps |
+| buffer pair, 15 instances of 4 fins a side | 0.2 mA a side | 5.5 mV at the ring | about 1.3 ps |
+
+The root-sum-square is about 11 ps, so three sigma is near 33 ps, and with the systematic part of -6 to -8 ps the figure would be near 40 ps against the 15 ps limit. The output mirrors dominate because their standing current is large against the pump's Gm of 2.4 µS. They need many more instances with resistor degeneration on both sides of each mirror, before the buffer or the pair are worth changing.
