@@ -26,10 +26,10 @@ At the cold crossing the transient stopped with a time step too small at 55.9 ns
 
 | Figure | tt | cold | hot | sslow (cscale 0.8) | ffhigh (cscale 1.2) |
 |---|---|---|---|---|---|
-| delay_ps | see run | 24.4 | 13.7 | 23.6 | 9.6 |
+| delay_ps | 16.0 | 24.4 | 13.7 | 23.6 | 9.6 |
 | rise_ps | 8.4 | 11.4 | 7.0 | 10.7 | 6.7 |
 | fall_ps | 9.5 | 12.8 | 7.9 | 11.6 | 8.0 |
-| duty_pct | see run | 50.1 | 50.1 | 50.1 | 50.1 |
+| duty_pct | 50.1 | 50.1 | 50.1 | 50.1 | 50.1 |
 | supply_ma | 0.022 | 0.018 | 0.028 | 0.018 | 0.029 |
 
 The buffer gives clean edges at every crossing that ran.
