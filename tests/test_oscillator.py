@@ -1,6 +1,7 @@
 """Oscillator measurement tests"""
 
 import math
+import struct
 from pathlib import Path
 
 import numpy as np
@@ -332,9 +333,39 @@ def test_a_run_needs_exactly_one_step_rule(steps, step):
 
 # Starts from an earlier run
 
-def test_read_start_takes_the_first_point_of_a_binary_raw_file():
+START_HEADER = """Title: * start of a ring run
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 9
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(p1)\tvoltage
+\t2\tv(xring.vbs)\tvoltage
+\t3\tv(xring.x1.sw0p)\tvoltage
+\t4\tv(xring.x1.sw4n)\tvoltage
+\t5\tv(xring.x1.nsp#di)\tvoltage
+\t6\ti(vdd)\tcurrent
+\t7\tv(band0)\tvoltage
+\t8\tv(vdd)\tvoltage
+"""
+START_POINTS = (0.0, 0.6, 0.3417, 0.69, 0.0, 0.12, -0.0011, 0.7, 0.7,
+                1e-13, 0.606, 0.345117, 0.6969, 0.0, 0.1212, -0.001111, 0.707, 0.707)
+
+
+@pytest.fixture
+def starts(tmp_path):
+    """Small raw files of a ring run, written as ngspice writes them: whole, cut short and in ascii."""
+    binary = (START_HEADER + "Binary:\n").encode() + struct.pack(f"<{len(START_POINTS)}d", *START_POINTS)
+    (tmp_path / "oscillator_start.raw").write_bytes(binary)
+    (tmp_path / "oscillator_start_cut.raw").write_bytes(binary[:len(binary) - 104])
+    (tmp_path / "oscillator_start_ascii.raw").write_text(START_HEADER + "Values:\n0\t0.0\n")
+    return tmp_path
+
+def test_read_start_takes_the_first_point_of_a_binary_raw_file(starts):
     print("the first of two points, by name")
-    state = osc.read_start(CASES / "oscillator_start.raw")
+    state = osc.read_start(starts / "oscillator_start.raw")
     assert state["v(p1)"] == 0.6
     assert state["v(xring.vbs)"] == 0.3417
     assert state["time"] == 0.0
@@ -342,14 +373,14 @@ def test_read_start_takes_the_first_point_of_a_binary_raw_file():
 
 @pytest.mark.parametrize("name", ["oscillator_start_cut.raw", "oscillator_start_ascii.raw", "no_such.raw",
                                   "oscillator_garbled.txt"])
-def test_read_start_refuses_cut_ascii_missing_or_garbled_files(name):
+def test_read_start_refuses_cut_ascii_missing_or_garbled_files(name, starts):
     with pytest.raises(OscillatorError):
-        osc.read_start(CASES / name)
+        osc.read_start((CASES if name.endswith(".txt") else starts) / name)
 
 
-def test_nodeset_sets_switch_nodes_from_the_band_and_leaves_sources_free():
+def test_nodeset_sets_switch_nodes_from_the_band_and_leaves_sources_free(starts):
     print("band 1 closes bit 0 and opens bit 4, whatever the earlier run had")
-    state = osc.read_start(CASES / "oscillator_start.raw")
+    state = osc.read_start(starts / "oscillator_start.raw")
     lines = osc.nodeset_lines(state, 1, 0.665).splitlines()
     assert ".nodeset v(xring.x1.sw0p)=0" in lines
     assert ".nodeset v(xring.x1.sw4n)=0.665" in lines
