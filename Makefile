@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb
-ROW_BENCHES := osc tone pdcp model loop logic reset
+ROW_BENCHES := osc tone pdcp model loop logic reset flow mismatch
 
 .PHONY: setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
 
@@ -34,3 +34,28 @@ pending:
 # Tuning curves and lock transient from the last sign-off run, for example make plots RUN="signoff run of 1a2b3c4"
 plots: setup
 	$(PYTHON) doc/plots.py build/signoff/crissa --run "$(RUN)"
+
+# Every row's bench at the single wire load of 0.15 fF, for example make -j6 margins
+# The benches with no_corners simulate no circuit, so they are not run again and the table repeats their figure.
+# The pump curves of loop, model, pdcp and sspd_tb run two ngspice processes for a while, so leave cores spare.
+MARGINS := build/margins
+MARGIN_BENCHES := osc tone pdcp model loop mismatch
+MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,margins-$(bench)-$(corner))) \
+  margins-sspd_tb-ss margins-sspd_tb-ff margins-bias_tb-ss
+
+.PHONY: margins margins-table $(MARGIN_RUNS)
+
+margins: $(MARGIN_RUNS)
+
+# A missed row also exits 1, so the run goes on and doc/margins.py judges what was printed
+$(MARGIN_RUNS): margins-%: setup
+	@mkdir -p $(MARGINS)
+	@echo "margins: $(subst -, at ,$*), 0.15 fF a local net"
+	@signoff sim signoff/crissa.toml $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --at cwire=0.15e-15 -j 1 --out $(MARGINS)/$* > $(MARGINS)/$*.log 2>&1; \
+	  echo "margins: $(subst -, at ,$*) exited with $$?, log in $(MARGINS)/$*.log"
+
+# Margins table in doc/datasheet.md, for example
+# make margins-table RUN="signoff run of 1a2b3c4" SINGLE_RUN="make margins of 1a2b3c4"
+margins-table: setup
+	$(PYTHON) doc/margins.py build/signoff/crissa --run "$(RUN)" --margins $(MARGINS) --single-run "$(SINGLE_RUN)"

@@ -11,7 +11,8 @@ Xi1 x x1 vdd vss dzpump_inv
 Xi2 x1 x2 vdd vss dzpump_inv
 Xi3 x2 x3 vdd vss dzpump_inv
 Xi4 x3 x4 vdd vss dzpump_inv
-Rd x2 rc {36k*rscale}
+* Rd puts the dead zone near the middle of 70 to 150 ps, so that ss (slowest) and ff (fastest) keep equal room
+Rd x2 rc {28k*rscale}
 Ncn vss rc vss vss nmos_lvt nfin=24    $ 24 fins: gate capacitance sets the dead zone with Rd
 Ncp vdd rc vdd vdd pmos_lvt nfin=24    $ 24 fins: flattens the capacitance over the swing
 Xt1 rc t1 vdd vss dzpump_inv

@@ -2,7 +2,8 @@
 .subckt sspd vdd vss vp vn ref_clk en vctrl ib phase_ok
 
 * bias input
-Nbias ib ib vss vss nmos_lvt nfin=2                    $ 2 fins: 10 uA a fin, the unit for every mirror
+Nbias1 ib ib vss vss nmos_lvt nfin=1                   $ 2 instances of 1 fin: 10 uA a fin, the unit for every mirror, offset over 1.4
+Nbias2 ib ib vss vss nmos_lvt nfin=1
 
 * isolation buffer
 Nbin1 bufn vp btail vss nmos_lvt nfin=4                $ 15 instances of 4 fins a side: 3.3 uA a fin keeps gm/I high with the passives at 0.8
@@ -76,49 +77,127 @@ Nfip fire fire_b vdd vdd pmos_lvt nfin=2              $ 2 fins: drives the pump'
 Nfin fire fire_b vss vss nmos_lvt nfin=2
 
 * transconductor core
-Ngp1 c1 hp gs1 vss nmos_slvt nfin=1                   $ 4 instances a side: offset over 2
-Ngp2 c1 hp gs1 vss nmos_slvt nfin=1
-Ngp3 c1 hp gs1 vss nmos_slvt nfin=1
-Ngp4 c1 hp gs1 vss nmos_slvt nfin=1
-Ngn1 c2 hn gs2 vss nmos_slvt nfin=1
-Ngn2 c2 hn gs2 vss nmos_slvt nfin=1
-Ngn3 c2 hn gs2 vss nmos_slvt nfin=1
-Ngn4 c2 hn gs2 vss nmos_slvt nfin=1
-Rgt1 gs1 vss {60k*rscale}
-Rgt2 gs2 vss {60k*rscale}
-Rdeg gs1 gs2 {200k*rscale}
-Ncl1a c1 c1 vdd vdd pmos_lvt nfin=1                   $ 8 instances a side: the output copies one eighth, for Kpd 0.7 uA/rad at 14 mV/ps
-Ncl1b c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1c c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1d c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1e c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1f c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1g c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl1h c1 c1 vdd vdd pmos_lvt nfin=1
-Ncl2a c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2b c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2c c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2d c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2e c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2f c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2g c2 c2 vdd vdd pmos_lvt nfin=1
-Ncl2h c2 c2 vdd vdd pmos_lvt nfin=1
+Ngp1 c1 hp gs1 vss nmos_lvt nfin=1                    $ 4 instances a side: offset over 2, lvt keeps gs1 low enough for the loads' drop
+Ngp2 c1 hp gs1 vss nmos_lvt nfin=1
+Ngp3 c1 hp gs1 vss nmos_lvt nfin=1
+Ngp4 c1 hp gs1 vss nmos_lvt nfin=1
+Ngn1 c2 hn gs2 vss nmos_lvt nfin=1
+Ngn2 c2 hn gs2 vss nmos_lvt nfin=1
+Ngn3 c2 hn gs2 vss nmos_lvt nfin=1
+Ngn4 c2 hn gs2 vss nmos_lvt nfin=1
+Rgt1 gs1 vss {42k*rscale}                                $ 42 kOhm: about 4 uA a side at tt on the lvt pair's lower source
+Rgt2 gs2 vss {42k*rscale}
+Rdeg gs1 gs2 {140k*rscale}                               $ 140 kOhm: with the tails and the copies' 6/64, Kpd 0.69 uA/rad at tt
+
+* core loads
+Ncl1_1 c1 c1 ls1 vdd pmos_lvt nfin=2          $ 32 instances a side: the diodes' offsets average out
+Ncl1_2 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_3 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_4 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_5 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_6 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_7 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_8 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_9 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_10 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_11 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_12 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_13 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_14 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_15 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_16 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_17 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_18 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_19 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_20 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_21 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_22 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_23 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_24 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_25 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_26 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_27 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_28 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_29 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_30 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_31 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl1_32 c1 c1 ls1 vdd pmos_lvt nfin=2
+Ncl2_1 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_2 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_3 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_4 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_5 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_6 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_7 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_8 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_9 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_10 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_11 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_12 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_13 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_14 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_15 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_16 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_17 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_18 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_19 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_20 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_21 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_22 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_23 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_24 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_25 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_26 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_27 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_28 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_29 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_30 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_31 c2 c2 ls2 vdd pmos_lvt nfin=2
+Ncl2_32 c2 c2 ls2 vdd pmos_lvt nfin=2
+Rls1 vdd ls1 {12k*rscale}                                $ 12 kOhm: 50 mV at tt, more starves the pair at cold ff
+Rls2 vdd ls2 {12k*rscale}
 
 * sink path, mirrored from side 1
-Nsm1 m1 c1 vdd vdd pmos_lvt nfin=1                    $ 1 fin: one eighth of side 1
-Nsd1 m1 m1 sr1 vss nmos_lvt nfin=1                    $ 1 fin: diode of the sink mirror
-Rsd1 sr1 vss {100k*rscale}
-Nsk1 vctrl gn sr2 vss nmos_lvt nfin=1                 $ 1 fin: sink output, degenerated like its diode
-Rsk1 sr2 vss {100k*rscale}
+Nsm1 m1 c1 lsm vdd pmos_lvt nfin=1                   $ 6 instances: 6/64 of side 1
+Nsm2 m1 c1 lsm vdd pmos_lvt nfin=1
+Nsm3 m1 c1 lsm vdd pmos_lvt nfin=1
+Nsm4 m1 c1 lsm vdd pmos_lvt nfin=1
+Nsm5 m1 c1 lsm vdd pmos_lvt nfin=1
+Nsm6 m1 c1 lsm vdd pmos_lvt nfin=1
+Rsm vdd lsm {128k*rscale}                                $ 64/6 of the loads' resistor, so the copy keeps their density
+Nsd1 m1 m1 sr1 vss nmos_lvt nfin=1                   $ 6 instances: averages the diodes' offsets
+Nsd2 m1 m1 sr1 vss nmos_lvt nfin=1
+Nsd3 m1 m1 sr1 vss nmos_lvt nfin=1
+Nsd4 m1 m1 sr1 vss nmos_lvt nfin=1
+Nsd5 m1 m1 sr1 vss nmos_lvt nfin=1
+Nsd6 m1 m1 sr1 vss nmos_lvt nfin=1
+Rsd sr1 vss {380k*rscale}                                $ 380 kOhm: 0.15 V degeneration at tt
+Nsk1 sk m1 sr2 vss nmos_lvt nfin=1                   $ 6 instances, degenerated like the diodes
+Nsk2 sk m1 sr2 vss nmos_lvt nfin=1
+Nsk3 sk m1 sr2 vss nmos_lvt nfin=1
+Nsk4 sk m1 sr2 vss nmos_lvt nfin=1
+Nsk5 sk m1 sr2 vss nmos_lvt nfin=1
+Nsk6 sk m1 sr2 vss nmos_lvt nfin=1
+Rsk sr2 vss {380k*rscale}                                $ same as the diodes' for a 1:1 mirror
 
 * source path, mirrored from side 2
-Nso1 vctrl gp vdd vdd pmos_lvt nfin=1                 $ 1 fin: one eighth of side 2
+Nso1 so c2 lso vdd pmos_lvt nfin=1                   $ 6 instances: 6/64 of side 2
+Nso2 so c2 lso vdd pmos_lvt nfin=1
+Nso3 so c2 lso vdd pmos_lvt nfin=1
+Nso4 so c2 lso vdd pmos_lvt nfin=1
+Nso5 so c2 lso vdd pmos_lvt nfin=1
+Nso6 so c2 lso vdd pmos_lvt nfin=1
+Rso vdd lso {128k*rscale}                                $ 64/6 of the loads' resistor
 
-* output gate switches
-Ngsn1 gn fire m1 vss nmos_lvt nfin=1                  $ 1 fin: passes the sink bias while fire is high
-Ngsn2 gn fire_b vss vss nmos_lvt nfin=1               $ 1 fin: holds the sink off
-Ngsp1 gp fire_b c2 vdd pmos_lvt nfin=1                $ 1 fin: passes the source bias while fire is high
-Ngsp2 gp fire vdd vdd pmos_lvt nfin=1                 $ 1 fin: holds the source off
+* output steering
+* Steer the drain currents and keep the copies on, so that the degenerated source nodes never have
+* to settle inside the pulse.
+Nxs1 so fire_b vctrl vdd pmos_lvt nfin=1               $ 1 fin: passes the source current while fire is high
+Nxs2 so fire vctrl vss nmos_lvt nfin=1                 $ 1 fin: NMOS half of the pass gate
+Nxs3 so fire_b vss vss nmos_lvt nfin=1                 $ 1 fin: dumps the source current
+Nxk1 sk fire vctrl vss nmos_lvt nfin=1                 $ 1 fin: passes the sink current while fire is high
+Nxk2 sk fire_b vctrl vdd pmos_lvt nfin=1               $ 1 fin: PMOS half of the pass gate
+Nxk3 sk fire vdd vdd pmos_lvt nfin=1                   $ 1 fin: dumps the sink current
 
 * window comparator preamps
 Nwa1 wa1 hp ws1 vss nmos_slvt nfin=1                  $ 1 fin: threshold accuracy is not critical
@@ -209,10 +288,14 @@ Cw_gs1 gs1 vss {cwire}
 Cw_c2 c2 vss {cwire}
 Cw_gs2 gs2 vss {cwire}
 Cw_m1 m1 vss {cwire}
+Cw_ls1 ls1 vss {cwire}
+Cw_ls2 ls2 vss {cwire}
+Cw_lsm lsm vss {cwire}
+Cw_lso lso vss {cwire}
+Cw_so so vss {cwire}
+Cw_sk sk vss {cwire}
 Cw_sr1 sr1 vss {cwire}
-Cw_gn gn vss {cwire}
 Cw_sr2 sr2 vss {cwire}
-Cw_gp gp vss {cwire}
 Cw_wa1 wa1 vss {cwire}
 Cw_ws1 ws1 vss {cwire}
 Cw_wa2 wa2 vss {cwire}

@@ -23,6 +23,20 @@ Nk2 d2 d2 0 0 nmos_lvt nfin=4
 Nk3 d3 d3 0 0 nmos_lvt nfin=4
 Nk4 d4 d4 0 0 nmos_lvt nfin=4
 
+* wire load on each output's net to its load
+Cw_l1 l1 0 {cwire}
+Cw_l2 l2 0 {cwire}
+Cw_l3 l3 0 {cwire}
+Cw_l4 l4 0 {cwire}
+Cw_k1 k1 0 {cwire}
+Cw_d2 d2 0 {cwire}
+Cw_d3 d3 0 {cwire}
+Cw_d4 d4 0 {cwire}
+Cw_m1 m1 0 {cwire}
+Cw_s2 s2 0 {cwire}
+Cw_s3 s3 0 {cwire}
+Cw_s4 s4 0 {cwire}
+
 * supply ramp over 100 ns
 Vramp vramp 0 PWL(0 0 100n {vdd})
 Xstart vramp 0 0 s1 s2 s3 s4 bias
@@ -34,7 +48,9 @@ Nm4 s4 s4 0 0 nmos_lvt nfin=4
 
 .control
 set num_threads=1
-tran 0.2n 300n
+* Hold the step to 50 ps. The start-up edge at ss and -40 C lasts about 0.15 ns, and 0.2 ns
+* trapezoidal steps across it stall with a time step too small.
+tran 0.2n 300n 0 50p
 
 * check the run reached its end
 let tend = time[length(time) - 1]

@@ -64,7 +64,7 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck(corner, band, vctrl, delay, stop, probes, name, logic):
+def deck(corner, band, vctrl, delay, stop, probes, name, logic, step=MAX_STEP):
     """The whole transistor loop from a preset band and vctrl, the reference's first edge at delay."""
     bits = oscillator.band_bits(band)
     pins = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
@@ -105,7 +105,7 @@ Clocked logic_locked 0 1f
 * Shunt every node by 1 Gohm: the operating point of the whole loop fails without it, and 0.7 nA at most
 * is negligible against the pumps and the loop filter (10 ms on C1)
 .options method=trap rshunt=1e9 {TOLERANCES}
-{spice.transient(MAX_STEP, stop, name, probes)}.end
+{spice.transient(step, stop, name, probes)}.end
 """
 
 
@@ -233,7 +233,11 @@ def free_running(waves, closing, level):
 
 def simulate(corner, band, vctrl, delay, stop, name, logic):
     saved = [probe for key, probe in PROBES.items() if key != "time"]
-    spice.run(deck(corner, band, vctrl, delay, stop, saved, name, logic), name)
+
+    # Run again with half the step if ngspice stops early
+    # The alignment run stopped on a time step too small at ff with the single wire load.
+    decks = [deck(corner, band, vctrl, delay, stop, saved, name, logic, step) for step in (MAX_STEP, MAX_STEP / 2)]
+    spice.run_first_passing(decks, name, "with half the step")
     path = spice.folder() / f"{name}.txt"
     waves = spice.read_wrdata(path, stop)
     path.rename(spice.folder() / f"{name}.waves.txt")

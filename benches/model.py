@@ -72,6 +72,7 @@ class RingCase:
     def __init__(self, name, band, guess_hz, run, segments):
         self.name, self.band, self.guess, self.run = name, band, guess_hz, run
         self.segments = [(vctrl, dict(draws)) for vctrl, draws in segments]
+        self.step_divisor = 1
 
     def skips(self):
         """Crossings passed over at the start of each segment's measurement."""
@@ -99,7 +100,7 @@ class RingCase:
     def step(self):
         """Steps of a share of a cycle up to LONGEST_STEP, and up to SLOW_STEP where a cycle still holds SLOW_STEPS_PER_CYCLE."""
         return max(min(1 / (self.run[2] * self.guess), LONGEST_STEP),
-                   min(1 / (SLOW_STEPS_PER_CYCLE * self.guess), SLOW_STEP))
+                   min(1 / (SLOW_STEPS_PER_CYCLE * self.guess), SLOW_STEP)) / self.step_divisor
 
     def pwl(self, values):
         points = [(0.0, values[0])]
@@ -122,21 +123,35 @@ def ring_batch(cases, vdd, name):
         raise spice.SimulationError("the ring deck's vctrl source is not where the model bench expects it")
     sources = [f"Idraw_{group}{index} {node} 0 PWL(0 0 1 0)"
                for group, nodes in DRAWS.items() for index, node in enumerate(nodes)]
-    lines = ["* current draws for the sensitivities", *sources, "", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames"]
-    for index, case in enumerate(cases):
-        for position, bit in enumerate(osc.band_bits(case.band)):
-            lines.append(f"alter vb{4 - position} = {bit * vdd:.6g}")
-        lines.append(f"alter @vc[pwl] = {case.pwl([vctrl for vctrl, _ in case.segments])}")
-        for group, nodes in DRAWS.items():
-            values = [draws.get(group, 0.0) for _, draws in case.segments]
-            for number in range(len(nodes)):
-                lines.append(f"alter @idraw_{group}{number}[pwl] = {case.pwl(values)}")
-        lines.append(f"tran 0.5p {case.stop:.4e} 0 {case.step:.3e}")
-        lines.append(f"wrdata {name}_{index:03d}.txt v(p1) v(n1)")
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    spice.run(circuit + "\n".join(lines), name)
+
+    def deck_of(indices):
+        lines = ["* current draws for the sensitivities", *sources, "", ".control", "set num_threads=1",
+                 "set wr_singlescale", "set wr_vecnames"]
+        for index in indices:
+            case = cases[index]
+            for position, bit in enumerate(osc.band_bits(case.band)):
+                lines.append(f"alter vb{4 - position} = {bit * vdd:.6g}")
+            lines.append(f"alter @vc[pwl] = {case.pwl([vctrl for vctrl, _ in case.segments])}")
+            for group, nodes in DRAWS.items():
+                values = [draws.get(group, 0.0) for _, draws in case.segments]
+                for number in range(len(nodes)):
+                    lines.append(f"alter @idraw_{group}{number}[pwl] = {case.pwl(values)}")
+            lines.append(f"tran 0.5p {case.stop:.4e} 0 {case.step:.3e}")
+            lines.append(f"wrdata {name}_{index:03d}.txt v(p1) v(n1)")
+            lines.append("destroy all")
+        lines += [".endc", ".end", ""]
+        return circuit + "\n".join(lines)
+
+    # Rerun a stalled batch one case a process, at half the step
+    # A ring transient can stop on a time step too small at one band and corner (band 29 at ff with
+    # the passives at 1.2), and the shorter step carries it through.
+    try:
+        spice.run(deck_of(range(len(cases))), name)
+    except spice.SimulationError:
+        progress(f"  {name}: the batch stopped early (see {name}.log); each case again alone at half the step")
+        for index, case in enumerate(cases):
+            case.step_divisor = 2
+            spice.run(deck_of([index]), f"{name}_retry_{index:03d}")
 
     results = []
     for index, case in enumerate(cases):
@@ -522,7 +537,10 @@ def run_with_retry(decks, name, change):
 # is taken over a window centred on its reference edge, so that a lagging offset's pulse, which
 # comes before the edge, counts in its own cycle.
 
-HELPER_OFFSETS_PS = [-1000, -500, -200, -150, -125, -100, -50, 0, 50, 100, 125, 150, 200, 500, 1000]
+# Offsets 20 ps apart across the dead zone's window of 70 to 150 ps, so that its figure is bracketed
+# within 20 ps and a limit is never met only by a figure clipped to a quiet offset
+HELPER_OFFSETS_PS = [-1000, -500, -200, -170, -150, -130, -110, -90, -70, -50, 0,
+                     50, 70, 90, 110, 130, 150, 170, 200, 500, 1000]
 HELPER_WARM = 2
 HELPER_FIRST = 3e-9
 REF_PERIOD = 1 / REF_HZ

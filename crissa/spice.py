@@ -38,9 +38,10 @@ def corner():
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
-def includes():
-    """The header (models, temperature, corner parameters) and the cells' netlist."""
-    return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+def includes(netlist=None):
+    """The header (models, temperature, corner parameters) and the cells' netlist, signoff's unless netlist names another."""
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n.include "{netlist}"\n'
 
 
 def folder():

@@ -1,0 +1,212 @@
+"""Threshold mismatch on the cells, and the zero-charge phase under it"""
+
+import re
+
+import numpy as np
+
+from crissa import detector
+from crissa.measure import MeasurementError, crossings, series
+
+INSTANCE = re.compile(r"^N\S*", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\.ends\b", re.I)
+CALL = re.compile(r"^X\S*", re.I)
+
+
+def _logical_lines(text):
+    """Lines with their continuations joined, each as a list of the physical lines it came from."""
+    joined = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and joined:
+            joined[-1].append(line)
+        else:
+            joined.append([line])
+    return joined
+
+
+def _code(line):
+    """A line without its trailing comment ($ or ;)."""
+    return re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
+
+
+def subcircuits(text):
+    """Each subcircuit's name, with the subcircuits its X lines call, from a netlist's text."""
+    found, inside = {}, None
+    for group in _logical_lines(text):
+        code = " ".join(_code(line).strip().lstrip("+") for line in group)
+        words = code.split()
+        if not words:
+            continue
+        if opened := SUBCKT.match(code):
+            if inside is not None:
+                raise MeasurementError(f"subcircuit {opened[1]} opens inside {inside}")
+            inside = opened[1].lower()
+            if inside in found:
+                raise MeasurementError(f"subcircuit {inside} is defined twice")
+            found[inside] = set()
+        elif ENDS.match(words[0]):
+            if inside is None:
+                raise MeasurementError(".ends with no subcircuit open")
+            inside = None
+        elif inside is not None and CALL.match(words[0]):
+            called = [word for word in words[1:] if "=" not in word]
+            if len(called) < 2:
+                raise MeasurementError(f"the call {words[0]} in {inside} names no subcircuit")
+            found[inside].add(called[-1].lower())
+    if inside is not None:
+        raise MeasurementError(f"subcircuit {inside} has no .ends")
+    return found
+
+
+def blocks(text, names):
+    """The named subcircuits and every subcircuit that they call, directly or deeper down."""
+    found = subcircuits(text)
+    wanted, queue = set(), [name.lower() for name in names]
+    if not queue:
+        raise MeasurementError("no block is named")
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        if name not in found:
+            raise MeasurementError(f"the netlist has no subcircuit {name}")
+        wanted.add(name)
+        queue.extend(found[name])
+    return wanted
+
+
+def vary(text, names, seed, sigma):
+    """The netlist with delvtrand (V) drawn from N(0, sigma) on every device of the named blocks.
+
+    The values are drawn in the order of the device lines by numpy's default_rng(seed), so a seed
+    gives the same offsets for the same netlist. Returns the new text and a list of
+    (subcircuit, device, delvtrand).
+    """
+    if not (np.isfinite(sigma) and sigma > 0):
+        raise MeasurementError(f"the sigma must be a positive number, not {sigma!r}")
+    wanted = blocks(text, names)
+    groups = _logical_lines(text)
+
+    # Find the devices of the wanted blocks
+    targets, inside = [], None
+    for index, group in enumerate(groups):
+        first = group[0].strip()
+        if opened := SUBCKT.match(first):
+            inside = opened[1].lower()
+        elif ENDS.match(first):
+            inside = None
+        elif inside in wanted and INSTANCE.match(first):
+            code = " ".join(_code(line) for line in group).lower()
+            if "delvtrand" in code:
+                raise MeasurementError(f"device {first.split()[0]} in {inside} already has a delvtrand")
+            targets.append((index, inside, first.split()[0]))
+    if not targets:
+        raise MeasurementError(f"no device line in {', '.join(sorted(wanted))}")
+
+    # Draw the offsets and put each at the end of its device's last line, ahead of any comment
+    offsets = np.random.default_rng(seed).normal(0.0, sigma, len(targets))
+    assigned = []
+    for (index, block, device), offset in zip(targets, offsets):
+        last = groups[index][-1]
+        code = _code(last)
+        groups[index][-1] = f"{code} delvtrand={offset:.6e}{last[len(code):]}"
+        assigned.append((block, device, float(offset)))
+    return "\n".join(line for group in groups for line in group) + "\n", assigned
+
+
+def cycle_point(time, clock, ring, current, level, after, window, half_ring):
+    """Sampling edge (s), ring crossing offset (s) and charge (C) of the first reference cycle after the time after.
+
+    The edge is clock's first rise through level after the time after. The offset runs from the
+    edge to ring's nearest rising zero crossing and must lie within half_ring. The charge is
+    current's integral over window, a pair of times (s) relative to the edge.
+    """
+    time, clock, ring, current = series(time, clock, ring, current)
+    edges = crossings(time, clock, level, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasurementError(f"no sampling edge after {after:.4g} s")
+    zeros = crossings(time, ring, 0.0, "rise")
+    if zeros.size == 0:
+        raise MeasurementError("the ring signal never rises through zero")
+    edge = edges[0]
+    offset = zeros[np.argmin(np.abs(zeros - edge))] - edge
+    if abs(offset) > half_ring:
+        raise MeasurementError(f"the nearest ring crossing is {offset * 1e12:.1f} ps from the sampling edge")
+    charge = detector.charges(time, current, [edge + window[0], edge + window[1]])[0]
+    return float(edge), float(offset), float(charge)
+
+
+def next_offset(offsets, charges, slope, least):
+    """Crossing offset (s) for the next run, at the zero that the runs so far point to.
+
+    With one run the zero lies on a line of the given slope (C/s) through it, and with more it is
+    zero_phase's. The offset is moved on past the zero, away from the nearest run, until it lies
+    at least least (s) from every run.
+    """
+    offsets, charges = np.atleast_1d(np.asarray(offsets, float)), np.atleast_1d(np.asarray(charges, float))
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size == 0:
+        raise MeasurementError("the next offset needs one or more pairs of offset and charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("the offsets or charges hold nan or inf")
+    if not least > 0:
+        raise MeasurementError(f"the least spacing must be positive, not {least!r}")
+    if offsets.size == 1:
+        if not (np.isfinite(slope) and slope != 0):
+            raise MeasurementError(f"one run needs a finite, non-zero slope, not {slope!r}")
+        zero = offsets[0] - charges[0] / slope
+    else:
+        zero, _ = zero_phase(offsets, charges)
+    nearest = offsets[np.argmin(np.abs(offsets - zero))]
+    direction = 1.0 if zero >= nearest else -1.0
+    target = zero
+    while np.min(np.abs(offsets - target)) < least * (1 - 1e-9):
+        target += direction * least
+    return float(target)
+
+
+def zero_phase(offsets, charges):
+    """The offset at which the charge is zero, and whether the points bracket it.
+
+    Between two neighbouring points whose charges differ in sign the zero is interpolated. With
+    no such pair it is extrapolated on the line through the two points of least charge.
+    """
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasurementError("a zero needs two or more pairs of offset and charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("the offsets or charges hold nan or inf")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("two cycles have the same offset")
+    changes = np.nonzero(np.sign(charges[:-1]) * np.sign(charges[1:]) <= 0)[0]
+    if changes.size > 1:
+        raise MeasurementError("the charge changes sign more than once")
+    if changes.size == 1:
+        pair = [changes[0], changes[0] + 1]
+        return detector.zero_of_line(offsets[pair], charges[pair]), True
+    pair = sorted(np.argsort(np.abs(charges))[:2])
+    return detector.zero_of_line(offsets[pair], charges[pair]), False
+
+
+def statistic(phases):
+    """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds' zero-charge phases."""
+    phases = np.asarray(phases, float)
+    if phases.ndim != 1 or phases.size < 2:
+        raise MeasurementError(f"a sigma needs two or more phases, not {phases.size}")
+    if not np.all(np.isfinite(phases)):
+        raise MeasurementError("a phase is nan or inf")
+    mean, sigma = float(np.mean(phases)), float(np.std(phases, ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def worst(seeds, phases):
+    """The seed whose phase has the largest magnitude, and that phase (s)."""
+    seeds, phases = list(seeds), np.asarray(phases, float)
+    if phases.ndim != 1 or phases.size == 0 or len(seeds) != phases.size:
+        raise MeasurementError("the seeds and phases must be two lists of one equal, non-zero length")
+    if not np.all(np.isfinite(phases)):
+        raise MeasurementError("a phase is nan or inf")
+    index = int(np.argmax(np.abs(phases)))
+    return seeds[index], float(phases[index])

@@ -1,0 +1,289 @@
+"""Mismatch netlists and the zero-charge phase"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crissa import mismatch, spice
+from crissa.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+BLOCKS = ("sspd", "refbuf", "bias")
+SIGMA = 15e-3
+PS = 1e-12
+FC = 1e-15
+
+
+def offsets_by_device(text):
+    found = {}
+    for line in text.splitlines():
+        if match := re.search(r"delvtrand=(\S+)", line):
+            found[line.split()[0]] = float(match[1])
+    return found
+
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+# Netlist with offsets
+
+def test_every_device_of_the_blocks_and_their_calls_gets_an_offset():
+    print("vary: blocks sspd, refbuf and bias with the core that two of them call")
+    text, assigned = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 1, SIGMA)
+    varied = offsets_by_device(joined(text))
+    assert sorted(varied) == ["Na1", "Na2", "Nb1", "Nc1", "Ni1", "Ni2", "Nt"]
+    assert [device for _, device, _ in assigned] == ["Na1", "Na2", "Nt", "Nc1", "Ni1", "Ni2", "Nb1"]
+    assert {block for block, _, _ in assigned} == {"sspd", "core", "refbuf", "bias"}
+
+
+def test_other_lines_are_left_as_they_were():
+    original = (CASES / "mismatch_cells.sp").read_text()
+    text, _ = mismatch.vary(original, BLOCKS, 1, SIGMA)
+    kept = [line for line in text.splitlines() if "delvtrand" not in line]
+    for device in ("Nr1", "Nr2", "Ntop", "Rl", "Cc", "Xcore", "Xs"):
+        line = next(line for line in original.splitlines() if line.startswith(device))
+        assert line in kept
+    assert len(text.splitlines()) == len(original.splitlines())
+
+
+def test_the_offset_goes_ahead_of_a_comment_and_after_a_continuation():
+    text, _ = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 1, SIGMA)
+    lines = text.splitlines()
+    first = next(line for line in lines if line.startswith("Na1"))
+    assert re.match(r"Na1 out vp tail vss nmos_lvt nfin=4 delvtrand=\S+\s+\$ pair side$", first)
+    tail = next(line for line in lines if line.startswith("Nt "))
+    assert re.match(r"Nt tail vss vss vss nmos_lvt nfin=2 delvtrand=\S+ ; tail$", tail)
+    second = lines[lines.index(next(line for line in lines if line.startswith("Na2"))) + 1]
+    assert re.match(r"\+ nfin=4 delvtrand=\S+$", second)
+
+
+def test_offsets_are_the_seeds_draws_in_volts():
+    _, assigned = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 7, SIGMA)
+    drawn = np.random.default_rng(7).normal(0.0, SIGMA, len(assigned))
+    assert [value for _, _, value in assigned] == pytest.approx(drawn, rel=1e-6)
+    again = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 7, SIGMA)[1]
+    other = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 8, SIGMA)[1]
+    assert again == assigned
+    assert [value for *_, value in other] != [value for *_, value in assigned]
+
+
+def test_offsets_have_the_asked_sigma(tmp_path):
+    print("vary: 3000 devices, sigma within 4% of 15 mV")
+    devices = "\n".join(f"N{index} d g 0 0 nmos_lvt nfin=1" for index in range(3000))
+    _, assigned = mismatch.vary(f".subckt sspd d g\n{devices}\n.ends sspd\n", ["sspd"], 3, SIGMA)
+    values = np.array([value for *_, value in assigned])
+    assert np.std(values) == pytest.approx(SIGMA, rel=0.04)
+    assert abs(np.mean(values)) < 1e-3
+
+
+def test_a_netlist_without_a_named_block_raises():
+    with pytest.raises(MeasurementError, match="no subcircuit sspd"):
+        mismatch.vary((CASES / "mismatch_no_sspd.sp").read_text(), BLOCKS, 1, SIGMA)
+
+
+def test_a_subcircuit_left_open_raises():
+    with pytest.raises(MeasurementError, match="opens inside sspd"):
+        mismatch.vary((CASES / "mismatch_unclosed.sp").read_text(), BLOCKS, 1, SIGMA)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "no subcircuit"),
+    (".subckt sspd a\nR1 a 0 1k\n.ends sspd\n", "no device line"),
+    (".subckt sspd a\nN1 a a 0 0 nmos_lvt delvtrand=0.01\n.ends sspd\n", "already has a delvtrand"),
+    (".ends sspd\n", "no subcircuit open"),
+])
+def test_a_garbled_netlist_raises(text, match):
+    with pytest.raises(MeasurementError, match=match):
+        mismatch.vary(text, ["sspd"], 1, SIGMA)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -SIGMA, float("nan")])
+def test_a_sigma_that_is_not_positive_raises(sigma):
+    with pytest.raises(MeasurementError, match="sigma"):
+        mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 1, sigma)
+
+
+def test_no_named_block_raises():
+    with pytest.raises(MeasurementError, match="no block"):
+        mismatch.vary((CASES / "mismatch_cells.sp").read_text(), [], 1, SIGMA)
+
+
+# Includes
+
+def test_includes_take_signoffs_netlist_unless_told(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert spice.includes() == '.include "/run/header.spice"\n.include "/run/cells.spice"\n'
+    assert spice.includes(Path("/run/seed3.spice")) == '.include "/run/header.spice"\n.include "/run/seed3.spice"\n'
+
+
+def test_includes_outside_signoff_raise(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(KeyError):
+        spice.includes("/run/seed3.spice")
+
+
+# One reference cycle
+
+def cycle(edge=1.04e-9, crossing=3 * PS, pulse=1e-6, falling_clock=False):
+    time = np.arange(0, 3.4e-9, 0.1 * PS)
+    rising = np.clip((time - (edge - 10 * PS)) / (20 * PS), 0, 1) * 0.7
+    clock = 0.7 - rising if falling_clock else rising
+    ring = 0.1 * np.sin(2 * np.pi * 4e9 * (time - edge - crossing))
+    current = np.where((time > edge + 0.14e-9) & (time < edge + 2.04e-9), pulse, 0.0)
+    return time, clock, ring, current
+
+
+def test_a_cycle_gives_its_edge_offset_and_charge():
+    print("cycle_point: edge at 1.04 ns, crossing 3 ps after it, 1 uA for 1.9 ns")
+    edge, offset, charge = mismatch.cycle_point(*cycle(), 0.35, 1e-9, (-0.25e-9, 2.2e-9), 125 * PS)
+    assert edge == pytest.approx(1.04e-9, abs=0.01 * PS)
+    assert offset == pytest.approx(3 * PS, abs=0.01 * PS)
+    assert charge == pytest.approx(1.9 * FC, rel=1e-3)
+
+
+def test_a_crossing_before_the_edge_gives_a_negative_offset():
+    _, offset, charge = mismatch.cycle_point(*cycle(crossing=-6 * PS, pulse=-0.5e-6), 0.35, 1e-9,
+                                             (-0.25e-9, 2.2e-9), 125 * PS)
+    assert offset == pytest.approx(-6 * PS, abs=0.01 * PS)
+    assert charge == pytest.approx(-0.95 * FC, rel=1e-3)
+
+
+def test_a_falling_clock_has_no_sampling_edge():
+    with pytest.raises(MeasurementError, match="no sampling edge"):
+        mismatch.cycle_point(*cycle(falling_clock=True), 0.35, 1e-9, (-0.25e-9, 2.2e-9), 125 * PS)
+
+
+def test_a_crossing_beyond_half_a_ring_period_raises():
+    with pytest.raises(MeasurementError, match="nearest ring crossing"):
+        mismatch.cycle_point(*cycle(crossing=100 * PS), 0.35, 1e-9, (-0.25e-9, 2.2e-9), 50 * PS)
+
+
+def test_a_window_past_the_record_raises():
+    with pytest.raises(MeasurementError, match="outside the record"):
+        mismatch.cycle_point(*cycle(), 0.35, 1e-9, (-0.25e-9, 3.5e-9), 125 * PS)
+
+
+def test_a_cycle_with_nan_raises():
+    time, clock, ring, current = cycle()
+    current[100] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        mismatch.cycle_point(time, clock, ring, current, 0.35, 1e-9, (-0.25e-9, 2.2e-9), 125 * PS)
+
+
+# Zero of the charge
+
+def line(offsets, zero=-6 * PS, slope=0.066 * FC / PS):
+    return [slope * (offset - zero) for offset in offsets]
+
+
+@pytest.mark.parametrize("offsets", [[0.0, -16 * PS], [-16 * PS, 0.0], [-16 * PS, 4 * PS, -5 * PS]])
+def test_the_zero_between_runs_is_interpolated_in_any_order(offsets):
+    zero, bracketed = mismatch.zero_phase(offsets, line(offsets))
+    assert zero == pytest.approx(-6 * PS, abs=1e-4 * PS)
+    assert bracketed
+
+
+def test_a_falling_charge_gives_the_same_zero():
+    offsets = [0.0, -16 * PS]
+    zero, _ = mismatch.zero_phase(offsets, line(offsets, slope=-0.066 * FC / PS))
+    assert zero == pytest.approx(-6 * PS, abs=1e-4 * PS)
+
+
+def test_a_zero_outside_the_runs_is_extrapolated_from_the_two_nearest():
+    offsets = [10 * PS, 0.0, -3 * PS]
+    charges = line(offsets)
+    charges[0] += 0.5 * FC
+    zero, bracketed = mismatch.zero_phase(offsets, charges)
+    assert zero == pytest.approx(-6 * PS, abs=1e-4 * PS)
+    assert not bracketed
+
+
+def test_the_bracketing_pair_is_taken_before_the_least_charges():
+    offsets = [-20 * PS, -5.5 * PS, -6.5 * PS]
+    charges = [-0.5 * FC, 0.1 * FC, -0.1 * FC]
+    zero, bracketed = mismatch.zero_phase(offsets, charges)
+    assert zero == pytest.approx(-6 * PS, abs=1e-4 * PS)
+    assert bracketed
+
+
+@pytest.mark.parametrize("offsets, charges, match", [
+    ([0.0], [0.1 * FC], "two or more"),
+    ([], [], "two or more"),
+    ([0.0, -16 * PS], [0.1 * FC], "two or more"),
+    ([0.0, float("nan")], [0.1 * FC, -0.1 * FC], "nan"),
+    ([0.0, 0.0], [0.1 * FC, -0.1 * FC], "same offset"),
+    ([0.0, -5 * PS, -10 * PS], [0.1 * FC, -0.1 * FC, 0.1 * FC], "more than once"),
+    ([0.0, -16 * PS], [0.1 * FC, 0.1 * FC], "level"),
+])
+def test_garbled_runs_raise(offsets, charges, match):
+    with pytest.raises(MeasurementError, match=match):
+        mismatch.zero_phase(offsets, charges)
+
+
+def test_one_run_is_followed_on_the_nominal_slope():
+    target = mismatch.next_offset([-6 * PS], [0.33 * FC], 0.066 * FC / PS, 0.5 * PS)
+    assert target == pytest.approx(-11 * PS, abs=1e-4 * PS)
+
+
+def test_more_runs_are_followed_on_their_own_line():
+    offsets = [-6 * PS, -11 * PS]
+    target = mismatch.next_offset(offsets, line(offsets, zero=-14 * PS, slope=0.05 * FC / PS), float("nan"), 0.5 * PS)
+    assert target == pytest.approx(-14 * PS, abs=1e-4 * PS)
+
+
+def test_a_target_on_a_run_is_moved_past_it():
+    target = mismatch.next_offset([-6 * PS, 0.0], [0.0, 0.4 * FC], float("nan"), 0.5 * PS)
+    assert target == pytest.approx(-5.5 * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("slope", [0.0, float("nan")])
+def test_one_run_without_a_slope_raises(slope):
+    with pytest.raises(MeasurementError, match="slope"):
+        mismatch.next_offset([-6 * PS], [0.3 * FC], slope, 0.5 * PS)
+
+
+def test_no_run_raises():
+    with pytest.raises(MeasurementError, match="one or more"):
+        mismatch.next_offset([], [], 0.066 * FC / PS, 0.5 * PS)
+
+
+# Statistic over the seeds
+
+@pytest.mark.parametrize("phases", [[-1 * PS, -3 * PS, -5 * PS], [-5 * PS, -1 * PS, -3 * PS]])
+def test_the_statistic_is_the_mean_magnitude_plus_three_sample_sigmas(phases):
+    print("statistic: -1, -3 and -5 ps give mean -3, sigma 2 and 9 ps")
+    mean, sigma, static = mismatch.statistic(phases)
+    assert mean == pytest.approx(-3 * PS)
+    assert sigma == pytest.approx(2 * PS)
+    assert static == pytest.approx(9 * PS)
+
+
+def test_a_positive_mean_adds_the_same_way():
+    assert mismatch.statistic([1 * PS, 3 * PS, 5 * PS])[2] == pytest.approx(9 * PS)
+
+
+@pytest.mark.parametrize("phases", [[], [1 * PS], [1 * PS, float("nan")], [[1 * PS, 2 * PS]]])
+def test_a_garbled_list_of_phases_raises(phases):
+    with pytest.raises(MeasurementError):
+        mismatch.statistic(phases)
+
+
+@pytest.mark.parametrize("seeds, phases", [([1, 2, 3], [2 * PS, -7 * PS, 5 * PS]),
+                                           ([3, 2, 1], [5 * PS, -7 * PS, 2 * PS])])
+def test_the_worst_seed_is_the_largest_magnitude_in_any_order(seeds, phases):
+    assert mismatch.worst(seeds, phases) == (2, pytest.approx(-7 * PS))
+
+
+@pytest.mark.parametrize("seeds, phases", [([4, 9], [6 * PS, -2 * PS]), ([9, 4], [-2 * PS, 6 * PS])])
+def test_a_positive_worst_is_found_in_any_order(seeds, phases):
+    assert mismatch.worst(seeds, phases) == (4, pytest.approx(6 * PS))
+
+
+@pytest.mark.parametrize("seeds, phases", [([], []), ([1, 2], [1 * PS]), ([1, 2], [1 * PS, float("nan")])])
+def test_a_garbled_worst_raises(seeds, phases):
+    with pytest.raises(MeasurementError):
+        mismatch.worst(seeds, phases)

@@ -4,9 +4,9 @@ The ring is three fully differential CML stages in a loop, each stage inverting.
 
 The fine tuning steers a constant total current between the signal pair and the cross-coupled pair of each stage. The cross-coupled pair works in weak inversion, so its negative conductance grows with its current and raises the effective load resistance, which lowers the frequency. The sum of the two tail currents, and with it the swing I·R, stays nearly constant over the window. Higher vctrl moves current from the cross-coupled pair to the signal pair and raises the frequency.
 
-The two tail gate voltages (vbs for the signal pairs, vbx for the cross-coupled pairs) are made once, in a steering circuit shared by the three stages. An NMOS pair compares vctrl with 0.6·vdd and a PMOS pair compares it with 0.4·vdd, both taps from one ideal divider. The PMOS pair has 60 kΩ in its vctrl leg and the NMOS pair 100 kΩ, so the tuning reaches further below mid vctrl than above it. The share that falls with vctrl flows into the diode Ndx (vbx), and the share that rises flows, with a fixed 30 µA, into the diode Nds (vbs). Because the two pairs work in different parts of the window, their sum is close to linear from 0.2 to 0.5 V.
+The two tail gate voltages (vbs for the signal pairs, vbx for the cross-coupled pairs) are made once, in a steering circuit shared by the three stages. An NMOS pair compares vctrl with 0.6·vdd and a PMOS pair compares it with 0.4·vdd, both taps from one ideal divider. The PMOS pair has 15 kΩ in its vctrl leg and the NMOS pair 25 kΩ, so the tuning reaches further below mid vctrl than above it. The share that falls with vctrl flows into the diode Ndx (vbx), and the share that rises flows, with a fixed 120 µA, into the diode Nds (vbs). Because the two pairs work in different parts of the window, their sum is close to linear from 0.2 to 0.5 V.
 
-The bias current rises almost in proportion to absolute temperature, and a ring whose tails simply copied it ran 4 to 5% faster at 125 °C than at 25 °C. Each tail therefore mixes threshold flavours against its diode. The signal tail is 60 lvt fins and 19 slvt fins against the 10-fin lvt diode Nds, so its current rises less than the bias when hot. The cross-coupled tail is 37 slvt fins and 30 lvt fins against the 4-fin slvt diode Ndx, so its current rises faster. The frequency at a fixed band and vctrl then stays within about 2% from -40 to 125 °C.
+The bias current rises almost in proportion to absolute temperature, and a ring whose tails simply copied it ran 4 to 5% faster at 125 °C than at 25 °C. Each tail therefore mixes threshold flavours against its diode. The signal tail is 60 lvt fins and 19 slvt fins against the 40-fin lvt diode Nds, so its current rises less than the bias when hot. The cross-coupled tail is 37 slvt fins and 30 lvt fins against the 16-fin slvt diode Ndx, so its current rises faster. The frequency at a fixed band and vctrl then stays within about 2% from -40 to 125 °C.
 
 ## Changes from the published ring
 
@@ -18,7 +18,7 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 | Fine tuning by steering the tail current between the signal pair and a cross-coupled pair | Steering changes the effective load resistance at a nearly constant swing. Only about 30 µA of the 0.35 mA stage current is steered, which gives the 14% fine span without latching the stage. |
 | One tail transistor under each pair, tail voltages generated once | At 0.7 V there is no room for a steering pair stacked under each stage. At ss (0.665 V, 125 °C) the signal tail keeps at least 208 mV and the signal pair at least 130 mV of drain-source voltage (ring_tb). |
 | Two degenerated steering pairs against 0.6·vdd and 0.4·vdd | A single pair against vdd/2 either lost its tail headroom at one end of the window or steered as tanh, with Kvco at mid vctrl over twice its average. |
-| Unequal degeneration, 60 kΩ on the PMOS pair and 100 kΩ on the NMOS pair | A band held at its own corner runs faster, not slower, at the other temperatures and supplies, so the tuning reaches 7.5% below mid vctrl and 6.4% above it at ss, with Kvco at mid vctrl unchanged. |
+| Unequal degeneration, 15 kΩ on the PMOS pair and 25 kΩ on the NMOS pair | A band held at its own corner runs faster, not slower, at the other temperatures and supplies, so the tuning reaches 7.5% below mid vctrl and 6.4% above it at ss, with Kvco at mid vctrl unchanged. |
 | Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt at l=42n, which puts them in weak inversion for a small-signal gain near 3. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts, with an nmos_slvt diode for vbx so that it stays low enough for the PMOS steering pair, and with mixed flavours in the tails for a flat frequency over temperature. Every device in the signal path and the mirrors uses l=42n against flicker noise, because the node capacitance is set by the ideal capacitors and not by the devices. |
 | 32 bands of binary-weighted switched capacitors | The passive spread alone moves 1/(RC) by 0.69 to 1.56 over the corners, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six nodes through an nmos_lvt switch of 3 fins a unit. |
 | 500 kΩ from each switch node to vdd | A floating switch node drifted as the off switch rectified the swing, and the period moved by 0.2% over 14 ns. |
@@ -30,7 +30,7 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 | vdd, vss | supply | 0.7 V supply and ground |
 | vctrl | input | control voltage, window 0.2 to 0.5 V, mid value vdd/2, gates only |
 | band4 to band0 | input | band code, CMOS levels, band 0 fastest and band 31 slowest |
-| ib | input | 20 µA from the bias block, sunk in the 8-fin diode Nib |
+| ib | input | 80 µA from the bias block, sunk in the 32-fin diode Nib |
 | p1, n1 | output | phase 1, to the sampling detector and the output buffer |
 | p2, n2 | output | phase 2, to the divider |
 | p3, n3 | output | phase 3, unloaded |
@@ -39,13 +39,13 @@ The ring follows Razavi, "A Study of Phase Noise in CMOS Oscillators", section V
 
 | Quantity | Value |
 |---|---|
-| Bias current drawn from ib | 20 µA |
+| Bias current drawn from ib | 80 µA |
 | Loads the ring is designed for | phase 1: 3 fF (sampler) plus 6 fF (output buffer) a side; phase 2: 3 fF (divider) a side |
 | Output common mode | 0.505 V at tt, 0.451 V at ss, 0.559 V at ff (ring_tb, band 11) |
 | Single-ended swing | 205 mV at tt, 205 mV at ss, 189 mV at ff (ring_tb, band 11) |
-| Supply current | 1.14 mA at tt, ring and steering circuit |
+| Supply current | 1.27 mA at tt, ring and steering circuit (ring_tb after the steering path moved to four times its current) |
 | Band pin load | about 0.05 fF a fin of switch gate, 18·2^k fins on bit k (14 fF on band4) |
-| vctrl load | gates of 4 NMOS and 8 PMOS fins, under 1 fF |
+| vctrl load | gates of 16 NMOS and 32 PMOS fins, under 3 fF |
 
 The ring is symmetric, so a noiseless transient never starts from the DC operating point. Every bench sets `.ic` on phase 1, with v(p1) 0.1 V and v(n1) 0.25 V below vdd.
 

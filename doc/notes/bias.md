@@ -25,9 +25,9 @@ From the schematic, with `signoff sim signoff/crissa.toml bias_tb --corner CORNE
 | ib_pd_na, output with pd high | 1.21 | 54.7 | 0.02 |
 | startup_ns, 90% of final current from the start of a 100 ns supply ramp | 91.3 | 94.3 | 87.5 |
 
-The supply, crossing and passive figures below were taken with the first cut's sizes (10 µA a branch, 20 µA on every output) and were not repeated after the core was scaled for noise.
+At the crossings the 20 µA outputs give 13.0 µA (ss, -40 °C, 0.665 V), 31.2 µA (ff, 125 °C, 0.665 V), 29.0 µA (ss with the passives at 0.8) and 11.3 µA (ff with the passives at 1.2), and the start-up takes 83.8 to 95.2 ns. Blocks at the crossings has every figure and the runs that made them.
 
-In raw ngspice runs the output moves by ±4.2% over a ±5% supply at tt. At the crossings it gives 23.5 µA (ss, -40 °C, passives 0.8) and 18.8 µA (ff, 125 °C, 0.665 V, passives 1.2).
+The supply and passive figures below were taken with the first cut's sizes (10 µA a branch, 20 µA on every output) and were not repeated after the core was scaled for noise. In raw ngspice runs the output moved by ±4.2% over a ±5% supply at tt.
 
 ## Output current does not follow 1/R over the corners
 
@@ -48,3 +48,9 @@ The model bench's jitter estimate (see the model's notes) found that the shot no
 An RC low-pass on the ring's copy of the bias was tried first and dropped. With a pole low enough to help (318 kHz) the ring's tail current needed 2.8 µs after the supply ramp to come within 1%, while the cold start allows the bias 0.1 µs.
 
 Before the change the block drew 107.0, 104.9 and 114.3 µA with four outputs, the output leaked 0.30, 13.8 and 0.005 nA with pd high, and the start-up took 89.1, 92.6 and 86.1 ns at tt, ss and ff. The leakage rose with the wider core devices.
+
+## Start-up stalled in the testbench at ss and -40 °C
+
+At ss, -40 °C and 0.665 V the transient of bias_tb stopped with a time step too small at 55.9 ns, on the node of the supply ramp. The ramp had reached 0.37 V there, and the core was just leaving its zero-current state. The same netlist ran through with 10 ps steps and with gear integration. In the 10 ps run su fell from 0.34 V to 2 mV within 0.5 ns, most of it in 0.15 ns, na rose from 0.21 V to 0.31 V within 0.6 ns, and the core then followed the ramp. The circuit therefore starts, and the stall came from the bench's 0.2 ns steps, which trapezoidal integration could not cut short enough across this edge. A 1 Ω resistance in series with the ramp source did not help.
+
+Over a sweep of tt, ss and ff at -40, 0, 25, 85 and 125 °C and 0.665, 0.7 and 0.735 V (raw ngspice with the bench deck), the old bench stalled at 2 of the 45 points with the passives at 1.2 (ss at -40 °C with 0.665 and 0.735 V) and at 2 with the passives at 0.8 (ss at -40 °C with 0.735 V, ff at -40 °C with 0.665 V). With the step held to 50 ps every point of both sweeps ran, and so did every point of the first sweep with 100 ps. The bench now holds the step to 50 ps. Its figures at tt, ss and ff did not change in the printed digits, and at the cold crossing the output reaches 90% of its final current 90.6 ns after the ramp starts.

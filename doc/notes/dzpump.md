@@ -1,6 +1,6 @@
 # Dead-zone pump
 
-The dead-zone pump turns the PFD's up and dn pulses into a current on vctrl, but only for the part of a pulse that is longer than the dead zone. Two NOR gates first keep the difference of the inputs (up_only is up and not dn, dn_only the reverse), so the common reset pulse of the PFD never counts. Each difference then goes to a pass stage (dzpump_pass). There the pulse runs through two inverters into a 36 kΩ resistor that charges the gates of 24 NMOS and 24 PMOS fins, and a NAND3 of the direct pulse, the delayed pulse and en gives the switch drive. The output is low only for the pulse width less the RC delay, which is the dead zone.
+The dead-zone pump turns the PFD's up and dn pulses into a current on vctrl, but only for the part of a pulse that is longer than the dead zone. Two NOR gates first keep the difference of the inputs (up_only is up and not dn, dn_only the reverse), so the common reset pulse of the PFD never counts. Each difference then goes to a pass stage (dzpump_pass). There the pulse runs through two inverters into a 28 kΩ resistor that charges the gates of 24 NMOS and 24 PMOS fins, and a NAND3 of the direct pulse, the delayed pulse and en gives the switch drive. The output is low only for the pulse width less the RC delay, which is the dead zone.
 
 The delay comes from an ideal resistor into transistor gate capacitance on purpose. A chain of inverters spreads by 2:1 from ff to ss, and an ideal RC spreads by 2.25:1 because rscale and cscale move together. The resistor alone spreads by 1.5:1 and the gate capacitance hardly moves, which keeps the dead zone within 70 to 150 ps at every corner and crossing.
 
@@ -81,3 +81,9 @@ The DC operating point fails at ff with the long delay paths and the mirrors. Ev
 ## active was high while idle
 
 The first draft buffered the NAND of the two active-low pass signals through one more inverter, so active was high whenever the pump was idle. active is now the NAND itself, followed by two inverters for drive.
+
+## The dead zone sat at the top of its window at ss
+
+The model bench measured the dead zone at offsets 50 ps apart around the window (100, 125, 150 and 200 ps), and kept its figure between the last quiet offset and the first pumping one. At ss with the 36 kΩ delay the +150 ps cycle moved only 0.018 fC, under the 0.1 fC floor, so the figure was clipped to exactly 150 ps. The row was met only by the clip, and the true dead zone was within a picosecond or two of the limit.
+
+The bench now sweeps 50 to 200 ps in 20 ps steps on both sides, so the figure is bracketed within 20 ps and can't meet a limit only by being clipped to a quiet offset. With the resistor at 30 kΩ the dead zone came to about 110 ps at tt, 137 ps at ss and 91 ps at ff (runs `signoff sim signoff/crissa.toml model --corner CORNER --out build/work/lead/model-dz-CORNER` on the uncommitted work tree of 2026-12-22, from the line through the first two pumping offsets). The resistor is now 28 kΩ, which moves both ends by about the same few picoseconds towards the middle of 70 to 150 ps. The sign-off run with `--release` on the uncommitted work tree of 2026-12-22 (the same circuits as the next commit) gave 110.0 ps at tt, 131.8 ps (up) and 136.0 ps (dn) at ss, and 90.0 ps at ff. A figure that equals an offset of the sweep, as at tt and ff, is the quiet end of its bracket, because the line through the first two pumping offsets fell below it. The dead zone then lies between that offset and the next one, 110 to 130 ps at tt and 90 to 110 ps at ff, so every bracket lies inside 70 to 150 ps.

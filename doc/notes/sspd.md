@@ -2,7 +2,7 @@
 
 Ring phase 1 drives an NMOS pair of 15 instances of 4 fins a side with 1.2 kΩ loads and a 0.4 mA tail (bias current times 20), which gives a gain of about 3.3 at 4 GHz at tt. PMOS switches with their gates on ref_clk put the buffer outputs `bufp` and `bufn` on 1 fF hold capacitors (`hp`, `hn`). They track while ref_clk is low and hold from its rising edge, so the sampling edge is the ref_clk pin itself. A dummy pair of switches and capacitors, clocked from the inverted clock, tracks while the real pair holds and keeps the buffer's load constant.
 
-The transconductor is an NMOS pair on the hold capacitors with resistor tails (60 kΩ) and a 200 kΩ degeneration resistor. Its drain currents are mirrored at one eighth to a PMOS source and an NMOS sink on vctrl. A positive held v(hp)-v(hn) draws charge from vctrl. The output gates are switched, not the currents, so the pump is connected only while `fire` is high. `fire` is ref_clk and a copy of it delayed by an RC (10 kΩ, 8 fF) and en, so the pulse starts about 140 ps after the sampling edge and ends with the high half of the reference. With en low both output devices are held off and vctrl sees only leakage.
+The transconductor is an lvt NMOS pair on the hold capacitors, four 1-fin instances a side, with resistor tails (42 kΩ) and a 140 kΩ degeneration resistor. Each side's load is 32 diode-connected 2-fin PMOS instances on a shared 12 kΩ source resistor. Six 1-fin copies of each side, on source resistors of 64/6 times the loads' (128 kΩ), carry 6/64 of the side currents, so the copies run at the loads' current density with the same 50 mV drop. Side 2's copies source into vctrl. Side 1's copies feed six NMOS diodes on 380 kΩ, and six NMOS copies on 380 kΩ sink from vctrl. A positive held v(hp)-v(hn) draws charge from vctrl. The copies are always on and their drain currents are steered, through pass gates to vctrl while `fire` is high and to the rails while it is low. `fire` is ref_clk and a copy of it delayed by an RC (10 kΩ, 8 fF) and en, so the pulse starts about 140 ps after the sampling edge and ends with the high half of the reference. With en low both currents go to the rails and vctrl sees only leakage.
 
 Two degenerated preamps with unequal loads (20 kΩ against 30 kΩ) set the window thresholds of phase_ok. Each feeds a StrongARM latch clocked by the delayed clock, and NAND latches hold both decisions until the next cycle. phase_ok is therefore valid for the whole cycle and changes shortly after the guard delay.
 
@@ -12,7 +12,7 @@ Two degenerated preamps with unequal loads (20 kΩ against 30 kΩ) set the windo
 |---|---|
 | vp, vn | 4.0 fF a side at 4 GHz (tt, from the current through the 600 Ω source in a sine run with 2 fF hold capacitors), up from 1.8 fF before the buffer was widened |
 | ref_clk | 2 switch gates of 8 fins and one 2-fin inverter |
-| ib | 20 µA sunk in a 2-fin diode |
+| ib | 20 µA sunk in two 1-fin diodes |
 | vctrl | pump current within ±1 µA at ±0.3 V held |
 | phase_ok | CMOS, 2-fin inverter |
 
@@ -22,11 +22,11 @@ Two degenerated preamps with unequal loads (20 kΩ against 30 kΩ) set the windo
 
 With `window=False` only the 11 coarse levels run and the window's edges are nan. A call with the window cost 1.00 CPU minute at tt with the stock ngspice build (a scratch run of `charge_curve(vctrl=0.3728)` on the final netlist).
 
-Against 1 ps steps, the 5 ps steps read the held voltage 1.2% low and the charge 0.3% low (tt). The zero of the curve moves with vctrl, because the source and sink devices have finite output resistance. At tt the pump's own zero-charge point was +31 mV held at vctrl 0.25 V, +1.8 mV at 0.372 V and -17 mV at 0.45 V, which is 16 ps/V of vctrl at 14.7 mV/ps. You should therefore pass the preset vctrl of your corner.
+Against 1 ps steps, the 5 ps steps read the held voltage 1.2% low and the charge 0.3% low (tt). The zero of the curve moves with vctrl, because the source and sink devices have finite output resistance. Before the pump change (undegenerated 1-fin copies), at tt the pump's own zero-charge point was +31 mV held at vctrl 0.25 V, +1.8 mV at 0.372 V and -17 mV at 0.45 V, which is 16 ps/V of vctrl at 14.7 mV/ps. You should therefore pass the preset vctrl of your corner.
 
 ## Results
 
-The figures come from the schematic by `signoff sim signoff/crissa.toml sspd_tb` with the stock ngspice build (`FARM_NGSPICE=0`), runs `build/work/sspd/final-sspd-CORNER`. The plain corners were run with `--at` set to the corner's own temperature, supply and passives. The timing figures use the 4 GHz sine through 600 Ω with the ring crossing aligned to the sampling edge. zero_charge_ps is the position of ring phase 1's rising zero crossing, relative to the ref_clk edge at mid-supply, at which the pump delivers no net charge.
+The tables of this section were made before the pump change described under Offset under mismatch, and the present pump's figures are given there. The figures come from the schematic by `signoff sim signoff/crissa.toml sspd_tb` with the stock ngspice build (`FARM_NGSPICE=0`), runs `build/work/sspd/final-sspd-CORNER`. The plain corners were run with `--at` set to the corner's own temperature, supply and passives. The timing figures use the 4 GHz sine through 600 Ω with the ring crossing aligned to the sampling edge. zero_charge_ps is the position of ring phase 1's rising zero crossing, relative to the ref_clk edge at mid-supply, at which the pump delivers no net charge.
 
 | Figure | tt | ss | ff | ss, -40 °C, passives 0.8 | ss, passives 0.8 | ff, 125 °C, 0.665 V |
 |---|---|---|---|---|---|---|
@@ -93,12 +93,12 @@ The ripple is an upper bound of the ripple in steady lock. Over the 8 cycles the
 
 The following were not met or not run:
 
-- Linearity is 15% at tt and 21% at ff against the 10% target at ±0.3 V held. The model uses the measured curve.
-- The detector's systematic timing is -4.3 to -8.5 ps over the corners and crossings, above the 3 ps budget. Its parts are listed above.
-- Kpd·Kvco at ff with the passives at 1.2 is about 0.35 of typical, below the 0.6 to 1.6 window, because the pump's Gm falls with its degeneration resistors. The model bench should judge the bandwidth there.
-- Kpd at ss is 0.68 of typical. With Kvco 2.12 GHz/V against 1.89 at tt, the product is 0.76 of typical, inside 0.6 to 1.6.
+- Linearity is 18.8% at tt and up to 22.6% at ss with -40 °C and the passives at 0.8, against the 10% target at ±0.3 V held. The model uses the measured curve.
+- The detector's systematic timing is -6.2 to -9.6 ps over the corners and crossings on the kept circuit, above the 3 ps budget. Its parts are listed under Offset under mismatch.
+- Before the pump change, Kpd·Kvco at ff with the passives at 1.2 was about 0.35 of typical, below the 0.6 to 1.6 window. This crossing was not rerun on the kept circuit.
+- Kpd at ss is 0.63 of typical on the kept circuit. With Kvco 2.12 GHz/V against 1.89 at tt, the product is 0.71 of typical, inside 0.6 to 1.6.
 - The wider buffer raised the input load on ring phase 1 from 1.8 fF to 4.0 fF a side, so the preset vctrl at tt moved to 0.372 V. The oscillator and loop benches must be rerun on this netlist.
-- Mismatch was not simulated.
+- Mismatch was estimated by linear sensitivity at tt only (under Offset under mismatch), at about 16.7 ps against the 15 ps limit. The 30-seed bench was not run here.
 - The spur was not run at the crossings or with the doubled wire load.
 
 ## Failures met
@@ -142,17 +142,94 @@ An RC source degeneration (split tails, 300 Ω to 1 kΩ with 20 fF to 50 fF) was
 ### Guard delay had the wrong polarity
 The first guard chain had three inversions, so `late` was the inverse of the clock and the pump fired only for a few picoseconds at each edge. The chain is now the clock inverter, the RC and one inverter.
 
-## Offset under mismatch, estimated by hand
+## Offset under mismatch
 
-This estimate was made by hand from the figures above at tt and has not been simulated. A 15 mV threshold offset moves a single-fin device's current by about 40% in weak inversion (a 1-fin nmos_lvt at 0.25 V gate: 0.96 µA, 1.41 µA and 0.63 µA at 0, +15 and -15 mV of delvtrand).
+The locked row judges |mean| + 3σ of the absolute zero-charge phase over 30 seeds, with a 15 mV σ threshold offset (`delvtrand`) on every device instance of the reference buffer, the detector and the bias. Before the 30-seed bench, the offset was estimated linearly on the schematic at tt. Each device instance of refbuf, sspd and bias got `delvtrand=15mV` alone, and one sine run (4 GHz, 0.0875 V a side through 600 Ω, 8.1 ns at 1 ps steps, vctrl 0.372 V) put the ring's crossing at the nominal zero-charge phase. The shift of the zero is the change of that cycle's charge over dQ/dt, which two nominal runs at 0 and -16 ps give, as in `crissa.pump.zero_charge_phase`. Instances with identical connections (for example the 15 buffer instances a side) have equal shifts, so one of each group was run and the group counts √N times it. σ is the root-sum-square over all instances. The window comparators, their latches and the phase_ok gates were left out, because they drive only phase_ok. The script was a scratch tool in the run folder and is not part of the project. A full run (68 groups, 117 instances) cost 22 CPU minutes with the fast ngspice build.
 
-| Device | Current | Held-voltage sigma | Timing sigma at 14.7 mV/ps |
+The sensitivity is linear and one-sided (+15 mV only), so it says nothing about the curvature that a 30-seed run would add to the mean. It is an estimate, not the row's figure.
+
+### Before the change
+
+Run on the netlist of commit 8f8314e. The nominal zero-charge phase was -6.36 ps and σ 12.7 ps, so |mean| + 3σ was about 44.5 ps. The hand estimate (about 11 ps σ, about 40 ps in all) had the right order and the right leaders.
+
+| Device | Instances | Shift each (ps) | Group (ps) |
 |---|---|---|---|
-| Nso1, source copy of one fin | about 0.6 µA | about 100 mV | about 7 ps |
-| Nsm1, sink copy of one fin | about 0.6 µA | about 100 mV | about 7 ps |
-| Nsd1 and Nsk1, sink mirror with 100 kΩ | about 0.6 µA | about 35 mV each | about 2.5 ps each |
-| Ncl1 and Ncl2, eight diodes a side | about 5 µA a side | about 35 mV a side | about 2.4 ps a side |
-| transconductor pair, four fins a side | about 5 µA a side | about 11 mV | about 0.7 ps |
-| buffer pair, 15 instances of 4 fins a side | 0.2 mA a side | 5.5 mV at the ring | about 1.3 ps |
+| Nso1, source copy, 1 fin | 1 | -8.27 | 8.27 |
+| Nsm1, sink-path copy, 1 fin | 1 | +7.70 | 7.70 |
+| Nsk1, sink output on 100 kΩ | 1 | +2.85 | 2.85 |
+| Ncl2, side 2 diodes | 8 | +0.96 | 2.71 |
+| Ncl1, side 1 diodes | 8 | -0.91 | 2.57 |
+| Nsd1, sink diode on 100 kΩ | 1 | -2.43 | 2.43 |
+| refbuf Nin_n, input inverter | 1 | -1.53 | 1.53 |
+| Nbin, buffer pair, vp side | 15 | +0.28 | 1.06 |
+| Nbip, buffer pair, vn side | 15 | -0.27 | 1.06 |
+| refbuf Nin_p | 1 | +0.59 | 0.59 |
 
-The root-sum-square is about 11 ps, so three sigma is near 33 ps, and with the systematic part of -6 to -8 ps the figure would be near 40 ps against the 15 ps limit. The output mirrors dominate because their standing current is large against the pump's Gm of 2.4 µS. They need many more instances with resistor degeneration on both sides of each mirror, before the buffer or the pair are worth changing.
+By block the σ was 12.5 ps from the pump, 1.8 ps from the reference buffer, 1.5 ps from the isolation buffer, 0.6 ps from the bias and 0.2 ps from the switches. Every clock, pulse and gate-switch device gave under 0.02 ps.
+
+### Attempts
+
+The parts that the pump change does not touch (reference buffer, isolation buffer, switches) were taken from the run above. Where the bias block was not rerun, its baseline figures were used. Kpd, slope and linearity come from scratch runs of `benches/sspd_tb.py` at tt on the changed netlist, whose zero-charge phase is at vctrl 0.35 V.
+
+| Attempt | Change | σ (ps) | Zero, tt (ps) | Kpd, tt (µA/rad) | Slope, tt (mV/ps) | Linearity, tt |
+|---|---|---|---|---|---|---|
+| 1 | 32 two-fin diodes a side on 20 kΩ, eight 1-fin copies on 160 kΩ, NMOS mirror of 8 and 8 on 250 kΩ, gates switched as before | 3.56 (bias not rerun) | -8.61 | 0.498 | 14.98 | 16.1% |
+| 2 | Copies always on with their drains steered, lvt pair on 42 kΩ tails and 140 kΩ, 12 kΩ loads, five source and seven sink copies for a standing sink of 2/64 of the core current | 5.80 | -1.99 | 0.685 | 14.94 | 22.9% |
+| 3 (kept) | As 2 with six copies on each side, and the bias diode split in two instances | 3.11 | -7.50 | 0.693 | 14.94 | 18.8% |
+
+In attempt 1, Kpd fell by 28% and the copies matched worse than their 95 mV drop promised. With gates switched, each copy's source node and the sink diode's node (300 kΩ) had to settle inside the 1.9 ns pulse, and the loads' node had grown from 8 to 64 fins behind 27 kΩ. Steering the drains instead keeps every degenerated node at its operating point.
+
+Attempt 2 went through these scratch variants on the way:
+
+| Variant | tt zero, Kpd | ss zero, Kpd | ff zero, Kpd | Why it was left |
+|---|---|---|---|---|
+| steered, slvt pair, 20 kΩ loads, 8 and 8 copies | -6.85 ps, 0.500 | | | Kpd low, no skew |
+| slvt pair, 20 kΩ loads, 10 and 13 copies | +0.14 ps, 0.724 | -1.97 ps, 0.609 | +18.8 ps, 0.176 | the pair is starved at cold ff |
+| as above with pass gates on vctrl | -0.48 ps, 0.729 | | +16.4 ps, 0.180 | same |
+| slvt pair, 12 kΩ loads | -1.42 ps, 0.927 | -2.65 ps, 0.627 | +5.59 ps, 0.413 | ff still compressed (70%) |
+| lvt pair, 16 kΩ loads, 10 and 13 copies | -2.61 ps, 1.29 | -4.08 ps, 0.832 | +2.54 ps, 0.680 | ff 0.53 of tt |
+| lvt pair, 8 kΩ loads, 5 and 7 copies | -2.13 ps, 0.696 | -3.11 ps, 0.435 | +0.54 ps, 0.775 | copies degenerated by only 34 mV |
+| lvt pair, 12 kΩ loads, 5 and 7 copies | -1.99 ps, 0.685 | -3.17 ps, 0.431 | +2.09 ps, 0.570 | bias sensitivity, below |
+
+At cold ff the held voltages sit 75 to 90 mV above the tracking level (the switches' turn-off kick), and the pair's sources rise with them. With the slvt pair and 20 kΩ loads at zero held voltage, c1 was 0.381 V and gs1 0.363 V during the pulse, so the pair left saturation near zero input. The lvt pair lowers its sources by about 0.1 V. The loads' resistor is therefore held to 12 kΩ.
+
+The standing sink in attempt 2 cut the systematic phase to about -2 ps, but it turns any change of the core's common-mode current into timing. The bias block's own devices then led the list (Np2 3.46 ps, Nn1 2.40 ps, Nn2 1.48 ps, Np1 1.33 ps, Np4 1.12 ps, and the detector's bias diode 1.06 ps), so σ rose to 5.8 ps and |zero| + 3σ to about 19 ps. Attempt 3 removes the skew.
+
+### Kept circuit
+
+Run on the uncommitted work tree of 22 December 2026 at tt, with the bias block and every pump, switch and buffer-tail device rerun, and the rest from the baseline. The nominal zero-charge phase is -7.39 ps at vctrl 0.372 V, σ is 3.11 ps, and |mean| + 3σ is about 16.7 ps, so the estimate still misses the 15 ps limit. By block the σ is 1.96 ps from the pump, 1.77 ps from the reference buffer, 1.50 ps from the isolation buffer, 0.65 ps from the bias and 0.12 ps from the switches.
+
+| Device | Instances | Shift each (ps) | Group (ps) | Run |
+|---|---|---|---|---|
+| refbuf Nin_n | 1 | -1.53 | 1.53 | before the change |
+| Nso, source copies | 6 | -0.46 | 1.14 | kept circuit |
+| Nbin, buffer pair, vp side | 15 | +0.28 | 1.06 | before the change |
+| Nbip, buffer pair, vn side | 15 | -0.27 | 1.06 | before the change |
+| Nsm, sink-path copies | 6 | +0.42 | 1.03 | kept circuit |
+| refbuf Nin_p | 1 | +0.59 | 0.59 | before the change |
+| Ngn, pair, hn side | 4 | -0.29 | 0.58 | kept circuit |
+| bias Np2 | 1 | -0.55 | 0.55 | kept circuit |
+| Ngp, pair, hp side | 4 | +0.26 | 0.53 | kept circuit |
+| Nsk, sink copies | 6 | +0.20 | 0.49 | kept circuit |
+
+The detector bench was run on the kept circuit by `signoff sim signoff/crissa.toml sspd_tb --corner C -j 1 --out build/work/offset/sspd_tb-C` for C = tt, ss and ff with the fast ngspice build (uncommitted work tree of 22 December 2026). Each call runs the crossings of the two slope rows at the corner's process, and two of them are the plain ss and ff corners. The plain tt column is the scratch run of the bench on the same netlist (vctrl 0.35 V, fast build).
+
+| Figure | tt | ss | ff | ss, passives 0.8, -40 °C | ss, passives 0.8, 125 °C | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|---|
+| slope_mv_per_ps | 14.94 | 12.13 | 15.89 | 13.34 | 10.14 | 12.07 |
+| zero_charge_ps | -7.50 | -9.58 | -7.41 | -6.20 | -7.33 | -6.34 |
+| buffer_delay_ps | 3.59 | 4.09 | 2.94 | 2.70 | 2.71 | 2.67 |
+| offset_switch_ps | -3.40 | -5.19 | -1.93 | -3.23 | -3.03 | -3.09 |
+| offset_pump_ps | -1.39 | -1.11 | -3.28 | -0.82 | -1.14 | -1.02 |
+| kpd_ua_per_rad | 0.693 | 0.438 | 0.568 | 0.763 | 0.548 | 0.671 |
+| kpd_sine_ua_per_rad | 0.671 | 0.407 | 0.588 | 0.731 | 0.482 | 0.639 |
+| pump_gm_us | 2.46 | 1.95 | 1.86 | 2.98 | 2.81 | 2.90 |
+| linearity_error_pct | 18.8 | 12.2 | 2.7 | 22.6 | 12.5 | 11.9 |
+| q_off_fc (en low) | -0.007 | 0.000 | -0.007 | -0.007 | -0.001 | 0.000 |
+| supply_ma | 0.396 | 0.362 | 0.435 | 0.426 | 0.466 | 0.561 |
+
+Against the circuit before the change, Kpd is 0.94 of its old value at ss and 1.16 at ff, the slope rows hold (10.14 and 12.07 mV/ps against 8), and the supply current is within 2%. The systematic zero-charge phase moved by -1.1 ps at ss and tt and by -1.9 ps at ff.
+
+The spur bench on the kept circuit (`signoff sim signoff/crissa.toml pdcp --corner C -j 1 --out build/work/offset/pdcp-C`, fast build) gave -57.5, -60.2 and -58.4 dBc at tt, ss and ff against the -35 dBc limit, with 0.355, 0.232 and 0.442 mV of ripple and a final error of -1.09, -2.13 and +0.90 ps. The loop bench was not run on the kept circuit.
+
+The mean now dominates. The buffer delay (-3.6 ps) and the switch's early sampling moment (-3.4 ps) are systematic, and the pump's own part is -1.4 ps. A standing pump offset can cancel them only if it does not follow the core's common-mode current, as attempt 2 shows. A sampling clock delayed to match the buffer, or a faster isolation buffer, would cut the mean without that cost.

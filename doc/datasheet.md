@@ -1,0 +1,302 @@
+# Crissa datasheet
+
+Crissa is a 4.0 GHz sub-sampling PLL for the sampling clock of a high-speed data converter. A 250 MHz reference samples the oscillator's own waveform, so the phase detector sees the oscillator's phase directly and the loop locks the 16th harmonic of the reference with no divider in its path. A helper frequency loop with a divide-by-16 chain brings the oscillator to the right harmonic at start-up and after a loss of lock. Its PFD and pump are then powered down, and only its divider keeps running for lock detection. Control logic clocked by the reference sequences start-up, searches the oscillator's band, hands the loop from the helper to the sampling detector, watches the lock and holds the registers.
+
+The design is transistor-level SPICE on the ASAP7 predictive FinFET models, for 0.7 V ±5% and -40 to 125 °C. It is a schematic and has not been laid out. Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout. Every local net instead carries an estimated wire load of 0.15 fF, and the design is signed off with that load doubled to 0.3 fF. Resistors and capacitors are ideal elements that spread by ±20% over the corners. The logic is SystemVerilog on the ASAP7 standard cells.
+
+## Block diagram
+
+```
+ ref_in --50 ohm--[refbuf]--+-- ref_clk ---------> [sspd] sampling clock and pump pulse
+  (pin)   self-biased       +-- ref_clk_pfd -----> [pfd] reference input
+          inverter          +-- ref_clk_logic ---> logic clock
+
+ ring phase 1 --> [sspd] buffer, PMOS samplers, Gm pump ----------+
+                         window comparator --> phase_ok --> logic |
+ div_clk --> [pfd] -- up, dn --> [dzpump] dead zone --------------+--> vctrl
+                                    +--> active --> logic         |
+                                        [loopfilter] R1-C1 || C2  |
+                                                                  |
+ band[4:0] from logic -----------------------------> [ring] <-----+
+                  3 CML stages, resistor loads, steered tails, capacitor bands
+                     |-- phase 1 --> [sspd], [outbuf] --> out_p, out_n (20 fF each)
+                     +-- phase 2 --> [divider] CML to CMOS, TSPC /2 x4
+                                         |-- div_clk (/16) --> [pfd]
+                                         +-- div4_clk (/4) --> logic
+
+ [bias] beta multiplier --> ring, sspd, dzpump, outbuf
+ logic --> vctrl_preset to [loopfilter], helper_en to [pfd] and [dzpump],
+           sspd_en to [sspd], pd to [bias] and [divider]
+ logic <--> rst_n, register bus, locked
+```
+
+## Blocks
+
+Each analog block is one hand-written subcircuit under `analog/`, and `analog/crissa.sp` connects them.
+
+| Block | Function | Main design values |
+|---|---|---|
+| Bias (`bias`) | Beta multiplier with start-up and power-down. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 1.95 kΩ, 40 µA a core branch, 80 µA to the ring and 20 µA to each other block |
+| Reference buffer (`refbuf`) | AC coupling into an inverter held at its trip point, hysteresis so that a held reference leaves defined levels, then three branches for the sampler, the PFD and the logic | Cc 60 fF, Ca 30 fF, Rf 20 kΩ, Rh 10 kΩ |
+| Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 1.1 kΩ loads, 24 fF a node, band unit 2.7 fF |
+| Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, dummy samplers on the other clock phase, a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and a clocked window comparator | Buffer loads 1.2 kΩ, hold capacitors 1 fF, degeneration 200 kΩ, output mirrors at one eighth, guard delay 10 kΩ with 8 fF |
+| Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl to vdd/2 for the band search | R1 10 kΩ, C1 10 pF, C2 0.25 pF, preset divider 10 kΩ and 10 kΩ |
+| Divider (`divider`) | CML-to-CMOS converter from ring phase 2, then four TSPC divide-by-two stages | div4_clk after the second stage, div_clk after the fourth |
+| PFD (`pfd`) | Tri-state detector of two resettable flip-flops with a delayed reset | Reset delayed by four inverters |
+| Dead-zone pump (`dzpump`) | Passes only the part of an up or down pulse longer than the dead zone, and raises active while it pumps | Dead zone set by 28 kΩ into 24 NMOS and 24 PMOS fins of gate |
+| Output buffer (`outbuf`) | AC-coupled pre-driver and a CML output stage from ring phase 1 | Input coupling 25 fF, pre-driver loads 1.2 kΩ, output loads 200 Ω |
+
+The loop gain is Kpd·Kvco·Z(s)/s with no 1/N, because the detector compares the oscillator's phase directly. The sampler tracks while ref_clk is low and holds from its rising edge. A positive held difference draws charge from vctrl, and higher vctrl makes the ring faster. The pump drives vctrl only during the high half of the reference period, after the guard delay, so the width of its pulse is set by the reference's duty cycle and the guard, and not by the held voltage.
+
+The samplers are PMOS devices because an NMOS switch has under 0.2 V of gate drive at a 0.5 V common mode on a 0.7 V supply. The isolation buffer is there because the ring's own slope at its zero crossing is too small for the detector gain and the offset budget. The sampler slope row (`sampler_slope`) holds the buffered slope to at least 8 mV/ps in lock.
+
+## Pins
+
+The analog top (`crissa` in `analog/crissa.sp`) and the control logic (`crissa_ctrl` in `rtl/`) are separate views. You connect them as the tables show. vctrl is internal and is not a pin.
+
+### Analog top
+
+| Pin | Direction | Connects to | Description |
+|---|---|---|---|
+| vdd, vss | supply | | 0.7 V ±5% and ground |
+| ref_in | input | reference source | 250 MHz reference, AC coupled inside. The benches drive it from 0 to vdd with 60 ps edges through 50 Ω. |
+| out_p, out_n | output | converter clock input | Differential 4.0 GHz clock, designed for 20 fF a side. out_p is in phase with ring phase 1. |
+| band4 to band0 | input | logic band[4:0] | Band code, CMOS levels. Band 0 is the fastest and band 31 the slowest. Bit k drives 18·2^k fins of switch gate. |
+| vctrl_preset | input | logic vctrl_preset | High holds vctrl and the filter's internal node at vdd/2 |
+| helper_en | input | logic helper_en | High enables the helper PFD and dead-zone pump. Low holds the PFD in reset and turns the pump off. |
+| sspd_en | input | logic sspd_en | High lets the sampling pump drive vctrl. Low holds both of its output devices off. |
+| pd | input | logic pd | High turns every bias output off and stops the divider. The reference buffer keeps running. |
+| ref_clk_logic | output | logic ref_clk | CMOS copy of the reference, in phase with ref_in |
+| div4_clk | output | logic div4_clk | Ring divided by 4, CMOS, 1 GHz in lock |
+| active | output | logic active | CMOS, high while the dead-zone pump drives vctrl |
+| phase_ok | output | logic phase_ok | CMOS, high when the held sample lies inside the comparator's window, valid for the whole reference cycle |
+
+### Control logic
+
+| Pin | Direction | Connects to | Description |
+|---|---|---|---|
+| ref_clk | input | analog ref_clk_logic | 250 MHz logic clock |
+| rst_n | input | system | Active-low reset, asserted asynchronously and released on the second ref_clk edge |
+| div4_clk | input | analog div4_clk | Counted in its own clock domain |
+| active | input | analog active | Caught by a flip-flop, so a short pulse is seen |
+| phase_ok | input | analog phase_ok | Sampled on ref_clk |
+| reg_addr[3:0], reg_wdata[7:0], reg_write | input | system | Register bus, synchronous to ref_clk |
+| reg_rdata[7:0] | output | system | Read data, registered, valid one cycle after the address |
+| band[4:0] | output | analog band4 to band0 | Ring band, 16 after reset |
+| vctrl_preset | output | analog vctrl_preset | High during the band search |
+| helper_en | output | analog helper_en | Never high together with sspd_en |
+| sspd_en | output | analog sspd_en | Never high together with helper_en |
+| pd | output | analog pd | The inverse of the enable bit |
+| locked | output | system | Lock flag, the same as status bit 0 |
+
+Every output of the logic is reset. After reset the enable bit is set, so the start-up runs without any register access.
+
+## Registers
+
+The bus is synchronous to ref_clk, so it works only while the reference runs. A write is taken on the rising edge of ref_clk with reg_write high. Addresses 5 to 15 read 0 and ignore writes.
+
+| Address | Register | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | Control | [0] enable | 1 | read, write | Clearing it raises pd, turns both pumps off and clears the calibration. Setting it again starts from the bias wait. Bits 7 to 1 read 0. |
+| 1 | Manual band | [4:0] band, [6] bypass, [7] override | 16 | read, write | Acts at once, also in lock. Bit 5 reads 0. See below. |
+| 2 | Helper timeout | [7:0] limit | 32 | read, write | Time allowed for the helper to hand over, in units of 16 reference cycles (64 ns). The reset value gives 2.048 µs. A value of 0 ends every helper attempt at once. |
+| 3 | Status | [0] locked, [1] calibration done, [2] calibration failed, [3] loss of lock, [4] reference lost | 0 | read, write 1 to clear bits 3 and 4 | Bit 1 is set when the search has chosen a band or a band was written with the override bit, and is cleared when the search runs again. Bits 3 and 4 are sticky. |
+| 4 | Band | [4:0] current band | 16 | read | The band on the band pins |
+
+A write to the manual band register with the override bit clear starts a new band search. With the override bit set, the written band is applied and the helper and the handoff start again. With the bypass bit set as well, the logic goes straight to the sampling loop with the helper off. This starts the loop from a preset band and vctrl, as the transistor loop bench does. A manual band gets no repeated search, so it fails at its first timeout.
+
+## Operating sequence
+
+### Start-up
+
+The reset is released on the second ref_clk edge after rst_n rises. With the enable bit set, the sequencer then waits 25 reference cycles (100 ns) for the bias. The reference buffer's first edge after power-up leaves it early, so you should not rely on that edge for timing.
+
+### Band search
+
+The sequencer raises vctrl_preset, which holds vctrl at vdd/2, and searches the 32 bands by successive approximation from band 16. Each trial applies a band and counts div4_clk over a window of 32 reference cycles, where a ring at 4.0 GHz gives 128 counts and one count is 0.8%. A trial lasts 38 reference cycles (152 ns) in all. The search keeps a bit while the count is at least 128, so after five trials it holds the slowest band that still runs at or above 4.0 GHz. It then counts the next slower band and keeps whichever count is nearer 128. When no trial reaches 128, band 0 is counted before that neighbour check. The search therefore takes six trials, seven when no band reaches the target, and five when it ends on band 31.
+
+### Handoff
+
+When the search is done, vctrl_preset falls and helper_en rises. The PFD compares the reference with div_clk, and the dead-zone pump pulls vctrl until the remaining phase difference stays inside the dead zone. After 64 consecutive reference cycles (256 ns) in which active was never seen, helper_en falls and sspd_en rises on the same ref_clk edge. The two detectors therefore never drive vctrl together. The sampling loop then pulls the phase to the nearest zero crossing of the oscillator.
+
+### Lock and loss of lock
+
+The divided clock is counted in every window of 32 reference cycles, also in lock. Lock is flagged, on the locked pin and status bit 0, after 32 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. Lock is lost on 4 cycles with phase_ok low among the last 16, or on a window count outside 128 ± 1. The logic then sets the sticky loss-of-lock bit, turns the sampling pump off and runs the helper and the handoff again on the same band.
+
+### Retries and failed calibration
+
+If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles (1.024 µs) of the handoff, the band search runs again. After two repeats the calibration-failed bit is set, and the loop is left on the helper with lock never flagged. A lock clears the count of repeats.
+
+### Lost reference and power-down
+
+A watchdog clocked by div4_clk counts its cycles since the last reference edge. After 64 of them (64 ns with the ring at 4.0 GHz) it clears the lock, turns both pumps off and holds the loop state in reset. When the reference returns, the reset is released synchronously a few reference edges later, the sticky reference-lost bit is set, and the helper and the handoff repeat on the band already found. Clearing the enable bit raises pd, which stops the bias, the ring and the divider.
+
+### Timing summary
+
+| Step | Length in reference cycles | At 250 MHz |
+|---|---|---|
+| Reset release | 2 | 8 ns |
+| Bias wait | 25 | 100 ns |
+| One band trial (counting window) | 38 (32) | 152 ns (128 ns) |
+| Band search, 5 to 7 trials | 190 to 266 | 0.76 to 1.06 µs |
+| Quiet cycles before the handoff | 64 | 256 ns |
+| Helper timeout | 16 × register 2 | 2.048 µs after reset |
+| Good cycles before lock | 32 | 128 ns |
+| Capture timeout after the handoff | 256 | 1.024 µs |
+| Loss of lock | 4 bad of the last 16 | |
+| Reference watchdog | 64 div4_clk cycles | 64 ns in lock |
+
+The helper's pull-in time depends on the analog loop and is not set by the logic. The cold start as a whole is the row `cold_start`, which the model bench measures by running this RTL in Icarus against the model's plant.
+
+## Ring oscillator
+
+The ring descends from the three-stage fully differential ring with tail-current control in Razavi, "A Study of Phase Noise in CMOS Oscillators" (section V), whose prototype was built in 0.5 µm CMOS (section IX). The phase-domain model keeps that study's linearised ring, with ω0 = √3/(RC) and GmR = 2. Carrying the ring to FinFETs at 0.7 V needed the changes below.
+
+| Change | Reason |
+|---|---|
+| Resistor loads in place of the study's active loads | The linearised model then holds with an ideal R that the bias tracks. With resistor loads the stage delay hardly depends on the tail current, so the tail current alone no longer tunes the ring. |
+| Fine tuning by steering a nearly constant current between the signal pair and a cross-coupled pair on the same loads | More current in the cross-coupled pair raises the effective load resistance and lowers the frequency at a nearly constant swing. Only a small share of the current is steered, because equal shares latched the stage. |
+| One NMOS tail under each pair, with the two tail gate voltages (vbs and vbx) made once in a steering circuit that the three stages share | At 0.7 V there is no headroom for a steering pair stacked under each stage. |
+| Two degenerated steering pairs, an NMOS pair against 0.6·vdd and a PMOS pair against 0.4·vdd | A single pair against vdd/2 lost its tail headroom at one end of the 0.2 to 0.5 V window, and without degeneration it steered as tanh with a steep Kvco at mid vctrl. Each pair now works in its own half of the window. |
+| Unequal degeneration, 15 kΩ on the PMOS pair and 25 kΩ on the NMOS pair | A band chosen at one temperature and supply mostly runs faster at the others, so the tuning reaches further below mid vctrl than above it. |
+| Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt, in weak inversion for enough gain at the stage current. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts. Every device in the signal path and the mirrors has l=42n against flicker noise, because the node capacitance is set by the 24 fF capacitors and not by the devices. |
+| Mixed threshold flavours in the tails | The bias current rises nearly in proportion to absolute temperature, and tails that simply copied it made the ring faster when hot. The signal tail is 60 lvt and 19 slvt fins against the 40-fin lvt diode Nds, and the cross-coupled tail is 37 slvt and 30 lvt fins against the 16-fin slvt diode Ndx. The frequency at a fixed band and vctrl then stays nearly flat over temperature. Ndx is slvt so that vbx stays low enough for the PMOS steering pair that drains into it. |
+| Band switching, 32 bands of binary-weighted capacitors | The passive spread alone moves 1/(RC) from 0.69 to 1.56 of its typical value, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six ring nodes through an nmos_lvt switch of 3 fins a unit. |
+| 500 kΩ from every band switch node to vdd | A floating switch node was charged by the off switch rectifying the swing, and the frequency drifted for tens of nanoseconds. |
+| Tail references fed from an 80 µA bias output, with the steering path at four times its first current | The shot noise of the reference chain moves every tail at once and led the first jitter estimate. |
+
+The ring's range, band overlap and drift over temperature and supply are the rows `range_low`, `range_high`, `band_overlap`, `band_order` and `band_drift`, all from the oscillator bench with the real sampler, output buffer and divider as loads. The ring's guide (Ring oscillator) and its design notes (Ring oscillator design notes) give the attempts behind each change.
+
+## Jitter and phase noise
+
+The random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of a noiseless transient is never given as random jitter. The model bench measures each source's noise with `.noise` and its sensitivity with short AC and transient runs, on the schematic at the corner being judged. It shapes every source through the closed loop and integrates the output phase noise from 10 kHz to 100 MHz.
+
+| Source | How it reaches the output | Where it is measured |
+|---|---|---|
+| Ring nodes | Additive noise shaped by R²/27·(ω0/Δω)² (Razavi, section V, equation 14), doubled for folding (section VI-B) | One stage held at the ring's balanced point, `.noise` and AC. R from the stage, the swing from the ring in lock. |
+| Ring tails | Frequency modulation through K = dω/dI_SS (Razavi, section VI-C) | Each tail's share of the stage's common-mode noise, and K from ring runs with 10 µA drawn from the tails |
+| Bias | Noise on the tail references vbs and vbx moves every tail at once | `.noise` of the ring's reference chain with the bias block |
+| Loop filter R1 | Thermal noise of R1 through Kvco | R1, C1 and C2 fitted to an AC sweep of the filter |
+| Reference buffer | Noise of the input inverter and its feedback resistor over the slope at the trip point | `.noise` at the trip point, noise above 125 MHz folded |
+| Sampler | kT/C on the hold capacitors over the slope at the sampler | The hold capacitance from the netlist and the measured slope |
+| Pump | Output current noise while the pump fires | `.noise` of the pump with its inputs held |
+
+Sources at the ring are shaped by |1/(1 + L)|² and sources at the detector by |L/(1 + L)|². The estimate has these limits:
+- The ASAP7 model cards set no noise parameters, so flicker noise comes from the BSIM-CMG defaults.
+- Each source is taken at one operating point, not over the cycle.
+- The reference buffer counts only its input inverter and feedback resistor.
+- The ring is the linearised ring of the study. The row `ring_shaping` checks its node shaping with a small current tone injected at one ring node. The product ring limits hard, so the tone splits into two sidebands of nearly equal size, and the direct sideband alone misses the shaping.
+
+The rows `jitter` and `jitter_stretch` judge the estimate at every corner. The ring's own node noise is its largest source. The model's design notes (Phase-domain model, section Jitter misses the specification's limit) record the attempts, and Rows out of reach gives the analysis, which finds that meeting the limit needs a new ring with more signal current.
+
+## Results
+
+The rows are judged at the three locked corners below, which carry the doubled wire load, except where a row names its own corner or conditions.
+
+| Corner | Process | Supply | Temperature | rscale, cscale | Wire load (cwire) |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 °C | 1.0 | 0.3 fF |
+| ss | ss | 0.665 V | 125 °C | 1.2 | 0.3 fF |
+| ff | ff | 0.735 V | -40 °C | 0.8 | 0.3 fF |
+
+The benches below make the figures of the rows.
+
+| Bench | Rows | What it simulates | Source of its figures |
+|---|---|---|---|
+| osc | `range_low`, `range_high`, `band_overlap`, `band_order`, `band_drift` | The ring with its real loads and the bias, every band at vctrl 0.2, 0.35 and 0.5 V, and the two bands nearest 4.0 GHz over -40 to 125 °C and the supply's 5% | Schematic |
+| tone | `ring_shaping` | A small current tone at one node of the free-running ring | Schematic |
+| pdcp | `spur`, `spur_stretch` | Ring, reference buffer, detector, pump and loop filter in lock, with the vctrl ripple at 250 MHz taken through the simulated Kvco | Schematic |
+| loop | `lock_typical`, `lock`, `settling`, `static_phase_error`, `power`, `output_swing`, `model_agreement`, `sampler_slope`, `logic_lock_flag` | The whole transistor loop for 120 reference cycles from a preset band and vctrl with a 40 ps phase error, the helper off, with the lock logic running in Icarus inside the deck | Schematic, with the model's step response for `model_agreement` |
+| model | `bandwidth`, `phase_margin`, `cold_start`, `jitter`, `jitter_stretch` | The phase-domain model with every parameter measured on the schematic at the same corner | Model |
+| model | `divider_count`, `helper_polarity`, `helper_active`, `helper_dead_zone_up`, `helper_dead_zone_dn` | Transients of the divider and of the helper's PFD and pump, in the same bench | Schematic |
+| sspd_tb | `sampler_slope_crossings`, `sampler_slope_fast_hot` | The detector from a ring-like source at the crossings named in its rows | Schematic |
+| mismatch | `static_phase_error_mismatch` | The detector's zero-charge phase over 30 fixed seeds of a 15 mV sigma threshold offset | Schematic |
+| logic, reset | `logic_bench`, `logic_reset` | The logic's self-checking bench against the model's plant, and the reset test | RTL in Icarus |
+| flow | `route`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | The logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners under a 5% derate | Routed logic |
+
+The margins table is written by `doc/margins.py` from the last whole sign-off run (`signoff run signoff/crissa.toml`, as CI runs it) and from `make margins`, which runs the same benches with the single wire load of 0.15 fF. It gives every row of the specification and the project's own rows, with the run of each column, and each figure is the worst of the row's conditions at that corner.
+
+<!-- margins: generated by doc/margins.py, do not edit -->
+Generated by doc/margins.py. Column A is from make margins on the work tree of 2026-12-22, with 0.15 fF on each local net, and column B is from the sign-off run with --release on the work tree of 2026-12-22, with the corners' own 0.3 fF. A figure is the worst of the row's conditions at that corner. A margin is the distance to the nearer limit at the row's worst corner, in the limit's unit, and it is negative where the limit is missed. The model bench's bandwidth, phase margin, cold start and jitter come from the phase-domain model with the block parameters that the bench measures on the schematic at the same wire load, and every other figure of a circuit, the model bench's divider and helper rows included, comes from the schematic in ngspice. Nothing is extracted.
+
+| Row | Limit | tt, 0.15 fF (A) | tt, 0.3 fF (B) | ss, 0.15 fF (A) | ss, 0.3 fF (B) | ff, 0.15 fF (A) | ff, 0.3 fF (B) | Margin (A) | Margin (B) | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `range_low` | at most 3.5 GHz | 2.055 | 2.052 | 1.453 | 1.451 | 3.144 | 3.136 | 0.3562 | 0.3636 | met |
+| `range_high` | at least 4.5 GHz | 7.514 | 7.338 | 5.482 | 5.364 | 10.81 | 10.54 | 0.9817 | 0.8638 | met |
+| `band_overlap` | at least 25% | 58.06 | 58.48 | 58.56 | 59.4 | 59.94 | 59.67 | 33.06 | 33.48 | met |
+| `ring_shaping` | at most 2 dB | 3.169 | 3.174 | 3.726 | 3.745 | 2.816 | 2.817 | -1.726 | -1.745 | missed, pending |
+| `lock_typical` | at least 1 | 1 | 1 | – | – | – | – | 0 | 0 | met |
+| `lock` | at least 1 | 1 | 1 | 1 | 1 | not run | 1 | – | 0 | not run |
+| `settling` | at most 40 reference cycles | 8 | 9 | 10 | 11 | not run | 12 | – | 28 | not run |
+| `static_phase_error` | at most 15 ps | 7.198 | 6.751 | 9.459 | 9.167 | not run | 6.556 | – | 5.833 | not run |
+| `static_phase_error_mismatch` | at most 15 ps | pending | pending | 28.89 | pending | pending | pending | – | – | pending |
+| `spur` | at most -35 dBc | -57.94 | -57.46 | -60.59 | -60.18 | -59.19 | -58.37 | 22.94 | 22.46 | met |
+| `spur_stretch` | at most -45 dBc | -57.94 | -57.46 | -60.59 | -60.18 | -59.19 | -58.37 | 12.94 | 12.46 | met, stretch |
+| `power` | at most 12.5 mW | 2.684 | 2.685 | – | – | – | – | 9.816 | 9.815 | met |
+| `output_swing` | at least 300 mV | 630.9 | 630.6 | 626.1 | 624.3 | not run | 556.5 | – | 256.5 | not run |
+| `model_agreement` | at most 20% | 10.43 | 10.1 | 15.2 | 17 | not run | 6.22 | – | 3 | not run |
+| `bandwidth` | 6 to 24 MHz | 13.05 | 12.24 | 10.96 | 10.19 | 6.779 | 8.251 | 0.7789 | 2.251 | met |
+| `phase_margin` | at least 50 deg | 66.64 | 67.15 | 66.26 | 67.01 | 63.47 | 65.44 | 13.47 | 15.44 | met |
+| `cold_start` | at most 3 us | 1.896 | 1.924 | 2.18 | 2.584 | 1.748 | 2.06 | 0.82 | 0.416 | met |
+| `jitter` | at most 5 ps | 5.732 | 5.8 | 6.834 | 6.956 | 6.904 | 6.445 | -1.904 | -1.956 | missed, pending |
+| `jitter_stretch` | at most 4 ps | 5.732 | 5.8 | 6.834 | 6.956 | 6.904 | 6.445 | -2.904 | -2.956 | missed, stretch |
+| `logic_bench` | at most 0 | 0\* | 0 | – | – | – | – | 0 | 0 | met |
+| `logic_reset` | at most 0 | 0\* | 0 | – | – | – | – | 0 | 0 | met |
+| `route` | at most 0 | 0\* | 0 | – | – | – | – | 0 | 0 | met |
+| `setup_slow` | at least 0 ns | 0.0508\* | 0.0508 | – | – | – | – | 0.0508 | 0.0508 | met |
+| `hold_slow` | at least 0 ns | 0.0398\* | 0.0398 | – | – | – | – | 0.0398 | 0.0398 | met |
+| `setup_fast` | at least 0 ns | 0.3234\* | 0.3234 | – | – | – | – | 0.3234 | 0.3234 | met |
+| `hold_fast` | at least 0 ns | 0.0203\* | 0.0203 | – | – | – | – | 0.0203 | 0.0203 | met |
+| `sampler_slope` (own row) | at least 8 mV/ps | 15.14 | 14.97 | 13.3 | 13.08 | not run | 15.01 | – | 5.077 | not run |
+| `band_order` (own row) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | met |
+| `band_drift` (own row) | at least 0 mV | 76.74 | 46.15 | 45.06 | 25.01 | 100.4 | 109 | 45.06 | 25.01 | met |
+| `divider_count` (own row) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | met |
+| `helper_polarity` (own row) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | met |
+| `helper_active` (own row) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | met |
+| `helper_dead_zone_up` (own row) | 70 to 150 ps | 91.12 | 110 | 110.9 | 131.8 | 78.89 | 90 | 8.886 | 18.22 | met |
+| `helper_dead_zone_dn` (own row) | 70 to 150 ps | 90 | 110 | 112 | 136 | 77.31 | 90 | 7.311 | 13.97 | met |
+| `sampler_slope_crossings` (own row) | at least 8 mV/ps | – | – | 10.17 | 10.14 | – | – | 2.165 | 2.139 | met |
+| `sampler_slope_fast_hot` (own row) | at least 8 mV/ps | – | – | – | – | 12.1 | 12.07 | 4.103 | 4.066 | met |
+| `bias_startup_cold` (own row) | at most 100 ns | – | – | not run | 90.63 | – | – | – | 9.366 | not run |
+| `logic_lock_flag` (own row) | at least 1 | 1 | 1 | 1 | 1 | not run | 1 | – | 0 | not run |
+
+\* The bench simulates no circuit at a corner (no_corners), so the wire load has no bearing and column A repeats the figure of column B.
+<!-- end margins -->
+
+In the loop rows, the phase error of a cycle is the time from the sampling clock's mid-swing crossing at the switch gate to ring phase 1's differential zero crossing. The run has settled (`settling`) when the error stays within 10 ps of the mean of the last 10 cycles, and that mean is the static phase error (`static_phase_error`). No trim is applied. The power (`power`) covers every analog block in lock with the helper's PFD and pump off, and does not include the logic.
+
+Each block's shortest bench was also run once outside CI at the crossings that the specification's ranges allow (ss at -40 °C, ff at 125 °C with 0.665 V, and the passives set against the transistors). Blocks at the crossings gives the figures and says which runs were refused or failed.
+
+### Plots
+
+![Tuning curves](tuning.png)
+
+`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench on the working tree after commit 3d1919b (runs osc-tt-4, osc-ss-4 and osc-ff-4), which predates the bias change of commit ad9fd9b.
+
+![Lock transient](lock.png)
+
+`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by `signoff sim signoff/crissa.toml loop --corner CORNER` at commit ad9fd9b.
+
+![Phase noise by source](phase_noise.png)
+
+`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench run `signoff sim signoff/crissa.toml model --corner tt` at commit ad9fd9b.
+
+![Routed logic](logic_layout.png)
+
+`doc/logic_layout.png` shows the control logic after routing in the kit's stock OpenROAD flow, drawn by `doc/logic_layout.py` from the flow run that it names on the plot.
+
+`make plots RUN="..."` draws the tuning and lock plots again from the last sign-off run, and each plot names the run that made it.
+
+## Simulating the netlist
+
+The subcircuits use the ASAP7 BSIM-CMG models through OSDI, with widths in whole fins. Every resistor, capacitor and local net reads the parameters rscale, cscale and cwire, so your deck must define them (1, 1 and 0.15 fF for the estimated typical load). The project's benches show the settings that the netlist needs:
+- Set `.options rshunt=1e9`. Without it ngspice finds no operating point for the whole loop.
+- Start the ring with an initial condition on phase 1 (p1 at 0.1 V and n1 at 0.25 V below vdd). The ring is symmetric, so a noiseless transient never starts from its DC point.
+- Set the reference buffer's restoring inverter output (node `second` in `refbuf`) low at the start. Its hysteresis makes the operating point bistable, and at ss it can come up high while the reference is low.
+- Use `method=trap` with a maximum step of a few picoseconds, and check that the analysis finished, because an aborted ASAP7 run can still exit with code 0.
+
+The whole transistor loop runs the lock logic through ngspice's d_cosim with Icarus. The control logic's guide (Control logic) describes that wrapper, the logic bench and the reset test.
+
+## Open items
+
+`signoff/pending` is the one list of rows that are not met and parts that are not built, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach gives the analysis for both. The planned quadrature output for a time-interleaved converter is later work.
