@@ -10,11 +10,11 @@ The three corners pair slow devices with heat, low supply and high passives, and
 | sslow | ss | 125 °C | 0.665 V | 0.8 |
 | ffhigh | ff | -40 °C | 0.735 V | 1.2 |
 
-Every block works at every crossing, and no row that a block bench or the model bench holds is missed there, except the jitter estimate, which misses its row at the corners too. The model bench itself stopped at ffhigh, as described under Open items.
+Every block works at every crossing, and no row that a block bench or the model bench holds is missed there, except the jitter estimate, which misses its row at the corners too. The model bench first stopped at ffhigh on a numerical stall, which it now retries, as described under Open items.
 
 ## How the figures were made
 
-All figures come from the schematic, on the work tree of 2026-12-22 (commit 8f8314e plus uncommitted changes, of which those to benches/bias_tb.sp and crissa/spice.py bear on these benches), with the machine's faster ngspice build. The cells and the benches other than bias_tb are as they were at commit 4dbd326. For bias_tb at the cold crossing the stock build (`FARM_NGSPICE=0`) gave the same figures in 4.9 s of wall time. Each run's folder is build/work/crossings/BENCH-NAME.
+The block benches' figures (bias to output buffer) come from the schematic, on the work tree of 2026-12-22 (commit 8f8314e plus uncommitted changes, of which those to benches/bias_tb.sp and crissa/spice.py bear on these benches), with the machine's one ngspice build, which is the stock build that CI runs. The detector and model bench sections name their own runs, on the circuits of commit 863b0de. The cells and the benches other than bias_tb are as they were at commit 4dbd326. For bias_tb at the cold crossing the stock build (`FARM_NGSPICE=0`) gave the same figures in 4.9 s of wall time. Each run's folder is build/work/crossings/BENCH-NAME.
 
 You can repeat a crossing with `signoff sim signoff/crissa.toml BENCH --corner C --at ... --out build/work/crossings/BENCH-NAME` and these arguments:
 
@@ -94,54 +94,45 @@ The swing stays above the 300 mV of the output_swing row at every crossing.
 
 ## Detector
 
+The detector's pump was resized against mismatch after the first crossing runs (the detector's notes, section on the offset under mismatch), so the detector was run again on the resized circuit of commit 863b0de. The cold and ffhigh columns come from `signoff sim signoff/crissa.toml sspd_tb` with the arguments above (runs build/work/lead/sspd-cold and build/work/lead/sspd-ffhigh). The hot and sslow columns are the sign-off run's own runs of the rows sampler_slope_fast_hot and sampler_slope_crossings, which are those crossings, from the run with `--release` on the work tree of 2026-12-22. The tt column is a run of benches/sspd_tb.py at tt on the same netlist, outside signoff. All runs used the stock ngspice build.
+
 | Figure | tt | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|
-| slope_mv_per_ps | 14.97 | 14.88 | 12.08 | 10.15 | 15.94 |
-| buffer_delay_ps | 3.58 | 4.37 | 2.66 | 2.70 | 4.74 |
-| zero_charge_ps | -6.36 | -8.14 | -4.34 | -5.96 | -8.00 |
-| kpd_ua_per_rad | 0.690 | 0.521 | 0.717 | 0.545 | 0.329 |
-| kpd_sine_ua_per_rad | 0.681 | 0.461 | 0.702 | 0.483 | 0.319 |
-| pump_gm_us | 2.44 | 1.90 | 3.09 | 2.79 | 1.11 |
-| linearity_error_pct | 15.0 | 21.7 | 7.0 | 7.2 | 15.5 |
-| window_low_mv | -90.6 | -87.6 | -72.6 | -87.8 | -132.2 |
-| window_high_mv | 119.4 | 87.6 | 116.0 | 104.1 | 132.2 |
-| window_ps | 7.0 | 5.9 | 7.8 | 9.5 | 8.3 |
-| supply_ma | 0.394 | 0.266 | 0.559 | 0.464 | 0.258 |
-| bench_cpu_minutes | 1.71 | 1.81 | 1.71 | 1.77 | 3.34 |
+| slope_mv_per_ps | 14.94 | 14.85 | 12.07 | 10.14 | 15.93 |
+| buffer_delay_ps | | 4.37 | 2.67 | 2.71 | 4.75 |
+| zero_charge_ps | -7.50 | -7.98 | -6.34 | -7.33 | -10.98 |
+| kpd_ua_per_rad | 0.693 | 0.569 | 0.671 | 0.548 | 0.341 |
+| linearity_error_pct | 18.8 | 24.2 | 11.9 | 12.5 | 5.0 |
+| supply_ma | 0.396 | 0.268 | 0.561 | 0.466 | 0.260 |
 
-The slope holds the 8 mV/ps of the rows sampler_slope_crossings and sampler_slope_fast_hot at every crossing. The sslow run also gave the first row's case at -40 °C (ss, passives 0.8), with 13.37 mV/ps. At ffhigh the pump's Gm, which follows 1/R of its degeneration, falls to 1.11 µS, and Kpd to 0.48 of typical.
+The slope holds the 8 mV/ps of the rows sampler_slope_crossings and sampler_slope_fast_hot at every crossing, with the least at sslow. At ffhigh the pump's Gm, which follows 1/R of its degeneration, is lowest, and Kpd falls to about half of typical. The loop's figures at that crossing are in the next section. The figures of the detector before the resizing, on commit 8f8314e, were 14.97, 14.88, 12.08, 10.15 and 15.94 mV/ps in the same order, with Kpd 0.690, 0.521, 0.717, 0.545 and 0.329 µA/rad.
 
 ## Divider, helper and loop (model bench)
+
+The model bench was run again at every crossing on the circuits of commit 863b0de, after the detector's pump was resized and the dead-zone pump's delay resistor went from 36 to 28 kΩ (the dead-zone pump's notes). The crossing columns come from `signoff sim signoff/crissa.toml model` with the arguments above (runs build/work/lead/model-NAME, ffhigh in build/work/lead/model-ffhigh2), and the tt column from the sign-off run with `--release` on the work tree of 2026-12-22. All are from the schematic with the stock ngspice build, except rj_ps, which is the model's estimate.
 
 | Figure | tt | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|
 | count_ok_7ghz | 1 | 1 | 1 | 1 | 1 |
 | divider_f_max_ghz | 10 | 10 | 10 | 7 | 10 |
-| dead_zone_up_ps | 125 | 138.0 | 118.5 | 125 | 134.4 |
-| dead_zone_dn_ps | 125 | 141.0 | 125 | 125 | 132.8 |
+| dead_zone_up_ps | 110 | 122.4 | 104.1 | 112.2 | 112.2 |
+| dead_zone_dn_ps | 110 | 130 | 110 | 116.0 | 110.7 |
 | polarity | 1 | 1 | 1 | 1 | 1 |
 | active_ok | 1 | 1 | 1 | 1 | 1 |
 | helper_current_ua | 35.6 | 23.4 | 48.0 | 35.4 | 22.3 |
-| Lowest band at vctrl 0.2 V (GHz) | 2.05 | 1.47 | 3.16 | 3.00 | 1.48 |
-| Highest band at vctrl 0.5 V (GHz) | 7.34 | 5.64 | 10.02 | 9.73 | 5.71 |
 | preset_band | 12 | 5 | 24 | 23 | 5 |
-| preset_vctrl_v | 0.373 | 0.320 | 0.338 | 0.351 | 0.319 |
-| kvco_ghz_per_v | 1.82 | 1.79 | 2.11 | 2.37 | 1.88 |
-| kpd_ua_per_rad | 0.688 | 0.529 | 0.719 | 0.545 | 0.326 |
-| bw_mhz | 12.1 | 10.8 | 12.0 | 10.3 | 7.2 |
-| pm_deg | 67.2 | 66.4 | 66.9 | 66.6 | 69.4 |
-| lock_us | 1.92 | 2.13 | 1.72 | 1.87 | 2.22 |
-| rj_ps (estimate) | 5.82 | 7.16 | 5.25 | 6.76 | 9.18 |
-| bench_cpu_minutes | 6.29 | 6.83 | 6.15 | 6.08 | 13.78 |
+| preset_vctrl_v | 0.373 | 0.320 | 0.338 | 0.351 | 0.318 |
+| kvco_ghz_per_v | 1.82 | 1.79 | 2.11 | 2.38 | 1.90 |
+| kpd_ua_per_rad | 0.695 | 0.571 | 0.667 | 0.548 | 0.362 |
+| bw_mhz | 12.2 | 11.6 | 11.1 | 10.4 | 8.0 |
+| pm_deg | 67.2 | 65.5 | 66.9 | 66.6 | 69.0 |
+| lock_us | 1.92 | 2.14 | 1.78 | 1.85 | 2.38 |
+| rj_ps (estimate) | 5.80 | 6.95 | 5.43 | 6.74 | 8.76 |
 
-The tt, cold, hot and sslow columns come from `signoff sim signoff/crissa.toml model` with the arguments above (runs build/work/crossings/model-NAME). The ffhigh column comes from a scratch copy of the bench, run outside signoff and the repository with the header and netlist that signoff wrote for that crossing, as described under Open items (run build/work/crossings/model_scratch/ffhigh2). The band limits are read from the band table of each run, and the lowest and highest bands cover 4.0 GHz with room at every crossing.
-
-The divider counts exactly to 7 GHz at every crossing, which is the figure of the row divider_count. At sslow it fails at 10 GHz with the input at a 0.6 V common mode, so its limit reads 7 GHz, the next frequency that the bench tries below 10 GHz. At sslow and hot the band search starts at band 16, near 5 GHz, and only moves to slower bands. At cold and ffhigh the fastest band it can count is band 0, at 5.3 and 5.4 GHz with vctrl at 0.35 V, so no crossing asks the divider for much more than 5 GHz. The helper's dead zone stays inside 70 to 150 ps, with the least margin at the cold crossing (138.0 and 141.0 ps). A figure of 125 ps is the lower bound that the bench reports when the 125 ps offset pumps no charge, and the dead zone then lies between 125 and 150 ps. The loop keeps its bandwidth, phase margin and cold start inside their rows, with the least bandwidth at ffhigh (7.2 MHz against 6 MHz), where Kpd falls to 0.47 of typical. The random jitter is an estimate from simulated sensitivities and device noise, and it misses its row at every crossing as it does at the corners.
+The divider counts exactly to 7 GHz at every crossing, which is the figure of the row divider_count. At sslow it fails at 10 GHz with the input at a 0.6 V common mode, so its limit reads 7 GHz, the next frequency that the bench tries below 10 GHz. At sslow and hot the band search starts at band 16, near 5 GHz, and only moves to slower bands. At cold and ffhigh the fastest band it can count is band 0, near 5.4 GHz with vctrl at 0.35 V, so no crossing asks the divider for much more than 5 GHz. The helper's dead zone stays inside 70 to 150 ps with at least 20 ps of room, the least at the cold crossing (130 ps). A figure that equals an offset of the sweep (110 or 130 ps) is the quiet end of a 20 ps bracket, and every bracket lies inside the window. The loop keeps its bandwidth, phase margin and cold start inside their rows, with the least bandwidth at ffhigh (8.0 MHz against 6 MHz), where Kpd falls to about half of typical. The random jitter is an estimate from simulated sensitivities and device noise, and it misses its row at every crossing as it does at the corners.
 
 ## Open items
 
-The model bench stops at ffhigh. In its band table, which runs the 32 bands in one ngspice process, bands 25, 29 and 31 stopped with a time step too small (trouble on n1, ib_sspd and xbias.na), at 6 ps steps. Run alone, band 25 went through, and band 29 stopped again on xbias.na at 2.69 ns, also with gear integration (at 6.70 ns). With 3 ps steps band 29 ran to its end, the ring oscillated normally, and the bias nodes moved by less than 0.1 mV. The stall is therefore numerical, and the bench has no second try for its ring runs, as it has for the helper and divider runs. The ffhigh column above comes from a copy of the bench with one change, which runs a stalled batch again one band a process and a stalled band again with half the step. Only band 29 needed the half step. Until the model bench itself retries its ring runs, the loop figures at ffhigh rest on this scratch run.
+At ffhigh the model bench's band table, which runs the 32 bands in one ngspice process, stopped with a time step too small on band 29 at 6 ps steps. The ring oscillated normally with 3 ps steps, so the stall is numerical. The bench now runs a stalled batch again one band a process at half the step, as it already did for its helper and divider runs, and the ffhigh column above comes from the bench itself with that retry.
 
-The helper and divider figures at ffhigh were also taken, before that run, by a scratch script that calls the bench's own helper and divider measurements with the same header and netlist (run build/work/crossings/helper_divider-ffhigh). It gave the figures of the table. The same script at the cold crossing gave the model bench's figures exactly.
-
-The passive crossings of bias_tb, loopfilter_tb, outbuf_tb and refbuf_tb cannot run through signoff, as explained above, so they stand outside CI as raw ngspice runs.
+The passive crossings of bias_tb, loopfilter_tb, outbuf_tb and refbuf_tb cannot run through signoff, as explained above, so they stand outside CI as raw ngspice runs. This is listed in `signoff/pending` as a limitation of the tool.

@@ -271,15 +271,15 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 
 ![Tuning curves](tuning.png)
 
-`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench on the working tree after commit 3d1919b (runs osc-tt-4, osc-ss-4 and osc-ff-4), which predates the bias change of commit ad9fd9b.
+`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in the sign-off run with `--release` of the circuits of commit 863b0de.
 
 ![Lock transient](lock.png)
 
-`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by `signoff sim signoff/crissa.toml loop --corner CORNER` at commit ad9fd9b.
+`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by the loop bench in the sign-off run with `--release` of the circuits of commit 863b0de.
 
 ![Phase noise by source](phase_noise.png)
 
-`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench run `signoff sim signoff/crissa.toml model --corner tt` at commit ad9fd9b.
+`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench's run at tt in the sign-off run with `--release` of the circuits of commit 863b0de.
 
 ![Routed logic](logic_layout.png)
 
@@ -299,4 +299,4 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 ## Open items
 
-`signoff/pending` is the one list of rows that are not met and parts that are not built, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach gives the analysis for both. The planned quadrature output for a time-interleaved converter is later work.
+`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each, and Rows out of reach gives the analysis for both. The static phase error under mismatch (`static_phase_error_mismatch`) is not met either. At ss its figure is over the limit, and at tt and ff some of the 30 seeds leave the detector with no lock point, so the bench gives no figure there. The mismatch bench's notes trace this to threshold offsets in the bias together with the pump, after three attempts on the pump recorded in the detector's notes. The planned quadrature output for a time-interleaved converter is later work.

@@ -45,3 +45,5 @@ The clean and patched runs were made in copies of commit 8f8314e taken with `git
 The model bench with the slip also ran at ss and ff through a scratch script outside signoff, with one ngspice run at a time, and gave `active_ok = 0` at both (6.4 and 8.9 processor minutes). In signoff's own check of the logic fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above.
 
 The detector bench with the slip ran once more with the stock ngspice build (`FARM_NGSPICE=0`), on a copy that held the detector's resized pump and bias mirror of a later uncommitted work tree (22 December). It gave 6.13 mV/ps, held voltages from -0.311 to +0.382 V, and 2.1 processor minutes against 1.7 with the shell's build. The logic bench runs no ngspice.
+
+The sign-off run with `--release` on the work tree of 2026-12-22, with the circuits of commit 863b0de, caught all four faults: sampler_slope_fast_hot fell to 6.13 mV/ps, active_ok to 0 at every corner, logic.failures rose to 1, and hold_slow fell to -0.006 ns.

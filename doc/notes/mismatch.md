@@ -56,6 +56,8 @@ The detector's pump was being resized while these runs were made, so each run na
 | ss | ss | state C | 30 of 30 | -9.14 ps | -9.67 ps | 5.39 ps | 25.9 ps | 5.77 |
 | ff | ff | state C | 25 of 30 | -6.89 ps | -7.61 ps | 5.38 ps | not printed (bench failed) | 6.51 |
 
+State C is the detector of commit 863b0de. The sign-off run with `--release` on the work tree of 2026-12-22, whose detector is state C, gave the same figures at every corner: at tt seeds 20 and 28, and at ff seeds 6, 12, 17, 20 and 28 have no lock point, and at ss the figure is 25.85 ps (mean -9.67 ps, sigma 5.39 ps, nominal -9.14 ps, worst seed 17 at 31.6 ps), in 7.1 to 9.2 processor minutes a corner under a full machine.
+
 The mean and sigma of a failed run are those of the seeds that had a lock point. The row's limit of 15 ps is missed at ss, and at tt and ff the bench fails because some seeds have no lock point at all. In state C the seeds that lock spread by 5 to 9 ps sigma, and a few seeds near -31 to -39 ps (6 and 17) set the tails.
 
 Per seed (ps, nan where the charge never reaches zero within a quarter period):
