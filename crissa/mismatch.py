@@ -1,5 +1,6 @@
 """Threshold mismatch on the cells, and the zero-charge phase under it"""
 
+import hashlib
 import re
 
 import numpy as np
@@ -75,12 +76,27 @@ def blocks(text, names):
     return wanted
 
 
+def offset(seed, block, device, sigma):
+    """Threshold offset (V) of one device, drawn from N(0, sigma) by the seed and the device's block and name.
+
+    The names are taken in lower case, as SPICE reads them, so a seed gives a device the same
+    offset in every netlist that holds it, whatever the other devices and their order.
+    """
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise MeasurementError(f"the seed must be a whole number of 0 or more, not {seed!r}")
+    if not (block and device):
+        raise MeasurementError("a device needs a block and a name")
+    digest = hashlib.sha256(f"{block.lower()}/{device.lower()}".encode()).digest()
+    name = int.from_bytes(digest[:8], "little")
+    return float(np.random.default_rng([int(seed), name]).normal(0.0, sigma))
+
+
 def vary(text, names, seed, sigma):
     """The netlist with delvtrand (V) drawn from N(0, sigma) on every device of the named blocks.
 
-    The values are drawn in the order of the device lines by numpy's default_rng(seed), so a seed
-    gives the same offsets for the same netlist. Returns the new text and a list of
-    (subcircuit, device, delvtrand).
+    Each device's value is offset()'s for the seed, its subcircuit and its name. A subcircuit that
+    is instantiated more than once carries the same offsets in every instance, because the values
+    are written into its definition. Returns the new text and a list of (subcircuit, device, delvtrand).
     """
     if not (np.isfinite(sigma) and sigma > 0):
         raise MeasurementError(f"the sigma must be a positive number, not {sigma!r}")
@@ -88,7 +104,7 @@ def vary(text, names, seed, sigma):
     groups = _logical_lines(text)
 
     # Find the devices of the wanted blocks
-    targets, inside = [], None
+    targets, inside, seen = [], None, set()
     for index, group in enumerate(groups):
         first = group[0].strip()
         if opened := SUBCKT.match(first):
@@ -97,20 +113,24 @@ def vary(text, names, seed, sigma):
             inside = None
         elif inside in wanted and INSTANCE.match(first):
             code = " ".join(_code(line) for line in group).lower()
+            device = first.split()[0]
             if "delvtrand" in code:
-                raise MeasurementError(f"device {first.split()[0]} in {inside} already has a delvtrand")
-            targets.append((index, inside, first.split()[0]))
+                raise MeasurementError(f"device {device} in {inside} already has a delvtrand")
+            if (inside, device.lower()) in seen:
+                raise MeasurementError(f"device {device} appears twice in {inside}")
+            seen.add((inside, device.lower()))
+            targets.append((index, inside, device))
     if not targets:
         raise MeasurementError(f"no device line in {', '.join(sorted(wanted))}")
 
-    # Draw the offsets and put each at the end of its device's last line, ahead of any comment
-    offsets = np.random.default_rng(seed).normal(0.0, sigma, len(targets))
+    # Put each offset at the end of its device's last line, ahead of any comment
     assigned = []
-    for (index, block, device), offset in zip(targets, offsets):
+    for index, block, device in targets:
+        value = offset(seed, block, device, sigma)
         last = groups[index][-1]
         code = _code(last)
-        groups[index][-1] = f"{code} delvtrand={offset:.6e}{last[len(code):]}"
-        assigned.append((block, device, float(offset)))
+        groups[index][-1] = f"{code} delvtrand={value:.6e}{last[len(code):]}"
+        assigned.append((block, device, value))
     return "\n".join(line for group in groups for line in group) + "\n", assigned
 
 

@@ -62,12 +62,47 @@ def test_the_offset_goes_ahead_of_a_comment_and_after_a_continuation():
 
 def test_offsets_are_the_seeds_draws_in_volts():
     _, assigned = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 7, SIGMA)
-    drawn = np.random.default_rng(7).normal(0.0, SIGMA, len(assigned))
+    drawn = [mismatch.offset(7, block, device, SIGMA) for block, device, _ in assigned]
     assert [value for _, _, value in assigned] == pytest.approx(drawn, rel=1e-6)
     again = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 7, SIGMA)[1]
     other = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 8, SIGMA)[1]
     assert again == assigned
     assert [value for *_, value in other] != [value for *_, value in assigned]
+
+
+def test_a_device_keeps_its_offset_in_another_netlist():
+    print("vary: the same seed on a netlist with other devices ahead gives each device its own offset again")
+    original = (CASES / "mismatch_cells.sp").read_text()
+    _, alone = mismatch.vary(original, BLOCKS, 20, SIGMA)
+    extra = ".subckt spare a b\nNs1 a b 0 0 nmos_lvt nfin=1\n.ends spare\n"
+    busier = original.replace("Na1 ", "Nfirst out vp tail vss nmos_lvt nfin=1\nNa1 ", 1)
+    _, crowded = mismatch.vary(extra + busier, BLOCKS, 20, SIGMA)
+    before = {(block, device): value for block, device, value in alone}
+    after = {(block, device): value for block, device, value in crowded}
+    assert set(after) - set(before) == {("sspd", "Nfirst")}
+    for key, value in before.items():
+        assert after[key] == value
+
+
+def test_the_offset_follows_the_name_not_its_case_or_the_other_blocks():
+    assert mismatch.offset(3, "BIAS", "Nn1", SIGMA) == mismatch.offset(3, "bias", "nn1", SIGMA)
+    assert mismatch.offset(3, "bias", "Nn1", SIGMA) != mismatch.offset(3, "bias", "Nn2", SIGMA)
+    assert mismatch.offset(3, "bias", "Nn1", SIGMA) != mismatch.offset(3, "sspd", "Nn1", SIGMA)
+    assert mismatch.offset(3, "bias", "Nn1", SIGMA) != mismatch.offset(4, "bias", "Nn1", SIGMA)
+    assert mismatch.offset(3, "bias", "Nn1", 2 * SIGMA) == pytest.approx(2 * mismatch.offset(3, "bias", "Nn1", SIGMA))
+
+
+@pytest.mark.parametrize("seed, block, device", [(-1, "bias", "Nn1"), (1.5, "bias", "Nn1"), (True, "bias", "Nn1"),
+                                                 (1, "", "Nn1"), (1, "bias", "")])
+def test_a_garbled_draw_raises(seed, block, device):
+    with pytest.raises(MeasurementError):
+        mismatch.offset(seed, block, device, SIGMA)
+
+
+def test_a_device_named_twice_in_a_block_raises():
+    text = ".subckt sspd a b\nN1 a b 0 0 nmos_lvt nfin=1\nN1 b a 0 0 nmos_lvt nfin=1\n.ends sspd\n"
+    with pytest.raises(MeasurementError, match="twice"):
+        mismatch.vary(text, ["sspd"], 1, SIGMA)
 
 
 def test_offsets_have_the_asked_sigma(tmp_path):
