@@ -8,8 +8,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from crissa import mismatch, pump, spice  # noqa: E402
+import loop as loop_bench  # noqa: E402
+from crissa import mismatch, oscillator, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError  # noqa: E402
 
 # Threshold offset of every device in the reference buffer, the detector and the bias, 30 fixed seeds
@@ -19,8 +21,6 @@ BLOCKS = ("sspd", "refbuf", "bias")
 
 REF_PERIOD = pump.REF_PERIOD
 OSC_HZ = pump.OSC_HZ
-AMPLITUDE = pump.RING_AMPLITUDE
-VCTRL = 0.375
 
 # Each run measures one reference cycle. The reference rises 1 ns into the run with the buffer's
 # latch started low, which at tt gave the same zero as a whole settling cycle within 0.01 ps.
@@ -61,42 +61,10 @@ def fine_points():
     return " ".join(f"{moment:.6e} {index % 2}" for index, moment in enumerate(moments))
 
 
-def deck(netlist, phase, step, name):
+def deck(netlist, phase, amplitude, vctrl, step, name):
     transient = spice.transient(step, STOP, name, list(PROBES.values()))
     return f"""{name} zero-charge phase, one reference cycle
-{spice.includes(netlist)}
-* supplies, the detector on its own source
-Vdd vdd 0 {{vdd}}
-Vdds vdds 0 {{vdd}}
-Vpd pd 0 0
-
-* bias with the other branches loaded by their diodes
-Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias
-Nload_ring ib_ring ib_ring 0 0 nmos_lvt nfin=2
-Nload_dz ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=2
-Nload_out ib_outbuf ib_outbuf 0 0 nmos_lvt nfin=2
-
-* reference through 50 ohms
-Vref src 0 PULSE(0 {{vdd}} {REF_START:.4e} 60p 60p 1.94n 4n)
-Rs src ref_in 50
-Xref vdd 0 ref_in ref_clk ref_clk_pfd ref_clk_logic refbuf
-Cpfd ref_clk_pfd 0 1f
-Clogic ref_clk_logic 0 1f
-
-* ring phase 1 through its source resistance
-{pump.sine_inputs(phase, AMPLITUDE)}
-Rsp sp vp {pump.SOURCE_OHMS}
-Rsn sn vn {pump.SOURCE_OHMS}
-
-* detector into the loop filter
-Ven en 0 {{vdd}}
-Xd vdds 0 vp vn ref_clk en vx ib_sspd phase_ok sspd
-Vam vx vctrl 0
-Xlf vdd 0 vctrl preset loopfilter
-Vpre preset 0 0
-Cok phase_ok 0 1f
-.ic v(vctrl)={VCTRL:.4f} v(xlf.zero)={VCTRL:.4f} v(xref.second)=0
-
+{pump.fixture(pump.sine_inputs(phase, amplitude), "Ven en 0 {vdd}", vctrl, netlist, REF_START, latch_low=True)}
 * Force the fine steps around the sampling edge
 * Each corner of this source is a breakpoint that ngspice must step on. It drives only its own resistor.
 Vfine fine 0 PWL({fine_points()})
@@ -108,10 +76,13 @@ Rfine fine 0 1k
 """
 
 
-def simulate(netlist, edge, offset, name):
-    """Sampling edge, crossing offset and charge of one run that aims the ring's crossing at offset from edge."""
+def simulate(netlist, point, edge, offset, name):
+    """Sampling edge, crossing offset and charge of one run that aims the ring's crossing at offset from edge.
+
+    point is the ring's (amplitude of each side, vctrl) for the run.
+    """
     phase = (-360 * OSC_HZ * (edge + offset)) % 360
-    decks = [deck(netlist, phase, step, name) for step in (MAX_STEP, FALLBACK_STEP)]
+    decks = [deck(netlist, phase, *point, step, name) for step in (MAX_STEP, FALLBACK_STEP)]
     spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps throughout")
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", STOP)
     vdd = spice.corner()["vdd"]
@@ -119,7 +90,7 @@ def simulate(netlist, edge, offset, name):
                                 waves[PROBES["pump"]], vdd / 2, REF_START, WINDOW, 0.5 / OSC_HZ)
 
 
-def zero_charge(netlist, edge, offsets, slope, name, lead=0.0):
+def zero_charge(netlist, point, edge, offsets, slope, name, lead=0.0):
     """Zero-charge phase (s), from runs at the given offsets and then runs aimed at the zero, and the runs as (aim, offset, charge).
 
     The ring's crossing at the detector lags the source's by the 600 ohm source resistance and the
@@ -138,7 +109,7 @@ def zero_charge(netlist, edge, offsets, slope, name, lead=0.0):
                 raise MeasurementError(f"{name}: the charge does not reach zero within a quarter of the ring's "
                                        f"period, so the loop has no lock point")
             target = edge_run
-        _, offset, charge = simulate(netlist, edge, target - lead, f"{name}_{attempt}")
+        _, offset, charge = simulate(netlist, point, edge, target - lead, f"{name}_{attempt}")
         runs.append((target - lead, offset, charge))
         lead = offset - (target - lead)
         if planned or len(runs) < 2:
@@ -152,68 +123,117 @@ def zero_charge(netlist, edge, offsets, slope, name, lead=0.0):
     raise MeasurementError(f"{name}: none of {RUNS} runs came within {NEAR * 1e12:g} ps of the zero-charge phase")
 
 
+def ring_point(netlist, band, vctrl, kvco, name):
+    """The ring on a netlist's bias at the preset band and vctrl: frequency, swing, bias currents, and where it runs at 4.0 GHz."""
+    freq, swing, ring_a, sspd_a = oscillator.biased_run(band, vctrl, netlist, name, OSC_HZ, loop_bench.PRESET)
+    locking = mismatch.lock_vctrl(vctrl, freq, OSC_HZ, kvco) if np.isfinite(freq) else float("nan")
+    return {"freq": freq, "swing": swing, "ib_ring": ring_a, "ib_sspd": sspd_a, "vctrl": locking}
+
+
 def main():
     corner = spice.corner()
     source = Path(os.environ["SIGNOFF_NETLIST"])
     text = source.read_text()
-    log(f"mismatch: {len(SEEDS)} seeds of {SIGMA * 1e3:g} mV sigma on {', '.join(BLOCKS)} at {corner['name']}, "
-        f"vctrl {VCTRL} V")
+    log(f"mismatch: {len(SEEDS)} seeds of {SIGMA * 1e3:g} mV sigma on {', '.join(BLOCKS)} at {corner['name']}")
+
+    # Find the preset band and vctrl as the loop bench does
+    band, vctrl, kvco, _ = loop_bench.preset(corner)
+    nominal_ring = ring_point(source, band, vctrl, kvco, "ring_nominal")
+    log(f"mismatch: preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, nominal swing "
+        f"{nominal_ring['swing'] * 1e3:.1f} mV")
 
     # Measure the nominal netlist, starting at the detector bench's two offsets
-    nominal, runs = zero_charge(source, EDGE_GUESS, NOMINAL_OFFSETS, float("nan"), "nominal")
+    point = (nominal_ring["swing"] / 2, nominal_ring["vctrl"])
+    nominal, runs = zero_charge(source, point, EDGE_GUESS, NOMINAL_OFFSETS, float("nan"), "nominal")
     (_, first, low), (_, second, high) = runs[:2]
     slope = (high - low) / (second - first)
     lead = runs[-1][1] - runs[-1][0]
     log(f"mismatch: nominal {nominal * 1e12:+.3f} ps from {len(runs)} runs, {slope * 1e3:.4f} fC/ps, "
         f"crossings {lead * 1e12:.2f} ps after their aim")
 
-    # Start each seed at the nominal zero, on its own copy of the netlist
-    phases, failed = [], []
+    # Run each seed's ring on its varied bias, then its detector where that ring runs at 4.0 GHz
+    rings, phases, failed = [], [], []
     for seed in SEEDS:
         varied, assigned = mismatch.vary(text, BLOCKS, seed, SIGMA)
         path = spice.folder() / f"cells_seed{seed}.spice"
         path.write_text(varied)
         try:
-            phase, runs = zero_charge(path, EDGE_GUESS, [nominal], slope, f"seed{seed}", lead)
+            ring = ring_point(path, band, vctrl, kvco, f"ring_seed{seed}")
+        except (spice.SimulationError, oscillator.OscillatorError) as error:
+            log(f"mismatch: seed {seed}, the ring run failed: {error}")
+            ring = {"freq": float("nan"), "swing": float("nan"), "ib_ring": float("nan"),
+                    "ib_sspd": float("nan"), "vctrl": float("nan")}
+        rings.append(ring)
+        try:
+            if not np.isfinite(ring["vctrl"]):
+                raise MeasurementError(f"seed{seed}: the ring does not oscillate on this bias, so the loop has "
+                                       f"no lock point")
+            phase, runs = zero_charge(path, (ring["swing"] / 2, ring["vctrl"]), EDGE_GUESS, [nominal], slope,
+                                      f"seed{seed}", lead)
         except (spice.SimulationError, MeasurementError) as error:
             log(f"mismatch: seed {seed} failed: {error}")
             failed.append(seed)
             phases.append(float("nan"))
             continue
         phases.append(phase)
-        log(f"mismatch: seed {seed}, {len(assigned)} devices, {phase * 1e12:+.3f} ps from {len(runs)} runs")
+        log(f"mismatch: seed {seed}, {len(assigned)} devices, vctrl {ring['vctrl']:.4f} V, "
+            f"{phase * 1e12:+.3f} ps from {len(runs)} runs")
 
-    np.savetxt(spice.folder() / "phases_ps.txt", np.column_stack([list(SEEDS), np.array(phases) * 1e12]),
-               fmt=["%d", "%.4f"], header="seed zero_charge_ps (nan where the seed failed)")
+    table = np.column_stack([list(SEEDS), [ring["freq"] / 1e9 for ring in rings],
+                             [ring["swing"] * 1e3 for ring in rings], [ring["ib_ring"] * 1e6 for ring in rings],
+                             [ring["ib_sspd"] * 1e6 for ring in rings], [ring["vctrl"] for ring in rings],
+                             np.array(phases) * 1e12])
+    np.savetxt(spice.folder() / "seeds.txt", table, fmt=["%d", "%.5f", "%.2f", "%.3f", "%.3f", "%.4f", "%.4f"],
+               header="seed ring_ghz swing_mv ib_ring_ua ib_sspd_ua lock_vctrl_v zero_charge_ps (nan where it failed)")
+
+    # Report the bias and the ring over the seeds, also when some seeds failed
+    figures = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_ghz_per_v": kvco / 1e9,
+               "ring_nominal_swing_mv": nominal_ring["swing"] * 1e3,
+               "ib_ring_nominal_ua": nominal_ring["ib_ring"] * 1e6, "ib_sspd_nominal_ua": nominal_ring["ib_sspd"] * 1e6}
+    try:
+        spread_ring = mismatch.spread_pct([ring["ib_ring"] for ring in rings])
+        spread_sspd = mismatch.spread_pct([ring["ib_sspd"] for ring in rings])
+        figures.update(bias_spread_pct=max(spread_ring, spread_sspd), bias_spread_ring_pct=spread_ring,
+                       bias_spread_sspd_pct=spread_sspd)
+    except MeasurementError as error:
+        log(f"mismatch: no bias spread: {error}")
+    swings = [0.0 if not np.isfinite(ring["freq"]) else ring["swing"] for ring in rings]
+    smallest = int(np.argmin(swings))
+    figures.update(ring_min_swing_mv=swings[smallest] * 1e3,
+                   ring_min_swing_pct=100 * swings[smallest] / nominal_ring["swing"],
+                   ring_min_swing_seed=SEEDS[smallest])
+    locking = [ring["vctrl"] for ring in rings if np.isfinite(ring["vctrl"])]
+    if locking:
+        figures.update(lock_vctrl_low_v=min(locking), lock_vctrl_high_v=max(locking))
+    figures["seeds_without_lock_point"] = len(failed)
+
     if failed:
         measured = [phase for phase in phases if np.isfinite(phase)]
         if len(measured) >= 2:
             mean, sigma, _ = mismatch.statistic(measured)
             log(f"mismatch: the {len(measured)} measured seeds give a mean of {mean * 1e12:+.2f} ps and a sigma of "
                 f"{sigma * 1e12:.2f} ps")
-        raise MeasurementError(f"{len(failed)} of {len(SEEDS)} seeds failed: {', '.join(map(str, failed))}")
+        print_figures(figures)
+        raise MeasurementError(f"{len(failed)} of {len(SEEDS)} seeds have no lock point: {', '.join(map(str, failed))}")
 
     mean, sigma, static = mismatch.statistic(phases)
     seed, phase = mismatch.worst(SEEDS, phases)
-    figures = {
-        "static_error_ps": static * 1e12,
-        "mean_ps": mean * 1e12,
-        "sigma_ps": sigma * 1e12,
-        "nominal_ps": nominal * 1e12,
-        "worst_seed_ps": abs(phase) * 1e12,
-        "worst_seed": seed,
-        "seeds": len(SEEDS),
-        "sigma_mv": SIGMA * 1e3,
-    }
+    figures.update(static_error_ps=static * 1e12, mean_ps=mean * 1e12, sigma_ps=sigma * 1e12,
+                   nominal_ps=nominal * 1e12, worst_seed_ps=abs(phase) * 1e12, worst_seed=seed, seeds=len(SEEDS),
+                   sigma_mv=SIGMA * 1e3)
+    print_figures(figures)
+    spice.print_minutes()
+
+
+def print_figures(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    spice.print_minutes()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasurementError) as error:
+    except (spice.SimulationError, MeasurementError, oscillator.OscillatorError) as error:
         log(f"mismatch: {error}")
-        log(f"mismatch: {spice.cpu_minutes():.2f} CPU minutes")
+        spice.print_minutes()
         sys.exit(1)

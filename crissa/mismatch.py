@@ -210,6 +210,29 @@ def zero_phase(offsets, charges):
     return detector.zero_of_line(offsets[pair], charges[pair]), False
 
 
+def spread_pct(values):
+    """Three sample sigmas over the mean of a list of values, in percent."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError(f"a spread needs two or more values, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a value is nan or inf")
+    mean = float(np.mean(values))
+    if not mean > 0:
+        raise MeasurementError(f"the mean must be positive, not {mean!r}")
+    return 300 * float(np.std(values, ddof=1)) / mean
+
+
+def lock_vctrl(vctrl, frequency, target, kvco):
+    """Control voltage (V) at which a ring that runs at frequency (Hz) at vctrl runs at target, on the line of slope kvco (Hz/V)."""
+    for name, value in (("vctrl", vctrl), ("frequency", frequency), ("target", target), ("kvco", kvco)):
+        if not np.isfinite(value):
+            raise MeasurementError(f"the {name} is {value!r}")
+    if kvco == 0:
+        raise MeasurementError("a Kvco of zero has no lock point")
+    return float(vctrl + (target - frequency) / kvco)
+
+
 def statistic(phases):
     """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds' zero-charge phases."""
     phases = np.asarray(phases, float)

@@ -263,14 +263,16 @@ def read_band_table(path):
 # Decks and simulation
 
 def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12, stepping="source", options="",
-              start="", snapshot=None):
+              start="", snapshot=None, netlist=None, ammeters=False):
     """Deck of the ring with its real loads at one band and control voltage.
 
     stepping "source" takes the operating point by source stepping straight after direct Newton
     (193 iterations at tt, against 495 through gmin stepping, with the same node voltages to
     35 uV); "gmin" leaves ngspice's default order. options are added to the deck's .options,
     for runs that must converge as another deck does. start holds .nodeset lines from an earlier
-    run, and snapshot names a raw file that the run writes its node voltages to.
+    run, and snapshot names a raw file that the run writes its node voltages to. netlist names
+    the cells' netlist in place of signoff's. ammeters puts a 0 V source in ib_ring and in
+    ib_sspd and records their currents as i(vm_ring) and i(vm_sspd).
     """
     bits = band_bits(band)
     override = ""
@@ -280,8 +282,13 @@ def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12,
         override += f".param vdd={vdd:g}\n"
     levels = "\n".join(f"Vb{4 - index} band{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
     keep = f"set filetype=binary\nwrite {snapshot}\n" if snapshot else ""
+    outputs, meters, probes = "ib_ring ib_sspd", "", "v(p1) v(n1)"
+    if ammeters:
+        outputs = "ib_ring_out ib_sspd_out"
+        meters = "Vm_ring ib_ring_out ib_ring 0\nVm_sspd ib_sspd_out ib_sspd 0\n"
+        probes += " i(vm_ring) i(vm_sspd)"
     return f"""* Ring with its loads, band {band}, vctrl {vctrl:.4f} V
-{spice.includes()}{override}.options method=trap
+{spice.includes(netlist)}{override}.options method=trap
 * A 1 Gohm shunt on every node lets the operating point converge with the sampler and the
 * divider in place. Without it the operating point fails and ngspice blames the bias core.
 .options rshunt=1e9{" gminsteps=0" if stepping == "source" else ""}{" " + options if options else ""}
@@ -289,8 +296,8 @@ def ring_deck(band, vctrl, stop, waveforms, temp=None, vdd=None, max_step=2e-12,
 * supply and bias
 Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
-Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias
-Ndz ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=4
+Xbias vdd 0 pd {outputs} ib_dzpump ib_outbuf bias
+{meters}Ndz ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=4
 
 * control and band
 Vc vctrl 0 {vctrl:.6f}
@@ -344,7 +351,7 @@ set num_threads=1
 tran 0.5p {stop:.4e} 0 {max_step:.3e}
 set wr_singlescale
 set wr_vecnames
-wrdata {waveforms} v(p1) v(n1)
+wrdata {waveforms} {probes}
 {keep}.endc
 .end
 """
@@ -473,6 +480,42 @@ def simulate(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH, log=sys
         print(f"  {name}: {freq / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV", file=log, flush=True)
         return freq, swing
     raise OscillatorError(f"{name}: no frequency")
+
+
+def biased_run(band, vctrl, netlist, name, guess_hz=TARGET_HZ, run=SEARCH, log=sys.stderr):
+    """Frequency, single-ended swing of phase 1, and the bias currents into the ring and the sampler.
+
+    The ring runs with its loads on the given cells' netlist, for example one with threshold
+    offsets. A ring that does not oscillate gives a frequency of nan and the swing over the last
+    quarter of the run. The currents (A) are means over the measured cycles, or over that quarter.
+    """
+    stop = run.stop(guess_hz)
+    step = run.max_step(guess_hz)
+    waveforms = spice.folder() / f"{name}.txt"
+    decks = [ring_deck(band, vctrl, stop, waveforms.name, max_step=step, options=run.options, netlist=netlist,
+                       ammeters=True),
+             ring_deck(band, vctrl, stop, waveforms.name, max_step=step / 2, stepping="gmin", options=run.options,
+                       netlist=netlist, ammeters=True)]
+    spice.run_first_passing(decks, name, "with half the step and gmin stepping")
+    data = spice.read_wrdata(waveforms, stop=stop)
+    time = data["time"]
+
+    # Measure the settled cycles, fewer of them for a slow ring, or the last quarter of one that stopped
+    signal = data["v(p1)"] - data["v(n1)"]
+    edges = crossings(time, signal, 0.0, "rise")
+    edges = edges[edges >= run.settle][run.skip:]
+    if edges.size >= 3:
+        cycles = min(run.cycles, edges.size - 1)
+        freq, first, last = cycle_frequency(time, signal, run.settle, cycles, run.skip)
+    else:
+        freq, first, last = float("nan"), 0.75 * stop, stop
+    swing = peak_to_peak(time, data["v(p1)"], first, last)
+    chosen = (time >= first) & (time <= last)
+    ring_a = float(np.mean(data["i(vm_ring)"][chosen]))
+    sspd_a = float(np.mean(data["i(vm_sspd)"][chosen]))
+    print(f"  {name}: {freq / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV, ib_ring {ring_a * 1e6:.2f} uA, "
+          f"ib_sspd {sspd_a * 1e6:.2f} uA", file=log, flush=True)
+    return freq, swing, ring_a, sspd_a
 
 
 def ring_frequency(band, vctrl, temp=None, vdd=None, guess_hz=3e9, run=SEARCH):

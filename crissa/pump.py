@@ -66,9 +66,14 @@ def log(text):
 
 # Decks
 
-def fixture(inputs, enable, vctrl=0.35):
-    """Bias, reference buffer, detector with its own supply, and the loop filter through an ammeter."""
-    return f"""{spice.includes()}
+def fixture(inputs, enable, vctrl=0.35, netlist=None, reference_delay=0.0, latch_low=False):
+    """Bias, reference buffer, detector with its own supply, and the loop filter through an ammeter.
+
+    netlist names the cells' netlist in place of signoff's. The reference's first edge comes
+    reference_delay (s) into the run, and latch_low starts the reference buffer's latch low.
+    """
+    latch = " v(xref.second)=0" if latch_low else ""
+    return f"""{spice.includes(netlist)}
 * supplies, the detector on its own source
 Vdd vdd 0 {{vdd}}
 Vdds vdds 0 {{vdd}}
@@ -81,7 +86,7 @@ Nload_dz ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=2
 Nload_out ib_outbuf ib_outbuf 0 0 nmos_lvt nfin=2
 
 * reference through 50 ohms
-Vref src 0 PULSE(0 {{vdd}} 0 60p 60p 1.94n 4n)
+Vref src 0 PULSE(0 {{vdd}} {reference_delay:.4e} 60p 60p 1.94n 4n)
 Rs src ref_in 50
 Xref vdd 0 ref_in ref_clk ref_clk_pfd ref_clk_logic refbuf
 Cpfd ref_clk_pfd 0 1f
@@ -99,7 +104,7 @@ Vam vx vctrl 0
 Xlf vdd 0 vctrl preset loopfilter
 Vpre preset 0 0
 Cok phase_ok 0 1f
-.ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f}
+.ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f}{latch}
 """
 
 

@@ -322,3 +322,39 @@ def test_a_positive_worst_is_found_in_any_order(seeds, phases):
 def test_a_garbled_worst_raises(seeds, phases):
     with pytest.raises(MeasurementError):
         mismatch.worst(seeds, phases)
+
+
+# Bias spread and lock point of a seed's ring
+
+def test_the_spread_is_three_sigmas_over_the_mean():
+    print("spread: 90, 100 and 110 uA give a sample sigma of 10 uA, so 30%")
+    assert mismatch.spread_pct([90e-6, 100e-6, 110e-6]) == pytest.approx(30.0)
+    assert mismatch.spread_pct([110e-6, 90e-6, 100e-6]) == pytest.approx(30.0)
+    assert mismatch.spread_pct([20e-6, 20e-6]) == pytest.approx(0.0)
+
+
+def test_the_spread_scales_with_the_sigma_not_the_level():
+    assert mismatch.spread_pct([180e-6, 200e-6, 220e-6]) == pytest.approx(30.0)
+    assert mismatch.spread_pct([80e-6, 100e-6, 120e-6]) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("values", [[], [1e-6], [1e-6, float("nan")], [1e-6, float("inf")], [-1e-6, -2e-6],
+                                    [[1e-6, 2e-6]]])
+def test_a_garbled_spread_raises(values):
+    with pytest.raises(MeasurementError):
+        mismatch.spread_pct(values)
+
+
+def test_a_slow_ring_locks_higher_on_a_rising_tuning_line():
+    print("lock vctrl: 3.9 GHz at 0.35 V with 2 GHz/V reaches 4.0 GHz at 0.40 V")
+    assert mismatch.lock_vctrl(0.35, 3.9e9, 4.0e9, 2e9) == pytest.approx(0.40)
+    assert mismatch.lock_vctrl(0.35, 4.1e9, 4.0e9, 2e9) == pytest.approx(0.30)
+    assert mismatch.lock_vctrl(0.35, 3.9e9, 4.0e9, -2e9) == pytest.approx(0.30)
+    assert mismatch.lock_vctrl(0.35, 4.0e9, 4.0e9, 1e9) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("arguments", [(0.35, float("nan"), 4e9, 2e9), (float("nan"), 4e9, 4e9, 2e9),
+                                       (0.35, 4e9, 4e9, 0.0), (0.35, 4e9, float("inf"), 2e9)])
+def test_a_garbled_lock_point_raises(arguments):
+    with pytest.raises(MeasurementError):
+        mismatch.lock_vctrl(*arguments)

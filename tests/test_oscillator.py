@@ -288,6 +288,19 @@ def test_ring_deck_takes_the_operating_point_by_source_stepping_unless_told(monk
 
 
 
+def test_ring_deck_meters_the_bias_outputs_on_another_netlist(monkeypatch):
+    print("ring deck with ammeters in ib_ring and ib_sspd on a seed's netlist")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    deck = osc.ring_deck(3, 0.35, 6e-9, "wave.txt", netlist="seed7.spice", ammeters=True)
+    assert '.include "seed7.spice"' in deck and "n.spice" not in deck
+    assert "Xbias vdd 0 pd ib_ring_out ib_sspd_out ib_dzpump ib_outbuf bias" in deck
+    assert "Vm_ring ib_ring_out ib_ring 0" in deck and "Vm_sspd ib_sspd_out ib_sspd 0" in deck
+    assert "wrdata wave.txt v(p1) v(n1) i(vm_ring) i(vm_sspd)" in deck
+    plain = osc.ring_deck(3, 0.35, 6e-9, "wave.txt")
+    assert "Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias" in plain and "Vm_ring" not in plain
+
+
 def test_a_run_steps_by_a_share_of_the_cycle_up_to_the_longest_step():
     run = osc.Run(0.3e-9, 6, 60)
     assert run.max_step(10e9) == pytest.approx(1 / 600e9)

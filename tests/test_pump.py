@@ -64,3 +64,16 @@ def test_parameters_carry_the_model_fields():
     curve = pump.Curve([-0.3, 0.0, 0.3], [1e-15, 0.0, -1e-15], 1e10, 1.1e-9, -0.1, 0.12)
     assert set(curve.parameters()) == {"pump_curve_v", "pump_curve_c", "sampler_slope_v_per_s", "pulse_delay_s",
                                        "window_low_v", "window_high_v"}
+
+
+def test_the_fixture_takes_a_netlist_a_delayed_reference_and_a_low_latch(monkeypatch):
+    print("fixture on a seed's netlist with the reference 1 ns late and the latch low")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    text = pump.fixture("* inputs", "Ven en 0 {vdd}", 0.37, "seed3.spice", 1e-9, latch_low=True)
+    assert '.include "seed3.spice"' in text and "n.spice" not in text
+    assert "PULSE(0 {vdd} 1.0000e-09 60p 60p 1.94n 4n)" in text
+    assert ".ic v(vctrl)=0.3700 v(xlf.zero)=0.3700 v(xref.second)=0" in text
+    plain = pump.fixture("* inputs", "Ven en 0 {vdd}")
+    assert '.include "n.spice"' in plain and "PULSE(0 {vdd} 0.0000e+00 60p" in plain
+    assert "xref.second" not in plain
