@@ -8,7 +8,7 @@ The row asks that the tone bench's direct sideband lie within 2 dB of the linear
 
 The product ring limits hard, with a small-signal Gm·R of 3.8 to 5.7 at the zero crossing against the linear ring's 2. A limiting ring keeps the part of an injected tone that moves its phase and rejects the part that moves its amplitude, so the tone appears as two sidebands of nearly equal size, each about half the linear ring's response. Their root-sum-square lies within 0.6 dB of the shaping at every corner, so the ring's phase response itself follows the linearised model.
 
-The three attempts are in the ring notes, under "The tone sideband is below the linear ring's shaping" and "Third attempt at the tone shaping". The first two changed how the bench takes R and C. The third made the stages more linear on a scratch copy, with degeneration or a smaller signal pair. Near Gm·R of 2 the direct sideband did come within 1.2 dB of the shaping, but the amplitude then settled at 40 mV, and Kvco fell to a third of the plan's value. A ring of about 200 mV that still follows the linear shaping would need a stage whose linear range is several hundred millivolts, which a 0.7 V stage cannot give. The row is therefore out of reach for a ring that also meets the range, swing and Kvco rows.
+Each attempt has its own record: [Tone shaping, first attempt](attempts/ring_shaping_1.md), [Tone shaping, second attempt](attempts/ring_shaping_2.md) and [Tone shaping, third attempt](attempts/ring_shaping_3.md). Their runs are in the ring notes, under "The tone sideband is below the linear ring's shaping" and "Third attempt at the tone shaping". The first two changed how the bench takes R and C. The third made the stages more linear on a scratch copy, with degeneration or a smaller signal pair. Near Gm·R of 2 the direct sideband did come within 1.2 dB of the shaping, but the amplitude then settled at 40 mV, and Kvco fell to a third of the plan's value. A ring of about 200 mV that still follows the linear shaping would need a stage whose linear range is several hundred millivolts, which a 0.7 V stage cannot give. The row is therefore out of reach for a ring that also meets the range, swing and Kvco rows.
 
 ## Random jitter (jitter)
 
