@@ -59,3 +59,22 @@ $(MARGIN_RUNS): margins-%: setup
 # make margins-table RUN="signoff run of 1a2b3c4" SINGLE_RUN="make margins of 1a2b3c4"
 margins-table: setup
 	$(PYTHON) doc/margins.py build/signoff/crissa --run "$(RUN)" --margins $(MARGINS) --single-run "$(SINGLE_RUN)"
+
+# Whole transistor loop under mismatch seeds, outside CI, for example make -j3 mismatch-loop SEEDS="3 5 17"
+# Each run takes one seed's offsets from crissa.mismatch, as the mismatch bench draws them, and
+# finds its own preset band and vctrl. A run that does not lock exits 1, and the target goes on.
+SEEDS ?=
+MISMATCH_LOOPS := build/mismatch-loop
+MISMATCH_LOOP_RUNS := $(foreach seed,$(SEEDS),mismatch-loop-$(seed))
+
+.PHONY: mismatch-loop $(MISMATCH_LOOP_RUNS)
+
+mismatch-loop: $(MISMATCH_LOOP_RUNS)
+	@[ -n "$(SEEDS)" ] || { echo "mismatch-loop: name the seeds, for example SEEDS=\"3 5 17\""; exit 1; }
+
+$(MISMATCH_LOOP_RUNS): mismatch-loop-%: setup
+	@mkdir -p $(MISMATCH_LOOPS)
+	@echo "mismatch-loop: seed $* at $(CORNER)"
+	@CRISSA_MISMATCH_SEED=$* signoff sim signoff/crissa.toml loop --corner $(CORNER) -j 1 \
+	  --out $(MISMATCH_LOOPS)/$(CORNER)-seed$* > $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log 2>&1; \
+	  echo "mismatch-loop: seed $* at $(CORNER) exited with $$?, log in $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log"

@@ -1,6 +1,7 @@
 # Whole-loop bench
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from crissa import cosim, measure, oscillator, pump, spice  # noqa: E402
+from crissa import cosim, measure, mismatch, oscillator, pump, spice  # noqa: E402
 from model import extract, sampling  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
@@ -248,6 +249,12 @@ def main():
     corner = spice.corner()
     level = corner["vdd"] / 2
 
+    # Put one mismatch seed's offsets on the cells when asked, for runs outside sign-off
+    if seed := os.environ.get("CRISSA_MISMATCH_SEED"):
+        os.environ["SIGNOFF_NETLIST"] = str(mismatch.seeded_cells(os.environ["SIGNOFF_NETLIST"], seed, spice.folder()))
+        log(f"loop: threshold offsets of mismatch seed {seed} on {', '.join(mismatch.BLOCKS)}")
+        print(f"mismatch_seed = {int(seed)}")
+
     log(f"loop: finding the preset band and vctrl at {corner['name']}")
     band, vctrl, kvco, swing = preset(corner)
 
@@ -308,6 +315,7 @@ def main():
         settle, final = measure.settling(errors)
         print(f"settle_cycles = {settle}")
         print(f"static_error_ps = {abs(final) * 1e12:.3f}")
+        print(f"final_error_ps = {final * 1e12:.3f}")
     except measure.MeasurementError as error:
         log(f"loop: not settled: {error}")
 

@@ -14,10 +14,9 @@ import loop as loop_bench  # noqa: E402
 from crissa import mismatch, oscillator, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError  # noqa: E402
 
-# Threshold offset of every device in the reference buffer, the detector and the bias, 30 fixed seeds
-SIGMA = 15e-3
-SEEDS = range(1, 31)
-BLOCKS = ("sspd", "refbuf", "bias")
+SIGMA = mismatch.SIGMA
+SEEDS = mismatch.SEEDS
+BLOCKS = mismatch.BLOCKS
 
 REF_PERIOD = pump.REF_PERIOD
 OSC_HZ = pump.OSC_HZ

@@ -2,11 +2,17 @@
 
 import hashlib
 import re
+from pathlib import Path
 
 import numpy as np
 
 from crissa import detector
 from crissa.measure import MeasurementError, crossings, series
+
+# Threshold offset of every device in the reference buffer, the detector and the bias, 30 fixed seeds
+SIGMA = 15e-3
+SEEDS = range(1, 31)
+BLOCKS = ("sspd", "refbuf", "bias")
 
 INSTANCE = re.compile(r"^N\S*", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
@@ -132,6 +138,18 @@ def vary(text, names, seed, sigma):
         groups[index][-1] = f"{code} delvtrand={value:.6e}{last[len(code):]}"
         assigned.append((block, device, value))
     return "\n".join(line for group in groups for line in group) + "\n", assigned
+
+
+def seeded_cells(source, seed, folder):
+    """Write a copy of the cells' netlist with one seed's offsets on BLOCKS into folder, and return its path."""
+    if isinstance(seed, str):
+        if not seed.strip().isdigit():
+            raise MeasurementError(f"the seed must be a whole number, not {seed!r}")
+        seed = int(seed)
+    text, _ = vary(Path(source).read_text(), BLOCKS, seed, SIGMA)
+    path = Path(folder) / f"cells_seed{seed}.spice"
+    path.write_text(text)
+    return path
 
 
 def cycle_point(time, clock, ring, current, level, after, window, half_ring):

@@ -358,3 +358,21 @@ def test_a_slow_ring_locks_higher_on_a_rising_tuning_line():
 def test_a_garbled_lock_point_raises(arguments):
     with pytest.raises(MeasurementError):
         mismatch.lock_vctrl(*arguments)
+
+
+def test_seeded_cells_are_the_benchs_draw(tmp_path):
+    print("seeded cells: seed 4 written beside the source with the bench's blocks and sigma")
+    source = tmp_path / "cells.spice"
+    source.write_text((CASES / "mismatch_cells.sp").read_text())
+    path = mismatch.seeded_cells(source, "4", tmp_path)
+    assert path.name == "cells_seed4.spice"
+    expected, _ = mismatch.vary(source.read_text(), mismatch.BLOCKS, 4, mismatch.SIGMA)
+    assert path.read_text() == expected
+
+
+@pytest.mark.parametrize("seed", ["", "x", "-3", "2.5"])
+def test_a_garbled_seed_for_the_cells_raises(tmp_path, seed):
+    source = tmp_path / "cells.spice"
+    source.write_text((CASES / "mismatch_cells.sp").read_text())
+    with pytest.raises(MeasurementError):
+        mismatch.seeded_cells(source, seed, tmp_path)
