@@ -1,8 +1,24 @@
 # Bias
 
-The bias block is a beta multiplier. Nn1 (8 fins) and Nn2 (32 fins) run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (1.95 kΩ). Each core branch carries about 40 µA. Four PMOS outputs source current into the diode-connected NMOS of the receiving blocks: 80 µA to the ring (24 fins, twice Np2) and 20 µA to each of the others (6 fins, half of Np2). The pairs work near moderate inversion, so a receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
+The bias block is a beta multiplier. Nn1 and Nn2 run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (3.71 kΩ, about 0.15 V at tt). Each core branch carries about 40 µA. Four PMOS outputs source current into the diode-connected NMOS of the receiving blocks: 80 µA to the ring and 20 µA to each of the others. A receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
 
-A weak start-up pulls current from the PMOS diode into na while na is low. Once the core runs, Nsd holds su near vss and only the small current of the series pull-up flows. pd high pulls na to vss, pulls the PMOS gate pg to vdd and holds su low, which turns every output off.
+Every group of the core and of the mirrors is written as separate instances, because the mismatch model gives each instance its own 15 mV threshold offset whatever its size. N instances in parallel average the offset to about 15 mV/√N, while one wide device keeps all of it.
+
+| Group | Instances | Fins | Role |
+|---|---|---|---|
+| Nn1 | 14 | 4 each | NMOS diode, weak inversion at 0.7 µA a fin |
+| Nn2 | 12 | 9 lvt of 600, 3 slvt of 144 | wide side of the pair, source on Rs |
+| Np1 | 4 | 8 each | PMOS mirror, drives na |
+| Np2 | 24 | 8 of 2, 16 of 1 | PMOS diode on pg, 1.25 µA a fin |
+| Np3 (ib_ring) | 16 | 4 each | twice Np2 |
+| Np4 (ib_sspd) | 16 | 1 each | half of Np2 |
+| Np5 (ib_dzpump), Np6 (ib_outbuf) | 4 each | 4 each | half of Np2 |
+
+Every PMOS group has its own source resistor (Rp1 to Rp6, scaled by rscale) with 85 mV across it at tt. The degeneration divides the effect of a PMOS offset on the copy and also raises the output resistance of the mirrors. The mirrors are pmos_slvt, because the lvt mirrors with their degeneration left Nn2 only 55 mV of drain-source voltage at ss. Nn2 mixes lvt and slvt instances. With all lvt the drop across Rs follows temperature and the output rose by 9% at ss, and with all slvt the fixed threshold step took over and the output rose by 8% at ff. Nsd of the start-up is nmos_slvt for the reason given under the failures below.
+
+The block has 106 BSIM-CMG devices, against 18 in the first core.
+
+A weak start-up pulls current from the PMOS diode into na while na is low. Once the core runs, Nsd holds su near vss and only the small current of the series pull-up flows. pd high pulls na to vss, pulls the PMOS gate pg to vdd and holds su low. It also turns off Npd4, which feeds every mirror resistor from vdd, and Npd5 holds that feed (vsw) at vss, so every output is off.
 
 ## Ports
 
@@ -15,42 +31,85 @@ A weak start-up pulls current from the PMOS diode into na while na is low. Once 
 
 ## Results
 
-From the schematic, with `signoff sim signoff/crissa.toml bias_tb --corner CORNER` (runs build/work/jitter/bias_tb-CORNER). Every output drives a 4-fin diode-connected nmos_lvt. That diode is too small for 80 µA (0.48 V at tt), which leaves Np3 short of headroom and reads ib_ring low. In the ring, the 32-fin Nib sits at 0.326 V.
+Every figure comes from the schematic. The currents and the spread were measured into loads like the real ones: ib_ring into a 32-fin nmos_lvt diode with l=42n (the ring's Nib), ib_sspd into two 1-fin nmos_lvt diodes, ib_dzpump into a 4-fin diode with l=42n and ib_outbuf into a 2-fin diode. Each run is a 300 ns transient with the supply ramped over the first 100 ns, and the values are read at its end. The spread runs apply `crissa.mismatch.vary(text, ["bias"], seed, 0.015)` for seeds 1 to 30 and put no offset on the loads. The runs are in build/work/bias/mc-final (this design) and build/work/bias/mc-before (the committed 19-device bias). The cold crossing is ss at -40 °C and 0.665 V.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| ib_sspd_ua (ib_dzpump and ib_outbuf are the same) | 20.06 | 20.19 | 20.54 |
-| ib_ring_ua, into the testbench's 4-fin diode | 74.4 | 65.1 | 79.4 |
-| idd_ua, bias alone with four outputs | 221.3 | 210.7 | 234.4 |
-| ib_pd_na, output with pd high | 1.21 | 54.7 | 0.02 |
-| startup_ns, 90% of final current from the start of a 100 ns supply ramp | 91.3 | 94.3 | 87.5 |
+| Figure | tt | ss | ff | cold |
+|---|---|---|---|---|
+| ib_ring into the ring's load (µA) | 79.45 | 82.88 | 83.52 | 54.91 |
+| ib_sspd into the detector's load (µA) | 19.62 | 19.41 | 20.75 | 13.60 |
+| ib_ring spread, 3σ/mean | 16.3% | 10.8% | 20.9% | 20.7% |
+| ib_ring worst seed (µA) | 90.44 (seed 25) | 90.48 (seed 3) | 98.09 (seed 25) | 64.40 (seed 25) |
+| ib_sspd spread, 3σ/mean | 15.6% | 8.2% | 20.3% | 19.9% |
+| ib_sspd worst seed (µA) | 21.97 (seed 18) | 18.29 (seed 20) | 18.13 (seed 15) | 11.91 (seed 15) |
+| startup_ns, bias_tb | 88.5 | 93.9 | 78.2 | 87.2 |
+| ib_pd_na, bias_tb | 0.0023 | 0.0046 | 0.0016 | 0.0010 |
+| idd_ua, bias_tb | 221.4 | 213.0 | 239.8 | 154.3 |
 
-At the crossings the 20 µA outputs give 13.0 µA (ss, -40 °C, 0.665 V), 31.2 µA (ff, 125 °C, 0.665 V), 29.0 µA (ss with the passives at 0.8) and 11.3 µA (ff with the passives at 1.2), and the start-up takes 83.8 to 95.2 ns. Blocks at the crossings has every figure and the runs that made them.
+The bias_tb figures come from `signoff sim signoff/crissa.toml bias_tb --corner CORNER` with `--at temp` and `--at vdd` set to the corner's own values (runs build/work/bias/tb-tt, tb-ss and tb-ff), and without them for the cold crossing, which is the row's own condition (run build/work/bias/tb-cold). At the hot crossing (ff, 125 °C, 0.665 V) the outputs give 125.3 µA and 29.77 µA, with a spread of 11.2% and 9.1%.
 
-The supply and passive figures below were taken with the first cut's sizes (10 µA a branch, 20 µA on every output) and were not repeated after the core was scaled for noise. In raw ngspice runs the output moved by ±4.2% over a ±5% supply at tt.
+Note that bias_tb still loads every output with a 4-fin diode. That diode is too small for 80 µA, so its ib_ring_ua reads low (75.6, 63.2, 82.1 and 53.2 µA at tt, ss, ff and cold) and is not the ring's current.
+
+## Against the first core
+
+The committed bias was measured first, on a copy in build/work/bias/before, with the same loads and method (run build/work/bias/mc-before).
+
+| Figure | tt | ss | ff | cold |
+|---|---|---|---|---|
+| ib_ring, first core (µA) | 80.58 | 81.64 | 82.38 | 52.27 |
+| ib_ring, this design | -1.4% | +1.5% | +1.4% | +5.1% |
+| ib_sspd, first core (µA) | 19.62 | 19.07 | 20.30 | 12.82 |
+| ib_sspd, this design | 0.0% | +1.8% | +2.2% | +6.1% |
+| ib_ring spread, first core | 174.5% | 112.5% | 221.9% | 220.4% |
+| ib_sspd spread, first core | 149.5% | 95.2% | 189.7% | 187.2% |
+
+With the first core some seeds put ib_ring anywhere from 14 µA to 183 µA at tt.
+
+The current noise into the ring's load at tt fell from 19.2 to 7.5 pA/√Hz at 1 MHz and from 17.0 to 7.4 pA/√Hz at 10 MHz (`.noise` with the default sparse solver, output taken as the current of the load through a 1 Ω CCVS, run build/work/bias/noise). The larger drop across Rs lowers the core's share and the degeneration lowers that of the PMOS mirrors.
+
+Over a ±5% supply at tt the outputs now move by -1.0% and +0.8% (ib_ring) and -1.4% and +1.0% (ib_sspd), against -4.3% and +3.9% and -4.6% and +4.2% before (runs build/work/bias/supply-final-VDD and supply-bias-VDD).
+
+The start-up took 91.3, 94.3 and 87.5 ns at tt, ss and ff and 90.6 ns at the cold crossing before (runs build/work/jitter/bias_tb-CORNER and the crossings runs). The output leaked 1.21, 54.7 and 0.02 nA with pd high.
+
+## Spread at ff misses by a small margin
+
+The 20% row is met at tt and ss, but at ff the spread is 20.9% on ib_ring and 20.3% on ib_sspd, and the cold crossing is at the limit. At -40 °C with the passives at 0.8 the drops across Rs and across the mirror resistors are smallest and gm/I is largest, so every offset counts most there. With 30 seeds the estimate of a sigma carries about ±13% of its own, so the ff figures are at the limit rather than clearly out.
+
+A sensitivity run (15 mV on one instance of each group, build/work/bias/sens-h4ff, same sizes with fewer instances) splits the ff spread about evenly between the NMOS pair, Np2 and the output group itself. Np2's offset counts twice, once through the mirror ratio of the core and once through the ratio of each output to Np2. Neither voltage can grow at 0.665 V. At ss the sspd output already has only 0.126 V across it and Nn2 0.125 V, so only more instances lower the spread further. A version with 20 instances in Nn1 and in Np3 (115 devices) gave 20.3% and 21.2% at ff with its own seeds' offsets, which is no better within the estimate's error. Reaching 12% would take about three times the instances of this design.
+
+## Headroom
+
+| Voltage (V) | tt | ss | ff | cold | hot |
+|---|---|---|---|---|---|
+| Np3 source-drain, into the ring's load | 0.278 | 0.210 | 0.333 | 0.249 | 0.226 |
+| Np4 source-drain, into the detector's load | 0.207 | 0.126 | 0.275 | 0.192 | 0.137 |
+| Nn2 drain-source | 0.208 | 0.125 | 0.268 | 0.197 | 0.131 |
+
+The sspd output at ss is in the soft knee of the FinFET output curve. The degeneration keeps the resulting error small (the ss figure is within 2% of the first core's).
 
 ## Output current does not follow 1/R over the corners
 
-At a fixed temperature the output follows Rs closely (27.4 µA with Rs scaled by 0.8 and 15.5 µA with 1.2 at tt). Over the corners the temperature moves the mobility the other way, so ss and ff both give about 20 µA. This is expected of a beta multiplier: it holds gm·R, not the current, constant. Blocks that need a current in proportion to 1/R must not rely on this block for it.
+At a fixed temperature the output follows Rs. Over the corners the temperature moves the drop across Rs the other way, so ss and ff both give close to the tt current. This is expected of a beta multiplier: it holds gm·R, not the current, constant. Blocks that need a current in proportion to 1/R must not rely on this block for it.
+
+## Failures during the redesign
+
+- Start-up fed the core when cold. With Nn1 in weak inversion na sits near 0.28 V at ff, where the lvt Nsd no longer pulled su low. Nst then fed the core, the ff output sat 10.5% above the first core's instead of 2.9%, and a 15 mV offset on Nsd alone moved the outputs by 7%. Nsd was made nmos_slvt, which removed both.
+- Power-down leaked through the new switch. With Npd4 alone, its own leakage (about 6 nA a fin at ss) flowed through the mirror resistors into the outputs and ib_pd_na rose to 274 nA at ss. Npd5 now holds vsw at vss in power-down.
+- Nn2 ran out of headroom. With lvt mirrors, 90 mV of degeneration and 0.16 V across Rs, Nn2 had only 55 to 60 mV of drain-source voltage at ss and at the hot crossing. The mirrors were moved to pmos_slvt with the switch Npd4, which gave back about 40 mV on pg.
+- Lower mirror density did not help. A version with the PMOS at 0.6 µA a fin and 75 mV of degeneration gained pg headroom but had a larger gm/I, and its predicted sigma was 11% against 9% for 1.25 µA a fin and 90 mV (sensitivity runs build/work/bias/sens-e5 and sens-b3).
+- The DC operating point did not converge for the first core at ff with the mismatch runs, so every spread run is a transient with a supply ramp instead. This also checks that each seed starts.
 
 ## First cut gave 36 µA
 
-The first cut used 5 kΩ for Rs. Nn1 and Nn2 then sat in strong inversion, where the current goes as 1/R², and each output gave 36 µA. Rs was raised to 7.8 kΩ, which gives 20 µA at tt.
-
-## Supply sensitivity
-
-The output mirror runs at a lower drain-source voltage than the PMOS diode it copies, and FinFET output resistance is low, so the outputs move with the supply. No cascode fits under 0.7 V, so the ±4.2% over ±5% supply was accepted. The lengths of the mirror devices were doubled (l=42n) to keep it at this level.
+The first cut used 5 kΩ for Rs. Nn1 and Nn2 then sat in strong inversion, where the current goes as 1/R², and each output gave 36 µA. Rs was raised to 7.8 kΩ, which gave 20 µA at tt.
 
 ## Core noise moved the ring's frequency
 
-The model bench's jitter estimate (see the model's notes) found that the shot noise of the core reached every tail of the ring at once, through ib_ring and the ring's own reference chain. At tt the core gave 65% of the noise power on the ring's signal tail reference at 10 MHz. The core, its resistor and the ring's output were scaled by four, with every device four times wider and Rs a quarter, so the node voltages and the other outputs are unchanged and the core's noise relative to its current is half. The extra current is 120 µA in the core and the ring's output together.
+The model bench's jitter estimate (see the model's notes) found that the shot noise of the core reached every tail of the ring at once, through ib_ring and the ring's own reference chain. At tt the first core gave 65% of the noise power on the ring's signal tail reference at 10 MHz. The core was then scaled to 40 µA a branch, and this design keeps that current.
 
 An RC low-pass on the ring's copy of the bias was tried first and dropped. With a pole low enough to help (318 kHz) the ring's tail current needed 2.8 µs after the supply ramp to come within 1%, while the cold start allows the bias 0.1 µs.
-
-Before the change the block drew 107.0, 104.9 and 114.3 µA with four outputs, the output leaked 0.30, 13.8 and 0.005 nA with pd high, and the start-up took 89.1, 92.6 and 86.1 ns at tt, ss and ff. The leakage rose with the wider core devices.
 
 ## Start-up stalled in the testbench at ss and -40 °C
 
 At ss, -40 °C and 0.665 V the transient of bias_tb stopped with a time step too small at 55.9 ns, on the node of the supply ramp. The ramp had reached 0.37 V there, and the core was just leaving its zero-current state. The same netlist ran through with 10 ps steps and with gear integration. In the 10 ps run su fell from 0.34 V to 2 mV within 0.5 ns, most of it in 0.15 ns, na rose from 0.21 V to 0.31 V within 0.6 ns, and the core then followed the ramp. The circuit therefore starts, and the stall came from the bench's 0.2 ns steps, which trapezoidal integration could not cut short enough across this edge. A 1 Ω resistance in series with the ramp source did not help.
 
-Over a sweep of tt, ss and ff at -40, 0, 25, 85 and 125 °C and 0.665, 0.7 and 0.735 V (raw ngspice with the bench deck), the old bench stalled at 2 of the 45 points with the passives at 1.2 (ss at -40 °C with 0.665 and 0.735 V) and at 2 with the passives at 0.8 (ss at -40 °C with 0.735 V, ff at -40 °C with 0.665 V). With the step held to 50 ps every point of both sweeps ran, and so did every point of the first sweep with 100 ps. The bench now holds the step to 50 ps. Its figures at tt, ss and ff did not change in the printed digits, and at the cold crossing the output reaches 90% of its final current 90.6 ns after the ramp starts.
+Over a sweep of tt, ss and ff at -40, 0, 25, 85 and 125 °C and 0.665, 0.7 and 0.735 V (raw ngspice with the bench deck), the old bench stalled at 2 of the 45 points with the passives at 1.2 (ss at -40 °C with 0.665 and 0.735 V) and at 2 with the passives at 0.8 (ss at -40 °C with 0.735 V, ff at -40 °C with 0.665 V). With the step held to 50 ps every point of both sweeps ran, and so did every point of the first sweep with 100 ps. The bench now holds the step to 50 ps. That sweep was made with the first core and has not been repeated for this design.
