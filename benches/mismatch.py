@@ -43,6 +43,11 @@ NEAR = 1.5e-12
 LEAST = 0.5e-12
 RUNS = 5
 
+# Each seed's ring runs as the loop bench's preset search does, with 6 measured cycles in place of 12,
+# which saves processor time against the budget of 12 minutes a corner. Its lock point needs the frequency to
+# about 0.05%, and the first 6 cycles of the long runs read within 0.02% of all 12 at every corner.
+SEED_RING = oscillator.Run(0.5e-9, 6, step=loop_bench.MAX_STEP, options=loop_bench.TOLERANCES)
+
 # Beyond a quarter of the ring's period the held voltage falls with a later crossing, so a zero
 # there is no lock point
 QUARTER = 0.25 / OSC_HZ
@@ -124,7 +129,7 @@ def zero_charge(netlist, point, edge, offsets, slope, name, lead=0.0):
 
 def ring_point(netlist, band, vctrl, kvco, name):
     """The ring on a netlist's bias at the preset band and vctrl: frequency, swing, bias currents, and where it runs at 4.0 GHz."""
-    freq, swing, ring_a, sspd_a = oscillator.biased_run(band, vctrl, netlist, name, OSC_HZ, loop_bench.PRESET)
+    freq, swing, ring_a, sspd_a = oscillator.biased_run(band, vctrl, netlist, name, OSC_HZ, SEED_RING)
     locking = mismatch.lock_vctrl(vctrl, freq, OSC_HZ, kvco) if np.isfinite(freq) else float("nan")
     return {"freq": freq, "swing": swing, "ib_ring": ring_a, "ib_sspd": sspd_a, "vctrl": locking}
 

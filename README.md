@@ -44,7 +44,7 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ![The routed control logic](doc/logic_layout.png)
 
-Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. Two rows, the tone shaping and the random jitter, have three recorded attempts each, and `doc/notes/out_of_reach.md` gives the analysis that shows them out of reach. The static phase error under mismatch misses its row, and the detector's notes record its attempts. The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
+Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. Two rows, the tone shaping and the random jitter, have three recorded attempts each, and `doc/notes/out_of_reach.md` gives the analysis that shows them out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is within its 15 ps (`doc/notes/mismatch.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
 
 ### Release check
 
@@ -61,7 +61,7 @@ PASS  faults       4 of 4 items passed, 1229 s
 SIGNOFF FAIL crissa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-The mismatch bench gave no value at tt and ff because some of its 30 seeds have no lock point, which fails the bench, as `doc/notes/mismatch.md` explains. The four planted faults were each caught by the row they aim at.
+The mismatch bench gave no value at tt and ff because some of its 30 seeds had no lock point, which fails the bench. The bias was redesigned after this run, and `doc/notes/mismatch.md` gives the bench's figures before and after. The four planted faults were each caught by the row they aim at.
 
 ## Using it
 
@@ -82,4 +82,4 @@ On a fresh machine these two commands do all the set-up:
 runs the logic through the OpenROAD flow, and `make signoff` runs the whole sign-off. `make -j6 margins`
 reruns every row's bench at the single wire load of 0.15 fF (about two processor hours), and
 `make margins-table RUN="..." SINGLE_RUN="..."` then writes the datasheet's results table from the
-last sign-off run and those runs. `signoff/pending` lists every row that is not met, with its best figure.
+last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="19 6 8 4"` runs the whole transistor loop at tt with the threshold offsets of those mismatch seeds (outside CI, about 25 processor minutes a seed). `signoff/pending` lists every row that is not met, with its best figure.

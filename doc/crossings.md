@@ -34,6 +34,18 @@ The divider, the helper PFD and the dead-zone pump have no block bench of their 
 
 ## Bias
 
+The bias was redesigned with repeated, degenerated instances after the runs of the other blocks (commit 518e107). Its figures below come from that design, by `signoff sim signoff/crissa.toml bias_tb --corner CORNER --at ...` for tt, cold and hot (runs build/work/bias/tb-tt, build/work/crossings/bias-cold and bias-hot), and for sslow and ffhigh by raw ngspice runs of signoff's own decks at ss and ff with only the temperature, supply and passive lines changed (runs build/work/crossings/bias-sslow and bias-ffhigh).
+
+| Figure | tt | cold | hot | sslow | ffhigh |
+|---|---|---|---|---|---|
+| ib_ring_ua | 75.6 | 53.2 | 99.7 | 72.4 | 53.9 |
+| ib_sspd_ua | 19.8 | 13.7 | 31.1 | 29.6 | 13.6 |
+| idd_ua | 221.4 | 154.3 | 326.4 | 292.2 | 160.8 |
+| ib_pd_na | 0.0023 | 0.0010 | 0.0042 | 0.0038 | 0.0017 |
+| startup_ns | 88.5 | 87.2 | 93.5 | 94.8 | 70.6 |
+
+The first design gave these figures on the work tree of 2026-12-22.
+
 | Figure | tt | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|
 | ib_ring_ua | 74.4 | 49.5 | 102.8 | 77.2 | 44.5 |
@@ -42,7 +54,9 @@ The divider, the helper PFD and the dead-zone pump have no block bench of their 
 | ib_pd_na | 1.21 | 0.0129 | 83.4 | 54.7 | 0.0205 |
 | startup_ns | 91.3 | 90.6 | 93.9 | 95.2 | 83.8 |
 
-The 20 µA outputs give 11.3 µA at ffhigh and 31.2 µA at hot, because the beta multiplier holds gm·R rather than the current (Bias notes, section Output current does not follow 1/R over the corners). The first run at the cold crossing stopped with a time step too small during start-up. The circuit starts there, and the stall came from the bench's 0.2 ns steps across the core's start-up edge, so the bench now holds its step to 50 ps (Bias notes, section Start-up stalled in the testbench at ss and -40 °C). The figures at tt, ss and ff did not change.
+The bench loads ib_ring with a 4-fin diode, which is too small for 80 µA, so ib_ring_ua reads below the ring's own current.
+
+With the first design the 20 µA outputs gave 11.3 µA at ffhigh and 31.2 µA at hot, because the beta multiplier holds gm·R rather than the current (Bias notes, section Output current does not follow 1/R over the corners). The first run at the cold crossing stopped with a time step too small during start-up. The circuit starts there, and the stall came from the bench's 0.2 ns steps across the core's start-up edge, so the bench now holds its step to 50 ps (Bias notes, section Start-up stalled in the testbench at ss and -40 °C). The figures at tt, ss and ff did not change.
 
 ## Reference buffer
 

@@ -210,7 +210,7 @@ The benches below make the figures of the rows.
 | model | `bandwidth`, `phase_margin`, `cold_start`, `jitter`, `jitter_stretch` | The phase-domain model with every parameter measured on the schematic at the same corner | Model |
 | model | `divider_count`, `helper_polarity`, `helper_active`, `helper_dead_zone_up`, `helper_dead_zone_dn` | Transients of the divider and of the helper's PFD and pump, in the same bench | Schematic |
 | sspd_tb | `sampler_slope_crossings`, `sampler_slope_fast_hot` | The detector from a ring-like source at the crossings named in its rows | Schematic |
-| mismatch | `static_phase_error_mismatch` | The detector's zero-charge phase over 30 fixed seeds of a 15 mV sigma threshold offset | Schematic |
+| mismatch | `static_phase_error_mismatch`, `bias_spread`, `ring_swing_mismatch` | Over 30 fixed seeds of a 15 mV sigma threshold offset on the bias, the reference buffer and the detector, each seed's ring on its own bias at the preset band and vctrl, and the detector's zero-charge phase where that ring runs at 4.0 GHz | Schematic |
 | logic, reset | `logic_bench`, `logic_reset` | The logic's self-checking bench against the model's plant, and the reset test | RTL in Icarus |
 | flow | `route`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | The logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners under a 5% derate | Routed logic |
 
@@ -299,4 +299,8 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 ## Open items
 
-`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each, and Rows out of reach gives the analysis for both. The static phase error under mismatch (`static_phase_error_mismatch`) is not met either. At ss its figure is over the limit, and at tt and ff some of the 30 seeds leave the detector with no lock point, so the bench gives no figure there. The mismatch bench's notes trace this to threshold offsets in the bias together with the pump, after three attempts on the pump recorded in the detector's notes. The planned quadrature output for a time-interleaved converter is later work.
+`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each, and Rows out of reach gives the analysis for both. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
+
+The bias was redesigned after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de. The mismatch bench on the new bias (commit 518e107, schematic, runs `signoff sim signoff/crissa.toml mismatch --corner CORNER`) gave a lock point for every seed at every corner, a static phase error under mismatch of 12.03, 14.81 and 12.50 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The mismatch notes give every figure and run.
+
+The planned quadrature output for a time-interleaved converter is later work.

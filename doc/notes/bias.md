@@ -72,9 +72,23 @@ The start-up took 91.3, 94.3 and 87.5 ns at tt, ss and ff and 90.6 ns at the col
 
 ## Spread at ff misses by a small margin
 
-The 20% row is met at tt and ss, but at ff the spread is 20.9% on ib_ring and 20.3% on ib_sspd, and the cold crossing is at the limit. At -40 °C with the passives at 0.8 the drops across Rs and across the mirror resistors are smallest and gm/I is largest, so every offset counts most there. With 30 seeds the estimate of a sigma carries about ±13% of its own, so the ff figures are at the limit rather than clearly out.
+The 20% row (bias_spread) is met at tt and ss, but at ff the spread is 20.9% on ib_ring and 20.2% on ib_sspd in the mismatch bench, where each seed's bias feeds the ring and the detector themselves (runs build/work/mismatch/new-CORNER, `doc/notes/mismatch.md`). The cold crossing is at the limit too. At -40 °C with the passives at 0.8 the drops across Rs and across the mirror resistors are smallest and gm/I is largest, so every offset counts most there. With 30 seeds the estimate of a sigma carries about ±13% of its own, so the ff figures are at the limit rather than clearly out.
 
-A sensitivity run (15 mV on one instance of each group, build/work/bias/sens-h4ff, same sizes with fewer instances) splits the ff spread about evenly between the NMOS pair, Np2 and the output group itself. Np2's offset counts twice, once through the mirror ratio of the core and once through the ratio of each output to Np2. Neither voltage can grow at 0.665 V. At ss the sspd output already has only 0.126 V across it and Nn2 0.125 V, so only more instances lower the spread further. A version with 20 instances in Nn1 and in Np3 (115 devices) gave 20.3% and 21.2% at ff with its own seeds' offsets, which is no better within the estimate's error. Reaching 12% would take about three times the instances of this design.
+Three versions were measured on the same 30 seeds with the scratch spread runs described above, from the schematic.
+
+| Attempt | Devices | Change | ib_ring spread tt, ss, ff | ib_sspd spread tt, ss, ff | Run |
+|---|---|---|---|---|---|
+| 1 | 87 | 10 instances each in Nn1 and Nn2, 16 in Np2, 12 in Np3, Rs 4.05 kΩ | not kept, 11.8%, 23.6% | not kept, 8.7%, 22.3% | build/work/bias/mc-h1 |
+| 2 | 106 | this design | 16.3%, 10.8%, 20.9% | 15.6%, 8.2%, 20.3% | build/work/bias/mc-final |
+| 3 | 156 | twice the instances in Nn1 and Nn2 (28 and 24), Np2 as 32 single fins, Np3 as 32 instances of 2 fins | 15.1%, 9.3%, 20.4% | 15.4%, 7.7%, 21.0% | build/work/bias/mc-v2 |
+
+The draw by device name also shows how far 30 seeds can be trusted. A copy of the second version whose devices had other names (No_ring in place of Np3, Nsw in place of Npd4), and so other offsets for the same seeds, gave 19.9% and 18.7% at ff (build/work/bias/mc-k1). The row is judged on the committed names, and the true three-sigma spread of this design at ff lies near 20%.
+
+The second is kept, because the others add devices to every bench of the project and gain nothing at ff within the estimate's error.
+
+A sensitivity run of the third version at ff (15 mV on one instance of each group, scaled by the square root of the group's count, build/work/bias/sens-v2ff) explains why more instances of the core did not help. It predicts a sigma of 5.6% on ib_ring and 6.1% on ib_sspd, made of Np4 (3.6%, ib_sspd only), Np2 (3.1%), Nn1 (2.8%), Np3 (2.6%, ib_ring only), Nn2 (2.0%) and Np1 (1.7%). Np4 is already 16 single fins at the mirrors' density of 1.25 µA a fin, so it cannot be split further, and Np2's offset counts twice, once through the mirror ratio of the core and once through the ratio of each output to Np2. Neither voltage can grow at 0.665 V. At ss the sspd output already has only 0.126 V across it and Nn2 0.125 V.
+
+The remedies that remain are more current in the core, so that every PMOS group has more single-fin instances at the same density (80 µA a branch would double them for about 0.1 mW), and a lower voltage on the detector's bias diode, which would leave room for more degeneration on Np4. Neither was tried here, because the first adds about 150 devices to every bench and the second changes the detector's mirrors.
 
 ## Headroom
 

@@ -1,6 +1,10 @@
 # Mismatch bench
 
-The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds, in which every device of the detector (`sspd`), the reference buffer (`refbuf`) and the bias (`bias`) gets its own `delvtrand`, drawn from a normal distribution with a sigma of 15 mV by numpy's `default_rng(seed)` for seeds 1 to 30. The loop filter is the detector's load in the bench and carries no mismatch. `crissa.mismatch.vary` writes the offsets, in the order of the device lines, and it includes any subcircuit that the named blocks call.
+The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It also gives the bias outputs' spread and the ring's smallest swing over the same seeds, which the project's own rows bias_spread and ring_swing_mismatch judge. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds (1 to 30), in which every device of the detector (`sspd`), the reference buffer (`refbuf`) and the bias (`bias`) gets its own `delvtrand`. The loop filter, the ring and the ring's loads carry no mismatch.
+
+Each device's offset is drawn from a normal distribution with a sigma of 15 mV by `crissa.mismatch.offset`, from the seed and a hash of the device's subcircuit and name. A seed therefore means the same offsets in every netlist, so the loop bench (`make mismatch-loop`) and this bench put the same offsets on the same devices. A subcircuit that is instantiated more than once carries the same offsets in each instance, because the values are written into its definition. None of the three blocks has such a subcircuit today.
+
+For each seed the bench first runs the ring with its real loads (sampler, output buffer and divider) on the seed's bias, at the corner's preset band and vctrl, which it finds as the loop bench does. That run gives the ring's frequency, the single-ended swing of phase 1, and the bias currents into the ring (`ib_ring`) and the detector (`ib_sspd`). The seed's lock point is the vctrl at which its ring runs at 4.0 GHz, taken on the line of the nominal ring's Kvco. The detector's zero-charge phase is then measured at that vctrl, with the fixture's ring phase set to half the seed's swing on each side.
 
 The figure is the magnitude of the mean plus three times the sample sigma of the 30 zero-charge phases. The phase runs from ring phase 1's rising zero crossing at the detector pins (`vp`, `vn`) to the mid-supply crossing of `ref_clk`, which drives the switch gates, so the buffer's delay is included. It is negative when the ring crosses before the sampling edge, as in the detector bench.
 
@@ -11,9 +15,15 @@ The figure is the magnitude of the mean plus three times the sample sigma of the
 | `nominal_ps` | zero-charge phase of the netlist without mismatch |
 | `worst_seed`, `worst_seed_ps` | the seed with the largest magnitude, and that magnitude |
 | `seeds`, `sigma_mv` | 30 and 15 |
+| `bias_spread_pct` | three sigma over the mean of `ib_ring` and of `ib_sspd` over the seeds, the larger of the two (`bias_spread_ring_pct`, `bias_spread_sspd_pct`) |
+| `ring_min_swing_mv`, `ring_min_swing_seed` | smallest swing of phase 1 over the seeds, and its seed (0 where a ring does not oscillate) |
+| `ring_min_swing_pct` | that swing as a share of the nominal ring's (`ring_nominal_swing_mv`) |
+| `lock_vctrl_low_v`, `lock_vctrl_high_v` | range of the seeds' lock points |
+| `preset_band`, `preset_vctrl_v`, `kvco_ghz_per_v` | the corner's preset and the nominal Kvco there |
+| `seeds_without_lock_point` | seeds whose charge never crosses zero within a quarter period, or whose ring does not oscillate |
 | `bench_minutes`, `bench_cpu_minutes` | wall and processor time of the whole bench |
 
-A seed whose run fails, or whose charge does not cross zero within a quarter of the ring's period (62.5 ps) either side of the edge, fails the bench. Beyond a quarter period the held voltage falls as the crossing moves later, so such a seed has no lock point. The bench still runs every seed, writes `phases_ps.txt` (nan for a failed seed) and logs the mean and sigma of the seeds that were measured, and then exits with 1 without printing figures.
+A seed whose run fails, whose ring does not oscillate, or whose charge does not cross zero within a quarter of the ring's period (62.5 ps) either side of the edge, has no lock point and fails the bench. Beyond a quarter period the held voltage falls as the crossing moves later, so such a seed has no lock point. The bench still runs every seed, writes `seeds.txt` (frequency, swing, currents, lock point and phase of each seed, nan where one failed), prints the bias and ring figures and its processor minutes, and then exits with 1 without printing the phase figures.
 
 ## Sign and unit of delvtrand
 
@@ -21,7 +31,7 @@ A seed whose run fails, or whose charge does not cross zero within a quarter of 
 
 ## Method
 
-Each run is one reference cycle of the detector bench's fixture (bias with the unused branches on diodes, reference buffer fed through 50 Ω, detector fed by a 4 GHz sine of 87.5 mV a side through 600 Ω, loop filter through an ammeter at 0.375 V). The reference rises 1 ns into the run, with the buffer's latch started low by `.ic`, so the sampling edge needs no settling cycle. The charge into vctrl is taken from 0.25 ns before the edge to 2.2 ns after it, which holds the whole pump pulse. The crossing offset and the charge come from `crissa.mismatch.cycle_point`.
+Each run is one reference cycle of the detector bench's fixture, which `crissa.pump.fixture` builds for both benches (bias with the unused branches on diodes, reference buffer fed through 50 Ω, detector fed by a 4 GHz sine through 600 Ω, loop filter through an ammeter at the seed's lock point). Until commit e4e0295 the sine was 87.5 mV a side and the loop filter sat at 0.375 V for every seed. The reference rises 1 ns into the run, with the buffer's latch started low by `.ic`, so the sampling edge needs no settling cycle. The charge into vctrl is taken from 0.25 ns before the edge to 2.2 ns after it, which holds the whole pump pulse. The crossing offset and the charge come from `crissa.mismatch.cycle_point`.
 
 Time steps are at most 3 ps, and a dummy PWL source with a corner every picosecond from 50 ps before the expected edge to 50 ps after it makes ngspice step on each corner there. The switch's turn-off needs the fine steps. At tt uniform steps of 2 ps and 3 ps moved the zero by 0.2 to 0.3 ps against 1 ps steps, while 3 ps steps with the fine window moved it by 0.01 ps. A run then takes less than half the Newton iterations of a 1 ps run of the same length.
 
@@ -44,7 +54,72 @@ With the crossings placed alike, the bench agrees with `zero_charge_phase` withi
 
 A shorter start was tried first. With the reference rising 0.3 ns into the run the zero came out about 0.1 ps earlier than with 1 ns, so 1 ns is used. At crossings near the zero, a run that starts 1 ns before the edge and one with a whole settling cycle (both at 3 ps steps with the fine window) gave -6.107 and -6.109 ps.
 
-## Results
+## Results under the draw by device name
+
+### The bias of commit e4e0295
+
+Before any circuit was changed, the bench was run on the netlist of commit e4e0295 (the same circuits as commit 7882db9, which holds the new draw and the bench's ring runs), from the schematic, with `signoff sim signoff/crissa.toml mismatch --corner CORNER --out build/work/mismatch/today-CORNER` in a work tree of that commit.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 5 (13, 18, 22, 23, 30) | 2 (13, 22) | 9 (1, 3, 13, 14, 18, 21, 22, 23, 30) |
+| mean and sigma of the seeds that lock | -5.19 and 4.01 ps | -7.05 and 3.73 ps | -2.99 and 6.18 ps |
+| nominal zero-charge phase | -7.00 ps | -9.10 ps | -6.31 ps |
+| `ib_ring` nominal, and its spread | 80.6 µA, 175% | 81.6 µA, 113% | 82.4 µA, 222% |
+| `ib_sspd` nominal, and its spread | 19.6 µA, 150% | 19.1 µA, 95% | 20.3 µA, 190% |
+| smallest ring swing (seed), against nominal | 3.8 mV (22), 201 mV | 0 (22, no oscillation), 202 mV | 0.9 mV (23), 190 mV |
+| lock points | 0.275 to 1.164 V | 0.324 to 0.751 V | 0.230 to 0.844 V |
+| processor minutes | 8.36 | 8.46 | 9.88 |
+
+Over the seeds `ib_ring` ran from 14 to 183 µA at tt and from 18 to 248 µA at ff, and the ring's swing followed it from a few millivolts to 379 mV. Every seed without a lock point but one had `ib_ring` under 42 µA or `ib_sspd` under 5.2 µA. The exception, seed 14 at ff, ran with 78 µA and 33 µA and failed in the detector itself. The draw by name is not the draw of the earlier runs below, so the seeds that fail are others.
+
+### The bias with repeated instances
+
+The bench was then run on commit 518e107, whose bias has repeated, degenerated instances (`doc/notes/bias.md`), from the schematic, with `signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/new-CORNER`, the three corners at once.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 0 | 0 | 0 |
+| \|mean\| + 3 sigma (`static_error_ps`) | 12.03 ps | 14.81 ps | 12.50 ps |
+| mean and sigma | -6.26 and 1.92 ps | -8.38 and 2.15 ps | -4.99 and 2.50 ps |
+| nominal zero-charge phase | -6.97 ps | -9.14 ps | -6.20 ps |
+| worst seed | 19, 9.31 ps | 8, 11.75 ps | 19, 9.88 ps |
+| `ib_ring` nominal, and its spread | 79.5 µA, 16.3% | 82.9 µA, 10.8% | 83.6 µA, 20.9% |
+| `ib_sspd` nominal, and its spread | 19.6 µA, 15.4% | 19.5 µA, 7.6% | 20.8 µA, 20.2% |
+| smallest ring swing (seed), against nominal | 185.2 mV (4), 93.2% | 195.3 mV (4), 95.4% | 177.0 mV (4), 91.9% |
+| lock points | 0.356 to 0.392 V | 0.360 to 0.379 V | 0.363 to 0.417 V |
+| processor minutes | 12.85 | 12.89 | 13.67 |
+
+Every seed now has a lock point at every corner, and the static phase error under mismatch is inside its 15 ps at all three, with 0.19 ps to spare at ss. The bias spread misses its 20% row at ff by 0.9%, which the bias notes discuss. The bench ran over its budget of 12 processor minutes a corner, so each seed's ring run was then cut from 12 to 6 measured cycles. Over the nominal and the 30 seeds of these runs, the first 6 cycles read within 0.02% of all 12 (0.4 mV of lock point) at every corner. The figures of the sign-off run reflect the shorter runs.
+
+The closed-loop runs below use the three seeds with the largest zero-charge phase at tt in this run (19, 6 and 8, at -9.31, -9.26 and -9.10 ps), and seed 4, whose ring has the smallest swing and `ib_ring` (73.0 µA). The seeds were named here before any loop ran.
+
+## Whole loop under mismatch
+
+`make mismatch-loop SEEDS="..."` runs the loop bench at the corner given by `CORNER` (tt by default) once for each seed, outside CI, with that seed's offsets on the bias, the reference buffer and the detector, drawn by `crissa.mismatch` exactly as this bench draws them. Each run finds its own preset band and vctrl on the varied ring, closes the loop with the lock logic in Icarus, and runs the 120 reference cycles. The loop bench prints the seed (`mismatch_seed`) and the signed mean error of the last 10 cycles (`final_error_ps`), whose sign follows this bench's zero-charge phase. The runs are in build/mismatch-loop/CORNER-seedSEED.
+
+On commit 518e107 (the bias with repeated instances), from the schematic, with `make -j4 mismatch-loop SEEDS="19 6 8 4"` at tt:
+
+| Seed | Why chosen | Locked | Logic's flag held | Settling | Final error | Bench zero-charge phase | Difference | Preset vctrl | Processor minutes |
+|---|---|---|---|---|---|---|---|---|---|
+| 19 | largest phase | yes | yes | 10 cycles | -9.48 ps | -9.31 ps | 0.17 ps | 0.3731 V | 24.2 |
+| 6 | second largest phase | yes | yes | 9 cycles | -9.79 ps | -9.26 ps | 0.54 ps | 0.3658 V | 24.4 |
+| 8 | third largest phase | yes | yes | 8 cycles | -9.48 ps | -9.10 ps | 0.38 ps | 0.3754 V | 24.3 |
+| 4 | smallest swing and ib_ring | yes | yes | 9 cycles | -4.84 ps | -5.40 ps | 0.55 ps | 0.3907 V | 24.1 |
+
+Every loop locked, the logic raised its flag and held it to the end, and each static error lies within 0.6 ps of the seed's zero-charge phase on this bench (run new-tt, with 12-cycle ring runs). The model agreed with each step within 8.1 to 10.3%, and the sampler slope in lock was 13.7 to 15.3 mV/ps.
+
+The same target was first run on the circuits of commit e4e0295 with seeds 20 and 28 under the first draw, which puts on every device the offset that the old bench gave it (runs build/mismatch-loop/olddraw-tt-seed20 and olddraw-tt-seed28, in a work tree of commit 7882db9, whose circuits are those of e4e0295, with the first draw's offsets read from a table by a scratch change that was not committed). These are the failing cases that the new bias mends.
+
+| Seed | Result |
+|---|---|
+| 20 | The ring did not oscillate on the varied bias at band 8 and 0.35 V, the first run of the preset search, and the bench stopped there. |
+| 28 | The preset search found band 11 at 0.3664 V, and the detector's stepped run then held only -0.113 to 0.103 V against the ±0.3 V that the model's pump curve needs, so the bench stopped before it closed the loop. |
+
+## Results under the first draw
+
+Until commit 7882db9 the offsets were drawn by `default_rng(seed)` in the order of the device lines of the bench's own netlist, so the same seed gave other offsets in the loop bench's netlist.
+
 
 The detector's pump was being resized while these runs were made, so each run names the state of `analog/sspd.sp` that it read. State 8f8314e is the committed detector. States A, B and C are uncommitted work trees of 22 December 2026, in that order, with a larger pump (about 200 devices in the detector against 131). The netlist that each run read is kept in its folder as `cells.spice`. The figures come from the schematic, with the stock ngspice 45 build of this machine, by `signoff sim signoff/crissa.toml mismatch --corner CORNER --out build/work/mismatch/RUN`. Setting `FARM_NGSPICE=0` made no difference to the run time on this machine, which has one ngspice build, and the detector bench took the 1.7 to 1.8 CPU minutes a run there that its notes give for the stock build.
 
