@@ -228,17 +228,22 @@ def zero_phase(offsets, charges):
     return detector.zero_of_line(offsets[pair], charges[pair]), False
 
 
-def spread_pct(values):
-    """Three sample sigmas over the mean of a list of values, in percent."""
+def _sample(values, what):
+    """Mean and sample sigma of two or more finite values."""
     values = np.asarray(values, float)
     if values.ndim != 1 or values.size < 2:
-        raise MeasurementError(f"a spread needs two or more values, not {values.size}")
+        raise MeasurementError(f"a {what} needs two or more values, not {values.size}")
     if not np.all(np.isfinite(values)):
-        raise MeasurementError("a value is nan or inf")
-    mean = float(np.mean(values))
+        raise MeasurementError(f"a {what} value is nan or inf")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def spread_pct(values):
+    """Three sample sigmas over the mean of a list of values, in percent."""
+    mean, sigma = _sample(values, "spread")
     if not mean > 0:
         raise MeasurementError(f"the mean must be positive, not {mean!r}")
-    return 300 * float(np.std(values, ddof=1)) / mean
+    return 300 * sigma / mean
 
 
 def lock_vctrl(vctrl, frequency, target, kvco):
@@ -253,12 +258,7 @@ def lock_vctrl(vctrl, frequency, target, kvco):
 
 def statistic(phases):
     """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds' zero-charge phases."""
-    phases = np.asarray(phases, float)
-    if phases.ndim != 1 or phases.size < 2:
-        raise MeasurementError(f"a sigma needs two or more phases, not {phases.size}")
-    if not np.all(np.isfinite(phases)):
-        raise MeasurementError("a phase is nan or inf")
-    mean, sigma = float(np.mean(phases)), float(np.std(phases, ddof=1))
+    mean, sigma = _sample(phases, "phase sigma")
     return mean, sigma, abs(mean) + 3 * sigma
 
 
