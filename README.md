@@ -44,7 +44,7 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ![The routed control logic](doc/logic_layout.png)
 
-Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. Two rows, the tone shaping and the random jitter, have three recorded attempts each, and `doc/notes/out_of_reach.md` gives the analysis that shows them out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is within its 15 ps (`doc/notes/mismatch.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
+Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. The tone shaping is out of reach after three recorded attempts, and `doc/notes/out_of_reach.md` gives the analysis. The random jitter has three recorded attempts too, but a ring with more signal current, which the power limit allows, has not been tried, so it stays unmet and is not out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is within its 15 ps (`doc/notes/mismatch.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
 
 ### Release check
 

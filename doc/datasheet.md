@@ -299,7 +299,7 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 ## Open items
 
-`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each, and Rows out of reach gives the analysis for both. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
+`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach shows `ring_shaping` out of reach. `jitter` is not, because a ring with more signal current is a remedy that the power limit allows and has not been tried. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
 
 The bias was redesigned after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de. The mismatch bench on the new bias (commit 518e107, schematic, runs `signoff sim signoff/crissa.toml mismatch --corner CORNER`) gave a lock point for every seed at every corner, a static phase error under mismatch of 12.03, 14.81 and 12.50 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The mismatch notes give every figure and run.
 

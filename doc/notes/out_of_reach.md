@@ -16,4 +16,4 @@ The row asks for at most 5 ps rms from 10 kHz to 100 MHz at the worst corner. Th
 
 The three attempts are in the model notes, under "Jitter misses the specification's limit". They lowered the bias share from 6.2 to 3.1 ps at tt by running the bias core, the steering path and the tail references at four times their current. The ring's own node noise now carries the estimate, 4.9 ps at tt and 5.8 to 5.9 ps at ss and ff, above the limit by itself. It comes from the signal pair (62%) and the load resistors (29%) at 4 GHz.
 
-Meeting the row needs a larger swing for the same node noise, which means about 1.5 times the signal tail current. That moves the ring's frequency by about 14%, its common mode and its tail headroom, and with them every band, the preset and the loop. A wider loop was tried only on the circuits before the attempts, where a loop gain 1.9 times larger (22.0 MHz) took the estimate at tt from 7.9 to 6.2 ps, close to the bandwidth limit of 24 MHz. It was not tried on the present circuits. The row is out of reach without a new ring design.
+Meeting the row needs a larger swing for the same node noise, which means about 1.5 times the signal tail current. That moves the ring's frequency by about 14%, its common mode and its tail headroom, and with them every band, the preset and the loop. A wider loop was tried only on the circuits before the attempts, where a loop gain 1.9 times larger (22.0 MHz) took the estimate at tt from 7.9 to 6.2 ps, close to the bandwidth limit of 24 MHz. It was not tried on the present circuits. A ring with about 1.5 times the signal current is a remedy that the power limit allows (2.7 of 12.5 mW are drawn), so the jitter row is not out of reach. It stays unmet in `signoff/pending` until that ring is built. With the bias of commit 518e107 the model bench gave 5.75, 6.89 and 6.08 ps.
