@@ -498,6 +498,9 @@ def biased_run(band, vctrl, netlist, name, guess_hz=TARGET_HZ, run=SEARCH, log=s
                        netlist=netlist, ammeters=True)]
     spice.run_first_passing(decks, name, "with half the step and gmin stepping")
     data = spice.read_wrdata(waveforms, stop=stop)
+    missing = [probe for probe in ("v(p1)", "v(n1)", "i(vm_ring)", "i(vm_sspd)") if probe not in data]
+    if missing:
+        raise OscillatorError(f"{name}: the run recorded no {', '.join(missing)}")
     time = data["time"]
 
     # Measure the settled cycles, fewer of them for a slow ring, or the last quarter of one that stopped
