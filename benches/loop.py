@@ -265,7 +265,7 @@ def main():
     log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
 
     log("loop: compiling the lock logic for d_cosim")
-    logic = cosim.lock_logic(spice.folder() / "logic", band, corner["vdd"], LOGIC_NODES)
+    logic = cosim.lock_logic(spice.folder() / "logic", band, corner["vdd"], LOGIC_NODES, relative_to=spice.folder())
 
     log("loop: aligning the sampling edge that closes the loop")
     waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + ALIGN_CYCLES * REF_PERIOD + 1e-9, "align", logic)

@@ -65,10 +65,11 @@ def fine_points():
     return " ".join(f"{moment:.6e} {index % 2}" for index, moment in enumerate(moments))
 
 
-def deck(netlist, phase, amplitude, vctrl, step, name):
+def deck(netlist, phase, amplitude, vctrl, step, name, bias_guess=False):
     transient = spice.transient(step, STOP, name, list(PROBES.values()))
     return f"""{name} zero-charge phase, one reference cycle
-{pump.fixture(pump.sine_inputs(phase, amplitude), "Ven en 0 {vdd}", vctrl, netlist, REF_START, latch_low=True)}
+{pump.fixture(pump.sine_inputs(phase, amplitude), "Ven en 0 {vdd}", vctrl, netlist, REF_START, latch_low=True,
+              bias_guess=bias_guess)}
 * Force the fine steps around the sampling edge
 * Each corner of this source is a breakpoint that ngspice must step on. It drives only its own resistor.
 Vfine fine 0 PWL({fine_points()})
@@ -87,7 +88,8 @@ def simulate(netlist, point, edge, offset, name):
     """
     phase = (-360 * OSC_HZ * (edge + offset)) % 360
     decks = [deck(netlist, phase, *point, step, name) for step in (MAX_STEP, FALLBACK_STEP)]
-    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps throughout")
+    decks.append(deck(netlist, phase, *point, FALLBACK_STEP, name, bias_guess=True))
+    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps throughout, or a first guess of the bias")
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", STOP)
     vdd = spice.corner()["vdd"]
     return mismatch.cycle_point(waves["time"], waves[PROBES["clock"]], waves[PROBES["vp"]] - waves[PROBES["vn"]],

@@ -1,6 +1,7 @@
 """Logic co-simulation: cocotb on Icarus, and d_cosim inside ngspice"""
 
 import json
+import os
 import re
 import subprocess
 import sys
@@ -86,12 +87,13 @@ def unknown_outputs(log):
     return int(found[0])
 
 
-def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12):
+def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12, relative_to=None):
     """Compile the lock logic for ngspice's d_cosim into folder and return its netlist lines.
 
     nodes maps ref_clk, div4_clk, phase_ok (analog inputs) and sspd_en, helper_en, locked
     (analog outputs) to the deck's node names. The logic starts with band written over the bus
-    with its override and bypass bits, so the sampling pump is on and the helper off.
+    with its override and bypass bits, so the sampling pump is on and the helper off. relative_to
+    is the folder that ngspice runs the deck in, if the compiled logic is to be named from there.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,6 +111,12 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12):
     if compiled.returncode != 0:
         raise CosimError(f"iverilog: {compiled.stdout}{compiled.stderr}")
 
+    # Name the compiled logic relative to the deck's folder where one is given, because ngspice
+    # lowers the case of the model line, quoted strings included, and an absolute path may hold capitals.
+    compiled_path = folder / name
+    if relative_to is not None:
+        compiled_path = Path(os.path.relpath(compiled_path, Path(relative_to).resolve()))
+
     inputs, outputs = wanted[:3], wanted[3:]
     half = vdd / 2
     lines = [
@@ -119,7 +127,7 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12):
         f"rise_delay={delay:.3g} fall_delay={delay:.3g})",
         f".model {name}_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} "
         f"t_rise=20p t_fall=20p)",
-        f".model {name}_model d_cosim simulation=\"{IVLNG.with_suffix('')}\" sim_args=[\"{folder / name}\"] "
+        f".model {name}_model d_cosim simulation=\"{IVLNG.with_suffix('')}\" sim_args=[\"{compiled_path}\"] "
         f"delay={delay:.3g}",
     ]
     for pin in inputs:

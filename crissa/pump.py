@@ -66,11 +66,17 @@ def log(text):
 
 # Decks
 
-def fixture(inputs, enable, vctrl=0.35, netlist=None, reference_delay=0.0, latch_low=False):
+# First guess of the bias core's gate nodes, near their values at every corner (0.26 to 0.28 V
+# and 0.31 to 0.39 V). At ff the operating point of a sine run failed on xbias.na without it.
+BIAS_NODESET = ".nodeset v(xbias.na)=0.27 v(xbias.pg)=0.36\n"
+
+
+def fixture(inputs, enable, vctrl=0.35, netlist=None, reference_delay=0.0, latch_low=False, bias_guess=False):
     """Bias, reference buffer, detector with its own supply, and the loop filter through an ammeter.
 
     netlist names the cells' netlist in place of signoff's. The reference's first edge comes
     reference_delay (s) into the run, and latch_low starts the reference buffer's latch low.
+    bias_guess starts the operating point from BIAS_NODESET.
     """
     latch = " v(xref.second)=0" if latch_low else ""
     return f"""{spice.includes(netlist)}
@@ -105,15 +111,15 @@ Xlf vdd 0 vctrl preset loopfilter
 Vpre preset 0 0
 Cok phase_ok 0 1f
 .ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f}{latch}
-"""
+{BIAS_NODESET if bias_guess else ""}"""
 
 
-def deck(title, inputs, enable, stop, step, probes, name, vctrl=0.35):
+def deck(title, inputs, enable, stop, step, probes, name, vctrl=0.35, bias_guess=False):
     # The first step stays at 1 ps: a longer one stalls the bias core at the first reference edge.
     # The operating point at ss and -40 C fails with a 1 Tohm shunt on every node and converges with
     # 1 Gohm. Its 1 nA at most adds 4 aC a cycle, under 0.01% of the pump's charge at 0.3 V held.
     return f"""{title}
-{fixture(inputs, enable, vctrl)}
+{fixture(inputs, enable, vctrl, bias_guess=bias_guess)}
 .options method=trap rshunt=1e9
 {spice.transient(step, stop, name, probes).replace(f".tran {step:.1e}", ".tran 1.0e-12", 1)}.end
 """
@@ -144,9 +150,11 @@ PROBES = {"clock": "v(ref_clk)", "vp": "v(vp)", "vn": "v(vn)", "hp": "v(xd.hp)",
 
 def simulate(title, inputs, enable, stop, step, name, vctrl=0.35):
     # Retry with a finer step: at ff with -40 C and the passives at 1.2 the bias core stalled at 42 ns with 5 ps
+    # Then retry from a first guess of the bias core, for an operating point that fails
     steps = [step] + ([FALLBACK_STEP] if step > FALLBACK_STEP else [])
     decks = [deck(title, inputs, enable, stop, each, list(PROBES.values()), name, vctrl) for each in steps]
-    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps")
+    decks.append(deck(title, inputs, enable, stop, steps[-1], list(PROBES.values()), name, vctrl, bias_guess=True))
+    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps or a first guess of the bias")
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", stop)
     return {"time": waves["time"], **{key: waves[probe] for key, probe in PROBES.items()}}
 

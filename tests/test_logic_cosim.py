@@ -22,8 +22,8 @@ def needs_tools(test):
     return checked
 
 
-def run_deck(folder, phase_ok_source, div4_period_ns=1.0, edge_ps=20):
-    lines = cosim.lock_logic(folder, 12, 0.7, NODES)
+def run_deck(folder, phase_ok_source, div4_period_ns=1.0, edge_ps=20, logic=None):
+    lines = cosim.lock_logic(logic or folder, 12, 0.7, NODES, relative_to=folder if logic else None)
     deck = "\n".join(["lock logic in ngspice"] + lines + [
         "vref ref 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)",
         f"vdiv div4 0 pulse(0 0.7 0.3n {edge_ps}p {edge_ps}p {div4_period_ns / 2 - edge_ps / 1000:.3f}n {div4_period_ns}n)",
@@ -51,6 +51,18 @@ def test_locks_on_good_phase_and_count(tmp_path):
     assert figures["lock_end"] > 0.6
     # Sampling pump on from the third reference edge at 9 ns, through the 10 ps delays
     assert 9.0e-9 < figures["sspd_rise"] < 9.2e-9
+
+
+@needs_tools
+def test_locks_from_a_folder_with_capitals(tmp_path):
+    print("running the lock logic from a run folder whose path has capitals, named relative to it")
+    # ngspice lowers the case of the model line, so an absolute path with capitals named no file
+    folder = tmp_path / "CleanClone" / "Run"
+    folder.mkdir(parents=True)
+    lines = cosim.lock_logic(folder / "logic", 12, 0.7, NODES, relative_to=folder)
+    assert 'sim_args=["logic/crissa_lock"]' in "\n".join(lines)
+    figures = run_deck(folder, "dc 0.7", logic=folder / "logic")
+    assert figures["lock_end"] > 0.6
 
 
 @needs_tools

@@ -77,3 +77,12 @@ def test_the_fixture_takes_a_netlist_a_delayed_reference_and_a_low_latch(monkeyp
     plain = pump.fixture("* inputs", "Ven en 0 {vdd}")
     assert '.include "n.spice"' in plain and "PULSE(0 {vdd} 0.0000e+00 60p" in plain
     assert "xref.second" not in plain
+
+
+def test_the_fixture_can_start_from_a_guess_of_the_bias(monkeypatch):
+    print("fixture with the bias core's first guess for a failed operating point")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    guessed = pump.fixture("* inputs", "Ven en 0 {vdd}", bias_guess=True)
+    assert ".nodeset v(xbias.na)=0.27 v(xbias.pg)=0.36" in guessed
+    assert ".nodeset" not in pump.fixture("* inputs", "Ven en 0 {vdd}")
