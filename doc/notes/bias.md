@@ -110,6 +110,7 @@ At a fixed temperature the output follows Rs. Over the corners the temperature m
 - Power-down leaked through the new switch. With Npd4 alone, its own leakage (about 6 nA a fin at ss) flowed through the mirror resistors into the outputs and ib_pd_na rose to 274 nA at ss. Npd5 now holds vsw at vss in power-down.
 - Nn2 ran out of headroom. With lvt mirrors, 90 mV of degeneration and 0.16 V across Rs, Nn2 had only 55 to 60 mV of drain-source voltage at ss and at the hot crossing. The mirrors were moved to pmos_slvt with the switch Npd4, which gave back about 40 mV on pg.
 - Lower mirror density did not help. A version with the PMOS at 0.6 µA a fin and 75 mV of degeneration gained pg headroom but had a larger gm/I, and its predicted sigma was 11% against 9% for 1.25 µA a fin and 90 mV (sensitivity runs build/work/bias/sens-e5 and sens-b3).
+- A detector run could not find its operating point. In the first sign-off run with this design, the loop bench's sine run at ff (vctrl 0.390 V) failed its operating point on `xbias.na` through every gmin and source stepping, while the stepped run of the same fixture converged. A `.nodeset` of 0.27 V on na and 0.36 V on pg, near their values at every corner, let it converge. The pump runs of `crissa.pump` and the mismatch bench now retry once from that guess, so every deck that converged before runs exactly as before.
 - The DC operating point did not converge for the first core at ff with the mismatch runs, so every spread run is a transient with a supply ramp instead. This also checks that each seed starts.
 
 ## First cut gave 36 µA

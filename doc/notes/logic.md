@@ -2,6 +2,10 @@
 
 These notes cover the control logic in `rtl/`, its bench, its reset test and the plant in `model/plant.py`. The design itself is described in the logic's user guide (Control logic).
 
+## Lock logic not found from a folder with capitals
+
+A clean clone under a folder whose path held capitals (`/tmp/ciA`) stopped the loop bench's alignment run at tt and ss, because ngspice lowers the case of the d_cosim model line, quoted strings included, and the compiled logic's absolute path then named no file. The loop bench now passes `relative_to` to `crissa.cosim.lock_logic`, which names the compiled logic relative to the deck's folder (`logic/crissa_lock`). `tests/test_logic_cosim.py` runs the logic from a folder with capitals.
+
 ## Sticky reference-lost bit would not elaborate
 
 The first register block set the reference-lost bit asynchronously from the watchdog, with a second asynchronous load next to the reset. `yosys` with `read_slang` stopped with "multiple asynchronous loads unsupported". The bit is now set synchronously while the loop reset is still held after the reference returns, and nobody can read it earlier because the bus runs on ref_clk.
