@@ -406,15 +406,26 @@ def test_nodeset_sets_switch_nodes_from_the_band_and_leaves_sources_free(starts)
 
 # Ring on a seed's bias
 
-def biased_waves(monkeypatch, tmp_path, frequency, amplitude, ring_a, sspd_a, stop_after=None):
-    """Make biased_run read a sine of the given frequency and amplitude (V, each side) with constant currents."""
+SEED_RUN = osc.Run(0.5e-9, 6, step=4e-12)
+
+
+def seed_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
 
+
+def biased(name):
+    return osc.biased_run(12, 0.37, "seed.spice", name, 4e9, SEED_RUN)
+
+
+def biased_waves(monkeypatch, tmp_path, frequency, amplitude, ring_a, sspd_a, stop_after=None):
+    """Make biased_run read a sine of the given frequency and amplitude (V, each side) with constant currents."""
+    seed_folder(monkeypatch, tmp_path)
+
     def write(decks, name, fallback):
         assert all("Vm_ring" in deck and "seed.spice" in deck for deck in decks)
-        stop = osc.Run(0.5e-9, 6, step=4e-12).stop(4e9)
+        stop = SEED_RUN.stop(4e9)
         time = np.arange(0, stop + 1e-13, 0.5e-12)
         swing = amplitude * np.sin(2 * np.pi * frequency * time)
         if stop_after is not None:
@@ -427,7 +438,7 @@ def biased_waves(monkeypatch, tmp_path, frequency, amplitude, ring_a, sspd_a, st
 def test_a_biased_run_gives_frequency_swing_and_currents(monkeypatch, tmp_path):
     print("biased run: a 3.9 GHz sine of 0.1 V a side with 80 and 20 uA")
     biased_waves(monkeypatch, tmp_path, 3.9e9, 0.1, 80e-6, 20e-6)
-    freq, swing, ring_a, sspd_a = osc.biased_run(12, 0.37, "seed.spice", "seed1", 4e9, osc.Run(0.5e-9, 6, step=4e-12))
+    freq, swing, ring_a, sspd_a = biased("seed1")
     assert freq == pytest.approx(3.9e9, rel=1e-4)
     assert swing == pytest.approx(0.2, rel=1e-3)
     assert (ring_a, sspd_a) == (pytest.approx(80e-6), pytest.approx(20e-6))
@@ -436,7 +447,7 @@ def test_a_biased_run_gives_frequency_swing_and_currents(monkeypatch, tmp_path):
 def test_a_slow_ring_is_measured_over_the_cycles_it_has(monkeypatch, tmp_path):
     print("biased run: 3.0 GHz where the run holds too few cycles for 6 at 4.0 GHz")
     biased_waves(monkeypatch, tmp_path, 3.0e9, 0.05, 40e-6, 10e-6)
-    freq, swing, _, _ = osc.biased_run(12, 0.37, "seed.spice", "seed2", 4e9, osc.Run(0.5e-9, 6, step=4e-12))
+    freq, swing, _, _ = biased("seed2")
     assert freq == pytest.approx(3.0e9, rel=1e-4)
     assert swing == pytest.approx(0.1, rel=1e-3)
 
@@ -444,16 +455,14 @@ def test_a_slow_ring_is_measured_over_the_cycles_it_has(monkeypatch, tmp_path):
 def test_a_ring_that_stops_has_no_frequency(monkeypatch, tmp_path):
     print("biased run: the ring stops after 0.6 ns")
     biased_waves(monkeypatch, tmp_path, 4.0e9, 0.1, 10e-6, 4e-6, stop_after=0.6e-9)
-    freq, swing, ring_a, _ = osc.biased_run(12, 0.37, "seed.spice", "seed3", 4e9, osc.Run(0.5e-9, 6, step=4e-12))
+    freq, swing, ring_a, _ = biased("seed3")
     assert math.isnan(freq)
     assert swing == pytest.approx(0.0, abs=1e-9)
     assert ring_a == pytest.approx(10e-6)
 
 
 def test_a_biased_run_without_its_currents_fails(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    seed_folder(monkeypatch, tmp_path)
 
     def write(decks, name, fallback):
         time = np.arange(0, 4e-9, 1e-12)
@@ -461,4 +470,4 @@ def test_a_biased_run_without_its_currents_fails(monkeypatch, tmp_path):
         (tmp_path / f"{name}.txt").write_text("time v(p1) v(n1)\n" + "\n".join(rows) + "\n")
     monkeypatch.setattr(osc.spice, "run_first_passing", write)
     with pytest.raises(OscillatorError, match="i\\(vm_ring\\), i\\(vm_sspd\\)"):
-        osc.biased_run(12, 0.37, "seed.spice", "seed4", 4e9, osc.Run(0.5e-9, 6, step=4e-12))
+        biased("seed4")
