@@ -9,10 +9,10 @@ import numpy as np
 from crissa import detector
 from crissa.measure import MeasurementError, crossings, series
 
-# Threshold offset of every device in the reference buffer, the detector and the bias, 30 fixed seeds
+# Threshold offset of every device in the reference buffer, the detector with its phase window and the bias, 30 fixed seeds
 SIGMA = 15e-3
 SEEDS = range(1, 31)
-BLOCKS = ("sspd", "refbuf", "bias")
+BLOCKS = ("sspd", "phasewin", "refbuf", "bias")
 
 INSTANCE = re.compile(r"^N\S*", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)

@@ -29,6 +29,11 @@ Nb1 ib ib vss vss nmos_lvt nfin=2 l=42n
 Xload vdd vss ib core
 .ends bias
 
+.subckt phasewin vdd vss hp hn ok
+Nw1 ok hp vss vss nmos_slvt nfin=1
+Nw2 ok hn vss vss nmos_slvt nfin=1
+.ends phasewin
+
 * top level
 Ntop a b 0 0 nmos_lvt nfin=1
 Xs vdd 0 a b c sspd
