@@ -78,3 +78,23 @@ $(MISMATCH_LOOP_RUNS): mismatch-loop-%: setup
 	@CRISSA_MISMATCH_SEED=$* signoff sim signoff/crissa.toml loop --corner $(CORNER) -j 1 \
 	  --out $(MISMATCH_LOOPS)/$(CORNER)-seed$* > $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log 2>&1; \
 	  echo "mismatch-loop: seed $* at $(CORNER) exited with $$?, log in $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log"
+
+# Mismatch bench with the offsets on one device group at a time, outside CI, for example
+# make -j4 mismatch-shares CORNER=ss SHARES=build/mismatch-shares
+# Each group keeps its devices' offsets from the full draw and leaves the others out. The table of
+# mean, sigma and seeds without a lock point goes to SHARES/CORNER.md.
+SHARES ?= build/mismatch-shares
+SHARE_GROUPS := bias refbuf buffer samplers clocks pair loads sink source steering window
+SHARE_RUNS := $(foreach group,$(SHARE_GROUPS),mismatch-share-$(group))
+
+.PHONY: mismatch-shares $(SHARE_RUNS)
+
+mismatch-shares: $(SHARE_RUNS)
+	$(PYTHON) benches/mismatch.py --shares $(SHARES) $(CORNER)
+
+$(SHARE_RUNS): mismatch-share-%: setup
+	@mkdir -p $(SHARES)
+	@echo "mismatch-shares: group $* at $(CORNER)"
+	@CRISSA_MISMATCH_GROUP=$* signoff sim signoff/crissa.toml mismatch --corner $(CORNER) -j 1 \
+	  --out $(SHARES)/$(CORNER)-$* > $(SHARES)/$(CORNER)-$*.log 2>&1; \
+	  echo "mismatch-shares: group $* at $(CORNER) exited with $$?, log in $(SHARES)/$(CORNER)-$*.log"

@@ -1,21 +1,69 @@
 * phase window
-.subckt phasewin vdd vss hp hn late phase_ok
+.subckt phasewin vdd vss hp hn bufp bufn clk_b late phase_ok
 
-* window comparator preamps
-Nwa1 wa1 hp ws1 vss nmos_slvt nfin=1                  $ 1 fin: threshold accuracy is not critical
-Nwa2 wa2 hn ws2 vss nmos_slvt nfin=1
-Rwa1 vdd wa1 {20k*rscale}
-Rwa2 vdd wa2 {30k*rscale}
-Nwb1 wb1 hp ws3 vss nmos_slvt nfin=1
-Nwb2 wb2 hn ws4 vss nmos_slvt nfin=1
-Rwb1 vdd wb1 {30k*rscale}
-Rwb2 vdd wb2 {20k*rscale}
-Rwt1 ws1 vss {40k*rscale}
+* common mode of the buffer outputs, the bias of the quadrature taps
+Rcm_p bufp cm {200k*rscale}                           $ 200 kOhm: 0.6% of the buffer's gain
+Rcm_n bufn cm {200k*rscale}
+Ccm cm vss {4f*cscale}                                $ 4 fF: holds cm still against the taps' currents
+
+* quadrature taps, ac coupled from the buffer outputs
+* The taps scale the swing by about 0.57, the ratio of the window's threshold to the quadrature
+* sample, so that each preamp's two pairs see the same swing where it trips and their
+* compression cancels.
+Cqa_p bufp ap {1.3f*cscale}                           $ 1.3 fF: against the hold and the parasitics, the 0.57 ratio
+Rqb_p ap cm {1meg*rscale}                             $ 1 MOhm: corner near 70 MHz, far below 4 GHz
+Cqa_n bufn an {1.3f*cscale}
+Rqb_n an cm {1meg*rscale}
+
+* quarter-period delay from the inverted clock
+Nd1p d1 clk_b vdd vdd pmos_lvt nfin=1                 $ 1 fin: light load on clk_b
+Nd1n d1 clk_b vss vss nmos_lvt nfin=1
+Nd2p d2 d1 vdd vdd pmos_lvt nfin=1                    $ 1 fin: seven unit stages make about a quarter ring period at tt
+Nd2n d2 d1 vss vss nmos_lvt nfin=1
+Nd3p d3 d2 vdd vdd pmos_lvt nfin=1
+Nd3n d3 d2 vss vss nmos_lvt nfin=1
+Nd4p d4 d3 vdd vdd pmos_lvt nfin=1
+Nd4n d4 d3 vss vss nmos_lvt nfin=1
+Nd5p d5 d4 vdd vdd pmos_lvt nfin=1
+Nd5n d5 d4 vss vss nmos_lvt nfin=1
+Nd6p d6 d5 vdd vdd pmos_lvt nfin=1
+Nd6n d6 d5 vss vss nmos_lvt nfin=1
+Nd7p qclk d6 vdd vdd pmos_lvt nfin=2                  $ 2 fins: drives both quadrature switches
+Nd7n qclk d6 vss vss nmos_lvt nfin=2
+
+* quadrature samplers
+Nqp qp qclk ap vdd pmos_slvt nfin=4                   $ 4 fins: a few ps of tracking lag on the taps
+Nqn qn qclk an vdd pmos_slvt nfin=4
+Cqh_p qp vss {0.3f*cscale}                            $ 0.3 fF: small against the coupling, so the ratio holds while tracking
+Cqh_n qn vss {0.3f*cscale}
+
+* preamp above the window: held sample against the quadrature sample
+Nwa1 wa1 hp ws1 vss nmos_lvt nfin=1                   $ 1 fin: the unit of every window pair
+Nwa2 wa2 hn ws2 vss nmos_lvt nfin=1
+Rwt1 ws1 vss {40k*rscale}                             $ 40 kOhm: about 6 uA a side at the held common mode
 Rwt2 ws2 vss {40k*rscale}
-Rwd1 ws1 ws2 {100k*rscale}
+Rwd1 ws1 ws2 {100k*rscale}                            $ 100 kOhm: keeps the pair linear to the trip point near 0.25 V
+Nwa3 wa1 qn ws5 vss nmos_lvt nfin=1                   $ 1 fin: a copy of the held pair, tails and degeneration too
+Nwa4 wa2 qp ws6 vss nmos_lvt nfin=1
+Rwt5 ws5 vss {40k*rscale}
+Rwt6 ws6 vss {40k*rscale}
+Rwd3 ws5 ws6 {100k*rscale}
+Rwa1 vdd wa1 {13.8k*rscale}                           $ 0.4 kOhm apart: with the latch's own lean, a floor of about 24 mV
+Rwa2 vdd wa2 {14.2k*rscale}
+
+* preamp below the window
+Nwb1 wb1 hp ws3 vss nmos_lvt nfin=1
+Nwb2 wb2 hn ws4 vss nmos_lvt nfin=1
 Rwt3 ws3 vss {40k*rscale}
 Rwt4 ws4 vss {40k*rscale}
 Rwd2 ws3 ws4 {100k*rscale}
+Nwb3 wb1 qp ws7 vss nmos_lvt nfin=1
+Nwb4 wb2 qn ws8 vss nmos_lvt nfin=1
+Rwt7 ws7 vss {40k*rscale}
+Rwt8 ws8 vss {40k*rscale}
+Rwd4 ws7 ws8 {100k*rscale}
+Rwb1 vdd wb1 {14.6k*rscale}                           $ 1.2 kOhm apart: the same floor against the latch's lean
+Rwb2 vdd wb2 {13.4k*rscale}
 
 * latch above the window
 Nlat la_x late vss vss nmos_lvt nfin=2
@@ -98,4 +146,20 @@ Cw_sb1 sb1 vss {cwire}
 Cw_sb2 sb2 vss {cwire}
 Cw_ok_b ok_b vss {cwire}
 Cw_ok_s ok_s vss {cwire}
+Cw_cm cm vss {cwire}
+Cw_ap ap vss {cwire}
+Cw_an an vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_d4 d4 vss {cwire}
+Cw_d5 d5 vss {cwire}
+Cw_d6 d6 vss {cwire}
+Cw_qclk qclk vss {cwire}
+Cw_qp qp vss {cwire}
+Cw_qn qn vss {cwire}
+Cw_ws5 ws5 vss {cwire}
+Cw_ws6 ws6 vss {cwire}
+Cw_ws7 ws7 vss {cwire}
+Cw_ws8 ws8 vss {cwire}
 .ends phasewin

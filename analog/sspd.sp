@@ -47,16 +47,25 @@ Nck1n clk_b ref_clk vss vss nmos_lvt nfin=2
 Nck2p clk clk_b vdd vdd pmos_lvt nfin=2               $ 2 fins: drives the pulse logic only
 Nck2n clk clk_b vss vss nmos_lvt nfin=2
 
+* sampling clock
+* Open the switches two inverter delays after ref_clk. The chain slows and speeds over the corners as the
+* isolation buffer's delay and the switch's early turn-off do, so the zero-charge phase stays near the edge.
+Nsc1p sck_b ref_clk vdd vdd pmos_lvt nfin=6           $ 6 fins: with the second stage, 6.4 ps later zero-charge phase at tt
+Nsc1n sck_b ref_clk vss vss nmos_lvt nfin=6
+Nsc2p sck sck_b vdd vdd pmos_lvt nfin=14              $ 14 fins: a sharp rise into both switch gates and the dummies' inverter
+Nsc2n sck sck_b vss vss nmos_lvt nfin=8               $ 8 fins: pairs with the PMOS
+Nsc3p sck_d sck vdd vdd pmos_lvt nfin=4               $ 4 fins: the dummies' clock, which turns them on after the sample
+Nsc3n sck_d sck vss vss nmos_lvt nfin=4
+
 * samplers
-* Drive the switch gates from ref_clk itself, so that the sampling edge is the pin's own edge.
-Nshp hp ref_clk bufp vdd pmos_slvt nfin=8                $ 8 fins: about 1 kOhm, a few ps with 1 fF
-Nshn hn ref_clk bufn vdd pmos_slvt nfin=8
+Nshp hp sck bufp vdd pmos_slvt nfin=8                $ 8 fins: about 1 kOhm, a few ps with 1 fF
+Nshn hn sck bufn vdd pmos_slvt nfin=8
 Chp hp vss {1f*cscale}                                 $ 1 fF: 3.3 mV rms kT/C at 125 C, half the tracking lag of 2 fF
 Chn hn vss {1f*cscale}
 
 * dummy samplers on the other phase
-Nsdp dp clk_b bufp vdd pmos_slvt nfin=8               $ 8 fins: same load as the samplers
-Nsdn dn clk_b bufn vdd pmos_slvt nfin=8
+Nsdp dp sck_d bufp vdd pmos_slvt nfin=8               $ 8 fins: same load as the samplers
+Nsdn dn sck_d bufn vdd pmos_slvt nfin=8
 Cdp dp vss {1f*cscale}
 Cdn dn vss {1f*cscale}
 
@@ -200,13 +209,16 @@ Nxk2 sk fire_b vctrl vdd pmos_lvt nfin=1               $ 1 fin: PMOS half of the
 Nxk3 sk fire vdd vdd pmos_lvt nfin=1                   $ 1 fin: dumps the sink current
 
 * window comparator on the held sample
-Xwin vdd vss hp hn late phase_ok phasewin
+Xwin vdd vss hp hn bufp bufn clk_b late phase_ok phasewin
 
 * local wiring
 Cw_bufn bufn vss {cwire}
 Cw_btail btail vss {cwire}
 Cw_bufp bufp vss {cwire}
 Cw_clk_b clk_b vss {cwire}
+Cw_sck_b sck_b vss {cwire}
+Cw_sck sck vss {cwire}
+Cw_sck_d sck_d vss {cwire}
 Cw_clk clk vss {cwire}
 Cw_hp hp vss {cwire}
 Cw_hn hn vss {cwire}

@@ -259,7 +259,7 @@ def main():
     band, vctrl, kvco, swing = preset(corner)
 
     log("loop: measuring the detector, the pump and the loop filter for the model")
-    curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump")
+    curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False)
     zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
     filter_rc = filter_values()
     log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
@@ -301,6 +301,11 @@ def main():
     print(f"logic_locked = {int(flag_from is not None)}")
     if flag_from is not None:
         print(f"logic_lock_cycles = {(flag_from - edges[closing]) / REF_PERIOD:.1f}")
+
+    # Judge the flag against the bench's own verdict, one reading a cycle in the middle of the cycle
+    flags = measure.flags_per_cycle(time_axis, waves["locked"], edges[closing:closing + CYCLES], REF_PERIOD / 2, level)
+    print(f"logic_flag_agrees = {measure.flag_agrees(errors, flags)}")
+    print(f"logic_flag_cycles = {int(flags.sum())}")
     closed = time_axis > edges[closing] + PUMP_OPENS
     helper_on = np.max(waves["helper_en"]) > level
     sspd_off = np.min(waves["sspd_en"][closed]) < level

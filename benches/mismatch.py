@@ -140,7 +140,12 @@ def main():
     corner = spice.corner()
     source = Path(os.environ["SIGNOFF_NETLIST"])
     text = source.read_text()
-    log(f"mismatch: {len(SEEDS)} seeds of {SIGMA * 1e3:g} mV sigma on {', '.join(BLOCKS)} at {corner['name']}")
+    group = os.environ.get("CRISSA_MISMATCH_GROUP", "").strip() or None
+    if group is not None and group not in mismatch.GROUPS:
+        raise MeasurementError(f"no device group {group!r}; the groups are {', '.join(mismatch.GROUPS)}")
+    ring_runs = group is None or group in mismatch.RING_GROUPS
+    where = f"the group {group} alone" if group else ", ".join(BLOCKS)
+    log(f"mismatch: {len(SEEDS)} seeds of {SIGMA * 1e3:g} mV sigma on {where} at {corner['name']}")
 
     # Find the preset band and vctrl as the loop bench does
     band, vctrl, kvco, _ = loop_bench.preset(corner)
@@ -160,11 +165,11 @@ def main():
     # Run each seed's ring on its varied bias, then its detector where that ring runs at 4.0 GHz
     rings, phases, failed = [], [], []
     for seed in SEEDS:
-        varied, assigned = mismatch.vary(text, BLOCKS, seed, SIGMA)
+        varied, assigned = mismatch.vary(text, BLOCKS, seed, SIGMA, group)
         path = spice.folder() / f"cells_seed{seed}.spice"
         path.write_text(varied)
         try:
-            ring = ring_point(path, band, vctrl, kvco, f"ring_seed{seed}")
+            ring = ring_point(path, band, vctrl, kvco, f"ring_seed{seed}") if ring_runs else dict(nominal_ring)
         except (spice.SimulationError, oscillator.OscillatorError) as error:
             log(f"mismatch: seed {seed}, the ring run failed: {error}")
             ring = {"freq": float("nan"), "swing": float("nan"), "ib_ring": float("nan"),
@@ -190,27 +195,17 @@ def main():
                              [ring["ib_sspd"] * 1e6 for ring in rings], [ring["vctrl"] for ring in rings],
                              np.array(phases) * 1e12])
     np.savetxt(spice.folder() / "seeds.txt", table, fmt=["%d", "%.5f", "%.2f", "%.3f", "%.3f", "%.4f", "%.4f"],
-               header="seed ring_ghz swing_mv ib_ring_ua ib_sspd_ua lock_vctrl_v zero_charge_ps (nan where it failed)")
+               header=f"nominal_ps {nominal * 1e12:.4f}\n{' '.join(mismatch.SEED_COLUMNS)} (nan where it failed)")
+    if not ring_runs:
+        log(f"mismatch: the group {group} cannot move the ring, so every seed took the nominal ring's lock point, "
+            f"and the bias and ring figures are left out")
 
     # Report the bias and the ring over the seeds, also when some seeds failed
     figures = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_ghz_per_v": kvco / 1e9,
                "ring_nominal_swing_mv": nominal_ring["swing"] * 1e3,
                "ib_ring_nominal_ua": nominal_ring["ib_ring"] * 1e6, "ib_sspd_nominal_ua": nominal_ring["ib_sspd"] * 1e6}
-    try:
-        spread_ring = mismatch.spread_pct([ring["ib_ring"] for ring in rings])
-        spread_sspd = mismatch.spread_pct([ring["ib_sspd"] for ring in rings])
-        figures.update(bias_spread_pct=max(spread_ring, spread_sspd), bias_spread_ring_pct=spread_ring,
-                       bias_spread_sspd_pct=spread_sspd)
-    except MeasurementError as error:
-        log(f"mismatch: no bias spread: {error}")
-    swings = [0.0 if not np.isfinite(ring["freq"]) else ring["swing"] for ring in rings]
-    smallest = int(np.argmin(swings))
-    figures.update(ring_min_swing_mv=swings[smallest] * 1e3,
-                   ring_min_swing_pct=100 * swings[smallest] / nominal_ring["swing"],
-                   ring_min_swing_seed=SEEDS[smallest])
-    locking = [ring["vctrl"] for ring in rings if np.isfinite(ring["vctrl"])]
-    if locking:
-        figures.update(lock_vctrl_low_v=min(locking), lock_vctrl_high_v=max(locking))
+    if ring_runs:
+        ring_figures(figures, rings, nominal_ring)
     figures["seeds_without_lock_point"] = len(failed)
 
     if failed:
@@ -231,12 +226,68 @@ def main():
     spice.print_minutes()
 
 
+def ring_figures(figures, rings, nominal_ring):
+    """Add the bias spread, the smallest ring swing and the range of lock points over the seeds."""
+    try:
+        spread_ring = mismatch.spread_pct([ring["ib_ring"] for ring in rings])
+        spread_sspd = mismatch.spread_pct([ring["ib_sspd"] for ring in rings])
+        figures.update(bias_spread_pct=max(spread_ring, spread_sspd), bias_spread_ring_pct=spread_ring,
+                       bias_spread_sspd_pct=spread_sspd)
+    except MeasurementError as error:
+        log(f"mismatch: no bias spread: {error}")
+    swings = [0.0 if not np.isfinite(ring["freq"]) else ring["swing"] for ring in rings]
+    smallest = int(np.argmin(swings))
+    figures.update(ring_min_swing_mv=swings[smallest] * 1e3,
+                   ring_min_swing_pct=100 * swings[smallest] / nominal_ring["swing"],
+                   ring_min_swing_seed=SEEDS[smallest])
+    locking = [ring["vctrl"] for ring in rings if np.isfinite(ring["vctrl"])]
+    if locking:
+        figures.update(lock_vctrl_low_v=min(locking), lock_vctrl_high_v=max(locking))
+
+
 def print_figures(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
 
+def shares(folder, corner):
+    """Write and print the table of the group runs FOLDER/CORNER-GROUP, and return how many groups have no figure."""
+    folder = Path(folder)
+    rows, missing, sigmas = [], 0, []
+    header = ("| Group | Devices | Seeds without a lock point | Mean (ps) | Mean less nominal (ps) | Sigma (ps) "
+              "| \\|mean\\| + 3 sigma (ps) | Run |")
+    for group in mismatch.GROUPS:
+        run = folder / f"{corner}-{group}"
+        found = sorted(run.glob("**/seeds.txt"))
+        try:
+            if len(found) != 1:
+                raise MeasurementError(f"{len(found)} seed tables under {run}, 1 expected")
+            _, phases, nominal = mismatch.read_seeds(found[0])
+            cells = found[0].parent / "cells.spice"
+            devices = len(mismatch.vary(cells.read_text(), BLOCKS, 1, SIGMA, group)[1]) if cells.is_file() else "?"
+            mean, sigma, static, failed = mismatch.share(phases)
+        except MeasurementError as error:
+            log(f"mismatch shares: {group}: {error}")
+            rows.append(f"| {group} | | | | | | no figure | {run} |")
+            missing += 1
+            continue
+        sigmas.append(sigma)
+        rows.append(f"| {group} | {devices} | {failed} | {mean * 1e12:+.2f} | {(mean - nominal) * 1e12:+.2f} | "
+                    f"{sigma * 1e12:.2f} | {static * 1e12:.2f} | {run} |")
+        log(f"mismatch shares: {group}, {devices} devices, mean {mean * 1e12:+.2f} ps, sigma {sigma * 1e12:.2f} ps")
+    total = f"Root-sum-square of the groups' sigmas: {np.sqrt(np.sum(np.square(sigmas))) * 1e12:.2f} ps"
+    text = "\n".join([header, "|" + "---|" * 8, *rows, "", total, ""])
+    (folder / f"{corner}.md").write_text(text)
+    print(text)
+    return missing
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--shares"]:
+        if len(sys.argv) != 4:
+            log("mismatch: give the shares' folder and corner, for example --shares build/mismatch-shares tt")
+            sys.exit(2)
+        sys.exit(1 if shares(sys.argv[2], sys.argv[3]) else 0)
     try:
         main()
     except (spice.SimulationError, MeasurementError, oscillator.OscillatorError) as error:

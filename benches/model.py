@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from crissa import oscillator as osc  # noqa: E402
-from crissa import pump, spice  # noqa: E402
+from crissa import detector, measure, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError, crossings  # noqa: E402
 from model import extract, loop, noise, plant  # noqa: E402
 from model import ring as linear_ring  # noqa: E402
@@ -39,7 +39,9 @@ SOURCES = {
     "kvco_hz_per_v, ring_k_rad_per_s_per_a, ring_k_cross_rad_per_s_per_a": "ring_lock: vctrl steps and tail draws",
     "ring_r_ohm, ring_gm_s": "ring_stage_resistance, ring_stage_gain: one stage held at the ring's zero crossing",
     "ring_c_f": "from the ring's frequency in ring_lock and R, C = sqrt(3)/(omega0 R)",
-    "pump_curve_v, pump_curve_c, pulse_delay_s, window_low_v, window_high_v": "pump_levels",
+    "pump_curve_v, pump_curve_c, pulse_delay_s": "pump_levels",
+    "window_low_v, window_high_v": "window: a sine walking 2 ps a cycle through the window, its edges in time put on "
+                                   "the model's sine at the slope of pump_sine",
     "sampler_slope_v_per_s": "pump_sine",
     "r1_ohm, c1_f, c2_f": "filter: AC impedance at vctrl",
     "helper_current_a, dead_zone_up_s, dead_zone_dn_s, helper_polarity": "helper",
@@ -532,6 +534,58 @@ def run_with_retry(decks, name, change):
     return f"{name}_retry"
 
 
+# Phase window
+# A ring-like sine 2 ps a reference cycle faster than the 16th harmonic walks ring phase 1's crossing
+# from 34 ps after the sampling edge to 42 ps before it, one phase error a cycle. The window holds in
+# time, so the model takes its edges in time and puts them on its own sampled sine.
+WINDOW_FIRST = 34e-12
+WINDOW_LAST = -42e-12
+WINDOW_RATE = 2e-12
+WINDOW_STEP = 4e-12
+HELD_READ = 1e-9
+FLAG_READ = 1.5e-9
+
+
+def window_sine(first_edge_s):
+    """Sources of the walking sine, and the number of cycles it takes."""
+    cycles = int(round((WINDOW_FIRST - WINDOW_LAST) / WINDOW_RATE)) + 1
+    frequency = TARGET_HZ * (1 + WINDOW_RATE / REF_PERIOD)
+    edge = first_edge_s % REF_PERIOD + REF_PERIOD
+    phase = (-360 * frequency * (edge + WINDOW_FIRST)) % 360
+    amplitude = pump.RING_AMPLITUDE
+    sources = (f"Vsp sp 0 SIN({pump.COMMON_MODE} {amplitude} {frequency:.9g} 0 0 {phase:.4f})\n"
+               f"Vsn sn 0 SIN({pump.COMMON_MODE} {-amplitude} {frequency:.9g} 0 0 {phase:.4f})")
+    return sources, cycles
+
+
+def phase_window(vctrl, first_edge_s, vdd):
+    """Edges (s) of the phase window from the held sample's zero, as (early, late), and that zero (s).
+
+    Both are phase errors in the sign of crissa.measure, positive when ring phase 1 crosses after
+    the sampling edge.
+    """
+    sources, cycles = window_sine(first_edge_s)
+    stop = first_edge_s % REF_PERIOD + (cycles + 1.5) * REF_PERIOD
+    waves = pump.simulate("phase window, sine walking through it", sources, "Ven en 0 {vdd}", stop, WINDOW_STEP,
+                          "window", vctrl)
+
+    # Read each cycle's phase error, held sample and phase_ok
+    time = waves["time"]
+    edges = crossings(time, waves["clock"], vdd / 2, "rise")
+    errors = measure.phase_errors(time, waves["clock"], waves["vp"], waves["vn"], vdd / 2, 1 / TARGET_HZ)
+    measured = slice(1, cycles + 1)
+    edges, errors = edges[measured], errors[measured]
+    if edges.size < cycles:
+        raise MeasurementError(f"the window run holds {edges.size} measured cycles, {cycles} expected")
+    held = detector.sample_at(time, waves["hp"] - waves["hn"], edges + HELD_READ)
+    flags = measure.flags_per_cycle(time, waves["phase_ok"], edges, FLAG_READ, vdd / 2)
+
+    # Take the edges from the held sample's zero
+    early, late = measure.window_edges(errors, flags)
+    zero = detector.zero_of_curve(errors, held)
+    return (early - zero, late - zero), zero
+
+
 # Helper PFD and dead-zone pump
 # One transient holds every offset, one a reference cycle after two quiet ones. Each cycle's charge
 # is taken over a window centred on its reference edge, so that a lagging offset's pulse, which
@@ -823,8 +877,12 @@ def main():
              f"Kvco {ring['kvco'] / 1e9:.3f} GHz/V")
 
     # Measure the detector, the filter and the helper
-    progress("detector: pump curve, slope, pulse and window")
-    curve = pump.charge_curve(vctrl=ring["vctrl"], name="pump")
+    progress("detector: pump curve, slope and pulse")
+    curve = pump.charge_curve(vctrl=ring["vctrl"], name="pump", window=False)
+    progress("detector: phase window in time")
+    (early, late), held_zero = phase_window(ring["vctrl"], curve.first_edge_s, vdd)
+    progress(f"  phase_ok from {early * 1e12:+.1f} to {late * 1e12:+.1f} ps about the held sample's zero, "
+             f"which sits at {held_zero * 1e12:+.1f} ps")
     progress("loop filter")
     r1, c1, c2 = loop_filter()
     progress("helper: PFD and dead-zone pump")
@@ -842,11 +900,15 @@ def main():
     pump_spectrum = pump_noise(ring["vctrl"])
 
     # Collect the corner's parameters
+    # The held voltage is positive when the ring crosses early, so the early edge is the upper one.
+    detector_figures = curve.parameters()
+    detector_figures["window_low_v"], detector_figures["window_high_v"] = (float(level) for level in measure.held_levels(
+        curve.sampler_slope_v_per_s, TARGET_HZ, [-late, -early]))
     params = Parameters(
         corner=corner["name"], vdd=vdd, vctrl_points=list(TABLE_POINTS), band_table_hz=table.tolist(),
         ring_r_ohm=held["r"], ring_c_f=linear_ring.node_capacitance(2 * math.pi * ring["frequency"], held["r"]),
         ring_gm_s=held["gm"], ring_k_rad_per_s_per_a=ring["k_signal"],
-        kvco_hz_per_v=ring["kvco"], **curve.parameters(), r1_ohm=r1, c1_f=c1, c2_f=c2,
+        kvco_hz_per_v=ring["kvco"], **detector_figures, r1_ohm=r1, c1_f=c1, c2_f=c2,
         helper_current_a=helper_figures["current_ua"] * 1e-6,
         dead_zone_up_s=helper_figures["dead_zone_up_ps"] * 1e-12,
         dead_zone_dn_s=helper_figures["dead_zone_dn_ps"] * 1e-12,
@@ -881,8 +943,11 @@ def main():
         "preset_vctrl_v": ring["vctrl"],
         "sampler_slope_mv_per_ps": curve.sampler_slope_v_per_s * 1e-9,
         "pulse_delay_ps": curve.pulse_delay_s * 1e12,
-        "window_low_mv": curve.window_low_v * 1e3,
-        "window_high_mv": curve.window_high_v * 1e3,
+        "window_early_ps": early * 1e12,
+        "window_late_ps": late * 1e12,
+        "window_zero_ps": held_zero * 1e12,
+        "window_low_mv": params.window_low_v * 1e3,
+        "window_high_mv": params.window_high_v * 1e3,
         "r1_kohm": r1 / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,

@@ -4,6 +4,7 @@ outbuf_tb output buffer swing, current and delay at 4 and 4.5 GHz
 
 * ring levels
 * The smallest ring swing (0.15 V peak-to-peak a side) is used, at a 0.5 V common mode.
+* The 600 ohm sources stand for the ring's outputs, so they scale with rscale as its load resistors do.
 .param cm=0.5 amp=0.075
 
 * supply
@@ -18,8 +19,8 @@ Ndzpump ib_dzpump ib_dzpump 0 0 nmos_lvt nfin=2
 Vib ib_bias ib 0
 Vp src_p 0 SIN({cm} {amp} 4G)
 Vn src_n 0 SIN({cm} {-amp} 4G)
-Rp src_p vp 600
-Rn src_n vn 600
+Rp src_p vp {600*rscale}
+Rn src_n vn {600*rscale}
 Xrun vdd_run 0 vp vn out_p out_n ib outbuf
 Cp out_p 0 20f
 Cn out_n 0 20f
@@ -31,8 +32,8 @@ Nsspd_fast ib_sspd_fast ib_sspd_fast 0 0 nmos_lvt nfin=2
 Ndzpump_fast ib_dzpump_fast ib_dzpump_fast 0 0 nmos_lvt nfin=2
 Vp_fast src_p_fast 0 SIN({cm} {amp} 4.5G)
 Vn_fast src_n_fast 0 SIN({cm} {-amp} 4.5G)
-Rp_fast src_p_fast vp_fast 600
-Rn_fast src_n_fast vn_fast 600
+Rp_fast src_p_fast vp_fast {600*rscale}
+Rn_fast src_n_fast vn_fast {600*rscale}
 Xfast vdd 0 vp_fast vn_fast out_p_fast out_n_fast ib_fast outbuf
 Cp_fast out_p_fast 0 20f
 Cn_fast out_n_fast 0 20f

@@ -1,6 +1,7 @@
 refbuf_tb reference buffer edges, duty cycle, current and held input
 
-.options method=trap
+* Shunt every node, because the PFD's clock pins have their channel ends on one node
+.options method=trap rshunt=1e9
 
 * supply
 Vdd vdd 0 {vdd}
@@ -19,25 +20,59 @@ Xhigh vdd 0 ref_in_high ref_clk_high ref_clk_pfd_high ref_clk_logic_high refbuf
 Xload_high vdd ref_clk_high ref_clk_pfd_high ref_clk_logic_high refbuf_tb_load
 
 * loads
-* Four 4-fin PMOS switch gates stand for the samplers and the dummy, and 10 fF for the rest of the gates and wire.
+* ref_clk carries the sampling detector's front end as in its cell, with two samplers on 1 fF holds and the
+* clock copies, whose clk_b drives the dummy samplers and the guard delay. ref_clk_pfd carries the four clock
+* pins of the PFD's reference flop, with their channels at the levels that the flop's reset holds while the
+* helper is off. A 3-fin inverter stands for the logic's clock input.
 .subckt refbuf_tb_load vdd clk clk_pfd clk_logic
-Nsw1 hold1 clk tap vdd pmos_lvt nfin=4
-Nsw2 hold2 clk tap vdd pmos_lvt nfin=4
-Nsw3 hold3 clk tap vdd pmos_lvt nfin=4
-Nsw4 hold4 clk tap vdd pmos_lvt nfin=4
+
+* samplers
+Nshp hp clk tap vdd pmos_slvt nfin=8
+Nshn hn clk tap vdd pmos_slvt nfin=8
+Chp hp 0 {1f*cscale}
+Chn hn 0 {1f*cscale}
+
+* isolation buffer level at the switches
 Rtap vdd tap 1k
 Rtap2 tap 0 1.5k
-Ch1 hold1 0 20f
-Ch2 hold2 0 20f
-Ch3 hold3 0 20f
-Ch4 hold4 0 20f
-Cclk clk 0 {10f*cscale}
-Npfd_p pfd_b clk_pfd vdd vdd pmos_lvt nfin=3
-Npfd_n pfd_b clk_pfd 0 0 nmos_lvt nfin=3
+
+* clock copies
+Nck1p clk_b clk vdd vdd pmos_lvt nfin=2
+Nck1n clk_b clk 0 0 nmos_lvt nfin=2
+Nck2p clk_copy clk_b vdd vdd pmos_lvt nfin=2
+Nck2n clk_copy clk_b 0 0 nmos_lvt nfin=2
+
+* dummy samplers
+Nsdp dp clk_b tap vdd pmos_slvt nfin=8
+Nsdn dn clk_b tap vdd pmos_slvt nfin=8
+Cdp dp 0 {1f*cscale}
+Cdn dn 0 {1f*cscale}
+
+* guard delay
+Rgd clk_b gd2 {10k*rscale}
+Cgd gd2 0 {8f*cscale}
+
+* PFD clock pins
+Npfd_p2 0 clk_pfd 0 vdd pmos_lvt nfin=1
+Npfd_p3 vdd clk_pfd vdd vdd pmos_lvt nfin=1
+Npfd_nk2 0 clk_pfd 0 0 nmos_lvt nfin=1
+Npfd_n4 0 clk_pfd 0 0 nmos_lvt nfin=2
+
+* logic clock input
 Nlogic_p logic_b clk_logic vdd vdd pmos_lvt nfin=3
 Nlogic_n logic_b clk_logic 0 0 nmos_lvt nfin=3
-Cpfd pfd_b 0 1f
 Clogic logic_b 0 1f
+
+* wiring
+Cw_clk clk 0 {cwire}
+Cw_clk_pfd clk_pfd 0 {cwire}
+Cw_hp hp 0 {cwire}
+Cw_hn hn 0 {cwire}
+Cw_clk_b clk_b 0 {cwire}
+Cw_clk_copy clk_copy 0 {cwire}
+Cw_dp dp 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_gd2 gd2 0 {cwire}
 .ends refbuf_tb_load
 
 .control

@@ -38,8 +38,9 @@ def main():
     vdd = corner["vdd"]
     enable = "Ven en 0 {vdd}"
 
-    # Pump curve, window and pulse, with the pump switched off for the last cycles
-    curve = pump.charge_curve(name="sspd_curve", off_cycles=2)
+    # Pump curve and pulse, with the pump switched off for the last cycles
+    # The phase window holds in time and is measured by the model bench, so the DC-stepped window search is left out.
+    curve = pump.charge_curve(name="sspd_curve", off_cycles=2, window=False)
     held, charge = np.array(curve.pump_curve_v), np.array(curve.pump_curve_c)
     figures = {}
     for point in HELD_POINTS:
@@ -97,9 +98,6 @@ def main():
     figures["kpd_ua_per_rad"] = figures["pump_gm_us"] * 1e-6 * slope * curve.pulse_width_s / (REF_PERIOD * omega) * 1e6
     per_second = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
     figures["kpd_sine_ua_per_rad"] = abs(per_second) / omega / REF_PERIOD * 1e6
-    figures["window_low_mv"] = curve.window_low_v * 1000
-    figures["window_high_mv"] = curve.window_high_v * 1000
-    figures["window_ps"] = (curve.window_high_v - curve.window_low_v) / 2 / slope * 1e12
 
     # Supply current over the measured cycle
     span = (waves["time"] >= clock[0]) & (waves["time"] < clock[1])

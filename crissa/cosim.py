@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,11 +11,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["regs.sv", "sequencer.sv", "band_search.sv", "freq_count.sv", "lock_detect.sv", "crissa_ctrl.sv"]
 BENCH = ROOT / "benches" / "logic"
-IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
 
 
 class CosimError(RuntimeError):
     pass
+
+
+def bridge():
+    """ngspice's Icarus bridge, ivlng.so in lib/ngspice under the prefix of the ngspice on PATH."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise CosimError("ngspice is not on PATH, so its Icarus bridge cannot be found")
+
+    # Try the prefix of the name on PATH first, then that of its target where it is a link
+    program = Path(found).absolute()
+    tried = []
+    for prefix in (program.parent.parent, program.resolve().parent.parent):
+        candidate = prefix / "lib" / "ngspice" / "ivlng.so"
+        if candidate.is_file():
+            return candidate
+        if candidate not in tried:
+            tried.append(candidate)
+    raise CosimError(f"ngspice's Icarus bridge is missing beside {found}: no file {' or '.join(map(str, tried))}")
 
 
 def rtl_sources():
@@ -97,8 +115,10 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12, relat
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    if not IVLNG.is_file():
-        raise CosimError(f"{IVLNG} is missing, so ngspice cannot run Icarus")
+    library = bridge()
+    # Refuse a bridge path with capitals, because ngspice lowers the case of the model line.
+    if library.as_posix() != library.as_posix().lower():
+        raise CosimError(f"ngspice would lower the case of the bridge's path {library}")
     if not 0 <= int(band) < 32:
         raise CosimError(f"band {band} is not a band code")
     wanted = ("ref_clk", "div4_clk", "phase_ok", "sspd_en", "helper_en", "locked")
@@ -127,7 +147,7 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12, relat
         f"rise_delay={delay:.3g} fall_delay={delay:.3g})",
         f".model {name}_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} "
         f"t_rise=20p t_fall=20p)",
-        f".model {name}_model d_cosim simulation=\"{IVLNG.with_suffix('')}\" sim_args=[\"{compiled_path}\"] "
+        f".model {name}_model d_cosim simulation=\"{library.with_suffix('')}\" sim_args=[\"{compiled_path}\"] "
         f"delay={delay:.3g}",
     ]
     for pin in inputs:

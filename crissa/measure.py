@@ -293,3 +293,87 @@ def flag_held_from(time, flag, level):
     if low.size == 0:
         return float(time[0])
     return float(crossings(time[low[-1]:], flag[low[-1]:], level, "rise")[0])
+
+
+def flags_per_cycle(time, flag, edges, after, level):
+    """A logic flag (V) read after (s) each of edges (s), as 0 or 1 against level (V)."""
+    time, flag = series(time, flag)
+    edges = np.atleast_1d(np.asarray(edges, float))
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("reading a flag needs one or more finite edges")
+    moments = edges + after
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasurementError(f"a flag read from {moments[0]:.4g} s to {moments[-1]:.4g} s lies outside the record "
+                               f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return (np.interp(moments, time, flag) >= level).astype(int)
+
+
+def window_edges(errors, inside):
+    """Edges (s) of the phase errors over which a window flag (0 or 1, one a cycle) is inside.
+
+    The errors may come in any order. Each edge lies midway between the last error outside and the
+    first inside, and the flag must be inside over one unbroken run of errors with errors outside
+    on both sides. Returns (low, high).
+    """
+    errors, inside = np.asarray(errors, float), np.asarray(inside, float)
+    if errors.ndim != 1 or errors.shape != inside.shape or errors.size < 3:
+        raise MeasurementError(f"a window needs three or more errors, each with one flag, not {errors.shape} "
+                               f"and {inside.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(inside))):
+        raise MeasurementError("the window's errors or flags hold nan or inf")
+    if not np.all((inside == 0) | (inside == 1)):
+        raise MeasurementError("the window flags must be 0 or 1")
+    order = np.argsort(errors)
+    errors, inside = errors[order], inside[order]
+    if np.any(np.diff(errors) == 0):
+        raise MeasurementError("two cycles have the same phase error")
+
+    # Find the one run inside
+    ones = np.nonzero(inside == 1)[0]
+    if ones.size == 0:
+        raise MeasurementError("the window flag is never inside")
+    first, last = ones[0], ones[-1]
+    if last - first + 1 != ones.size:
+        raise MeasurementError("the window flag is inside over more than one run of phase errors")
+    if first == 0 or last == errors.size - 1:
+        raise MeasurementError("the window flag is inside at an end of the sweep, so an edge is not reached")
+    return float((errors[first - 1] + errors[first]) / 2), float((errors[last] + errors[last + 1]) / 2)
+
+
+def flag_agrees(errors, flags, hold=40, band=10e-12, block=10, agree=1e-12):
+    """1 when a lock flag (0 or 1 a cycle) agrees with the verdict of locked() on the phase errors (s), else 0.
+
+    They agree when the flag is high in the last cycle exactly when locked() calls the trajectory
+    locked, and the flag is never high before the cycle from which settling() has it settled. A
+    trajectory that never settles must never see the flag high.
+    """
+    errors = _trajectory(errors, max(hold, 2 * block))
+    flags = np.asarray(flags, float)
+    if flags.shape != errors.shape:
+        raise MeasurementError(f"{flags.size} flags for {errors.size} cycles of phase error")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise MeasurementError("the lock flags must be 0 or 1")
+
+    # Judge the trajectory, then the flag against it
+    verdict = locked(errors, hold, band, block, agree)
+    try:
+        settled_from = settling(errors, band, block, agree)[0]
+    except MeasurementError:
+        settled_from = errors.size
+    early = bool(np.any(flags[:settled_from] == 1))
+    return int(bool(flags[-1]) == bool(verdict) and not early)
+
+
+def held_levels(slope, frequency, phases):
+    """Voltages (V) of a sine with slope (V/s) at its rising zero crossing, at phases (s) from that crossing.
+
+    Each phase must lie within a quarter of the sine's period of frequency (Hz), where the sine
+    still rises.
+    """
+    phases = np.atleast_1d(np.asarray(phases, float))
+    if not (np.isfinite(slope) and slope > 0 and np.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"a sine needs a positive slope and frequency, not {slope} and {frequency}")
+    if phases.size == 0 or not np.all(np.isfinite(phases)) or np.any(np.abs(phases) >= 0.25 / frequency):
+        raise MeasurementError("every phase must be finite and within a quarter period of the zero crossing")
+    omega = 2 * np.pi * frequency
+    return slope / omega * np.sin(omega * phases)

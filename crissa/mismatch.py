@@ -19,6 +19,24 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
 CALL = re.compile(r"^X\S*", re.I)
 
+# Device groups of the shares runs, each a block and a pattern of whole device names in lower case.
+# Only the bias and the isolation buffer reach the ring's run: the reference buffer is not in it,
+# and the rest of the detector sits behind the buffer.
+GROUPS = {
+    "bias": ("bias", r".+"),
+    "refbuf": ("refbuf", r".+"),
+    "buffer": ("sspd", r"nbias\d+|nbi[pn]\d+|nbt\d+"),
+    "samplers": ("sspd", r"nsh[pn]|nsd[pn]"),
+    "clocks": ("sspd", r"nck\d[pn]|nsc\d[pn]|ngd\d[pn]|nf[pn]\d+|nfi[pn]"),
+    "pair": ("sspd", r"ng[pn]\d+"),
+    "loads": ("sspd", r"ncl[12]_\d+"),
+    "sink": ("sspd", r"nsm\d+|nsd\d+|nsk\d+"),
+    "source": ("sspd", r"nso\d+"),
+    "steering": ("sspd", r"nx[sk]\d+"),
+    "window": ("phasewin", r".+"),
+}
+RING_GROUPS = ("bias", "buffer")
+
 
 def _logical_lines(text):
     """Lines with their continuations joined, each as a list of the physical lines it came from."""
@@ -97,15 +115,28 @@ def offset(seed, block, device, sigma):
     return float(np.random.default_rng([int(seed), name]).normal(0.0, sigma))
 
 
-def vary(text, names, seed, sigma):
+def group_of(block, device):
+    """The name of the one group in GROUPS that holds a device of a block."""
+    found = [name for name, (owner, pattern) in GROUPS.items()
+             if owner == block.lower() and re.fullmatch(pattern, device.lower())]
+    if len(found) != 1:
+        where = "no group" if not found else f"the groups {', '.join(found)}"
+        raise MeasurementError(f"device {device} of {block} falls in {where}")
+    return found[0]
+
+
+def vary(text, names, seed, sigma, only=None):
     """The netlist with delvtrand (V) drawn from N(0, sigma) on every device of the named blocks.
 
     Each device's value is offset()'s for the seed, its subcircuit and its name. A subcircuit that
     is instantiated more than once carries the same offsets in every instance, because the values
-    are written into its definition. Returns the new text and a list of (subcircuit, device, delvtrand).
+    are written into its definition. With only, the name of a group in GROUPS, that group's devices
+    get their offsets and the others none. Returns the new text and a list of (subcircuit, device, delvtrand).
     """
     if not (np.isfinite(sigma) and sigma > 0):
         raise MeasurementError(f"the sigma must be a positive number, not {sigma!r}")
+    if only is not None and only not in GROUPS:
+        raise MeasurementError(f"no device group {only!r}; the groups are {', '.join(GROUPS)}")
     wanted = blocks(text, names)
     groups = _logical_lines(text)
 
@@ -128,6 +159,12 @@ def vary(text, names, seed, sigma):
             targets.append((index, inside, device))
     if not targets:
         raise MeasurementError(f"no device line in {', '.join(sorted(wanted))}")
+
+    # Keep the group's devices, after checking that every device falls in exactly one group
+    if only is not None:
+        targets = [target for target in targets if group_of(target[1], target[2]) == only]
+        if not targets:
+            raise MeasurementError(f"the group {only} holds no device of {', '.join(sorted(wanted))}")
 
     # Put each offset at the end of its device's last line, ahead of any comment
     assigned = []
@@ -260,6 +297,60 @@ def statistic(phases):
     """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds' zero-charge phases."""
     mean, sigma = _sample(phases, "phase sigma")
     return mean, sigma, abs(mean) + 3 * sigma
+
+
+def share(phases):
+    """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds that lock, and the count of those that do not (nan)."""
+    phases = np.asarray(phases, float)
+    if phases.ndim != 1 or np.any(np.isinf(phases)):
+        raise MeasurementError("the phases must be one list of numbers, nan where a seed has no lock point")
+    locked = phases[np.isfinite(phases)]
+    if locked.size < 2:
+        raise MeasurementError(f"only {locked.size} of {phases.size} seeds have a lock point")
+    mean, sigma, static = statistic(locked)
+    return mean, sigma, static, int(phases.size - locked.size)
+
+
+SEED_COLUMNS = ("seed", "ring_ghz", "swing_mv", "ib_ring_ua", "ib_sspd_ua", "lock_vctrl_v", "zero_charge_ps")
+
+
+def read_seeds(path):
+    """Seeds, zero-charge phases (s, nan where a seed failed) and the nominal phase (s) from a mismatch run's seeds.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no seed table")
+    lines = path.read_text().splitlines()
+    heading = [line.lstrip("# ").split() for line in lines[:2]]
+    if len(heading) < 2 or heading[0][:1] != ["nominal_ps"] or len(heading[0]) != 2:
+        raise MeasurementError(f"{path}: the first line does not give nominal_ps")
+    try:
+        nominal = float(heading[0][1]) * 1e-12
+    except ValueError:
+        raise MeasurementError(f"{path}: garbled nominal phase") from None
+    if not np.isfinite(nominal):
+        raise MeasurementError(f"{path}: the nominal phase is {nominal!r}")
+    if heading[1][:len(SEED_COLUMNS)] != list(SEED_COLUMNS):
+        raise MeasurementError(f"{path}: the header does not name the columns {' '.join(SEED_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: garbled row") from None
+        if len(values) != len(SEED_COLUMNS):
+            raise MeasurementError(f"{path}, line {number}: {len(values)} columns, {len(SEED_COLUMNS)} expected")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: no seed in the table")
+    seeds, phases = np.array(rows)[:, 0], np.array(rows)[:, -1] * 1e-12
+    if np.any(seeds != np.round(seeds)) or np.any(seeds < 0) or len(set(seeds)) != seeds.size:
+        raise MeasurementError(f"{path}: the seeds must be distinct whole numbers")
+    if np.any(np.isinf(phases)):
+        raise MeasurementError(f"{path}: a phase is infinite")
+    return [int(seed) for seed in seeds], phases, nominal
 
 
 def worst(seeds, phases):

@@ -13,6 +13,8 @@ REF_PERIOD = 4e-9
 OSC_HZ = 4e9
 COMMON_MODE = 0.5
 RING_AMPLITUDE = 0.0875
+
+# Source resistance of a ring node at typical, spread with rscale as the ring's own load resistors are
 SOURCE_OHMS = 600
 SPAN = 0.3
 
@@ -100,8 +102,8 @@ Clogic ref_clk_logic 0 1f
 
 * ring phase 1 through its source resistance
 {inputs}
-Rsp sp vp {SOURCE_OHMS}
-Rsn sn vn {SOURCE_OHMS}
+Rsp sp vp {{{SOURCE_OHMS}*rscale}}
+Rsn sn vn {{{SOURCE_OHMS}*rscale}}
 
 * detector into the loop filter
 {enable}
@@ -202,7 +204,7 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
     """Pump curve, sampler slope, pulse delay and phase_ok window of the detector at the signoff corner.
 
     The stepped run holds one input level for each reference cycle. The sine run gives the slope at
-    the hold capacitors for a ring phase of the given amplitude (V, each side) through 600 ohms.
+    the hold capacitors for a ring phase of the given amplitude (V, each side) through SOURCE_OHMS.
     vctrl is where the loop filter starts. off_cycles adds cycles at the last level with en low, whose
     last charge is charge_off_c. Without window, only the coarse levels are run and the window's
     edges are nan. The runs go to NAME_levels and NAME_sine.

@@ -42,7 +42,8 @@ class Parameters:
     pump_curve_v: list            # held differential voltage, rising
     pump_curve_c: list            # charge into vctrl per reference cycle at each held voltage
     pulse_delay_s: float          # sampling edge to the middle of the pump pulse
-    window_low_v: float           # phase_ok is high for held voltages inside (low, high)
+    # phase_ok is high for held voltages inside (low, high), the model's sine at the window's edges in time
+    window_low_v: float
     window_high_v: float
 
     # loop filter: C2 on vctrl, R1 in series with C1 from vctrl to ground

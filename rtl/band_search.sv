@@ -69,7 +69,7 @@ module band_search #(
                     end
 
                 // A count that ends as the window opens belongs to the trial before
-                COUNTING:
+                COUNTING: begin
                     if (count_valid && !window_start) begin
                         settle <= '0;
                         state  <= SETTLING;
@@ -114,6 +114,18 @@ module band_search #(
                             end
                         endcase
                     end
+
+                    // A neighbour at or above the target means that an earlier trial read slow, as the
+                    // first trial can while vctrl still settles after the preset, so walk on by one band
+                    if (count_valid && !window_start && step == STEP_NEIGHBOUR && count >= TARGET
+                        && band != 5'd31) begin
+                        state      <= SETTLING;
+                        done       <= 1'b0;
+                        result     <= band;
+                        kept_count <= count;
+                        band       <= band + 1'b1;
+                    end
+                end
 
                 default: state <= IDLE;
             endcase

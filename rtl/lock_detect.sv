@@ -3,7 +3,7 @@
 module lock_detect #(
     parameter int WIDTH = 10,
     parameter int TARGET = 128,
-    parameter int GOOD_CYCLES = 32,
+    parameter int GOOD_CYCLES = 64,
     parameter int WATCHDOG_CYCLES = 64
 ) (
     input  logic             ref_clk,
@@ -63,9 +63,10 @@ module lock_detect #(
             bad_cycles = bad_cycles + bad_history[i];
     end
 
-    logic [5:0] good_run;
-    logic       count_ok;
-    logic       lose;
+    // A phase that crosses the window in fewer than GOOD_CYCLES cycles leaves it before lock is flagged
+    logic [$clog2(GOOD_CYCLES + 1)-1:0] good_run;
+    logic                               count_ok;
+    logic                               lose;
     assign lose = locked && (bad_cycles >= 4 || (count_valid && !in_range));
 
     always_ff @(posedge ref_clk or negedge loop_rst_n)

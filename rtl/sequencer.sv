@@ -4,6 +4,7 @@ module sequencer #(
     parameter int BIAS_CYCLES = 25,
     parameter int QUIET_CYCLES = 64,
     parameter int CAPTURE_CYCLES = 256,
+    parameter int CONFIRM_CYCLES = 1024,
     parameter int RETRIES = 2
 ) (
     input  logic       ref_clk,
@@ -48,7 +49,7 @@ module sequencer #(
     // Calibration state, kept through a loss of the reference
     logic [1:0] retries;
     logic       manual;
-    logic       retry, give_up;
+    logic       retry, give_up, confirmed;
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             calibrated <= 1'b0;
@@ -73,7 +74,7 @@ module sequencer #(
         end else begin
             pd <= 1'b0;
             if (searching) band <= search_band;
-            if (locked) retries <= '0;
+            if (confirmed) retries <= '0;
             if (search_done) calibrated <= 1'b1;
             if (retry) begin
                 retries    <= retries + 1'b1;
@@ -86,9 +87,15 @@ module sequencer #(
     logic [2:0]  state;
     logic [11:0] timer;
     logic [6:0]  quiet;
-    logic        timed_out;
+    logic        timed_out, early_loss;
+
+    // A lock lost within CONFIRM_CYCLES of the handoff counts as a failed capture, because a slow
+    // drift through the phase window can pass the good run and then leave the window
+    assign early_loss = state == SAMPLING && lost && timer != CONFIRM_CYCLES - 1;
+    assign confirmed  = state == SAMPLING && locked && timer == CONFIRM_CYCLES - 1;
     assign timed_out = (state == HELPER && timer[11:4] >= timeout_units)
-                    || (state == SAMPLING && !locked && timer == CAPTURE_CYCLES - 1);
+                    || (state == SAMPLING && !locked && timer == CAPTURE_CYCLES - 1)
+                    || early_loss;
     assign retry   = timed_out && !manual && retries != RETRIES;
     assign give_up = timed_out && !retry;
 
@@ -186,16 +193,13 @@ module sequencer #(
                             quiet <= quiet + 1'b1;
                         end
 
-                    // Fall back to the helper on a loss of lock
-                    SAMPLING:
-                        if (lost) begin
-                            state      <= HELPER;
-                            timer      <= '0;
-                            quiet      <= '0;
+                    // Fall back to the helper on a loss of lock, or search again after a failed capture
+                    SAMPLING: begin
+                        if (timer == CONFIRM_CYCLES - 1)
+                            timer <= timer;
+                        if (lost)
                             loss_event <= 1'b1;
-                            sspd_en    <= 1'b0;
-                            helper_en  <= 1'b1;
-                        end else if (timed_out) begin
+                        if (timed_out) begin
                             sspd_en   <= 1'b0;
                             helper_en <= give_up;
                             state     <= give_up ? FAILED : SEARCH;
@@ -203,9 +207,14 @@ module sequencer #(
                                 search_start <= 1'b1;
                                 vctrl_preset <= 1'b1;
                             end
-                        end else if (locked) begin
-                            timer <= '0;
+                        end else if (lost) begin
+                            state     <= HELPER;
+                            timer     <= '0;
+                            quiet     <= '0;
+                            sspd_en   <= 1'b0;
+                            helper_en <= 1'b1;
                         end
+                    end
 
                     FAILED: begin
                         helper_en <= 1'b1;

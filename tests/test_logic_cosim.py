@@ -16,8 +16,8 @@ def needs_tools(test):
     """A missing simulator fails the test, never skips it."""
     @functools.wraps(test)
     def checked(*args, **kwargs):
-        assert shutil.which("ngspice") and shutil.which("iverilog") and cosim.IVLNG.is_file(), \
-            "ngspice with Icarus is not installed"
+        assert shutil.which("ngspice") and shutil.which("iverilog"), "ngspice or iverilog is not installed"
+        cosim.bridge()
         return test(*args, **kwargs)
     return checked
 
@@ -29,12 +29,14 @@ def run_deck(folder, phase_ok_source, div4_period_ns=1.0, edge_ps=20, logic=None
         f"vdiv div4 0 pulse(0 0.7 0.3n {edge_ps}p {edge_ps}p {div4_period_ns / 2 - edge_ps / 1000:.3f}n {div4_period_ns}n)",
         f"vok ok 0 {phase_ok_source}",
         "rs sspd 0 1meg", "rh helper 0 1meg", "rl lock 0 1meg",
-        ".tran 10p 300n",
+        # The flag needs 64 good cycles after sspd_en rises, so it rises near 270 ns
+        ".tran 10p 400n",
         ".control", "set num_threads=1", "run",
-        "meas tran sspd_end find v(sspd) at=290n",
-        "meas tran helper_end find v(helper) at=290n",
-        "meas tran lock_end find v(lock) at=290n",
+        "meas tran sspd_end find v(sspd) at=390n",
+        "meas tran helper_end find v(helper) at=390n",
+        "meas tran lock_end find v(lock) at=390n",
         "meas tran sspd_rise when v(sspd)=0.35 rise=1",
+        "meas tran lock_rise when v(lock)=0.35 rise=1",
         ".endc", ".end", ""])
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -51,6 +53,8 @@ def test_locks_on_good_phase_and_count(tmp_path):
     assert figures["lock_end"] > 0.6
     # Sampling pump on from the third reference edge at 9 ns, through the 10 ps delays
     assert 9.0e-9 < figures["sspd_rise"] < 9.2e-9
+    # Lock 64 good cycles later, flagged on the next edge
+    assert 64 * 4e-9 < figures["lock_rise"] - figures["sspd_rise"] < 66 * 4e-9
 
 
 @needs_tools

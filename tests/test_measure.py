@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from crissa.measure import (MeasurementError, crossings, first_edge_shift, frequency, locked, mean_power,
-                            enabled_edge, flag_held_from, median_slope, model_error_pct, phase_errors, settling,
-                            slope_at_crossings, swing_pp)
+                            enabled_edge, flag_agrees, flag_held_from, flags_per_cycle, held_levels, median_slope, model_error_pct,
+                            phase_errors, settling, slope_at_crossings, swing_pp, window_edges)
 from crissa.spice import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -504,6 +504,144 @@ def test_flag_with_nan_raises():
     time = grid(10e-9, 10e-12)
     with pytest.raises(MeasurementError):
         flag_held_from(time, np.r_[np.zeros(time.size - 1), np.nan], 0.35)
+
+
+
+# Flags read once a cycle
+
+def test_flag_read_after_each_edge():
+    print("flags: a flag rising at 10 ns, read 2 ns after edges 4 ns apart")
+    time = grid(30e-9, 10e-12)
+    flag = np.where(time >= 10e-9, 0.7, 0.0)
+    assert list(flags_per_cycle(time, flag, [0.0, 4e-9, 8e-9, 12e-9], 2e-9, 0.35)) == [0, 0, 1, 1]
+    assert list(flags_per_cycle(time, flag, [4e-9, 8e-9], 1e-9, 0.35)) == [0, 0]
+
+
+@pytest.mark.parametrize("edges, after", [([0.0, 29e-9], 2e-9), ([np.nan], 0.0), ([], 0.0)])
+def test_flag_read_outside_the_record_or_without_edges_raises(edges, after):
+    print(f"flags: edges {edges} read {after * 1e9:g} ns on must fail")
+    time = grid(30e-9, 10e-12)
+    with pytest.raises(MeasurementError):
+        flags_per_cycle(time, np.zeros_like(time), edges, after, 0.35)
+
+
+def test_flag_with_nan_in_the_record_raises():
+    time = grid(10e-9, 10e-12)
+    flag = np.zeros_like(time)
+    flag[5] = np.nan
+    with pytest.raises(MeasurementError):
+        flags_per_cycle(time, flag, [1e-9], 1e-9, 0.35)
+
+
+# Window in time
+
+def window_sweep(descending):
+    """A sweep 2 ps a cycle from +30 to -40 ps, inside from +14 to -22 ps."""
+    errors = np.arange(30, -42, -2) * PS
+    inside = ((errors <= 14.5 * PS) & (errors >= -22.5 * PS)).astype(int)
+    return (errors, inside) if descending else (errors[::-1], inside[::-1])
+
+
+@pytest.mark.parametrize("descending", [True, False])
+def test_window_edges_lie_midway_in_either_order(descending):
+    print(f"window: edges of a sweep {'down' if descending else 'up'} from -40 to +30 ps")
+    low, high = window_edges(*window_sweep(descending))
+    assert low == pytest.approx(-23 * PS, abs=1e-15)
+    assert high == pytest.approx(15 * PS, abs=1e-15)
+
+
+def test_window_edges_of_an_unequal_window_keep_their_sides():
+    errors = np.arange(-20, 21, 2) * PS
+    inside = ((errors > -7 * PS) & (errors < 13 * PS)).astype(int)
+    low, high = window_edges(errors, inside)
+    assert (low, high) == (pytest.approx(-7 * PS, abs=1e-15), pytest.approx(13 * PS, abs=1e-15))
+
+
+@pytest.mark.parametrize("inside", [
+    [0, 0, 0, 0, 0],        # never inside
+    [0, 1, 0, 1, 0],        # two runs
+    [0, 0, 1, 1, 1],        # open at an end
+    [0, 1, 0.5, 1, 0],      # not a logic level
+    [0, 1, 1, 0],           # one flag short
+])
+def test_window_edges_of_a_garbled_sweep_raise(inside):
+    print(f"window: flags {inside} must fail")
+    with pytest.raises(MeasurementError):
+        window_edges(np.arange(5) * PS, inside)
+
+
+def test_window_edges_with_a_repeated_error_raise():
+    with pytest.raises(MeasurementError):
+        window_edges([0.0, 1 * PS, 1 * PS, 2 * PS], [0, 1, 1, 0])
+
+
+
+def test_held_levels_of_a_sine_at_known_phases():
+    print("held levels: 15 mV/ps at 4 GHz, at -20.8 ps and +10.4 ps (-30 and +15 degrees)")
+    peak = 15e9 / (2 * np.pi * 4e9)
+    levels = held_levels(15e9, 4e9, [-250e-12 / 12, 250e-12 / 24])
+    assert levels == pytest.approx([-peak / 2, peak * np.sin(np.pi / 12)], rel=1e-9)
+
+
+@pytest.mark.parametrize("slope, phases", [(15e9, [63e-12]), (-15e9, [1e-12]), (15e9, [np.nan]), (15e9, [])])
+def test_held_levels_past_a_quarter_period_or_of_a_bad_sine_raise(slope, phases):
+    with pytest.raises(MeasurementError):
+        held_levels(slope, 4e9, phases)
+
+
+# Lock flag against the bench's verdict
+
+def settling_errors(cycles=120, final=-6 * PS):
+    return final + 40 * PS * 0.7 ** np.arange(cycles)
+
+
+def drifting_errors(cycles=120):
+    return np.linspace(-30, 30, cycles) * PS
+
+
+def raised_from(cycle, cycles=120):
+    return (np.arange(cycles) >= cycle).astype(int)
+
+
+def test_flag_raised_after_settling_agrees():
+    print("flag: a loop settled from cycle 4, flag raised at cycle 65")
+    errors = settling_errors()
+    assert settling(errors)[0] == 4
+    assert flag_agrees(errors, raised_from(65)) == 1
+
+
+@pytest.mark.parametrize("flags", [raised_from(2), np.zeros(120, int), raised_from(65) * (np.arange(120) < 119)])
+def test_flag_raised_early_or_missing_in_lock_disagrees(flags):
+    print("flag: raised before settling, never raised, or dropped at the end, all in a locked run")
+    assert flag_agrees(settling_errors(), flags) == 0
+
+
+def test_flag_on_a_drift_disagrees_and_a_quiet_flag_agrees():
+    print("flag: a drift of 0.5 ps a cycle, flag raised from cycle 65 and never")
+    errors = drifting_errors()
+    assert locked(errors) == 0
+    assert flag_agrees(errors, raised_from(65)) == 0
+    assert flag_agrees(errors, np.zeros(120, int)) == 1
+
+
+def test_flag_held_on_a_run_settled_too_late_for_the_verdict_disagrees():
+    # Settled only for the last 30 cycles, so locked() says 0 while the flag is high at the end
+    errors = np.concatenate([np.linspace(60, 20, 90), np.full(30, 0.0)]) * PS
+    assert locked(errors) == 0 and settling(errors)[0] == 90
+    assert flag_agrees(errors, raised_from(100)) == 0
+    assert flag_agrees(errors, np.zeros(120, int)) == 1
+
+
+@pytest.mark.parametrize("flags", [raised_from(65, 119), np.full(120, 0.5), raised_from(65).astype(float) * np.nan])
+def test_flag_agreement_of_garbled_flags_raises(flags):
+    print("flag: a short, a half-level and a nan flag record must fail")
+    with pytest.raises(MeasurementError):
+        flag_agrees(settling_errors(), flags)
+
+
+def test_flag_agreement_of_a_short_trajectory_raises():
+    with pytest.raises(MeasurementError):
+        flag_agrees(settling_errors(30), raised_from(10, 30))
 
 
 # Preset band choice of the loop bench

@@ -376,3 +376,134 @@ def test_a_garbled_seed_for_the_cells_raises(tmp_path, seed):
     source.write_text((CASES / "mismatch_cells.sp").read_text())
     with pytest.raises(MeasurementError):
         mismatch.seeded_cells(source, seed, tmp_path)
+
+
+# Device groups of the shares runs
+
+ROOT = Path(__file__).resolve().parents[1]
+GROUP_BLOCKS = ("sspd", "refbuf", "bias")
+
+
+def group_text():
+    return (CASES / "mismatch_groups.sp").read_text()
+
+
+def test_a_group_keeps_exactly_its_own_draws():
+    print("groups: the sink group keeps Nsm1, Nsd1 and Nsk1 at their full-draw values, and the dummy Nsdn none")
+    _, full = mismatch.vary(group_text(), GROUP_BLOCKS, 5, SIGMA)
+    text, sink = mismatch.vary(group_text(), GROUP_BLOCKS, 5, SIGMA, "sink")
+    assert [device for _, device, _ in sink] == ["Nsm1", "Nsd1", "Nsk1"]
+    drawn = {(block, device): value for block, device, value in full}
+    for block, device, value in sink:
+        assert value == drawn[(block, device)] == mismatch.offset(5, block, device, SIGMA)
+    assert sorted(offsets_by_device(text)) == ["Nsd1", "Nsk1", "Nsm1"]
+
+
+@pytest.mark.parametrize("group, devices", [("samplers", ["Nshp", "Nsdn"]), ("window", ["Nwa1", "Nlat"]),
+                                            ("clocks", ["Nck1p", "Nsc2n", "Ngd2n", "Nfn1", "Nfip"]), ("bias", ["Np1", "Nn1"]),
+                                            ("buffer", ["Nbias1", "Nbin1", "Nbip1", "Nbt1"])])
+def test_each_group_takes_its_own_devices(group, devices):
+    _, kept = mismatch.vary(group_text(), GROUP_BLOCKS, 2, SIGMA, group)
+    assert [device for _, device, _ in kept] == devices
+
+
+def test_the_groups_split_the_full_draw_exactly():
+    print("groups: the union of every group's draws is the full draw, with no device twice")
+    _, full = mismatch.vary(group_text(), GROUP_BLOCKS, 9, SIGMA)
+    parts = [entry for group in mismatch.GROUPS for entry in mismatch.vary(group_text(), GROUP_BLOCKS, 9, SIGMA,
+                                                                            group)[1]]
+    assert sorted(parts) == sorted(full)
+    assert len(parts) == len(full) == 26
+
+
+def test_every_device_of_the_project_cells_falls_in_one_group():
+    text = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in ("bias", "refbuf", "sspd", "phasewin"))
+    _, full = mismatch.vary(text, mismatch.BLOCKS, 1, SIGMA)
+    counts = {group: len(mismatch.vary(text, mismatch.BLOCKS, 1, SIGMA, group)[1]) for group in mismatch.GROUPS}
+    print(f"groups on the project's cells: {counts}")
+    assert sum(counts.values()) == len(full)
+
+
+def test_the_makefile_runs_every_group():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("SHARE_GROUPS"))
+    assert line.split(":=")[1].split() == list(mismatch.GROUPS)
+
+
+@pytest.mark.parametrize("group", ["smplers", "Sink", "", "sink "])
+def test_a_garbled_group_name_raises(group):
+    with pytest.raises(MeasurementError, match="no device group"):
+        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, group)
+
+
+def test_a_device_outside_every_group_raises():
+    text = group_text().replace("Rls1 ", "Nspare1 a b vss vss nmos_lvt nfin=1\nRls1 ", 1)
+    mismatch.vary(text, GROUP_BLOCKS, 1, SIGMA)
+    with pytest.raises(MeasurementError, match="Nspare1 of sspd falls in no group"):
+        mismatch.vary(text, GROUP_BLOCKS, 1, SIGMA, "sink")
+
+
+def test_a_device_in_two_groups_raises(monkeypatch):
+    monkeypatch.setitem(mismatch.GROUPS, "source", ("sspd", r"nso\d+|nsk1"))
+    with pytest.raises(MeasurementError, match="groups sink, source"):
+        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, "pair")
+
+
+# Shares of the groups
+
+def test_a_seed_table_gives_its_phases_and_nominal():
+    print("seed table: -5, nan, nan, -9 and -7 ps about a nominal of -6 ps")
+    seeds, phases, nominal = mismatch.read_seeds(CASES / "mismatch_seeds.txt")
+    assert seeds == [1, 2, 3, 4, 5]
+    assert nominal == pytest.approx(-6 * PS)
+    assert phases[[0, 3, 4]] == pytest.approx([-5 * PS, -9 * PS, -7 * PS])
+    assert np.isnan(phases[1]) and np.isnan(phases[2])
+
+
+@pytest.mark.parametrize("phases", [[-5 * PS, float("nan"), -9 * PS, -7 * PS, float("nan")],
+                                    [float("nan"), -7 * PS, -9 * PS, float("nan"), -5 * PS]])
+def test_a_share_counts_the_seeds_that_lock_in_any_order(phases):
+    print("share: -5, -9 and -7 ps with two seeds unlocked give mean -7, sigma 2, 13 ps and 2")
+    mean, sigma, static, failed = mismatch.share(phases)
+    assert (mean, sigma, static, failed) == (pytest.approx(-7 * PS), pytest.approx(2 * PS), pytest.approx(13 * PS), 2)
+
+
+def test_a_positive_share_adds_the_same_way():
+    assert mismatch.share([5 * PS, 9 * PS, 7 * PS])[2] == pytest.approx(13 * PS)
+
+
+@pytest.mark.parametrize("phases", [[], [1 * PS, float("nan")], [1 * PS, 2 * PS, float("inf")], [[1 * PS, 2 * PS]]])
+def test_a_garbled_share_raises(phases):
+    with pytest.raises(MeasurementError):
+        mismatch.share(phases)
+
+
+@pytest.mark.parametrize("name, match", [("mismatch_seeds_short_row.txt", "6 columns"),
+                                         ("mismatch_seeds_no_nominal.txt", "nominal_ps"),
+                                         ("mismatch_absent.txt", "no seed table"),
+                                         ("spice_garbled.txt", "nominal_ps")])
+def test_a_garbled_seed_table_raises(name, match):
+    with pytest.raises(MeasurementError, match=match):
+        mismatch.read_seeds(CASES / name)
+
+
+def test_a_seed_table_with_a_word_for_a_phase_raises(tmp_path):
+    path = tmp_path / "seeds.txt"
+    path.write_text((CASES / "mismatch_seeds.txt").read_text().replace("-9.0000", "-9.0O00"))
+    with pytest.raises(MeasurementError, match="line 6: garbled row"):
+        mismatch.read_seeds(path)
+
+
+def test_the_shares_table_gives_each_group_and_fails_on_a_missing_one(tmp_path):
+    print("shares: the bias group from a known seed table, every other group missing")
+    import subprocess
+    import sys
+    run = tmp_path / "tt-bias" / "spec" / "mismatch" / "tt"
+    run.mkdir(parents=True)
+    (run / "seeds.txt").write_text((CASES / "mismatch_seeds.txt").read_text())
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "mismatch.py"), "--shares", str(tmp_path), "tt"],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    table = (tmp_path / "tt.md").read_text().splitlines()
+    bias = next(line for line in table if line.startswith("| bias |"))
+    assert [cell.strip() for cell in bias.strip("|").split("|")][1:7] == ["?", "2", "-7.00", "-1.00", "2.00", "13.00"]
+    assert next(line for line in table if line.startswith("| sink |")).count("no figure") == 1

@@ -86,3 +86,12 @@ def test_the_fixture_can_start_from_a_guess_of_the_bias(monkeypatch):
     guessed = pump.fixture("* inputs", "Ven en 0 {vdd}", bias_guess=True)
     assert ".nodeset v(xbias.na)=0.27 v(xbias.pg)=0.36" in guessed
     assert ".nodeset" not in pump.fixture("* inputs", "Ven en 0 {vdd}")
+
+
+def test_the_ring_source_spreads_with_the_passives(monkeypatch):
+    print("fixture: both 600 ohm ring sources carry rscale")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    text = pump.fixture("* inputs", "Ven en 0 {vdd}")
+    assert "Rsp sp vp {600*rscale}" in text.splitlines()
+    assert "Rsn sn vn {600*rscale}" in text.splitlines()

@@ -2,6 +2,7 @@
 
 import json
 import os
+import random
 
 import cocotb
 from cocotb.clock import Clock
@@ -40,8 +41,8 @@ class Loop:
         self.clock = None
         self.dut.ref_clk.value = 0
 
-    async def restart(self, params, options=None):
-        """Reset the logic and start a fresh plant."""
+    async def restart(self, params, options=None, plant=Plant):
+        """Reset the logic and start a fresh plant, made by plant(params, options, time_ps)."""
         dut = self.dut
         if self.task:
             self.task.cancel()
@@ -54,7 +55,7 @@ class Loop:
         if self.clock is None:
             self.start_clock()
         await Timer(10, "ns")
-        self.plant = Plant(params, options, now_ps())
+        self.plant = plant(params, options or Options(), now_ps())
         self.overlap = 0
         self.false_lock = 0
         self.off_target = 0
@@ -64,6 +65,9 @@ class Loop:
         self.helper_starts = 0
         self.was_helper = 0
         self.cycles = 0
+        self.locked_cycles = 0
+        self.window_counts = []
+        self.div4_dither_ps = None
         self.started = now_ps()
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
@@ -79,6 +83,7 @@ class Loop:
             pins = {name: int(getattr(dut, name).value) for name in PINS}
             locked = int(dut.locked.value)
             self.cycles += 1
+            self.locked_cycles += locked
 
             # Check the pins against the rules every cycle
             if pins["helper_en"] and pins["sspd_en"]:
@@ -97,6 +102,9 @@ class Loop:
             if pins["helper_en"] and not self.was_helper:
                 self.helper_starts += 1
             self.was_locked, self.was_helper = locked, pins["helper_en"]
+            if int(dut.dut.count_valid.value):
+                self.window_counts.append(int(dut.dut.count.value))
+            shift = self.div4_shift(time)
 
             # Run the plant over the next reference period
             plant.advance(time)
@@ -107,7 +115,7 @@ class Loop:
             await Timer(COMPARATOR_PS, "ps")
             dut.phase_ok.value = int(plant.ok)
             if counted > 0:
-                dut.div4_half_ps.value = 2 * REF_PERIOD_PS / counted
+                dut.div4_half_ps.value = 2 * REF_PERIOD_PS / counted + shift / (counted / 2)
                 dut.div4_run.value = 1
             else:
                 dut.div4_run.value = 0
@@ -122,6 +130,23 @@ class Loop:
                 dut.active.value = 1
                 await Timer(end - start, "ps")
                 dut.active.value = 0
+
+    def dither_div4(self, spread_ps, seed):
+        """Hold the nearest rising edge of div4_clk on the reference edge, moved each cycle by a
+        uniform random offset within spread_ps, as a divider whose delay lands on that edge."""
+        self.div4_dither_ps = spread_ps
+        self.div4_random = random.Random(seed)
+
+    def div4_shift(self, time):
+        """Delay to spread over the next reference period's div4_clk half periods."""
+        if self.div4_dither_ps is None:
+            return 0.0
+        # Take the rising edge nearest this reference edge, before or after it
+        position = float(self.dut.div4_last_rise.value) - time
+        if position < -REF_PERIOD_PS / 8:
+            position += REF_PERIOD_PS / 4
+        target = self.div4_random.uniform(-self.div4_dither_ps, self.div4_dither_ps)
+        return target - position
 
     # Register bus
 

@@ -24,6 +24,10 @@ module harness;
         else          #(100.0);
     end
 
+    // Time of the last rising edge, for the cases that place div4_clk against the reference
+    real div4_last_rise = 0.0;
+    always @(posedge div4_clk) div4_last_rise = $realtime;
+
     crissa_ctrl dut (.*);
 
 endmodule

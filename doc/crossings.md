@@ -14,7 +14,7 @@ Every block works at every crossing, and no row that a block bench or the model 
 
 ## How the figures were made
 
-The block benches' figures (bias to output buffer) come from the schematic, on the work tree of 2026-12-22 (commit 8f8314e plus uncommitted changes, of which those to benches/bias_tb.sp and crissa/spice.py bear on these benches), with the machine's one ngspice build, which is the stock build that CI runs. The detector and model bench sections name their own runs, on the circuits of commit 863b0de. The cells and the benches other than bias_tb are as they were at commit 4dbd326. For bias_tb at the cold crossing the stock build (`FARM_NGSPICE=0`) gave the same figures in 4.9 s of wall time. Each run's folder is build/work/crossings/BENCH-NAME.
+The block benches' figures (bias to output buffer) come from the schematic, on the work tree of 2026-12-22 (commit 8f8314e plus uncommitted changes, of which those to benches/bias_tb.sp and crissa/spice.py bear on these benches), with the machine's one ngspice build, which is the stock build that CI runs. The detector and model bench sections name their own runs, on the circuits of commit 863b0de. The cells and the benches other than bias_tb are as they were at commit 4dbd326, except where a section names its own later runs. For bias_tb at the cold crossing the stock build (`FARM_NGSPICE=0`) gave the same figures in 4.9 s of wall time. Each run's folder is build/work/crossings/BENCH-NAME.
 
 You can repeat a crossing with `signoff sim signoff/crissa.toml BENCH --corner C --at ... --out build/work/crossings/BENCH-NAME` and these arguments:
 
@@ -26,7 +26,7 @@ You can repeat a crossing with `signoff sim signoff/crissa.toml BENCH --corner C
 | sslow | `--corner ss --at rscale=0.8 --at cscale=0.8` |
 | ffhigh | `--corner ff --at rscale=1.2 --at cscale=1.2` |
 
-Several `--at` options combine into one condition. signoff accepts `--at rscale` or `--at cscale` only where the bench's own deck names the parameter, and it does not look into the cells, whose resistors and capacitors carry both. The decks of bias_tb and loopfilter_tb have no resistor or capacitor of their own, outbuf_tb has only the specification's fixed 20 fF output loads and its fixed 600 Ω sources, and refbuf_tb names cscale on its clock load alone. signoff refused these passive crossings. They were run in raw ngspice instead, on a copy of the deck that signoff wrote for the corner's own run (ss or ff), with only the lines `.param rscale` and `.param cscale` changed. A copy with the corner's own values gave signoff's figures for bias_tb at ss. The refbuf_tb figures at sslow and ffhigh in the earlier version of this table had the capacitors alone at 0.8 and 1.2 and are replaced here.
+Several `--at` options combine into one condition. signoff accepts `--at rscale` or `--at cscale` only where the bench's own deck names the parameter, and it does not look into the cells, whose resistors and capacitors carry both. The decks of bias_tb and loopfilter_tb have no resistor or capacitor of their own, and outbuf_tb names rscale on its ring-like sources but has only the specification's fixed 20 fF output loads. signoff refused these passive crossings. They were run in raw ngspice instead, on a copy of the deck that signoff wrote for the corner's own run (ss or ff), with only the lines `.param rscale` and `.param cscale` changed. A copy with the corner's own values gave signoff's figures for bias_tb at ss. refbuf_tb names both parameters on its load, so its passive crossings run through signoff.
 
 The detector bench ran on analog/sspd.sp of commit 8f8314e, with no change in the work tree (`git diff --stat analog/sspd.sp` was empty before and after the runs, 18:43 to 18:58 UTC). A plain `--corner tt` also runs the two sampler slope rows' own conditions at tt, so the tt column comes from `--corner tt --at temp=25 --at vdd=0.7 --at rscale=1.0 --at cscale=1.0 -j 1`.
 
@@ -60,15 +60,17 @@ With the first design the 20 µA outputs gave 11.3 µA at ffhigh and 31.2 µA at
 
 ## Reference buffer
 
+The testbench now loads the buffer with the detector's own front end (Reference buffer notes, section Testbench), and the buffer was run again at every crossing through signoff (runs build/work/repairs/refbuf-after-NAME).
+
 | Figure | tt | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|
-| delay_ps | 16.0 | 24.4 | 13.7 | 21.9 | 11.7 |
-| rise_ps | 8.4 | 11.4 | 7.0 | 10.8 | 6.7 |
-| fall_ps | 9.5 | 12.8 | 7.9 | 11.6 | 7.9 |
-| duty_pct | 50.1 | 50.1 | 50.1 | 50.1 | 50.2 |
-| supply_ma | 0.022 | 0.018 | 0.028 | 0.024 | 0.021 |
+| delay_ps | 10.6 | 16.7 | 9.6 | 15.3 | 7.3 |
+| rise_ps | 2.2 | 2.3 | 2.5 | 3.4 | 1.6 |
+| fall_ps | 2.9 | 3.0 | 3.3 | 4.5 | 2.1 |
+| duty_pct | 50.1 | 50.1 | 50.1 | 50.0 | 50.1 |
+| supply_ma | 0.021 | 0.016 | 0.027 | 0.023 | 0.019 |
 
-The buffer gives clean edges at every crossing.
+The buffer gives clean edges at every crossing. With the earlier, heavier load the delay was 16.0, 24.4, 13.7, 21.9 and 11.7 ps in the same order, and the rise time 8.4, 11.4, 7.0, 10.8 and 6.7 ps.
 
 ## Ring
 
@@ -96,15 +98,17 @@ With slow devices at -40 °C, or with the passives at 1.2, the preset is still 1
 
 ## Output buffer
 
+The testbench's 600 Ω ring-like sources now scale with rscale, and the buffer was run again at every crossing on the bias of commit 518e107 (runs build/work/repairs/outbuf-after-NAME, and for sslow and ffhigh the raw ngspice runs outbuf-after-sslow-raw and outbuf-after-ffhigh-raw).
+
 | Figure | tt | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|
-| swing_mv | 618.9 | 518.4 | 560.6 | 428.5 | 489.3 |
-| swing_fast_mv | 618.4 | 518.2 | 559.6 | 427.6 | 489.2 |
-| delay_ps | 11.3 | 13.0 | 8.7 | 7.9 | 13.6 |
-| supply_ma | 1.87 | 1.24 | 2.58 | 2.15 | 1.16 |
-| out_cm_v | 0.543 | 0.540 | 0.494 | 0.524 | 0.618 |
+| swing_mv | 619.0 | 545.4 | 564.0 | 428.6 | 573.1 |
+| swing_fast_mv | 618.5 | 545.2 | 563.1 | 427.8 | 572.9 |
+| delay_ps | 11.3 | 13.0 | 8.7 | 7.9 | 13.8 |
+| supply_ma | 1.87 | 1.31 | 2.60 | 2.14 | 1.38 |
+| out_cm_v | 0.543 | 0.533 | 0.493 | 0.524 | 0.596 |
 
-The swing stays above the 300 mV of the output_swing row at every crossing.
+The swing stays above the 300 mV of the output_swing row at every crossing. The earlier runs gave 518.4 mV at cold and 489.3 mV at ffhigh, because they had the first bias design (section Bias above), whose 20 µA outputs were lowest there. At ss and ff the scaled sources alone moved the swing by under 1 mV (Output buffer notes, section Results).
 
 ## Detector
 
@@ -149,4 +153,4 @@ The divider counts exactly to 7 GHz at every crossing, which is the figure of th
 
 At ffhigh the model bench's band table, which runs the 32 bands in one ngspice process, stopped with a time step too small on band 29 at 6 ps steps. The ring oscillated normally with 3 ps steps, so the stall is numerical. The bench now runs a stalled batch again one band a process at half the step, as it already did for its helper and divider runs, and the ffhigh column above comes from the bench itself with that retry.
 
-The passive crossings of bias_tb, loopfilter_tb, outbuf_tb and refbuf_tb cannot run through signoff, as explained above, so they stand outside CI as raw ngspice runs. This is listed in `signoff/pending` as a limitation of the tool.
+The passive crossings of bias_tb, loopfilter_tb and outbuf_tb cannot run through signoff, as explained above, so they stand outside CI as raw ngspice runs. This is listed in `signoff/pending` as a limitation of the tool.

@@ -32,15 +32,16 @@ The design is transistor-level SPICE on the ASAP7 predictive FinFET models, for 
 
 ## Blocks
 
-Each analog block is one hand-written subcircuit under `analog/`, and `analog/crissa.sp` connects them.
+Each analog block is one hand-written subcircuit under `analog/`, and `analog/crissa.sp` connects them. The phase window is a cell of its own, which the sampling detector contains.
 
 | Block | Function | Main design values |
 |---|---|---|
-| Bias (`bias`) | Beta multiplier with start-up and power-down. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 1.95 kΩ, 40 µA a core branch, 80 µA to the ring and 20 µA to each other block |
+| Bias (`bias`) | Beta multiplier with start-up and power-down. Every group is split into repeated instances, so that their threshold offsets average out, and every PMOS mirror has its own source resistor. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 3.71 kΩ (0.15 V at tt), 40 µA a core branch, 85 mV across each mirror resistor, 80 µA to the ring and 20 µA to each other block, 106 devices |
 | Reference buffer (`refbuf`) | AC coupling into an inverter held at its trip point, hysteresis so that a held reference leaves defined levels, then three branches for the sampler, the PFD and the logic | Cc 60 fF, Ca 30 fF, Rf 20 kΩ, Rh 10 kΩ |
 | Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 1.1 kΩ loads, 24 fF a node, band unit 2.7 fF |
-| Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, dummy samplers on the other clock phase, a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and a clocked window comparator | Buffer loads 1.2 kΩ, hold capacitors 1 fF, degeneration 200 kΩ, output mirrors at one eighth, guard delay 10 kΩ with 8 fF |
-| Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl to vdd/2 for the band search | R1 10 kΩ, C1 10 pF, C2 0.25 pF, preset divider 10 kΩ and 10 kΩ |
+| Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, dummy samplers on the other clock phase, a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and the phase window on the held sample | Buffer loads 1.2 kΩ, hold capacitors 1 fF, degeneration 140 kΩ, output copies at 6/64 of a side, guard delay 10 kΩ with 8 fF |
+| Phase window (`phasewin`) | Window comparator on the held sample. Two degenerated preamps with unequal loads set the window's edges, a StrongARM latch on the delayed clock decides each edge, and NAND latches hold both decisions for the cycle. | 1-fin preamp pairs, 40 kΩ a source with 100 kΩ between the sources |
+| Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl and C1 to vdd/2 for the band search | R1 10 kΩ, C1 10 pF, C2 0.25 pF, preset divider 10 kΩ and 10 kΩ |
 | Divider (`divider`) | CML-to-CMOS converter from ring phase 2, then four TSPC divide-by-two stages | div4_clk after the second stage, div_clk after the fourth |
 | PFD (`pfd`) | Tri-state detector of two resettable flip-flops with a delayed reset | Reset delayed by four inverters |
 | Dead-zone pump (`dzpump`) | Passes only the part of an up or down pulse longer than the dead zone, and raises active while it pumps | Dead zone set by 28 kΩ into 24 NMOS and 24 PMOS fins of gate |
@@ -113,7 +114,7 @@ The reset is released on the second ref_clk edge after rst_n rises. With the ena
 
 ### Band search
 
-The sequencer raises vctrl_preset, which holds vctrl at vdd/2, and searches the 32 bands by successive approximation from band 16. Each trial applies a band and counts div4_clk over a window of 32 reference cycles, where a ring at 4.0 GHz gives 128 counts and one count is 0.8%. A trial lasts 38 reference cycles (152 ns) in all. The search keeps a bit while the count is at least 128, so after five trials it holds the slowest band that still runs at or above 4.0 GHz. It then counts the next slower band and keeps whichever count is nearer 128. When no trial reaches 128, band 0 is counted before that neighbour check. The search therefore takes six trials, seven when no band reaches the target, and five when it ends on band 31.
+The sequencer raises vctrl_preset, which holds vctrl at vdd/2, and searches the 32 bands by successive approximation from band 16. Each trial applies a band and counts div4_clk over a window of 32 reference cycles, where a ring at 4.0 GHz gives 128 counts and one count is 0.8%. A trial lasts 38 reference cycles (152 ns) in all. The search keeps a bit while the count is at least 128, so after five trials it holds the slowest band that still runs at or above 4.0 GHz. It then counts the next slower band and keeps whichever count is nearer 128. When no trial reaches 128, band 0 is counted before that neighbour check. If the neighbour also counts at least 128, an earlier trial read slow, as the first one can while vctrl still settles after the preset, so the search takes the neighbour as its result and counts the next slower band. The search therefore takes six trials, seven when no band reaches the target, five when it ends on band 31, and one more for each trial that read slow.
 
 ### Handoff
 
@@ -121,11 +122,11 @@ When the search is done, vctrl_preset falls and helper_en rises. The PFD compare
 
 ### Lock and loss of lock
 
-The divided clock is counted in every window of 32 reference cycles, also in lock. Lock is flagged, on the locked pin and status bit 0, after 32 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. Lock is lost on 4 cycles with phase_ok low among the last 16, or on a window count outside 128 ± 1. The logic then sets the sticky loss-of-lock bit, turns the sampling pump off and runs the helper and the handoff again on the same band.
+The divided clock is counted in every window of 32 reference cycles, also in lock. Lock is flagged, on the locked pin and status bit 0, after 64 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. The run is this long so that a phase drifting slowly through the window leaves it before lock is flagged. Lock is lost on 4 cycles with phase_ok low among the last 16, or on a window count outside 128 ± 1. The logic then sets the sticky loss-of-lock bit, turns the sampling pump off and runs the helper and the handoff again on the same band.
 
 ### Retries and failed calibration
 
-If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles (1.024 µs) of the handoff, the band search runs again. After two repeats the calibration-failed bit is set, and the loop is left on the helper with lock never flagged. A lock clears the count of repeats.
+If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles (1.024 µs) of the handoff, the band search runs again. A lock that is lost within 1024 cycles (4.096 µs) of the handoff counts the same way, because a drift too slow for the 64-cycle run can be flagged before it leaves the window. After two repeats the calibration-failed bit is set, and the loop is left on the helper with the lock flag low. A lock still held 1024 cycles after the handoff clears the count of repeats.
 
 ### Lost reference and power-down
 
@@ -138,11 +139,12 @@ A watchdog clocked by div4_clk counts its cycles since the last reference edge. 
 | Reset release | 2 | 8 ns |
 | Bias wait | 25 | 100 ns |
 | One band trial (counting window) | 38 (32) | 152 ns (128 ns) |
-| Band search, 5 to 7 trials | 190 to 266 | 0.76 to 1.06 µs |
+| Band search, 5 to 7 trials, and one more for each trial that read slow | 190 to 266, or more | 0.76 to 1.06 µs, or more |
 | Quiet cycles before the handoff | 64 | 256 ns |
 | Helper timeout | 16 × register 2 | 2.048 µs after reset |
-| Good cycles before lock | 32 | 128 ns |
+| Good cycles before lock | 64 | 256 ns |
 | Capture timeout after the handoff | 256 | 1.024 µs |
+| Lock that clears the repeat count, before which a loss is a failed capture | 1024 after the handoff | 4.096 µs |
 | Loss of lock | 4 bad of the last 16 | |
 | Reference watchdog | 64 div4_clk cycles | 64 ns in lock |
 

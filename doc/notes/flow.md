@@ -34,15 +34,15 @@ The bench prints these figures. Each slack is the worst over every path group at
 | Figure | Value |
 |---|---|
 | `violations` | 0 |
-| `setup_slack_slow_ns` | 0.0508 ns |
-| `hold_slack_slow_ns` | 0.0398 ns |
-| `setup_slack_fast_ns` | 0.3234 ns |
-| `hold_slack_fast_ns` | 0.0203 ns |
+| `setup_slack_slow_ns` | 0.0941 ns |
+| `hold_slack_slow_ns` | 0.0430 ns |
+| `setup_slack_fast_ns` | 0.3457 ns |
+| `hold_slack_fast_ns` | 0.0210 ns |
 | Standard cells, without fill and taps | 1459, of which 213 flip-flops and 217 tie cells |
 | Cell area | 194 µm² at 46% of a 427 µm² core |
-| Processor time | 5.8 and 6.6 minutes in two runs, 4.1 and 4.6 minutes of wall time |
+| Processor time | 5.85 minutes |
 
-They come from `signoff sim signoff/crissa.toml flow` on the uncommitted work tree of 2026-12-22 (on commit 8f8314e), from the layout. The two runs gave the same figures. Their processor minutes are those that the bench printed, and `/usr/bin/time` agreed with them. The flow runs no ngspice, so the fast ngspice build does not change its cost in CI. The setup slack at the slow corner is set by the 10-bit counter in the div4_clk domain.
+The violations, slacks and processor time come from `signoff sim signoff/crissa.toml flow` on the logic with the 64-cycle lock run and the band search's extra trial (work tree of 2026-12-23 on commit fec59ef), from the layout. The cell count and area come from the earlier run on the work tree of 2026-12-22 (on commit 8f8314e), because the bench does not print them, and were not read again from the new layout. The flow runs no ngspice, so the fast ngspice build does not change its cost in CI. The setup slack at the slow corner is set by the 10-bit counter in the div4_clk domain.
 
 ![Routed logic, metals M1 to M7](../logic_layout.png)
 

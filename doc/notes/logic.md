@@ -25,3 +25,86 @@ The first run of `cycle_slip_after_lock` was a miss because the lock flag stayed
 ## Plant used several processor cores
 
 The first sweep took more processor time than wall time, because NumPy's linear algebra started threads. `crissa.cosim.run_cocotb` runs the simulator with one BLAS and OpenMP thread. The plant also keeps the filter state as two floats and steps it by the filter's exact hold over whole picoseconds, which took a reference cycle from 1.4 ms to 0.08 ms.
+
+## Lock flagged on a slow drift
+
+phase_ok is one bit a cycle, so a phase that drifts by d ps a cycle through a window W ps wide gives W/d good cycles in a row, and nothing in them tells it from a lock. The window count cannot see it either, because the count moves by one only after the ring has slipped a whole div4_clk period (1 ns) against the reference, which a drift of 1 ps a cycle takes 1000 cycles to do. With the window set in volts, a weak detector widens W. At 5 mV/ps the typical window (-95.2 to +123.6 mV) spans -19.9 to +26.6 ps, 46.5 ps, and the old 32-cycle run flagged any drift slower than 1.45 ps a cycle. A drift only shows itself when it leaves the window.
+
+The lock logic now guards against a drift in two ways.
+
+| Rule | Effect |
+|---|---|
+| Lock needs 64 consecutive good cycles (was 32), twice the count window | A drift faster than W/64 leaves the window before the flag rises: 0.73 ps a cycle for the 46.5 ps window, 0.33 ps a cycle for the typical window held in time (-9.2 to +12.0 ps) |
+| A lock lost within 1024 cycles of the handoff counts as a failed capture | The search runs again, as after the capture timeout, and the third failed capture sets calibration failed. Only a lock that is still held 1024 cycles after the handoff clears the repeat count. A drift slower than W/64 is flagged, but it leaves the window inside that time and ends in a failed calibration, not in a loop that locks and falls back to the helper without end. A drift whose lock outlasts 1024 cycles (below about 0.05 ps a cycle in the 46.5 ps window) is taken as a lock |
+
+A run longer than 64 cycles was not chosen, because every 32 cycles add 128 ns to every lock, the cold start at ss has little margin left (below), and the whole transistor loop runs only 120 cycles, in which the flag must rise. Tying lock to the count over several windows was not chosen, because the count cannot see a drift below 1 ns over its span. The remaining gap is a drift slower than W/64, which is still flagged for up to W/d - 64 cycles before it leaves the window. Only a window that holds in time closes it, and the bench keeps that case as a listed miss (below).
+
+The lock now comes one count window later. In the d_cosim deck of `tests/test_logic_cosim.py`, with phase_ok held high, the flag rises 65 reference cycles (260 ns) after sspd_en. The cold start, run by `model.plant.cold_start` outside signoff on the parameters that the last model bench runs saved in `build/work/model-CORNER`, moved as below. The model bench, run on a copy of commit fec59ef with the present RTL (`signoff sim signoff/crissa.toml model --corner C`, runs `build/work/logic/model-C-copy`), gave the same three figures, and the cold start row is met at each corner. At ss it is met with only 60 ns to spare.
+
+| Corner | Before (model bench) | With the 64-cycle run |
+|---|---|---|
+| tt | 1.964 µs | 2.092 µs |
+| ss | 2.812 µs | 2.940 µs |
+| ff | 1.708 µs | 1.836 µs |
+
+The whole transistor loop flagged lock 65 cycles after the loop closed, at the end of the second count window. With the 64-cycle run the loop bench at tt, on a copy of commit fec59ef with the present RTL (`signoff sim signoff/crissa.toml loop --corner tt`, run `build/work/logic/loop-tt-copy`), gave logic_lock_cycles = 75 and logic_locked = 1, so the flag rises and holds inside the 120-cycle run (settling 9 cycles, static error 6.71 ps, every row of the bench met). The loop bench was not run at ss and ff.
+
+## Drift cases
+
+The case plant (`benches/logic/plants.py`, `DriftPlant`) takes the typical parameters with the detector's slope at 5 mV/ps, and its sampling pump gives no charge. At every handoff it sets vctrl so that the phase error grows by a set drift each reference cycle, and puts the error 1 ps outside the window on the side that the drift enters from. Every flag in these runs is false. Each run gives two rows: `_ends_unlocked` passes when calibration failure is reported with the lock low and the loop on the helper, and `_never_flagged` passes when the flag never rose.
+
+| Run | Window | Cycles inside | Commit fec59ef | Present RTL |
+|---|---|---|---|---|
+| slow_drift_1.0ps_rising, _falling | in volts, 46.5 ps | 46 | both rows missed, flagged 22 times | both pass |
+| slow_drift_0.4ps_rising, _falling | in volts, 46.5 ps | 116 | both rows missed, flagged 17 to 18 times | ends unlocked, flagged 3 times for 56 cycles each (listed miss) |
+| slow_drift_0.4ps_rising_window_in_time, _falling_window_in_time | edges scaled with the slope, 21.2 ps | 53 | both rows missed, flagged 21 to 22 times | both pass |
+
+On commit fec59ef the logic flagged lock in every pass through the window, lost it when the phase left, handed over again and never reported a failed calibration, as in the transistor loops under mismatch. The rows `slow_drift_0.4ps_rising_never_flagged` and `_falling_never_flagged` are listed misses (`LISTED_MISSES` in `benches/logic/cases.py`). The bench prints them but does not count them in `failures`. They should pass once the window holds in time.
+
+## Band kept by the search
+
+Every case that must lock now also checks the band that the search keeps (`band_kept` in the cases, `plants.kept_bands`). The true window count of each band at the preset vctrl is f × 32 ns. The search's result is the slowest band that counts at least 128 (band 0 when none does), and of the result and its slower neighbour the band kept must count nearer 128. A count is read within one of its true value, so a band within one count of 128 may go either way, and two distances within 2 counts of each other allow either band.
+
+Two slips passed the bench before (Planted faults, Band search keeps the farther band). Each now has its own case.
+
+| Case | Set-up | Slip that it catches |
+|---|---|---|
+| div4_on_reference_edge | After lock at tt, the harness holds the nearest rising edge of div4_clk on the reference edge, moved each cycle by up to ±10 ps, as a divider whose delay lands there. The window counts then read 127 to 129. It passes when the lock holds for 1500 cycles with no loss, and it fails if the counts never reach 127 and 129. | A lock window of 127 to 128 |
+| neighbour_nearer | The band table at 0.71 of typical, where the result (band 3) counts 133.5 and its neighbour 126.2, which never reads 128 | A search that always keeps its result band |
+
+## First trial while vctrl settles
+
+The search's first window opens 5 cycles after vctrl_preset rises, but the loop filter's preset from empty capacitors takes about 0.6 µs to come within 1 mV at ss (Loop filter, Preset). The case `preset_settling_ss` (`SettlingPlant`) starts vctrl at 0 V and pulls it to mid supply with a time constant fitted to the notes' figure of 14.1 mV left of 0.332 V after 0.3 µs, which gives 95 ns at ss. With the table at 1.75 of the ss parameters, band 16 counts 132.3 and band 17 127.9 once vctrl has settled. The first trial read band 16 slow, the search ended on band 15, and its neighbour check kept band 16.
+
+This was a real fault. A wait for the preset before the first trial would cost up to 0.5 µs of the cold start, which the margin at ss does not allow. The search now walks on instead. When the neighbour also counts at least 128, an earlier trial must have read slow, so the neighbour becomes the result and the next slower band is counted and compared. In a correct search the neighbour was already a trial below 128, so the walk costs a trial only after a trial read slow, or when the neighbour sits within a count of 128. The case then keeps band 17. A first trial that reads fast, which can happen on a repeated search that starts from a vctrl above mid supply, is not corrected, and no case tries it.
+
+## Slips tried on copies
+
+Each slip was applied to a copy of the work tree taken with `git archive HEAD` and overlaid with the present `rtl/` and `benches/logic/`, outside the repository, and the whole bench was run there by `benches/logic/run.py`. None of them is a planted fault of the project. The logs and the diff of each slip are in `build/work/logic/slips-final/`. The clean bench gave `failures = 0` (`signoff sim signoff/crissa.toml logic --corner tt`, run `build/work/logic/final`).
+
+| Slip | Change | failures | Missed cases |
+|---|---|---|---|
+| Lock window 127 to 128 | `count <= TARGET` in `in_range` | 1 | div4_on_reference_edge |
+| Search keeps its result | The neighbour's distance compared with itself | 54 | neighbour_nearer, scale_0.675 and 52 sweep points |
+| First trial while vctrl settles | The walk removed | 1 | preset_settling_ss |
+| 32-cycle good run | `GOOD_CYCLES = 32` | 4 | slow_drift_1.0ps_rising and _falling, slow_drift_0.4ps_rising_window_in_time and _falling_window_in_time, each `_never_flagged` |
+| No failed capture on an early loss | `early_loss` held low | 2 | slow_drift_0.4ps_rising_ends_unlocked and _falling_ends_unlocked |
+| Band search keeps the farther band (the planted fault) | The two results swapped | 219 | handoff_residual_low_gain, neighbour_nearer, preset_settling_ss, scale_0.675 and 215 sweep points |
+
+On commit fec59ef with the new bench (`build/work/logic/base-full.log`) the bench missed 11 rows: the ten drift rows above and preset_settling_ss. Every sweep point passed the band check there.
+
+## Runs after the change
+
+These runs are on the present RTL, with `signoff sim signoff/crissa.toml BENCH --corner tt -j 1`. The flow's figures come from the routed layout, the others from RTL simulation.
+
+| Bench | Figures | Run |
+|---|---|---|
+| logic | failures = 0 over 30 case rows and 401 sweep points, two listed misses, 1.18 CPU minutes | `build/work/logic/final` |
+| reset | unknown_outputs = 0 | `build/work/logic/reset-final` |
+| flow | violations = 0, setup slack 0.0941 ns slow and 0.3457 ns fast, hold slack 0.043 ns slow and 0.021 ns fast, 5.85 CPU minutes | `build/work/logic/flow-final` |
+
+Signoff's own check of the planted faults was not run. The model bench at tt, ss and ff and the loop bench at tt ran on a copy of commit fec59ef with the present RTL, outside the work tree, so that the analog blocks being changed in the work tree did not enter them.
+
+## Window held in time in the logic parameters
+
+The parameter files in `tests/cases/logic/` now carry the phase window held in time, put on each file's own sampled sine (tt -0.170 to 0.190 V, ss -0.190 to 0.150 V, ff -0.154 to 0.164 V). At tt that is -16.8 to 18.9 ps, and at 5 mV/ps the same volts span -40.8 to 50.5 ps. With these files the logic bench (`signoff sim signoff/crissa.toml logic --corner tt`, run `build/work/integ/logic2`) gave `failures = 0` in 1.07 CPU minutes, with six listed misses, every `_never_flagged` row of the slow drifts. The drifts stay inside the window for 89 to 228 cycles, longer than the 64-cycle good run, so the flag rises and then falls before calibration fails, and every `_ends_unlocked` row passes. A window narrower than a locked die's static error under mismatch would drop true locks, so the good run, not the window, is what a further fix must change.

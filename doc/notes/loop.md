@@ -36,11 +36,15 @@ power_mw.
 
 | Figure | Meaning |
 |---|---|
+| logic_flag_agrees | 1 when the lock flag agrees with the bench's own verdict (below), else 0 |
+| logic_flag_cycles | reference cycles of the 120 in which the flag was high |
 | logic_locked | 1 when the lock flag rises and stays high to the end of the run |
 | logic_lock_cycles | reference cycles from the closing edge to the flag's last rise |
 | logic_close_edge | reference edge at which sspd_en first opens a pump pulse |
 | logic_helper_on | 1 if helper_en was ever high |
 | logic_sspd_dropped | 1 if sspd_en fell after the loop closed |
+
+The row on the lock logic judges `logic_flag_agrees`, not the flag alone, because a window that widens when the detector's slope falls let the flag rise over a loop that drifted and never locked. The flag is read once a cycle, in the middle of each of the 120 reference cycles from the closing edge (`crissa.measure.flags_per_cycle`), and `crissa.measure.flag_agrees` compares it with the phase error of the same cycles. The two agree when the flag is high in the last cycle exactly when `locked` is 1, and the flag is never high before the cycle from which `settling` has the phase error settled. A run that never settles must never see the flag high. A record of flags that is missing, short or not at logic levels fails the bench.
 
 ## Model comparison
 
@@ -73,6 +77,8 @@ commit ad9fd9b, with ngspice's stock build. doc/lock.png is drawn from the same 
 | zero_charge_ps | -5.94 | -7.96 | -3.90 |
 | model_ring_offset_mhz | -2.28 | -2.09 | -1.77 |
 | bench CPU minutes | 17.7 | 18.0 | 18.0 |
+
+With the phase window held in time, the bench was run at tt on the work tree of 23 December 2026 (`signoff sim signoff/crissa.toml loop --corner tt -j 1`, run build/work/phasewin/loop-tt, schematic, 23.8 processor minutes with the session's ngspice build). The work tree also held other changes in progress, among them a sampling clock two inverters after ref_clk and changes to the lock logic. Every row was met: locked 1, settling in 9 cycles, static error 0.57 ps, model_error_pct 10.37, power 2.69 mW, output swing 631 mV and sampler slope 14.55 mV/ps. The flag rose 72 cycles after the closing edge, was high in 48 cycles, and `logic_flag_agrees` was 1. The bench was not run at ss and ff on this tree.
 
 ## The whole loop had no operating point
 

@@ -6,7 +6,7 @@ Each device's offset is drawn from a normal distribution with a sigma of 15 mV b
 
 For each seed the bench first runs the ring with its real loads (sampler, output buffer and divider) on the seed's bias, at the corner's preset band and vctrl, which it finds as the loop bench does. That run gives the ring's frequency, the single-ended swing of phase 1, and the bias currents into the ring (`ib_ring`) and the detector (`ib_sspd`). The seed's lock point is the vctrl at which its ring runs at 4.0 GHz, taken on the line of the nominal ring's Kvco. The detector's zero-charge phase is then measured at that vctrl, with the fixture's ring phase set to half the seed's swing on each side.
 
-The figure is the magnitude of the mean plus three times the sample sigma of the 30 zero-charge phases. The phase runs from ring phase 1's rising zero crossing at the detector pins (`vp`, `vn`) to the mid-supply crossing of `ref_clk`, which drives the switch gates, so the buffer's delay is included. It is negative when the ring crosses before the sampling edge, as in the detector bench.
+The figure is the magnitude of the mean plus three times the sample sigma of the 30 zero-charge phases. The phase runs from ring phase 1's rising zero crossing at the detector pins (`vp`, `vn`) to the mid-supply crossing of `ref_clk` at the detector's pin, so the isolation buffer's delay and the sampling clock's delay from that pin to the switch gates are both included. It is negative when the ring crosses before the sampling edge, as in the detector bench.
 
 | Figure | Meaning |
 |---|---|
@@ -23,7 +23,7 @@ The figure is the magnitude of the mean plus three times the sample sigma of the
 | `seeds_without_lock_point` | seeds whose charge never crosses zero within a quarter period, or whose ring does not oscillate |
 | `bench_minutes`, `bench_cpu_minutes` | wall and processor time of the whole bench |
 
-A seed whose run fails, whose ring does not oscillate, or whose charge does not cross zero within a quarter of the ring's period (62.5 ps) either side of the edge, has no lock point and fails the bench. Beyond a quarter period the held voltage falls as the crossing moves later, so such a seed has no lock point. The bench still runs every seed, writes `seeds.txt` (frequency, swing, currents, lock point and phase of each seed, nan where one failed), prints the bias and ring figures and its processor minutes, and then exits with 1 without printing the phase figures.
+A seed whose run fails, whose ring does not oscillate, or whose charge does not cross zero within a quarter of the ring's period (62.5 ps) either side of the edge, has no lock point and fails the bench. Beyond a quarter period the held voltage falls as the crossing moves later, so such a seed has no lock point. The bench still runs every seed, writes `seeds.txt` (the nominal phase on its first line, then the frequency, swing, currents, lock point and phase of each seed, nan where one failed), prints the bias and ring figures and its processor minutes, and then exits with 1 without printing the phase figures.
 
 ## Sign and unit of delvtrand
 
@@ -94,6 +94,23 @@ Every seed now has a lock point at every corner, and the static phase error unde
 
 The closed-loop runs below use the three seeds with the largest zero-charge phase at tt in this run (19, 6 and 8, at -9.31, -9.26 and -9.10 ps), and seed 4, whose ring has the smallest swing and `ib_ring` (73.0 µA). The seeds were named here before any loop ran.
 
+### The sampling clock after the buffer
+
+The switch gates are now driven through the sampling clock's two inverters (the detector notes, Mean under mismatch). The bench was run on a copy of commit fec59ef with the final detector, `crissa/pump.py` with its source scaled by rscale, and this change's measurement code, from the schematic, by `signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/sspd/final-mismatch-CORNER`. The tt run is build/work/sspd/candC-mismatch-tt, whose detector differs from the final one in its comments only (rscale is 1 at tt, so the scaled source makes no difference there).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| \|mean\| + 3 sigma (`static_error_ps`) | 5.85 ps | 6.47 ps | 7.55 ps |
+| mean and sigma | +0.20 and 1.88 ps | +0.13 and 2.11 ps | +0.08 and 2.49 ps |
+| nominal zero-charge phase | -0.53 ps | -0.63 ps | -1.05 ps |
+| worst seed | 18, 3.07 ps | 18, 3.97 ps | 19, 4.55 ps |
+| seeds without a lock point | 0 | 0 | 0 |
+| `bias_spread_pct` | 16.3% | 10.8% | 20.9% |
+| `ring_min_swing_pct` | 93.2% | 95.4% | 91.9% |
+| processor minutes | 10.53 | 10.45 | 10.82 |
+
+Before the change the same bench gave 12.03, 14.82 and 12.50 ps, so every seed's phase moved by about +6.4 ps at tt and the sigma stayed within 0.04 ps of its old value. The bias rows are those of the bias block and did not change. The bias spread still misses its 20% at ff by 0.9%.
+
 ## Whole loop under mismatch
 
 `make mismatch-loop SEEDS="..."` runs the loop bench at the corner given by `CORNER` (tt by default) once for each seed, outside CI, with that seed's offsets on the bias, the reference buffer and the detector, drawn by `crissa.mismatch` exactly as this bench draws them. Each run finds its own preset band and vctrl on the varied ring, closes the loop with the lock logic in Icarus, and runs the 120 reference cycles. The loop bench prints the seed (`mismatch_seed`) and the signed mean error of the last 10 cycles (`final_error_ps`), whose sign follows this bench's zero-charge phase. The runs are in build/mismatch-loop/CORNER-seedSEED.
@@ -115,6 +132,48 @@ The same target was first run on the circuits of commit e4e0295 with seeds 20 an
 |---|---|
 | 20 | The ring did not oscillate on the varied bias at band 8 and 0.35 V, the first run of the preset search, and the bench stopped there. |
 | 28 | The preset search found band 11 at 0.3664 V, and the detector's stepped run then held only -0.113 to 0.103 V against the ±0.3 V that the model's pump curve needs, so the bench stopped before it closed the loop. |
+
+## Shares of the device groups
+
+`make mismatch-shares CORNER=tt` runs the bench once for each device group below, outside CI, with `CRISSA_MISMATCH_GROUP` naming the group. A group run keeps the offsets that the full draw gives that group's devices (`crissa.mismatch.offset` by block and device name) and leaves every other device without one, so the groups' draws together are exactly the full draw. A device that falls in no group, or in two, fails the run. `make -j4 mismatch-shares` runs four groups at once. Each run goes to SHARES/CORNER-GROUP (`SHARES` is build/mismatch-shares unless you set it), and `benches/mismatch.py --shares SHARES CORNER` then reads each run's `seeds.txt` and writes the table to SHARES/CORNER.md. It exits with 1 when a group has no figure.
+
+| Group | Block | Devices |
+|---|---|---|
+| bias | bias | every device |
+| refbuf | refbuf | every device |
+| buffer | sspd | isolation buffer pair (`Nbin`, `Nbip`), tails (`Nbt`) and the bias diodes that set them (`Nbias`) |
+| samplers | sspd | samplers and dummies (`Nshp`, `Nshn`, `Nsdp`, `Nsdn`) |
+| clocks | sspd | clock copies (`Nck`), sampling clock (`Nsc`), guard delay (`Ngd`) and pulse logic (`Nf`) |
+| pair | sspd | transconductor pair (`Ngp`, `Ngn`) |
+| loads | sspd | core loads (`Ncl1`, `Ncl2`) |
+| sink | sspd | side 1's copies, the NMOS diodes and the sink copies (`Nsm`, `Nsd`, `Nsk`) |
+| source | sspd | source copies (`Nso`) |
+| steering | sspd | steering switches (`Nxs`, `Nxk`) |
+| window | phasewin | every device |
+
+Only the bias and buffer groups run each seed's ring. The reference buffer is not in the ring's run, and the rest of the detector sits behind the isolation buffer, so for the other groups every seed takes the nominal ring's swing and lock point. Those runs print no bias spread or ring swing, and signoff then reports the two rows as not measured and exits with 1, which the target reports and passes over. A group run takes 8 to 10 processor minutes at tt.
+
+### Shares at tt before the sampling clock
+
+The runs are `build/work/sspd/shares/tt-GROUP`, on the circuits of commit fec59ef with the group selection of this change (a copy of that commit with the measurement code added, uncommitted), from the schematic, by `make -j1 mismatch-share-GROUP CORNER=tt SHARES=build/work/sspd/shares` one or two groups at a time. The nominal zero-charge phase of every run is -6.97 ps.
+
+| Group | Devices | Seeds without a lock point | Mean (ps) | Mean less nominal (ps) | Sigma (ps) | \|mean\| + 3 sigma (ps) |
+|---|---|---|---|---|---|---|
+| bias | 106 | 0 | -7.01 | -0.04 | 0.10 | 7.31 |
+| refbuf | 16 | 0 | -7.01 | -0.03 | 0.01 | 7.05 |
+| buffer | 34 | 0 | -6.74 | +0.23 | 1.24 | 10.45 |
+| samplers | 4 | 0 | -7.01 | -0.04 | 0.15 | 7.46 |
+| clocks | 14 | 0 | -6.99 | -0.02 | 0.05 | 7.15 |
+| pair | 8 | 0 | -6.96 | +0.01 | 0.56 | 8.65 |
+| loads | 64 | 0 | -6.88 | +0.09 | 0.38 | 8.03 |
+| sink | 18 | 0 | -6.54 | +0.43 | 0.92 | 9.31 |
+| source | 6 | 0 | -7.16 | -0.19 | 0.85 | 9.72 |
+| steering | 6 | 0 | -7.00 | -0.03 | 0.05 | 7.14 |
+| window | 48 | 0 | -7.00 | -0.03 | 0.00 | 7.01 |
+
+The root-sum-square of the groups' sigmas is 1.90 ps, against 1.92 ps for the full draw (run build/work/mismatch/new-tt, commit 518e107, whose draw did not yet hold the window's 48 devices). The groups therefore add in quadrature, and the window adds nothing. A full run of commit fec59ef was started for this table and stopped at seed 7 to free the processors for the reruns of the final design, so it is not given.
+
+The isolation buffer (1.24 ps) and the pump's copies of the core currents (sink 0.92 ps, source 0.85 ps) set the sigma. The pair and the core loads follow (0.56 and 0.38 ps). The bias moves every seed's ring by up to 16% of its current and yet moves the phase by only 0.10 ps sigma. The reference buffer, the samplers, the clocks and the steering switches are each under 0.2 ps, because the phase is counted from the reference buffer's own output and a sharp clock edge leaves little time for a threshold offset to act. No group shifts the mean by more than 0.43 ps, and the mean of the full draw (-6.26 ps) lies within 0.71 ps of the nominal (-6.97 ps). The mean is therefore the detector's systematic timing, not a product of mismatch, and it is cut by moving the sampling instant (the detector notes, Mean under mismatch). The ss shares were not run.
 
 ## Results under the first draw
 

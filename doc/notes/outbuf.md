@@ -24,7 +24,7 @@ The input is AC coupled through 25 fF onto the pre-driver gates, which are biase
 
 ## Testbench
 
-benches/outbuf_tb.sp drives two copies of the buffer, one at 4 GHz and one at 4.5 GHz, each from its own bias block with diode loads on the other ib outputs. The inputs are differential sines through 600 Ω at a 0.5 V common mode with 0.15 V peak-to-peak a side, the smallest swing the ring gives. The swing is the peak-to-peak of v(out_p)-v(out_n) over the last 2 ns of an 8 ns run, and the delay is taken between the rising zero crossings of the input and output differences. The supply current covers the buffer alone.
+benches/outbuf_tb.sp drives two copies of the buffer, one at 4 GHz and one at 4.5 GHz, each from its own bias block with diode loads on the other ib outputs. The inputs are differential sines at a 0.5 V common mode with 0.15 V peak-to-peak a side, the smallest swing the ring gives. Their 600 Ω source resistors stand for the ring's outputs, so they scale with rscale as the ring's load resistors do. The swing is the peak-to-peak of v(out_p)-v(out_n) over the last 2 ns of an 8 ns run, and the delay is taken between the rising zero crossings of the input and output differences. The supply current covers the buffer alone.
 
 ```
 signoff sim signoff/crissa.toml outbuf_tb --corner tt
@@ -32,17 +32,19 @@ signoff sim signoff/crissa.toml outbuf_tb --corner tt
 
 ## Results
 
-Schematic. The tt, ss and ff columns and the two temperature and supply crossings come from `signoff sim signoff/crissa.toml outbuf_tb --corner CORNER`, the crossings with `--at temp=-40` (ss) and `--at temp=125 --at vdd=0.665` (ff). The two passive crossings (ss with rscale and cscale at 0.8, ff with 1.2) were run in raw ngspice with the same deck and a local corner header, because the bench deck itself does not use rscale.
+Every figure comes from the schematic. The tt, ss and ff columns and the two temperature and supply crossings come from `signoff sim signoff/crissa.toml outbuf_tb --corner CORNER -j 1 --out build/work/repairs/outbuf-after-NAME`, the crossings with `--at temp=-40 --at vdd=0.665` (cold, ss) and `--at temp=125 --at vdd=0.665` (hot, ff). The deck names rscale but no capacitor of its own, so signoff refuses `--at cscale` for it. The two passive crossings (sslow, ss with rscale and cscale at 0.8, and ffhigh, ff with 1.2) were therefore run in raw ngspice on a copy of signoff's own deck for ss or ff with only the `.param rscale` and `.param cscale` lines changed (runs build/work/repairs/outbuf-after-sslow-raw and outbuf-after-ffhigh-raw).
 
-| Figure | tt | ss | ff | ss, -40 °C | ff, 125 °C, 0.665 V | ss, passives 0.8 | ff, passives 1.2 |
+| Figure | tt | ss | ff | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|---|---|
-| Swing at 4 GHz (swing_mv) | 619 mV | 585 mV | 555 mV | 518 mV | 561 mV | 430 mV | 489 mV |
-| Swing at 4.5 GHz (swing_fast_mv) | 619 mV | 584 mV | 555 mV | 518 mV | 561 mV | 429 mV | 489 mV |
-| Delay (delay_ps) | 11.2 ps | 12.7 ps | 8.9 ps | 12.8 ps | 8.6 ps | 7.7 ps | 13.5 ps |
-| Supply current (supply_ma) | 1.87 mA | 1.67 mA | 2.02 mA | 1.24 mA | 2.58 mA | 2.15 mA | 1.16 mA |
-| Bias current (bias_ua) | 19.6 µA | 19.0 µA | 20.3 µA | 12.8 µA | 29.6 µA | 25.7 µA | 11.3 µA |
+| Swing at 4 GHz (swing_mv) | 619 mV | 592 mV | 565 mV | 545 mV | 564 mV | 429 mV | 573 mV |
+| Swing at 4.5 GHz (swing_fast_mv) | 618 mV | 590 mV | 565 mV | 545 mV | 563 mV | 428 mV | 573 mV |
+| Delay (delay_ps) | 11.3 ps | 12.9 ps | 9.1 ps | 13.0 ps | 8.7 ps | 7.9 ps | 13.8 ps |
+| Supply current (supply_ma) | 1.87 mA | 1.69 mA | 2.06 mA | 1.31 mA | 2.60 mA | 2.14 mA | 1.38 mA |
+| Bias current (bias_ua) | 19.6 µA | 19.5 µA | 20.8 µA | 13.6 µA | 29.9 µA | 25.7 µA | 13.6 µA |
 
-The swing must be at least 300 mV differential peak-to-peak. The lowest margin is at ss with the passives at 0.8, where the bias block gives more current into smaller loads, so both pairs run at a higher current density and switch less completely. The supply current follows the bias block, so it reaches 2.6 mA where the bias gives 29.6 µA.
+With the sources fixed at 600 Ω, as the deck had them before, the swing at 4 GHz was 592.0 mV at ss and 565.4 mV at ff (raw ngspice on copies of the same decks, runs build/work/repairs/outbuf-before-ss-raw and outbuf-before-ff-raw), against 591.5 and 565.4 mV with the scaled sources. tt is unchanged (run build/work/repairs/outbuf-before-tt). The earlier figures of this table (585, 555 and 489 mV at ss, ff and ffhigh) came from an earlier bias design, whose 20 µA outputs fell to 11.3 µA at ffhigh.
+
+The swing must be at least 300 mV differential peak-to-peak. The lowest margin is at ss with the passives at 0.8, where the bias block gives more current into smaller loads, so both pairs run at a higher current density and switch less completely. The supply current follows the bias block, so it reaches 2.6 mA where the bias gives 29.9 µA.
 
 The jitter was not simulated in a transient. A `.noise` run at the balanced operating point (tt) gives 3.7 mV rms of differential output noise from 10 kHz to 100 GHz from the buffer and its bias, or 4.6 mV with the 600 Ω source resistors. Against the 18.8 mV/ps slope at the output crossing this is about 0.2 ps rms (0.24 ps with the source), inside the 0.3 ps share. Flicker noise in this estimate comes from the BSIM-CMG default parameters, because the ASAP7 model cards set none.
 

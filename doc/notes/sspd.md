@@ -1,6 +1,6 @@
 # Sampling detector and pump
 
-Ring phase 1 drives an NMOS pair of 15 instances of 4 fins a side with 1.2 kΩ loads and a 0.4 mA tail (bias current times 20), which gives a gain of about 3.3 at 4 GHz at tt. PMOS switches with their gates on ref_clk put the buffer outputs `bufp` and `bufn` on 1 fF hold capacitors (`hp`, `hn`). They track while ref_clk is low and hold from its rising edge, so the sampling edge is the ref_clk pin itself. A dummy pair of switches and capacitors, clocked from the inverted clock, tracks while the real pair holds and keeps the buffer's load constant.
+Ring phase 1 drives an NMOS pair of 15 instances of 4 fins a side with 1.2 kΩ loads and a 0.4 mA tail (bias current times 20), which gives a gain of about 3.3 at 4 GHz at tt. PMOS switches put the buffer outputs `bufp` and `bufn` on 1 fF hold capacitors (`hp`, `hn`). Their gates are driven by `sck`, a copy of ref_clk through two inverters (6 fins, then 14 and 8 fins). They track while ref_clk is low and hold from the rising edge of `sck`, which comes later than ref_clk's by about as much as the buffer delays the ring's crossing and the switch turns off early. A dummy pair of switches and capacitors, clocked by `sck_d` (sck inverted once more), tracks while the real pair holds and keeps the buffer's load constant. It turns on after the real pair has sampled.
 
 The transconductor is an lvt NMOS pair on the hold capacitors, four 1-fin instances a side, with resistor tails (42 kΩ) and a 140 kΩ degeneration resistor. Each side's load is 32 diode-connected 2-fin PMOS instances on a shared 12 kΩ source resistor. Six 1-fin copies of each side, on source resistors of 64/6 times the loads' (128 kΩ), carry 6/64 of the side currents, so the copies run at the loads' current density with the same 50 mV drop. Side 2's copies source into vctrl. Side 1's copies feed six NMOS diodes on 380 kΩ, and six NMOS copies on 380 kΩ sink from vctrl. A positive held v(hp)-v(hn) draws charge from vctrl. The copies are always on and their drain currents are steered, through pass gates to vctrl while `fire` is high and to the rails while it is low. `fire` is ref_clk and a copy of it delayed by an RC (10 kΩ, 8 fF) and en, so the pulse starts about 140 ps after the sampling edge and ends with the high half of the reference. With en low both currents go to the rails and vctrl sees only leakage.
 
@@ -11,7 +11,7 @@ Two degenerated preamps with unequal loads (20 kΩ against 30 kΩ) set the windo
 | Pin | Level or load |
 |---|---|
 | vp, vn | 4.0 fF a side at 4 GHz (tt, from the current through the 600 Ω source in a sine run with 2 fF hold capacitors), up from 1.8 fF before the buffer was widened |
-| ref_clk | 2 switch gates of 8 fins and one 2-fin inverter |
+| ref_clk | a 6-fin inverter (the sampling clock) and a 2-fin inverter (the pulse and window clocks) |
 | ib | 20 µA sunk in two 1-fin diodes |
 | vctrl | pump current within ±1 µA at ±0.3 V held |
 | phase_ok | CMOS, 2-fin inverter |
@@ -94,11 +94,13 @@ The ripple is an upper bound of the ripple in steady lock. Over the 8 cycles the
 The following were not met or not run:
 
 - Linearity is 18.8% at tt and up to 22.6% at ss with -40 °C and the passives at 0.8, against the 10% target at ±0.3 V held. The model uses the measured curve.
-- The detector's systematic timing is -6.2 to -9.6 ps over the corners and crossings on the kept circuit, above the 3 ps budget. Its parts are listed under Offset under mismatch.
+- Before the sampling clock, the detector's systematic timing was -6.2 to -9.6 ps over the corners and crossings, above the 3 ps budget. The sampling clock (Mean under mismatch) brings the nominal to -0.5 to -1.0 ps at tt, ss and ff.
 - Before the pump change, Kpd·Kvco at ff with the passives at 1.2 was about 0.35 of typical, below the 0.6 to 1.6 window. This crossing was not rerun on the kept circuit.
 - Kpd at ss is 0.63 of typical on the kept circuit. With Kvco 2.12 GHz/V against 1.89 at tt, the product is 0.71 of typical, inside 0.6 to 1.6.
 - The wider buffer raised the input load on ring phase 1 from 1.8 fF to 4.0 fF a side, so the preset vctrl at tt moved to 0.372 V. The oscillator and loop benches must be rerun on this netlist.
-- Mismatch was estimated by linear sensitivity at tt only (under Offset under mismatch), at about 16.7 ps against the 15 ps limit. The 30-seed bench was not run here.
+- The planted fault sampler_gate_wrong_phase patches the old sampler lines and no longer applies. tests/cases/faults/sampler_gate_wrong_phase_sck.patch puts Nshn's gate on sck_d in the same way and applies to the new netlist, but the configuration still names the old patch, and the new one has not been run against its row.
+- ref_clk now carries two inverters (6 and 2 fins) in place of the samplers' 16 fins of gate, so the reference buffer's testbench load no longer matches the detector.
+- Mismatch was first estimated by linear sensitivity at tt only (under Offset under mismatch). The 30-seed bench now gives 5.85, 6.47 and 7.55 ps at tt, ss and ff (Mean under mismatch).
 - The spur was not run at the crossings or with the doubled wire load.
 
 ## Failures met
@@ -233,3 +235,59 @@ Against the circuit before the change, Kpd is 0.94 of its old value at ss and 1.
 The spur bench on the kept circuit (`signoff sim signoff/crissa.toml pdcp --corner C -j 1 --out build/work/offset/pdcp-C`, fast build) gave -57.5, -60.2 and -58.4 dBc at tt, ss and ff against the -35 dBc limit, with 0.355, 0.232 and 0.442 mV of ripple and a final error of -1.09, -2.13 and +0.90 ps. The loop bench was not run on the kept circuit.
 
 The mean now dominates. The buffer delay (-3.6 ps) and the switch's early sampling moment (-3.4 ps) are systematic, and the pump's own part is -1.4 ps. A standing pump offset can cancel them only if it does not follow the core's common-mode current, as attempt 2 shows. A sampling clock delayed to match the buffer, or a faster isolation buffer, would cut the mean without that cost.
+
+## Mean under mismatch
+
+On the circuit above, the mismatch bench gave 12.03, 14.82 and 12.50 ps at tt, ss and ff, with a mean of -6.26, -8.38 and -4.99 ps and a sigma of 1.92, 2.15 and 2.50 ps. The group shares (the mismatch notes, Shares of the device groups) show that no group of devices moves the mean by more than 0.43 ps, so the mean is the detector's systematic timing: the isolation buffer's delay (-3.6 ps at tt) and the switches' turn-off ahead of ref_clk's mid-supply crossing (-3.2 ps at tt). The change below therefore moves the sampling instant and leaves the pump alone.
+
+### Ideas weighed
+
+| Idea | Verdict |
+|---|---|
+| Delay the switch gates by a chain that tracks the buffer over the corners | Tried and kept. The held voltage at lock stays near zero, so the pump curve and the phase window stay centred. |
+| Move the switches' turn-off point up by raising the buffer outputs' common mode | Not tried. The switch turns off when its gate comes within a threshold of the common mode (0.46 V at tt). Bringing that point to mid-supply needs about 0.1 V less drop across the buffer's loads, and the gain falls with the drop, so the slope at ss with the passives at 0.8 (10.1 mV/ps) would fall to about 6 mV/ps against the 8 mV/ps row. |
+| A standing pump offset | Not tried. It puts the lock point at a held voltage of about 90 mV, near the edge of the phase window (-91 to +119 mV at tt), and the pump change's attempt 2 (Offset under mismatch) showed that such a skew follows the core's common-mode current and brings the bias into the sigma. |
+| A transconductor with little degeneration and a short pump pulse | Not tried. To first order it divides the input-referred offset of the loads and copies by the rise of Gm, and leaves the pair's own offset and the buffer's. With the shares at tt (loads 0.38, sink 0.92, source 0.85 ps, against pair 0.56 and buffer 1.24 ps), even an unbounded rise of Gm would take the sigma from 1.90 to about 1.37 ps, 1.6 ps less in the figure. A pulse some times shorter than today's 1.9 ns would carry some times the peak current into R1, raising the ripple, and its width would spread with the process where today's is set by the reference's half period. With the mean removed the figure is 5.9 to 7.6 ps, so this step was left out. |
+
+### Attempt 1: sampling clock through two inverters (kept)
+
+The switch gates take `sck`, ref_clk through two inverters, and the dummies take `sck_d`, sck inverted once more, so that the dummies turn on after the real switches open, as they did on `clk_b` before. The first inverter is the only load the chain adds to ref_clk. An inverter's delay grows at ss and shrinks at ff as the buffer's delay and the switch's early turn-off do, so one chain can serve every corner.
+
+The sizes were set by scratch runs of the mismatch bench's nominal measurement (three runs aimed at the zero, at the nominal ring's swing and lock point) on the netlist of commit fec59ef with each candidate detector (build/work/sspd/scratch/NAME-CORNER, by build/work/sspd/scratch/zero.py, a scratch tool that is not part of the project). Sizes are fins of the first inverter and of the second inverter's PMOS and NMOS.
+
+| Sampling clock | tt | ss | ff |
+|---|---|---|---|
+| none (ref_clk on the gates) | -6.97 ps | -9.14 ps | -6.20 ps |
+| 2, then 6 and 4 (candA) | +2.96 ps | +3.63 ps | +1.88 ps |
+| 4, then 10 and 6 (candB) | +0.36 ps | not run | not run |
+| 6, then 14 and 8 (candC, kept) | -0.52 ps | -0.62 ps | -1.04 ps |
+
+The first sizing moved the zero by +9.9, +12.8 and +8.1 ps, which is 1.29 and 0.81 of the tt shift at ss and ff, against 1.31 and 0.89 that the means asked for. The tracking was therefore good and only the delay was too long, so the inverters were widened until the nominal came near -0.7 ps at tt, the nominal that puts the seeds' mean (0.7 ps later than the nominal at tt) on zero. In the kept chain, sck's mid-supply crossing comes 6.6, 8.6 and 5.2 ps after ref_clk's at tt, ss and ff, and sck rises from 20% to 80% in 2.3, 3.3 and 1.8 ps (raw runs of the bench's nominal decks with sck probed, build/work/sspd/scratch/delay). ref_clk itself now rises in 2.2 ps at tt, because it no longer carries the switch gates.
+
+With the kept chain the mismatch bench gave 5.85, 6.47 and 7.55 ps at tt, ss and ff (mean +0.20, +0.13 and +0.08 ps, sigma 1.88, 2.11 and 2.49 ps), within the 11 ps aimed at (runs in the mismatch notes, The sampling clock after the buffer). The sigma did not move, and the six chain devices are in the clocks group.
+
+### Reruns of the final design
+
+Every figure below comes from the schematic, on a copy of commit fec59ef with the final detector, `crissa/pump.py` with its source scaled by rscale, and this change's measurement code (build/work/sspd/final-tree), by `signoff sim signoff/crissa.toml BENCH --corner CORNER -j 1 --out build/work/sspd/final-BENCH-CORNER`. The phase window in that copy is the committed one. The detector bench at each corner runs only the crossings of its two slope rows at that corner's process, so its plain-corner column is the 125 °C, 0.665 V crossing, which at ss is the ss corner itself.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| static phase error under mismatch (mismatch) | at most 15 ps | 5.85 | 6.47 | 7.55 |
+| lock, lock flag (loop) | 1 | 1, 1 | 1, 1 | 1, 1 |
+| settling (loop) | at most 40 cycles | 8 | 9 | 11 |
+| static phase error (loop) | at most 15 ps | 0.13 | 0.70 | 0.50 |
+| model agreement (loop) | at most 20% | 10.0 | 13.9 | 6.5 |
+| power (loop) | at most 12.5 mW at tt | 2.68 | 2.32 | 3.17 |
+| output swing (loop) | at least 300 mV | 631 | 633 | 567 |
+| sampler slope in lock (loop) | at least 8 mV/ps | 14.7 | 13.3 | 15.1 |
+| sampler slope, passives 0.8, -40 and 125 °C (sspd_tb) | at least 8 mV/ps | 14.6, 11.9 | 13.0, 10.2 | 16.1, 13.5 |
+| sampler slope, 125 °C, 0.665 V (sspd_tb) | at least 8 mV/ps | 12.2 | 12.1 | 12.1 |
+| spur (pdcp) | at most -35 dBc | -57.5 | -61.0 | not finished |
+| bandwidth (model) | 6 to 24 MHz (plan 7.5 to 21) | 12.25 | 10.15 | 9.11 |
+| phase margin (model) | at least 50° (plan 55°) | 67.2 | 67.1 | 66.1 |
+| cold start (model) | at most 3 µs | 1.96 | 2.81 | 1.75 |
+| jitter (model, estimate) | at most 5 ps | 5.74 | 6.90 | 6.01 |
+
+The loop's static error was 6.71 ps at tt before the change (build/work/check-loop-tt), so it follows the mismatch bench's nominal. Kpd on the model bench is 0.699, 0.435 and 0.617 µA/rad at tt, ss and ff (0.695, 0.437 and 0.602 before), so Kpd·Kvco is 0.70 and 0.89 of typical at ss and ff (inside 0.6 to 1.6) and the bandwidth and phase margin are where they were. The jitter row stays unmet, as before the change (5.75, 6.89 and 6.08 ps). The pdcp run at ff had not finished when these notes were written. The detector bench's zero-charge phase at the 125 °C, 0.665 V crossing is -0.96, -1.64 and -0.37 ps at tt, ss and ff process, against -7.68 ps at tt process before, and at the passive crossings it lies between -2.7 and +1.1 ps. Its offset_switch_ps, counted from ref_clk, now includes the chain and reads +3.7 to +5.4 ps.
+
+The pdcp bench starts the ring's crossing 3 ps ahead of the ref_clk edge, which lay about 4 ps after the old zero-charge phase and now lies about 2.5 ps before the new one. Its final error at tt reads +5.86 ps after its 8 cycles, against -0.97 ps before, and the ripple (0.353 mV) is the same. The start was left as it is.
