@@ -253,3 +253,7 @@ At tt on the committed detector, 8 of 30 seeds gave a charge of one sign at ever
 ### Run time near the budget
 
 With the larger pump of states A to C a run costs about a third more, and the seeds without a lock point take up to four runs. The bench took 5.4 to 7.0 CPU minutes a corner and 8.42 at ff in state B (a run not kept in the table, with 8 seeds without a lock point), against a budget of 8. Two benches shared the machine in each case.
+
+### Whole loop with the sampling clock after the buffer
+
+The three seeds with the largest zero-charge phase at tt on the new detector (run `build/work/sspd/candC-mismatch-tt`) are 18, 9 and 10, at +3.07, +2.98 and +2.86 ps. Seed 4 is run too, because its window edge came closest to the sampling edge in the phase window's seed runs (-12.2 ps, phase window notes). The seeds were named here before the loop runs, which use commit 0639e3d with `make -j4 mismatch-loop SEEDS="18 9 10 4"` at tt.
