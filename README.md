@@ -44,7 +44,7 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ![The routed control logic](doc/logic_layout.png)
 
-Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. The tone shaping is out of reach after three recorded attempts, and `doc/notes/out_of_reach.md` gives the analysis. The random jitter has three recorded attempts too, but a ring with more signal current, which the power limit allows, has not been tried, so it stays unmet and is not out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is within its 15 ps (`doc/notes/mismatch.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
+Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. The tone shaping is out of reach after three recorded attempts, and `doc/notes/out_of_reach.md` gives the analysis. The random jitter has three recorded attempts too, but a ring with more signal current, which the power limit allows, has not been tried, so it stays unmet and is not out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is 5.85 to 7.55 ps against its 15 ps, because the sampling switches now take a clock whose delay follows the isolation buffer's (`doc/notes/mismatch.md`). The phase window holds its edges in time, and the lock flag needs 64 good cycles (`doc/notes/phasewin.md`, `doc/logic.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
 
 ### Release check
 
@@ -82,4 +82,4 @@ On a fresh machine these two commands do all the set-up:
 runs the logic through the OpenROAD flow, and `make signoff` runs the whole sign-off. `make -j6 margins`
 reruns every row's bench at the single wire load of 0.15 fF (about two processor hours), and
 `make margins-table RUN="..." SINGLE_RUN="..."` then writes the datasheet's results table from the
-last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="19 6 8 4"` runs the whole transistor loop at tt with the threshold offsets of those mismatch seeds (outside CI, about 25 processor minutes a seed). `signoff/pending` lists every row that is not met, with its best figure.
+last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="18 9 10 4"` runs the whole transistor loop at tt with the threshold offsets of those mismatch seeds, and `make -j4 mismatch-shares CORNER=tt` runs the mismatch bench with the offsets on one device group at a time (outside CI, about 25 processor minutes a seed). `signoff/pending` lists every row that is not met, with its best figure.

@@ -39,8 +39,8 @@ Each analog block is one hand-written subcircuit under `analog/`, and `analog/cr
 | Bias (`bias`) | Beta multiplier with start-up and power-down. Every group is split into repeated instances, so that their threshold offsets average out, and every PMOS mirror has its own source resistor. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 3.71 kΩ (0.15 V at tt), 40 µA a core branch, 85 mV across each mirror resistor, 80 µA to the ring and 20 µA to each other block, 106 devices |
 | Reference buffer (`refbuf`) | AC coupling into an inverter held at its trip point, hysteresis so that a held reference leaves defined levels, then three branches for the sampler, the PFD and the logic | Cc 60 fF, Ca 30 fF, Rf 20 kΩ, Rh 10 kΩ |
 | Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 1.1 kΩ loads, 24 fF a node, band unit 2.7 fF |
-| Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, dummy samplers on the other clock phase, a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and the phase window on the held sample | Buffer loads 1.2 kΩ, hold capacitors 1 fF, degeneration 140 kΩ, output copies at 6/64 of a side, guard delay 10 kΩ with 8 fF |
-| Phase window (`phasewin`) | Window comparator on the held sample. Two degenerated preamps with unequal loads set the window's edges, a StrongARM latch on the delayed clock decides each edge, and NAND latches hold both decisions for the cycle. | 1-fin preamp pairs, 40 kΩ a source with 100 kΩ between the sources |
+| Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, their gates on ref_clk through two inverters (`sck`) whose delay follows the buffer's, dummy samplers one inverter later (`sck_d`), a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and the phase window on the held sample | Buffer loads 1.2 kΩ, hold capacitors 1 fF, sampling clock inverters of 6 and 14/8 fins, degeneration 140 kΩ, output copies at 6/64 of a side, guard delay 10 kΩ with 8 fF |
+| Phase window (`phasewin`) | Window comparator that holds its edges in time. The buffer outputs are also sampled a quarter ring period after the edge, through capacitive taps that scale the swing by about 0.57, and each preamp compares the held sample with that second sample, so the thresholds follow the swing. Latches on the delayed clock decide each edge and hold both decisions for the cycle. | Seven-inverter delay from clk_b, 1.3 fF taps, 1-fin preamp pairs |
 | Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl and C1 to vdd/2 for the band search | R1 10 kΩ, C1 10 pF, C2 0.25 pF, preset divider 10 kΩ and 10 kΩ |
 | Divider (`divider`) | CML-to-CMOS converter from ring phase 2, then four TSPC divide-by-two stages | div4_clk after the second stage, div_clk after the fourth |
 | PFD (`pfd`) | Tri-state detector of two resettable flip-flops with a delayed reset | Reset delayed by four inverters |
@@ -303,6 +303,6 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 `signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach shows `ring_shaping` out of reach. `jitter` is not, because a ring with more signal current is a remedy that the power limit allows and has not been tried. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
 
-The bias was redesigned after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de. The mismatch bench on the new bias (commit 518e107, schematic, runs `signoff sim signoff/crissa.toml mismatch --corner CORNER`) gave a lock point for every seed at every corner, a static phase error under mismatch of 12.03, 14.81 and 12.50 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The mismatch notes give every figure and run.
+The bias, the sampling clock and the phase window were redesigned after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de. With the sampling clock after the buffer (schematic, runs `signoff sim signoff/crissa.toml mismatch --corner CORNER` on the detector of commit 0639e3d), the mismatch bench gave a lock point for every seed at every corner, a static phase error under mismatch of 5.85, 6.47 and 7.55 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The phase window's edges lie 15 to 23 ps from the held sample's zero at tt, ss and ff (model bench window runs). The mismatch, detector and phase window notes give every figure and run.
 
 The planned quadrature output for a time-interleaved converter is later work.
