@@ -257,3 +257,14 @@ With the larger pump of states A to C a run costs about a third more, and the se
 ### Whole loop with the sampling clock after the buffer
 
 The three seeds with the largest zero-charge phase at tt on the new detector (run `build/work/sspd/candC-mismatch-tt`) are 18, 9 and 10, at +3.07, +2.98 and +2.86 ps. Seed 4 is run too, because its window edge came closest to the sampling edge in the phase window's seed runs (-12.2 ps, phase window notes). The seeds were named here before the loop runs, which use commit 0639e3d with `make -j4 mismatch-loop SEEDS="18 9 10 4"` at tt.
+
+Every loop locked, the logic's flag rose 71 to 74 cycles after the loop closed, and the loop bench judged the flag to agree with its own lock verdict (`logic_flag_agrees = 1`). Each final error lies within 0.7 ps of the seed's zero-charge phase on the bench. The runs are in build/mismatch-loop/tt-seedSEED, from the schematic.
+
+| Seed | Why chosen | Locked | Flag agrees | Flag from cycle | Settling | Final error | Bench zero-charge phase | Difference | Preset vctrl | Processor minutes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 18 | largest phase | yes | yes | 71 | 7 cycles | +3.12 ps | +3.07 ps | 0.05 ps | 0.3608 V | 22.0 |
+| 9 | second largest phase | yes | yes | 74 | 9 cycles | +3.56 ps | +2.98 ps | 0.58 ps | 0.3786 V | 21.9 |
+| 10 | third largest phase | yes | yes | 71 | 11 cycles | +3.56 ps | +2.86 ps | 0.69 ps | 0.3770 V | 22.0 |
+| 4 | window edge nearest the edge | yes | yes | 73 | 9 cycles | +1.79 ps | +1.36 ps | 0.43 ps | 0.3900 V | 22.0 |
+
+The four runs shared the machine with a sign-off run, so their processor minutes are a little high.
