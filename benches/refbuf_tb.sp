@@ -20,15 +20,24 @@ Xhigh vdd 0 ref_in_high ref_clk_high ref_clk_pfd_high ref_clk_logic_high refbuf
 Xload_high vdd ref_clk_high ref_clk_pfd_high ref_clk_logic_high refbuf_tb_load
 
 * loads
-* ref_clk carries the sampling detector's front end as in its cell, with two samplers on 1 fF holds and the
-* clock copies, whose clk_b drives the dummy samplers and the guard delay. ref_clk_pfd carries the four clock
+* ref_clk carries the sampling detector's front end as in its cell: the sampling clock's first inverter, whose
+* chain drives the two samplers on 1 fF holds and the dummies' clock, and the clock copies, whose clk_b drives
+* the guard delay and the phase window's delay line. ref_clk_pfd carries the four clock
 * pins of the PFD's reference flop, with their channels at the levels that the flop's reset holds while the
 * helper is off. A 3-fin inverter stands for the logic's clock input.
 .subckt refbuf_tb_load vdd clk clk_pfd clk_logic
 
+* sampling clock, as in the detector's cell
+Nsc1p sck_b clk vdd vdd pmos_lvt nfin=6
+Nsc1n sck_b clk 0 0 nmos_lvt nfin=6
+Nsc2p sck sck_b vdd vdd pmos_lvt nfin=14
+Nsc2n sck sck_b 0 0 nmos_lvt nfin=8
+Nsc3p sck_d sck vdd vdd pmos_lvt nfin=4
+Nsc3n sck_d sck 0 0 nmos_lvt nfin=4
+
 * samplers
-Nshp hp clk tap vdd pmos_slvt nfin=8
-Nshn hn clk tap vdd pmos_slvt nfin=8
+Nshp hp sck tap vdd pmos_slvt nfin=8
+Nshn hn sck tap vdd pmos_slvt nfin=8
 Chp hp 0 {1f*cscale}
 Chn hn 0 {1f*cscale}
 
@@ -43,14 +52,18 @@ Nck2p clk_copy clk_b vdd vdd pmos_lvt nfin=2
 Nck2n clk_copy clk_b 0 0 nmos_lvt nfin=2
 
 * dummy samplers
-Nsdp dp clk_b tap vdd pmos_slvt nfin=8
-Nsdn dn clk_b tap vdd pmos_slvt nfin=8
+Nsdp dp sck_d tap vdd pmos_slvt nfin=8
+Nsdn dn sck_d tap vdd pmos_slvt nfin=8
 Cdp dp 0 {1f*cscale}
 Cdn dn 0 {1f*cscale}
 
 * guard delay
 Rgd clk_b gd2 {10k*rscale}
 Cgd gd2 0 {8f*cscale}
+
+* phase window's delay line input
+Nwin_p win_d1 clk_b vdd vdd pmos_lvt nfin=1
+Nwin_n win_d1 clk_b 0 0 nmos_lvt nfin=1
 
 * PFD clock pins
 Npfd_p2 0 clk_pfd 0 vdd pmos_lvt nfin=1
@@ -73,6 +86,10 @@ Cw_clk_copy clk_copy 0 {cwire}
 Cw_dp dp 0 {cwire}
 Cw_dn dn 0 {cwire}
 Cw_gd2 gd2 0 {cwire}
+Cw_sck_b sck_b 0 {cwire}
+Cw_sck sck 0 {cwire}
+Cw_sck_d sck_d 0 {cwire}
+Cw_win_d1 win_d1 0 {cwire}
 .ends refbuf_tb_load
 
 .control

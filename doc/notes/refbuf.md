@@ -30,7 +30,7 @@ Each copy drives the loads that it has in the top level (analog/crissa.sp):
 
 | Output | Load in the testbench |
 |---|---|
-| ref_clk | The detector's two samplers (pmos_slvt, 8 fins each) onto 1 fF hold capacitors, and its 2-fin clock copy inverter. Behind that inverter, clk_b carries the two dummy samplers with their own 1 fF, the second copy inverter and the 10 kΩ, 8 fF guard delay, as in the detector's cell. |
+| ref_clk | The detector's sampling clock and clock copy, as in its cell. The sampling clock's 6-fin inverter drives a 14/8-fin inverter onto sck, which carries the two samplers (pmos_slvt, 8 fins each, onto 1 fF hold capacitors) and the 4-fin inverter of the dummies' clock sck_d, which carries the two dummy samplers with their own 1 fF. The 2-fin clock copy inverter drives clk_b, which carries the second copy inverter, the 10 kΩ, 8 fF guard delay and the phase window's 1-fin delay-line inverter. |
 | ref_clk_pfd | The four clock pins of the PFD's reference flop (two 1-fin pmos_lvt, and nmos_lvt of 1 and 2 fins), with their channels at the levels that the flop's reset holds while the helper is off |
 | ref_clk_logic | A 3-fin inverter into 1 fF, for the logic's clock input |
 
@@ -42,21 +42,21 @@ signoff sim signoff/crissa.toml refbuf_tb --corner tt
 
 ## Results
 
-Every figure comes from the schematic, by `signoff sim signoff/crissa.toml refbuf_tb --corner CORNER -j 1 --out build/work/repairs/refbuf-after-NAME`. The crossings add `--at temp=-40 --at vdd=0.665` (cold, ss), `--at temp=125 --at vdd=0.665` (hot, ff), `--at rscale=0.8 --at cscale=0.8` (sslow, ss) and `--at rscale=1.2 --at cscale=1.2` (ffhigh, ff). signoff accepts the passive crossings for this bench, because its deck names both parameters.
+Every figure comes from the schematic, by `signoff sim signoff/crissa.toml refbuf_tb --corner CORNER -j 1 --out build/work/repairs/refbuf-sck-NAME`, with the load above. The crossings add `--at temp=-40 --at vdd=0.665` (cold, ss), `--at temp=125 --at vdd=0.665` (hot, ff), `--at rscale=0.8 --at cscale=0.8` (sslow, ss) and `--at rscale=1.2 --at cscale=1.2` (ffhigh, ff). signoff accepts the passive crossings for this bench, because its deck names both parameters.
 
 | Figure | tt | ss | ff | cold | hot | sslow | ffhigh |
 |---|---|---|---|---|---|---|---|
-| Delay, rising (delay_ps) | 10.6 ps | 18.7 ps | 4.5 ps | 16.7 ps | 9.6 ps | 15.3 ps | 7.3 ps |
-| Delay, falling (delay_fall_ps) | 14.0 ps | 21.5 ps | 8.6 ps | 20.2 ps | 12.4 ps | 17.1 ps | 12.1 ps |
-| Rise time, 20 to 80% (rise_ps) | 2.2 ps | 3.3 ps | 1.6 ps | 2.3 ps | 2.5 ps | 3.4 ps | 1.6 ps |
-| Fall time, 20 to 80% (fall_ps) | 2.9 ps | 4.4 ps | 2.2 ps | 3.0 ps | 3.3 ps | 4.5 ps | 2.1 ps |
-| Duty cycle (duty_pct) | 50.08% | 50.07% | 50.10% | 50.09% | 50.07% | 50.04% | 50.12% |
-| Second-edge error (settle_error_ps) | -0.011 ps | -0.045 ps | 0.005 ps | -0.040 ps | 0.002 ps | -0.002 ps | -0.030 ps |
+| Delay, rising (delay_ps) | 10.5 ps | 18.5 ps | 4.5 ps | 16.6 ps | 9.5 ps | 15.1 ps | 7.2 ps |
+| Delay, falling (delay_fall_ps) | 14.2 ps | 21.7 ps | 8.9 ps | 20.4 ps | 12.7 ps | 17.3 ps | 12.3 ps |
+| Rise time, 20 to 80% (rise_ps) | 2.5 ps | 3.6 ps | 1.8 ps | 2.5 ps | 2.7 ps | 3.7 ps | 1.8 ps |
+| Fall time, 20 to 80% (fall_ps) | 2.9 ps | 4.2 ps | 2.2 ps | 3.0 ps | 3.2 ps | 4.4 ps | 2.2 ps |
+| Duty cycle (duty_pct) | 50.09% | 50.08% | 50.11% | 50.10% | 50.08% | 50.05% | 50.13% |
+| Second-edge error (settle_error_ps) | -0.002 ps | -0.049 ps | -0.003 ps | -0.040 ps | -0.006 ps | -0.001 ps | -0.035 ps |
 | Supply current (supply_ma) | 0.021 mA | 0.017 mA | 0.028 mA | 0.016 mA | 0.027 mA | 0.023 mA | 0.019 mA |
 | ref_clk held high (held_high_v) | 0.700 V | 0.665 V | 0.735 V | 0.665 V | 0.665 V | 0.665 V | 0.735 V |
 | ref_clk held low (held_low_v) | 1 µV | 59 µV | 0 V | 0 V | 71 µV | 59 µV | 0 V |
 
-No row of the specification or of the project holds a figure of this bench. The rise time at ss stays far inside the 20 ps target of the output stage (Design failures below). The edges are fast against the deck's 0.5 ps maximum step, so the step was checked once at ff in raw ngspice on a copy of signoff's deck run to 34 ns at 0.1 ps (run build/work/repairs/refbuf-step-ff-raw). It gave a rise time of 1.59 ps, a fall time of 2.11 ps and a delay of 4.53 ps, against 1.65, 2.16 and 4.54 ps at 0.5 ps.
+No row of the specification or of the project holds a figure of this bench. The rise time at ss stays far inside the 20 ps target of the output stage (Design failures below). The edges are fast against the deck's 0.5 ps maximum step, so the step was checked once at ff in raw ngspice on a copy of signoff's deck run to 34 ns at 0.1 ps (run build/work/repairs/refbuf-step-ff-raw, on the load before the sampling clock chain). It gave a rise time of 1.59 ps, a fall time of 2.11 ps and a delay of 4.53 ps, against 1.65, 2.16 and 4.54 ps at 0.5 ps.
 
 ref_clk_pfd and ref_clk_logic are also printed and sit at the same rails when held. The supply current is far below the 0.8 mA budget because the chain only switches at 250 MHz and the resistor path draws about 23 µA.
 
