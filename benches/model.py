@@ -537,10 +537,14 @@ def run_with_retry(decks, name, change):
 # Phase window
 # A ring-like sine 2 ps a reference cycle faster than the 16th harmonic walks ring phase 1's crossing
 # from 34 ps after the sampling edge to 42 ps before it, one phase error a cycle. The window holds in
-# time, so the model takes its edges in time and puts them on its own sampled sine.
+# time, so the model takes its edges in time and puts them on its own sampled sine. The walk starts
+# WINDOW_WARM cycles earlier, and those cycles are passed over: at ss, 125 C and 0.665 V phase_ok was
+# high in the first cycle after the operating point with the crossing 37 ps late, where a later cycle
+# at the same phase error holds it low.
 WINDOW_FIRST = 34e-12
 WINDOW_LAST = -42e-12
 WINDOW_RATE = 2e-12
+WINDOW_WARM = 3
 WINDOW_STEP = 4e-12
 HELD_READ = 1e-9
 FLAG_READ = 1.5e-9
@@ -551,7 +555,7 @@ def window_sine(first_edge_s):
     cycles = int(round((WINDOW_FIRST - WINDOW_LAST) / WINDOW_RATE)) + 1
     frequency = TARGET_HZ * (1 + WINDOW_RATE / REF_PERIOD)
     edge = first_edge_s % REF_PERIOD + REF_PERIOD
-    phase = (-360 * frequency * (edge + WINDOW_FIRST)) % 360
+    phase = (-360 * frequency * (edge + WINDOW_FIRST + WINDOW_WARM * WINDOW_RATE)) % 360
     amplitude = pump.RING_AMPLITUDE
     sources = (f"Vsp sp 0 SIN({pump.COMMON_MODE} {amplitude} {frequency:.9g} 0 0 {phase:.4f})\n"
                f"Vsn sn 0 SIN({pump.COMMON_MODE} {-amplitude} {frequency:.9g} 0 0 {phase:.4f})")
@@ -565,7 +569,7 @@ def phase_window(vctrl, first_edge_s, vdd):
     the sampling edge.
     """
     sources, cycles = window_sine(first_edge_s)
-    stop = first_edge_s % REF_PERIOD + (cycles + 1.5) * REF_PERIOD
+    stop = first_edge_s % REF_PERIOD + (WINDOW_WARM + cycles + 1.5) * REF_PERIOD
     waves = pump.simulate("phase window, sine walking through it", sources, "Ven en 0 {vdd}", stop, WINDOW_STEP,
                           "window", vctrl)
 
@@ -573,7 +577,7 @@ def phase_window(vctrl, first_edge_s, vdd):
     time = waves["time"]
     edges = crossings(time, waves["clock"], vdd / 2, "rise")
     errors = measure.phase_errors(time, waves["clock"], waves["vp"], waves["vn"], vdd / 2, 1 / TARGET_HZ)
-    measured = slice(1, cycles + 1)
+    measured = slice(1 + WINDOW_WARM, 1 + WINDOW_WARM + cycles)
     edges, errors = edges[measured], errors[measured]
     if edges.size < cycles:
         raise MeasurementError(f"the window run holds {edges.size} measured cycles, {cycles} expected")

@@ -49,13 +49,13 @@ The quadrature delay is that of an inverter chain, so it spreads from 46 ps at f
 
 ## Choice of width
 
-A locked die holds its held sample where the pump delivers no charge, at the pump's own input offset. The parts of the static phase error that come before the sampler (the reference buffer, the isolation buffer's delay and the switch's sampling moment) move the held sample and the ring's crossing together and do not move the lock point within the window. The pump's own share is -1.4 ps systematic with a sigma of about 2 ps in the detector notes (Offset under mismatch), and with the slope lowered by a weak bias it can approach the static limit of 15 ps. The narrowest edge at the nominal corners is 15.3 ps (ff, late), so a die locked anywhere within the 15 ps limit is inside the window at every corner, with no margin left at ff against the full 15 ps. A wider window was not taken, because its edges would move onto the flat top of the clipped swing at ss, where a few millivolts of latch offset move an edge by several picoseconds and the late edge was not reached at all. The widest edge, 22.5 ps at ss, keeps a drift slower than about 1.2 ps a reference cycle inside the window for 32 cycles, which the lock logic's own drift checks must catch.
+A locked die holds its held sample where the pump delivers no charge, at the pump's own input offset. The parts of the static phase error that come before the sampler (the reference buffer, the isolation buffer's delay and the switch's sampling moment) move the held sample and the ring's crossing together and do not move the lock point within the window. The pump's own share is -1.4 ps systematic with a sigma of about 2 ps in the detector notes (Offset under mismatch), and with the slope lowered by a weak bias it can approach the static limit of 15 ps. The narrowest edge at the nominal corners is 15.3 ps (ff, late; 14.9 ps in the CI run on commit f2a5ea2), so a die locked within 14.9 ps of its held zero is inside the window at every corner, and at ff a die at the full 15 ps limit could sit on the late edge. The mismatch bench puts the lock point within 7.6 ps at every corner (mean plus three sigma), about half of that. A wider window was not taken, because its edges would move onto the flat top of the clipped swing at ss, where a few millivolts of latch offset move an edge by several picoseconds and the late edge was not reached at all. The widest edge, 22.5 ps at ss, keeps a drift slower than about 1.2 ps a reference cycle inside the window for 32 cycles, which the lock logic's own drift checks must catch.
 
 Under mismatch the window's own offsets take the early edge of seed 4 to -12.2 ps, inside the 15 ps, so this part of the goal is not met. Repeated instances of the preamp pairs and the latch inputs would cut those offsets. The held pairs load the hold capacitors, so their repeats must be weighed against the sampler's tracking, and this was not done here.
 
 ## The window in the benches and the model
 
-With the window held in time, the DC-stepped levels of `crissa.pump.charge_curve` find only the floor, so sspd_tb no longer runs that search or prints `window_low_mv`, `window_high_mv` and `window_ps`. The model bench measures the window itself (run `window`) with the walking sine above, over 39 cycles from 34 ps late to 42 ps early, and prints `window_early_ps`, `window_late_ps` and `window_zero_ps`. It puts the two edges on the model's own sampled sine at the corner's slope, as `window_low_v` and `window_high_v`, so the model's phase_ok holds the same window in time at that corner. A copy of the parameters with another slope must scale those voltages with the slope to keep the window in time. The model's window is open near the falling crossing, where the transistor window is empty, which matters only for a phase far from lock. The walking sine took the model bench at tt from 9.48 to 12.86 processor minutes with the session's ngspice build (runs build/work/model-tt and build/work/phasewin/model-tt), less the fine DC levels that it replaces. CI runs the same ngspice, so this adds about 3.4 processor minutes a corner there. sspd_tb no longer runs the DC-stepped window search, which saves part of it. A walk of 3 ps a cycle would save a third of it at ±1.5 ps on each edge, and was not run.
+With the window held in time, the DC-stepped levels of `crissa.pump.charge_curve` find only the floor, so sspd_tb no longer runs that search or prints `window_low_mv`, `window_high_mv` and `window_ps`. The model bench measures the window itself (run `window`) with the walking sine above, over 39 cycles from 34 ps late to 42 ps early after three warm cycles that it passes over (Bench failure below), and prints `window_early_ps`, `window_late_ps` and `window_zero_ps`. It puts the two edges on the model's own sampled sine at the corner's slope, as `window_low_v` and `window_high_v`, so the model's phase_ok holds the same window in time at that corner. A copy of the parameters with another slope must scale those voltages with the slope to keep the window in time. The model's window is open near the falling crossing, where the transistor window is empty, which matters only for a phase far from lock. The walking sine took the model bench at tt from 9.48 to 12.86 processor minutes with the session's ngspice build (runs build/work/model-tt and build/work/phasewin/model-tt), less the fine DC levels that it replaces. CI runs the same ngspice, so this adds about 3.4 processor minutes a corner there. sspd_tb no longer runs the DC-stepped window search, which saves part of it. A walk of 3 ps a cycle would save a third of it at ±1.5 ps on each edge, and was not run.
 
 The model bench at tt (`signoff sim signoff/crissa.toml model --corner tt`, run build/work/phasewin/model-tt, schematic, 12.9 processor minutes with the session's ngspice build) gave edges of -18.9 and +16.9 ps about a held zero at +0.5 ps, which the model holds as -242 and +269 mV at 14.77 mV/ps. Its rows were as before: 12.1 MHz, 67.2°, cold start lock at 2.06 µs, and the jitter estimate of 5.76 ps, which stays unmet.
 
@@ -74,6 +74,12 @@ These come from the schematic with `signoff sim signoff/crissa.toml BENCH --corn
 | model, tt | as above |
 | loop, tt | every row met, `logic_flag_agrees` 1 (details in the loop bench notes) |
 
+## Bench failure: a flagged first cycle
+
+Cause: the first sign-off run of the whole project on the window (CI on commit f2a5ea2) stopped the model bench at ss with "the window flag is inside over more than one run of phase errors". The walk was measured from the first cycle after the operating point, and in that cycle phase_ok was high with the crossing 37 ps late, while the cycles at 35 to 23 ps were low and a later cycle at 37 ps is low too. The runs at tt and ff had that first cycle low, and the window had been run through the model bench at tt only.
+
+Fix: the walk starts three cycles earlier and the bench passes over those cycles before it reads the 39 measured ones. The model bench at ss then ran to its end (`signoff sim signoff/crissa.toml model --corner ss -j 1`, run build/work/windowfix/model-ss, schematic, 11.8 processor minutes): edges -17.3 and +22.5 ps about a held zero at -0.4 ps, bandwidth 10.03 MHz, phase margin 67.2°, cold start lock at 2.38 µs, and every row as before except jitter, still unmet at 6.94 ps. The same CI run gave edges of -18.9 and +16.9 ps at tt and -16.8 and +14.9 ps at ff, so the late edge at ff lies 0.1 ps inside the static limit of 15 ps.
+
 ## What was not run
 
-The window was not run at the crossings, with the doubled wire load, with a starved ring, or under the mismatch bench's other seeds. The model bench and the loop bench were run at tt only. The logic bench's parameter files still hold the window set in volts, and the sspd_tb bench still searches the window with held DC levels, so its window figures show only the floor.
+The window was not run at the crossings, with the doubled wire load, with a starved ring, or under the mismatch bench's other seeds than 4 and 25.
