@@ -1,8 +1,8 @@
 # Mismatch bench
 
-The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It also gives the bias outputs' spread and the ring's smallest swing over the same seeds, which the project's own rows bias_spread and ring_swing_mismatch judge. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds (1 to 30), in which every device of the detector (`sspd`), the reference buffer (`refbuf`) and the bias (`bias`) gets its own `delvtrand`. The loop filter, the ring and the ring's loads carry no mismatch.
+The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It also gives the bias outputs' spread and the ring's smallest swing over the same seeds, which the project's own rows bias_spread and ring_swing_mismatch judge. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds (1 to 30), in which every device of the detector (`sspd`), its phase window (`phasewin`), the reference buffer (`refbuf`) and the bias (`bias`) gets its own `delvtrand`. The loop filter, the ring and the ring's loads carry no mismatch.
 
-Each device's offset is drawn from a normal distribution with a sigma of 15 mV by `crissa.mismatch.offset`, from the seed and a hash of the device's subcircuit and name. A seed therefore means the same offsets in every netlist, so the loop bench (`make mismatch-loop`) and this bench put the same offsets on the same devices. A subcircuit that is instantiated more than once carries the same offsets in each instance, because the values are written into its definition. None of the three blocks has such a subcircuit today.
+Each device's offset is drawn from a normal distribution with a sigma of 15 mV by `crissa.mismatch.offset`, from the seed and a hash of the device's subcircuit and name. A seed therefore means the same offsets in every netlist, so the loop bench (`make mismatch-loop`) and this bench put the same offsets on the same devices. A subcircuit that is instantiated more than once carries the same offsets in each instance, because the values are written into its definition. None of the four cells is instantiated more than once today.
 
 For each seed the bench first runs the ring with its real loads (sampler, output buffer and divider) on the seed's bias, at the corner's preset band and vctrl, which it finds as the loop bench does. That run gives the ring's frequency, the single-ended swing of phase 1, and the bias currents into the ring (`ib_ring`) and the detector (`ib_sspd`). The seed's lock point is the vctrl at which its ring runs at 4.0 GHz, taken on the line of the nominal ring's Kvco. The detector's zero-charge phase is then measured at that vctrl, with the fixture's ring phase set to half the seed's swing on each side.
 
