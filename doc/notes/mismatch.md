@@ -111,6 +111,21 @@ The switch gates are now driven through the sampling clock's two inverters (the 
 
 Before the change the same bench gave 12.03, 14.82 and 12.50 ps, so every seed's phase moved by about +6.4 ps at tt and the sigma stayed within 0.04 ps of its old value. The bias rows are those of the bias block and did not change. The bias spread still misses its 20% at ff by 0.9%.
 
+### The sign-off run in CI
+
+The CI run on a clean clone of commit 401b728 (`bash .ci/run`, with the phase window among the varied cells and the refbuf and model bench repairs of that commit, schematic) gave these figures from `signoff run signoff/crissa.toml`. They differ from the table above by up to 0.8 ps in the mean. The runs above were on a copy of commit fec59ef with the final detector, and the phase window was redrawn after them (commit 0639e3d); which change moves the mean was not run apart.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| \|mean\| + 3 sigma (`static_error_ps`) | 6.15 ps | 7.06 ps | 7.69 ps |
+| mean and sigma | -0.43 and 1.91 ps | -0.62 and 2.15 ps | -0.36 and 2.45 ps |
+| seeds without a lock point | 0 | 0 | 0 |
+| `bias_spread_pct` | 16.3% | 10.8% | 20.9% |
+| `ring_min_swing_pct` | 93.2% | 95.4% | 91.9% |
+| processor minutes | 11.18 | 11.31 | 11.40 |
+
+The loop bench of the same run locked at every corner with `logic_flag_agrees` 1, the flag high over the last 48, 49 and 45 of its 120 cycles, and a static phase error of 0.57, 1.49 and 1.03 ps at tt, ss and ff. A second clean clone of the same commit, with nothing beside it, ran the mismatch bench in 12.16, 12.17 and 12.95 processor minutes, over the bench's budget of 12 a corner, with the same figures.
+
 ## Whole loop under mismatch
 
 `make mismatch-loop SEEDS="..."` runs the loop bench at the corner given by `CORNER` (tt by default) once for each seed, outside CI, with that seed's offsets on the bias, the reference buffer and the detector, drawn by `crissa.mismatch` exactly as this bench draws them. Each run finds its own preset band and vctrl on the varied ring, closes the loop with the lock logic in Icarus, and runs the 120 reference cycles. The loop bench prints the seed (`mismatch_seed`) and the signed mean error of the last 10 cycles (`final_error_ps`), whose sign follows this bench's zero-charge phase. The runs are in build/mismatch-loop/CORNER-seedSEED.
