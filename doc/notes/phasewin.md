@@ -78,7 +78,7 @@ These come from the schematic with `signoff sim signoff/crissa.toml BENCH --corn
 
 Cause: the first sign-off run of the whole project on the window (CI on commit f2a5ea2) stopped the model bench at ss with "the window flag is inside over more than one run of phase errors". The walk was measured from the first cycle after the operating point, and in that cycle phase_ok was high with the crossing 37 ps late, while the cycles at 35 to 23 ps were low and a later cycle at 37 ps is low too. The runs at tt and ff had that first cycle low, and the window had been run through the model bench at tt only.
 
-Fix: the walk starts three cycles earlier and the bench passes over those cycles before it reads the 39 measured ones. The model bench at ss then ran to its end (`signoff sim signoff/crissa.toml model --corner ss -j 1`, run build/work/windowfix/model-ss, schematic, 11.8 processor minutes): edges -17.3 and +22.5 ps about a held zero at -0.4 ps, bandwidth 10.03 MHz, phase margin 67.2°, cold start lock at 2.38 µs, and every row as before except jitter, still unmet at 6.94 ps. The same CI run gave edges of -18.9 and +16.9 ps at tt and -16.8 and +14.9 ps at ff, so the late edge at ff lies 0.1 ps inside the static limit of 15 ps.
+Fix: the walk starts three cycles earlier and the bench passes over those cycles before it reads the 39 measured ones. The model bench at ss then ran to its end (`signoff sim signoff/crissa.toml model --corner ss -j 1`, run build/work/windowfix/model-ss, schematic, 11.8 processor minutes): edges -17.3 and +22.5 ps about a held zero at -0.4 ps, bandwidth 10.03 MHz, phase margin 67.2°, cold start lock at 2.38 µs, and every row as before except jitter, still unmet at 6.94 ps. The same CI run gave edges (schematic) of -18.9 and +16.9 ps at tt and -16.8 and +14.9 ps at ff, so the late edge at ff lies 0.1 ps inside the static limit of 15 ps.
 
 ## What was not run
 
