@@ -24,8 +24,10 @@ FIRST_EDGE = 3e-9
 
 # The logic takes a few reference cycles after its reset to write the band and raise sspd_en. The
 # loop closes at the first edge whose pump pulse sspd_en opens, which starts about 100 ps after the
-# edge, and the 40 ps error is set at that edge.
-ALIGN_CYCLES = 8
+# edge, and the 40 ps error is set at that edge. The logic closed the loop at edge 2 at tt. It counts
+# reference cycles from its reset, so the edge does not move with the corner, and 5 cycles hold it
+# with room; an edge past the run fails the bench, never passes it.
+ALIGN_CYCLES = 5
 PUMP_OPENS = 100e-12
 LOGIC_NODES = {"ref_clk": "ref_clk_logic", "div4_clk": "div4_clk", "phase_ok": "phase_ok", "sspd_en": "sspd_en",
                "helper_en": "helper_en", "locked": "logic_locked"}

@@ -20,9 +20,9 @@ from model.parameters import BANDS, HARMONIC, REF_HZ, ParameterError, Parameters
 TARGET_HZ = HARMONIC * REF_HZ
 TABLE_POINTS = (0.2, 0.35, 0.5)
 
-# Ring runs: crossings passed over after the start, measured cycles and steps a cycle. The errors of
-# these short runs against long fine ones are in doc/notes/model.md.
-TABLE_RUN = (2, 2, 50)
+# The band table takes the oscillator bench's sweep runs (crissa.oscillator.sweep_bands), whose errors
+# are in doc/notes/ring.md. The lock point's run: crossings passed over after the start, measured
+# cycles and steps a cycle; its errors against long fine runs are in doc/notes/model.md.
 LOCK_RUN = (2, 6, 80)
 LONGEST_STEP = 3e-12
 SLOW_STEP = 6e-12
@@ -35,7 +35,7 @@ TAIL_STEP = 10e-6
 
 # The run behind each parameter, for the record in parameters.json
 SOURCES = {
-    "band_table_hz": "ring_table: every band with its real loads at each vctrl point",
+    "band_table_hz": "osc_bBB_vVVVV: every band with its real loads at each vctrl point, the oscillator bench's sweep runs",
     "kvco_hz_per_v, ring_k_rad_per_s_per_a, ring_k_cross_rad_per_s_per_a": "ring_lock: vctrl steps and tail draws",
     "ring_r_ohm, ring_gm_s": "ring_stage_resistance, ring_stage_gain: one stage held at the ring's zero crossing",
     "ring_c_f": "from the ring's frequency in ring_lock and R, C = sqrt(3)/(omega0 R)",
@@ -128,7 +128,7 @@ def ring_batch(cases, vdd, name):
 
     def deck_of(indices):
         lines = ["* current draws for the sensitivities", *sources, "", ".control", "set num_threads=1",
-                 "set wr_singlescale", "set wr_vecnames"]
+                 spice.SOLVER, "set wr_singlescale", "set wr_vecnames"]
         for index in indices:
             case = cases[index]
             for position, bit in enumerate(osc.band_bits(case.band)):
@@ -174,24 +174,10 @@ def ring_batch(cases, vdd, name):
     return results
 
 
-def band_table(vdd):
-    """Every band at the table's three control voltages, one transient a band."""
-    low, middle, high = TABLE_POINTS
-    # Guesses under the slowest corner's bands (5.1 and 1.6 GHz at ss) keep enough cycles in the probes
-    probes = [RingCase(f"probe b{band}", band, guess, TABLE_RUN, [(middle, {})])
-              for band, guess in ((0, 4.5e9), (BANDS - 1, 1.2e9))]
-    found = ring_batch(probes, vdd, "ring_probe")
-    fastest, slowest = (1 / result[0][0] for result in found)
-    progress(f"  probe: band 0 {1 / fastest / 1e9:.3f} GHz, band {BANDS - 1} {1 / slowest / 1e9:.3f} GHz")
-
-    # Guess each band from a period that grows linearly with the code, which reads a few percent
-    # slow in the middle bands, and 8% lower again for the low end of the window
-    cases = []
-    for band in range(BANDS):
-        period = fastest + (slowest - fastest) * band / (BANDS - 1)
-        cases.append(RingCase(f"band {band}", band, 0.92 / period, TABLE_RUN, [(middle, {}), (low, {}), (high, {})]))
-    results = ring_batch(cases, vdd, "ring_table")
-    return np.array([[result[1][0], result[0][0], result[2][0]] for result in results])
+def band_table():
+    """Every band at the table's three control voltages, in the oscillator bench's short sweep runs."""
+    found = osc.sweep_bands(TABLE_POINTS)
+    return np.array([[found[band, vctrl][0] for vctrl in TABLE_POINTS] for band in range(BANDS)])
 
 
 def lock_point(vdd, table):
@@ -424,6 +410,7 @@ Rs src ref_in 50
 .options method=trap
 .control
 set num_threads=1
+{spice.SOLVER}
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.4e} 0 1p
@@ -654,6 +641,7 @@ Vfilter vfilter 0 0.35
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
+{solver}
 tran 1p {stop} 0 {step} uic
 linearize v(ref) v(active) i(Vam)
 set wr_singlescale
@@ -681,7 +669,7 @@ def helper(vdd):
     stop = HELPER_FIRST + len(offsets) * REF_PERIOD - 0.5e-9
     data = spice.folder() / "helper.txt"
     # A run that ngspice fails (at ff, a time step too small on the supply node) is repeated once with 1 ps
-    decks = [HELPER_DECK.format(includes=spice.includes(), first=f"{HELPER_FIRST:.4g}",
+    decks = [HELPER_DECK.format(includes=spice.includes(), solver=spice.SOLVER, first=f"{HELPER_FIRST:.4g}",
                                 div=helper_clock([offset * 1e-12 for offset in offsets], vdd), stop=f"{stop:.5g}",
                                 step=f"{step * 1e12:g}p", data=data.name) for step in (HELPER_STEP, 1e-12)]
     run_with_retry(decks, "helper", "1 ps steps")
@@ -759,6 +747,7 @@ Cw_div4 div4_clk 0 {{cwire}}
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
+{solver}
 set wr_singlescale
 set wr_vecnames
 {runs}
@@ -784,7 +773,7 @@ def divider(vdd):
                  "destroy all"]
         stops.append((stop, 1e-9 + 16 * cycle))
     # A run that ngspice fails is repeated once with every step halved
-    decks = [DIVIDER_DECK.format(includes=spice.includes(), runs="\n".join(runs))]
+    decks = [DIVIDER_DECK.format(includes=spice.includes(), solver=spice.SOLVER, runs="\n".join(runs))]
     decks.append(re.sub(r"0 ([\d.]+)p uic", lambda match: f"0 {float(match.group(1)) / 2:.3g}p uic", decks[0]))
     run_with_retry(decks, "divider", "half the steps")
 
@@ -874,7 +863,7 @@ def main():
 
     # Measure the ring
     progress(f"band table: {BANDS} bands at {', '.join(f'{v:g}' for v in TABLE_POINTS)} V")
-    table = band_table(vdd)
+    table = band_table()
     progress("lock point: Kvco and the tail sensitivities")
     ring = lock_point(vdd, table)
     progress(f"  band {ring['band']} at {ring['vctrl']:.4f} V: {ring['frequency'] / 1e9:.4f} GHz, "

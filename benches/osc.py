@@ -20,29 +20,13 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def sweep_bands():
-    table = {}
-    for vctrl in (LOW, MID, HIGH):
-        found = []
-        for band in range(osc.BANDS):
-            # Guess each band from the step between the two before it, a little low so the run holds its cycles
-            if len(found) >= 2:
-                guess = 0.97 * found[-1] ** 2 / found[-2]
-            else:
-                guess = 0.92 * found[-1] if found else 5e9
-            freq, swing = osc.simulate(band, vctrl, guess_hz=guess, run=osc.SWEEP)
-            table[band, vctrl] = (freq, swing)
-            found.append(freq)
-    return table
-
-
 def main():
     corner = spice.corner()
     progress(f"osc at {corner['name']}: {corner['vdd']} V, {corner['temp']} C")
 
     # Sweep every band at three control voltages
     progress(f"sweeping {osc.BANDS} bands at {LOW}, {MID} and {HIGH} V")
-    table = sweep_bands()
+    table = osc.sweep_bands((LOW, MID, HIGH))
     f_at = {v: [table[band, v][0] for band in range(osc.BANDS)] for v in (LOW, MID, HIGH)}
     osc.write_band_table(spice.folder() / "osc_bands.txt", f_at[LOW], f_at[MID], f_at[HIGH])
 

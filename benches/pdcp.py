@@ -16,6 +16,9 @@ TARGET_HZ = 4.0e9
 FIRST_EDGE = 3e-9
 MAX_STEP = 3e-12
 PRESET = oscillator.Run(0.5e-9, 12, step=MAX_STEP)
+# The band is chosen from short runs, as in the loop bench; only the chosen band's vctrl search
+# takes the long ones
+BAND_RUN = oscillator.Run(0.3e-9, 6, step=MAX_STEP)
 KVCO_SPAN = 20e-3
 
 # The loop starts near its static error, so that a few cycles bring it to steady ripple. Ring
@@ -101,36 +104,41 @@ def simulate(band, vctrl, delay, stop, name):
 
 
 class Ring:
-    """Ring frequencies at the preset search's step, each simulated once."""
+    """Ring frequencies at the preset search's step, each simulated once with run."""
 
-    def __init__(self):
+    def __init__(self, run=PRESET):
         self.known = {}
+        self.run = run
 
     def __call__(self, band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in self.known:
-            self.known[key] = oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ, run=PRESET)
+            self.known[key] = oscillator.ring_frequency(band, vctrl, guess_hz=TARGET_HZ, run=self.run)
         return self.known[key]
 
     def points(self, band):
         return sorted((vctrl, frequency) for (code, vctrl), frequency in self.known.items() if code == band)
 
 
-def preset(ring, vdd):
-    """The band nearest TARGET_HZ at mid vctrl, and the vctrl that puts it there."""
+def preset(ring, vdd, short=None):
+    """The band nearest TARGET_HZ at mid vctrl, and the vctrl that puts it there.
+
+    short gives the frequencies for the band choice, ring those of the vctrl search.
+    """
+    short = short or Ring(BAND_RUN)
     mid = vdd / 2
     fast, slow = 0, oscillator.BANDS - 1
-    if not ring(fast, mid) >= TARGET_HZ >= ring(slow, mid):
+    if not short(fast, mid) >= TARGET_HZ >= short(slow, mid):
         raise measure.MeasurementError(f"no band reaches {TARGET_HZ / 1e9:g} GHz at mid vctrl")
 
     # Bisect the band code: band 0 is the fastest
     while slow - fast > 1:
         middle = (fast + slow) // 2
-        if ring(middle, mid) >= TARGET_HZ:
+        if short(middle, mid) >= TARGET_HZ:
             fast = middle
         else:
             slow = middle
-    band = (fast, slow)[oscillator.nearest_bands([ring(fast, mid), ring(slow, mid)])[0]]
+    band = (fast, slow)[oscillator.nearest_bands([short(fast, mid), short(slow, mid)])[0]]
 
     # Start the secant from mid vctrl and a step toward the target
     toward = KVCO_SPAN if ring(band, mid) < TARGET_HZ else -KVCO_SPAN

@@ -228,6 +228,26 @@ def secant_search(frequency, target, start, tolerance=TOLERANCE, steps=8, bounds
                           f"after {steps} steps (last {v_b:.4f} V at {f_b / 1e9:.4f} GHz)")
 
 
+def sweep_bands(points, run=SWEEP):
+    """Frequency and swing of every band at each control voltage in points, by (band, vctrl).
+
+    One short ring run a band and vctrl, at the signoff corner. Each band's run is guessed from
+    the step between the two bands before it, a little low so that the run holds its cycles.
+    """
+    table = {}
+    for vctrl in points:
+        found = []
+        for band in range(BANDS):
+            if len(found) >= 2:
+                guess = 0.97 * found[-1] ** 2 / found[-2]
+            else:
+                guess = 0.92 * found[-1] if found else 5e9
+            freq, swing = simulate(band, vctrl, guess_hz=guess, run=run)
+            table[band, vctrl] = (freq, swing)
+            found.append(freq)
+    return table
+
+
 def write_band_table(path, f_low, f_mid, f_high):
     """Write each band's frequency at the window's low end, middle and high end, in Hz."""
     rows = ["band f_low_hz f_mid_hz f_high_hz"]
@@ -348,6 +368,7 @@ Cw_n3 n3 0 {{cwire}}
 {start}
 .control
 set num_threads=1
+{spice.SOLVER}
 tran 0.5p {stop:.4e} 0 {max_step:.3e}
 set wr_singlescale
 set wr_vecnames

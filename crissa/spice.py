@@ -80,12 +80,20 @@ def run_first_passing(decks, name, fallback):
     return run(decks[-1], name)
 
 
+# Transients solve their matrices with KLU, which gave the same crossings as ngspice's default
+# solver to 0.2 fs in the loop's alignment run and the same zero-charge offsets to 0.001 ps in the
+# mismatch bench, in 8 to 22% less processor time (doc/notes/benches.md). It goes into the
+# control section before the run, and never into a .noise run, which KLU breaks.
+SOLVER = "option klu"
+
+
 def transient(step, stop, name, probes):
     """A fixed-step-limited transient that writes the probes to NAME.txt for read_wrdata()."""
     return f""".tran {step:.1e} {stop:.6e} 0 {step:.1e}
 
 .control
 set num_threads=1
+{SOLVER}
 run
 set wr_singlescale
 set wr_vecnames

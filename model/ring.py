@@ -262,6 +262,7 @@ def _ring_run(deck, extra, name, run, guess):
     stop = run.stop(guess)
     deck = _control_free(deck) + extra + f""".control
 set num_threads=1
+{spice.SOLVER}
 tran 0.5p {stop:.4e} 0 {run.max_step(guess):.3e}
 set wr_singlescale
 set wr_vecnames

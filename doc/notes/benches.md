@@ -62,3 +62,19 @@ a shared machine). The logic run had the same number of time points a nanosecond
 before the loop closes. Part of the 3 minutes may be the machine's load, and the split was not
 measured further. At ss and ff the runs took about 19 and 18 minutes
 of wall time before they failed.
+
+## The benches' processor minutes over 200 in CI
+
+Two clean-clone runs of `.ci/run` on commit 401b728 summed 196.84 and 220.65 processor minutes over the benches, and one on 42518db 214.80, with the same figures in every run. The same circuits had summed about 181 earlier on the same machine, so the machine's speed alone moves the sum by a tenth or more. The loop bench took a third of it (24 to 28 a corner), the model bench 12 to 18, the mismatch bench 11 to 13, and the oscillator, pdcp, detector and tone benches the rest.
+
+Profiles of one run of each bench at tt (runs build/work/prof/BENCH, schematic, three benches sharing the machine) showed where the time went. In every deck the device evaluation takes about 90% (the loop's alignment run: 98 s of 110 s in matrix loading, 3.4 Newton iterations a time point, 17 of 9131 time points rejected), so only fewer time points or a cheaper solve can help. Of the loop bench's 25.5 minutes the 120-cycle run took 21.4 and the alignment run 1.3; of the model bench's 12.8 the band table took 5.4, the phase window's walk 3.5 and the helper 1.6; of the mismatch bench's 11.1 the 64 zero-charge runs took 8.1.
+
+| Change | Check | Saving |
+|---|---|---|
+| Every transient solves with KLU (`option klu` in its control section, `crissa.spice.SOLVER`); `.noise` and AC runs keep the default solver | The loop's alignment run gave the same crossings to 0.2 fs and vctrl to 4 nV; two zero-charge runs of the mismatch bench gave the same crossing offsets to 0.0005 ps and charges to 0.04 aC; at tt the osc, pdcp, tone and loop benches printed the same figures to the fifth digit (runs build/work/klu/BENCH) | 5% on the loop and on the phase window's walk, 8% on the alignment run, 21 to 23% on the zero-charge runs, 28% on the oscillator sweep, each deck run twice side by side |
+| The loop's alignment run holds 5 reference cycles in place of 8 | The logic closed the loop at edge 2 at tt (run build/work/prof/loop); it counts reference cycles from its reset, so the edge does not move with the corner, and an edge past the run fails the bench | about 0.5 minutes a corner |
+| The pdcp bench chooses its band from short ring runs (6 cycles after 0.3 ns), as the loop bench does, and only the vctrl search takes the long ones | The same band and vctrl at tt | about 1 minute a corner |
+| The model bench's band table takes the oscillator bench's sweep runs (`crissa.oscillator.sweep_bands`) | The errors are in the model notes (Run lengths and their errors); at tt the preset vctrl moved from 0.3747 to 0.3775 V, the lock point's frequency read 4.005 GHz, the cold start 2.128 µs in place of 2.064 and the jitter 5.78 ps in place of 5.76 (run build/work/cut/model) | 100 s a corner |
+| The mismatch bench's zero-charge runs step by at most 6 ps in place of 3 ps, with the same 1 ps window about the sampling edge | Each seed's zero-charge phase at tt moved by at most 0.087 ps and the row's figure by 0.002 ps (mismatch notes, Method) | the bench took 10.65 processor minutes at tt alone on the machine |
+
+The machine's own spread of a tenth remains in any sum.

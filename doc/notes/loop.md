@@ -15,7 +15,7 @@ cut from those runs.
 | Preset vctrl | the same ring, 12 cycles, 2 or 3 runs | vctrl within 1 mV of 4.0 GHz, Kvco from the two runs nearest it, the ring's swing |
 | Detector and pump | `crissa.pump.charge_curve` at the preset vctrl with the ring's swing | pump curve, slope at the hold capacitors, pulse delay and width |
 | Loop filter | AC sweep of the filter's vctrl node, 100 kHz to 10 GHz | R1, C1 and C2, fitted |
-| Alignment | the whole deck for 8 reference cycles | the reference edge at which the logic closes the loop, and the reference delay that puts ring phase 1 40 ps after it |
+| Alignment | the whole deck for 5 reference cycles (the logic closed the loop at edge 2 at tt) | the reference edge at which the logic closes the loop, and the reference delay that puts ring phase 1 40 ps after it |
 | Loop | the whole deck for the closing edge plus 120 cycles | every loop figure |
 | Model | `model.sampling.step_response` from the first measured error, 40 cycles | model_error_pct |
 

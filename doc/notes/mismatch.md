@@ -33,7 +33,7 @@ A seed whose run fails, whose ring does not oscillate, or whose charge does not 
 
 Each run is one reference cycle of the detector bench's fixture, which `crissa.pump.fixture` builds for both benches (bias with the unused branches on diodes, reference buffer fed through 50 Ω, detector fed by a 4 GHz sine through 600 Ω, loop filter through an ammeter at the seed's lock point). Until commit e4e0295 the sine was 87.5 mV a side and the loop filter sat at 0.375 V for every seed. The reference rises 1 ns into the run, with the buffer's latch started low by `.ic`, so the sampling edge needs no settling cycle. The charge into vctrl is taken from 0.25 ns before the edge to 2.2 ns after it, which holds the whole pump pulse. The crossing offset and the charge come from `crissa.mismatch.cycle_point`.
 
-Time steps are at most 3 ps, and a dummy PWL source with a corner every picosecond from 50 ps before the expected edge to 50 ps after it makes ngspice step on each corner there. The switch's turn-off needs the fine steps. At tt uniform steps of 2 ps and 3 ps moved the zero by 0.2 to 0.3 ps against 1 ps steps, while 3 ps steps with the fine window moved it by 0.01 ps. A run then takes less than half the Newton iterations of a 1 ps run of the same length.
+Time steps are at most 3 ps, and a dummy PWL source with a corner every picosecond from 50 ps before the expected edge to 50 ps after it makes ngspice step on each corner there. The switch's turn-off needs the fine steps. At tt uniform steps of 2 ps and 3 ps moved the zero by 0.2 to 0.3 ps against 1 ps steps, while 3 ps steps with the fine window moved it by 0.01 ps. A run then takes less than half the Newton iterations of a 1 ps run of the same length. The longest step is now 6 ps, with the same fine window: at tt, against the 3 ps steps and ngspice's default solver, each seed's zero-charge phase moved by at most 0.087 ps (mean -0.016 ps), the nominal zero from -1.169 to -1.193 ps, and the row's figure from 6.148 to 6.149 ps, while the 62 zero-charge runs took 410 s where 64 took 488 s and the bench 10.65 processor minutes, alone on the machine (runs build/work/prof/mismatch and build/work/cut/mismatch6, schematic). A dummy source with a corner every 3 ps before the fine window, to keep 3 ps steps while the sampler tracks, made the runs slower (691 s), because ngspice shortens the step after every breakpoint.
 
 The nominal netlist is run first with the crossing 0 ps and 16 ps ahead of the edge, as the detector bench does, and then at the zero of the line through them. Each seed starts at the nominal zero and is then aimed at the zero of its own runs (the nominal slope after one run, the line through the nearest two after that) until a run lies within 1.5 ps of the zero, at most five runs. The zero is interpolated between the two neighbouring runs whose charges differ in sign, or extrapolated from the two of least charge. The crossing at the detector pins lags the source's by about 2 ps at tt (the 600 Ω into the buffer's input), so each aim is corrected by the last run's lag.
 

@@ -45,7 +45,7 @@ Stage `.noise` runs use ngspice's default solver, because KLU breaks `.noise`.
 
 | Parameter | Run | How |
 |---|---|---|
-| Band table, 32 bands at 0.2, 0.35 and 0.5 V | `ring_probe`, `ring_table` | the ring with its real loads (sampler, output buffer, divider), one transient a band, vctrl stepped within it |
+| Band table, 32 bands at 0.2, 0.35 and 0.5 V | `osc_bBB_vVVVV` | the ring with its real loads (sampler, output buffer, divider), one short run a band and vctrl, the oscillator bench's sweep (`crissa.oscillator.sweep_bands`) |
 | Preset band and vctrl | from the table | the band nearest 4.0 GHz at mid-window, and its quadratic through the three points |
 | Kvco, Ks, Kx | `ring_lock` | one transient at the preset band: vctrl ± 25 mV, then 10 µA drawn from every stage's signal tail, then from every cross-coupled tail |
 | R and Gm of the linearised ring | `ring_point`, `ring_stage_resistance`, `ring_stage_gain` | `model.ring.stage_parameters`: one stage held at the ring's zero crossing and loaded by the next, AC at 1 MHz |
@@ -61,7 +61,9 @@ Benches share no results. The bench writes its parameters to `parameters.json` i
 
 ## Run lengths and their errors
 
-A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. Each band runs in one transient. The first segment passes over the first two cycles after the start, which read 1 to 2% slow, and measures two cycles at mid-window. vctrl then steps to 0.2 V and to 0.5 V, and each segment waits 0.6 ns before it measures, because the tail references follow a 0.15 V step of vctrl within about 0.5 ns. Steps are 50 a cycle up to 3 ps, or 80 a cycle up to 6 ps at the slow bands. Against runs of 12 cycles at 200 steps a cycle (1 ps at most) of the same netlist at tt, the table read:
+A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. The table now takes the oscillator bench's sweep runs, one short run a band and control voltage (one crossing passed over, two cycles measured at 50 steps a cycle up to 6 ps, each run started from the node voltages of the run before it). Their errors against runs of 20 cycles at 125 steps a cycle are -0.17% to -0.05% (the ring notes, "The oscillator bench took too long again"), within the earlier table's below, and the model's table and the oscillator bench's are the same runs at a corner. At tt the 98 sweep runs took 201 s of processor time where the segmented table below took 300 s (runs build/work/klu/osc and build/work/klu/model, schematic, seven benches sharing the machine).
+
+Until then each band ran in one transient. The first segment passed over the first two cycles after the start, which read 1 to 2% slow, and measured two cycles at mid-window. vctrl then stepped to 0.2 V and to 0.5 V, and each segment waited 0.6 ns before it measured, because the tail references follow a 0.15 V step of vctrl within about 0.5 ns. Steps were 50 a cycle up to 3 ps, or 80 a cycle up to 6 ps at the slow bands. Against runs of 12 cycles at 200 steps a cycle (1 ps at most) of the same netlist at tt, that table read:
 
 | Band | 0.2 V | 0.35 V | 0.5 V |
 |---|---|---|---|

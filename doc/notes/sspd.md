@@ -71,7 +71,7 @@ The hold capacitors were cut from 2 fF to 1 fF, with the rest of the circuit as 
 
 ### Reference spur
 
-The `pdcp` bench (`signoff sim signoff/crissa.toml pdcp --corner CORNER`) runs the ring with its loads, the reference buffer, the detector and the loop filter in lock. It finds the preset band and vctrl for 4.0 GHz at the corner as the loop bench does, takes Kvco against the simulated point nearest 20 mV away, aligns the ring's crossing 3 ps ahead of the first sampling edge and runs 8 reference cycles at 3 ps steps. The 250 MHz component of vctrl and five harmonics are fitted together with a straight line over the last three whole periods (`crissa.spur.ripple_tones`), and the sideband is 20·log10(Kvco·A/(2·f_ref)). The fit fails if the fundamental of the last two single periods differs by more than 20%.
+The `pdcp` bench (`signoff sim signoff/crissa.toml pdcp --corner CORNER`) runs the ring with its loads, the reference buffer, the detector and the loop filter in lock. It finds the preset band for 4.0 GHz at the corner by bisecting the band code on short ring runs (6 cycles after 0.3 ns), and the vctrl there on long ones (12 cycles after 0.5 ns), takes Kvco against the simulated point nearest 20 mV away, aligns the ring's crossing 3 ps ahead of the first sampling edge and runs 8 reference cycles at 3 ps steps. The 250 MHz component of vctrl and five harmonics are fitted together with a straight line over the last three whole periods (`crissa.spur.ripple_tones`), and the sideband is 20·log10(Kvco·A/(2·f_ref)). The fit fails if the fundamental of the last two single periods differs by more than 20%.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
