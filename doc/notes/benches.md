@@ -71,7 +71,7 @@ Profiles of one run of each bench at tt (runs build/work/prof/BENCH, schematic, 
 
 | Change | Check | Saving |
 |---|---|---|
-| Every transient solves with KLU (`option klu` in its control section, `crissa.spice.SOLVER`); `.noise` and AC runs keep the default solver | The loop's alignment run gave the same crossings to 0.2 fs and vctrl to 4 nV; two zero-charge runs of the mismatch bench gave the same crossing offsets to 0.0005 ps and charges to 0.04 aC; at tt the osc, pdcp, tone and loop benches printed the same figures to the fifth digit (runs build/work/klu/BENCH) | 5% on the loop and on the phase window's walk, 8% on the alignment run, 21 to 23% on the zero-charge runs, 28% on the oscillator sweep, each deck run twice side by side |
+| Every transient solves with KLU (`option klu` in its control section, `crissa.spice.SOLVER`); `.noise` and AC runs keep the default solver. A KLU run that fails runs again with the default solver (`crissa.spice.run`): in the first CI run with KLU the operating point of the first sweep run at ss (band 0, 0.2 V, no start from an earlier run) and of some mismatch seeds' rings failed with KLU, and the bench failed; with the fallback, one run of the osc, one of the model and two of the mismatch bench at ss fell back and the figures matched the earlier CI runs (runs build/work/ss/BENCH) | The loop's alignment run gave the same crossings to 0.2 fs and vctrl to 4 nV; two zero-charge runs of the mismatch bench gave the same crossing offsets to 0.0005 ps and charges to 0.04 aC; at tt the osc, pdcp, tone and loop benches printed the same figures to the fifth digit (runs build/work/klu/BENCH) | 5% on the loop and on the phase window's walk, 8% on the alignment run, 21 to 23% on the zero-charge runs, 28% on the oscillator sweep, each deck run twice side by side |
 | The loop's alignment run holds 5 reference cycles in place of 8 | The logic closed the loop at edge 2 at tt (run build/work/prof/loop); it counts reference cycles from its reset, so the edge does not move with the corner, and an edge past the run fails the bench | about 0.5 minutes a corner |
 | The pdcp bench chooses its band from short ring runs (6 cycles after 0.3 ns), as the loop bench does, and only the vctrl search takes the long ones | The same band and vctrl at tt | about 1 minute a corner |
 | The model bench's band table takes the oscillator bench's sweep runs (`crissa.oscillator.sweep_bands`) | The errors are in the model notes (Run lengths and their errors); at tt the preset vctrl moved from 0.3747 to 0.3775 V, the lock point's frequency read 4.005 GHz, the cold start 2.128 µs in place of 2.064 and the jitter 5.78 ps in place of 5.76 (run build/work/cut/model) | 100 s a corner |

@@ -61,7 +61,7 @@ Benches share no results. The bench writes its parameters to `parameters.json` i
 
 ## Run lengths and their errors
 
-A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. The table now takes the oscillator bench's sweep runs, one short run a band and control voltage (one crossing passed over, two cycles measured at 50 steps a cycle up to 6 ps, each run started from the node voltages of the run before it). Their errors against runs of 20 cycles at 125 steps a cycle are -0.17% to -0.05% (the ring notes, "The oscillator bench took too long again"), within the earlier table's below, and the model's table and the oscillator bench's are the same runs at a corner. At tt the 98 sweep runs took 201 s of processor time where the segmented table below took 300 s (runs build/work/klu/osc and build/work/klu/model, schematic, seven benches sharing the machine).
+A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. The table now takes the oscillator bench's sweep runs, one short run a band and control voltage (one crossing passed over, two cycles measured at 50 steps a cycle up to 6 ps, each run started from the node voltages of the run before it). Their errors against runs of 20 cycles at 125 steps a cycle are -0.17% to -0.05% (the ring notes, "The oscillator bench took too long again"), within the earlier table's below, and the model's table and the oscillator bench's are the same runs at a corner. At tt the 98 sweep runs took 201 s of processor time where the segmented table below took 300 s (runs build/work/klu/osc and build/work/klu/model, schematic, seven benches sharing the machine). The lock point moved with the table: at tt the preset vctrl from 0.3747 to 0.3775 V, where the lock run read 4.005 GHz (4.000 before), and the cold start from 2.064 to 2.128 µs (run build/work/cut/model); at ss the lock run read 4.013 GHz at 0.3757 V, the cold start 2.608 µs against 2.38 before (0.39 µs inside its 3 µs limit, where 0.62 µs was), the jitter 6.97 ps and the window -17.3/+22.5 ps as before (run build/work/ss/model).
 
 Until then each band ran in one transient. The first segment passed over the first two cycles after the start, which read 1 to 2% slow, and measured two cycles at mid-window. vctrl then stepped to 0.2 V and to 0.5 V, and each segment waited 0.6 ns before it measured, because the tail references follow a 0.15 V step of vctrl within about 0.5 ns. Steps were 50 a cycle up to 3 ps, or 80 a cycle up to 6 ps at the slow bands. Against runs of 12 cycles at 200 steps a cycle (1 ps at most) of the same netlist at tt, that table read:
 
