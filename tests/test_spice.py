@@ -132,3 +132,47 @@ def test_a_failed_last_deck_raises(monkeypatch):
 def test_no_deck_raises():
     with pytest.raises(SimulationError, match="no deck"):
         spice.run_first_passing([], "x", "with finer steps")
+
+
+def _fake_ngspice(monkeypatch, failing):
+    """Replace one ngspice run: a deck holding any of the failing texts fails, others pass."""
+    decks = []
+
+    def run_once(deck, name, where=None):
+        decks.append(deck)
+        (Path(where) / f"{name}.log").write_text(f"run {len(decks)}\n")
+        if any(text in deck for text in failing):
+            raise SimulationError(f"{name}: failed")
+        return f"run {len(decks)}\n"
+
+    monkeypatch.setattr(spice, "_run_once", run_once)
+    return decks
+
+
+def test_a_failed_klu_run_runs_again_without_klu(tmp_path, monkeypatch):
+    decks = _fake_ngspice(monkeypatch, [spice.SOLVER])
+    deck = f"title\n.control\nset num_threads=1\n{spice.SOLVER}\nrun\n.endc\n.end\n"
+    assert spice.run(deck, "ring", tmp_path) == "run 2\n"
+    assert spice.SOLVER in decks[0] and spice.SOLVER not in decks[1]
+    assert decks[1] == deck.replace(f"\n{spice.SOLVER}\n", "\n")
+    assert (tmp_path / "ring.klu.log").read_text() == "run 1\n"
+
+
+def test_a_failed_run_without_klu_is_not_repeated(tmp_path, monkeypatch):
+    decks = _fake_ngspice(monkeypatch, ["run"])
+    with pytest.raises(SimulationError):
+        spice.run("title\n.control\nrun\n.endc\n.end\n", "plain", tmp_path)
+    assert len(decks) == 1
+
+
+def test_a_run_that_fails_with_both_solvers_raises(tmp_path, monkeypatch):
+    decks = _fake_ngspice(monkeypatch, ["run"])
+    with pytest.raises(SimulationError):
+        spice.run(f"title\n.control\n{spice.SOLVER}\nrun\n.endc\n.end\n", "both", tmp_path)
+    assert len(decks) == 2
+
+
+def test_a_passing_klu_run_runs_once(tmp_path, monkeypatch):
+    decks = _fake_ngspice(monkeypatch, ["never"])
+    spice.run(f"title\n.control\n{spice.SOLVER}\nrun\n.endc\n.end\n", "once", tmp_path)
+    assert len(decks) == 1
