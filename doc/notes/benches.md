@@ -78,3 +78,9 @@ Profiles of one run of each bench at tt (runs build/work/prof/BENCH, schematic, 
 | The mismatch bench's zero-charge runs step by at most 6 ps in place of 3 ps, with the same 1 ps window about the sampling edge | Each seed's zero-charge phase at tt moved by at most 0.087 ps and the row's figure by 0.002 ps (mismatch notes, Method) | the bench took 10.65 processor minutes at tt alone on the machine |
 
 The machine's own spread of a tenth remains in any sum.
+
+### The first CI runs with these changes
+
+The first clean clone (commit 49dba59, `../shared` beside it) failed: with KLU the operating point of the first sweep run at ss (band 0 at 0.2 V, which starts from no earlier run) failed, and so did its retry, so the osc bench at ss and ff and the model bench at ss gave no figures, and five mismatch seeds at ss had no ring. The run was stopped in its fault phase. The fallback to the default solver above mends it.
+
+A clean clone of commit 769f5ab with nothing beside it, alone on the machine, exited 0 with the sign-off OPEN on the three pending rows only (35 of 38 spec items, faults 4 of 4, 645 tests), in 57 minutes. The benches summed 220.53 processor minutes (whole job 269.6): loop 28.41, 28.20 and 28.64 at tt, ss and ff, model 12.17, 12.32 and 15.78, mismatch 10.65, 11.47 and 14.31, osc 6.56, 7.46 and 6.30, pdcp 5.47, 4.98 and 4.47, tone 2.58, 2.22 and 2.58, sspd_tb 2.78, 2.52 and 2.32 at its three crossings, flow 7.18, logic 1.16. The sum is the same as commit 401b728's 220.65 in the same kind of clone, although each cut saved time side by side, because the machine ran slower: the loop bench took 28.2 to 28.6 minutes a corner here, 27.0 to 27.9 on 401b728, and 24.0 to 25.5 at tt earlier the same day. The tone bench at tt took 2.58 minutes inside the run, 2.09 alone on the machine just after it, and 1.88 earlier in the day with seven benches sharing the machine, so the load of the sign-off run's eight parallel jobs adds about a fifth and the machine's own speed a tenth or more. The sum is still over 200.
