@@ -31,8 +31,8 @@ WINDOW = (-0.25e-9, 2.2e-9)
 STOP = EDGE_GUESS + WINDOW[1] + 0.1e-9
 
 # Steps are at most 6 ps, and 1 ps within FINE_SPAN of the sampling edge, where the switch turns off.
-# Against steps of at most 3 ps, the 6 ps steps moved each seed's zero-charge phase at tt by the
-# figures in doc/notes/mismatch.md (Method), at most 0.09 ps at tt, in less processor time.
+# Against steps of at most 3 ps, the 6 ps steps moved each seed's zero-charge phase at tt by at most
+# 0.09 ps (doc/notes/mismatch.md, Method), in less processor time.
 MAX_STEP = 6e-12
 FALLBACK_STEP = 1e-12
 FINE_STEP = 1e-12

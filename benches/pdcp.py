@@ -120,12 +120,9 @@ class Ring:
         return sorted((vctrl, frequency) for (code, vctrl), frequency in self.known.items() if code == band)
 
 
-def preset(ring, vdd, short=None):
-    """The band nearest TARGET_HZ at mid vctrl, and the vctrl that puts it there.
-
-    short gives the frequencies for the band choice, ring those of the vctrl search.
-    """
-    short = short or Ring(BAND_RUN)
+def preset(ring, vdd):
+    """The band nearest TARGET_HZ at mid vctrl, from short runs, and the vctrl that puts it there, from ring's long ones."""
+    short = Ring(BAND_RUN)
     mid = vdd / 2
     fast, slow = 0, oscillator.BANDS - 1
     if not short(fast, mid) >= TARGET_HZ >= short(slow, mid):

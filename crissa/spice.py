@@ -48,6 +48,13 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+# Transients solve their matrices with KLU, which gave the same crossings as ngspice's default
+# solver to 0.2 fs in the loop's alignment run and the same zero-charge offsets to 0.001 ps in the
+# mismatch bench, in 5 to 28% less processor time (doc/notes/benches.md). It goes into the
+# control section before the run, and never into a .noise run, which KLU breaks.
+SOLVER = "option klu"
+
+
 def run(deck, name, where=None):
     """Run one deck in batch mode and return its log. Any error in the log fails the run.
 
@@ -98,13 +105,6 @@ def run_first_passing(decks, name, fallback):
             print(f"  {name}: the first deck failed; again {fallback}",
                   file=sys.stderr, flush=True)
     return run(decks[-1], name)
-
-
-# Transients solve their matrices with KLU, which gave the same crossings as ngspice's default
-# solver to 0.2 fs in the loop's alignment run and the same zero-charge offsets to 0.001 ps in the
-# mismatch bench, in 8 to 22% less processor time (doc/notes/benches.md). It goes into the
-# control section before the run, and never into a .noise run, which KLU breaks.
-SOLVER = "option klu"
 
 
 def transient(step, stop, name, probes):
