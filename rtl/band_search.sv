@@ -7,6 +7,7 @@ module band_search #(
 ) (
     input  logic             ref_clk,
     input  logic             rst_n,
+    input  logic             run,
     input  logic             start,
     input  logic [WIDTH-1:0] count,
     input  logic             count_valid,
@@ -34,6 +35,19 @@ module band_search #(
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
+            state        <= IDLE;
+            step         <= STEP_BITS;
+            bit_index    <= 3'd4;
+            result       <= 5'd0;
+            band         <= 5'd16;
+            settle       <= '0;
+            have_kept    <= 1'b0;
+            kept_count   <= '0;
+            window_start <= 1'b0;
+            done         <= 1'b0;
+        end else if (!run) begin
+            // Stop and clear the search whenever the sequencer leaves it, so that no trial runs on
+            // through a power-down or a band write with the band pins frozen
             state        <= IDLE;
             step         <= STEP_BITS;
             bit_index    <= 3'd4;

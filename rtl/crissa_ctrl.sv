@@ -21,7 +21,7 @@ module crissa_ctrl (
     logic       ref_lost;
     logic       enable, band_write, calibrated, cal_failed, loss_event;
     logic [7:0] timeout_units;
-    logic       search_start, searching, sampling, search_done, window_start;
+    logic       search_start, searching, search_run, sampling, search_done, window_start;
     logic [4:0] search_band;
     logic [9:0] count;
     logic       count_valid, lost;
@@ -56,8 +56,11 @@ module crissa_ctrl (
         .helper_en, .sspd_en, .pd, .calibrated, .cal_failed, .loss_event
     );
 
+    // Stop the search on the edge where the sequencer leaves it
+    assign search_run = searching && enable && !band_write;
+
     band_search search (
-        .ref_clk, .rst_n(loop_rst_n), .start(search_start), .count, .count_valid,
+        .ref_clk, .rst_n(loop_rst_n), .run(search_run), .start(search_start), .count, .count_valid,
         .window_start, .band(search_band), .done(search_done)
     );
 
@@ -66,8 +69,8 @@ module crissa_ctrl (
     );
 
     lock_detect detector (
-        .ref_clk, .rst_n(por_n), .loop_rst_n, .div4_clk, .sampling, .phase_ok, .count,
-        .count_valid, .locked, .lost, .ref_lost
+        .ref_clk, .rst_n(por_n), .loop_rst_n, .div4_clk, .sampling, .restart(band_write), .phase_ok,
+        .count, .count_valid, .locked, .lost, .ref_lost
     );
 
 endmodule

@@ -11,6 +11,7 @@ module lock_detect #(
     input  logic             loop_rst_n,
     input  logic             div4_clk,
     input  logic             sampling,
+    input  logic             restart,
     input  logic             phase_ok,
     input  logic [WIDTH-1:0] count,
     input  logic             count_valid,
@@ -76,7 +77,8 @@ module lock_detect #(
             count_ok    <= 1'b0;
             locked      <= 1'b0;
             lost        <= 1'b0;
-        end else if (!sampling) begin
+        end else if (!sampling || restart) begin
+            // A band write drops the flag on the edge that takes it, also when sampling goes on
             bad_history <= '0;
             good_run    <= '0;
             count_ok    <= 1'b0;

@@ -75,27 +75,32 @@ module sequencer #(
             pd <= 1'b0;
             if (searching) band <= search_band;
             if (confirmed) retries <= '0;
-            if (search_done) calibrated <= 1'b1;
+            if (searching && search_done) calibrated <= 1'b1;
             if (retry) begin
                 retries    <= retries + 1'b1;
                 calibrated <= 1'b0;
             end
-            if (give_up) cal_failed <= 1'b1;
+            if (give_up) begin
+                cal_failed <= 1'b1;
+                calibrated <= 1'b0;
+            end
         end
 
     // Loop state, reset again when the reference stops
     logic [2:0]  state;
     logic [11:0] timer;
     logic [6:0]  quiet;
-    logic        timed_out, early_loss;
+    logic        timed_out, early_loss, capture_missed, bypassed;
 
     // A lock lost within CONFIRM_CYCLES of the handoff counts as a failed capture, because a slow
-    // drift through the phase window can pass the good run and then leave the window
-    assign early_loss = state == SAMPLING && lost && timer != CONFIRM_CYCLES - 1;
+    // drift through the phase window can pass the good run and then leave the window. Sampling
+    // started by a bypass write had no handoff, so its missed capture or loss only falls back to
+    // the helper.
+    assign capture_missed = state == SAMPLING && !locked && timer == CAPTURE_CYCLES - 1;
+    assign early_loss = state == SAMPLING && lost && timer != CONFIRM_CYCLES - 1 && !bypassed;
     assign confirmed  = state == SAMPLING && locked && timer == CONFIRM_CYCLES - 1;
     assign timed_out = (state == HELPER && timer[11:4] >= timeout_units)
-                    || (state == SAMPLING && !locked && timer == CAPTURE_CYCLES - 1)
-                    || early_loss;
+                    || (capture_missed && !bypassed) || early_loss;
     assign retry   = timed_out && !manual && retries != RETRIES;
     assign give_up = timed_out && !retry;
 
@@ -112,6 +117,7 @@ module sequencer #(
             helper_en    <= 1'b0;
             sspd_en      <= 1'b0;
             loss_event   <= 1'b0;
+            bypassed     <= 1'b0;
         end else begin
             search_start <= 1'b0;
             loss_event   <= 1'b0;
@@ -121,11 +127,13 @@ module sequencer #(
                 vctrl_preset <= 1'b0;
                 helper_en    <= 1'b0;
                 sspd_en      <= 1'b0;
+                bypassed     <= 1'b0;
             end else if (band_write) begin
                 // A written band restarts the helper, or goes straight to the sampling loop when bypassed
                 timer        <= '0;
                 quiet        <= '0;
                 vctrl_preset <= 1'b0;
+                bypassed     <= band_wdata[7] && band_wdata[6];
                 if (!band_wdata[7]) begin
                     state        <= SEARCH;
                     search_start <= 1'b1;
@@ -189,11 +197,13 @@ module sequencer #(
                             timer     <= '0;
                             helper_en <= 1'b0;
                             sspd_en   <= 1'b1;
+                            bypassed  <= 1'b0;
                         end else begin
                             quiet <= quiet + 1'b1;
                         end
 
-                    // Fall back to the helper on a loss of lock, or search again after a failed capture
+                    // Fall back to the helper on a loss of lock or a missed bypassed capture, or search
+                    // again after a failed capture
                     SAMPLING: begin
                         if (timer == CONFIRM_CYCLES - 1)
                             timer <= timer;
@@ -207,7 +217,7 @@ module sequencer #(
                                 search_start <= 1'b1;
                                 vctrl_preset <= 1'b1;
                             end
-                        end else if (lost) begin
+                        end else if (lost || capture_missed) begin
                             state     <= HELPER;
                             timer     <= '0;
                             quiet     <= '0;

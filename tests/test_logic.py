@@ -253,6 +253,15 @@ def test_reset_bench_catches_an_output_left_unreset(tmp_path):
 
 
 @needs_icarus
+def test_reset_bench_catches_the_bypass_flag_left_unreset(tmp_path):
+    print("reset test on a copy with the bypass flag left out of the reset")
+    planted_copy(tmp_path, CASES / "planted" / "bypass_flag_not_reset.patch")
+    code, log = reset_bench({"SIGNOFF_DIR": str(tmp_path), "CRISSA_RTL": str(tmp_path)})
+    assert code == 0, log
+    assert cosim.unknown_outputs(log) > 0
+
+
+@needs_icarus
 def test_reset_bench_fails_without_rtl(tmp_path):
     code, _ = reset_bench({"SIGNOFF_DIR": str(tmp_path), "CRISSA_RTL": str(tmp_path)})
     assert code != 0

@@ -9,15 +9,21 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from closed_loop import BAND, MANUAL_BAND, TARGET_HZ, Loop, cold_start
+from closed_loop import (BAND, CONTROL, MANUAL_BAND, SEARCH_COUNTING, SEARCH_SETTLING, TARGET_HZ, Loop,
+                         cold_start, now_ps)
 from model.parameters import Parameters
-from model.plant import Options, scaled
+from model.plant import REF_PERIOD_PS, Options, scaled
 from plants import DriftPlant, SettlingPlant, kept_bands, phase_window_s, preset_counts, preset_tau_s
 
 CASES = Path(os.environ.get("CRISSA_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases" / "logic"))
 SEED = 20261222
 LOCK_LIMIT = 2500
 FAIL_LIMIT = 6000
+BIAS_CYCLES = 25
+GOOD_CYCLES = 64
+
+# At this scale of the typical table band 14 counts 128.9 and band 15 124.5, so the search keeps band 14
+NEAR_PAIR_SCALE = 1.125
 
 # Cases that miss on the present design, with the reason; a listed miss is printed but not counted
 WIDE_WINDOW = ("the window set in volts spans 91 ps at 5 mV/ps, so a drift of 0.4 or 1.0 ps a cycle stays inside it "
@@ -57,6 +63,8 @@ def rules(loop):
         problems.append(f"helper and sampling pump on together in {loop.overlap} cycles")
     if loop.false_lock:
         problems.append(f"lock flagged away from {TARGET_HZ / 1e9:g} GHz for {loop.false_lock} cycles past the loss window")
+    if loop.stray_trials:
+        problems.append(f"band search running outside the search or off the band pins in {loop.stray_trials} cycles")
     return problems
 
 
@@ -98,6 +106,9 @@ async def fails_cleanly(loop, limit=FAIL_LIMIT, flag_allowed=False):
     problems = rules(loop)
     if not failed or not status["failed"]:
         problems.append(f"calibration failure not reported in {limit} cycles")
+    elif status["calibrated"] or status["locked"]:
+        problems.append(f"status reads calibration done {status['calibrated']} and locked {status['locked']} "
+                        "with the failure")
     if loop.lock_rises and not flag_allowed:
         problems.append(f"lock flagged {len(loop.lock_rises)} times")
     if not (int(loop.dut.helper_en.value) and not int(loop.dut.sspd_en.value)):
@@ -222,10 +233,12 @@ async def band_write(loop, record, generator):
         band = int(loop.dut.band.value)
         written = band + 1 if loop.reaches(band + 1) else band - 1
         await loop.cycles_pass(20)
-        await loop.write(MANUAL_BAND, 0x80 | written)
+        before, after, _ = await loop.write_watching_lock(MANUAL_BAND, 0x80 | written)
         dropped = await loop.until(lambda: not loop.locked() and int(loop.dut.helper_en.value), 4)
         relocked = await loop.until(loop.locked, LOCK_LIMIT)
         readback = await loop.read(BAND)
+        if not before or after:
+            problems.append(f"lock flag {int(before)} before the write's edge and {int(after)} on it")
         if not dropped:
             problems.append("lock held or helper off after the write")
         if not relocked:
@@ -234,6 +247,167 @@ async def band_write(loop, record, generator):
             problems.append(f"band reads {readback}, pins {int(loop.dut.band.value)}, written {written}")
     problems += rules(loop)
     record.add("band_write_in_lock", not problems, "; ".join(problems) or "helper and handoff repeated, locked on the written band")
+
+
+def search_point(loop, state, step=None, bit_index=None, window_cycle=None):
+    """Whether the band search is in the given state, and at the given step, trial bit and window cycle."""
+    search = loop.dut.dut.search
+    return (int(search.state.value) == state
+            and (step is None or int(search.step.value) == step)
+            and (bit_index is None or int(search.bit_index.value) == bit_index)
+            and (window_cycle is None or int(loop.dut.dut.counter.cycles.value) == window_cycle))
+
+
+ENABLE_POINTS = {
+    "first_settling": lambda loop: search_point(loop, SEARCH_SETTLING, step=0, bit_index=4)
+                                   and int(loop.dut.dut.search.settle.value) == 0,
+    "third_count": lambda loop: search_point(loop, SEARCH_COUNTING, step=0, bit_index=2, window_cycle=12),
+    "neighbour_count": lambda loop: search_point(loop, SEARCH_COUNTING, step=2, window_cycle=12),
+    "cycle_142": lambda loop: loop.cycles >= 140,
+}
+
+
+async def enable_cleared(loop, record, generator, point, low_cycles=2):
+    # Clear the enable at a point of the cold start's search and set it again; the search must start
+    # again from the bias wait on band 16 and keep the nearer of bands 14 and 15
+    name = f"enable_cleared_{point}" + (f"_{low_cycles}_cycles" if low_cycles != 2 else "")
+    options = Options(table_scale=NEAR_PAIR_SCALE, ring_phase=generator.random(), seed=18)
+    await loop.restart(corner("tt"), options)
+    problems = []
+    detail = ""
+    if not await loop.until(lambda: ENABLE_POINTS[point](loop), 600):
+        problems.append(f"the search never reached the {point.replace('_', ' ')}")
+    else:
+        # The write is taken on the second edge from here
+        cleared_at = loop.cycles + 2
+        await loop.write(CONTROL, 0)
+        if low_cycles > 2:
+            await loop.cycles_pass(low_cycles - 1)
+        await loop.write(CONTROL, 1)
+        returned, trials = loop.cycles, len(loop.trials)
+        preset = await loop.until(lambda: int(loop.dut.vctrl_preset.value), 4 * BIAS_CYCLES)
+        waited = loop.cycles - returned
+        locked = await loop.until(loop.locked, LOCK_LIMIT)
+        band = int(loop.dut.band.value)
+        bands = [trial_band for _, trial_band in loop.trials[trials:]]
+        if not preset:
+            problems.append("no search after the enable was set again")
+        elif waited < BIAS_CYCLES:
+            problems.append(f"search started {waited} cycles after the enable was set, inside the bias wait")
+        if not bands or bands[0] != 16:
+            problems.append(f"first trial after the enable was set on band {bands[0] if bands else 'none'}, not 16")
+        if not locked:
+            problems.append(f"no lock in {LOCK_LIMIT} cycles, failed {int(loop.failed())}")
+        if loop.retries():
+            problems.append(f"{loop.retries()} retries")
+        problems += band_kept(loop, band)
+        detail = (f"cleared at cycle {cleared_at} for {low_cycles} cycles, search {waited} cycles after, "
+                  f"trials on bands {bands}, kept band {band}")
+    problems += rules(loop)
+    record.add(name, not problems, "; ".join([detail] + problems))
+
+
+async def bypass_write_near_band(loop, record, generator):
+    # Locked on band 14, band 15 is written with the override and bypass bits (0xCF), which runs the
+    # ring some 3.5% slow at the locked vctrl
+    await loop.restart(corner("tt"), Options(table_scale=NEAR_PAIR_SCALE, ring_phase=generator.random(), seed=19))
+    problems = []
+    detail = ""
+    if not await loop.until(loop.locked, LOCK_LIMIT):
+        problems.append("no lock before the write")
+    else:
+        band = int(loop.dut.band.value)
+        written = band + 1
+        if not loop.reaches(written):
+            problems.append(f"band {written} cannot reach the target, so the case tests nothing")
+        await loop.cycles_pass(20)
+        offset = loop.band_frequency(written) / TARGET_HZ - 1
+        off_cycles, helper_starts, rises = loop.locked_off_cycles, loop.helper_starts, len(loop.lock_rises)
+        before, after, taken = await loop.write_watching_lock(MANUAL_BAND, 0xC0 | written)
+        relocked = await loop.until(loop.locked, LOCK_LIMIT)
+        await loop.cycles_pass(8)
+        status = await loop.status()
+        readback = await loop.read(BAND)
+        problems += bypass_problems(loop, before, after, taken, rises, status)
+        if loop.locked_off_cycles > off_cycles:
+            problems.append(f"lock flagged for {loop.locked_off_cycles - off_cycles} cycles with the ring off frequency")
+        if not relocked:
+            problems.append("no lock again on the written band")
+        if readback != written or int(loop.dut.band.value) != written:
+            problems.append(f"band reads {readback}, pins {int(loop.dut.band.value)}, written {written}")
+        detail = (f"band {band} to {written} at {offset:+.1%}, helper starts after the write "
+                  f"{loop.helper_starts - helper_starts}, {relock_text(loop, taken, rises)}")
+    problems += rules(loop)
+    record.add("bypass_write_near_band", not problems, "; ".join([detail] + problems))
+
+
+async def bypass_write_same_band(loop, record, generator):
+    # The locked band written again with the bypass bit: the lock must be judged afresh without the
+    # helper, and a slip soon after must fall back to the helper, not fail the calibration
+    await loop.restart(corner("tt"), Options(ring_phase=generator.random(), seed=20))
+    problems = []
+    detail = ""
+    if not await loop.until(loop.locked, LOCK_LIMIT):
+        problems.append("no lock before the write")
+    else:
+        band = int(loop.dut.band.value)
+        await loop.cycles_pass(20)
+        helper_starts, rises = loop.helper_starts, len(loop.lock_rises)
+        before, after, taken = await loop.write_watching_lock(MANUAL_BAND, 0xC0 | band)
+        relocked = await loop.until(loop.locked, 4 * GOOD_CYCLES)
+        sampled_again = loop.helper_starts == helper_starts
+        problems_after = []
+        if not relocked:
+            problems_after.append(f"no lock within {4 * GOOD_CYCLES} cycles of the write")
+        else:
+            await loop.cycles_pass(40)
+            slipped = round((now_ps() - taken) / REF_PERIOD_PS)
+            loop.plant.slip(1.0, 8 * REF_PERIOD_PS)
+            dropped = await loop.until(lambda: not loop.locked(), 64)
+            locked_again = await loop.until(loop.locked, LOCK_LIMIT)
+            if not dropped:
+                problems_after.append("lock held through the slip")
+            if loop.helper_starts != helper_starts + 1:
+                problems_after.append(f"helper started {loop.helper_starts - helper_starts} times after the slip, not once")
+            if not locked_again:
+                problems_after.append("no lock again after the slip")
+        status = await loop.status()
+        problems += bypass_problems(loop, before, after, taken, rises, status)
+        if not sampled_again:
+            problems.append("the helper ran after the bypass write")
+        if relocked and not status["lost_lock"]:
+            problems.append("sticky loss of lock not set by the slip")
+        problems += problems_after
+        detail = (f"band {band}, {relock_text(loop, taken, rises)}"
+                  + (f", slip {slipped} cycles after the write" if relocked else ""))
+    problems += rules(loop)
+    record.add("bypass_write_same_band", not problems, "; ".join([detail] + problems))
+
+
+def relock_cycles(loop, taken, rises):
+    later = [rise for rise in loop.lock_rises[rises:] if rise > taken]
+    return round((later[0] - taken) / REF_PERIOD_PS) if later else None
+
+
+def relock_text(loop, taken, rises):
+    cycles = relock_cycles(loop, taken, rises)
+    return "no lock again after the write" if cycles is None else f"locked again {cycles} cycles after the write"
+
+
+def bypass_problems(loop, before, after, taken, rises, status):
+    """Rules of a bypass write in lock: the flag falls on the write's edge, a new lock needs a whole
+    good run, and the status never reads failed."""
+    problems = []
+    if not before or after:
+        problems.append(f"lock flag {int(before)} before the write's edge and {int(after)} on it")
+    cycles = relock_cycles(loop, taken, rises)
+    if cycles is not None and cycles <= GOOD_CYCLES:
+        problems.append(f"lock flagged {cycles} cycles after the write, inside a good run")
+    if loop.failed_cycles or status["failed"]:
+        problems.append(f"calibration failed for {loop.failed_cycles} cycles")
+    if not status["calibrated"]:
+        problems.append("status does not read the written band as calibrated")
+    return problems
 
 
 async def helper_swapped(loop, record, generator):
@@ -359,6 +533,14 @@ async def logic_cases(dut):
         ("neighbour", neighbour_nearer),
         ("preset", preset_settling),
         ("sweep", band_sweep),
+        # These come after the sweep so that it draws the same phases and seeds as before
+        ("bypass", bypass_write_near_band),
+        ("bypass", bypass_write_same_band),
+        ("enable", lambda l, r, g: enable_cleared(l, r, g, "first_settling")),
+        ("enable", lambda l, r, g: enable_cleared(l, r, g, "third_count")),
+        ("enable", lambda l, r, g: enable_cleared(l, r, g, "neighbour_count")),
+        ("enable", lambda l, r, g: enable_cleared(l, r, g, "cycle_142")),
+        ("enable", lambda l, r, g: enable_cleared(l, r, g, "third_count", low_cycles=100)),
     ]
     for name, step in steps:
         if only and name not in only.split(","):

@@ -17,6 +17,7 @@ TARGET_HZ = HARMONIC * REF_HZ
 TRUE_LOCK = 1e-3
 LOSS_WINDOW = 16
 CONTROL, MANUAL_BAND, HELPER_TIMEOUT, STATUS, BAND = range(5)
+SEARCH_IDLE, SEARCH_SETTLING, SEARCH_COUNTING = range(3)
 
 
 def now_ps():
@@ -67,6 +68,10 @@ class Loop:
         self.cycles = 0
         self.locked_cycles = 0
         self.window_counts = []
+        self.trials = []
+        self.stray_trials = 0
+        self.locked_off_cycles = 0
+        self.failed_cycles = 0
         self.div4_dither_ps = None
         self.started = now_ps()
         await FallingEdge(dut.ref_clk)
@@ -90,6 +95,7 @@ class Loop:
                 self.overlap += 1
             # A lock away from the target may last only as long as the loss-of-lock window
             if locked and abs(plant.frequency(plant.vctrl) / TARGET_HZ - 1) > TRUE_LOCK:
+                self.locked_off_cycles += 1
                 self.off_target += 1
                 if self.off_target > LOSS_WINDOW:
                     self.false_lock += 1
@@ -104,6 +110,15 @@ class Loop:
             self.was_locked, self.was_helper = locked, pins["helper_en"]
             if int(dut.dut.count_valid.value):
                 self.window_counts.append(int(dut.dut.count.value))
+            self.failed_cycles += int(dut.dut.cal_failed.value)
+
+            # A band trial may run only while the sequencer searches, and count on the band at the pins
+            trial = int(dut.dut.search.state.value)
+            if trial != SEARCH_IDLE and (not int(dut.dut.searching.value) or trial == SEARCH_COUNTING
+                                         and pins["band"] != int(dut.dut.search_band.value)):
+                self.stray_trials += 1
+            if int(dut.dut.window_start.value):
+                self.trials.append((time, pins["band"]))
             shift = self.div4_shift(time)
 
             # Run the plant over the next reference period
@@ -159,6 +174,23 @@ class Loop:
         await FallingEdge(dut.ref_clk)
         dut.reg_write.value = 0
 
+    async def write_watching_lock(self, address, data):
+        """Write as write() does, and return the lock flag before and just after the edge that
+        takes the write, with the time of that edge."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        before = self.locked()
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        after = self.locked()
+        taken = now_ps()
+        await FallingEdge(dut.ref_clk)
+        dut.reg_write.value = 0
+        return before, after, taken
+
     async def read(self, address):
         dut = self.dut
         await FallingEdge(dut.ref_clk)
@@ -193,6 +225,15 @@ class Loop:
 
     def retries(self):
         return int(self.dut.dut.control.retries.value)
+
+    def band_frequency(self, band):
+        """Frequency of a band of the plant at the present vctrl."""
+        plant = self.plant
+        saved = plant.pins["band"], plant.pins["pd"]
+        plant.pins["band"], plant.pins["pd"] = band, 0
+        frequency = plant.frequency(plant.vctrl)
+        plant.pins["band"], plant.pins["pd"] = saved
+        return frequency
 
     def reaches(self, band):
         """Whether a band of the plant reaches the target inside the table's vctrl range."""

@@ -33,9 +33,22 @@ module reset_tb;
         for (int i = 0; i < 5; i++) bits += $isunknown(band[i]);
         bits += $isunknown(vctrl_preset) + $isunknown(helper_en) + $isunknown(sspd_en)
               + $isunknown(pd) + $isunknown(locked);
+
+        // Count the bypass flag too, because it reaches no output until the loop samples
+        bits += $isunknown(dut.control.bypassed);
         unknown += bits;
-        $display("%s: %0d unknown output bits (rdata %b band %b preset %b helper %b sspd %b pd %b locked %b)",
-                 when, bits, reg_rdata, band, vctrl_preset, helper_en, sspd_en, pd, locked);
+        $display("%s: %0d unknown output bits (rdata %b band %b preset %b helper %b sspd %b pd %b locked %b bypass %b)",
+                 when, bits, reg_rdata, band, vctrl_preset, helper_en, sspd_en, pd, locked, dut.control.bypassed);
+    endtask
+
+    // Write one register between falling edges of ref_clk
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge ref_clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
     endtask
 
     initial begin
@@ -56,6 +69,15 @@ module reset_tb;
         #40000 check("10 cycles after reset, clocks running");
         reg_addr = 4'd3;
         #400000 check("100 cycles after reset, status read");
+
+        // Clear the enable in the band search and set it again, then write band 15 with the bypass bit
+        write(4'd0, 8'h00);
+        #8000 check("enable cleared in the band search");
+        write(4'd0, 8'h01);
+        #40000 check("10 cycles after the enable was set again");
+        write(4'd1, 8'hcf);
+        #40000 check("10 cycles after a bypass write");
+        reg_addr = 4'd3;
 
         // Stop the reference in operation, then reset while it is stopped
         ref_running = 1'b0;

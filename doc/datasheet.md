@@ -98,13 +98,15 @@ The bus is synchronous to ref_clk, so it works only while the reference runs. A 
 
 | Address | Register | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| 0 | Control | [0] enable | 1 | read, write | Clearing it raises pd, turns both pumps off and clears the calibration. Setting it again starts from the bias wait. Bits 7 to 1 read 0. |
+| 0 | Control | [0] enable | 1 | read, write | Clearing it raises pd, turns both pumps off, stops the band search and clears the calibration. Setting it again starts from the bias wait with a new search. Bits 7 to 1 read 0. |
 | 1 | Manual band | [4:0] band, [6] bypass, [7] override | 16 | read, write | Acts at once, also in lock. Bit 5 reads 0. See below. |
 | 2 | Helper timeout | [7:0] limit | 32 | read, write | Time allowed for the helper to hand over, in units of 16 reference cycles (64 ns). The reset value gives 2.048 µs. A value of 0 ends every helper attempt at once. |
-| 3 | Status | [0] locked, [1] calibration done, [2] calibration failed, [3] loss of lock, [4] reference lost | 0 | read, write 1 to clear bits 3 and 4 | Bit 1 is set when the search has chosen a band or a band was written with the override bit, and is cleared when the search runs again. Bits 3 and 4 are sticky. |
+| 3 | Status | [0] locked, [1] calibration done, [2] calibration failed, [3] loss of lock, [4] reference lost | 0 | read, write 1 to clear bits 3 and 4 | Bit 1 is set when the search has chosen a band or a band was written with the override bit, and is cleared when the search runs again or the calibration fails, so a failed calibration reads bit 2 alone. Bits 3 and 4 are sticky. |
 | 4 | Band | [4:0] current band | 16 | read | The band on the band pins |
 
-A write to the manual band register with the override bit clear starts a new band search. With the override bit set, the written band is applied and the helper and the handoff start again. With the bypass bit set as well, the logic goes straight to the sampling loop with the helper off. This starts the loop from a preset band and vctrl, as the transistor loop bench does. A manual band gets no repeated search, so it fails at its first timeout.
+Every write to the manual band register clears the lock flag on the ref_clk edge that takes it and starts the lock count again. A write with the override bit clear starts a new band search. With the override bit set, the written band is applied and the helper and the handoff start again. With the bypass bit set as well, the logic goes straight to the sampling loop with the helper off. This starts the loop from a preset band and vctrl, as the transistor loop bench does. A manual band gets no repeated search, so it fails at its first timeout.
+
+The sampling loop that a bypass write starts is judged by the normal lock rules, but it had no handoff, so it can't fail a capture. If it has not locked within the capture timeout of 256 cycles after the write, or if it loses lock, the logic falls back to the helper and the handoff on the written band, as after any loss of lock, and the status does not report a failure.
 
 ## Operating sequence
 
@@ -122,15 +124,15 @@ When the search is done, vctrl_preset falls and helper_en rises. The PFD compare
 
 ### Lock and loss of lock
 
-The divided clock is counted in every window of 32 reference cycles, also in lock. Lock is flagged, on the locked pin and status bit 0, after 64 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. The run is this long so that a phase drifting slowly through the window leaves it before lock is flagged. Lock is lost on 4 cycles with phase_ok low among the last 16, or on a window count outside 128 ± 1. The logic then sets the sticky loss-of-lock bit, turns the sampling pump off and runs the helper and the handoff again on the same band.
+The divided clock is counted in every window of 32 reference cycles, also in lock. Lock is flagged, on the locked pin and status bit 0, after 64 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. The run is this long so that a phase drifting slowly through the window leaves it before lock is flagged. Lock is lost on 4 cycles with phase_ok low among the last 16, or on a window count outside 128 ± 1. The logic then sets the sticky loss-of-lock bit, turns the sampling pump off and runs the helper and the handoff again on the same band. A band write clears the flag on the edge that takes it, and a new lock then needs a whole good run and a window count taken after the write.
 
 ### Retries and failed calibration
 
-If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles (1.024 µs) of the handoff, the band search runs again. A lock that is lost within 1024 cycles (4.096 µs) of the handoff counts the same way, because a drift too slow for the 64-cycle run can be flagged before it leaves the window. After two repeats the calibration-failed bit is set, and the loop is left on the helper with the lock flag low. A lock still held 1024 cycles after the handoff clears the count of repeats.
+If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles (1.024 µs) of the handoff, the band search runs again. A lock that is lost within 1024 cycles (4.096 µs) of the handoff counts the same way, because a drift too slow for the 64-cycle run can be flagged before it leaves the window. After two repeats the calibration-failed bit is set and the calibration-done bit cleared, and the loop is left on the helper with the lock flag low. A lock still held 1024 cycles after the handoff clears the count of repeats.
 
 ### Lost reference and power-down
 
-A watchdog clocked by div4_clk counts its cycles since the last reference edge. After 64 of them (64 ns with the ring at 4.0 GHz) it clears the lock, turns both pumps off and holds the loop state in reset. When the reference returns, the reset is released synchronously a few reference edges later, the sticky reference-lost bit is set, and the helper and the handoff repeat on the band already found. Clearing the enable bit raises pd, which stops the bias, the ring and the divider.
+A watchdog clocked by div4_clk counts its cycles since the last reference edge. After 64 of them (64 ns with the ring at 4.0 GHz) it clears the lock, turns both pumps off and holds the loop state in reset. When the reference returns, the reset is released synchronously a few reference edges later, the sticky reference-lost bit is set, and the helper and the handoff repeat on the band already found. Clearing the enable bit raises pd, which stops the bias, the ring and the divider, and it stops and clears the band search on the same edge. Setting the bit again starts from the bias wait with a new search from band 16.
 
 ### Timing summary
 
@@ -143,7 +145,7 @@ A watchdog clocked by div4_clk counts its cycles since the last reference edge. 
 | Quiet cycles before the handoff | 64 | 256 ns |
 | Helper timeout | 16 × register 2 | 2.048 µs after reset |
 | Good cycles before lock | 64 | 256 ns |
-| Capture timeout after the handoff | 256 | 1.024 µs |
+| Capture timeout after the handoff or a bypass write | 256 | 1.024 µs |
 | Lock that clears the repeat count, before which a loss is a failed capture | 1024 after the handoff | 4.096 µs |
 | Loss of lock | 4 bad of the last 16 | |
 | Reference watchdog | 64 div4_clk cycles | 64 ns in lock |

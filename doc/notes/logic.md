@@ -108,3 +108,49 @@ Signoff's own check of the planted faults was not run. The model bench at tt, ss
 ## Window held in time in the logic parameters
 
 The parameter files in `tests/cases/logic/` now carry the phase window held in time, put on each file's own sampled sine (tt -0.170 to 0.190 V, ss -0.190 to 0.150 V, ff -0.154 to 0.164 V). At tt that is -16.8 to 18.9 ps, and at 5 mV/ps the same volts span -40.8 to 50.5 ps. With these files the logic bench (`signoff sim signoff/crissa.toml logic --corner tt`, run `build/work/integ/logic2`) gave `failures = 0` in 1.07 CPU minutes, with six listed misses, every `_never_flagged` row of the slow drifts. The drifts stay inside the window for 89 to 228 cycles, longer than the 64-cycle good run, so the flag rises and then falls before calibration fails, and every `_ends_unlocked` row passes. A window narrower than a locked die's static error under mismatch would drop true locks, so the good run, not the window, is what a further fix must change.
+
+## Enable cleared during the band search
+
+Clearing the enable during the search and setting it again did not restart the search. The search was reset only by the loop reset and read its start only when idle, so its trials ran on through the power-down and the bias wait. The sequencer copies the search's band to the pins only while it searches, so those trials counted with the pins frozen on an older band. When the sequencer started a new search after the bias wait, the search was still busy and ignored the start, and its result was taken as the calibration. The sequencer also set calibration done on any done pulse from the search, whatever its own state.
+
+The search now has a run input, high only while the sequencer is in its search state with the enable set and no band write on the bus. When run is low the search returns to idle and clears its state on the same edge where the sequencer leaves the search. Calibration done is set only by a done pulse that comes while the sequencer searches. Setting the enable again then starts from the bias wait with a new search from band 16, as the user guide describes.
+
+The bench's cases `enable_cleared_*` clear the enable for 2 cycles (100 in one row) at the first trial's settling, in the middle of the third trial's count, in the middle of the neighbour's count and at cycle 142 of a cold start, with the typical table at 1.125, where band 14 counts 128.9 and band 15 124.5. Every case now also fails if a trial runs while the sequencer is not searching, or counts on a band other than the one on the pins. On the old RTL each of the five rows missed. The search ran off the pins for 18 to 126 cycles, and after the toggle at cycle 142 it kept band 15 (124.5 counts) where band 14 (128.9) was nearer, as in the fault first reported.
+
+Removing the stale search had a side effect on a repeated search. The search used to hold its result on its band output until its next start, so the first cycle of a repeated search put the old result (band 31 in `no_band_fits`) on the band pins. The pins now go to band 16. That case then ran 6 cycles longer, which moved the start of the next case against the harness's free-running div4_clk, so `handoff_residual_low_gain` now locks at 2.50 µs where it locked at 2.48 µs.
+
+## Band write with the bypass bit in lock
+
+A band written with the override and bypass bits in lock (0xCF, band 15 while locked on band 14) sent the sequencer straight to sampling, and the lock detector cleared its flag only when sampling stopped. The flag stayed high for 16 cycles with the ring 3.8% off frequency, until 4 bad cycles dropped it. That loss came within 1024 cycles of the write, so it counted as a failed capture, and a manual band gets no repeat, so the status went straight to calibration failed (01110).
+
+The lock detector now takes a restart input, driven by the band write decode on the bus. It clears the flag, the good run, the bad-cycle history and the last window count on the edge that takes the write, with or without the bypass bit, and sets no loss. The free-running count window is not restarted. The good run is 64 cycles, twice the window, so the last window count before any new lock always covers a window that began after the write. Restarting the window as well was tried first. In the d_cosim deck of `tests/test_logic_cosim.py`, whose write comes on the edge where the reset is released, that moved the flag from 65 to 66 cycles after sspd_en, at the test's limit, with no gain.
+
+The sequencer keeps a bypass flag, set by a write with both bits and cleared by any other write, by the handoff, by clearing the enable and by the loop reset. While it is set, a loss of lock is never an early loss. The capture timeout still runs, 256 cycles after the write as after a handoff, but if the loop has not locked by then, the sequencer falls back to the helper and handoff on the written band, as after a loss, and counts no failed capture. A written band whose vctrl point is off therefore gets one helper run before it can fail. It fails only if that helper times out or the capture after its handoff fails.
+
+| Case | Old RTL | Present RTL |
+|---|---|---|
+| bypass_write_near_band (0xCF at 1.125 of the typical table, band 15 runs 3.4% slow) | flag high on the write's edge and for 6 cycles with the ring off, calibration failed | flag low on the write's edge, never high off frequency, one helper run, locked on band 15 539 cycles after the write |
+| bypass_write_same_band (the locked band written again with the bypass bit, then a slip) | flag never fell, so the slip 41 cycles after the write was an early loss and calibration failed | locked again 65 cycles after the write with no helper, the slip 105 cycles after it fell back to the helper once and locked again |
+| band_write_in_lock (override only) | flag still high on the write's edge | flag low on the write's edge |
+
+## Failed calibration read done and failed
+
+A failed calibration set the failed bit but left the done bit from the last search or manual write, so the status read 00110. The done bit is now cleared when the failed bit is set. Every case that ends in a failed calibration (`no_band_fits`, `sampling_pump_stuck_off`, `vctrl_pinned_*`, `helper_up_dn_swapped`, `divider_miscounts_above_5ghz` and the six `_ends_unlocked` drift rows) now reads the status and fails unless it reads failed with done and locked clear. All 12 missed on the old RTL.
+
+## Bands out of order
+
+Two adjacent bands out of order (14 and 15 swapped) make the search keep band 14 at 124.4 counts and never try band 15 at 129.4. This is left as it is. The search compares its result only with the slower neighbour, and that is sound only while the oscillator's bands are in order at every corner, which the row band_order holds on transistors.
+
+## Runs after the band-write and enable fixes
+
+These runs are on the present RTL, with `signoff sim signoff/crissa.toml BENCH --corner tt -j 1`. The flow's figures come from the routed layout, the others from RTL simulation.
+
+| Bench | Figures | Run |
+|---|---|---|
+| logic | failures = 0 over 37 case rows and 401 sweep points, six listed misses (the `_never_flagged` drift rows), 1.49 CPU minutes | `build/work/logic/bench` |
+| reset | unknown_outputs = 0 | `build/work/logic/reset` |
+| flow | violations = 0, setup slack 0.0947 ns slow and 0.3461 ns fast, hold slack 0.0501 ns slow and 0.0225 ns fast, 8.4 CPU minutes | `build/work/logic/flow` |
+
+The reset test now also clears the enable in the band search, writes 0xCF and lets the reference stop while the loop samples on the bypassed band. Its count includes the bypass flag, and a test plants the flag left out of the reset and checks that the count rises.
+
+The old RTL (commit 33601b8) with the new bench, on a copy outside the work tree (`benches/logic/run.py`, log `build/work/logic/old-rtl/bench.log`), gave failures = 20: the 12 failed-calibration rows, `band_write_in_lock`, both bypass rows and the five enable rows. Every sweep point passed there as here. The planted fault (Planted faults, Band search keeps the farther band) applied with a 14-line offset to a copy of the work tree gave failures = 224 (`signoff sim signoff/crissa.toml logic --corner tt -j 1`, cases in `build/work/logic/planted`), the 219 rows that it missed before and the five enable rows, which check the kept band too.
