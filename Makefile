@@ -3,9 +3,27 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb
-ROW_BENCHES := osc tone pdcp model loop logic reset flow mismatch
+ROW_BENCHES := osc tone pdcp model helper loop logic reset flow mismatch
 
-.PHONY: setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
+.PHONY: help setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
+
+# List the targets, benches and corners
+help:
+	@echo "Crissa make targets"
+	@echo "  make main                  whole transistor loop at tt, with its progress and figures"
+	@echo "  make test                  tests of the measurement code, the model and the logic"
+	@echo "  make BENCH CORNER=C        one bench at one corner, for example make osc CORNER=ff"
+	@echo "  make signoff               the whole sign-off run, as CI runs it"
+	@echo "  make pending               the rows and items not met yet"
+	@echo "  make flow                  the control logic through the OpenROAD flow"
+	@echo "  make plots RUN=\"...\"       tuning and lock plots from the last sign-off run"
+	@echo "  make -j6 margins           every row's bench at 0.15 fF a local net (about two processor hours)"
+	@echo "  make margins-table RUN=\"...\" SINGLE_RUN=\"...\"   the datasheet's results table"
+	@echo "  make -j4 mismatch-loop SEEDS=\"...\" CORNER=C     whole loop under mismatch seeds"
+	@echo "  make -j4 mismatch-shares CORNER=C               mismatch bench one device group at a time"
+	@echo "Block benches: $(BLOCK_BENCHES)"
+	@echo "Row benches:   $(ROW_BENCHES)"
+	@echo "Corners:       tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V, -40 C); CORNER defaults to tt"
 
 # Python environment for benches, model and tests
 setup: .venv/ready
@@ -18,8 +36,9 @@ setup: .venv/ready
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Typical-corner loop with its results
-main: loop
+# Typical-corner loop with its progress and results
+main: setup
+	@bash benches/main.sh
 
 # One bench at one corner, for example make ring_tb CORNER=ss
 $(BLOCK_BENCHES) $(ROW_BENCHES): setup
@@ -39,7 +58,7 @@ plots: setup
 # The benches with no_corners simulate no circuit, so they are not run again and the table repeats their figure.
 # The pump curves of loop, model, pdcp and sspd_tb run two ngspice processes for a while, so leave cores spare.
 MARGINS := build/margins
-MARGIN_BENCHES := osc tone pdcp model loop mismatch
+MARGIN_BENCHES := osc tone pdcp model helper loop mismatch
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,margins-$(bench)-$(corner))) \
   margins-sspd_tb-ss margins-sspd_tb-ff margins-bias_tb-ss
 

@@ -11,13 +11,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from crissa import oscillator as osc  # noqa: E402
-from crissa import detector, measure, pump, spice  # noqa: E402
+from crissa import detector, helper, measure, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError, crossings  # noqa: E402
 from model import extract, loop, noise, plant  # noqa: E402
 from model import ring as linear_ring  # noqa: E402
 from model.parameters import BANDS, HARMONIC, REF_HZ, ParameterError, Parameters  # noqa: E402
 
 TARGET_HZ = HARMONIC * REF_HZ
+REF_PERIOD = 1 / REF_HZ
 TABLE_POINTS = (0.2, 0.35, 0.5)
 
 # The band table takes the oscillator bench's sweep runs (crissa.oscillator.sweep_bands), whose errors
@@ -44,8 +45,10 @@ SOURCES = {
                                    "the model's sine at the slope of pump_sine",
     "sampler_slope_v_per_s": "pump_sine",
     "r1_ohm, c1_f, c2_f": "filter: AC impedance at vctrl",
-    "helper_current_a, dead_zone_up_s, dead_zone_dn_s, helper_polarity": "helper",
-    "divider_limit_hz": "divider",
+    "helper_current_a, dead_zone_up_s, dead_zone_dn_s, helper_polarity": "helper: the PFD and dead-zone pump, "
+                                                                           "HELPER_OFFSETS_PS, one a reference cycle",
+    "divider_limit_hz": "divider: the plant's fastest ring frequency at two input levels (divider_lower below it "
+                        "if the divider miscounts there)",
     "noise": "ring_bias_noise, stage, refbuf_noise, refbuf_edges, pump_noise; flicker from the BSIM-CMG defaults",
 }
 
@@ -506,21 +509,6 @@ def loop_filter():
     return extract.fit_filter(columns["frequency"] if "frequency" in columns else columns[names[0]], impedance)
 
 
-def run_with_retry(decks, name, change):
-    """Run the first deck, and the second under NAME_retry if the first fails.
-
-    The note of a retry quotes no ngspice message, because signoff reads such a message in a
-    bench's output as a failed run; the first run's log stays beside the retry's.
-    """
-    try:
-        spice.run(decks[0], name)
-        return name
-    except spice.SimulationError:
-        progress(f"  {name}: the first run stopped early (see {name}.log); again with {change}")
-    spice.run(decks[1], f"{name}_retry")
-    return f"{name}_retry"
-
-
 # Phase window
 # A ring-like sine 2 ps a reference cycle faster than the 16th harmonic walks ring phase 1's crossing
 # from 34 ps after the sampling edge to 42 ps before it, one phase error a cycle. The window holds in
@@ -577,219 +565,38 @@ def phase_window(vctrl, first_edge_s, vdd):
     return (early - zero, late - zero), zero
 
 
-# Helper PFD and dead-zone pump
-# One transient holds every offset, one a reference cycle after two quiet ones. Each cycle's charge
-# is taken over a window centred on its reference edge, so that a lagging offset's pulse, which
-# comes before the edge, counts in its own cycle.
-
-# Offsets 20 ps apart across the dead zone's window of 70 to 150 ps, so that its figure is bracketed
-# within 20 ps and a limit is never met only by a figure clipped to a quiet offset
-HELPER_OFFSETS_PS = [-1000, -500, -200, -170, -150, -130, -110, -90, -70, -50, 0,
-                     50, 70, 90, 110, 130, 150, 170, 200, 500, 1000]
-HELPER_WARM = 2
-HELPER_FIRST = 3e-9
-REF_PERIOD = 1 / REF_HZ
-HELPER_STEP = 2e-12
-FLOOR_FC = 0.1
-QUIET_FC = 0.05
-PUMPING_FC = 1.0
-
-HELPER_DECK = """\
-* helper charge against the divided clock's offset, one offset a cycle
-{includes}
-.subckt drive_inv a y vdd vss
-Nn y a vss vss nmos_lvt nfin=4
-Np y a vdd vdd pmos_lvt nfin=4
-.ends drive_inv
-
-.subckt load_mirror ib vss
-Nd ib ib vss vss nmos_lvt nfin=4 l=42n
-.ends load_mirror
-
-* Give every source a resistance, because a bare source branch on gate-leakage currents stalls the
-* time step at the clock breakpoints
-Vdd vdd_src 0 PWL(0 0 200p {{vdd}})
-Rdd vdd_src vdd 0.5
-Vdrive vdrive_src 0 PWL(0 0 200p {{vdd}})
-Rdrive vdrive_src vdrive 0.5
-Vpd pd_src 0 0
-Rpd pd_src pd 1k
-Ven en_src 0 PWL(0 0 1.5n 0 1.52n {{vdd}})
-Ren en_src en 50
-
-* reference and divided clocks with real edges through 50 ohms and two inverters
-Vref ref_src 0 PULSE(0 {{vdd}} {first} 60p 60p 1.94n 4n)
-Vdiv div_src 0 PWL({div})
-Rref ref_src ref_in 50
-Rdiv div_src div_in 50
-Xr1 ref_in ref_b vdrive 0 drive_inv
-Xr2 ref_b ref vdrive 0 drive_inv
-Xd1 div_in div_b vdrive 0 drive_inv
-Xd2 div_b div vdrive 0 drive_inv
-
-Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias
-Xl1 ib_ring 0 load_mirror
-Xl2 ib_sspd 0 load_mirror
-Xl3 ib_outbuf 0 load_mirror
-
-Xpfd vdd 0 ref div en up dn pfd
-Xpump vdd 0 up dn en vctrl ib_dzpump active dzpump
-Xla active active_b vdrive 0 drive_inv
-Vam vctrl vfilter 0
-Vfilter vfilter 0 0.35
-
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-{solver}
-tran 1p {stop} 0 {step} uic
-linearize v(ref) v(active) i(Vam)
-set wr_singlescale
-set wr_vecnames
-wrdata {data} v(ref) v(active) i(Vam)
-.endc
-.end
-"""
+# Helper and divider for the cold start
+# The helper run keeps the offsets that the parameters need: the dead zone's 20 ps steps from 70 to
+# 200 ps on each side, and 1000 ps, which with 200 ps gives the pump current. The helper bench runs
+# the whole sweep.
+HELPER_OFFSETS_PS = (-1000, -200, -170, -150, -130, -110, -90, -70, 0,
+                     70, 90, 110, 130, 150, 170, 200, 1000)
 
 
-def helper_clock(offsets, vdd):
-    """PWL points of the divided clock: one rising edge a period, each offset from its reference edge."""
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        rise = HELPER_FIRST + cycle * REF_PERIOD + offset
-        points += [(rise, 0.0), (rise + 60e-12, vdd), (rise + 2.0e-9, vdd), (rise + 2.06e-9, 0.0)]
-    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-
-
-def helper(vdd):
-    """Charge of each offset, dead zones, polarity, active and the pump current."""
-    from crissa import helper as measure
-
-    offsets = [0] * HELPER_WARM + HELPER_OFFSETS_PS
-    stop = HELPER_FIRST + len(offsets) * REF_PERIOD - 0.5e-9
-    data = spice.folder() / "helper.txt"
-    # A run that ngspice fails (at ff, a time step too small on the supply node) is repeated once with 1 ps
-    decks = [HELPER_DECK.format(includes=spice.includes(), solver=spice.SOLVER, first=f"{HELPER_FIRST:.4g}",
-                                div=helper_clock([offset * 1e-12 for offset in offsets], vdd), stop=f"{stop:.5g}",
-                                step=f"{step * 1e12:g}p", data=data.name) for step in (HELPER_STEP, 1e-12)]
-    run_with_retry(decks, "helper", "1 ps steps")
-    wave = spice.read_wrdata(data, stop)
-    time = wave["time"]
-    edges = measure.rising_edges(time, wave["v(ref)"], vdd / 2)
-    edges = edges[edges > HELPER_FIRST - 0.2e-9]
-    if edges.size < len(offsets):
-        raise MeasurementError(f"helper: {edges.size} reference edges, {len(offsets)} expected")
-    windows = extract.centred_windows(edges[:len(offsets)], REF_PERIOD)
-    charges = measure.charge_per_cycle(time, wave["i(Vam)"], windows)[HELPER_WARM:] * 1e15
-    raised = measure.raised_per_cycle(time, wave["v(active)"], windows, vdd / 2)[HELPER_WARM:]
-    offsets = np.array(HELPER_OFFSETS_PS, float)
-    for offset, charge, flag in zip(HELPER_OFFSETS_PS, charges, raised):
-        progress(f"  helper {offset:+5d} ps: {charge:8.3f} fC, active {int(flag)}")
-    lead, lag, zero = offsets > 0, offsets < 0, offsets == 0
-    up = measure.dead_zone(offsets[lead | zero], charges[lead | zero], FLOOR_FC)
-    down = measure.dead_zone(-offsets[lag | zero], -charges[lag | zero], FLOOR_FC)
-    # Pump current from the two longest offsets on each side
-    far = np.argsort(offsets)
-    current_dn = (charges[far[1]] - charges[far[0]]) / (offsets[far[1]] - offsets[far[0]]) * 1e-3
-    current_up = (charges[far[-1]] - charges[far[-2]]) / (offsets[far[-1]] - offsets[far[-2]]) * 1e-3
+def helper_parameters(vdd):
+    """Pump current, dead zones and polarity from one short helper run."""
+    found = helper.pump_sweep(vdd, HELPER_OFFSETS_PS, "helper")
     return {
-        "dead_zone_up_ps": up,
-        "dead_zone_dn_ps": down,
-        "polarity": measure.polarity(offsets, charges, FLOOR_FC),
-        "active_ok": int(measure.active_matches(charges, raised, QUIET_FC, PUMPING_FC)),
-        "current_ua": (current_up + current_dn) / 2 * 1e6,
-        "charges": charges,
+        "helper_current_a": found["current_a"],
+        "dead_zone_up_s": found["dead_zone_up_ps"] * 1e-12,
+        "dead_zone_dn_s": found["dead_zone_dn_ps"] * 1e-12,
+        "helper_polarity": 1 if found["polarity"] else -1,
     }
 
 
-# Divider
+def divider_limit(vdd, table):
+    """The divider's limit for the cold start: the plant's fastest ring frequency when the divider counts
+    there, else the highest of the helper bench's frequencies below it that counts."""
+    fastest = math.ceil(extract.fastest_frequency(TABLE_POINTS, table) / 1e7) / 100
+    top = helper.divider_counts(vdd, [fastest], "divider")
+    if top["f_max_ghz"] > 0:
+        return fastest * 1e9
+    lower = [ghz for ghz in helper.DIVIDER_GHZ if ghz < fastest]
+    progress(f"  the divider miscounts at {fastest:g} GHz; again at {', '.join(f'{ghz:g}' for ghz in lower)} GHz")
+    if not lower:
+        raise MeasurementError(f"the divider miscounts at {fastest:g} GHz and no lower frequency is listed")
+    return helper.divider_counts(vdd, lower, "divider_lower")["f_max_ghz"] * 1e9
 
-# The lowest band runs near 1.5 GHz at ss, the search tries up to 7 GHz at ff, and the count is
-# digital, so 40 steps an input cycle serve (at tt every frequency counted alike with 100).
-DIVIDER_GHZ = [2.0, 4.5, 7.0, 10.0]
-DIVIDER_LEVELS = [(0.45, 0.15), (0.60, 0.15)]
-DIVIDER_PERIODS = 2
-DIVIDER_STEPS_PER_CYCLE = 40
-DIVIDER_STEP_RANGE = (1e-12, 5e-12)
-
-DIVIDER_DECK = """\
-* divider count over frequency and input level
-{includes}
-.subckt load_pfd_clock a vdd vss
-Nn y a vss vss nmos_lvt nfin=3
-Np y a vdd vdd pmos_lvt nfin=2
-Cw_y y vss {{cwire}}
-.ends load_pfd_clock
-
-.subckt load_logic a vdd vss
-Nn y a vss vss nmos_lvt nfin=2
-Np y a vdd vdd pmos_lvt nfin=2
-Cw_y y vss {{cwire}}
-.ends load_logic
-
-Vdd vdd_src 0 PWL(0 0 200p {{vdd}})
-Rdd vdd_src vdd 0.5
-Vload vload_src 0 PWL(0 0 200p {{vdd}})
-Rload vload_src vload 0.5
-Ven en_src 0 PWL(0 0 200p {{vdd}})
-Ren en_src en 50
-Vp sp 0 SIN(0.5 0.1 1g 0 0 0)
-Vn sn 0 SIN(0.5 -0.1 1g 0 0 0)
-Rp sp vp 600
-Rn sn vn 600
-
-Xdut vdd 0 vp vn en div_clk div4_clk divider
-Xl1 div_clk vload 0 load_pfd_clock
-Xl2 div4_clk vload 0 load_logic
-Cw_div div_clk 0 {{cwire}}
-Cw_div4 div4_clk 0 {{cwire}}
-
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-{solver}
-set wr_singlescale
-set wr_vecnames
-{runs}
-.endc
-.end
-"""
-
-
-def divider(vdd):
-    """Whether the divider counts exactly by 16 and 4 at each frequency and level, and its limit."""
-    from crissa import helper as measure
-
-    cases = [(ghz, cm, amp) for ghz in DIVIDER_GHZ for cm, amp in DIVIDER_LEVELS]
-    runs, stops = [], []
-    for index, (ghz, cm, amp) in enumerate(cases):
-        cycle = 1e-9 / ghz
-        stop = round(1e-9 + 16 * cycle + (DIVIDER_PERIODS + 1.5) * 16 * cycle, 12)
-        step = min(max(cycle / DIVIDER_STEPS_PER_CYCLE, DIVIDER_STEP_RANGE[0]), DIVIDER_STEP_RANGE[1])
-        runs += [f"alter @vp[sin] = [ {cm} {amp / 2} {ghz}g 0 0 0 ]",
-                 f"alter @vn[sin] = [ {cm} {-amp / 2} {ghz}g 0 0 0 ]",
-                 f"tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:.3g}p uic",
-                 f"wrdata divider_{index:02d}.txt v(vp) v(vn) v(div_clk) v(div4_clk)",
-                 "destroy all"]
-        stops.append((stop, 1e-9 + 16 * cycle))
-    # A run that ngspice fails is repeated once with every step halved
-    decks = [DIVIDER_DECK.format(includes=spice.includes(), solver=spice.SOLVER, runs="\n".join(runs))]
-    decks.append(re.sub(r"0 ([\d.]+)p uic", lambda match: f"0 {float(match.group(1)) / 2:.3g}p uic", decks[0]))
-    run_with_retry(decks, "divider", "half the steps")
-
-    passed = {}
-    for index, ((ghz, cm, amp), (stop, start)) in enumerate(zip(cases, stops)):
-        wave = spice.read_wrdata(spice.folder() / f"divider_{index:02d}.txt", stop)
-        time = wave["time"]
-        inputs = measure.rising_edges(time, wave["v(vp)"] - wave["v(vn)"], 0.0)
-        div16 = crossings(time, wave["v(div_clk)"], vdd / 2, "rise")
-        div4 = crossings(time, wave["v(div4_clk)"], vdd / 2, "rise")
-        ok = (measure.counts_exactly(inputs, div16[div16 >= start], 16, DIVIDER_PERIODS)
-              and measure.counts_exactly(inputs, div4[div4 >= start], 4, 4 * DIVIDER_PERIODS))
-        progress(f"  divider {ghz:5.2f} GHz at {cm:.3f} V, {amp:.2f} Vpp: {'ok' if ok else 'WRONG'}")
-        passed[ghz] = passed.get(ghz, True) and ok
-    limit = measure.highest_passing(DIVIDER_GHZ, [passed[ghz] for ghz in DIVIDER_GHZ])
-    return {"f_max_ghz": limit, "count_ok_7ghz": int(limit >= 7.0)}
 
 
 def hold_capacitance():
@@ -878,10 +685,10 @@ def main():
              f"which sits at {held_zero * 1e12:+.1f} ps")
     progress("loop filter")
     r1, c1, c2 = loop_filter()
-    progress("helper: PFD and dead-zone pump")
-    helper_figures = helper(vdd)
-    progress("divider: count at each frequency and level")
-    divider_figures = divider(vdd)
+    progress(f"helper: PFD and dead-zone pump, {len(HELPER_OFFSETS_PS)} offsets for the cold start")
+    helper_figures = helper_parameters(vdd)
+    progress("divider: count at the plant's fastest ring frequency")
+    divider_hz = divider_limit(vdd, table)
 
     # Measure the noise at the lock point
     progress("noise: ring references, one stage, reference buffer and pump")
@@ -902,11 +709,7 @@ def main():
         ring_r_ohm=held["r"], ring_c_f=linear_ring.node_capacitance(2 * math.pi * ring["frequency"], held["r"]),
         ring_gm_s=held["gm"], ring_k_rad_per_s_per_a=ring["k_signal"],
         kvco_hz_per_v=ring["kvco"], **detector_figures, r1_ohm=r1, c1_f=c1, c2_f=c2,
-        helper_current_a=helper_figures["current_ua"] * 1e-6,
-        dead_zone_up_s=helper_figures["dead_zone_up_ps"] * 1e-12,
-        dead_zone_dn_s=helper_figures["dead_zone_dn_ps"] * 1e-12,
-        helper_polarity=1 if helper_figures["polarity"] else -1,
-        divider_limit_hz=divider_figures["f_max_ghz"] * 1e9)
+        **helper_figures, divider_limit_hz=divider_hz)
     offsets = noise.offset_grid()
     params.ring_k_cross_rad_per_s_per_a = ring["k_cross"]
     sources, linear = noise_sources(params, corner, ring, stage, bias_spectra, refbuf, pump_spectrum,
@@ -954,13 +757,10 @@ def main():
         "ring_k_cross_mhz_per_ua": ring["k_cross"] / (2 * math.pi) / 1e12,
         "f_band0_ghz": table[0, 1] / 1e9,
         "f_band31_ghz": table[-1, 1] / 1e9,
-        "dead_zone_up_ps": helper_figures["dead_zone_up_ps"],
-        "dead_zone_dn_ps": helper_figures["dead_zone_dn_ps"],
-        "polarity": helper_figures["polarity"],
-        "active_ok": helper_figures["active_ok"],
-        "helper_current_ua": helper_figures["current_ua"],
-        "divider_f_max_ghz": divider_figures["f_max_ghz"],
-        "count_ok_7ghz": divider_figures["count_ok_7ghz"],
+        "helper_current_ua": params.helper_current_a * 1e6,
+        "helper_dead_zone_up_ps": params.dead_zone_up_s * 1e12,
+        "helper_dead_zone_dn_ps": params.dead_zone_dn_s * 1e12,
+        "divider_limit_ghz": params.divider_limit_hz / 1e9,
     }
     progress("jitter is an estimate from simulated sensitivities and device noise; flicker noise uses "
              "the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters")

@@ -1,8 +1,14 @@
-"""Helper loop measurements"""
+"""Helper loop runs and measurements"""
+
+import re
+import sys
 
 import numpy as np
 
+from crissa import spice
 from crissa.measure import MeasurementError, crossings
+
+REF_PERIOD = 4e-9
 
 
 def _series(time, signal, what):
@@ -177,3 +183,253 @@ def rising_edges(time, signal, level):
     if edges.size == 0:
         raise MeasurementError(f"the signal never rises through {level:g}")
     return edges
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# Helper PFD and dead-zone pump
+# One transient holds every offset, one a reference cycle after two quiet ones. Each cycle's charge
+# is taken over a window centred on its reference edge, so that a lagging offset's pulse, which
+# comes before the edge, counts in its own cycle.
+
+# Offsets 20 ps apart across the dead zone's window of 70 to 150 ps, so that its figure is bracketed
+# within 20 ps and a limit is never met only by a figure clipped to a quiet offset
+OFFSETS_PS = (-1000, -500, -200, -170, -150, -130, -110, -90, -70, -50, 0,
+              50, 70, 90, 110, 130, 150, 170, 200, 500, 1000)
+WARM_CYCLES = 2
+FIRST_EDGE = 3e-9
+PUMP_STEP = 2e-12
+FALLBACK_STEP = 1e-12
+FLOOR_FC = 0.1
+QUIET_FC = 0.05
+PUMPING_FC = 1.0
+
+PUMP_DECK = """\
+* helper charge against the divided clock's offset, one offset a cycle
+{includes}
+.subckt drive_inv a y vdd vss
+Nn y a vss vss nmos_lvt nfin=4
+Np y a vdd vdd pmos_lvt nfin=4
+.ends drive_inv
+
+.subckt load_mirror ib vss
+Nd ib ib vss vss nmos_lvt nfin=4 l=42n
+.ends load_mirror
+
+* Give every source a resistance, because a bare source branch on gate-leakage currents stalls the
+* time step at the clock breakpoints
+Vdd vdd_src 0 PWL(0 0 200p {{vdd}})
+Rdd vdd_src vdd 0.5
+Vdrive vdrive_src 0 PWL(0 0 200p {{vdd}})
+Rdrive vdrive_src vdrive 0.5
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+Ven en_src 0 PWL(0 0 1.5n 0 1.52n {{vdd}})
+Ren en_src en 50
+
+* reference and divided clocks with real edges through 50 ohms and two inverters
+Vref ref_src 0 PULSE(0 {{vdd}} {first} 60p 60p 1.94n 4n)
+Vdiv div_src 0 PWL({div})
+Rref ref_src ref_in 50
+Rdiv div_src div_in 50
+Xr1 ref_in ref_b vdrive 0 drive_inv
+Xr2 ref_b ref vdrive 0 drive_inv
+Xd1 div_in div_b vdrive 0 drive_inv
+Xd2 div_b div vdrive 0 drive_inv
+
+Xbias vdd 0 pd ib_ring ib_sspd ib_dzpump ib_outbuf bias
+Xl1 ib_ring 0 load_mirror
+Xl2 ib_sspd 0 load_mirror
+Xl3 ib_outbuf 0 load_mirror
+
+Xpfd vdd 0 ref div en up dn pfd
+Xpump vdd 0 up dn en vctrl ib_dzpump active dzpump
+Xla active active_b vdrive 0 drive_inv
+Vam vctrl vfilter 0
+Vfilter vfilter 0 0.35
+
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
+{solver}
+tran 1p {stop} 0 {step} uic
+linearize v(ref) v(active) i(Vam)
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ref) v(active) i(Vam)
+.endc
+.end
+"""
+
+
+def divided_clock(offsets, vdd):
+    """PWL points of the divided clock: one rising edge a period, each offset (s) from its reference edge."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        rise = FIRST_EDGE + cycle * REF_PERIOD + offset
+        points += [(rise, 0.0), (rise + 60e-12, vdd), (rise + 2.0e-9, vdd), (rise + 2.06e-9, 0.0)]
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def _offset_list(offsets_ps):
+    offsets = np.asarray(offsets_ps, float)
+    if offsets.ndim != 1 or not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("helper offsets must be a rising list of finite numbers")
+    if 0 not in offsets or np.count_nonzero(offsets > 0) < 3 or np.count_nonzero(offsets < 0) < 3:
+        raise MeasurementError("helper offsets need zero and three or more on each side")
+    return offsets
+
+
+def pump_current(offsets, charges):
+    """Pump current (A) from the slope of charge (fC) against offset (ps) over the two longest offsets
+    on each side, the mean of both sides."""
+    offsets, charges = np.asarray(offsets, float), np.asarray(charges, float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or not np.all(np.isfinite(charges)):
+        raise MeasurementError("need one finite charge for each offset")
+    lead, lag = np.sort(offsets[offsets > 0]), np.sort(offsets[offsets < 0])
+    if lead.size < 2 or lag.size < 2:
+        raise MeasurementError("the pump current needs two offsets on each side")
+
+    def slope(first, second):
+        q_first, q_second = charges[offsets == first][0], charges[offsets == second][0]
+        return (q_second - q_first) / (second - first) * 1e-3
+
+    return float((slope(lead[-2], lead[-1]) + slope(lag[0], lag[1])) / 2)
+
+
+def pump_sweep(vdd, offsets_ps=OFFSETS_PS, name="helper"):
+    """Charge and active of each offset in one transient, and the figures the helper rows and the model take."""
+    offsets = _offset_list(offsets_ps)
+    clock_offsets = [0.0] * WARM_CYCLES + list(offsets * 1e-12)
+    stop = FIRST_EDGE + len(clock_offsets) * REF_PERIOD - 0.5e-9
+    data = spice.folder() / f"{name}.txt"
+
+    # Repeat a failed run once with 1 ps steps
+    # At ff the 2 ps run stalled on a time step too small on the supply node at 27 ns.
+    decks = [PUMP_DECK.format(includes=spice.includes(), solver=spice.SOLVER, first=f"{FIRST_EDGE:.4g}",
+                              div=divided_clock(clock_offsets, vdd), stop=f"{stop:.5g}",
+                              step=f"{step * 1e12:g}p", data=data.name) for step in (PUMP_STEP, FALLBACK_STEP)]
+    spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps")
+    wave = spice.read_wrdata(data, stop)
+
+    # Take each cycle's charge and active about its reference edge
+    time = wave["time"]
+    edges = rising_edges(time, wave["v(ref)"], vdd / 2)
+    edges = edges[edges > FIRST_EDGE - 0.2e-9]
+    if edges.size < len(clock_offsets):
+        raise MeasurementError(f"{name}: {edges.size} reference edges, {len(clock_offsets)} expected")
+    edges = edges[:len(clock_offsets)]
+    windows = np.append(edges - REF_PERIOD / 2, edges[-1] + REF_PERIOD / 2)
+    charges = charge_per_cycle(time, wave["i(Vam)"], windows)[WARM_CYCLES:] * 1e15
+    raised = raised_per_cycle(time, wave["v(active)"], windows, vdd / 2)[WARM_CYCLES:]
+    for offset, charge, flag in zip(offsets, charges, raised):
+        log(f"  {name} {offset:+5.0f} ps: {charge:8.3f} fC, active {int(flag)}")
+
+    # Judge each side from zero outwards
+    lead, lag, zero = offsets > 0, offsets < 0, offsets == 0
+    return {
+        "offsets_ps": offsets,
+        "charges_fc": charges,
+        "raised": raised,
+        "dead_zone_up_ps": dead_zone(offsets[lead | zero], charges[lead | zero], FLOOR_FC),
+        "dead_zone_dn_ps": dead_zone(-offsets[lag | zero], -charges[lag | zero], FLOOR_FC),
+        "polarity": polarity(offsets, charges, FLOOR_FC),
+        "active_ok": int(active_matches(charges, raised, QUIET_FC, PUMPING_FC)),
+        "current_a": pump_current(offsets, charges),
+    }
+
+
+# Divider
+
+# The lowest band runs near 1.5 GHz at ss, the search tries up to 7 GHz at ff, and the count is
+# digital, so 40 steps an input cycle serve (at tt every frequency counted alike with 100).
+DIVIDER_GHZ = (2.0, 4.5, 7.0, 10.0)
+DIVIDER_LEVELS = ((0.45, 0.15), (0.60, 0.15))
+DIVIDER_PERIODS = 2
+DIVIDER_STEPS_PER_CYCLE = 40
+DIVIDER_STEP_RANGE = (1e-12, 5e-12)
+
+DIVIDER_DECK = """\
+* divider count over frequency and input level
+{includes}
+.subckt load_pfd_clock a vdd vss
+Nn y a vss vss nmos_lvt nfin=3
+Np y a vdd vdd pmos_lvt nfin=2
+Cw_y y vss {{cwire}}
+.ends load_pfd_clock
+
+.subckt load_logic a vdd vss
+Nn y a vss vss nmos_lvt nfin=2
+Np y a vdd vdd pmos_lvt nfin=2
+Cw_y y vss {{cwire}}
+.ends load_logic
+
+Vdd vdd_src 0 PWL(0 0 200p {{vdd}})
+Rdd vdd_src vdd 0.5
+Vload vload_src 0 PWL(0 0 200p {{vdd}})
+Rload vload_src vload 0.5
+Ven en_src 0 PWL(0 0 200p {{vdd}})
+Ren en_src en 50
+Vp sp 0 SIN(0.5 0.1 1g 0 0 0)
+Vn sn 0 SIN(0.5 -0.1 1g 0 0 0)
+Rp sp vp 600
+Rn sn vn 600
+
+Xdut vdd 0 vp vn en div_clk div4_clk divider
+Xl1 div_clk vload 0 load_pfd_clock
+Xl2 div4_clk vload 0 load_logic
+Cw_div div_clk 0 {{cwire}}
+Cw_div4 div4_clk 0 {{cwire}}
+
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
+{solver}
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+
+def divider_counts(vdd, frequencies_ghz=DIVIDER_GHZ, name="divider"):
+    """Whether the divider counts exactly by 16 and 4 at each frequency (GHz) and input level, and the
+    highest frequency below which every tested one counts."""
+    frequencies = [float(ghz) for ghz in frequencies_ghz]
+    if not frequencies or any(not ghz > 0 for ghz in frequencies) or len(set(frequencies)) != len(frequencies):
+        raise MeasurementError("the divider needs one or more positive frequencies, each listed once")
+    cases = [(ghz, cm, amp) for ghz in frequencies for cm, amp in DIVIDER_LEVELS]
+    runs, stops = [], []
+    for index, (ghz, cm, amp) in enumerate(cases):
+        cycle = 1e-9 / ghz
+        stop = round(1e-9 + 16 * cycle + (DIVIDER_PERIODS + 1.5) * 16 * cycle, 12)
+        step = min(max(cycle / DIVIDER_STEPS_PER_CYCLE, DIVIDER_STEP_RANGE[0]), DIVIDER_STEP_RANGE[1])
+        runs += [f"alter @vp[sin] = [ {cm} {amp / 2} {ghz:.6g}g 0 0 0 ]",
+                 f"alter @vn[sin] = [ {cm} {-amp / 2} {ghz:.6g}g 0 0 0 ]",
+                 f"tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:.3g}p uic",
+                 f"wrdata {name}_{index:02d}.txt v(vp) v(vn) v(div_clk) v(div4_clk)",
+                 "destroy all"]
+        stops.append((stop, 1e-9 + 16 * cycle))
+
+    # Repeat a failed run once with every step halved
+    decks = [DIVIDER_DECK.format(includes=spice.includes(), solver=spice.SOLVER, runs="\n".join(runs))]
+    decks.append(re.sub(r"0 ([\d.]+)p uic", lambda match: f"0 {float(match.group(1)) / 2:.3g}p uic", decks[0]))
+    spice.run_first_passing(decks, name, "with half the steps")
+
+    # Count from one div_clk period after 1 ns
+    passed = {}
+    for index, ((ghz, cm, amp), (stop, start)) in enumerate(zip(cases, stops)):
+        wave = spice.read_wrdata(spice.folder() / f"{name}_{index:02d}.txt", stop)
+        time = wave["time"]
+        inputs = rising_edges(time, wave["v(vp)"] - wave["v(vn)"], 0.0)
+        div16 = crossings(time, wave["v(div_clk)"], vdd / 2, "rise")
+        div4 = crossings(time, wave["v(div4_clk)"], vdd / 2, "rise")
+        ok = (counts_exactly(inputs, div16[div16 >= start], 16, DIVIDER_PERIODS)
+              and counts_exactly(inputs, div4[div4 >= start], 4, 4 * DIVIDER_PERIODS))
+        log(f"  {name} {ghz:5.2f} GHz at {cm:.3f} V, {amp:.2f} Vpp: {'ok' if ok else 'WRONG'}")
+        passed[ghz] = passed.get(ghz, True) and ok
+    limit = highest_passing(list(passed), list(passed.values()))
+    return {"passed": passed, "f_max_ghz": limit}

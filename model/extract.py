@@ -120,6 +120,22 @@ def preset_band(points, table, target):
     return int(np.argmin(np.abs(values - target)))
 
 
+def fastest_frequency(points, table, samples=61):
+    """Highest frequency of any band on its quadratic through the table, inside the points' span.
+
+    This is the fastest the cold start's plant can run the ring, since it clamps vctrl to that span.
+    """
+    points = _finite(points, "vctrl points").astype(float)
+    table = np.asarray(table, float)
+    if points.size < 2 or np.any(np.diff(points) <= 0):
+        raise ParameterError("fastest frequency: the control voltages must rise")
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] != points.size or not np.all(np.isfinite(table)):
+        raise ParameterError("fastest frequency: the table needs a row of finite frequencies for each band")
+    span = np.linspace(points[0], points[-1], samples)
+    order = min(2, points.size - 1)
+    return float(max(np.polyval(np.polyfit(points, row, order), span).max() for row in table))
+
+
 def centred_windows(edges, period):
     """Edges shifted back by half a period, so that each window holds one edge with the pulses either side."""
     edges = _finite(edges, "edges").astype(float)

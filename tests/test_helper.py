@@ -199,3 +199,69 @@ def test_rising_edges():
     assert edges == pytest.approx(first + np.arange(4) * 0.5e-9, abs=1e-13)
     with pytest.raises(MeasurementError, match="never rises"):
         helper.rising_edges(time, np.zeros_like(time), 0.35)
+
+
+# Pump current and the runs' inputs
+
+def signed_pump(offsets, dead_zone, up, down):
+    # Model a pump whose two sides carry different currents
+    offsets = np.asarray(offsets, float)
+    lead = pump_response(offsets, dead_zone, up)
+    lag = -pump_response(-offsets, dead_zone, down)
+    return np.where(offsets > 0, lead, lag)
+
+
+def test_pump_current_is_the_mean_of_both_sides():
+    offsets = [-1000, -500, -200, 0, 200, 500, 1000]
+    charges = signed_pump(offsets, 110.0, 34e-6, 38e-6)
+    assert helper.pump_current(offsets, charges) == pytest.approx(36e-6, rel=1e-9)
+    assert helper.pump_current(offsets, signed_pump(offsets, 110.0, 38e-6, 34e-6)) == pytest.approx(36e-6, rel=1e-9)
+
+
+def test_pump_current_takes_the_two_longest_offsets():
+    offsets = np.array([-1000, -200, -150, 0, 150, 200, 1000])
+    charges = signed_pump(offsets, 100.0, 30e-6, 30e-6)
+    # A runt at 150 ps must not enter the slope
+    charges[offsets == 150] = 0.2
+    charges[offsets == -150] = -0.2
+    assert helper.pump_current(offsets, charges) == pytest.approx(30e-6, rel=1e-9)
+    order = [6, 0, 3, 5, 1, 4, 2]
+    assert helper.pump_current(offsets[order], charges[order]) == pytest.approx(30e-6, rel=1e-9)
+
+
+def test_swapped_pump_gives_a_negative_current():
+    offsets = [-1000, -500, 0, 500, 1000]
+    assert helper.pump_current(offsets, -signed_pump(offsets, 100.0, 36e-6, 36e-6)) == pytest.approx(-36e-6)
+
+
+def test_pump_current_rejects_bad_input():
+    with pytest.raises(MeasurementError, match="two offsets on each side"):
+        helper.pump_current([-1000, 0, 500, 1000], [-30.0, 0.0, 14.0, 31.0])
+    with pytest.raises(MeasurementError, match="one finite charge"):
+        helper.pump_current([-1000, -500, 500, 1000], [-30.0, np.nan, 14.0, 31.0])
+    with pytest.raises(MeasurementError, match="one finite charge"):
+        helper.pump_current([-1000, -500, 500, 1000], [-30.0, 14.0, 31.0])
+
+
+def test_divided_clock_rises_at_each_offset():
+    points = helper.divided_clock([0.0, 150e-12, -150e-12], 0.7).split()
+    times = np.array(points[0::2], float)
+    values = np.array(points[1::2], float)
+    rises = times[1:][(values[1:] == 0.7) & (values[:-1] == 0.0)] - 60e-12
+    expected = helper.FIRST_EDGE + np.arange(3) * helper.REF_PERIOD + np.array([0.0, 150e-12, -150e-12])
+    assert rises == pytest.approx(expected, abs=1e-16)
+
+
+def test_runs_reject_bad_lists_before_simulating():
+    with pytest.raises(MeasurementError, match="three or more on each side"):
+        helper.pump_sweep(0.7, [-200, -100, 0, 100, 200])
+    with pytest.raises(MeasurementError, match="zero"):
+        helper.pump_sweep(0.7, [-300, -200, -100, 100, 200, 300])
+    with pytest.raises(MeasurementError, match="rising"):
+        helper.pump_sweep(0.7, [-300, -200, -100, 0, 200, 100, 300])
+    with pytest.raises(MeasurementError, match="each listed once"):
+        helper.divider_counts(0.7, [2.0, 2.0])
+    with pytest.raises(MeasurementError, match="positive"):
+        helper.divider_counts(0.7, [])
+    with pytest.raises(MeasurementError, match="positive"):
+        helper.divider_counts(0.7, [0.0, 7.0])

@@ -79,6 +79,33 @@ def test_preset_band_picks_the_nearest_either_way():
         extract.preset_band(points, [[4e9, np.nan, 4e9]], 4.0e9)
 
 
+def test_fastest_frequency_at_the_top_of_the_window():
+    points = [0.2, 0.35, 0.5]
+    table = [[6.0e9, 6.5e9, 7.0e9], [5.0e9, 5.4e9, 5.8e9]]
+    assert extract.fastest_frequency(points, table) == pytest.approx(7.0e9, rel=1e-12)
+    assert extract.fastest_frequency(points, table[::-1]) == pytest.approx(7.0e9, rel=1e-12)
+
+
+def test_fastest_frequency_finds_a_peak_inside_the_window():
+    points = [0.2, 0.35, 0.5]
+    bowed = [7.0e9 - 20e9 * (v - 0.4) ** 2 for v in points]
+    table = [[6.8e9, 6.85e9, 6.9e9], bowed]
+    assert extract.fastest_frequency(points, table) == pytest.approx(7.0e9, rel=1e-6)
+    assert extract.fastest_frequency(points, table[::-1]) == pytest.approx(7.0e9, rel=1e-6)
+
+
+def test_fastest_frequency_rejects_a_garbled_table():
+    points = [0.2, 0.35, 0.5]
+    with pytest.raises(ParameterError):
+        extract.fastest_frequency(points, [[6e9, np.nan, 7e9]])
+    with pytest.raises(ParameterError):
+        extract.fastest_frequency(points, [[6e9, 7e9]])
+    with pytest.raises(ParameterError):
+        extract.fastest_frequency(points, [])
+    with pytest.raises(ParameterError):
+        extract.fastest_frequency(points[::-1], [[7e9, 6.5e9, 6e9]])
+
+
 def test_centred_windows_hold_each_edge():
     windows = extract.centred_windows([4e-9, 8e-9, 12e-9], 4e-9)
     assert list(windows) == pytest.approx([2e-9, 6e-9, 10e-9, 14e-9])

@@ -84,3 +84,18 @@ The machine's own spread of a tenth remains in any sum.
 The first clean clone (commit 49dba59, `../shared` beside it) failed: with KLU the operating point of the first sweep run at ss (band 0 at 0.2 V, which starts from no earlier run) failed, and so did its retry, so the osc bench at ss and ff and the model bench at ss gave no figures, and five mismatch seeds at ss had no ring. The run was stopped in its fault phase. The fallback to the default solver above mends it.
 
 A clean clone of commit 769f5ab with nothing beside it, alone on the machine, exited 0 with the sign-off OPEN on the three pending rows only (35 of 38 spec items, faults 4 of 4, 645 tests), in 57 minutes. The benches summed 220.53 processor minutes (whole job 269.6): loop 28.41, 28.20 and 28.64 at tt, ss and ff, model 12.17, 12.32 and 15.78, mismatch 10.65, 11.47 and 14.31, osc 6.56, 7.46 and 6.30, pdcp 5.47, 4.98 and 4.47, tone 2.58, 2.22 and 2.58, sspd_tb 2.78, 2.52 and 2.32 at its three crossings, flow 7.18, logic 1.16. The sum is the same as commit 401b728's 220.65 in the same kind of clone, although each cut saved time side by side, because the machine ran slower: the loop bench took 28.2 to 28.6 minutes a corner here, 27.0 to 27.9 on 401b728, and 24.0 to 25.5 at tt earlier the same day. The tone bench at tt took 2.58 minutes inside the run, 2.09 alone on the machine just after it, and 1.88 earlier in the day with seven benches sharing the machine, so the load of the sign-off run's eight parallel jobs adds about a fifth and the machine's own speed a tenth or more. The sum is still over 200.
+
+## The helper and divider rows left the model bench
+
+The rows divider_count, helper_polarity, helper_active, helper_dead_zone_up and helper_dead_zone_dn came from the model bench, so the planted fault on active reran the whole model bench at every corner to reach one schematic row. They now come from the helper bench (`benches/helper.py`, cells divider, pfd, dzpump and bias), which runs the helper's pump sweep and the divider's count (`crissa.helper.pump_sweep` and `crissa.helper.divider_counts`) and nothing else. The model bench keeps shorter runs of the same decks for the cold start's parameters, as the model notes describe (Helper and divider parameters).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| helper, clean | 2.35 | 2.76 | 5.33 |
+| helper, with active_flag_inverted | 2.79 | 2.37 | 6.00 |
+| model, clean | 10.49 | not run | not run |
+| model, with filter_shunt_decade_high | 10.55 | 12.02 | 11.62 |
+
+These are the benches' processor minutes (`bench_cpu_minutes`) in runs `build/work/helperbench/helper-C`, `fault-active-C`, `model-tt` and `fault-filter-C` (`signoff sim signoff/crissa.toml BENCH --corner C -j 1`, schematic, shell's ngspice, two runs sharing the machine). At tt the bench with the filter fault took 10.55 minutes against 10.49 clean, so its runs at ss and ff stand for the clean bench's time there. At ff the helper bench's pump run and divider run both stopped with KLU and with the default solver and were repeated with shorter steps, which is why ff costs twice as much.
+
+The model bench's helper and divider runs took 75 and 5 s of wall time at tt, 83 and 5 s at ss and 172 and 7 s at ff, against 104 and 36 s at tt, 130 and 35 s at ss and 189 and 53 s at ff for the helper bench's runs of the whole sweep, which the model bench used to make. It therefore saves about a minute a corner. The active fault now costs 2.4 to 6.0 processor minutes a corner in place of a whole model bench, which took 12.17, 12.32 and 15.78 minutes at tt, ss and ff in the CI run of commit 769f5ab. The filter fault reruns the model bench in place of the sampler fault's single detector run (sspd_tb took 2.3 to 2.8 minutes at each of its crossings in the CI run of commit 769f5ab), so the faults together take about as long as before plus the helper bench's three corners, and the whole sign-off run gains the helper bench's 10.4 minutes less the model bench's 3 or so.

@@ -18,7 +18,22 @@ The load on each ring phase is the gate of a 4-fin NMOS, well under the 3 fF all
 
 ## Results
 
-From the schematic, with `signoff sim signoff/crissa.toml divider_tb --corner CORNER`. vp and vn are driven by a differential sine through 600 Ω at 0.15 V peak-to-peak a side, once at a common mode of 0.45 V and once at 0.6 V. div_clk drives an inverter the size of a PFD clock input (3 NMOS and 2 PMOS fins) and div4_clk a 2-fin inverter. A frequency passes when every div_clk period holds exactly 16 input cycles and every div4_clk period exactly 4, over 2 div_clk periods after one period of start-up. The tested frequencies are 2, 3, 4, 5, 6, 7, 7.5, 8.5 and 10 GHz, so f_max_ghz cannot read higher than 10.
+The count runs in the helper bench (`benches/helper.py`, run by `crissa.helper.divider_counts`), which gives the row divider_count. vp and vn are driven by a differential sine through 600 Ω at 0.15 V peak-to-peak a side, once at a common mode of 0.45 V and once at 0.6 V, at 2, 4.5, 7 and 10 GHz, all in one ngspice process with 40 steps an input cycle from 1 ps to 5 ps. div_clk drives an inverter the size of a PFD clock input and div4_clk a 2-fin inverter, and the wire load is on both outputs. A frequency passes when every div_clk period holds exactly 16 input cycles and every div4_clk period exactly 4, over 2 div_clk periods after one period of start-up. `divider_f_max_ghz` is the highest frequency below which every tested one passes, and `count_ok_7ghz` is 1 when that reaches 7 GHz, the fastest band that the search tries.
+
+The figures below come from the schematic, by `signoff sim signoff/crissa.toml helper --corner CORNER -j 1 --out build/work/helperbench/helper-CORNER` on the working tree after commit 33601b8.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| divider_f_max_ghz | 10 | 7 | 10 |
+| count_ok_7ghz | 1 | 1 | 1 |
+
+At ss the count is wrong at 10 GHz with the input at 0.6 V common mode, so the limit reads 7 GHz. The band search never tries above 5.1 GHz at ss. At ff the run with KLU and the run with the default solver both stopped, and the deck ran with half the steps.
+
+The model bench makes its own shorter run for the cold start. It counts only at the fastest frequency that the plant can reach (band 0 at the top of the vctrl window, from the band table), at both input levels, and takes that frequency as the divider's limit when the count is right. Only when the count is wrong there does it run the helper bench's frequencies below it (`divider_lower`). The model notes give its cost.
+
+### Earlier block bench
+
+From the schematic, with `signoff sim signoff/crissa.toml divider_tb --corner CORNER`, a block bench that has since been removed. vp and vn are driven by a differential sine through 600 Ω at 0.15 V peak-to-peak a side, once at a common mode of 0.45 V and once at 0.6 V. div_clk drives an inverter the size of a PFD clock input (3 NMOS and 2 PMOS fins) and div4_clk a 2-fin inverter. A frequency passes when every div_clk period holds exactly 16 input cycles and every div4_clk period exactly 4, over 2 div_clk periods after one period of start-up. The tested frequencies are 2, 3, 4, 5, 6, 7, 7.5, 8.5 and 10 GHz, so f_max_ghz cannot read higher than 10.
 
 | Figure | tt | ss | ff | ff devices, 125 °C, 0.665 V |
 |---|---|---|---|---|

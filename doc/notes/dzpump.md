@@ -31,7 +31,31 @@ DC runs with up or dn held high and an ideal 20 µA into ib, from the schematic.
 
 ## Results
 
-From the schematic, with `signoff sim signoff/crissa.toml helper_tb --corner CORNER` (PFD, pump and the real bias block). ref and div are PULSE sources through 50 Ω and two inverters, and vctrl is held at 0.35 V through a 0 V ammeter. Charge is per reference cycle, positive into vctrl.
+The helper bench (`benches/helper.py`) gives the rows helper_polarity, helper_active, helper_dead_zone_up and helper_dead_zone_dn. Its run (`crissa.helper.pump_sweep`) is one transient of the PFD, the pump and the real bias block, with ref and the divided clock as sources through 50 Ω and two inverters and vctrl held at 0.35 V through a 0 V ammeter. After two quiet cycles the divided clock's rising edge moves by one offset a reference cycle, over 21 offsets from -1000 to +1000 ps, with 20 ps steps from 50 to 200 ps on each side. Each cycle's charge is taken over a window centred on its reference edge, positive into vctrl. The pump current is the slope of the charge over the two longest offsets on each side, the mean of both sides.
+
+The figures below come from the schematic, by `signoff sim signoff/crissa.toml helper --corner CORNER -j 1 --out build/work/helperbench/helper-CORNER` on the working tree after commit 33601b8.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Charge at -1000 ps | -33.22 fC | -28.94 fC | -36.88 fC |
+| Charge at -200 ps | -3.715 fC | -2.457 fC | -4.737 fC |
+| Charge at -150 ps | -1.828 fC | -0.577 fC | -2.703 fC |
+| Charge at 0 | 0.000 fC | 0.015 fC | 0.000 fC |
+| Charge at +150 ps | 1.662 fC | 0.614 fC | 2.545 fC |
+| Charge at +200 ps | 3.422 fC | 2.197 fC | 4.525 fC |
+| Charge at +1000 ps | 30.96 fC | 25.16 fC | 35.81 fC |
+| dead_zone_up_ps | 110 | 131.9 | 90 |
+| dead_zone_dn_ps | 110 | 136.2 | 90 |
+| polarity | 1 | 1 | 1 |
+| active_ok | 1 | 1 | 1 |
+| pump_current_ua | 35.58 | 30.76 | 39.60 |
+| Processor minutes of the bench, divider included | 2.35 | 2.76 | 5.33 |
+
+At tt and ff the dead zones equal an offset of the sweep, so they are the quiet ends of their brackets (110 to 130 ps at tt, 90 to 110 ps at ff), as described at the end of this note. At ss the -150 ps cycle pumps 0.58 fC with active low, a runt that is not judged. At ff the 2 ps run stopped with KLU and with the default solver, and the run with 1 ps steps finished. The model bench takes its helper parameters from a shorter run of the same deck, which the model notes describe.
+
+### Earlier block bench
+
+From the schematic, with `signoff sim signoff/crissa.toml helper_tb --corner CORNER` (PFD, pump and the real bias block), a block bench that has since been removed. ref and div are PULSE sources through 50 Ω and two inverters, and vctrl is held at 0.35 V through a 0 V ammeter. Charge is per reference cycle, positive into vctrl.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -86,4 +110,4 @@ The first draft buffered the NAND of the two active-low pass signals through one
 
 The model bench measured the dead zone at offsets 50 ps apart around the window (100, 125, 150 and 200 ps), and kept its figure between the last quiet offset and the first pumping one. At ss with the 36 kΩ delay the +150 ps cycle moved only 0.018 fC, under the 0.1 fC floor, so the figure was clipped to exactly 150 ps. The row was met only by the clip, and the true dead zone was within a picosecond or two of the limit.
 
-The bench now sweeps 50 to 200 ps in 20 ps steps on both sides, so the figure is bracketed within 20 ps and can't meet a limit only by being clipped to a quiet offset. With the resistor at 30 kΩ the dead zone came to about 110 ps at tt, 137 ps at ss and 91 ps at ff (runs `signoff sim signoff/crissa.toml model --corner CORNER --out build/work/lead/model-dz-CORNER` on the uncommitted work tree of 2026-12-22, from the line through the first two pumping offsets). The resistor is now 28 kΩ, which moves both ends by about the same few picoseconds towards the middle of 70 to 150 ps. The sign-off run with `--release` on the uncommitted work tree of 2026-12-22 (the same circuits as the next commit) gave 110.0 ps at tt, 131.8 ps (up) and 136.0 ps (dn) at ss, and 90.0 ps at ff. A figure that equals an offset of the sweep, as at tt and ff, is the quiet end of its bracket, because the line through the first two pumping offsets fell below it. The dead zone then lies between that offset and the next one, 110 to 130 ps at tt and 90 to 110 ps at ff, so every bracket lies inside 70 to 150 ps.
+The helper run, now in the helper bench, sweeps 50 to 200 ps in 20 ps steps on both sides, so the figure is bracketed within 20 ps and can't meet a limit only by being clipped to a quiet offset. With the resistor at 30 kΩ the dead zone came to about 110 ps at tt, 137 ps at ss and 91 ps at ff (runs `signoff sim signoff/crissa.toml model --corner CORNER --out build/work/lead/model-dz-CORNER` on the uncommitted work tree of 2026-12-22, from the line through the first two pumping offsets). The resistor is now 28 kΩ, which moves both ends by about the same few picoseconds towards the middle of 70 to 150 ps. The sign-off run with `--release` on the uncommitted work tree of 2026-12-22 (the same circuits as the next commit) gave 110.0 ps at tt, 131.8 ps (up) and 136.0 ps (dn) at ss, and 90.0 ps at ff. A figure that equals an offset of the sweep, as at tt and ff, is the quiet end of its bracket, because the line through the first two pumping offsets fell below it. The dead zone then lies between that offset and the next one, 110 to 130 ps at tt and 90 to 110 ps at ff, so every bracket lies inside 70 to 150 ps.

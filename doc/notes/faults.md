@@ -1,28 +1,26 @@
 # Planted faults
 
-Each planted fault is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. signoff applies it with `patch -p1` to a copy of the project, reruns the bench of the row named in the fault's entry in `signoff/crissa.toml` at each of that row's corners, and counts the fault as caught only when the row passes without the patch and fails with it. A bench that stops with an error is not a catch. The fourth entry, `layout_hold_margin_sign`, plants a slip in the logic's flow and is not covered here.
+Each planted fault is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. signoff applies it with `patch -p1` to a copy of the project, reruns the bench of the row named in the fault's entry in `signoff/crissa.toml` at each of that row's corners, and counts the fault as caught only when the row passes without the patch and fails with it. A bench that stops with an error is not a catch. Two faults are slips in circuits, one moving a row of the model and one a row of the schematic. The fourth entry, `layout_hold_margin_sign`, plants a slip in the logic's flow and is not covered here.
 
 | Fault | Slip | Row (figure, limit) | Clean | With the slip |
 |---|---|---|---|---|
-| `sampler_gate_wrong_phase` | The sampling switch on hn has its gate on sck_d, the dummy switches' clock (`analog/sspd.sp`) | sampler_slope_fast_hot (`sspd_tb.slope_mv_per_ps`, at least 8 mV/ps) | 11.98 | 5.93 |
-| `active_flag_inverted` | The output inverter of active is driven from act in place of act_b (`analog/dzpump.sp`) | helper_active (`model.active_ok`, at least 1) | 1 | 0 |
+| `filter_shunt_decade_high` | The loop filter's shunt capacitor C2 is written 2.5 pF in place of 0.25 pF (`analog/loopfilter.sp`) | phase_margin (`model.pm_deg`, at least 50°, from the model) | 67.2 at tt | 31.8, 30.3 and 38.8 at tt, ss and ff |
+| `active_flag_inverted` | The output inverter of active is driven from act in place of act_b (`analog/dzpump.sp`) | helper_active (`helper.active_ok`, at least 1, from the schematic) | 1 | 0 |
 | `band_search_farther_band` | The two results of the band search's last comparison are swapped (`rtl/band_search.sv`) | logic_bench (`logic.failures`, at most 0) | 0 | 1 |
 
 The faults are checked in every whole `signoff run`. Note that `signoff run signoff/crissa.toml --only faults` is no shortcut, because it first runs every row of the project without the patches (osc and tone at every corner had run when one such run was stopped after 10 minutes), and only then each fault's own row. The runs behind the figures are listed at the end of this note.
 
-## Sampler gate on the wrong phase
+## Loop filter shunt capacitor a decade high
 
-With its gate on sck_d, the switch on hn tracks while ref_clk is high and holds while hp tracks. The bench measures the slope at the hold capacitors while hp tracks, so only one side moves and the differential slope falls to about half. The pump curve hardly changes, because the bench reads the held voltage 1 ns after the sampling edge, when hn tracks the same DC level that hp holds.
+C2 sets, with R1 and the series of C1 and C2, the pole above the filter's zero. Written as 2.5 pF, it moves that pole from about 65 MHz to 8 MHz at tt, near the loop's bandwidth, and the zero's phase lead is lost. The ratio of pole to zero is (C1 + C2)/C2, which rscale and cscale do not change, so with the slip the loop's phase can rise at most 41.8° above -180° before the sample-to-pulse delay takes its share, and the phase margin misses its 50° at every corner. The model bench's filter run fits R1, C1 and C2 to the impedance at vctrl, and with the patch it reads C2 as 2.500 pF at tt.
 
-The held voltages of the patched pump curve run from -0.310 to +0.382 V against ±0.323 V clean. The curve must cover ±0.3 V, or the bench stops with a measurement error and the fault is not caught. You should therefore rerun this fault after any change to the buffer or the switches, and refresh the patch when the lines around the samplers change.
-
-The row sampler_slope_fast_hot is one run of the detector bench at ff, 125 °C and 0.665 V. The rows at ss with the passives at 0.8 would catch the slip too, but they take two runs.
+The patched bench runs to the end at every corner and prints every figure. The slower loop still locks in the cold start, in 2.20 µs at tt against 2.128 µs clean. The bandwidth falls to 7.48 MHz at tt, still inside its 6 to 24 MHz, and the jitter estimate rises from 5.76 to 9.88 ps, most of it in the ring's share (4.91 to 8.44 ps), which the closed loop now lifts near its bandwidth. The fault reruns the model bench at tt, ss and ff, which took 10.55, 12.02 and 11.62 processor minutes with the patch. The bandwidth also falls below its 6 MHz at ss (5.86 MHz), and the cold start locks in 1.92 µs at ss and 2.14 µs at ff.
 
 ## Active flag inverted
 
-This is the slip of the pump's first draft (see "active was high while idle" in the dead-zone pump note). The output inverter of active takes act in place of act_b, so active is high in every quiet cycle and low while a switch is on. The model bench's helper run then raises active in every cycle, and `active_ok` falls from 1 to 0. The charges, dead zones, polarity and pump current of the helper run did not move (125 ps each way, 35.6 µA at tt), and the model takes no parameter from active.
+This is the slip of the pump's first draft (see "active was high while idle" in the dead-zone pump note). The output inverter of active takes act in place of act_b, so active is high in every quiet cycle and low while a switch is on. The helper bench's pump run then raises active in every quiet cycle, and `active_ok` falls from 1 to 0. The charges, dead zones, polarity and pump current hardly move (110 ps each way and 35.58 µA at tt, as clean), and the model takes no parameter from active.
 
-The fault reruns the model bench at tt, ss and ff, which costs about 6 to 9 processor minutes a corner (9 at ff, where the helper run is repeated with 1 ps steps).
+The fault reruns the helper bench at tt, ss and ff, which costs 2.4 to 2.8 processor minutes at tt and ss and 6.0 at ff, where both the helper run and the divider run are repeated with shorter steps. When the helper rows were part of the model bench, the same fault reran the whole model bench, which took 12.17, 12.32 and 15.78 processor minutes at tt, ss and ff in the CI run of commit 769f5ab (bench notes).
 
 A delay resistor a decade low in the dead-zone stage (3.6 kΩ in place of 36 kΩ) was tried first. It gave dead zones of 50 ps at tt and 43 ps at ff, but 70.6 and 72.9 ps at ss, which still pass the 70 ps limit, so it was not kept.
 
@@ -32,20 +30,24 @@ After the successive approximation the search measures the result and its slower
 
 Two other slips were tried and the bench did not catch them at first. A lock detector that takes only counts of 127 and 128 in place of 127 to 129 passed every case, and so did a search that compares the neighbour's count with itself and therefore always keeps the result band. The bench now has a case for each, div4_on_reference_edge and neighbour_nearer, and the logic notes (Slips tried on copies) give the rows that each slip misses. Neither is a planted fault.
 
+## Why the sampler fault left the set
+
+The set held a second circuit slip, `sampler_gate_wrong_phase`, which puts the gate of the sampling switch on hn on sck_d, the dummy switches' clock (`analog/sspd.sp`). It halved the slope at the hold capacitors, and sampler_slope_fast_hot fell from 11.98 to 5.93 mV/ps at ff, 125 °C and 0.665 V. That row and helper_active are both schematic rows, so neither circuit fault moved a row of the model, which the specification asks of one of them. The active slip is the only fault on the helper's path, and the model takes no parameter from active, so the sampler slip gave way to the filter slip. The sampler slip was not run on the model bench. Its catch there would have rested on the detector's pump curve, whose held voltages with the slip ran from -0.310 to +0.382 V against the ±0.3 V that the bench requires, and a curve short of ±0.3 V stops the bench. The patch stays in `tests/cases/faults/` for the detector notes, and no fault entry names it.
+
 ## Runs
 
-The clean and patched runs were made in copies of commit 8f8314e taken with `git archive`, with the patch applied by `patch -p1`, by `signoff sim signoff/crissa.toml BENCH --corner C` with the shell's ngspice. All figures come from the schematic.
+The clean runs of the two circuit faults were made in the working tree after commit 33601b8, and the patched runs in a copy of that tree (`git ls-files | tar -T - -c | tar -x -C /tmp/hbcopy`, with `benches/helper.py` and the new patch added) with the patch applied by `patch -p1`, by `signoff sim signoff/crissa.toml BENCH --corner C -j 1 --out build/work/helperbench/RUN` with the shell's ngspice. The working tree also held uncommitted changes to the detector's pump fixture and to the logic. Processor minutes are the bench's own `bench_cpu_minutes`.
 
-| Fault | Bench and corner | Clean | With the slip | Processor minutes a run |
+| Fault | Bench and corner | Clean | With the slip | Processor minutes, clean and with the slip |
 |---|---|---|---|---|
-| `sampler_gate_wrong_phase` | sspd_tb, ff, 125 °C, 0.665 V (`--corner ff --at temp=125 --at vdd=0.665`) | 11.98 mV/ps | 5.93 mV/ps | not recorded |
-| `active_flag_inverted` | model, tt | active_ok = 1 | active_ok = 0 | 5.8 and 5.9 |
+| `filter_shunt_decade_high` | model, tt (runs model-tt, fault-filter-tt) | pm_deg = 67.23 | pm_deg = 31.84 | 10.49 and 10.55 |
+| `filter_shunt_decade_high` | model, ss (run fault-filter-ss) | not run | pm_deg = 30.33 | 12.02 |
+| `filter_shunt_decade_high` | model, ff (run fault-filter-ff) | not run | pm_deg = 38.83 | 11.62 |
+| `active_flag_inverted` | helper, tt (runs helper-tt, fault-active-tt) | active_ok = 1 | active_ok = 0 | 2.35 and 2.79 |
+| `active_flag_inverted` | helper, ss (runs helper-ss, fault-active-ss) | active_ok = 1 | active_ok = 0 | 2.76 and 2.37 |
+| `active_flag_inverted` | helper, ff (runs helper-ff, fault-active-ff) | active_ok = 1 | active_ok = 0 | 5.33 and 6.00 |
 | `band_search_farther_band` | logic, tt | failures = 0 | failures = 1 | 1.0 |
 
-The model bench with the slip also ran at ss and ff through a scratch script outside signoff, with one ngspice run at a time, and gave `active_ok = 0` at both (6.4 and 8.9 processor minutes). In signoff's own check of the logic fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above.
+The band search fault's runs were made earlier in copies of commit 8f8314e taken with `git archive`. In signoff's own check of that fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above. The model bench was not run clean at ss and ff for this note. The datasheet's results table gives its phase margin there as 67.01° and 65.44° (sign-off run of the circuits of commit 863b0de).
 
-The detector bench with the slip ran once more with the stock ngspice build (`FARM_NGSPICE=0`), on a copy that held the detector's resized pump and bias mirror of a later uncommitted work tree (22 December). It gave 6.13 mV/ps, held voltages from -0.311 to +0.382 V, and 2.1 processor minutes against 1.7 with the shell's build. The logic bench runs no ngspice.
-
-The sign-off run with `--release` on the work tree of 2026-12-22, with the circuits of commit 863b0de, caught all four faults: sampler_slope_fast_hot fell to 6.13 mV/ps, active_ok to 0 at every corner, logic.failures rose to 1, and hold_slow fell to -0.006 ns.
-
-The sampler fault was moved to the delayed sampling clock (the switches now take `sck`, the dummies `sck_d`). Its figures above come from sspd_tb at ff, 125 °C and 0.665 V on the work tree of 2026-12-23, clean (run `build/work/integ/sspd_tb-ffhot`) and on a patched copy (run `build/work/integ/fault-sampler`), from the schematic.
+The sign-off run with `--release` on the work tree of 2026-12-22, with the circuits of commit 863b0de, caught all four faults of the set as it then stood: sampler_slope_fast_hot fell to 6.13 mV/ps, active_ok to 0 at every corner, logic.failures rose to 1, and hold_slow fell to -0.006 ns.

@@ -53,11 +53,26 @@ Stage `.noise` runs use ngspice's default solver, because KLU breaks `.noise`.
 | Node noise current, tail noise, tail transconductances | `stage` | one stage at the ring's balanced point, AC and `.noise`, unloaded (the load adds no noise, and the noise current is taken over the same stage's impedance) |
 | Pump curve, slope, pulse delay and width, phase_ok window | `pump_levels`, `pump_sine` | `crissa.pump.charge_curve` with vctrl at the preset point |
 | R1, C1, C2 | `filter` | AC impedance at vctrl from 100 kHz to 10 GHz, fitted within 2% |
-| Helper charge, dead zones, polarity, active, current | `helper` | one transient, one offset of the divided clock a reference cycle |
-| Divider limit | `divider` | 2, 4.5, 7 and 10 GHz at two input levels, 40 steps an input cycle |
+| Helper current, dead zones, polarity | `helper` | `crissa.helper.pump_sweep`: one transient, one offset of the divided clock a reference cycle, 17 of the helper bench's 21 offsets |
+| Divider limit | `divider` | `crissa.helper.divider_counts` at the plant's fastest ring frequency, at two input levels, 40 steps an input cycle |
 | Cold start | `cold_start/` | `model.plant.cold_start` with the corner's parameters |
 
 Benches share no results. The bench writes its parameters to `parameters.json` in its own folder for the record and for the phase-noise plot.
+
+## Helper and divider parameters
+
+The rows of the helper and the divider are judged by the helper bench (`benches/helper.py`). The cold start still needs the helper's pump current, both dead zones, its polarity and the divider's limit, so the model bench measures them at its own corner with shorter runs of the same decks (`crissa.helper.pump_sweep` and `crissa.helper.divider_counts`):
+
+| Run | What the model bench runs | What the helper bench runs |
+|---|---|---|
+| `helper` | 17 offsets after two quiet cycles: 0, 70 to 200 ps in 20 ps steps on each side, and ±1000 ps | 21 offsets: the same with ±50 and ±500 ps |
+| `divider` | the plant's fastest ring frequency at both input levels | 2, 4.5, 7 and 10 GHz at both input levels |
+
+Without ±500 ps the pump current comes from the slope between 200 and 1000 ps on each side. Without ±50 ps a dead zone under 70 ps would be clipped to 0 to 70 ps in place of 50 to 70 ps, and no corner has come near that. The plant's fastest frequency is the largest value of any band's quadratic over the vctrl window of 0.2 to 0.5 V (`model.extract.fastest_frequency`), rounded up to 10 MHz. The plant clamps vctrl to that window, so when the divider counts right there, that frequency is taken as the limit and the limit never acts in the cold start. When the count is wrong there, the bench counts at the helper bench's frequencies below it (`divider_lower`) and takes the highest below which every one passes.
+
+At tt (runs `signoff sim signoff/crissa.toml model --corner tt -j 1 --out build/work/helperbench/model-tt` and `... helper --corner tt -j 1 --out build/work/helperbench/helper-tt`, schematic) the short helper run gave dead zones of 110 and 110 ps and 35.65 µA, against 110 and 110 ps and 35.58 µA in the helper bench, and the divider counted at 7.34 GHz. The model bench's two runs took 75 s and 5 s of wall time, against 104 s and 36 s for the helper bench's runs. Each ngspice run is one thread, so these wall times are close to the runs' processor times. The whole model bench took 10.49 processor minutes.
+
+At ss and ff the bench ran only with the planted filter fault (runs `build/work/helperbench/fault-filter-ss` and `fault-filter-ff`, planted faults note), which leaves the helper and divider decks alone. The short helper run gave dead zones of 131.86 and 136.16 ps and 30.91 µA at ss, and 90 and 90 ps and 39.64 µA at ff, against 131.86 and 136.16 ps and 30.76 µA, and 90 and 90 ps and 39.60 µA, in the helper bench. The divider counted at 5.37 GHz at ss and at 10.55 GHz at ff, so `divider_lower` did not run. The earlier bench took the highest frequency of its grid that counted, 7 GHz at ss and 10 GHz at ff. At ss the plant's ring stays below both, and at ff only band 0 runs between 10 and 10.55 GHz, where the count is now shown to be right. At ff the short helper run also stopped with KLU and with the default solver and finished with 1 ps steps. Its helper and divider runs took 172 s and 7 s against 189 s and 53 s in the helper bench, and the whole model bench took 12.02 and 11.62 processor minutes at ss and ff.
 
 ## Run lengths and their errors
 
@@ -73,7 +88,7 @@ Until then each band ran in one transient. The first segment passed over the fir
 
 One count of the band search is 0.8%. With a wait of one cycle after each step in place of 0.6 ns, the 0.5 V column read up to 2.1% low.
 
-The helper's offsets run in one transient, one offset a reference cycle. At tt the offsets of +150 and -150 ps gave 1.061 and -1.178 fC a cycle, exactly as separate runs of the earlier helper bench gave them. The divider's count needs no fine step: at tt every frequency and level counted alike with 40 and with 100 steps an input cycle.
+The helper's offsets run in one transient, one offset a reference cycle. At tt the offsets of +150 and -150 ps gave 1.061 and -1.178 fC a cycle, exactly as separate runs of the block bench helper_tb gave them. The divider's count needs no fine step: at tt every frequency and level counted alike with 40 and with 100 steps an input cycle.
 
 ## Design failures met
 
@@ -81,11 +96,13 @@ The helper's offsets run in one transient, one offset a reference cycle. At tt t
 - A noise run needs an AC magnitude on its input source, even when the output is all that is used.
 - The helper deck stalls on a time step too small during the supply ramp with a 10 ps maximum step, and runs with 2 ps. At ff it stalled with 2 ps at 27 ns on the supply node, so a failed helper run is repeated once with 1 ps, and a failed divider run once with half its steps.
 - The first band table guessed each band's frequency from a line through the log frequencies of bands 0 and 31. That line reads up to 13% high in the middle bands, and at ss band 14 ran out of cycles. The guess now takes the period as linear in the band code, which reads a few percent low, and allows 8% more for the low end of the window.
-- At ss the divider miscounts at 10 GHz with the input at 0.6 V common mode, with 40 steps an input cycle and also with the earlier divider bench's 100 steps, so its limit there reads 7 GHz, the next tested frequency below. The band search never tries above 5.1 GHz at ss.
+- At ss the divider miscounts at 10 GHz with the input at 0.6 V common mode, with 40 steps an input cycle and also with the earlier divider bench's 100 steps, so its limit there reads 7 GHz, the next tested frequency below. The band search never tries above 5.1 GHz at ss. The model now tests the divider at the plant's own fastest frequency (see below), which is 5.4 GHz at ss.
 
 ## Results
 
-The last runs, `signoff sim signoff/crissa.toml model --corner CORNER` at commit ad9fd9b with the bias at four times its current, gave a bandwidth of 12.1, 10.8 and 7.2 MHz at tt, ss and ff, a phase margin of 67.2°, 66.4° and 64.1°, a cold start of 1.92, 2.45 and 2.07 µs and a jitter estimate of 5.82, 6.79 and 6.92 ps, in 7.8, 6.7 and 6.8 CPU minutes. The helper and divider rows read as in the table. doc/phase_noise.png is drawn from the tt run. The table below comes from the earlier circuits.
+The bench as it now stands, with the helper and divider runs of the section above, was run at tt on the working tree after commit 33601b8, which also held uncommitted changes to the detector's pump fixture and to the logic (`signoff sim signoff/crissa.toml model --corner tt -j 1 --out build/work/helperbench/model-tt`, model with parameters from the schematic). It gave a bandwidth of 12.14 MHz, a phase margin of 67.23°, a cold start of 2.128 µs and a jitter estimate of 5.76 ps, in 10.49 processor minutes. The datasheet's results table gives 12.24 MHz, 67.15°, 1.924 µs and 5.80 ps at tt from the sign-off run of the circuits of commit 863b0de. The cold start is the 2.128 µs that the band table from the oscillator's sweep runs gave (Run lengths and their errors), so the shorter helper and divider runs did not move it.
+
+Earlier runs, `signoff sim signoff/crissa.toml model --corner CORNER` at commit ad9fd9b with the bias at four times its current, gave a bandwidth of 12.1, 10.8 and 7.2 MHz at tt, ss and ff, a phase margin of 67.2°, 66.4° and 64.1°, a cold start of 1.92, 2.45 and 2.07 µs and a jitter estimate of 5.82, 6.79 and 6.92 ps, in 7.8, 6.7 and 6.8 CPU minutes. The helper and divider rows read as in the table, and have since moved to the helper bench. doc/phase_noise.png is drawn from the tt run. The table below comes from the earlier circuits.
 
 From `signoff sim signoff/crissa.toml model --corner CORNER`, on the schematic with the circuits of commit 7893044 and the bench as it stood before the hold capacitance was read from the netlist (see below). The tt and ff runs were made with `FARM_NGSPICE=0`.
 
@@ -121,7 +138,7 @@ The dead zones read on the grid of offsets (100, 125, 150 and 200 ps), where the
 
 The runs in this table took the hold capacitance as 2 fF, while the detector's netlist had already changed it to 1 fF. The bench now reads Chp from the netlist. Scaled to 1 fF from the same runs' spectra, the sampler's share is 0.07 ps at tt, 0.09 ps at ss and 0.05 ps at ff, and the totals do not move in the third digit. A last tt run of the bench as it stands (with `FARM_NGSPICE=0`) read Chp as 1 fF and gave the same bandwidth, margin, cold start and total (12.1 MHz, 67.2°, 1.93 µs, 7.90 ps), the sampler's share at 0.07 ps, in 6.21 CPU minutes.
 
-The bench prints bw_mhz, pm_deg, lock_us and rj_ps, the figures of the helper and divider rows, and the parameters above. In this session `FARM_NGSPICE=0` selected the same ngspice binary as the default, and a ring deck took 10.1 s with it unset and 10.4 s with it set, so the CPU minutes above are the figures that the shell's ngspice gave. Each corner's run used 6.5 to 8.5 minutes, of which the band table took about 4. At ff the helper run stalls with 2 ps steps and is repeated with 1 ps, which costs about a minute more.
+The bench printed bw_mhz, pm_deg, lock_us and rj_ps, the figures of the helper and divider rows, and the parameters above. The helper and divider rows have since moved to the helper bench, and the model bench prints the helper and divider parameters that it takes (`helper_current_ua`, `helper_dead_zone_up_ps`, `helper_dead_zone_dn_ps`, `divider_limit_ghz`). In this session `FARM_NGSPICE=0` selected the same ngspice binary as the default, and a ring deck took 10.1 s with it unset and 10.4 s with it set, so the CPU minutes above are the figures that the shell's ngspice gave. Each corner's run used 6.5 to 8.5 minutes, of which the band table took about 4. At ff the helper run stalls with 2 ps steps and is repeated with 1 ps, which costs about a minute more.
 
 The bandwidth is lowest at ff (7.2 MHz, 1.2 MHz above the specification's limit). There Kpd·Kvco is 0.70 of its tt value, because the pump delivers 3.0 fC/V at zero held voltage against 4.6 fC/V at tt (and holds 0.14 fC at zero), and R1 is at 0.8 of its value.
 
