@@ -56,11 +56,19 @@ LOAD = 20e-15
 # showed at 10 kHz, and the fit missed the sweep there by 9.4%.
 FILTER_SWEEP = (1e5, 1e10, 10)
 
-# Waveforms by name: the sampler's switch gate is ref_clk, its input the buffer outputs
-PROBES = {"time": "time", "clock": "v(xdut.ref_clk)", "p1": "v(xdut.p1)", "n1": "v(xdut.n1)", "out_p": "v(out_p)",
-          "out_n": "v(out_n)", "i_vdd": "i(vdd)", "vctrl": "v(xdut.vctrl)", "sample_p": "v(xdut.xsspd.bufp)",
-          "sample_n": "v(xdut.xsspd.bufn)", "sspd_en": "v(sspd_en)", "helper_en": "v(helper_en)",
-          "locked": "v(logic_locked)", "div4": "v(div4_clk)", "phase_ok": "v(phase_ok)"}
+# Waveforms by name. The phase error is counted from ref_clk, the detector's clock input, and the
+# sampling switches take sck, ref_clk through two inverters inside the detector and a few ps later.
+# The sampler's input is the isolation buffer's output.
+PROBES = {"time": "time", "clock": "v(xdut.ref_clk)", "sck": "v(xdut.xsspd.sck)", "p1": "v(xdut.p1)",
+          "n1": "v(xdut.n1)", "out_p": "v(out_p)", "out_n": "v(out_n)", "i_vdd": "i(vdd)", "vctrl": "v(xdut.vctrl)",
+          "sample_p": "v(xdut.xsspd.bufp)", "sample_n": "v(xdut.xsspd.bufn)", "sspd_en": "v(sspd_en)",
+          "helper_en": "v(helper_en)", "locked": "v(logic_locked)", "div4": "v(div4_clk)", "phase_ok": "v(phase_ok)"}
+
+# sck rose 5.2 to 8.6 ps after ref_clk over the corners, so a longer delay means the edges are paired wrongly
+SCK_DELAY = 30e-12
+
+# A failure of these while the model's figures are taken fails model_agreement alone
+MODEL_ERRORS = (spice.SimulationError, measure.MeasurementError, ParameterError)
 
 
 def log(text):
@@ -225,6 +233,56 @@ class LoopFigures:
         self.detector_lag_s = sampling.detector_lag(self, zero_charge_s)
 
 
+def model_parts(vctrl, swing):
+    """Pump curve, zero-charge phase and filter values that the model takes, or None when one of them fails."""
+    try:
+        curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False)
+        zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
+        filter_rc = filter_values()
+    except MODEL_ERRORS as error:
+        log(f"loop: no model, so no model_agreement: {error}")
+        return None
+    log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
+    return curve, zero_charge, filter_rc
+
+
+def model_error(parts, kvco, vctrl, ring_hz, errors):
+    """model_error_pct of the model's step response from the transistors' first error, nan when the model fails."""
+    if parts is None or ring_hz is None:
+        return float("nan")
+    curve, zero_charge, filter_rc = parts
+    try:
+        figures = LoopFigures(curve, kvco, filter_rc, ring_hz, zero_charge)
+        print(f"zero_charge_ps = {zero_charge * 1e12:.3f}")
+        print(f"model_detector_lag_ps = {figures.detector_lag_s * 1e12:.3f}")
+        print(f"model_ring_offset_mhz = {figures.ring_offset_hz / 1e6:.4f}")
+
+        # Run the model on the negated error, since it counts the error positive when the ring crosses first
+        model = -sampling.step_response(figures, vctrl, -errors[0], MODEL_CYCLES, pulse_s=curve.pulse_width_s)
+        np.savetxt(spice.folder() / "model_errors_ps.txt", model * 1e12, fmt="%.4f")
+        return measure.model_error_pct(model, errors, START_ERROR, MODEL_CYCLES)
+    except MODEL_ERRORS as error:
+        log(f"loop: the model's step response failed, so no model_agreement: {error}")
+        return float("nan")
+
+
+def settled(errors, where):
+    """settling() of a phase error trajectory (s), or None after logging why it has not settled."""
+    try:
+        return measure.settling(errors)
+    except measure.MeasurementError as error:
+        log(f"loop: not settled at {where}: {error}")
+        return None
+
+
+def switch_gate_errors(waves, closing, level):
+    """Phase errors (s) of the measured cycles from sck's rise, and sck's mean delay (s) after ref_clk."""
+    time_axis = waves["time"]
+    delays = measure.edge_delays(time_axis, waves["clock"], waves["sck"], level, SCK_DELAY)
+    errors = measure.phase_errors(time_axis, waves["sck"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
+    return errors[closing:closing + CYCLES], float(np.mean(delays[closing:closing + CYCLES]))
+
+
 def free_running(waves, closing, level):
     """Ring frequency over the reference cycle before the closing edge, while the pump is still off."""
     if closing < 1:
@@ -261,10 +319,7 @@ def main():
     band, vctrl, kvco, swing = preset(corner)
 
     log("loop: measuring the detector, the pump and the loop filter for the model")
-    curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False)
-    zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
-    filter_rc = filter_values()
-    log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
+    parts = model_parts(vctrl, swing)
 
     log("loop: compiling the lock logic for d_cosim")
     logic = cosim.lock_logic(spice.folder() / "logic", band, corner["vdd"], LOGIC_NODES, relative_to=spice.folder())
@@ -272,13 +327,22 @@ def main():
     log("loop: aligning the sampling edge that closes the loop")
     waves = simulate(corner, band, vctrl, FIRST_EDGE, FIRST_EDGE + ALIGN_CYCLES * REF_PERIOD + 1e-9, "align", logic)
     closing = measure.enabled_edge(waves["time"], waves["clock"], waves["sspd_en"], level, PUMP_OPENS)
-    edge = measure.crossings(waves["time"], waves["clock"], level, "rise")[closing]
+    edges = measure.crossings(waves["time"], waves["clock"], level, "rise")
+    edge = edges[closing]
+
+    # Check the preset at the first edge measured, the one before the closing edge, since a failed
+    # operating point can drop the .ic on the filter. The pump is still off there.
+    pump.check_vctrl(waves, vctrl, edges[max(closing - 1, 0)])
     after = waves["time"] >= edge - REF_PERIOD / 2
     delay = FIRST_EDGE + measure.first_edge_shift(waves["time"][after], waves["clock"][after], waves["p1"][after],
                                                   waves["n1"][after], level, START_ERROR)
     log(f"loop: the logic closes the loop at reference edge {closing}")
-    ring_hz = free_running(waves, closing, level)
-    log(f"loop: the ring runs at {ring_hz / 1e9:.5f} GHz before the loop closes")
+    try:
+        ring_hz = free_running(waves, closing, level)
+        log(f"loop: the ring runs at {ring_hz / 1e9:.5f} GHz before the loop closes")
+    except measure.MeasurementError as error:
+        log(f"loop: no ring frequency for the model, so no model_agreement: {error}")
+        ring_hz = None
 
     stop = delay + (closing + CYCLES) * REF_PERIOD + 0.5e-9
     log(f"loop: running {closing} + {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
@@ -287,6 +351,8 @@ def main():
     again = measure.enabled_edge(time_axis, waves["clock"], waves["sspd_en"], level, PUMP_OPENS)
     if again != closing:
         raise measure.MeasurementError(f"the logic closed the loop at edge {again}, not at edge {closing} as aligned")
+    edges = measure.crossings(time_axis, waves["clock"], level, "rise")
+    pump.check_vctrl(waves, vctrl, edges[closing])
 
     errors = measure.phase_errors(time_axis, waves["clock"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
     errors = errors[closing:closing + CYCLES]
@@ -298,7 +364,6 @@ def main():
     print(f"locked = {locked}")
 
     # Read the logic's own flag and its enables
-    edges = measure.crossings(time_axis, waves["clock"], level, "rise")
     flag_from = measure.flag_held_from(time_axis, waves["locked"], level)
     print(f"logic_locked = {int(flag_from is not None)}")
     if flag_from is not None:
@@ -318,24 +383,27 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    try:
-        settle, final = measure.settling(errors)
+    if found := settled(errors, "ref_clk"):
+        settle, final = found
         print(f"settle_cycles = {settle}")
         print(f"static_error_ps = {abs(final) * 1e12:.3f}")
         print(f"final_error_ps = {final * 1e12:.3f}")
+
+    # Take the same error at the switch gate, from sck's rise
+    # These figures judge no row, so a failure here leaves them nan and keeps the loop's own figures.
+    final_sck = float("nan")
+    try:
+        errors_sck, sck_delay = switch_gate_errors(waves, closing, level)
+        print(f"sck_delay_ps = {sck_delay * 1e12:.3f}")
+        if found := settled(errors_sck, "sck"):
+            final_sck = found[1]
     except measure.MeasurementError as error:
-        log(f"loop: not settled: {error}")
+        log(f"loop: no error at the switch gate: {error}")
+    print(f"static_error_sck_ps = {abs(final_sck) * 1e12:.3f}")
+    print(f"final_error_sck_ps = {final_sck * 1e12:.3f}")
 
     # Run the model from the same start
-    # The model counts a phase error positive when the ring crosses before the sampling edge, and
-    # the bench when it crosses after, so the model runs on the negated error.
-    figures = LoopFigures(curve, kvco, filter_rc, ring_hz, zero_charge)
-    print(f"zero_charge_ps = {zero_charge * 1e12:.3f}")
-    print(f"model_detector_lag_ps = {figures.detector_lag_s * 1e12:.3f}")
-    print(f"model_ring_offset_mhz = {figures.ring_offset_hz / 1e6:.4f}")
-    model = -sampling.step_response(figures, vctrl, -errors[0], MODEL_CYCLES, pulse_s=curve.pulse_width_s)
-    np.savetxt(spice.folder() / "model_errors_ps.txt", model * 1e12, fmt="%.4f")
-    print(f"model_error_pct = {measure.model_error_pct(model, errors, START_ERROR, MODEL_CYCLES):.2f}")
+    print(f"model_error_pct = {model_error(parts, kvco, vctrl, ring_hz, errors):.2f}")
 
     # Take power, swing and slope over the last 10 cycles
     window = (stop - 10 * REF_PERIOD - 0.5e-9, stop - 0.5e-9)
@@ -343,6 +411,9 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     swing = measure.swing_pp(time_axis, waves["out_p"], waves["out_n"], *window, 1 / TARGET_HZ)
     print(f"out_swing_mv = {swing * 1e3:.2f}")
+    span = (time_axis >= window[0]) & (time_axis <= window[1])
+    output_hz = measure.frequency(time_axis[span], waves["out_p"][span] - waves["out_n"][span])
+    print(f"out_frequency_ghz = {output_hz / 1e9:.5f}")
     clock = measure.crossings(time_axis, waves["clock"], level, "rise")
     recent = clock[(clock >= window[0]) & (clock <= window[1])]
     slope = measure.median_slope(time_axis, waves["sample_p"] - waves["sample_n"], recent - 1 / TARGET_HZ, SLOPE_WINDOW)

@@ -54,7 +54,9 @@ SEED_RING = oscillator.Run(0.5e-9, 6, step=loop_bench.MAX_STEP, options=loop_ben
 # there is no lock point
 QUARTER = 0.25 / OSC_HZ
 
-PROBES = {"clock": "v(ref_clk)", "vp": "v(vp)", "vn": "v(vn)", "pump": "i(vam)"}
+# The sampling edge is ref_clk's mid-supply rise at the detector's input, where the phase is counted, and not
+# sck's at the switch gates, two inverters later inside the detector
+PROBES = {"clock": "v(ref_clk)", "vp": "v(vp)", "vn": "v(vn)", "pump": "i(vam)", "vctrl": "v(vctrl)"}
 
 
 def log(text):
@@ -94,8 +96,12 @@ def simulate(netlist, point, edge, offset, name):
     spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps throughout, or a first guess of the bias")
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", STOP)
     vdd = spice.corner()["vdd"]
-    return mismatch.cycle_point(waves["time"], waves[PROBES["clock"]], waves[PROBES["vp"]] - waves[PROBES["vn"]],
-                                waves[PROBES["pump"]], vdd / 2, REF_START, WINDOW, 0.5 / OSC_HZ)
+    found = mismatch.cycle_point(waves["time"], waves[PROBES["clock"]], waves[PROBES["vp"]] - waves[PROBES["vn"]],
+                                 waves[PROBES["pump"]], vdd / 2, REF_START, WINDOW, 0.5 / OSC_HZ)
+
+    # Check the held vctrl at the measured edge
+    pump.check_vctrl({"time": waves["time"], "vctrl": waves[PROBES["vctrl"]]}, point[1], found[0])
+    return found
 
 
 def zero_charge(netlist, point, edge, offsets, slope, name, lead=0.0):

@@ -100,7 +100,15 @@ Cw_ref_clk ref_clk 0 {{cwire}}
 def simulate(band, vctrl, delay, stop, name):
     spice.run(deck(band, vctrl, delay, stop, name), name)
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", stop)
-    return {key: waves[probe] for key, probe in PROBES.items()}
+    waves = {key: waves[probe] for key, probe in PROBES.items()}
+
+    # Check the preset vctrl at the first edge measured, since a failed operating point can drop the .ic
+    # The ripple needs the loop filter, so no source can hold vctrl here, and the loop moves it after that edge.
+    first = measure.crossings(waves["time"], waves["clock"], spice.corner()["vdd"] / 2, "rise")
+    if first.size == 0:
+        raise measure.MeasurementError(f"{name}: the reference clock never rises")
+    pump.check_vctrl(waves, vctrl, first[0])
+    return waves
 
 
 class Ring:

@@ -377,3 +377,53 @@ def held_levels(slope, frequency, phases):
         raise MeasurementError("every phase must be finite and within a quarter period of the zero crossing")
     omega = 2 * np.pi * frequency
     return slope / omega * np.sin(omega * phases)
+
+
+def held_at(time, signal, moments, target, tolerance, name="the signal"):
+    """Values (V) of a held signal at moments (s), each of which must lie within tolerance (V) of target (V).
+
+    The first moment at which the signal is off fails, with the value found, the value set and the moment.
+    """
+    time, signal = series(time, signal)
+    moments = np.atleast_1d(np.asarray(moments, float))
+    if moments.ndim != 1 or moments.size == 0 or not np.all(np.isfinite(moments)):
+        raise MeasurementError(f"checking {name} needs one or more finite moments")
+    if not (np.isfinite(target) and np.isfinite(tolerance) and tolerance > 0):
+        raise MeasurementError(f"checking {name} needs a finite set value and a positive tolerance, not {target!r} "
+                               f"and {tolerance!r}")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasurementError(f"{name} is checked from {moments.min():.4g} s to {moments.max():.4g} s, outside the "
+                               f"record ({time[0]:.4g} s to {time[-1]:.4g} s)")
+
+    # Read each moment and name the first that is off
+    values = np.interp(moments, time, signal)
+    off = np.nonzero(np.abs(values - target) > tolerance)[0]
+    if off.size:
+        first = off[0]
+        raise MeasurementError(f"{name} is {values[first]:.4f} V at {moments[first] * 1e9:.3f} ns where it is set to "
+                               f"{target:.4f} V, {abs(values[first] - target) * 1e3:.2f} mV off against at most "
+                               f"{tolerance * 1e3:g} mV")
+    return values
+
+
+def edge_delays(time, first, second, level, longest):
+    """Delay (s) from each rising crossing of level (V) by first to the next by second, which must come within longest (s).
+
+    Both signals must rise the same number of times, each edge of second after its own edge of first,
+    so that the edges of either signal can be counted alike.
+    """
+    time, first, second = series(time, first, second)
+    if not (np.isfinite(longest) and longest > 0):
+        raise MeasurementError(f"the longest delay must be a positive time, not {longest!r}")
+    leading = crossings(time, first, level, "rise")
+    trailing = crossings(time, second, level, "rise")
+    if leading.size == 0:
+        raise MeasurementError(f"the first signal never rises through {level:g} V")
+    if leading.size != trailing.size:
+        raise MeasurementError(f"the first signal rises {leading.size} times and the second {trailing.size} times")
+    delays = trailing - leading
+    wrong = np.nonzero((delays < 0) | (delays > longest))[0]
+    if wrong.size:
+        raise MeasurementError(f"the second signal rises {delays[wrong[0]] * 1e12:.2f} ps after the first's edge at "
+                               f"{leading[wrong[0]]:.4g} s, outside 0 to {longest * 1e12:g} ps")
+    return delays

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from crissa import detector, spice
-from crissa.measure import MeasurementError
+from crissa.measure import MeasurementError, held_at
 
 REF_PERIOD = 4e-9
 OSC_HZ = 4e9
@@ -20,6 +20,9 @@ SPAN = 0.3
 
 # Held levels change in the track half, this long after the previous sampling edge
 LEVEL_CHANGE = 2.5e-9
+
+# vctrl may differ from its source's value by this much at the edges that a run measures
+HOLD_TOLERANCE = 1e-3
 
 # Longest time steps. With DC inputs, 5 ps steps read the held voltage 1.2% low and the charge
 # 0.3% low against 1 ps steps (tt). Steps of 10 ps and more stall the bias core on a time step too
@@ -74,13 +77,13 @@ BIAS_NODESET = ".nodeset v(xbias.na)=0.27 v(xbias.pg)=0.36\n"
 
 
 def fixture(inputs, enable, vctrl=0.35, netlist=None, reference_delay=0.0, latch_low=False, bias_guess=False):
-    """Bias, reference buffer, detector with its own supply, and the loop filter through an ammeter.
+    """Bias, reference buffer, detector with its own supply, and vctrl held (V) by a source through an ammeter.
 
     netlist names the cells' netlist in place of signoff's. The reference's first edge comes
     reference_delay (s) into the run, and latch_low starts the reference buffer's latch low.
     bias_guess starts the operating point from BIAS_NODESET.
     """
-    latch = " v(xref.second)=0" if latch_low else ""
+    latch = ".ic v(xref.second)=0" if latch_low else ""
     return f"""{spice.includes(netlist)}
 * supplies, the detector on its own source
 Vdd vdd 0 {{vdd}}
@@ -105,14 +108,15 @@ Clogic ref_clk_logic 0 1f
 Rsp sp vp {{{SOURCE_OHMS}*rscale}}
 Rsn sn vn {{{SOURCE_OHMS}*rscale}}
 
-* detector into the loop filter
+* detector into vctrl, held at the lock point
+* A source holds vctrl, not the loop filter from an .ic: when gmin and source stepping failed, ngspice's
+* transient operating point dropped the .ic, and vctrl sat near the rail for a whole run.
 {enable}
 Xd vdds 0 vp vn ref_clk en vx ib_sspd phase_ok sspd
 Vam vx vctrl 0
-Xlf vdd 0 vctrl preset loopfilter
-Vpre preset 0 0
+Vhold vctrl 0 {vctrl:.6f}
 Cok phase_ok 0 1f
-.ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f}{latch}
+{latch}
 {BIAS_NODESET if bias_guess else ""}"""
 
 
@@ -151,6 +155,14 @@ PROBES = {"clock": "v(ref_clk)", "vp": "v(vp)", "vn": "v(vn)", "hp": "v(xd.hp)",
 
 
 def simulate(title, inputs, enable, stop, step, name, vctrl=0.35):
+    """Waveforms by PROBES' names of a run of the fixture, with vctrl checked at every sampling edge after the settling cycles."""
+    waves = run(title, inputs, enable, stop, step, name, vctrl)
+    vdd = spice.corner()["vdd"]
+    check_vctrl(waves, vctrl, sampling_edges(waves["time"], waves["clock"], vdd))
+    return waves
+
+
+def run(title, inputs, enable, stop, step, name, vctrl):
     # Retry with a finer step: at ff with -40 C and the passives at 1.2 the bias core stalled at 42 ns with 5 ps
     # Then retry from a first guess of the bias core, for an operating point that fails
     steps = [step] + ([FALLBACK_STEP] if step > FALLBACK_STEP else [])
@@ -159,6 +171,11 @@ def simulate(title, inputs, enable, stop, step, name, vctrl=0.35):
     spice.run_first_passing(decks, name, f"with {FALLBACK_STEP * 1e12:g} ps steps or a first guess of the bias")
     waves = spice.read_wrdata(spice.folder() / f"{name}.txt", stop)
     return {"time": waves["time"], **{key: waves[probe] for key, probe in PROBES.items()}}
+
+
+def check_vctrl(waves, vctrl, moments):
+    """vctrl (V) of a run at moments (s), each within HOLD_TOLERANCE of the value that the fixture set."""
+    return held_at(waves["time"], waves["vctrl"], moments, vctrl, HOLD_TOLERANCE, "vctrl")
 
 
 # Measurements
@@ -205,7 +222,7 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
 
     The stepped run holds one input level for each reference cycle. The sine run gives the slope at
     the hold capacitors for a ring phase of the given amplitude (V, each side) through SOURCE_OHMS.
-    vctrl is where the loop filter starts. off_cycles adds cycles at the last level with en low, whose
+    vctrl is held by a source. off_cycles adds cycles at the last level with en low, whose
     last charge is charge_off_c. Without window, only the coarse levels are run and the window's
     edges are nan. The runs go to NAME_levels and NAME_sine.
     """
@@ -226,7 +243,7 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
     with ThreadPoolExecutor(max_workers=2) as pool:
         level_job = pool.submit(simulate, f"{name} stepped levels", step_inputs(levels), stepped_enable, level_stop,
                                 LEVEL_STEP, f"{name}_levels", vctrl)
-        sine_job = pool.submit(simulate, f"{name} sine", sine_inputs(0.0, amplitude), enable, sine_stop,
+        sine_job = pool.submit(run, f"{name} sine", sine_inputs(0.0, amplitude), enable, sine_stop,
                                SINE_STEP, f"{name}_sine", vctrl)
         waves, sine = level_job.result(), sine_job.result()
 
@@ -249,6 +266,9 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
     if falls.size == 0:
         raise MeasurementError("the sine run has no falling reference edge")
     track = falls[0] + 0.3e-9
+
+    # Check vctrl where the slope is read, since the short sine run has no sampling edge after its first cycle
+    check_vctrl(sine, vctrl, track)
     slope = detector.slope_at_rise(sine["time"], sine["hp"] - sine["hn"], track)
     log(f"pump: slope {slope * 1e-9:.2f} mV/ps, pulse {np.mean(delays) * 1e12:.0f} ps to its middle")
 
@@ -280,7 +300,7 @@ def zero_charge_phase(vctrl, amplitude, first_edge_s, name="zero"):
 
     Two sine runs put the crossing at each of ZERO_OFFSETS from the second sampling edge, taken from
     first_edge_s of the stepped run, and the zero lies on the line through their charges. amplitude
-    is each side's (V), and vctrl is where the loop filter starts. The runs go to NAME_sine0 and NAME_sine1.
+    is each side's (V), and vctrl is held by a source. The runs go to NAME_sine0 and NAME_sine1.
     """
     vdd = spice.corner()["vdd"]
     edge = first_edge_s % REF_PERIOD + REF_PERIOD

@@ -5,9 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crissa.measure import (MeasurementError, crossings, first_edge_shift, frequency, locked, mean_power,
-                            enabled_edge, flag_agrees, flag_held_from, flags_per_cycle, held_levels, median_slope, model_error_pct,
-                            phase_errors, settling, slope_at_crossings, swing_pp, window_edges)
+from crissa.measure import (MeasurementError, crossings, edge_delays, first_edge_shift, frequency, held_at, locked,
+                            mean_power, enabled_edge, flag_agrees, flag_held_from, flags_per_cycle, held_levels,
+                            median_slope, model_error_pct, phase_errors, settling, slope_at_crossings, swing_pp,
+                            window_edges)
 from crissa.spice import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -683,3 +684,139 @@ def test_band_choice_without_a_band_at_4ghz_raises(fastest):
 def test_band_choice_of_a_ring_that_speeds_up_with_the_code_raises():
     with pytest.raises(MeasurementError):
         loop_bench().choose_band(lambda band, guess: 2e9 + 0.1e9 * band)
+
+
+# A held node at the measured edges
+
+MV = 1e-3
+
+
+def held_record(offset=0.0, target=0.3737):
+    """A node set to target that sits offset (V) away from it, with a ramp of 0.1 mV a ns on top."""
+    time = grid(10e-9, 10e-12)
+    return time, target + offset + 0.1 * MV * (time / 1e-9 - 5)
+
+
+def test_held_node_reads_its_value_at_each_moment():
+    print("held node: a ramp read at 2, 5 and 8 ns")
+    time, signal = held_record()
+    values = held_at(time, signal, [2e-9, 5e-9, 8e-9], 0.3737, 1 * MV, "vctrl")
+    assert values == pytest.approx([0.3737 - 0.3 * MV, 0.3737, 0.3737 + 0.3 * MV], abs=1e-9)
+    assert held_at(time, signal, 5e-9, 0.3737, 1 * MV) == pytest.approx([0.3737], abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.99 * MV, -0.99 * MV])
+def test_held_node_just_inside_1mv_passes(offset):
+    print(f"held node {offset / MV:+.2f} mV from its set value")
+    time, signal = held_record(offset)
+    assert held_at(time, signal, 5e-9, 0.3737, 1 * MV, "vctrl")[0] == pytest.approx(0.3737 + offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [1.01 * MV, -1.01 * MV])
+def test_held_node_just_outside_1mv_fails_with_value_set_value_and_time(offset):
+    print(f"held node {offset / MV:+.2f} mV from its set value")
+    time, signal = held_record(offset)
+    with pytest.raises(MeasurementError) as failure:
+        held_at(time, signal, 5e-9, 0.3737, 1 * MV, "vctrl")
+    assert f"vctrl is {0.3737 + offset:.4f} V at 5.000 ns where it is set to 0.3737 V, 1.01 mV off" in str(failure.value)
+
+
+def test_node_at_the_rail_fails():
+    print("held node at 0.715 V where 0.3737 V was set, as when the .ic was dropped")
+    time = grid(10e-9, 10e-12)
+    with pytest.raises(MeasurementError, match=r"vctrl is 0\.7150 V at 4\.060 ns where it is set to 0\.3737 V"):
+        held_at(time, np.full_like(time, 0.715), [4.06e-9, 8.06e-9], 0.3737, 1 * MV, "vctrl")
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_first_moment_off_is_named_in_either_order(late):
+    print(f"held node off by 2 mV at 3 ns and 5 mV at 7 ns, moments {'descending' if late else 'rising'}")
+    time = grid(10e-9, 10e-12)
+    signal = 0.35 + np.where(time < 6e-9, 2 * MV, 5 * MV)
+    signal[time < 2e-9] = 0.35
+    moments = [7e-9, 3e-9, 1e-9] if late else [1e-9, 3e-9, 7e-9]
+    named = "7.000 ns" if late else "3.000 ns"
+    with pytest.raises(MeasurementError, match=named):
+        held_at(time, signal, moments, 0.35, 1 * MV, "vctrl")
+
+
+@pytest.mark.parametrize("moments", [[], [np.nan], [-1e-9], [11e-9], [[1e-9, 2e-9]]])
+def test_held_node_at_missing_or_bad_moments_raises(moments):
+    time, signal = held_record()
+    with pytest.raises(MeasurementError):
+        held_at(time, signal, moments, 0.3737, 1 * MV)
+
+
+@pytest.mark.parametrize("target, tolerance", [(np.nan, 1 * MV), (0.3737, 0.0), (0.3737, -1 * MV), (0.3737, np.inf)])
+def test_held_node_with_a_bad_set_value_or_tolerance_raises(target, tolerance):
+    time, signal = held_record()
+    with pytest.raises(MeasurementError, match="set value and a positive tolerance"):
+        held_at(time, signal, 5e-9, target, tolerance)
+
+
+def test_held_node_of_a_garbled_record_raises():
+    time, signal = held_record()
+    signal[300] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        held_at(time, signal, 5e-9, 0.3737, 1 * MV)
+    with pytest.raises(MeasurementError, match="does not match"):
+        held_at(time, signal[:-1], 5e-9, 0.3737, 1 * MV)
+    with pytest.raises(MeasurementError, match="two or more points"):
+        held_at([], [], 5e-9, 0.3737, 1 * MV)
+
+
+def test_held_node_from_ngspice_waveforms():
+    print("held and dropped vctrl from wrdata files, read at the edges after the first cycle")
+    held = read_wrdata(CASES / "pump_vctrl_held.txt", stop=10e-9)
+    edges = crossings(held["time"], held["v(ref_clk)"], 0.35)
+    assert edges == pytest.approx([0.06e-9, 4.06e-9, 8.06e-9], abs=0.1 * PS)
+    assert held_at(held["time"], held["v(vctrl)"], edges[1:], 0.3737, 1 * MV) == pytest.approx([0.3737] * 2, abs=0.2 * MV)
+    dropped = read_wrdata(CASES / "pump_vctrl_dropped.txt", stop=10e-9)
+    with pytest.raises(MeasurementError, match="0.7150 V at 4.060 ns"):
+        held_at(dropped["time"], dropped["v(vctrl)"], edges[1:], 0.3737, 1 * MV, "vctrl")
+
+
+# Delay of one clock after another
+
+def delayed_clocks(delay, cycles=3):
+    time = grid(cycles * REFERENCE)
+    return time, clock_wave(time, 1e-9), clock_wave(time, 1e-9 + delay)
+
+
+def test_second_clock_7ps_behind_gives_7ps_at_every_edge():
+    print("sck 7 ps behind ref_clk over three cycles")
+    time, first, second = delayed_clocks(7 * PS)
+    assert edge_delays(time, first, second, 0.35, 30 * PS) == pytest.approx([7 * PS] * 3, abs=0.01 * PS)
+
+
+def test_swapped_clocks_raise():
+    print("sck ahead of ref_clk, as with the signals swapped")
+    time, first, second = delayed_clocks(7 * PS)
+    with pytest.raises(MeasurementError, match="-7.00 ps after"):
+        edge_delays(time, second, first, 0.35, 30 * PS)
+
+
+def test_delay_beyond_the_longest_raises():
+    time, first, second = delayed_clocks(31 * PS)
+    with pytest.raises(MeasurementError, match="31.00 ps after the first's edge at 1e-09 s, outside 0 to 30 ps"):
+        edge_delays(time, first, second, 0.35, 30 * PS)
+
+
+@pytest.mark.parametrize("which, counts", [(0, "4 times and the second 3"), (1, "3 times and the second 4")])
+def test_an_extra_edge_on_either_clock_raises(which, counts):
+    print(f"an extra rise on the {('first', 'second')[which]} clock")
+    time, *clocks = delayed_clocks(7 * PS)
+    clocks[which][(time > 0.2e-9) & (time < 0.3e-9)] = 0.7
+    with pytest.raises(MeasurementError, match=counts):
+        edge_delays(time, *clocks, 0.35, 30 * PS)
+
+
+def test_delay_of_garbled_or_still_clocks_raises():
+    time, first, second = delayed_clocks(7 * PS)
+    with pytest.raises(MeasurementError, match="never rises"):
+        edge_delays(time, np.zeros_like(first), second, 0.35, 30 * PS)
+    second[500] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        edge_delays(time, first, second, 0.35, 30 * PS)
+    with pytest.raises(MeasurementError, match="longest delay"):
+        edge_delays(time, first, first, 0.35, 0.0)

@@ -507,3 +507,45 @@ def test_the_shares_table_gives_each_group_and_fails_on_a_missing_one(tmp_path):
     bias = next(line for line in table if line.startswith("| bias |"))
     assert [cell.strip() for cell in bias.strip("|").split("|")][1:7] == ["?", "2", "-7.00", "-1.00", "2.00", "13.00"]
     assert next(line for line in table if line.startswith("| sink |")).count("no figure") == 1
+
+
+# The bench's one-cycle run with vctrl held
+
+CORNER_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+              "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1", "SIGNOFF_CWIRE": "0.3e-15",
+              "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def mismatch_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("mismatch_bench", ROOT / "benches" / "mismatch.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cycle_run(monkeypatch, tmp_path, case):
+    """The bench's simulate() on a recorded cycle, with the decks it would run kept."""
+    for key, value in CORNER_ENV.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "seed3_1.txt").write_text((CASES / case).read_text())
+    decks = []
+    monkeypatch.setattr(spice, "run_first_passing", lambda texts, name, fallback: decks.extend(texts))
+    bench = mismatch_bench()
+    return bench.simulate("cells.spice", (0.09, 0.3812), bench.EDGE_GUESS, 0.0, "seed3_1"), decks
+
+
+def test_a_cycle_with_vctrl_held_gives_its_edge_offset_and_charge(monkeypatch, tmp_path):
+    print("mismatch run: vctrl held at 0.3812 V, ring 2 ps ahead of the edge")
+    (edge, offset, charge), decks = cycle_run(monkeypatch, tmp_path, "mismatch_cycle_held.txt")
+    assert edge == pytest.approx(1.04e-9, abs=0.01 * PS)
+    assert offset == pytest.approx(-2 * PS, abs=0.05 * PS)
+    assert charge == pytest.approx(-0.5e-6 * 1.9e-9, rel=0.01)
+    assert all("Vhold vctrl 0 0.381200" in deck and "loopfilter" not in deck for deck in decks)
+
+
+def test_a_cycle_with_vctrl_off_its_source_fails(monkeypatch, tmp_path):
+    print("mismatch run: vctrl at 0.715 V where 0.3812 V was set")
+    with pytest.raises(MeasurementError, match=r"vctrl is 0\.7150 V at 1\.040 ns where it is set to 0\.3812 V"):
+        cycle_run(monkeypatch, tmp_path, "mismatch_cycle_dropped.txt")

@@ -1,5 +1,6 @@
 """Tests of the pump curve's points"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from crissa import pump  # noqa: E402
 from crissa.measure import MeasurementError  # noqa: E402
+from crissa.spice import read_wrdata  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_points_come_back_in_rising_order():
@@ -73,7 +77,7 @@ def test_the_fixture_takes_a_netlist_a_delayed_reference_and_a_low_latch(monkeyp
     text = pump.fixture("* inputs", "Ven en 0 {vdd}", 0.37, "seed3.spice", 1e-9, latch_low=True)
     assert '.include "seed3.spice"' in text and "n.spice" not in text
     assert "PULSE(0 {vdd} 1.0000e-09 60p 60p 1.94n 4n)" in text
-    assert ".ic v(vctrl)=0.3700 v(xlf.zero)=0.3700 v(xref.second)=0" in text
+    assert ".ic v(xref.second)=0" in text.splitlines()
     plain = pump.fixture("* inputs", "Ven en 0 {vdd}")
     assert '.include "n.spice"' in plain and "PULSE(0 {vdd} 0.0000e+00 60p" in plain
     assert "xref.second" not in plain
@@ -95,3 +99,81 @@ def test_the_ring_source_spreads_with_the_passives(monkeypatch):
     text = pump.fixture("* inputs", "Ven en 0 {vdd}")
     assert "Rsp sp vp {600*rscale}" in text.splitlines()
     assert "Rsn sn vn {600*rscale}" in text.splitlines()
+
+
+def test_the_fixture_holds_vctrl_with_a_source_through_the_ammeter(monkeypatch):
+    print("fixture: vctrl on a source at the lock point, no loop filter and no .ic on vctrl")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    lines = pump.fixture("* inputs", "Ven en 0 {vdd}", 0.3737).splitlines()
+    assert "Vam vx vctrl 0" in lines
+    assert "Vhold vctrl 0 0.373700" in lines
+    assert not [line for line in lines if "loopfilter" in line or line.startswith(".ic")]
+
+
+# vctrl checked in a recorded run
+
+CORNER_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
+              "SIGNOFF_RSCALE": "1", "SIGNOFF_CSCALE": "1", "SIGNOFF_CWIRE": "0.3e-15"}
+
+
+def recorded(monkeypatch, case):
+    """pump.simulate() on a recorded run of ref_clk and vctrl in place of ngspice."""
+    for key, value in CORNER_ENV.items():
+        monkeypatch.setenv(key, value)
+    waves = read_wrdata(CASES / case, stop=10e-9)
+    found = {"time": waves["time"], "clock": waves["v(ref_clk)"], "vctrl": waves["v(vctrl)"]}
+    monkeypatch.setattr(pump, "run", lambda *args: found)
+    return pump.simulate("recorded", "* inputs", "Ven en 0 {vdd}", 10e-9, 5e-12, "recorded", 0.3737)
+
+
+def test_a_run_with_vctrl_held_passes(monkeypatch):
+    print("recorded run: vctrl within 0.2 mV of 0.3737 V at the edges after the first cycle")
+    waves = recorded(monkeypatch, "pump_vctrl_held.txt")
+    assert pump.check_vctrl(waves, 0.3737, [4.06e-9, 8.06e-9]) == pytest.approx([0.3737] * 2, abs=0.2e-3)
+
+
+def test_a_run_with_vctrl_at_the_rail_fails_at_the_first_measured_edge(monkeypatch):
+    print("recorded run: vctrl at 0.715 V, the first edge after the settling cycle at 4.06 ns")
+    with pytest.raises(MeasurementError, match=r"vctrl is 0\.7150 V at 4\.060 ns where it is set to 0\.3737 V"):
+        recorded(monkeypatch, "pump_vctrl_dropped.txt")
+
+
+def test_vctrl_is_checked_against_the_value_asked_for():
+    print("recorded run held at 0.3737 V, checked against 0.35 V")
+    waves = read_wrdata(CASES / "pump_vctrl_held.txt")
+    with pytest.raises(MeasurementError, match="set to 0.3500 V"):
+        pump.check_vctrl({"time": waves["time"], "vctrl": waves["v(vctrl)"]}, 0.35, 4.06e-9)
+
+
+# The loop bench without its model
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_a_failed_pump_curve_run_leaves_the_loop_without_a_model(monkeypatch):
+    print("loop bench: the pump curve's run fails, so the model has no parts")
+    bench = loop_bench()
+
+    def fails(*args, **kwargs):
+        raise MeasurementError("vctrl is 0.7150 V at 6.031 ns where it is set to 0.3928 V")
+    monkeypatch.setattr(bench.pump, "charge_curve", fails)
+    assert bench.model_parts(0.3928, 0.2) is None
+
+
+def test_a_pump_curve_that_never_crosses_zero_gives_no_model_agreement(capsys):
+    print("loop bench: a curve of -0.93 to -2.02 fC at every held level, as with vctrl at the rail")
+    bench = loop_bench()
+    held = [-0.3, -0.15, 0.0, 0.15, 0.3]
+    curve = pump.Curve(held, [-0.93e-15, -1.2e-15, -1.5e-15, -1.8e-15, -2.02e-15], 1.4e10, 1.09e-9, np.nan, np.nan,
+                       pulse_width_s=1.9e-9)
+    errors = np.full(120, -1e-12)
+    errors[0] = 40e-12
+    assert np.isnan(bench.model_error((curve, -1e-12, (10e3, 10e-12, 0.25e-12)), 1.4e9, 0.39, 4e9, errors))
+    assert "cross zero charge exactly once" in capsys.readouterr().err
+    assert np.isnan(bench.model_error(None, 1.4e9, 0.39, 4e9, errors))
+    assert np.isnan(bench.model_error((curve, -1e-12, (10e3, 10e-12, 0.25e-12)), 1.4e9, 0.39, None, errors))

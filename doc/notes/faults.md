@@ -32,7 +32,7 @@ Two other slips were tried and the bench did not catch them at first. A lock det
 
 ## Why the sampler fault left the set
 
-The set held a second circuit slip, `sampler_gate_wrong_phase`, which puts the gate of the sampling switch on hn on sck_d, the dummy switches' clock (`analog/sspd.sp`). It halved the slope at the hold capacitors, and sampler_slope_fast_hot fell from 11.98 to 5.93 mV/ps at ff, 125 °C and 0.665 V. That row and helper_active are both schematic rows, so neither circuit fault moved a row of the model, which the specification asks of one of them. The active slip is the only fault on the helper's path, and the model takes no parameter from active, so the sampler slip gave way to the filter slip. The sampler slip was not run on the model bench. Its catch there would have rested on the detector's pump curve, whose held voltages with the slip ran from -0.310 to +0.382 V against the ±0.3 V that the bench requires, and a curve short of ±0.3 V stops the bench. The patch stays in `tests/cases/faults/` for the detector notes, and no fault entry names it.
+The set held a second circuit slip, `sampler_gate_wrong_phase`, which puts the gate of the sampling switch on hn on sck_d, the dummy switches' clock (`analog/sspd.sp`). It halved the slope at the hold capacitors, and sampler_slope_fast_hot fell from 11.98 to 5.93 mV/ps at ff, 125 °C and 0.665 V. That row and helper_active are both schematic rows, so neither circuit fault moved a row of the model, which the specification asks of one of them. The active slip is the only fault on the helper's path, and the model takes no parameter from active, so the sampler slip gave way to the filter slip. The sampler slip was not run on the model bench. Its catch there would have rested on the detector's pump curve, whose held voltages with the slip ran from -0.310 to +0.382 V against the ±0.3 V that the bench requires, and a curve short of ±0.3 V stops the bench. Its patch was removed from `tests/cases/faults/`.
 
 ## Runs
 

@@ -13,7 +13,7 @@ cut from those runs.
 |---|---|---|
 | Preset band | ring with its loads at mid vctrl, 6 cycles, about 4 runs | the band nearest 4.0 GHz |
 | Preset vctrl | the same ring, 12 cycles, 2 or 3 runs | vctrl within 1 mV of 4.0 GHz, Kvco from the two runs nearest it, the ring's swing |
-| Detector and pump | `crissa.pump.charge_curve` at the preset vctrl with the ring's swing | pump curve, slope at the hold capacitors, pulse delay and width |
+| Detector and pump | `crissa.pump.charge_curve` and `zero_charge_phase` with vctrl held by a source at the preset vctrl, and the ring's swing | pump curve, slope at the hold capacitors, pulse delay and width, zero-charge phase |
 | Loop filter | AC sweep of the filter's vctrl node, 100 kHz to 10 GHz | R1, C1 and C2, fitted |
 | Alignment | the whole deck for 5 reference cycles (the logic closed the loop at edge 2 at tt) | the reference edge at which the logic closes the loop, and the reference delay that puts ring phase 1 40 ps after it |
 | Loop | the whole deck for the closing edge plus 120 cycles | every loop figure |
@@ -56,6 +56,28 @@ attempts. The phase-domain model counts the error with the opposite sign, so it 
 error. model_error_pct is the largest difference of the two trajectories over the first 40 cycles,
 as a percentage of 40 ps.
 
+A failure while the model's figures are taken (the pump curve, the zero-charge phase, the filter
+fit, the ring's frequency before the loop closes, the detector lag or the model's step response)
+fails the row model_agreement alone. The bench logs the reason, still runs the loop, prints every
+loop figure and `model_error_pct = nan`, and exits 0, so that signoff reports model_agreement as
+having no value and keeps the loop's other rows. A failure of the loop's own runs or figures still
+exits 1.
+
+## Static error at the switch gate
+
+The rows count the phase error from the mid-swing rise of ref_clk, the detector's clock input,
+which also clocks the logic. The sampling switches take `sck` (node `xdut.xsspd.sck`), which is
+ref_clk through two inverters inside the detector, so the error at the switch gate is smaller (more
+negative) by sck's delay. The bench prints it beside the row's figure, measured with the same
+`phase_errors` and `settling`, for reading only. These figures judge no row, so a failure to
+measure them leaves them nan and does not fail the bench.
+
+| Figure | Meaning |
+|---|---|
+| `static_error_ps`, `final_error_ps` | magnitude and signed mean of the last 10 of 120 cycles, from ref_clk (row static_phase_error) |
+| `static_error_sck_ps`, `final_error_sck_ps` | the same from sck's mid-swing rise |
+| `sck_delay_ps` | mean delay of sck's rise after ref_clk's over the 120 cycles (`crissa.measure.edge_delays`, which fails when the two clocks do not rise in pairs within 30 ps) |
+
 ## Results
 
 These figures come from `signoff sim signoff/crissa.toml loop --corner CORNER` on the schematic at
@@ -79,6 +101,30 @@ commit ad9fd9b, with ngspice's stock build. doc/lock.png is drawn from the same 
 | bench CPU minutes | 17.7 | 18.0 | 18.0 |
 
 With the phase window held in time, the bench was run at tt on the work tree of 23 December 2026 (`signoff sim signoff/crissa.toml loop --corner tt -j 1`, run build/work/phasewin/loop-tt, schematic, 23.8 processor minutes with the session's ngspice build). The work tree also held other changes in progress, among them a sampling clock two inverters after ref_clk and changes to the lock logic. Every row was met: locked 1, settling in 9 cycles, static error 0.57 ps, model_error_pct 10.37, power 2.69 mW, output swing 631 mV and sampler slope 14.55 mV/ps. The flag rose 72 cycles after the closing edge, was high in 48 cycles, and `logic_flag_agrees` was 1. The bench was not run at ss and ff on this tree.
+
+With vctrl held by a source in the pump-curve and zero-charge runs, the bench was run at tt on the work tree after commit 33601b8 (`signoff sim signoff/crissa.toml loop --corner tt -j 1 --out build/work/pump/loop-tt`, schematic, 24.8 processor minutes). The check of the preset vctrl in the alignment and loop runs was added after this run, and on its saved waves vctrl sits 0.04 mV under the preset at the edges that the check reads.
+
+| Figure | This run | Results table of the datasheet (commit 863b0de) |
+|---|---|---|
+| settle_cycles | 9 | 9 |
+| static_error_ps (final_error_ps) | 0.57 (-0.57) | 6.75 |
+| static_error_sck_ps (final_error_sck_ps) | 7.94 (-7.94) | |
+| sck_delay_ps | 7.36 | |
+| model_error_pct | 10.73 | 10.1 |
+| power_mw | 2.688 | 2.685 |
+| out_swing_mv | 630.6 | 630.6 |
+| sampler_slope_mv_per_ps | 14.55 | 14.97 |
+| locked, logic_flag_agrees | 1, 1 (flag from cycle 72, high in 48) | 1 |
+| preset band, vctrl, Kvco | 12, 0.3757 V, 1.808 GHz/V | |
+| zero_charge_ps, model_detector_lag_ps | -1.728, 0.977 | |
+
+The static error and the slope differ from the datasheet's because the sampling clock moved to sck after commit 863b0de. The CI run on commit 401b728 gave the same 0.57 ps, and the run of 23 December above gave 0.57 ps, 14.55 mV/ps and 10.37%. The loop's own deck did not change, so only model_error_pct moved. To split that move out, the model was run on this run's transistor trajectory once with this run's pump figures and once with the pump-curve and zero-charge runs of commit 33601b8's fixture at the same preset (scratch script build/work/pump/scratch/attribute.py, outside the project). It gave 10.73% and 10.37%. With the filter the charges were up to 8 aC smaller (0.6% at the ends of the curve) and the detector lag 0.995 ps in place of 0.977 ps, so the source alone moves the figure by +0.36.
+
+## The model's failure voided the loop's figures
+
+Cause: at ff under mismatch seed 19 the pump curve's runs lost their vctrl (mismatch notes, Seed 19 at ff), and the model's detector lag then stopped the bench with "the pump curve must cross zero charge exactly once". The loop had locked, but the bench exited 1 and signoff voided every figure of the run.
+
+Fix: the pump's fixture holds vctrl with a source and checks it, and any failure while the model's figures are taken now fails model_agreement alone (Model comparison above).
 
 ## The whole loop had no operating point
 

@@ -31,11 +31,13 @@ A seed whose run fails, whose ring does not oscillate, or whose charge does not 
 
 ## Method
 
-Each run is one reference cycle of the detector bench's fixture, which `crissa.pump.fixture` builds for both benches (bias with the unused branches on diodes, reference buffer fed through 50 Ω, detector fed by a 4 GHz sine through 600 Ω, loop filter through an ammeter at the seed's lock point). Until commit e4e0295 the sine was 87.5 mV a side and the loop filter sat at 0.375 V for every seed. The reference rises 1 ns into the run, with the buffer's latch started low by `.ic`, so the sampling edge needs no settling cycle. The charge into vctrl is taken from 0.25 ns before the edge to 2.2 ns after it, which holds the whole pump pulse. The crossing offset and the charge come from `crissa.mismatch.cycle_point`.
+Each run is one reference cycle of the detector bench's fixture, which `crissa.pump.fixture` builds for both benches (bias with the unused branches on diodes, reference buffer fed through 50 Ω, detector fed by a 4 GHz sine through 600 Ω, and vctrl held by a voltage source through an ammeter at the seed's lock point). Until commit e4e0295 the sine was 87.5 mV a side and the loop filter sat at 0.375 V for every seed. Up to commit 33601b8 the fixture put the loop filter on vctrl, started at the lock point by `.ic`, and Seed 19 at ff below gives the failure that the source mends. Each run checks that vctrl lies within 1 mV of its set value at the sampling edge that it measures. The reference rises 1 ns into the run, with the buffer's latch started low by `.ic`, so the sampling edge needs no settling cycle. The charge into vctrl is taken from 0.25 ns before the edge to 2.2 ns after it, which holds the whole pump pulse. The crossing offset and the charge come from `crissa.mismatch.cycle_point`.
 
 Time steps are at most 3 ps, and a dummy PWL source with a corner every picosecond from 50 ps before the expected edge to 50 ps after it makes ngspice step on each corner there. The switch's turn-off needs the fine steps. At tt uniform steps of 2 ps and 3 ps moved the zero by 0.2 to 0.3 ps against 1 ps steps, while 3 ps steps with the fine window moved it by 0.01 ps. A run then takes less than half the Newton iterations of a 1 ps run of the same length. The longest step is now 6 ps, with the same fine window: at tt, against the 3 ps steps and ngspice's default solver, each seed's zero-charge phase moved by at most 0.087 ps (mean -0.016 ps), the nominal zero from -1.169 to -1.193 ps, and the row's figure from 6.148 to 6.149 ps, while the 62 zero-charge runs took 410 s where 64 took 488 s and the bench 10.65 processor minutes, alone on the machine (runs build/work/prof/mismatch and build/work/cut/mismatch6, schematic). A dummy source with a corner every 3 ps before the fine window, to keep 3 ps steps while the sampler tracks, made the runs slower (691 s), because ngspice shortens the step after every breakpoint.
 
 The nominal netlist is run first with the crossing 0 ps and 16 ps ahead of the edge, as the detector bench does, and then at the zero of the line through them. Each seed starts at the nominal zero and is then aimed at the zero of its own runs (the nominal slope after one run, the line through the nearest two after that) until a run lies within 1.5 ps of the zero, at most five runs. The zero is interpolated between the two neighbouring runs whose charges differ in sign, or extrapolated from the two of least charge. The crossing at the detector pins lags the source's by about 2 ps at tt (the 600 Ω into the buffer's input), so each aim is corrected by the last run's lag.
+
+The source moved nothing that matters here. Between a copy of commit 33601b8, with the filter, and the work tree with the source, at tt, each seed's zero-charge phase moved by at most 0.0011 ps, the nominal from -1.1927 to -1.1932 ps, and the row's figure stayed at 6.147 ps (mean -0.442 ps, sigma 1.902 ps), with every ring figure the same (runs build/work/pump/base-mismatch-tt and build/work/pump/mismatch-tt, `signoff sim signoff/crissa.toml mismatch --corner tt -j 1`, schematic, 9.2 and 8.8 processor minutes).
 
 ## Check against the detector bench's measurement
 
@@ -147,6 +149,32 @@ The same target was first run on the circuits of commit e4e0295 with seeds 20 an
 |---|---|
 | 20 | The ring did not oscillate on the varied bias at band 8 and 0.35 V, the first run of the preset search, and the bench stopped there. |
 | 28 | The preset search found band 11 at 0.3664 V, and the detector's stepped run then held only -0.113 to 0.103 V against the ±0.3 V that the model's pump curve needs, so the bench stopped before it closed the loop. |
+
+### Seed 19 at ff
+
+An earlier run of `make mismatch-loop SEEDS=19 CORNER=ff`, with the fixture that put the loop filter on vctrl, locked and printed no figures. In its pump-curve runs ngspice found no operating point (gmin and source stepping both failed) and fell back to its transient operating point, which dropped the `.ic` on the loop filter, so vctrl sat at 0.715 V for the whole run. The curve read -0.93 to -2.02 fC at every held level, with half the slope, and the model's detector lag stopped the bench with "the pump curve must cross zero charge exactly once". The bench exited 1, and signoff voided the loop's own figures with it.
+
+That run's folder is not in this checkout. Its stepped deck, rebuilt from the new run below with the filter and the `.ic` in place of the source (scratch run build/work/pump/scratch/seed19-old, 42 s), failed gmin stepping, true gmin stepping and source stepping in the same way, and ran from the transient operating point with vctrl between 0.706 and 0.715 V. Its charges were -0.925 to -2.024 fC at held levels of -0.305 to +0.304 V, with a gain of -1.66 fC/V at zero, and the new check, run on its waves, fails it with "vctrl is 0.7146 V at 4.036 ns where it is set to 0.3850 V".
+
+Two changes mend it. The fixture of the pump curve and the zero-charge phase now holds vctrl with a voltage source at the lock point through the ammeter, and every run checks that vctrl lies within 1 mV of its set value at the sampling edges that it measures (the detector notes describe the check). With the source, gmin stepping found the operating point of every pump run of the seed. The loop bench also keeps its loop figures when the model's extraction fails, and then prints `model_error_pct = nan` and exits 0 (loop notes, Model comparison).
+
+The rerun (`make mismatch-loop SEEDS=19 CORNER=ff` on the work tree after commit 33601b8 with these changes, run build/mismatch-loop/ff-seed19, schematic, 24.7 processor minutes) gave these figures. The loop bench's check of the preset vctrl in the alignment and loop runs was added after this run, and on its saved waves vctrl sits 0.03 mV under the preset at the edges that the check reads.
+
+| Figure | Value |
+|---|---|
+| preset band and vctrl, Kvco | 25, 0.3850 V, 1.360 GHz/V |
+| locked, flag agrees | 1, 1 |
+| logic's flag held from | 78 cycles after the closing edge, high in 42 of 120 |
+| settling | 13 cycles |
+| static error at ref_clk (`final_error_ps`) | 2.89 ps (-2.89 ps) |
+| static error at sck (`final_error_sck_ps`) | 9.19 ps (-9.19 ps), sck 6.30 ps after ref_clk |
+| zero-charge phase at the preset vctrl | -4.32 ps |
+| model agreement | 5.95% |
+| pump curve | held -0.305 to +0.304 V, charge +1.305 to -1.029 fC, -3.32 fC/V at zero |
+| sampler slope | 15.87 mV/ps from the sine, 13.49 mV/ps in lock |
+| power, output swing | 3.15 mW, 566 mV |
+
+The pump curve now crosses zero once, near +0.04 V held, and its gain at zero is twice that of the failed run. The static error at ref_clk is 1.4 ps smaller than the seed's zero-charge phase at the preset vctrl, and the loop's final vctrl was 0.3865 V.
 
 ## Shares of the device groups
 

@@ -18,7 +18,7 @@ Two degenerated preamps with unequal loads (20 kΩ against 30 kΩ) set the windo
 
 ## Pump curve for the model
 
-`crissa.pump.charge_curve(vctrl, amplitude, name)` simulates the detector with the real bias, reference buffer and loop filter at the signoff corner and returns a `Curve`, whose `parameters()` are the model's `pump_curve_v`, `pump_curve_c`, `sampler_slope_v_per_s`, `pulse_delay_s`, `window_low_v` and `window_high_v`. It runs two decks at once. The first holds one differential input level through 600 Ω for each reference cycle (11 levels from -0.24 V to 0.24 V and 28 fine levels where phase_ok changes), at 5 ps steps. The second applies a 4 GHz sine of the given amplitude (0.0875 V a side by default, a ring-like source) for 3 ns at 1 ps steps and gives the slope at the hold capacitors while they track. The charge is taken into vctrl, one value per reference cycle, with vctrl starting where you ask. The pulse delay runs from the sampling edge to the middle of `fire`. The call fails when the held voltages do not cover ±0.3 V.
+`crissa.pump.charge_curve(vctrl, amplitude, name)` simulates the detector with the real bias and reference buffer at the signoff corner and returns a `Curve`, whose `parameters()` are the model's `pump_curve_v`, `pump_curve_c`, `sampler_slope_v_per_s`, `pulse_delay_s`, `window_low_v` and `window_high_v`. It runs two decks at once. The first holds one differential input level through 600 Ω for each reference cycle (11 levels from -0.24 V to 0.24 V and 28 fine levels where phase_ok changes), at 5 ps steps. The second applies a 4 GHz sine of the given amplitude (0.0875 V a side by default, a ring-like source) for 3 ns at 1 ps steps and gives the slope at the hold capacitors while they track. The charge is taken into vctrl through an ammeter, one value per reference cycle, with vctrl held by a voltage source where you ask. Every run of the fixture (`crissa.pump.fixture`) checks that vctrl lies within 1 mV of its set value (`crissa.measure.held_at`) at each sampling edge after its settling cycle, and the 3 ns sine run where it reads the slope. A run that fails the check stops with the value found, the value set and the time. The mismatch notes (Seed 19 at ff) give the failure that led to the source. The pulse delay runs from the sampling edge to the middle of `fire`. The call fails when the held voltages do not cover ±0.3 V.
 
 With `window=False` only the 11 coarse levels run and the window's edges are nan. A call with the window cost 1.00 CPU minute at tt with the stock ngspice build (a scratch run of `charge_curve(vctrl=0.3728)` on the final netlist).
 
@@ -98,7 +98,7 @@ The following were not met or not run:
 - Before the pump change, Kpd·Kvco at ff with the passives at 1.2 was about 0.35 of typical, below the 0.6 to 1.6 window. This crossing was not rerun on the kept circuit.
 - Kpd at ss is 0.63 of typical on the kept circuit. With Kvco 2.12 GHz/V against 1.89 at tt, the product is 0.71 of typical, inside 0.6 to 1.6.
 - The wider buffer raised the input load on ring phase 1 from 1.8 fF to 4.0 fF a side, so the preset vctrl at tt moved to 0.372 V. The oscillator and loop benches must be rerun on this netlist.
-- The planted fault sampler_gate_wrong_phase patches the old sampler lines and no longer applies. tests/cases/faults/sampler_gate_wrong_phase_sck.patch puts Nshn's gate on sck_d in the same way and applies to the new netlist, but the configuration still names the old patch, and the new one has not been run against its row.
+- The planted fault sampler_gate_wrong_phase, which put Nshn's gate on sck_d, was moved to the delayed sampling clock and later left the set of planted faults, because neither of the two circuit faults then moved a row of the model (Planted faults, section Why the sampler fault left the set).
 - ref_clk now carries two inverters (6 and 2 fins) in place of the samplers' 16 fins of gate, so the reference buffer's testbench load no longer matches the detector.
 - Mismatch was first estimated by linear sensitivity at tt only (under Offset under mismatch). The 30-seed bench now gives 5.85, 6.47 and 7.55 ps at tt, ss and ff (Mean under mismatch).
 - The spur was not run at the crossings or with the doubled wire load.
@@ -117,6 +117,15 @@ With 800 Ω loads, a 0.6 mA tail and 10 instances a side, the slope from the rin
 | 5 | 1.2 kΩ, 0.4 mA, 15 instances (kept) | 10.01 mV/ps | 14.7 mV/ps | 11.2 ps | 0.40 mA |
 
 The kept buffer runs its pair at 3.3 µA a fin against 7.5 µA before, with a larger drop and less power. Its slope is higher at tt, so the pump's mirror went from one fifth to one eighth to hold Kpd at 0.69 µA/rad. In the closed loop at the cold crossing the ring gave 12% less slope than this sine did, so the 10 mV/ps here leaves about 8.8 mV/ps in the loop.
+
+### vctrl on a source in place of the loop filter
+The fixture used to put the loop filter on vctrl and start it at the set value by `.ic`. When gmin and source stepping both failed, ngspice's transient operating point dropped the `.ic`, and vctrl sat at 0.715 V through a whole pump-curve run at ff under mismatch seed 19 (mismatch notes, Seed 19 at ff). A source now holds vctrl. With the filter, vctrl also moved with each pulse's charge on C2 and with the charge left on C1 by the earlier levels: over the stepped run at tt and the loop bench's preset it lay between -4.6 and +5.6 mV of its set value (scratch run build/work/pump/scratch/model-tt/head of the fixture of commit 33601b8).
+
+The detector bench was run at tt on a copy of commit 33601b8, with the filter, and on the work tree with the source (`signoff sim signoff/crissa.toml sspd_tb --corner tt -j 1`, runs build/work/pump/base-sspd-tt and build/work/pump/sspd-tt, schematic). At its three crossings the slopes (14.503, 11.784 and 12.045 mV/ps) and the buffer delays are unchanged. The charges grew by up to 10 aC (0.7% at ±0.3 V held), pump_gm_us by 0.4 to 0.5%, Kpd by 0.4 to 0.7%, and zero_charge_ps moved by +0.002 to +0.004 ps. The pump's own part of the zero (offset_pump_ps) moved by -0.02 to -0.03 ps and the remainder by as much the other way.
+
+The model bench takes its pump curve and its phase-window run from the same fixture. At tt its window came out the same with and without the change (edges -18.94 and +16.87 ps about a held zero at +0.52 ps), Kpd rose from 0.691 to 0.695 µA/rad, the bandwidth from 12.07 to 12.14 MHz, the phase margin went from 67.28° to 67.23°, the jitter estimate from 5.78 to 5.76 ps, and the cold start stayed at 2.128 µs (`signoff sim signoff/crissa.toml model --corner tt -j 1`, runs build/work/pump/base-model-tt and build/work/pump/model-tt, schematic for the blocks and the model for the loop figures, 12.5 and 11.2 processor minutes).
+
+The pdcp bench keeps the loop filter, because the ripple is its figure, and its decks still start vctrl by `.ic`. It now checks that vctrl lies within 1 mV of the preset at the first reference edge of its alignment and lock runs, which it measures before the loop moves vctrl. At tt it gave the same spur (-56.54 dBc), ripple and final error with and without the change, its pump-curve charges at vctrl 0.35 V grew by 0.4 to 0.6% at ±0.15 V and ±0.3 V held, and vctrl sat 0.02 mV under the preset at the checked edges (`signoff sim signoff/crissa.toml pdcp --corner tt -j 1`, runs build/work/pump/base-pdcp-tt and build/work/pump/pdcp-tt, schematic).
 
 ### Operating point at ss and -40 °C
 The detector decks failed their operating point at ss with -40 °C and the passives at 0.8 with a 1 TΩ shunt on every node. With 1 GΩ they converge. The shunt adds at most 1 nA, 4 aC a reference cycle.
