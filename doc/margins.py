@@ -306,8 +306,7 @@ def table(lines, corners, run, single_run):
         "at that corner. A margin is the distance to the nearer limit at the row's worst corner, in the limit's unit, "
         "and it is negative where the limit is missed. The model bench's bandwidth, phase margin, cold start and jitter "
         "come from the phase-domain model with the block parameters that the bench measures on the schematic at the same "
-        "wire load, and every other figure of a circuit, the model bench's divider and helper rows included, comes from "
-        "the schematic in ngspice. Nothing is extracted.",
+        "wire load, and every other figure of a circuit comes from the schematic in ngspice. Nothing is extracted.",
         "",
         "| " + " | ".join(head) + " |",
         "|---" * len(head) + "|",
