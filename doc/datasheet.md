@@ -2,7 +2,7 @@
 
 Crissa is a 4.0 GHz sub-sampling PLL for the sampling clock of a high-speed data converter. A 250 MHz reference samples the oscillator's own waveform, so the phase detector sees the oscillator's phase directly and the loop locks the 16th harmonic of the reference with no divider in its path. A helper frequency loop with a divide-by-16 chain brings the oscillator to the right harmonic at start-up and after a loss of lock. Its PFD and pump are then powered down, and only its divider keeps running for lock detection. Control logic clocked by the reference sequences start-up, searches the oscillator's band, hands the loop from the helper to the sampling detector, watches the lock and holds the registers.
 
-The design is transistor-level SPICE on the ASAP7 predictive FinFET models, for 0.7 V ±5% and -40 to 125 °C. It is a schematic and has not been laid out. Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout. Every local net instead carries an estimated wire load of 0.15 fF, and the design is signed off with that load doubled to 0.3 fF. Resistors and capacitors are ideal elements that spread by ±20% over the corners. The logic is SystemVerilog on the ASAP7 standard cells.
+The design is transistor-level SPICE on the ASAP7 predictive FinFET models, for 0.7 V ±5% and -40 to 125 °C. It is a schematic and has not been laid out. Nothing analog is drawn on ASAP7, so no figure comes from an extracted layout. Every local net instead carries an estimated wire load of 0.15 fF, and every row is judged with that load doubled to 0.3 fF. The design is not signed off while rows stay unmet (Open items). Resistors and capacitors are ideal elements that spread by ±20% over the corners. The logic is SystemVerilog on the ASAP7 standard cells.
 
 ## Block diagram
 
