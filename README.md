@@ -1,11 +1,13 @@
 # Crissa
 
-Crissa is a 4.0 GHz sub-sampling PLL that clocks a high-speed data converter. It is designed at
-transistor level on the ASAP7 FinFET models for 0.7 V ±5% and -40 to 125 °C, and it is signed off
-before layout. A 250 MHz reference samples the oscillator's own waveform, so the detector sees the
-oscillator's phase directly and the loop locks the 16th harmonic of the reference with no divider
-in its path. A helper frequency loop with a divide-by-16 chain brings the oscillator to the right
-harmonic at start-up and after a loss of lock, and is then powered down except for its divider.
+Crissa is a 4.0 GHz sub-sampling PLL that clocks a high-speed data converter. A 250 MHz reference
+samples the oscillator's own waveform, so the detector sees the oscillator's phase directly and the
+loop locks the 16th harmonic of the reference with no divider in its path. A helper frequency loop
+with a divide-by-16 chain brings the oscillator to the right harmonic at start-up and after a loss of
+lock, and is then powered down except for its divider. Control logic searches the oscillator's band,
+hands the loop from the helper to the sampling detector and watches the lock. The design is
+transistor-level SPICE on the ASAP7 FinFET models for 0.7 V ±5% and -40 to 125 °C. It is a schematic:
+nothing analog is drawn on ASAP7, and it is not signed off while the rows below stay unmet.
 
 ## Block diagram
 
@@ -34,7 +36,43 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ## Results
 
-`doc/datasheet.md` is the user's datasheet. Its results table, written by `doc/margins.py`, gives every row of the specification and of the project's own configuration at tt, ss and ff, at the single wire load of 0.15 fF a local net and at the doubled load of 0.3 fF that is signed off, with the margin of each. The loop, oscillator, detector, tone and spur figures come from the schematic in ngspice. The bandwidth, phase margin, cold start and jitter come from the phase-domain model, with parameters that the model bench measures on the schematic at the same corner. The flow's figures come from the routed logic. None comes from an extracted layout, because nothing analog is drawn on ASAP7. The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+Every figure below is the worst over the tt, ss and ff corners with the doubled wire load of
+0.3 fF a local net, from one run of `.ci/run` (the whole sign-off run) on a clean clone of commit
+a6ef8b1, alone on this machine. The circuits, benches and logic of that commit are the ones
+described here. "Schematic" figures come from ngspice, "model" figures from the phase-domain model
+with parameters that its bench measures on the schematic at the same corner. None comes from an
+extracted layout. The jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis.
+
+| Figure | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| Output frequency in lock | 16 × 250 MHz | 4.00000 GHz | tt, ss, ff | schematic, loop bench | locked at every corner |
+| Output range, lowest band's lowest frequency | at most 3.5 GHz | 3.140 GHz | ff | schematic, osc bench | met |
+| Output range, highest band's highest frequency | at least 4.5 GHz | 5.370 GHz | ss | schematic, osc bench | met |
+| Random jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms | 6.94 ps | ss | model | **not met** |
+| Reference spur | at most -35 dBc | -56.5 dBc | tt | schematic, pdcp bench | met |
+| Static phase error | at most 15 ps | 1.49 ps | ss | schematic, loop bench | met |
+| Static phase error under mismatch (mean + 3σ, 30 seeds) | at most 15 ps | 7.80 ps | ff | schematic, mismatch bench | met |
+| Settling from a 40 ps error to within 10 ps | at most 40 cycles | 11 cycles | ff | schematic, loop bench | met |
+| Power in lock, helper off | at most 12.5 mW at tt | 2.69 mW | tt | schematic, loop bench | met |
+| Cold-start lock time, band search included | at most 3 µs | 2.66 µs | ss | model with the logic's RTL | met |
+| Loop bandwidth | 6 to 24 MHz | 8.89 to 12.14 MHz | ff, tt | model | met |
+| Phase margin | at least 50° | 66.0° | ff | model | met |
+
+The static phase error is taken between the detector's two inputs, from the mid-swing rise of
+ref_clk to ring phase 1's zero crossing. Against the sampling switches' own gate clock (`sck`, two
+inverters later) the loop bench gives -7.94, -10.46 and -6.64 ps at tt, ss and ff.
+
+These rows are not met and stay in `signoff/pending`, the one list that CI prints:
+
+| Row | Limit | Worst figure | State |
+|---|---|---|---|
+| `jitter` (and the stretch row `jitter_stretch`, 4 ps) | at most 5 ps | 6.94 ps at ss | Unmet after three recorded attempts. Not out of reach, because a ring with more signal current, which the power limit allows, has not been tried (`doc/notes/model.md`). |
+| `ring_shaping` | at most 2 dB | 3.74 dB at ss | Out of reach after three recorded attempts. The ring limits hard, so a small current tone splits into two near-equal sidebands (`doc/notes/out_of_reach.md`). |
+| `bias_spread` (the project's own row) | at most 20% | 20.9% at ff | Unmet after three recorded attempts. More core current and a lower diode voltage are still to be tried (`doc/notes/bias.md`). |
+
+`signoff run signoff/crissa.toml` therefore ends with `SIGNOFF OPEN`: every miss is on the pending
+list, and the run is not a sign-off. Only a last line of `SIGNOFF PASS` is signed off.
 
 ![Tuning curves at tt, ss and ff](doc/tuning.png)
 
@@ -44,42 +82,48 @@ harmonic at start-up and after a loss of lock, and is then powered down except f
 
 ![The routed control logic](doc/logic_layout.png)
 
-Rows that are not met stay in `signoff/pending`, the one list that CI prints, each with its best figure. The tone shaping is out of reach after three recorded attempts, and `doc/notes/out_of_reach.md` gives the analysis. The random jitter has three recorded attempts too, but a ring with more signal current, which the power limit allows, has not been tried, so it stays unmet and is not out of reach. The project's own row for the bias outputs' spread under mismatch misses its 20% at ff (20.9%), and the bias notes record its three attempts. Every one of the mismatch bench's 30 seeds now has a lock point at every corner, and the static phase error under mismatch is 5.85 to 7.55 ps against its 15 ps, because the sampling switches now take a clock whose delay follows the isolation buffer's (`doc/notes/mismatch.md`). The phase window holds its edges in time, and the lock flag needs 64 good cycles (`doc/notes/phasewin.md`, `doc/logic.md`). The blocks at the crossings of the specification's ranges are in `doc/crossings.md`, the planted faults in `doc/notes/faults.md`, the design review's findings in `doc/design_review.rst`, and each block's design notes in `doc/notes/`.
-
-### Release check
-
-`signoff run signoff/crissa.toml --release` was run once, on the work tree of 2026-12-22, with the stock ngspice build. That tree differs from commit 863b0de only by the wire loads on bias_tb's output nets and the loop bench's second try with half the step, which its runs did not need. A release run allows no open item, so its verdict is FAIL while the three rows below stay unmet. It printed these lines. The N/A lines of the Liberty checks, which have nothing to judge in a configuration of analog blocks, are left out, and each item line is cut before the pending row's reason that signoff quotes after it.
-
-```
-PASS  lock         2 of 2 items passed, 0 s
-FAIL  spec         33 of 36 items passed, 2472 s
-        fail ring_shaping: 3.74485 dB (at most 2) at ss; 3 values from 2.8168 to 3.7449, 3 outside
-        error static_phase_error_mismatch: 2 of 3 runs gave no value: at tt, the command of bench mismatch exited with 1
-        fail jitter: 6.95562 ps (at most 5) at ss; 3 values from 5.8 to 6.9556, 3 outside
-N/A   goals        no [[goal]] has a bound
-PASS  faults       4 of 4 items passed, 1229 s
-SIGNOFF FAIL crissa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The mismatch bench gave no value at tt and ff because some of its 30 seeds had no lock point, which fails the bench. The bias was redesigned after this run, and `doc/notes/mismatch.md` gives the bench's figures before and after. The four planted faults were each caught by the row they aim at.
+Each plot names the run that drew it. The tuning curves, the lock transient and the phase noise by
+source come from the run above (the phase noise from the model bench at tt), and the routed logic
+from the flow run printed on it.
 
 ## Using it
 
-The machine needs ngspice with its Icarus bridge, Icarus Verilog, Yosys, OpenROAD with the stock
-flow scripts under `$FLOW_HOME`, the ASAP7 models under `$PDK_ROOT` and `signoff`, the project's
-sign-off command. The Python environment (NumPy, SciPy,
-control, Matplotlib, pytest and cocotb) is built from `requirements.txt`. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/crissa.toml` is signed off; `SIGNOFF OPEN` means that every miss is on the pending list.
+The machine needs ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, OpenROAD with the stock
+flow scripts under `$FLOW_HOME`, the ASAP7 models under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command, which the project needs as a tool. The Python environment (NumPy, SciPy, control,
+Matplotlib, pytest and cocotb) is built from `requirements.txt`.
 
 On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the Python environment and runs the whole transistor loop at the typical corner, printing its results |
-| `make test` | builds the Python environment and runs the tests of the measurement code |
+| `make main` | builds the Python environment and runs the whole transistor loop at tt, printing its progress, then the lock, the output frequency in lock and every figure with the rows it judges |
+| `make test` | builds the Python environment and runs the tests of the measurement code, the model and the logic |
 
-`make BENCH CORNER=ss` runs one bench at one corner (for example `make osc CORNER=ff`), `make flow`
-runs the logic through the OpenROAD flow, and `make signoff` runs the whole sign-off. `make -j6 margins`
-reruns every row's bench at the single wire load of 0.15 fF (about two processor hours), and
-`make margins-table RUN="..." SINGLE_RUN="..."` then writes the datasheet's results table from the
-last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="18 9 10 4"` runs the whole transistor loop at tt with the threshold offsets of those mismatch seeds, and `make -j4 mismatch-shares CORNER=tt` runs the mismatch bench with the offsets on one device group at a time (outside CI, about 25 processor minutes a seed). `signoff/pending` lists every row that is not met, with its best figure.
+`make help` lists every target, bench and corner. `make BENCH CORNER=C` runs one bench at one
+corner (for example `make osc CORNER=ff`), `make signoff` runs the whole sign-off as CI does (about
+an hour on 8 cores), and `make pending` prints the rows not met.
+
+The benches and the rows they hold are listed in `doc/datasheet.md` (Results), which is the user's
+datasheet with pins, registers and the operating sequence. `doc/logic.md` describes the control
+logic and its bench, `doc/ring.md` the ring, `doc/crossings.md` the blocks at the crossings of the
+specification's ranges, `doc/notes/faults.md` the planted faults, `doc/design_review.rst` the design
+review's findings with the tests that cover them, and `doc/notes/` each block's design notes and
+failures.
+
+### Longer runs outside CI
+
+`make -j6 margins` reruns every row's bench at the single wire load of 0.15 fF (about two processor
+hours), and `make margins-table RUN="..." SINGLE_RUN="..."` then writes the datasheet's results
+table from the last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="18 9 10 4"` runs the
+whole transistor loop with the threshold offsets of those mismatch seeds, and
+`make -j4 mismatch-shares CORNER=tt` runs the mismatch bench with the offsets on one device group at
+a time (about 25 processor minutes a seed).
+
+## Release check
+
+`signoff run signoff/crissa.toml --release` was last run on 2026-12-22, on the circuits of commit
+863b0de. It is older than the circuits above: the bias, the detector's sampling clock, the phase
+window, the pump fixture, the helper bench and the logic have changed since, so its figures are out
+of date, and it was not run again. A release run allows no open item, so it ends with
+`SIGNOFF FAIL` while the rows above stay unmet. That run caught each of its four planted faults.

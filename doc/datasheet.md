@@ -275,15 +275,15 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 
 ![Tuning curves](tuning.png)
 
-`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in the sign-off run with `--release` of the circuits of commit 863b0de.
+`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in a run of `.ci/run` on a clean clone of commit a6ef8b1.
 
 ![Lock transient](lock.png)
 
-`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by the loop bench in the sign-off run with `--release` of the circuits of commit 863b0de.
+`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by the loop bench in a run of `.ci/run` on a clean clone of commit a6ef8b1.
 
 ![Phase noise by source](phase_noise.png)
 
-`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench's run at tt in the sign-off run with `--release` of the circuits of commit 863b0de.
+`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench's run at tt in a run of `.ci/run` on a clean clone of commit a6ef8b1.
 
 ![Routed logic](logic_layout.png)
 
@@ -305,6 +305,6 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 `signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach shows `ring_shaping` out of reach. `jitter` is not, because a ring with more signal current is a remedy that the power limit allows and has not been tried. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
 
-The bias, the sampling clock and the phase window were redesigned after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de. With the sampling clock after the buffer (schematic, runs `signoff sim signoff/crissa.toml mismatch --corner CORNER` on the detector of commit 0639e3d), the mismatch bench gave a lock point for every seed at every corner, a static phase error under mismatch of 5.85, 6.47 and 7.55 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The sign-off run in CI on a clean clone of commit 401b728 gave, from the schematic, 6.15, 7.06 and 7.69 ps for the static phase error under mismatch, with the same bias spread and ring swing, and the whole transistor loop locked at tt, ss and ff with its lock flag agreeing (mismatch notes, The sign-off run in CI). The phase window's edges lie 14.9 to 22.5 ps from the held sample's zero at tt, ss and ff (model bench window runs; the phase window notes name them). The mismatch, detector and phase window notes give every figure and run.
+The bias, the sampling clock, the phase window, the pump fixture, the helper bench and the logic changed after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de, and `make margins` has not been run again. The README's results table gives the worst figure of every headline row from one run of `.ci/run` on a clean clone of commit a6ef8b1, from the schematic and the model. That run gave a static phase error under mismatch of 6.15, 7.06 and 7.80 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The whole transistor loop locked at tt, ss and ff with its lock flag agreeing. The phase window's edges lie 14.9 to 22.5 ps from the held sample's zero over the three corners in the same run's model bench. The mismatch, detector and phase window notes give every figure and run.
 
 The planned quadrature output for a time-interleaved converter is later work.

@@ -102,6 +102,8 @@ The helper's offsets run in one transient, one offset a reference cycle. At tt t
 
 The bench as it now stands, with the helper and divider runs of the section above, was run at tt on the working tree after commit 33601b8, which also held uncommitted changes to the detector's pump fixture and to the logic (`signoff sim signoff/crissa.toml model --corner tt -j 1 --out build/work/helperbench/model-tt`, model with parameters from the schematic). It gave a bandwidth of 12.14 MHz, a phase margin of 67.23°, a cold start of 2.128 µs and a jitter estimate of 5.76 ps, in 10.49 processor minutes. The datasheet's results table gives 12.24 MHz, 67.15°, 1.924 µs and 5.80 ps at tt from the sign-off run of the circuits of commit 863b0de. The cold start is the 2.128 µs that the band table from the oscillator's sweep runs gave (Run lengths and their errors), so the shorter helper and divider runs did not move it.
 
+In the run of `.ci/run` on a clean clone of commit a6ef8b1 (model with parameters from the schematic) the cold start read 2.128, 2.664 and 2.176 µs at tt, ss and ff, against 2.128 and 2.608 µs at tt and ss in the CI run of commit 769f5ab. The 56 ns at ss come from the parameters, not from the logic: the same parameters gave the same 2.664 µs with the RTL of commit e18011e. The cold start at ss moves by a few handoff cycles with the helper's pump current. On that run's parameters, a current of 30.50, 30.76, 30.91 and 31.20 µA gave 2.592, 2.640, 2.664 and 2.572 µs (scratch runs of `model.plant.cold_start`, the model bench's shorter helper run reading 30.91 µA where the helper bench reads 30.76 µA). The margin to the 3 µs limit is therefore about 0.34 µs at ss, with a spread of about ±0.05 µs from the helper's current alone.
+
 Earlier runs, `signoff sim signoff/crissa.toml model --corner CORNER` at commit ad9fd9b with the bias at four times its current, gave a bandwidth of 12.1, 10.8 and 7.2 MHz at tt, ss and ff, a phase margin of 67.2°, 66.4° and 64.1°, a cold start of 1.92, 2.45 and 2.07 µs and a jitter estimate of 5.82, 6.79 and 6.92 ps, in 7.8, 6.7 and 6.8 CPU minutes. The helper and divider rows read as in the table, and have since moved to the helper bench. doc/phase_noise.png is drawn from the tt run. The table below comes from the earlier circuits.
 
 From `signoff sim signoff/crissa.toml model --corner CORNER`, on the schematic with the circuits of commit 7893044 and the bench as it stood before the hold capacitance was read from the netlist (see below). The tt and ff runs were made with `FARM_NGSPICE=0`.
