@@ -71,6 +71,9 @@ These rows are not met and stay in `signoff/pending`, the one list that CI print
 | `ring_shaping` | at most 2 dB | 3.74 dB at ss | Out of reach after three recorded attempts. The ring limits hard, so a small current tone splits into two near-equal sidebands (`doc/notes/out_of_reach.md`). |
 | `bias_spread` (the project's own row) | at most 20% | 20.9% at ff | Unmet after three recorded attempts. More core current and a lower diode voltage are still to be tried (`doc/notes/bias.md`). |
 
+The pending list also holds the planted layout fault `layout_hold_margin_sign`, whose slip the
+present logic no longer turns into a hold miss (`doc/notes/faults.md`), and the passive crossings of
+three block benches, which signoff cannot run and which ran outside CI (`doc/crossings.md`).
 `signoff run signoff/crissa.toml` therefore ends with `SIGNOFF OPEN`: every miss is on the pending
 list, and the run is not a sign-off. Only a last line of `SIGNOFF PASS` is signed off.
 

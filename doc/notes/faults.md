@@ -1,12 +1,14 @@
 # Planted faults
 
-Each planted fault is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. signoff applies it with `patch -p1` to a copy of the project, reruns the bench of the row named in the fault's entry in `signoff/crissa.toml` at each of that row's corners, and counts the fault as caught only when the row passes without the patch and fails with it. A bench that stops with an error is not a catch. Two faults are slips in circuits, one moving a row of the model and one a row of the schematic. The fourth entry, `layout_hold_margin_sign`, plants a slip in the logic's flow and is not covered here.
+Each planted fault is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. signoff applies it with `patch -p1` to a copy of the project, reruns the bench of the row named in the fault's entry in `signoff/crissa.toml` at each of that row's corners, and counts the fault as caught only when the row passes without the patch and fails with it. A bench that stops with an error is not a catch. Two faults are slips in circuits, one moving a row of the model and one a row of the schematic, one is a slip in the logic, and one a slip in the logic's layout flow. A fifth entry, `layout_hold_margin_sign`, is the layout slip of earlier logic, which the present logic no longer lets fail, and it stands in `signoff/pending` as a listed miss (Hold margin given as -20 ps, below).
 
 | Fault | Slip | Row (figure, limit) | Clean | With the slip |
 |---|---|---|---|---|
 | `filter_shunt_decade_high` | The loop filter's shunt capacitor C2 is written 2.5 pF in place of 0.25 pF (`analog/loopfilter.sp`) | phase_margin (`model.pm_deg`, at least 50°, from the model) | 67.2 at tt | 31.8, 30.3 and 38.8 at tt, ss and ff |
 | `active_flag_inverted` | The output inverter of active is driven from act in place of act_b (`analog/dzpump.sp`) | helper_active (`helper.active_ok`, at least 1, from the schematic) | 1 | 0 |
-| `band_search_farther_band` | The two results of the band search's last comparison are swapped (`rtl/band_search.sv`) | logic_bench (`logic.failures`, at most 0) | 0 | 1 |
+| `band_search_farther_band` | The two results of the band search's last comparison are swapped (`rtl/band_search.sv`) | logic_bench (`logic.failures`, at most 0) | 0 | 224 |
+| `layout_adder_map_dropped` | The line that clears ADDER_MAP_FILE is missing from `flow/config.mk`, so synthesis maps the div4_clk Gray counter's increment to the kit's half-adder cells | setup_slow (`flow.setup_slack_slow_ns`, at least 0 ns, from the layout) | 0.0947 | -0.034 |
+| `layout_hold_margin_sign` (listed miss) | The hold margin of the timing repair is given as -20 ps in place of 20 ps (`flow/config.mk`) | hold_slow (`flow.hold_slack_slow_ns`, at least 0 ns) | 0.0501 | 0.0071, not caught |
 
 The faults are checked in every whole `signoff run`. Note that `signoff run signoff/crissa.toml --only faults` is no shortcut, because it first runs every row of the project without the patches (osc and tone at every corner had run when one such run was stopped after 10 minutes), and only then each fault's own row. The runs behind the figures are listed at the end of this note.
 
@@ -30,6 +32,14 @@ After the successive approximation the search measures the result and its slower
 
 Two other slips were tried and the bench did not catch them at first. A lock detector that takes only counts of 127 and 128 in place of 127 to 129 passed every case, and so did a search that compares the neighbour's count with itself and therefore always keeps the result band. The bench now has a case for each, div4_on_reference_edge and neighbour_nearer, and the logic notes (Slips tried on copies) give the rows that each slip misses. Neither is a planted fault.
 
+## Adder map left in the flow
+
+The stock flow maps adders to the kit's half-adder cells before ABC runs. For the 10-bit increment of the Gray counter in the div4_clk domain (571 ps) that chain is too slow, which was the flow's first failure (logic flow notes, Counter missed setup at the slow corner), so `flow/config.mk` clears ADDER_MAP_FILE. With that line missing, the synthesised netlist holds 57 half-adder cells where the clean one holds none, and the setup slack at the slow corner falls from 0.0947 to -0.034 ns. Hold and the fast corner stay met (0.0481, 0.2802 and 0.0215 ns). Giving ABC the reference's 4000 ps in place of 571 ps, with the adder map still cleared, left every slack exactly as clean, so the cleared map alone keeps the counter fast.
+
+## Hold margin given as -20 ps
+
+The hold margin of the flow's timing repair given as -20 ps in place of 20 ps leaves every hold miss shallower than 20 ps unrepaired. On the logic of commit 863b0de that gave -0.006 ns at slow and hold_slow caught it. The logic with the enable and band-write changes routes with a hold slack of 0.0501 ns at slow and 0.0225 ns at fast, and with the slip 0.0071 and 0.0015 ns, so no path misses hold and no row can catch the slip. It stays in the configuration and in `signoff/pending` as a listed miss, and `layout_adder_map_dropped` was added as a layout slip that the flow's rows catch.
+
 ## Why the sampler fault left the set
 
 The set held a second circuit slip, `sampler_gate_wrong_phase`, which puts the gate of the sampling switch on hn on sck_d, the dummy switches' clock (`analog/sspd.sp`). It halved the slope at the hold capacitors, and sampler_slope_fast_hot fell from 11.98 to 5.93 mV/ps at ff, 125 °C and 0.665 V. That row and helper_active are both schematic rows, so neither circuit fault moved a row of the model, which the specification asks of one of them. The active slip is the only fault on the helper's path, and the model takes no parameter from active, so the sampler slip gave way to the filter slip. The sampler slip was not run on the model bench. Its catch there would have rested on the detector's pump curve, whose held voltages with the slip ran from -0.310 to +0.382 V against the ±0.3 V that the bench requires, and a curve short of ±0.3 V stops the bench. Its patch was removed from `tests/cases/faults/`.
@@ -49,5 +59,7 @@ The clean runs of the two circuit faults were made in the working tree after com
 | `band_search_farther_band` | logic, tt | failures = 0 | failures = 1 | 1.0 |
 
 The band search fault's runs were made earlier in copies of commit 8f8314e taken with `git archive`. In signoff's own check of that fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above. The model bench was not run clean at ss and ff for this note. The datasheet's results table gives its phase margin there as 67.01° and 65.44° (sign-off run of the circuits of commit 863b0de).
+
+In the fault phase of `.ci/run` on a clean clone of commit a6ef8b1, signoff caught the filter slip by phase_margin (30.33° at ss, 31.84° at tt, 38.83° at ff), the active slip by helper_active (0 at every corner) and the band search slip by logic_bench (224), and the hold margin slip left hold_slow at 0.0071 ns, not caught. The adder map slip was run after that, in a copy of commit 3885f9a with the line deleted (`signoff sim signoff/crissa.toml flow --corner tt -j 1 --out build/work/flowB`, from the layout), beside a copy with ABC's period at 4000 ps (`build/work/flowA`).
 
 The sign-off run with `--release` on the work tree of 2026-12-22, with the circuits of commit 863b0de, caught all four faults of the set as it then stood: sampler_slope_fast_hot fell to 6.13 mV/ps, active_ok to 0 at every corner, logic.failures rose to 1, and hold_slow fell to -0.006 ns.

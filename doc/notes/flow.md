@@ -34,15 +34,15 @@ The bench prints these figures. Each slack is the worst over every path group at
 | Figure | Value |
 |---|---|
 | `violations` | 0 |
-| `setup_slack_slow_ns` | 0.0941 ns |
-| `hold_slack_slow_ns` | 0.0430 ns |
-| `setup_slack_fast_ns` | 0.3457 ns |
-| `hold_slack_fast_ns` | 0.0210 ns |
+| `setup_slack_slow_ns` | 0.0947 ns |
+| `hold_slack_slow_ns` | 0.0501 ns |
+| `setup_slack_fast_ns` | 0.3461 ns |
+| `hold_slack_fast_ns` | 0.0225 ns |
 | Standard cells, without fill and taps | 1459, of which 213 flip-flops and 217 tie cells |
 | Cell area | 194 µm² at 46% of a 427 µm² core |
-| Processor time | 5.85 minutes |
+| Processor time | 8.4 minutes (flow bench with two threads) |
 
-The violations, slacks and processor time come from `signoff sim signoff/crissa.toml flow` on the logic with the 64-cycle lock run and the band search's extra trial (work tree of 2026-12-23 on commit fec59ef), from the layout. The cell count and area come from the earlier run on the work tree of 2026-12-22 (on commit 8f8314e), because the bench does not print them, and were not read again from the new layout. The flow runs no ngspice, so the fast ngspice build does not change its cost in CI. The setup slack at the slow corner is set by the 10-bit counter in the div4_clk domain.
+The violations and slacks come from the flow bench in `.ci/run` on a clean clone of commit a6ef8b1, the logic with the enable and band-write changes, from the layout, and the processor time from the same logic by `signoff sim signoff/crissa.toml flow --corner tt -j 1 --out build/work/logic/flow` in the working tree before commit 9c6e5ac. The cell count and area come from the earlier run on the work tree of 2026-12-22 (on commit 8f8314e), because the bench does not print them, and were not read again from the new layout. The flow runs no ngspice, so the fast ngspice build does not change its cost in CI. The setup slack at the slow corner is set by the 10-bit counter in the div4_clk domain.
 
 ![Routed logic, metals M1 to M7](../logic_layout.png)
 
@@ -50,7 +50,9 @@ The plot shows the GDS of the same run, drawn by `doc/logic_layout.py`.
 
 ## Planted fault
 
-`tests/cases/faults/layout_hold_margin_sign.patch` gives the hold margin as -20 ps in place of 20 ps, so the repair leaves hold misses of less than 20 ps. In a patched copy of the work tree the bench gave `hold_slack_slow_ns = -0.0060` and `hold_slack_fast_ns = -0.0025`, with no violations and both setup slacks unchanged. The fault's entry expects the row `hold_slow` to fail. It was run by hand on the copy, not through `signoff run --only faults`.
+`tests/cases/faults/layout_adder_map_dropped.patch` deletes the line that clears ADDER_MAP_FILE, so the Gray counter's increment is built from the kit's half adders again and setup at the slow corner misses by 34 ps (`setup_slack_slow_ns = -0.034`, the other slacks met, no violations). The fault's entry expects the row `setup_slow` to fail. The planted faults' note gives its runs.
+
+The earlier layout slip, `layout_hold_margin_sign.patch`, gives the hold margin as -20 ps in place of 20 ps. It caught hold_slow at -0.006 ns on earlier logic, but the present logic keeps 7.1 ps of hold slack at slow and 1.5 ps at fast with it, so it is a listed miss in `signoff/pending`.
 
 ## Failures met
 
