@@ -1,68 +1,68 @@
 * Beta-multiplier bias
 .subckt bias vdd vss pd ib_ring ib_sspd ib_dzpump ib_outbuf
 
-* core, 40 uA a branch
+* core, 160 uA a branch
 * Each group is split into instances of its own, because the threshold offsets of separate
 * instances average out and those of one wide device do not.
 * Nn2 mixes lvt and slvt instances to keep the outputs at ss and ff where the 78 mV core had them.
 * All lvt gave +9% at ss and all slvt +8% at ff.
-Nn1_1 na na vss vss nmos_lvt nfin=4 l=42n           $ 14 x 4 fins: weak inversion, 0.7 uA a fin
-Nn1_2 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_3 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_4 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_5 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_6 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_7 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_8 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_9 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_10 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_11 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_12 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_13 na na vss vss nmos_lvt nfin=4 l=42n
-Nn1_14 na na vss vss nmos_lvt nfin=4 l=42n
-Nn2_1 pg na ns vss nmos_lvt nfin=600 l=42n          $ 9 x 600 fins: lvt part, its share of the drop follows temperature
-Nn2_2 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_3 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_4 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_5 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_6 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_7 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_8 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_9 pg na ns vss nmos_lvt nfin=600 l=42n
-Nn2_10 pg na ns vss nmos_slvt nfin=144 l=42n        $ 3 x 144 fins: slvt part, adds a fixed share
-Nn2_11 pg na ns vss nmos_slvt nfin=144 l=42n
-Nn2_12 pg na ns vss nmos_slvt nfin=144 l=42n
-Rs ns vss {3.71k*rscale}                            $ 0.15 V at tt, about twice the first core's drop
-Rp1 vsw sp1 {2.125k*rscale}                         $ 85 mV at 40 uA, as every mirror's own resistor
-Rp2 vsw sp2 {2.125k*rscale}
-Np1_1 na pg sp1 vdd pmos_slvt nfin=8 l=42n          $ 4 x 8 fins: its offset reaches the outputs only through Nn1's small 1/gm
-Np1_2 na pg sp1 vdd pmos_slvt nfin=8 l=42n
-Np1_3 na pg sp1 vdd pmos_slvt nfin=8 l=42n
-Np1_4 na pg sp1 vdd pmos_slvt nfin=8 l=42n
-Np2_1 pg pg sp2 vdd pmos_slvt nfin=2 l=42n          $ 24 instances, 32 fins: 1.25 uA a fin, the density of every output
-Np2_2 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_3 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_4 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_5 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_6 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_7 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_8 pg pg sp2 vdd pmos_slvt nfin=2 l=42n
-Np2_9 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_10 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_11 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_12 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_13 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_14 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_15 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_16 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_17 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_18 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_19 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_20 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_21 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_22 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_23 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
-Np2_24 pg pg sp2 vdd pmos_slvt nfin=1 l=42n
+Nn1_1 na na vss vss nmos_lvt nfin=16 l=42n          $ 14 x 16 fins: weak inversion, 0.7 uA a fin
+Nn1_2 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_3 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_4 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_5 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_6 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_7 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_8 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_9 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_10 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_11 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_12 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_13 na na vss vss nmos_lvt nfin=16 l=42n
+Nn1_14 na na vss vss nmos_lvt nfin=16 l=42n
+Nn2_1 pg na ns vss nmos_lvt nfin=2400 l=42n         $ 9 x 2400 fins: lvt part, its share of the drop follows temperature
+Nn2_2 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_3 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_4 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_5 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_6 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_7 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_8 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_9 pg na ns vss nmos_lvt nfin=2400 l=42n
+Nn2_10 pg na ns vss nmos_slvt nfin=576 l=42n       $ 3 x 576 fins: slvt part, adds a fixed share
+Nn2_11 pg na ns vss nmos_slvt nfin=576 l=42n
+Nn2_12 pg na ns vss nmos_slvt nfin=576 l=42n
+Rs ns vss {927.5*rscale}                            $ 0.15 V at tt, about twice the first core's drop
+Rp1 vsw sp1 {531.25*rscale}                         $ 85 mV at 160 uA, as every mirror's own resistor
+Rp2 vsw sp2 {531.25*rscale}
+Np1_1 na pg sp1 vdd pmos_slvt nfin=32 l=42n         $ 4 x 32 fins: its offset reaches the outputs only through Nn1's small 1/gm
+Np1_2 na pg sp1 vdd pmos_slvt nfin=32 l=42n
+Np1_3 na pg sp1 vdd pmos_slvt nfin=32 l=42n
+Np1_4 na pg sp1 vdd pmos_slvt nfin=32 l=42n
+Np2_1 pg pg sp2 vdd pmos_slvt nfin=8 l=42n         $ 24 instances, 128 fins: 1.25 uA a fin, the density of every output
+Np2_2 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_3 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_4 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_5 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_6 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_7 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_8 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
+Np2_9 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_10 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_11 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_12 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_13 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_14 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_15 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_16 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_17 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_18 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_19 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_20 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_21 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_22 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_23 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np2_24 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
 
 * start-up
 Nsu1 su1 vss vdd vdd pmos_rvt nfin=1 l=42n          $ 1 fin, three in series: weak pull-up
@@ -76,34 +76,34 @@ Nst pg su na vss nmos_lvt nfin=1                    $ 1 fin: kick current from t
 * power-down
 Npi pdb pd vdd vdd pmos_lvt nfin=1                  $ 1 fin: static inverter, no speed needed
 Nni pdb pd vss vss nmos_lvt nfin=1                  $ 1 fin: static inverter, no speed needed
-Npd1 na pd vss vss nmos_lvt nfin=2                  $ 2 fins: pulls na to vss against Np1
-Npd2 pg pdb vdd vdd pmos_lvt nfin=2                 $ 2 fins: turns every PMOS mirror off
+Npd1 na pd vss vss nmos_lvt nfin=8                  $ 8 fins: pulls na to vss against Np1
+Npd2 pg pdb vdd vdd pmos_lvt nfin=8                 $ 8 fins: turns every PMOS mirror off
 Npd3 su pd vss vss nmos_lvt nfin=2                  $ 2 fins: keeps the start-up from fighting Npd2
 * The mirrors are slvt for headroom, and an slvt output leaks about 13 nA a fin at ss with its
 * gate at vdd. Npd4 cuts the feed of every mirror resistor instead.
-Npd4 vsw pd vdd vdd pmos_lvt nfin=128               $ 128 fins: about 12 mV drop at 0.22 mA
+Npd4 vsw pd vdd vdd pmos_lvt nfin=512               $ 512 fins: about 12 mV drop at 0.7 mA
 Npd5 vsw pd vss vss nmos_lvt nfin=1                 $ 1 fin: holds vsw at vss, so Npd4's own leak has no way to the outputs
 
-* outputs, 80 uA to the ring and 20 uA to the others
-Rp3 vsw sp3 {1.0625k*rscale}                        $ 85 mV at 80 uA
-Np3_1 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n     $ 16 x 4 fins: twice Np2
-Np3_2 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_3 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_4 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_5 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_6 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_7 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_8 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_9 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_10 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_11 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_12 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_13 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_14 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_15 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
-Np3_16 ib_ring pg sp3 vdd pmos_slvt nfin=4 l=42n
+* outputs, 320 uA to the ring and 20 uA to the others
+Rp3 vsw sp3 {265.625*rscale}                        $ 85 mV at 320 uA
+Np3_1 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n    $ 16 x 16 fins: twice Np2
+Np3_2 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_3 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_4 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_5 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_6 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_7 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_8 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_9 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_10 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_11 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_12 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_13 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_14 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_15 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_16 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
 Rp4 vsw sp4 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np4_1 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n     $ 16 x 1 fin: half of Np2, one instance a fin
+Np4_1 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n     $ 16 x 1 fin: an eighth of Np2, one instance a fin
 Np4_2 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
 Np4_3 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
 Np4_4 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
@@ -120,12 +120,12 @@ Np4_14 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
 Np4_15 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
 Np4_16 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
 Rp5 vsw sp5 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np5_1 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: half of Np2
+Np5_1 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: an eighth of Np2
 Np5_2 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
 Np5_3 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
 Np5_4 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
 Rp6 vsw sp6 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np6_1 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: half of Np2
+Np6_1 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: an eighth of Np2
 Np6_2 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n
 Np6_3 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n
 Np6_4 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n

@@ -9,7 +9,7 @@ Vm1 r1 l1 0
 Vm2 r2 l2 0
 Vm3 r3 l3 0
 Vm4 r4 l4 0
-Nl1 l1 l1 0 0 nmos_lvt nfin=4
+Nl1 l1 l1 0 0 nmos_lvt nfin=16
 Nl2 l2 l2 0 0 nmos_lvt nfin=4
 Nl3 l3 l3 0 0 nmos_lvt nfin=4
 Nl4 l4 l4 0 0 nmos_lvt nfin=4
@@ -18,7 +18,7 @@ Nl4 l4 l4 0 0 nmos_lvt nfin=4
 Vddoff vddoff 0 {vdd}
 Xoff vddoff 0 vddoff d1 d2 d3 d4 bias
 Vmoff d1 k1 0
-Nk1 k1 k1 0 0 nmos_lvt nfin=4
+Nk1 k1 k1 0 0 nmos_lvt nfin=16
 Nk2 d2 d2 0 0 nmos_lvt nfin=4
 Nk3 d3 d3 0 0 nmos_lvt nfin=4
 Nk4 d4 d4 0 0 nmos_lvt nfin=4
@@ -41,7 +41,7 @@ Cw_s4 s4 0 {cwire}
 Vramp vramp 0 PWL(0 0 100n {vdd})
 Xstart vramp 0 0 s1 s2 s3 s4 bias
 Vmstart s1 m1 0
-Nm1 m1 m1 0 0 nmos_lvt nfin=4
+Nm1 m1 m1 0 0 nmos_lvt nfin=16
 Nm2 s2 s2 0 0 nmos_lvt nfin=4
 Nm3 s3 s3 0 0 nmos_lvt nfin=4
 Nm4 s4 s4 0 0 nmos_lvt nfin=4

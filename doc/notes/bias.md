@@ -81,6 +81,7 @@ Three versions were measured on the same 30 seeds with the scratch spread runs d
 | 1 | 87 | 10 instances each in Nn1 and Nn2, 16 in Np2, 12 in Np3, Rs 4.05 kΩ | not kept, 11.8%, 23.6% | not kept, 8.7%, 22.3% | build/work/bias/mc-h1 |
 | 2 | 106 | this design | 16.3%, 10.8%, 20.9% | 15.6%, 8.2%, 20.3% | build/work/bias/mc-final |
 | 3 | 156 | twice the instances in Nn1 and Nn2 (28 and 24), Np2 as 32 single fins, Np3 as 32 instances of 2 fins | 15.1%, 9.3%, 20.4% | 15.4%, 7.7%, 21.0% | build/work/bias/mc-v2 |
+| 4 | 106 | this design at four times the core current (160 µA a branch, 320 µA on ib_ring), every core instance four times wider, the same instances | 16.4%, 11.2%, 21.0% (the larger of the two outputs) | | build/work/mismatch/k4-CORNER |
 
 The draw by device name also shows how far 30 seeds can be trusted. A copy of the second version whose devices had other names (No_ring in place of Np3, Nsw in place of Npd4), and so other offsets for the same seeds, gave 19.9% and 18.7% at ff (build/work/bias/mc-k1). The row is judged on the committed names, and the true three-sigma spread of this design at ff lies near 20%.
 
@@ -128,3 +129,6 @@ An RC low-pass on the ring's copy of the bias was tried first and dropped. With 
 At ss, -40 °C and 0.665 V the transient of bias_tb stopped with a time step too small at 55.9 ns, on the node of the supply ramp. The ramp had reached 0.37 V there, and the core was just leaving its zero-current state. The same netlist ran through with 10 ps steps and with gear integration. In the 10 ps run su fell from 0.34 V to 2 mV within 0.5 ns, most of it in 0.15 ns, na rose from 0.21 V to 0.31 V within 0.6 ns, and the core then followed the ramp. The circuit therefore starts, and the stall came from the bench's 0.2 ns steps, which trapezoidal integration could not cut short enough across this edge. A 1 Ω resistance in series with the ramp source did not help.
 
 Over a sweep of tt, ss and ff at -40, 0, 25, 85 and 125 °C and 0.665, 0.7 and 0.735 V (raw ngspice with the bench deck), the old bench stalled at 2 of the 45 points with the passives at 1.2 (ss at -40 °C with 0.665 and 0.735 V) and at 2 with the passives at 0.8 (ss at -40 °C with 0.735 V, ff at -40 °C with 0.665 V). With the step held to 50 ps every point of both sweeps ran, and so did every point of the first sweep with 100 ps. The bench now holds the step to 50 ps. That sweep was made with the first core and has not been repeated for this design.
+
+The fourth attempt came with the ring scaled by four for noise, which needs 320 µA on ib_ring. The core was scaled with it, every device four times wider and its resistors a quarter, so the current a fin and every voltage stay where they were. The mismatch bench on that design (`signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/k4-CORNER`, schematic, with the offsets on the ring's references as well) gave a spread of 16.4%, 11.2% and 21.0% at tt, ss and ff. A wider instance carries the same 15 mV offset as a narrow one in this draw, so the spread did not move, as the sensitivity run above predicts. The part of the remedy that counts, more single-fin instances in every PMOS group, would put about 450 devices into the core at this current and was not tried, because every ring deck of the project carries the bias. The row stays unmet at ff.
+

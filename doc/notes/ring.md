@@ -183,3 +183,25 @@ The costs to the oscillator rows were measured with scratch ring runs (costs.py 
 The Rdeg 800 Ω copy is not usable. Its Kvco is less than a third of the plan's 1.9 GHz/V ± 25%, its swing at 0.5 V is 41 mV into the sampler and divider, and at ss its fastest band runs at 3.77 GHz at mid vctrl, so it reaches neither 4.0 GHz with margin nor the 4.5 GHz of the range row. The Rdeg 400 Ω copy keeps Kvco within its window and the range at both corners, but it loses 8 to 36% of the swing, leaves only two bands above the one nearest 4.0 GHz at ss, and makes the shaping error worse at every corner.
 
 The row stays unmet with its best figures from the product ring, 3.17, 3.74 and 2.82 dB at tt, ss and ff, and this is its third recorded attempt. A stage linear enough to follow equation (14) gives up the swing and the tuning that the sampler, the divider and the loop need, so the change is not worth taking into the product. Any change to the ring would also need the oscillator, model and loop benches rerun, since every bench shares it.
+
+## The ring scaled by four for noise
+
+The ring's own node noise carried the jitter estimate (4.9 to 6.1 ps of the model's 5.8 to 6.9 ps), and the ring drew about 0.9 mW of a 12.5 mW budget. Every stage was therefore scaled by four in impedance: the signal and cross-coupled pairs, their tails, the band switches and every capacitor four times, and the load resistors a quarter. The node voltages, the swing and the RC products stay, while the noise current over the carrier's current falls by two, so the ring's phase noise power falls by four. The tails still copy the diodes Nds and Ndx, now four times as strongly, so the reference path was scaled by four as well (next section).
+
+The sampler, output buffer and divider were not scaled, so they now weigh a quarter as much on the ring's nodes, and the first scaled ring ran 7.8% fast (`ring_tb` at tt, 4.225 GHz against 3.921 GHz, run build/work/lead/ring_tb-tt). Cp and Cn were raised from 96 fF to 112 fF to take that back. With 113 fF `ring_tb` gave 3.910 GHz (run build/work/lead/ring_tb-tt3), and 112 fF was kept. The ring alone now draws 4.93 mA at tt, against 1.27 mA before, with a swing of 211 mV and at least 254 mV across the signal tail.
+
+The oscillator bench keeps every row on the scaled ring (`signoff sim signoff/crissa.toml osc --corner CORNER -j 1 --out build/work/lead/osc-CORNER-k4`, schematic, stock build, three corners and other benches sharing the machine):
+
+| Figure | tt | ss | ff | Before, runs build/work/jitter/osc-CORNER (tt, ss, ff) |
+|---|---|---|---|---|
+| f_low_ghz | 2.002 | 1.413 | 3.086 | 2.052, 1.451, 3.136 |
+| f_high_ghz | 7.012 | 5.050 | 10.29 | 7.338, 5.364, 10.54 |
+| overlap_pct | 60.0 | 59.4 | 61.7 | 58.5, 59.4, 59.7 |
+| kvco_ghz_per_v | 1.910 | 2.011 | 1.635 | 1.909, 2.108, 1.655 |
+| band_step_pct | 5.36 | 5.27 | 5.15 | |
+| band_4ghz | 11 | 4 | 24 | 12, 5, 24 |
+| swing_vlow_mv, swing_vhigh_mv | 226, 199 | 240, 207 | 215, 192 | |
+| drift_margin_mv | 35.2 | 23.6 | 81.6 | 46.2, 25.0, 109.0 |
+| processor minutes | 5.56 | 6.06 | 5.55 | 3.60, 4.64, 3.99 |
+
+The ring is now slightly slower than before at every band, about 2.5% at the ends of the table, because the extra 16 fF was sized against the `ring_tb` stand-in loads, which are a little lighter than the real ones. The band nearest 4.0 GHz moves down by one code at tt and ss, and the drift margins stay positive with at least 23.6 mV.
