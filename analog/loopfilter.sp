@@ -2,9 +2,11 @@
 .subckt loopfilter vdd vss vctrl preset
 
 * series zero and shunt pole
-R1 vctrl zero {10k*rscale}
-C1 zero vss {10p*cscale}
-C2 vctrl vss {0.25p*cscale}
+* The loop was widened by 1.5 from the first filter (10 kOhm, 10 pF, 0.25 pF), with R1 times 1.5 and
+* both capacitors over 1.5 squared, so the zero and the pole keep their place against the crossover.
+R1 vctrl zero {15k*rscale}
+C1 zero vss {4.4p*cscale}
+C2 vctrl vss {0.11p*cscale}
 
 * preset inverter
 Nip preset_b preset vdd vdd pmos_lvt nfin=4     $ 4 fins: drives 56 fins of switch gate in about 10 ps

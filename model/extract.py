@@ -29,7 +29,7 @@ def filter_admittance(frequency, r1, c1, c2):
 
 
 def fit_filter(frequency, impedance):
-    """R1, C1 and C2 from the impedance seen at vctrl over a sweep that spans both corners.
+    """R1, C1 and C2 from the impedance seen at vctrl over a sweep that spans both corners, with a shunt leak.
 
     The fit starts from the asymptotes (C1 + C2 at the lowest frequency, C2 at the highest) and
     fails when the fitted admittance misses a point by more than FIT_TOLERANCE.
@@ -51,15 +51,20 @@ def fit_filter(frequency, impedance):
     conductance = admittance.real
     guess_r = 1 / max(conductance.max(), 1e-30)
 
+    # Fit a shunt leak as well, which the loop model leaves out
+    # The off preset switches leak about 0.1 uS at 125 C, which is 3% of C1's admittance at 100 kHz.
+    leak_guess = max(conductance[0], 1e-15)
+
     def residual(logs):
-        r1, c1, c2 = np.exp(logs)
-        model = filter_admittance(frequency, r1, c1, c2)
+        r1, c1, c2, leak = np.exp(logs)
+        model = filter_admittance(frequency, r1, c1, c2) + leak
         error = (model - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, np.log([guess_r, series, shunt]), method="lm", xtol=1e-14, ftol=1e-14)
-    r1, c1, c2 = np.exp(result.x)
-    worst = np.max(np.abs(filter_admittance(frequency, r1, c1, c2) - admittance) / np.abs(admittance))
+    result = least_squares(residual, np.log([guess_r, series, shunt, leak_guess]), method="lm", xtol=1e-14,
+                           ftol=1e-14)
+    r1, c1, c2, leak = np.exp(result.x)
+    worst = np.max(np.abs(filter_admittance(frequency, r1, c1, c2) + leak - admittance) / np.abs(admittance))
     if not result.success or worst > FIT_TOLERANCE:
         raise ParameterError(f"filter: R1-C1 parallel C2 misses the sweep by {100 * worst:.1f}%")
     return float(r1), float(c1), float(c2)
@@ -231,3 +236,46 @@ def edge_slope(time, signal, level, edge, after=0.0):
     window = slice(max(index - 1, 0), min(index + 3, time.size))
     slope = np.polyfit(time[window], signal[window], 1)[0]
     return float(abs(slope))
+
+
+def detector_transfer(errors, held, period, largest_gap):
+    """The detector's transfer over one ring cycle from cycles of a phase walk, and its zero.
+
+    errors are the cycles' phase errors in the sign of crissa.measure (ring phase 1 crossing after
+    the sampling edge is positive), held the voltages held in those cycles. The transfer comes back
+    in the model's sign, its errors counted from the held voltage's rising zero, wrapped into
+    [-period/2, period/2) and rising. The zero is returned in the sign of crissa.measure.
+    """
+    errors = _finite(errors, "walk errors").astype(float)
+    held = _finite(held, "walk held voltages", errors.size).astype(float)
+    if not (math.isfinite(period) and period > 0 and math.isfinite(largest_gap) and largest_gap > 0):
+        raise ParameterError("transfer: the period and the largest gap must be positive")
+    if errors.size < 4:
+        raise ParameterError(f"transfer: {errors.size} cycles are too few for a ring cycle")
+
+    def wrapped(values):
+        return values - period * np.floor(values / period + 0.5)
+
+    # Put the cycles in the model's sign, in order over one cycle
+    phase = wrapped(-errors)
+    order = np.argsort(phase, kind="stable")
+    phase, held = phase[order], held[order]
+    if np.any(np.diff(phase) <= 0):
+        raise ParameterError("transfer: two cycles have the same phase")
+    gaps = np.append(np.diff(phase), phase[0] + period - phase[-1])
+    if gaps.max() > largest_gap:
+        raise ParameterError(f"transfer: the walk leaves a gap of {gaps.max() * 1e12:.1f} ps in the ring cycle")
+
+    # Find the one rising zero, wrap included
+    following = np.roll(held, -1)
+    rising = np.nonzero((held < 0) & (following >= 0))[0]
+    if rising.size != 1:
+        raise ParameterError(f"transfer: the held voltage rises through zero {rising.size} times in a ring cycle")
+    low = rising[0]
+    high_phase = phase[(low + 1) % phase.size] + (period if low == phase.size - 1 else 0.0)
+    zero = phase[low] - held[low] * (high_phase - phase[low]) / (following[low] - held[low])
+
+    # Count the errors from the zero
+    shifted = wrapped(phase - zero)
+    order = np.argsort(shifted, kind="stable")
+    return shifted[order], held[order], float(-wrapped(np.array([zero]))[0])

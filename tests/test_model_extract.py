@@ -18,6 +18,11 @@ def test_filter_fit_recovers_the_passives():
     assert extract.fit_filter(FREQUENCY, impedance) == pytest.approx((12e3, 8e-12, 0.3e-12), rel=1e-6)
 
 
+def test_filter_fit_takes_a_leak_apart_from_the_capacitors():
+    leaky = 1 / (extract.filter_admittance(FREQUENCY, 15e3, 4.4e-12, 0.11e-12) + 1.2e-7)
+    assert extract.fit_filter(FREQUENCY, leaky) == pytest.approx((15e3, 4.4e-12, 0.11e-12), rel=1e-4)
+
+
 def test_filter_fit_tells_the_capacitors_apart():
     r1, c1, c2 = extract.fit_filter(FREQUENCY, 1 / extract.filter_admittance(FREQUENCY, 10e3, 0.5e-12, 2e-12))
     assert (c1, c2) == pytest.approx((0.5e-12, 2e-12), rel=1e-6)

@@ -4,15 +4,15 @@ The filter is a series R1 and C1 from vctrl to vss with C2 in parallel. The junc
 
 | Element | Value at typical | Spread |
 |---|---|---|
-| R1 | 10 kΩ | rscale |
-| C1 | 10 pF | cscale |
-| C2 | 0.25 pF | cscale |
+| R1 | 15 kΩ | rscale |
+| C1 | 4.4 pF | cscale |
+| C2 | 0.11 pF | cscale |
 
 ## Preset
 
 While preset is high, two transmission gates connect both vctrl and `zero` to a 10 kΩ and 10 kΩ divider from vdd to vss. The divider is switched by its own PMOS and NMOS, so it draws about 30 µA only while preset is high. When preset is low, the divider's middle node floats and the gates leak only into it.
 
-You can run the testbench with `signoff sim signoff/crissa.toml loopfilter_tb --corner tt`. It starts from empty capacitors, holds preset high for 1 µs and then releases it. The figures below come from that bench on the schematic.
+You can run the testbench with `signoff sim signoff/crissa.toml loopfilter_tb --corner tt`. It starts from empty capacitors, holds preset high for 1 µs and then releases it. The figures below come from that bench on the schematic, with the first filter (10 kΩ, 10 pF, 0.25 pF). The loop was since widened by 1.5 with R1 times 1.5 and both capacitors over 1.5 squared (the model notes, Bandwidth), and the bench was not run again on the new values.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
