@@ -50,6 +50,11 @@ RUNS = 5
 # about 0.05%, and the first 6 cycles of the long runs read within 0.02% of all 12 at every corner.
 SEED_RING = oscillator.Run(0.5e-9, 6, step=loop_bench.MAX_STEP, options=loop_bench.TOLERANCES)
 
+# A seed's ring may run a band or more away from the nominal one, as the band search would find.
+# The bands step by 5.1 to 5.4% near 4.0 GHz at the three corners (oscillator bench).
+BAND_STEP = 0.053
+BAND_TRIES = 2
+
 # Beyond a quarter of the ring's period the held voltage falls with a later crossing, so a zero
 # there is no lock point
 QUARTER = 0.25 / OSC_HZ
@@ -138,10 +143,32 @@ def zero_charge(netlist, point, edge, offsets, slope, name, lead=0.0):
 
 
 def ring_point(netlist, band, vctrl, kvco, name):
-    """The ring on a netlist's bias at the preset band and vctrl: frequency, swing, bias currents, and where it runs at 4.0 GHz."""
+    """The ring on a netlist's bias at the preset band and vctrl: frequency, swing, bias currents, and where it runs at 4.0 GHz.
+
+    A ring whose lock point falls outside the tuning window is run again on the band that the
+    search would take, stepped by the band step from its frequency, up to BAND_TRIES times. Its
+    lock band, vctrl and swing there ("lock_band", "vctrl", "lock_swing") are where its detector
+    is measured. The swing and currents at the preset band stay the seed's figures.
+    """
     freq, swing, ring_a, sspd_a = oscillator.biased_run(band, vctrl, netlist, name, OSC_HZ, SEED_RING)
-    locking = mismatch.lock_vctrl(vctrl, freq, OSC_HZ, kvco) if np.isfinite(freq) else float("nan")
-    return {"freq": freq, "swing": swing, "ib_ring": ring_a, "ib_sspd": sspd_a, "vctrl": locking}
+    point = {"freq": freq, "swing": swing, "ib_ring": ring_a, "ib_sspd": sspd_a, "vctrl": float("nan"),
+             "lock_band": band, "lock_swing": swing}
+    if not np.isfinite(freq):
+        return point
+    locking, lock_band, lock_freq = mismatch.lock_vctrl(vctrl, freq, OSC_HZ, kvco), band, freq
+    for attempt in range(1, BAND_TRIES + 1):
+        if oscillator.WINDOW[0] <= locking <= oscillator.WINDOW[1]:
+            break
+        lock_band = mismatch.next_band(lock_band, lock_freq, OSC_HZ, BAND_STEP)
+        lock_freq, point["lock_swing"], _, _ = oscillator.biased_run(lock_band, vctrl, netlist,
+                                                                     f"{name}_band{attempt}", OSC_HZ, SEED_RING)
+        if not np.isfinite(lock_freq):
+            return point
+        locking = mismatch.lock_vctrl(vctrl, lock_freq, OSC_HZ, kvco)
+        log(f"mismatch: {name} runs at {freq / 1e9:.3f} GHz on band {band}, so its lock point is taken on band "
+            f"{lock_band} at {lock_freq / 1e9:.3f} GHz")
+    point.update(vctrl=locking, lock_band=lock_band)
+    return point
 
 
 def main():
@@ -173,7 +200,7 @@ def main():
     # Run each seed's ring on its varied bias, then its detector where that ring runs at 4.0 GHz
     rings, phases, failed = [], [], []
     for seed in SEEDS:
-        varied, assigned = mismatch.vary(text, BLOCKS, seed, SIGMA, group)
+        varied, assigned = mismatch.draw(text, seed, group)
         path = spice.folder() / f"cells_seed{seed}.spice"
         path.write_text(varied)
         try:
@@ -181,13 +208,16 @@ def main():
         except (spice.SimulationError, oscillator.OscillatorError) as error:
             log(f"mismatch: seed {seed}, the ring run failed: {error}")
             ring = {"freq": float("nan"), "swing": float("nan"), "ib_ring": float("nan"),
-                    "ib_sspd": float("nan"), "vctrl": float("nan")}
+                    "ib_sspd": float("nan"), "vctrl": float("nan"), "lock_band": band, "lock_swing": float("nan")}
         rings.append(ring)
         try:
             if not np.isfinite(ring["vctrl"]):
                 raise MeasurementError(f"seed{seed}: the ring does not oscillate on this bias, so the loop has "
                                        f"no lock point")
-            phase, runs = zero_charge(path, (ring["swing"] / 2, ring["vctrl"]), EDGE_GUESS, [nominal], slope,
+            if not oscillator.WINDOW[0] <= ring["vctrl"] <= oscillator.WINDOW[1]:
+                raise MeasurementError(f"seed{seed}: the lock point {ring['vctrl']:.3f} V is outside the tuning window "
+                                       f"on band {ring['lock_band']}")
+            phase, runs = zero_charge(path, (ring["lock_swing"] / 2, ring["vctrl"]), EDGE_GUESS, [nominal], slope,
                                       f"seed{seed}", lead)
         except (spice.SimulationError, MeasurementError) as error:
             log(f"mismatch: seed {seed} failed: {error}")
@@ -195,7 +225,7 @@ def main():
             phases.append(float("nan"))
             continue
         phases.append(phase)
-        log(f"mismatch: seed {seed}, {len(assigned)} devices, vctrl {ring['vctrl']:.4f} V, "
+        log(f"mismatch: seed {seed}, {len(assigned)} devices, band {ring['lock_band']}, vctrl {ring['vctrl']:.4f} V, "
             f"{phase * 1e12:+.3f} ps from {len(runs)} runs")
 
     table = np.column_stack([list(SEEDS), [ring["freq"] / 1e9 for ring in rings],
@@ -272,7 +302,7 @@ def shares(folder, corner):
                 raise MeasurementError(f"{len(found)} seed tables under {run}, 1 expected")
             _, phases, nominal = mismatch.read_seeds(found[0])
             cells = found[0].parent / "cells.spice"
-            devices = len(mismatch.vary(cells.read_text(), BLOCKS, 1, SIGMA, group)[1]) if cells.is_file() else "?"
+            devices = len(mismatch.draw(cells.read_text(), 1, group)[1]) if cells.is_file() else "?"
             mean, sigma, static, failed = mismatch.share(phases)
         except MeasurementError as error:
             log(f"mismatch shares: {group}: {error}")

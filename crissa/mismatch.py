@@ -1,6 +1,7 @@
 """Threshold mismatch on the cells, and the zero-charge phase under it"""
 
 import hashlib
+import math
 import re
 from pathlib import Path
 
@@ -9,10 +10,15 @@ import numpy as np
 from crissa import detector
 from crissa.measure import MeasurementError, crossings, series
 
-# Threshold offset of every device in the reference buffer, the detector with its phase window and the bias, 30 fixed seeds
+# Threshold offset of every device in the reference buffer, the detector with its phase window, the bias
+# and the ring's references, 30 fixed seeds
 SIGMA = 15e-3
 SEEDS = range(1, 31)
-BLOCKS = ("sspd", "phasewin", "refbuf", "bias")
+BLOCKS = ("sspd", "phasewin", "refbuf", "bias", "ring")
+
+# Vary the ring's own devices and leave ring_stage alone. Its three instances share one definition,
+# so an offset written there would repeat in every stage.
+OWN_ONLY = ("ring",)
 
 INSTANCE = re.compile(r"^N\S*", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
@@ -20,8 +26,8 @@ ENDS = re.compile(r"^\.ends\b", re.I)
 CALL = re.compile(r"^X\S*", re.I)
 
 # Device groups of the shares runs, each a block and a pattern of whole device names in lower case.
-# Only the bias and the isolation buffer reach the ring's run: the reference buffer is not in it,
-# and the rest of the detector sits behind the buffer.
+# Only the bias, the isolation buffer and the ring's references reach the ring's run: the reference
+# buffer is not in it, and the rest of the detector sits behind the buffer.
 GROUPS = {
     "bias": ("bias", r".+"),
     "refbuf": ("refbuf", r".+"),
@@ -34,8 +40,9 @@ GROUPS = {
     "source": ("sspd", r"nso\d+"),
     "steering": ("sspd", r"nx[sk]\d+"),
     "window": ("phasewin", r".+"),
+    "ring": ("ring", r".+"),
 }
-RING_GROUPS = ("bias", "buffer")
+RING_GROUPS = ("bias", "buffer", "ring")
 
 
 def _logical_lines(text):
@@ -83,12 +90,19 @@ def subcircuits(text):
     return found
 
 
-def blocks(text, names):
-    """The named subcircuits and every subcircuit that they call, directly or deeper down."""
+def blocks(text, names, own_only=()):
+    """The named subcircuits and every subcircuit that they call, directly or deeper down.
+
+    The calls of a block in own_only are not followed, so the subcircuits below it are left out
+    unless another named block calls them.
+    """
     found = subcircuits(text)
     wanted, queue = set(), [name.lower() for name in names]
+    shallow = {name.lower() for name in own_only}
     if not queue:
         raise MeasurementError("no block is named")
+    if stray := sorted(shallow - set(queue)):
+        raise MeasurementError(f"the block {', '.join(stray)} is kept to its own devices but not named")
     while queue:
         name = queue.pop()
         if name in wanted:
@@ -96,7 +110,8 @@ def blocks(text, names):
         if name not in found:
             raise MeasurementError(f"the netlist has no subcircuit {name}")
         wanted.add(name)
-        queue.extend(found[name])
+        if name not in shallow:
+            queue.extend(found[name])
     return wanted
 
 
@@ -125,19 +140,21 @@ def group_of(block, device):
     return found[0]
 
 
-def vary(text, names, seed, sigma, only=None):
+def vary(text, names, seed, sigma, only=None, own_only=()):
     """The netlist with delvtrand (V) drawn from N(0, sigma) on every device of the named blocks.
 
     Each device's value is offset()'s for the seed, its subcircuit and its name. A subcircuit that
     is instantiated more than once carries the same offsets in every instance, because the values
-    are written into its definition. With only, the name of a group in GROUPS, that group's devices
-    get their offsets and the others none. Returns the new text and a list of (subcircuit, device, delvtrand).
+    are written into its definition. The named blocks in own_only get offsets on their own devices
+    and not on those of the subcircuits they call. With only, the name of a group in GROUPS, that
+    group's devices get their offsets and the others none. Returns the new text and a list of
+    (subcircuit, device, delvtrand).
     """
     if not (np.isfinite(sigma) and sigma > 0):
         raise MeasurementError(f"the sigma must be a positive number, not {sigma!r}")
     if only is not None and only not in GROUPS:
         raise MeasurementError(f"no device group {only!r}; the groups are {', '.join(GROUPS)}")
-    wanted = blocks(text, names)
+    wanted = blocks(text, names, own_only)
     groups = _logical_lines(text)
 
     # Find the devices of the wanted blocks
@@ -177,13 +194,18 @@ def vary(text, names, seed, sigma, only=None):
     return "\n".join(line for group in groups for line in group) + "\n", assigned
 
 
+def draw(text, seed, only=None):
+    """The bench's draw: vary() on BLOCKS with SIGMA, the blocks in OWN_ONLY kept to their own devices."""
+    return vary(text, BLOCKS, seed, SIGMA, only, OWN_ONLY)
+
+
 def seeded_cells(source, seed, folder):
-    """Write a copy of the cells' netlist with one seed's offsets on BLOCKS into folder, and return its path."""
+    """Write a copy of the cells' netlist with one seed's offsets of draw() into folder, and return its path."""
     if isinstance(seed, str):
         if not seed.strip().isdigit():
             raise MeasurementError(f"the seed must be a whole number, not {seed!r}")
         seed = int(seed)
-    text, _ = vary(Path(source).read_text(), BLOCKS, seed, SIGMA)
+    text, _ = draw(Path(source).read_text(), seed)
     path = Path(folder) / f"cells_seed{seed}.spice"
     path.write_text(text)
     return path
@@ -291,6 +313,22 @@ def lock_vctrl(vctrl, frequency, target, kvco):
     if kvco == 0:
         raise MeasurementError("a Kvco of zero has no lock point")
     return float(vctrl + (target - frequency) / kvco)
+
+
+def next_band(band, frequency, target, step):
+    """The band code that brings a ring running at frequency on band nearest target, with bands step apart.
+
+    A higher code is a slower band. The code moves by at least one and stays within 0 to 31.
+    """
+    for name, value in (("frequency", frequency), ("target", target), ("step", step)):
+        if not (np.isfinite(value) and value > 0):
+            raise MeasurementError(f"the {name} must be a positive number, not {value!r}")
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band <= 31:
+        raise MeasurementError(f"the band must be a code from 0 to 31, not {band!r}")
+    moves = int(round(math.log(frequency / target) / math.log(1 + step)))
+    if moves == 0:
+        moves = 1 if frequency > target else -1
+    return int(min(31, max(0, band + moves)))
 
 
 def statistic(phases):

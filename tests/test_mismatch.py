@@ -146,6 +146,60 @@ def test_no_named_block_raises():
         mismatch.vary((CASES / "mismatch_cells.sp").read_text(), [], 1, SIGMA)
 
 
+# Blocks kept to their own devices
+
+STAGE_DEVICES = ("Nsp", "Nsn", "Nts")
+
+
+def ring_text():
+    return (CASES / "mismatch_ring.sp").read_text()
+
+
+def test_a_block_kept_to_its_own_devices_leaves_its_stage_alone():
+    print("vary: ring kept to its own devices, ring_stage called three times and left without offsets")
+    text, assigned = mismatch.vary(ring_text(), ["ring"], 3, SIGMA, own_only=["ring"])
+    assert [(block, device) for block, device, _ in assigned] == [("ring", "Nib_1"), ("ring", "Nib_2"),
+                                                                   ("ring", "Nsf_1"), ("ring", "Nds_1")]
+    assert [value for *_, value in assigned] == [mismatch.offset(3, "ring", device, SIGMA)
+                                                 for _, device, _ in assigned]
+    assert sorted(offsets_by_device(joined(text))) == ["Nds_1", "Nib_1", "Nib_2", "Nsf_1"]
+    for device in STAGE_DEVICES:
+        line = next(line for line in ring_text().splitlines() if line.startswith(device + " "))
+        assert line in text.splitlines()
+    assert len(text.splitlines()) == len(ring_text().splitlines())
+
+
+def test_without_own_only_the_stage_definition_takes_one_draw_for_three_calls():
+    print("vary: ring followed into ring_stage, whose three calls then share one set of offsets")
+    text, assigned = mismatch.vary(ring_text(), ["ring"], 3, SIGMA)
+    stage = [device for block, device, _ in assigned if block == "ring_stage"]
+    assert stage == list(STAGE_DEVICES)
+    assert sum("delvtrand" in line for line in text.splitlines()) == 7
+
+
+def test_own_only_matches_the_block_in_any_case():
+    _, lower = mismatch.vary(ring_text(), ["ring"], 6, SIGMA, own_only=["ring"])
+    _, upper = mismatch.vary(ring_text(), ["Ring"], 6, SIGMA, own_only=["RING"])
+    assert [value for *_, value in upper] == [value for *_, value in lower]
+    assert len(lower) == 4
+
+
+def test_a_stage_named_beside_its_caller_is_varied():
+    _, assigned = mismatch.vary(ring_text(), ["ring", "ring_stage"], 3, SIGMA, own_only=["ring"])
+    assert sorted(device for block, device, _ in assigned if block == "ring_stage") == sorted(STAGE_DEVICES)
+
+
+@pytest.mark.parametrize("names, own_only, match", [
+    (["ring"], ["rng"], "rng is kept to its own devices but not named"),
+    (["ring"], ["ring_stage"], "ring_stage is kept to its own devices but not named"),
+    (["rng"], ["rng"], "no subcircuit rng"),
+    (["ring", "rng"], ["ring"], "no subcircuit rng"),
+])
+def test_a_wrong_block_name_raises(names, own_only, match):
+    with pytest.raises(MeasurementError, match=match):
+        mismatch.vary(ring_text(), names, 1, SIGMA, own_only=own_only)
+
+
 # Includes
 
 def test_includes_take_signoffs_netlist_unless_told(monkeypatch):
@@ -366,8 +420,19 @@ def test_seeded_cells_are_the_benchs_draw(tmp_path):
     source.write_text((CASES / "mismatch_cells.sp").read_text())
     path = mismatch.seeded_cells(source, "4", tmp_path)
     assert path.name == "cells_seed4.spice"
-    expected, _ = mismatch.vary(source.read_text(), mismatch.BLOCKS, 4, mismatch.SIGMA)
+    expected, _ = mismatch.draw(source.read_text(), 4)
     assert path.read_text() == expected
+
+
+def test_seeded_cells_vary_the_rings_own_devices_and_not_its_stages(tmp_path):
+    print("seeded cells: the ring's references carry offsets, its stage none")
+    source = tmp_path / "cells.spice"
+    source.write_text(group_text())
+    text = mismatch.seeded_cells(source, 4, tmp_path).read_text()
+    varied = offsets_by_device(joined(text))
+    for device in ("Nib_1", "Nib_2", "Nsf_1", "Nds_1"):
+        assert varied[device] == pytest.approx(mismatch.offset(4, "ring", device, SIGMA), rel=1e-6)
+    assert not set(STAGE_DEVICES) & set(varied)
 
 
 @pytest.mark.parametrize("seed", ["", "x", "-3", "2.5"])
@@ -381,17 +446,22 @@ def test_a_garbled_seed_for_the_cells_raises(tmp_path, seed):
 # Device groups of the shares runs
 
 ROOT = Path(__file__).resolve().parents[1]
-GROUP_BLOCKS = ("sspd", "refbuf", "bias")
+GROUP_BLOCKS = ("sspd", "refbuf", "bias", "phasewin", "ring")
+OWN = ("ring",)
 
 
 def group_text():
-    return (CASES / "mismatch_groups.sp").read_text()
+    return (CASES / "mismatch_groups.sp").read_text() + ring_text()
+
+
+def group_vary(seed, only=None, text=None):
+    return mismatch.vary(group_text() if text is None else text, GROUP_BLOCKS, seed, SIGMA, only, OWN)
 
 
 def test_a_group_keeps_exactly_its_own_draws():
     print("groups: the sink group keeps Nsm1, Nsd1 and Nsk1 at their full-draw values, and the dummy Nsdn none")
-    _, full = mismatch.vary(group_text(), GROUP_BLOCKS, 5, SIGMA)
-    text, sink = mismatch.vary(group_text(), GROUP_BLOCKS, 5, SIGMA, "sink")
+    _, full = group_vary(5)
+    text, sink = group_vary(5, "sink")
     assert [device for _, device, _ in sink] == ["Nsm1", "Nsd1", "Nsk1"]
     drawn = {(block, device): value for block, device, value in full}
     for block, device, value in sink:
@@ -401,27 +471,57 @@ def test_a_group_keeps_exactly_its_own_draws():
 
 @pytest.mark.parametrize("group, devices", [("samplers", ["Nshp", "Nsdn"]), ("window", ["Nwa1", "Nlat"]),
                                             ("clocks", ["Nck1p", "Nsc2n", "Ngd2n", "Nfn1", "Nfip"]), ("bias", ["Np1", "Nn1"]),
-                                            ("buffer", ["Nbias1", "Nbin1", "Nbip1", "Nbt1"])])
+                                            ("buffer", ["Nbias1", "Nbin1", "Nbip1", "Nbt1"]),
+                                            ("ring", ["Nib_1", "Nib_2", "Nsf_1", "Nds_1"])])
 def test_each_group_takes_its_own_devices(group, devices):
-    _, kept = mismatch.vary(group_text(), GROUP_BLOCKS, 2, SIGMA, group)
+    _, kept = group_vary(2, group)
     assert [device for _, device, _ in kept] == devices
 
 
 def test_the_groups_split_the_full_draw_exactly():
     print("groups: the union of every group's draws is the full draw, with no device twice")
-    _, full = mismatch.vary(group_text(), GROUP_BLOCKS, 9, SIGMA)
-    parts = [entry for group in mismatch.GROUPS for entry in mismatch.vary(group_text(), GROUP_BLOCKS, 9, SIGMA,
-                                                                            group)[1]]
+    _, full = group_vary(9)
+    parts = [entry for group in mismatch.GROUPS for entry in group_vary(9, group)[1]]
     assert sorted(parts) == sorted(full)
-    assert len(parts) == len(full) == 26
+    assert len(parts) == len(full) == 30
+
+
+def test_a_stage_device_reached_without_own_only_falls_in_no_group():
+    with pytest.raises(MeasurementError, match="Nsp of ring_stage falls in no group"):
+        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, "ring")
+
+
+def project_cells():
+    names = ("bias", "refbuf", "sspd", "phasewin", "ring")
+    return "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names)
 
 
 def test_every_device_of_the_project_cells_falls_in_one_group():
-    text = "\n".join((ROOT / "analog" / f"{name}.sp").read_text() for name in ("bias", "refbuf", "sspd", "phasewin"))
-    _, full = mismatch.vary(text, mismatch.BLOCKS, 1, SIGMA)
-    counts = {group: len(mismatch.vary(text, mismatch.BLOCKS, 1, SIGMA, group)[1]) for group in mismatch.GROUPS}
+    text = project_cells()
+    _, full = mismatch.draw(text, 1)
+    counts = {group: len(mismatch.draw(text, 1, group)[1]) for group in mismatch.GROUPS}
     print(f"groups on the project's cells: {counts}")
     assert sum(counts.values()) == len(full)
+    assert sorted({block for block, _, _ in full}) == sorted(mismatch.BLOCKS)
+
+
+def test_the_project_ring_varies_its_64_reference_devices_and_no_stage():
+    print("draw: the ring's sixteen reference devices, four instances each, and nothing of ring_stage")
+    _, full = mismatch.draw(project_cells(), 1)
+    ring = [device.lower() for block, device, _ in full if block == "ring"]
+    assert len(ring) == 64
+    assert {device.rsplit("_", 1)[0] for device in ring} == {
+        "nib", "npf", "npfd", "ntn", "ncn", "nrn", "npcn", "nprn", "npcn2", "nprn2", "ntp", "ncp", "nrp", "nsf",
+        "nds", "ndx"}
+    assert "RING_STAGE" not in {block.upper() for block, _, _ in full}
+
+
+@pytest.mark.parametrize("seed", [1, 17])
+def test_adding_the_ring_keeps_every_other_devices_draw(seed):
+    text = project_cells()
+    _, before = mismatch.vary(text, ("sspd", "phasewin", "refbuf", "bias"), seed, SIGMA)
+    _, after = mismatch.draw(text, seed)
+    assert [entry for entry in after if entry[0] != "ring"] == before
 
 
 def test_the_makefile_runs_every_group():
@@ -432,20 +532,20 @@ def test_the_makefile_runs_every_group():
 @pytest.mark.parametrize("group", ["smplers", "Sink", "", "sink "])
 def test_a_garbled_group_name_raises(group):
     with pytest.raises(MeasurementError, match="no device group"):
-        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, group)
+        group_vary(1, group)
 
 
 def test_a_device_outside_every_group_raises():
     text = group_text().replace("Rls1 ", "Nspare1 a b vss vss nmos_lvt nfin=1\nRls1 ", 1)
-    mismatch.vary(text, GROUP_BLOCKS, 1, SIGMA)
+    group_vary(1, text=text)
     with pytest.raises(MeasurementError, match="Nspare1 of sspd falls in no group"):
-        mismatch.vary(text, GROUP_BLOCKS, 1, SIGMA, "sink")
+        group_vary(1, "sink", text)
 
 
 def test_a_device_in_two_groups_raises(monkeypatch):
     monkeypatch.setitem(mismatch.GROUPS, "source", ("sspd", r"nso\d+|nsk1"))
     with pytest.raises(MeasurementError, match="groups sink, source"):
-        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, "pair")
+        group_vary(1, "pair")
 
 
 # Shares of the groups
@@ -549,3 +649,24 @@ def test_a_cycle_with_vctrl_off_its_source_fails(monkeypatch, tmp_path):
     print("mismatch run: vctrl at 0.715 V where 0.3812 V was set")
     with pytest.raises(MeasurementError, match=r"vctrl is 0\.7150 V at 1\.040 ns where it is set to 0\.3812 V"):
         cycle_run(monkeypatch, tmp_path, "mismatch_cycle_dropped.txt")
+
+
+# Band of a seed's lock point
+
+def test_next_band_steps_a_fast_ring_to_slower_codes():
+    assert mismatch.next_band(11, 4.0e9 * 1.053 ** 3, 4.0e9, 0.053) == 14
+    assert mismatch.next_band(11, 4.0e9 / 1.053 ** 2, 4.0e9, 0.053) == 9
+
+
+def test_next_band_moves_at_least_one_code_and_stays_in_the_table():
+    assert mismatch.next_band(11, 4.01e9, 4.0e9, 0.053) == 12
+    assert mismatch.next_band(11, 3.99e9, 4.0e9, 0.053) == 10
+    assert mismatch.next_band(30, 4.0e9 * 1.053 ** 5, 4.0e9, 0.053) == 31
+    assert mismatch.next_band(1, 4.0e9 / 1.053 ** 5, 4.0e9, 0.053) == 0
+
+
+@pytest.mark.parametrize("band, frequency, step", [(32, 4.1e9, 0.05), (-1, 4.1e9, 0.05), (True, 4.1e9, 0.05),
+                                                   (11, float("nan"), 0.05), (11, 4.1e9, 0.0), (11, -4e9, 0.05)])
+def test_next_band_rejects_bad_inputs(band, frequency, step):
+    with pytest.raises(MeasurementError):
+        mismatch.next_band(band, frequency, 4.0e9, step)

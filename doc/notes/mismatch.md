@@ -311,3 +311,87 @@ Every loop locked, the logic's flag rose 71 to 74 cycles after the loop closed, 
 | 4 | window edge nearest the edge | yes | yes | 73 | 9 cycles | +1.79 ps | +1.36 ps | 0.43 ps | 0.3900 V | 22.0 |
 
 The four runs shared the machine with a sign-off run, so their processor minutes are a little high.
+
+## Offsets on the ring's references
+
+The ring's own devices now carry offsets too. These are the 64 devices of the subcircuit `ring` outside its stages: the input diodes and copies (`Nib`, `Npf`, `Npfd`), the two steering pairs with their tails and mirrors (`Ntn`, `Ncn`, `Nrn`, `Npcn`, `Nprn`, `Npcn2`, `Nprn2`, `Ntp`, `Ncp`, `Nrp`) and the tail references (`Nsf`, `Nds`, `Ndx`), each four instances of one size. The devices of `ring_stage` and of the ring's loads still carry none. `ring_stage` is instantiated three times, and an offset written into its definition would give the three stages the same offsets, which is not mismatch.
+
+`crissa.mismatch.vary` takes the blocks to keep to their own devices (`own_only`). It varies such a block's device lines and does not follow its X lines into the subcircuits it calls, unless another named block calls them. A block in `own_only` that is not among the named blocks, or that the netlist does not define, fails the draw. `crissa.mismatch.draw` is the draw that the bench, the shares runs and `make mismatch-loop` use: the blocks `sspd`, `phasewin`, `refbuf`, `bias` and `ring`, with `ring` kept to its own devices. Offsets are still drawn by seed, block and device name, so every other device keeps the offset it had before, and the draw now holds 414 devices in place of 350.
+
+| Group | Block | Devices |
+|---|---|---|
+| ring | ring | every device of `ring` itself, none of `ring_stage` |
+
+The ring group runs each seed's ring, as the bias and buffer groups do. Note that the Makefile's list of share groups (`SHARE_GROUPS`) does not name `ring` yet, so `make mismatch-shares` does not run it, the shares table gives the ring as "no figure" and exits with 1, and the project test that compares the two lists fails until the Makefile names the group.
+
+### Results on the scaled ring
+
+The runs below are on the working tree of commit 3c89a41 with the uncommitted ring scaled by four in impedance (`analog/ring.sp`), the bias at 160 µA a branch (`analog/bias.sp`) and this change's draw, from the schematic, by `signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/k4-CORNER`. The work tree also held uncommitted edits to `benches/loop.py` and `crissa/pump.py`, which the bench imports. Between the tt and ss runs and the ff run, `crissa/pump.py` changed in its phase walk only, which this bench does not call. Each run folder's start state is kept beside it (`build/work/mismatch/k4-start.diff`, `k4-ff-start.diff`). The tt and ss runs shared the machine with each other and with other benches.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 4 (1, 14, 22, 23) | 4 (8, 15, 22, 23) | 8 (1, 8, 13, 14, 15, 20, 22, 23) |
+| \|mean\| + 3 sigma (`static_error_ps`) | not printed (bench failed) | not printed (bench failed) | not printed (bench failed) |
+| mean and sigma of the seeds that lock | -2.33 and 8.34 ps (26 seeds) | -2.46 and 4.99 ps (26 seeds) | -2.35 and 12.89 ps (22 seeds) |
+| nominal zero-charge phase | -1.37 ps | -3.07 ps | -2.04 ps |
+| worst seed that locks, from `seeds.txt` | 8, -33.13 ps | 27, -19.02 ps | 16, +32.71 ps |
+| `bias_spread_pct` (`ib_ring`, `ib_sspd`) | 16.44% (16.44, 15.43) | 11.15% (11.15, 7.82) | 20.98% (20.98, 20.21) |
+| `ring_min_swing_pct` (seed, swing, nominal swing) | 54.61% (1, 114.5 mV, 209.7 mV) | 67.94% (1, 157.9 mV, 232.4 mV) | 46.11% (1, 92.6 mV, 200.9 mV) |
+| `ib_ring_nominal_ua`, `ib_sspd_nominal_ua` | 318.0 µA, 19.63 µA | 332.3 µA, 19.56 µA | 334.2 µA, 20.75 µA |
+| preset band, vctrl, Kvco | 11, 0.3616 V, 1.859 GHz/V | 3, 0.2936 V, 2.081 GHz/V | 24, 0.3633 V, 1.449 GHz/V |
+| lock points | 0.112 to 0.673 V | 0.120 to 0.498 V | -0.008 to 0.848 V |
+| ring frequency at the preset band and vctrl | 3.421 to 4.465 GHz | 3.574 to 4.362 GHz | 3.298 to 4.537 GHz |
+| processor minutes (wall) | 12.23 (12.26) | 13.09 (13.15) | 18.72 (20.95) |
+
+The bench failed at every corner, so it printed neither the phase figures nor the worst seed, and signoff voided the ring swing row with it. The worst seeds above are read from each run's `seeds.txt`, over the seeds that lock. The largest magnitude is seed 8 at tt (-33.13 ps), just ahead of seed 16 at ff (+32.71 ps), so tt is the row's worst corner by that measure. Over the seeds that lock, ff has the widest spread and the most seeds without a lock point. The bias spread is the bias block's own and hardly moved. The ring swing row (at least 80%) is missed at all three corners, and the smallest swing is seed 1's at every corner, a ring that runs 9 to 17% slow.
+
+A run with the ring group alone at tt (`CRISSA_MISMATCH_GROUP=ring`, same command, run build/work/mismatch/k4-ring-tt, 13.28 processor minutes) left 5 seeds without a lock point (1, 14, 15, 22, 23), gave a mean of -2.59 ps and a sigma of 6.87 ps over the 25 that lock, a smallest swing of 57.20% (seed 1, 119.9 mV) and lock points of 0.112 to 0.662 V. Its rings ran at 3.441 to 4.465 GHz, a sigma of 7.63% against 7.66% for the full draw, and the two sets of frequencies correlate at 0.999. The ring's own references therefore set the whole frequency spread, and `ib_ring` moved by under 0.5% in that run.
+
+### Whole loop under the worst seeds
+
+`make mismatch-loop SEEDS="8" CORNER=tt` runs the worst seed at tt, which is also the worst corner by the largest magnitude. Seed 16 at ff is run as well (`make mismatch-loop SEEDS="16" CORNER=ff`), because it is within 0.4 ps of seed 8 and ff has the widest spread. Both ran on the same work tree as the bench runs above, from the schematic, into build/mismatch-loop/tt-seed8 and build/mismatch-loop/ff-seed16, two at a time beside other benches.
+
+| Figure | Seed 8 at tt | Seed 16 at ff |
+|---|---|---|
+| bench zero-charge phase (nominal band) | -33.13 ps at 0.132 V, band 11 | +32.71 ps at 0.678 V, band 24 |
+| preset band and vctrl, Kvco | 14, 0.4030 V, 1.114 GHz/V | 20, 0.3861 V, 1.808 GHz/V |
+| locked, flag agrees | 1, 1 | 1, 1 |
+| logic's flag held from | 69 cycles after the closing edge, high in 51 of 120 | 68 cycles, high in 52 of 120 |
+| settling | 6 cycles | 4 cycles |
+| static error at ref_clk (`final_error_ps`) | 2.13 ps (-2.13 ps) | 4.25 ps (-4.25 ps) |
+| static error at sck (`final_error_sck_ps`) | 9.29 ps (-9.29 ps), sck 7.16 ps after ref_clk | 9.41 ps (-9.41 ps), sck 5.15 ps after ref_clk |
+| zero-charge phase at the preset vctrl | -3.36 ps | -4.60 ps |
+| model agreement | 3.83% | none, the model's step response failed |
+| sampler slope in lock | 16.77 mV/ps | 13.35 mV/ps |
+| power, output swing | 6.16 mW, 667 mV | 5.75 mW, 574 mV |
+| final vctrl | 0.4036 V | 0.3868 V |
+| processor minutes | 33.82 | 34.26 |
+
+Both loops locked, and their static errors are far inside 15 ps. The loop bench's preset search ran on the varied ring and chose its own band, three bands above the nominal at tt and four below at ff, so the loop never sat at the bench's extrapolated lock point. At ff the loop bench exited with 1 because the model comparison gave no figure: "the transfer holds -433.7 to 418.1 mV, past the pump curve's -431.4 to 423.2 mV". Every other row of that run was met. The loop's figures are from the transistor run and do not depend on the model.
+
+### The bench's lock point leaves the tuning range
+
+With offsets on its references the ring runs 3.3 to 4.5 GHz at the nominal preset band and vctrl, a sigma of 5.8% at ss, 7.7% at tt and 9.1% at ff. The bench puts each seed's lock point on the nominal Kvco line in the nominal band, so a seed that runs 10% fast or slow gets a lock vctrl far outside the 0.2 to 0.5 V over which the steering tunes linearly (down to -0.008 V and up to 0.848 V at ff). Every seed without a lock point, and every seed whose phase exceeds 13 ps, has its lock point outside that span, 14 seeds at tt, 6 at ss and 20 at ff. Over the seeds that lock inside it the mean and sigma are -0.76 and 3.23 ps at tt (16 seeds), -1.70 and 3.80 ps at ss (24) and -4.52 and 5.15 ps at ff (10). The whole loop shows the same: seed 8 at tt and seed 16 at ff chose another band and locked within 4.3 ps at ref_clk.
+
+The cause is the bench's method, which a ring without offsets never exercised: a chip picks its band after its own ring's offsets, and the bench does not. The fix, not made here, is for each seed to take its band and vctrl from the preset search on its own varied ring, as the loop bench does, which costs about seven ring runs a seed against the present one. Note also that the frequency spread itself is a design matter. A 9% sigma at ff takes a large part of the margin that the bands leave at the range's ends (3.14 GHz against 3.5 GHz, 5.37 GHz against 4.5 GHz), and the swing falls to 46% of nominal in the slowest seed. The ring's references, and not its bias current, set both, so the next step in the ring is to find which of its mirrors carry the spread. They were not run apart here.
+
+### Each seed's lock point on its own band
+
+With the ring's references varied, a seed's ring runs anywhere from 3.3 to 4.5 GHz at the nominal band and vctrl, and its lock point on the nominal Kvco line left the tuning window. The band search would put such a ring on another band. The bench now does the same. A seed whose lock point falls outside 0.2 to 0.5 V runs again on the band stepped by its frequency error over the 5.3% band step (`crissa.mismatch.next_band`), at most twice, and its detector is measured at the lock point and swing on that band. The swing and the bias currents at the preset band stay the seed's figures for the rows.
+
+The bench with this change (`signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/lead/mismatch-CORNER`, schematic, the ring scaled by four and the widened filter, uncommitted on commit 3c89a41) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 0 | 0 | 0 |
+| \|mean\| + 3 sigma (`static_error_ps`) | 9.32 ps | 12.77 ps | 18.72 ps |
+| mean and sigma | -0.78 and 2.84 ps | -1.88 and 3.63 ps | -2.36 and 5.45 ps |
+| nominal zero-charge phase | -1.37 ps | -3.07 ps | -2.04 ps |
+| worst seed | 2, 5.35 ps | 2, 7.85 ps | 12, 12.63 ps |
+| `bias_spread_pct` | 16.4% | 11.1% | 21.0% |
+| `ring_min_swing_pct` (seed 1) | 54.6% | 67.9% | 46.1% |
+| lock points | 0.239 to 0.490 V | 0.223 to 0.498 V | 0.220 to 0.484 V |
+| processor minutes | 13.32 | 14.90 | 20.91 |
+
+Every seed now has a lock point, but the static error under mismatch misses its 15 ps at ff, and the ring's smallest swing misses its 80% at every corner. Both come from the ring's references: the seeds whose rings swing least hold the detector's offset over the smallest slope. This is the first run of these rows with the references varied, and the references were not yet changed for it. More repeated instances (16 in place of 4 would halve the spread) or degeneration in the mirrors from Nds and Ndx to the stage tails are the remedies to try. The closed loop under seed 8 at tt and seed 16 at ff (runs above) locked with 2.13 and 4.25 ps at ref_clk, well inside the row, so the bench's figure, which puts each seed's detector at the nominal Kvco line with a sine of the seed's swing, may read high for the seeds far from nominal. That was not checked with a loop run of seed 12 at ff.
+
