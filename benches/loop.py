@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from crissa import cosim, measure, mismatch, oscillator, pump, spice  # noqa: E402
 from model import extract, sampling  # noqa: E402
-from model.parameters import ParameterError  # noqa: E402
+from model.parameters import TRANSFER_GAP, ParameterError, check_reach  # noqa: E402
 
 REF_PERIOD = 4e-9
 CYCLES = 120
@@ -20,6 +20,10 @@ MODEL_CYCLES = 40
 TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
 START_TOLERANCE = 3e-12
+
+# The detector's transfer for the model: a phase walk at the ring's own amplitude, 4 ps a cycle
+# through the window and coarser elsewhere
+WALK_STEP = 4e-12
 FIRST_EDGE = 3e-9
 
 # The logic takes a few reference cycles after its reset to write the band and raise sspd_en. The
@@ -224,46 +228,82 @@ wrdata {name}.txt real(v(vctrl)) imag(v(vctrl))
 class LoopFigures:
     """The sampling loop's figures that model.sampling reads, measured by this bench at its corner."""
 
-    def __init__(self, curve, kvco, filter_rc, ring_hz, zero_charge_s):
+    def __init__(self, curve, kvco, filter_rc, ring_hz, zero_charge_s, transfer):
         for name, value in curve.parameters().items():
             setattr(self, name, value)
         self.kvco_hz_per_v = kvco
         self.r1_ohm, self.c1_f, self.c2_f = filter_rc
         self.ring_offset_hz = ring_hz - TARGET_HZ
+        self.transfer_error_s, self.transfer_held_v = (list(values) for values in transfer)
+        check_reach(self.transfer_held_v, self.pump_curve_v)
         self.detector_lag_s = sampling.detector_lag(self, zero_charge_s)
 
 
 def model_parts(vctrl, swing):
-    """Pump curve, zero-charge phase and filter values that the model takes, or None when one of them fails."""
+    """Pump curve, zero-charge phase, filter values and the detector's transfer that the model takes, or
+    None when one of them fails."""
     try:
-        curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False)
+        curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False, reach=True)
         zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
+        errors, held, _, _ = pump.phase_walk(vctrl, curve.first_edge_s, swing / 2, WALK_STEP, "walk")
+        transfer_error, transfer_held, _ = extract.detector_transfer(errors, held, 1 / TARGET_HZ, TRANSFER_GAP)
         filter_rc = filter_values()
     except MODEL_ERRORS as error:
         log(f"loop: no model, so no model_agreement: {error}")
         return None
     log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
-    return curve, zero_charge, filter_rc
+    log(f"loop: held voltage from {transfer_held.min() * 1e3:.1f} to {transfer_held.max() * 1e3:.1f} mV over the "
+        f"ring cycle, pump curve from {curve.pump_curve_v[0] * 1e3:.1f} to {curve.pump_curve_v[-1] * 1e3:.1f} mV")
+    return curve, zero_charge, filter_rc, (transfer_error, transfer_held)
 
 
-def model_error(parts, kvco, vctrl, ring_hz, errors):
-    """model_error_pct of the model's step response from the transistors' first error, nan when the model fails."""
+def model_error(parts, kvco, vctrl, ring_hz, errors, step):
+    """model_error_pct of the model's step response from the transistors' first error, as a share of
+    step (s), nan when the model fails."""
     if parts is None or ring_hz is None:
         return float("nan")
-    curve, zero_charge, filter_rc = parts
+    curve, zero_charge, filter_rc, transfer = parts
     try:
-        figures = LoopFigures(curve, kvco, filter_rc, ring_hz, zero_charge)
+        figures = LoopFigures(curve, kvco, filter_rc, ring_hz, zero_charge, transfer)
         print(f"zero_charge_ps = {zero_charge * 1e12:.3f}")
         print(f"model_detector_lag_ps = {figures.detector_lag_s * 1e12:.3f}")
         print(f"model_ring_offset_mhz = {figures.ring_offset_hz / 1e6:.4f}")
+        print(f"model_transfer_low_mv = {min(figures.transfer_held_v) * 1e3:.2f}")
+        print(f"model_transfer_high_mv = {max(figures.transfer_held_v) * 1e3:.2f}")
 
         # Run the model on the negated error, since it counts the error positive when the ring crosses first
         model = -sampling.step_response(figures, vctrl, -errors[0], MODEL_CYCLES, pulse_s=curve.pulse_width_s)
         np.savetxt(spice.folder() / "model_errors_ps.txt", model * 1e12, fmt="%.4f")
-        return measure.model_error_pct(model, errors, START_ERROR, MODEL_CYCLES)
+        print(f"first_correction_ps = {first_correction(errors) * 1e12:.3f}")
+        print(f"model_first_correction_ps = {first_correction(model) * 1e12:.3f}")
+        return measure.model_error_pct(model, errors, step, MODEL_CYCLES)
     except MODEL_ERRORS as error:
         log(f"loop: the model's step response failed, so no model_agreement: {error}")
         return float("nan")
+
+
+def first_correction(errors):
+    """How far (s) the phase error moves toward zero over the first reference cycle, negative when it grows."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors[:2])):
+        raise measure.MeasurementError("a first correction needs two finite phase errors")
+    if errors[0] == 0:
+        raise measure.MeasurementError("a first correction needs a start error that is not zero")
+    return float((errors[0] - errors[1]) * np.sign(errors[0]))
+
+
+def start_error(environ):
+    """The phase error (s) set at the closing edge: CRISSA_START_ERROR_PS outside CI, else START_ERROR."""
+    text = environ.get("CRISSA_START_ERROR_PS")
+    if text is None:
+        return START_ERROR
+    try:
+        value = float(text) * 1e-12
+    except ValueError:
+        raise measure.MeasurementError(f"CRISSA_START_ERROR_PS is {text!r}, not a number of ps") from None
+    if not (math.isfinite(value) and 0 < value < 0.4 / TARGET_HZ):
+        raise measure.MeasurementError(f"a start error of {text} ps is not between 0 and 100 ps")
+    return value
 
 
 def settled(errors, where):
@@ -305,9 +345,68 @@ def simulate(corner, band, vctrl, delay, stop, name, logic):
     return {key: waves[probe] for key, probe in PROBES.items()}
 
 
+# Comparison of the model with the transistors at other start errors, outside CI
+AGREEMENT_FIGURES = ("start_error_ps", "model_error_pct", "first_correction_ps", "model_first_correction_ps")
+
+
+def agreement_row(folder, run):
+    """Corner, set start error (ps) and the figures of one loop run named CORNER-Nps in folder."""
+    corner, _, text = run.partition("-")
+    if not (corner and text.endswith("ps")):
+        raise measure.MeasurementError(f"{run}: a run is named CORNER-Nps, for example tt-20ps")
+    try:
+        start = float(text[:-2])
+    except ValueError:
+        raise measure.MeasurementError(f"{run}: {text!r} is not a start error in ps") from None
+    path = Path(folder) / run / "spec" / "loop" / corner / "command.log"
+    if not path.is_file():
+        raise measure.MeasurementError(f"{run}: no loop bench log at {path}")
+    found = spice.values(path.read_text())
+    missing = [name for name in AGREEMENT_FIGURES if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise measure.MeasurementError(f"{run}: the log gives no {', '.join(missing)}")
+    if abs(found["start_error_ps"] - start) > START_TOLERANCE * 1e12:
+        raise measure.MeasurementError(f"{run}: the loop started from {found['start_error_ps']:.2f} ps, not {start:g} ps")
+    return corner, start, {name: found[name] for name in AGREEMENT_FIGURES}
+
+
+def agreement_table(folder, runs):
+    """Markdown table of the runs' comparison of model and transistors; raises when a run cannot be read."""
+    lines = ["| Corner | Start error | model_error_pct | First correction, transistors | First correction, model | "
+             "Model over transistors |", "|---|---|---|---|---|---|"]
+    for run in runs:
+        corner, start, figures = agreement_row(folder, run)
+        transistors, model = figures["first_correction_ps"], figures["model_first_correction_ps"]
+        ratio = f"{model / transistors:.2f}" if transistors != 0 else "no correction"
+        lines.append(f"| {corner} | {start:g} ps | {figures['model_error_pct']:.2f}% | {transistors:.2f} ps | "
+                     f"{model:.2f} ps | {ratio} |")
+    return "\n".join(lines) + "\n"
+
+
+def agreement(arguments):
+    """Write FOLDER/agreement.md from the loop runs named after FOLDER, and print it."""
+    if len(arguments) < 2:
+        log("usage: loop.py --agreement FOLDER RUN...")
+        return 2
+    folder, runs = Path(arguments[0]), arguments[1:]
+    log(f"agreement: reading {len(runs)} loop runs in {folder}")
+    try:
+        table = agreement_table(folder, runs)
+    except measure.MeasurementError as error:
+        log(f"agreement: {error}")
+        return 1
+    (folder / "agreement.md").write_text(table)
+    print(table, end="")
+    log(f"agreement: table in {folder / 'agreement.md'}")
+    return 0
+
+
 def main():
     corner = spice.corner()
     level = corner["vdd"] / 2
+    step = start_error(os.environ)
+    if step != START_ERROR:
+        log(f"loop: start error {step * 1e12:g} ps from CRISSA_START_ERROR_PS")
 
     # Put one mismatch seed's offsets on the cells when asked, for runs outside sign-off
     if seed := os.environ.get("CRISSA_MISMATCH_SEED"):
@@ -335,7 +434,7 @@ def main():
     pump.check_vctrl(waves, vctrl, edges[max(closing - 1, 0)])
     after = waves["time"] >= edge - REF_PERIOD / 2
     delay = FIRST_EDGE + measure.first_edge_shift(waves["time"][after], waves["clock"][after], waves["p1"][after],
-                                                  waves["n1"][after], level, START_ERROR)
+                                                  waves["n1"][after], level, step)
     log(f"loop: the logic closes the loop at reference edge {closing}")
     try:
         ring_hz = free_running(waves, closing, level)
@@ -357,8 +456,8 @@ def main():
     errors = measure.phase_errors(time_axis, waves["clock"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
     errors = errors[closing:closing + CYCLES]
     np.savetxt(spice.folder() / "phase_errors_ps.txt", errors * 1e12, fmt="%.4f")
-    if abs(errors[0] - START_ERROR) > START_TOLERANCE:
-        raise measure.MeasurementError(f"the first phase error is {errors[0] * 1e12:.2f} ps, not {START_ERROR * 1e12:.0f} ps")
+    if abs(errors[0] - step) > START_TOLERANCE:
+        raise measure.MeasurementError(f"the first phase error is {errors[0] * 1e12:.2f} ps, not {step * 1e12:g} ps")
 
     locked = measure.locked(errors)
     print(f"locked = {locked}")
@@ -403,7 +502,7 @@ def main():
     print(f"final_error_sck_ps = {final_sck * 1e12:.3f}")
 
     # Run the model from the same start
-    print(f"model_error_pct = {model_error(parts, kvco, vctrl, ring_hz, errors):.2f}")
+    print(f"model_error_pct = {model_error(parts, kvco, vctrl, ring_hz, errors, step):.2f}")
 
     # Take power, swing and slope over the last 10 cycles
     window = (stop - 10 * REF_PERIOD - 0.5e-9, stop - 0.5e-9)
@@ -423,6 +522,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--agreement"]:
+        sys.exit(agreement(sys.argv[2:]))
     try:
         main()
     except (spice.SimulationError, measure.MeasurementError, oscillator.OscillatorError, ParameterError,

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from crissa import detector, spice
+from crissa import detector, measure, spice
 from crissa.measure import MeasurementError, held_at
 
 REF_PERIOD = 4e-9
@@ -41,6 +41,24 @@ ZERO_STOP = REF_PERIOD + 4.1e-9
 CURVE_INPUTS = (-0.24, -0.18, -0.13, -0.09, -0.01, 0.0, 0.01, 0.09, 0.13, 0.18, 0.24)
 WINDOW_STEPS = np.round(np.arange(0.020, 0.1245, 0.008), 4)
 INPUTS = np.sort(np.concatenate([CURVE_INPUTS, -WINDOW_STEPS, WINDOW_STEPS]))
+
+# Levels past the ring's differential peak, so that the curve reaches every voltage the limiting
+# buffer can hold from the ring's sine. The outer pair leaves room for a buffer offset: under seed
+# 16 at ff the transfer held 2 mV more than the 0.40 V level.
+REACH_INPUTS = (-0.56, -0.40, -0.32, 0.32, 0.40, 0.56)
+
+# Phase walk: ring phase 1's crossing after the sampling edge, one position a reference cycle. It
+# walks in fine steps from WALK_FIRST to WALK_LAST through the phase window, then in WALK_COARSE
+# steps through the rest of the ring cycle. WALK_WARM cycles lead in and are passed over: at ss,
+# 125 C and 0.665 V phase_ok was high in the first cycle after the operating point with the
+# crossing 37 ps late, where a later cycle at the same phase error holds it low.
+WALK_FIRST = 34e-12
+WALK_LAST = -42e-12
+WALK_COARSE = 12e-12
+WALK_WARM = 3
+WALK_STEP = 4e-12
+HELD_READ = 1e-9
+FLAG_READ = 1.5e-9
 
 
 @dataclass
@@ -217,19 +235,21 @@ def curve_points(held, charge, span=SPAN):
     return held, charge
 
 
-def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0, window=True):
+def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0, window=True, reach=False):
     """Pump curve, sampler slope, pulse delay and phase_ok window of the detector at the signoff corner.
 
     The stepped run holds one input level for each reference cycle. The sine run gives the slope at
     the hold capacitors for a ring phase of the given amplitude (V, each side) through SOURCE_OHMS.
     vctrl is held by a source. off_cycles adds cycles at the last level with en low, whose
     last charge is charge_off_c. Without window, only the coarse levels are run and the window's
-    edges are nan. The runs go to NAME_levels and NAME_sine.
+    edges are nan. With reach, REACH_INPUTS are run as well. The runs go to NAME_levels and NAME_sine.
     """
     corner = spice.corner()
     vdd = corner["vdd"]
     enable = "Ven en 0 {vdd}"
     inputs = INPUTS if window else np.array(CURVE_INPUTS)
+    if reach:
+        inputs = np.sort(np.concatenate([inputs, REACH_INPUTS]))
     levels = np.concatenate([np.full(SETTLE_CYCLES, inputs[0]), inputs, np.full(off_cycles, inputs[-1])])
     stepped_enable = enable
     if off_cycles:
@@ -320,3 +340,78 @@ def zero_charge_phase(vctrl, amplitude, first_edge_s, name="zero"):
     log(f"pump: {' and '.join(f'{q * 1e15:.3f} fC at {o * 1e12:+.2f} ps' for o, q in zip(offsets, charges))}, "
         f"no charge at {zero * 1e12:+.2f} ps")
     return zero
+
+
+def walk_plan(fine_step):
+    """Crossings (s after each sampling edge) of a phase walk over one ring cycle, with its lead-in and fine cycles.
+
+    Returns the crossing of every cycle from the first lead-in one, the number of lead-in cycles and
+    the number of fine cycles that follow them.
+    """
+    if not 0 < fine_step <= WALK_COARSE:
+        raise MeasurementError(f"a fine step of {fine_step * 1e12:g} ps is not within 0 to {WALK_COARSE * 1e12:g} ps")
+    fine = np.arange(WALK_FIRST, WALK_LAST - fine_step / 2, -fine_step)
+    lead = WALK_FIRST + fine_step * np.arange(WALK_WARM, 0, -1)
+    rest = 1 / OSC_HZ - (WALK_FIRST - fine[-1])
+    coarse = fine[-1] - WALK_COARSE * np.arange(1, int(np.ceil(rest / WALK_COARSE - 1e-9)))
+    return np.round(np.concatenate([lead, fine, coarse]), 15), lead.size, fine.size
+
+
+def walk_inputs(first_edge_s, crossings, amplitude=RING_AMPLITUDE):
+    """Sources of a ring-like sine whose crossing after each sampling edge follows crossings (s).
+
+    The crossing moves linearly between sampling edges, so each cycle runs at a steady frequency
+    within 0.3% of 4.0 GHz. The walk is a PWL node in ns, since a node of 1e-11 V would sit inside
+    the voltage tolerance.
+    """
+    start = first_edge_s % REF_PERIOD
+    crossings = np.concatenate([[crossings[0]], crossings])
+    points = " ".join(f"{start + index * REF_PERIOD:.6e} {crossing * 1e9:.6f}"
+                      for index, crossing in enumerate(crossings))
+    ring = f"sin({2 * np.pi * OSC_HZ:.9e}*(time-{start:.6e}-v(walk)*1e-9))"
+    return (f"Vwalk walk 0 PWL({points})\n"
+            f"Bsp sp 0 V = {COMMON_MODE} + {amplitude}*{ring}\n"
+            f"Bsn sn 0 V = {COMMON_MODE} - {amplitude}*{ring}")
+
+
+def walk_cycles(waves, vdd, planned):
+    """Phase error (s, crossing after the edge positive), held voltage (V) and phase_ok (0 or 1) of the
+    cycles whose sampling edges the walk planned at the moments planned (s).
+
+    Each planned edge takes the clock's rising edge within a quarter period of it, so a first edge
+    that the reference buffer leaves out shifts no cycle.
+    """
+    time = waves["time"]
+    planned = np.asarray(planned, float)
+    edges = measure.crossings(time, waves["clock"], vdd / 2, "rise")
+    errors = measure.phase_errors(time, waves["clock"], waves["vp"], waves["vn"], vdd / 2, 1 / OSC_HZ)
+    if planned.size == 0 or edges.size == 0:
+        raise MeasurementError("the walk has no planned or no recorded sampling edge")
+    nearest = np.argmin(np.abs(edges[None, :] - planned[:, None]), axis=1)
+    missing = np.abs(edges[nearest] - planned) > REF_PERIOD / 4
+    if np.any(missing):
+        raise MeasurementError(f"the walk has no sampling edge near {planned[missing][0] * 1e9:.3f} ns")
+    edges, errors = edges[nearest], errors[nearest]
+    held = detector.sample_at(time, waves["hp"] - waves["hn"], edges + HELD_READ)
+    flags = measure.flags_per_cycle(time, waves["phase_ok"], edges, FLAG_READ, vdd / 2)
+    return errors, held, flags
+
+
+def phase_walk(vctrl, first_edge_s, amplitude=RING_AMPLITUDE, fine_step=2e-12, name="walk"):
+    """Phase error, held voltage and phase_ok of each cycle of a walk over one ring cycle, and the number
+    of fine cycles, which come first.
+
+    first_edge_s is a sampling edge of a run of the same fixture, amplitude each side's (V), and
+    vctrl is held by a source. The run goes to NAME.
+    """
+    vdd = spice.corner()["vdd"]
+    crossings, lead, fine = walk_plan(fine_step)
+    count = crossings.size - lead
+    stop = first_edge_s % REF_PERIOD + (crossings.size + 1.5) * REF_PERIOD
+    log(f"pump: phase walk over a ring cycle, {fine} cycles {fine_step * 1e12:g} ps apart and "
+        f"{count - fine} cycles {WALK_COARSE * 1e12:g} ps apart")
+    waves = simulate("phase walk over a ring cycle", walk_inputs(first_edge_s, crossings, amplitude),
+                     "Ven en 0 {vdd}", stop, WALK_STEP, name, vctrl)
+    planned = first_edge_s % REF_PERIOD + REF_PERIOD * np.arange(1 + lead, 1 + crossings.size)
+    errors, held, flags = walk_cycles(waves, vdd, planned)
+    return errors, held, flags, fine

@@ -5,13 +5,65 @@ import math
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
+import numpy as np
+
 BANDS = 32
 REF_HZ = 250e6
 HARMONIC = 16
+RING_PERIOD = 1 / (HARMONIC * REF_HZ)
+
+# The detector's transfer needs this many points over the ring's cycle, with no gap wider than an
+# eighth of the cycle, wrap included
+TRANSFER_POINTS = 12
+TRANSFER_GAP = RING_PERIOD / 8
 
 
 class ParameterError(ValueError):
     pass
+
+
+def check_transfer(error_s, held_v):
+    """Fail unless the points make one ring cycle of held voltage, rising through zero at zero error.
+
+    A transfer turned over or moved by half a cycle falls through zero there, so it fails.
+    """
+    error = np.asarray(error_s, float)
+    held = np.asarray(held_v, float)
+    if error.ndim != 1 or error.shape != held.shape or error.size < TRANSFER_POINTS:
+        raise ParameterError(f"the detector's transfer needs {TRANSFER_POINTS} or more pairs of error and held voltage")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(held))):
+        raise ParameterError("the detector's transfer holds nan or inf")
+    if np.any(np.diff(error) <= 0) or error[0] < -RING_PERIOD / 2 or error[-1] >= RING_PERIOD / 2:
+        raise ParameterError("the transfer's errors must rise within one ring cycle about zero")
+
+    # Check the spacing, wrap included
+    gaps = np.append(np.diff(error), error[0] + RING_PERIOD - error[-1])
+    if gaps.max() > TRANSFER_GAP:
+        raise ParameterError(f"the transfer leaves a gap of {gaps.max() * 1e12:.1f} ps, more than "
+                             f"{TRANSFER_GAP * 1e12:.1f} ps")
+
+    # Check the zero and its direction
+    peak = np.max(np.abs(held))
+    around = np.interp([-TRANSFER_GAP / 4, 0.0, TRANSFER_GAP / 4], error, held, period=RING_PERIOD)
+    if not peak > 0 or abs(around[1]) > 0.02 * peak:
+        raise ParameterError(f"the transfer holds {around[1] * 1e3:.1f} mV at zero error, not zero")
+    if not around[2] > around[0]:
+        raise ParameterError("the transfer falls through zero at zero error, so it is turned over or half a cycle off")
+    rising = (held < 0) & (np.roll(held, -1) >= 0)
+    if np.count_nonzero(rising) != 1:
+        raise ParameterError(f"the transfer rises through zero {np.count_nonzero(rising)} times in a cycle, not once")
+
+
+def check_reach(held_v, curve_v):
+    """Fail when a held voltage of the transfer lies past either end of the pump curve."""
+    held, curve = np.asarray(held_v, float), np.asarray(curve_v, float)
+    if held.size == 0 or curve.size == 0:
+        raise ParameterError("the transfer or the pump curve is empty")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(curve))):
+        raise ParameterError("the transfer or the pump curve holds nan or inf")
+    if held.min() < curve.min() or held.max() > curve.max():
+        raise ParameterError(f"the transfer holds {held.min() * 1e3:.1f} to {held.max() * 1e3:.1f} mV, past the pump "
+                             f"curve's {curve.min() * 1e3:.1f} to {curve.max() * 1e3:.1f} mV")
 
 
 @dataclass
@@ -69,6 +121,11 @@ class Parameters:
     ring_offset_hz: float = 0.0   # ring at the preset vctrl with the pump off, less 4.0 GHz
     detector_lag_s: float = 0.0   # held voltage lags ring phase 1 by this (switch, buffer, feedthrough)
 
+    # held voltage over one whole ring cycle at 4.0 GHz, the phase error rising from -RING_PERIOD/2
+    # and counted from the held voltage's rising zero; empty for the sampled sine (S/omega0)·sin(phi)
+    transfer_error_s: list = field(default_factory=list)
+    transfer_held_v: list = field(default_factory=list)
+
     def __post_init__(self):
         table = self.band_table_hz
         if len(table) != BANDS or any(len(row) != len(self.vctrl_points) for row in table):
@@ -86,6 +143,9 @@ class Parameters:
         for name in ("ring_offset_hz", "detector_lag_s"):
             if not math.isfinite(getattr(self, name)):
                 raise ParameterError(f"{name} must be a finite number, not {getattr(self, name)!r}")
+        if self.transfer_error_s or self.transfer_held_v:
+            check_transfer(self.transfer_error_s, self.transfer_held_v)
+            check_reach(self.transfer_held_v, self.pump_curve_v)
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

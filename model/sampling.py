@@ -1,11 +1,11 @@
-"""Cycle-by-cycle sampling loop: sampled sine, measured pump curve, loop filter and ring"""
+"""Cycle-by-cycle sampling loop: the detector's transfer, measured pump curve, loop filter and ring"""
 
 import math
 
 import numpy as np
 from scipy.linalg import expm
 
-from model.parameters import HARMONIC, REF_HZ, ParameterError
+from model.parameters import HARMONIC, REF_HZ, RING_PERIOD, ParameterError
 
 REF_PERIOD = 1 / REF_HZ
 SUBSTEPS = 40
@@ -22,9 +22,38 @@ def band_frequency(params, band, vctrl):
 
 
 def held_voltage(params, error_s, frequency_hz):
-    """Differential voltage held at the sampling edge: the sampled sine with the measured slope and lag."""
+    """Differential voltage held at the sampling edge, with the measured lag.
+
+    With a measured transfer the ring's phase in cycles is looked up on it, so the buffer's limiting
+    is kept. Without one it is the sampled sine with the measured slope.
+    """
+    if getattr(params, "transfer_error_s", None):
+        phase = (error_s - params.detector_lag_s) * frequency_hz * RING_PERIOD
+        return transfer_voltage(params.transfer_error_s, params.transfer_held_v, phase)
     omega = 2 * math.pi * frequency_hz
     return params.sampler_slope_v_per_s / omega * math.sin(omega * (error_s - params.detector_lag_s))
+
+
+def transfer_voltage(error_s, held_v, phase_s):
+    """Held voltage of a transfer over one ring cycle at phase_s (s at 4.0 GHz), wrapped into the cycle."""
+    return float(np.interp(phase_s, error_s, held_v, period=RING_PERIOD))
+
+
+def transfer_phase(error_s, held_v, target_v):
+    """Phase (s) at which the transfer passes target_v on its rising stretch through zero error."""
+    error, held = np.asarray(error_s, float), np.asarray(held_v, float)
+    low = int(np.searchsorted(error, 0.0, side="right")) - 1
+    if not 0 <= low < error.size - 1:
+        raise ParameterError("the transfer has no points either side of zero error")
+    high = low + 1
+    while low > 0 and held[low - 1] < held[low]:
+        low -= 1
+    while high < error.size - 1 and held[high + 1] > held[high]:
+        high += 1
+    if not held[low] <= target_v <= held[high]:
+        raise ParameterError(f"the transfer's rising stretch from {held[low] * 1e3:.1f} to {held[high] * 1e3:.1f} mV "
+                             f"does not pass {target_v * 1e3:.1f} mV")
+    return float(np.interp(target_v, held[low:high + 1], error[low:high + 1]))
 
 
 def detector_lag(params, zero_charge_s):
@@ -32,7 +61,8 @@ def detector_lag(params, zero_charge_s):
 
     zero_charge_s is where ring phase 1's rising zero crossing sits, after the sampling edge, when
     the pump delivers no net charge (the sign of crissa.measure, opposite to the model's). The pump
-    curve's own zero is left out, because pump_charge already holds it.
+    curve's own zero is left out, because pump_charge already holds it. It is put on the measured
+    transfer when there is one, else on the sampled sine's slope.
     """
     if not math.isfinite(zero_charge_s) or abs(zero_charge_s) > REF_PERIOD / (2 * HARMONIC):
         raise ParameterError(f"a zero-charge phase of {zero_charge_s!r} s is not within half a ring period")
@@ -52,6 +82,8 @@ def detector_lag(params, zero_charge_s):
         zero_v = held[low] - charge[low] * (held[low + 1] - held[low]) / (charge[low + 1] - charge[low])
     else:
         raise ParameterError("the pump curve must cross zero charge exactly once")
+    if getattr(params, "transfer_error_s", None):
+        return -zero_charge_s - transfer_phase(params.transfer_error_s, params.transfer_held_v, zero_v)
     return -zero_charge_s - zero_v / params.sampler_slope_v_per_s
 
 

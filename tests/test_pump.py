@@ -173,7 +173,10 @@ def test_a_pump_curve_that_never_crosses_zero_gives_no_model_agreement(capsys):
                        pulse_width_s=1.9e-9)
     errors = np.full(120, -1e-12)
     errors[0] = 40e-12
-    assert np.isnan(bench.model_error((curve, -1e-12, (10e3, 10e-12, 0.25e-12)), 1.4e9, 0.39, 4e9, errors))
+    phase = np.arange(-125e-12, 125e-12, 5e-12)
+    transfer = (phase, 0.25 * np.sin(2 * np.pi * 4e9 * phase))
+    parts = (curve, -1e-12, (10e3, 10e-12, 0.25e-12), transfer)
+    assert np.isnan(bench.model_error(parts, 1.4e9, 0.39, 4e9, errors, 40e-12))
     assert "cross zero charge exactly once" in capsys.readouterr().err
-    assert np.isnan(bench.model_error(None, 1.4e9, 0.39, 4e9, errors))
-    assert np.isnan(bench.model_error((curve, -1e-12, (10e3, 10e-12, 0.25e-12)), 1.4e9, 0.39, None, errors))
+    assert np.isnan(bench.model_error(None, 1.4e9, 0.39, 4e9, errors, 40e-12))
+    assert np.isnan(bench.model_error(parts, 1.4e9, 0.39, None, errors, 40e-12))
