@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from crissa import oscillator as osc  # noqa: E402
 from crissa import detector, helper, measure, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError, crossings  # noqa: E402
-from model import extract, loop, noise, plant  # noqa: E402
+from model import extract, loop, noise, plant, sampling  # noqa: E402
 from model import ring as linear_ring  # noqa: E402
-from model.parameters import BANDS, HARMONIC, REF_HZ, ParameterError, Parameters  # noqa: E402
+from model.parameters import BANDS, HARMONIC, REF_HZ, TRANSFER_GAP, ParameterError, Parameters  # noqa: E402
 
 TARGET_HZ = HARMONIC * REF_HZ
 REF_PERIOD = 1 / REF_HZ
@@ -40,9 +40,11 @@ SOURCES = {
     "kvco_hz_per_v, ring_k_rad_per_s_per_a, ring_k_cross_rad_per_s_per_a": "ring_lock: vctrl steps and tail draws",
     "ring_r_ohm, ring_gm_s": "ring_stage_resistance, ring_stage_gain: one stage held at the ring's zero crossing",
     "ring_c_f": "from the ring's frequency in ring_lock and R, C = sqrt(3)/(omega0 R)",
-    "pump_curve_v, pump_curve_c, pulse_delay_s": "pump_levels",
+    "pump_curve_v, pump_curve_c, pulse_delay_s": "pump_levels, out to the buffer's limit",
     "window_low_v, window_high_v": "window: a sine walking 2 ps a cycle through the window, its edges in time put on "
-                                   "the model's sine at the slope of pump_sine",
+                                   "the transfer",
+    "transfer_error_s, transfer_held_v": "window: the held voltage of each cycle of a walk over the whole ring cycle, "
+                                         "2 ps apart through the window and 12 ps apart elsewhere",
     "sampler_slope_v_per_s": "pump_sine",
     "r1_ohm, c1_f, c2_f": "filter: AC impedance at vctrl",
     "helper_current_a, dead_zone_up_s, dead_zone_dn_s, helper_polarity": "helper: the PFD and dead-zone pump, "
@@ -509,60 +511,27 @@ def loop_filter():
     return extract.fit_filter(columns["frequency"] if "frequency" in columns else columns[names[0]], impedance)
 
 
-# Phase window
-# A ring-like sine 2 ps a reference cycle faster than the 16th harmonic walks ring phase 1's crossing
-# from 34 ps after the sampling edge to 42 ps before it, one phase error a cycle. The window holds in
-# time, so the model takes its edges in time and puts them on its own sampled sine. The walk starts
-# WINDOW_WARM cycles earlier, and those cycles are passed over: at ss, 125 C and 0.665 V phase_ok was
-# high in the first cycle after the operating point with the crossing 37 ps late, where a later cycle
-# at the same phase error holds it low.
-WINDOW_FIRST = 34e-12
-WINDOW_LAST = -42e-12
+# Phase window and the detector's transfer
+# One walk of ring phase 1's crossing over the whole ring cycle (crissa.pump.phase_walk) gives both.
+# It steps 2 ps a reference cycle through the window, which holds in time, so the model takes the
+# window's edges in time and puts them on the transfer. The rest of the cycle is walked in coarser
+# steps for the transfer alone.
 WINDOW_RATE = 2e-12
-WINDOW_WARM = 3
-WINDOW_STEP = 4e-12
-HELD_READ = 1e-9
-FLAG_READ = 1.5e-9
 
 
-def window_sine(first_edge_s):
-    """Sources of the walking sine, and the number of cycles it takes."""
-    cycles = int(round((WINDOW_FIRST - WINDOW_LAST) / WINDOW_RATE)) + 1
-    frequency = TARGET_HZ * (1 + WINDOW_RATE / REF_PERIOD)
-    edge = first_edge_s % REF_PERIOD + REF_PERIOD
-    phase = (-360 * frequency * (edge + WINDOW_FIRST + WINDOW_WARM * WINDOW_RATE)) % 360
-    amplitude = pump.RING_AMPLITUDE
-    sources = (f"Vsp sp 0 SIN({pump.COMMON_MODE} {amplitude} {frequency:.9g} 0 0 {phase:.4f})\n"
-               f"Vsn sn 0 SIN({pump.COMMON_MODE} {-amplitude} {frequency:.9g} 0 0 {phase:.4f})")
-    return sources, cycles
+def phase_window(vctrl, first_edge_s):
+    """Edges (s) of the phase window from the held sample's zero, as (early, late), that zero (s), and
+    the detector's transfer over one ring cycle (errors in s, held voltages in V).
 
-
-def phase_window(vctrl, first_edge_s, vdd):
-    """Edges (s) of the phase window from the held sample's zero, as (early, late), and that zero (s).
-
-    Both are phase errors in the sign of crissa.measure, positive when ring phase 1 crosses after
-    the sampling edge.
+    The edges and the zero are phase errors in the sign of crissa.measure, positive when ring phase 1
+    crosses after the sampling edge. The transfer is in the model's sign, from the same zero.
     """
-    sources, cycles = window_sine(first_edge_s)
-    stop = first_edge_s % REF_PERIOD + (WINDOW_WARM + cycles + 1.5) * REF_PERIOD
-    waves = pump.simulate("phase window, sine walking through it", sources, "Ven en 0 {vdd}", stop, WINDOW_STEP,
-                          "window", vctrl)
+    errors, held, flags, fine = pump.phase_walk(vctrl, first_edge_s, pump.RING_AMPLITUDE, WINDOW_RATE, "window")
+    transfer_error, transfer_held, zero = extract.detector_transfer(errors, held, 1 / TARGET_HZ, TRANSFER_GAP)
 
-    # Read each cycle's phase error, held sample and phase_ok
-    time = waves["time"]
-    edges = crossings(time, waves["clock"], vdd / 2, "rise")
-    errors = measure.phase_errors(time, waves["clock"], waves["vp"], waves["vn"], vdd / 2, 1 / TARGET_HZ)
-    measured = slice(1 + WINDOW_WARM, 1 + WINDOW_WARM + cycles)
-    edges, errors = edges[measured], errors[measured]
-    if edges.size < cycles:
-        raise MeasurementError(f"the window run holds {edges.size} measured cycles, {cycles} expected")
-    held = detector.sample_at(time, waves["hp"] - waves["hn"], edges + HELD_READ)
-    flags = measure.flags_per_cycle(time, waves["phase_ok"], edges, FLAG_READ, vdd / 2)
-
-    # Take the edges from the held sample's zero
-    early, late = measure.window_edges(errors, flags)
-    zero = detector.zero_of_curve(errors, held)
-    return (early - zero, late - zero), zero
+    # Take the edges from the fine cycles alone, since phase_ok rises again half a cycle away
+    early, late = measure.window_edges(errors[:fine], flags[:fine])
+    return (early - zero, late - zero), zero, (transfer_error, transfer_held)
 
 
 # Helper and divider for the cold start
@@ -677,10 +646,12 @@ def main():
              f"Kvco {ring['kvco'] / 1e9:.3f} GHz/V")
 
     # Measure the detector, the filter and the helper
-    progress("detector: pump curve, slope and pulse")
-    curve = pump.charge_curve(vctrl=ring["vctrl"], name="pump", window=False)
-    progress("detector: phase window in time")
-    (early, late), held_zero = phase_window(ring["vctrl"], curve.first_edge_s, vdd)
+    progress("detector: pump curve to the buffer's limit, slope and pulse")
+    curve = pump.charge_curve(vctrl=ring["vctrl"], name="pump", window=False, reach=True)
+    progress("detector: phase window in time and the transfer over a ring cycle")
+    (early, late), held_zero, (transfer_error, transfer_held) = phase_window(ring["vctrl"], curve.first_edge_s)
+    progress(f"  held voltage from {transfer_held.min() * 1e3:.1f} to {transfer_held.max() * 1e3:.1f} mV over the "
+             f"cycle, pump curve from {curve.pump_curve_v[0] * 1e3:.1f} to {curve.pump_curve_v[-1] * 1e3:.1f} mV")
     progress(f"  phase_ok from {early * 1e12:+.1f} to {late * 1e12:+.1f} ps about the held sample's zero, "
              f"which sits at {held_zero * 1e12:+.1f} ps")
     progress("loop filter")
@@ -702,8 +673,10 @@ def main():
     # Collect the corner's parameters
     # The held voltage is positive when the ring crosses early, so the early edge is the upper one.
     detector_figures = curve.parameters()
-    detector_figures["window_low_v"], detector_figures["window_high_v"] = (float(level) for level in measure.held_levels(
-        curve.sampler_slope_v_per_s, TARGET_HZ, [-late, -early]))
+    detector_figures["window_low_v"], detector_figures["window_high_v"] = (
+        sampling.transfer_voltage(transfer_error, transfer_held, -edge) for edge in (late, early))
+    detector_figures["transfer_error_s"] = transfer_error.tolist()
+    detector_figures["transfer_held_v"] = transfer_held.tolist()
     params = Parameters(
         corner=corner["name"], vdd=vdd, vctrl_points=list(TABLE_POINTS), band_table_hz=table.tolist(),
         ring_r_ohm=held["r"], ring_c_f=linear_ring.node_capacitance(2 * math.pi * ring["frequency"], held["r"]),
@@ -723,6 +696,7 @@ def main():
     # Judge the loop
     bandwidth, margin = loop.margins(params)
     budget, _ = noise.jitter_budget(params, offsets, sources)
+    wide, _, _ = noise.wide_jitter_budget(params, offsets, sources)
     progress("cold start: the logic against the plant")
     cold = plant.cold_start(params, spice.folder() / "cold_start")
 
@@ -731,6 +705,8 @@ def main():
         "pm_deg": margin,
         "lock_us": cold["lock_us"],
         "rj_ps": budget["total"] * 1e12,
+        "rj_2ghz_ps": wide["total"] * 1e12,
+        "snr_2ghz_db": noise.jitter_snr_db(wide["total"], noise.WIDE_BAND_HZ[1]),
         **{f"rj_{name.replace(' ', '_').replace('/', '')}_ps".lower(): value * 1e12
            for name, value in budget.items() if name != "total"},
         "kpd_ua_per_rad": loop.detector_gain(params) * 1e6,
@@ -744,6 +720,11 @@ def main():
         "window_zero_ps": held_zero * 1e12,
         "window_low_mv": params.window_low_v * 1e3,
         "window_high_mv": params.window_high_v * 1e3,
+        "transfer_low_mv": transfer_held.min() * 1e3,
+        "transfer_high_mv": transfer_held.max() * 1e3,
+        "transfer_slope_mv_per_ps": detector.small_signal_gain(transfer_error, transfer_held) * 1e-9,
+        "pump_curve_low_mv": params.pump_curve_v[0] * 1e3,
+        "pump_curve_high_mv": params.pump_curve_v[-1] * 1e3,
         "r1_kohm": r1 / 1e3,
         "c1_pf": c1 * 1e12,
         "c2_pf": c2 * 1e12,
@@ -762,6 +743,8 @@ def main():
         "helper_dead_zone_dn_ps": params.dead_zone_dn_s * 1e12,
         "divider_limit_ghz": params.divider_limit_hz / 1e9,
     }
+    progress("rj_2ghz_ps (10 kHz to 2 GHz) and snr_2ghz_db (a 2 GHz input) are estimates from the same sources, "
+             "each carried past 100 MHz on its last segment's power law")
     progress("jitter is an estimate from simulated sensitivities and device noise; flicker noise uses "
              "the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters")
     for name, value in figures.items():

@@ -21,19 +21,20 @@ LOCK_STAMP = "Schematic, from {run}. Dashed: the phase-domain model from the sam
 
 
 def tuning(spec, run, out):
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.2), sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3.5), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         table = oscillator.read_band_table(spec / "osc" / corner / "osc_bands.txt")
         for column, label in (("f_low_hz", "vctrl 0.20 V"), ("f_mid_hz", "0.35 V"), ("f_high_hz", "0.50 V")):
             axis.plot(table["band"], table[column] / 1e9, marker=".", label=label)
 
         # Mark the output range
-        axis.axhspan(3.5, 4.5, color="0.9", zorder=0)
-        axis.set_title(corner)
+        axis.axhspan(3.5, 4.5, color="0.9", zorder=0, label="output range 3.5 to 4.5 GHz")
+        axis.set_title(corner, fontsize=9)
         axis.set_xlabel("band code")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (GHz)")
-    axes[0].legend(fontsize=8)
+    axes[0].legend(fontsize=7)
+    figure.suptitle("Ring frequency of every band at three values of vctrl, with its real loads", fontsize=10)
     figure.text(0.01, 0.01, STAMP.format(run=run), fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out / "tuning.png", dpi=90)
@@ -41,7 +42,7 @@ def tuning(spec, run, out):
 
 
 def lock(spec, run, out):
-    figure, (errors, control) = plt.subplots(1, 2, figsize=(9, 3.2))
+    figure, (errors, control) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner in CORNERS:
         folder = spec / "loop" / corner
         phase = np.loadtxt(folder / "phase_errors_ps.txt")
@@ -53,14 +54,17 @@ def lock(spec, run, out):
         control.plot(waves["time"] * 1e9, waves["v(xdut.vctrl)"], linewidth=0.6, label=corner)
 
     # Label both panels
-    errors.axhspan(-15, 15, color="0.9", zorder=0)
+    errors.axhspan(-15, 15, color="0.9", zorder=0, label="±15 ps, the static error limit")
+    errors.set_title("Phase error, ref_clk rise to phase 1 crossing", fontsize=9)
+    control.set_title("Control voltage", fontsize=9)
     errors.set_xlabel("reference cycle")
     errors.set_ylabel("phase error at phase 1 (ps)")
     control.set_xlabel("time (ns)")
     control.set_ylabel("vctrl (V)")
     for axis in (errors, control):
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=8, loc="upper right")
+        axis.legend(fontsize=7, loc="upper right")
+    figure.suptitle("Whole transistor loop from a 40 ps phase error, helper off, at tt, ss and ff", fontsize=10)
     figure.text(0.01, 0.01, LOCK_STAMP.format(run=run), fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(out / "lock.png", dpi=90)

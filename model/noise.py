@@ -9,6 +9,13 @@ from model.parameters import HARMONIC, REF_HZ, ParameterError
 
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 100e6)
+
+# Half the sampling rate of a 4 GS/s converter
+WIDE_BAND_HZ = (10e3, 2e9)
+
+# Slowest fall allowed when a source is carried past its grid: white frequency noise on the
+# oscillator side, white phase noise on the reference side
+CARRY_EXPONENT = {"oscillator": -2.0, "reference": 0.0}
 OUTPUT_HZ = HARMONIC * REF_HZ
 STAGES = 3
 
@@ -195,6 +202,59 @@ def jitter_budget(params, offset_hz, sources, band=BAND_HZ):
     budget = {name: jitter_s(offset_hz, density, band=band) for name, density in shaped.items()}
     budget["total"] = math.sqrt(sum(value ** 2 for value in budget.values()))
     return budget, shaped
+
+
+def carried_grid(offset_hz, top_hz, points_per_decade=40):
+    """The offsets with log-spaced points added from the last one up to top_hz."""
+    offset, _ = _spectrum(offset_hz, 0.0, "carried grid")
+    if top_hz <= offset[-1] * (1 + 1e-9):
+        return offset
+    decades = math.log10(top_hz / offset[-1])
+    above = np.logspace(math.log10(offset[-1]), math.log10(top_hz), max(2, int(math.ceil(decades * points_per_decade)) + 1))
+    return np.concatenate([offset, above[1:]])
+
+
+def carry_above(offset_hz, density, side, grid_hz):
+    """A source's open-loop S_phi on grid_hz, carried past the top of its own offsets.
+
+    Past the top the source follows the power law of its last segment, but falls at least as
+    fast as white frequency noise (oscillator side) or white phase noise (reference side). The
+    ring's node noise falls exactly as 1/f^2, which is the node-noise formula R^2/27·(omega0/d_omega)^2.
+    """
+    offset, density = _spectrum(offset_hz, density, "carried source")
+    grid, _ = _spectrum(grid_hz, 0.0, "carried grid")
+    if side not in CARRY_EXPONENT:
+        raise ParameterError(f"unknown side {side!r}")
+    if grid[0] < offset[0] * (1 - 1e-9):
+        raise ParameterError(f"the grid starts at {grid[0]:g} Hz, below the source's first offset {offset[0]:g} Hz")
+    carried = np.interp(grid, offset, density)
+
+    # Follow the last segment's power law, no slower than the side allows
+    above = grid > offset[-1]
+    if np.any(above):
+        if density[-1] <= 0:
+            carried[above] = 0.0
+        else:
+            exponent = CARRY_EXPONENT[side]
+            if density[-2] > 0:
+                exponent = min(exponent, math.log(density[-1] / density[-2]) / math.log(offset[-1] / offset[-2]))
+            carried[above] = density[-1] * (grid[above] / offset[-1]) ** exponent
+    return carried
+
+
+def wide_jitter_budget(params, offset_hz, sources, band=WIDE_BAND_HZ):
+    """jitter_budget() over a band whose top may lie past the sources' offsets, each source carried by carry_above()."""
+    grid = carried_grid(offset_hz, band[1])
+    carried = {name: (side, carry_above(offset_hz, density, side, grid)) for name, (side, density) in sources.items()}
+    budget, shaped = jitter_budget(params, grid, carried, band)
+    return budget, shaped, grid
+
+
+def jitter_snr_db(jitter, input_hz):
+    """SNR (dB) that a sampling clock's rms jitter (s) allows for a full-scale sine at input_hz."""
+    if not (math.isfinite(jitter) and jitter > 0 and math.isfinite(input_hz) and input_hz > 0):
+        raise ParameterError(f"the jitter ({jitter!r} s) and the input ({input_hz!r} Hz) must be positive")
+    return -20 * math.log10(2 * math.pi * input_hz * jitter)
 
 
 def dbc_per_hz(phase_psd):

@@ -154,3 +154,67 @@ def test_wider_loop_suppresses_ring_noise(typical):
     narrow, _ = noise.jitter_budget(typical, offset, ring)
     wide, _ = noise.jitter_budget(dataclasses.replace(typical, kvco_hz_per_v=3.8e9), offset, ring)
     assert wide["ring"] < narrow["ring"]
+
+
+# Jitter to 2 GHz
+
+def test_inverse_square_source_carries_to_2ghz_exactly():
+    offset = noise.offset_grid()
+    grid = noise.carried_grid(offset, 2e9)
+    carried = noise.carry_above(offset, 1e3 / offset ** 2, noise.OSCILLATOR_SIDE, grid)
+    assert grid[-1] == pytest.approx(2e9, rel=1e-12)
+    assert noise.integrate(grid, carried, band=noise.WIDE_BAND_HZ) == pytest.approx(1e3 * (1 / 10e3 - 1 / 2e9), rel=1e-9)
+
+
+def test_flat_reference_source_carries_flat():
+    offset = noise.offset_grid()
+    grid = noise.carried_grid(offset, 2e9)
+    carried = noise.carry_above(offset, np.full(offset.size, 3e-15), noise.REFERENCE_SIDE, grid)
+    assert noise.integrate(grid, carried, band=noise.WIDE_BAND_HZ) == pytest.approx(3e-15 * (2e9 - 10e3), rel=1e-9)
+
+
+def test_steeper_source_keeps_its_own_slope():
+    offset = noise.offset_grid()
+    grid = noise.carried_grid(offset, 2e9)
+    carried = noise.carry_above(offset, 1e19 / offset ** 4, noise.OSCILLATOR_SIDE, grid)
+    assert noise.integrate(grid, carried, band=(100e6, 2e9)) == pytest.approx(1e19 / 3 * (1 / 1e8 ** 3 - 1 / 2e9 ** 3),
+                                                                              rel=1e-9)
+
+
+@pytest.mark.parametrize("side, exponent", [(noise.OSCILLATOR_SIDE, -2), (noise.REFERENCE_SIDE, 0)])
+def test_rising_last_segment_is_carried_no_slower_than_white(side, exponent):
+    offset = noise.offset_grid()
+    density = np.where(offset < 50e6, 1e-12, 1e-12 * (offset / 50e6))
+    grid = noise.carried_grid(offset, 2e9)
+    carried = noise.carry_above(offset, density, side, grid)
+    assert carried[-1] == pytest.approx(density[-1] * 20.0 ** exponent, rel=1e-9)
+
+
+def test_wide_budget_adds_the_ring_above_100mhz(typical):
+    # The loop gain is under 0.1 above 100 MHz, so the added part is the open-loop integral within a few percent
+    offset = noise.offset_grid()
+    ring = {"ring": (noise.OSCILLATOR_SIDE, 1e-2 / offset ** 2)}
+    narrow, _ = noise.jitter_budget(typical, offset, ring)
+    wide, _, grid = noise.wide_jitter_budget(typical, offset, ring)
+    added = (wide["ring"] ** 2 - narrow["ring"] ** 2) * (2 * math.pi * 4e9) ** 2
+    assert added == pytest.approx(1e-2 * (1 / 100e6 - 1 / 2e9), rel=0.05)
+    assert grid[-1] == pytest.approx(2e9)
+
+
+def test_carried_grid_must_start_inside_the_source():
+    offset = noise.offset_grid()
+    with pytest.raises(ParameterError):
+        noise.carry_above(offset, 1 / offset ** 2, noise.OSCILLATOR_SIDE, np.logspace(3, 9, 61))
+    with pytest.raises(ParameterError):
+        noise.carry_above(offset, 1 / offset ** 2, "divider", noise.carried_grid(offset, 2e9))
+
+
+@pytest.mark.parametrize("jitter, expected", [(1e-12, 38.02), (2e-12, 32.00), (5.93e-12, 22.55)])
+def test_snr_of_a_2ghz_input(jitter, expected):
+    assert noise.jitter_snr_db(jitter, 2e9) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("jitter, input_hz", [(0.0, 2e9), (-1e-12, 2e9), (float("nan"), 2e9), (1e-12, 0.0)])
+def test_snr_rejects_a_bad_jitter_or_input(jitter, input_hz):
+    with pytest.raises(ParameterError):
+        noise.jitter_snr_db(jitter, input_hz)

@@ -1,0 +1,3 @@
+* cells
+.subckt bias vdd vss pd ib
+.ends bias

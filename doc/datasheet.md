@@ -38,10 +38,10 @@ Each analog block is one hand-written subcircuit under `analog/`, and `analog/cr
 |---|---|---|
 | Bias (`bias`) | Beta multiplier with start-up and power-down. Every group is split into repeated instances, so that their threshold offsets average out, and every PMOS mirror has its own source resistor. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 3.71 kΩ (0.15 V at tt), 40 µA a core branch, 85 mV across each mirror resistor, 80 µA to the ring and 20 µA to each other block, 106 devices |
 | Reference buffer (`refbuf`) | AC coupling into an inverter held at its trip point, hysteresis so that a held reference leaves defined levels, then three branches for the sampler, the PFD and the logic | Cc 60 fF, Ca 30 fF, Rf 20 kΩ, Rh 10 kΩ |
-| Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 1.1 kΩ loads, 24 fF a node, band unit 2.7 fF |
+| Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 275 Ω loads, 112 fF a node, band unit 10.8 fF |
 | Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, their gates on ref_clk through two inverters (`sck`) whose delay follows the buffer's, dummy samplers one inverter later (`sck_d`), a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and the phase window on the held sample | Buffer loads 1.2 kΩ, hold capacitors 1 fF, sampling clock inverters of 6 and 14/8 fins, degeneration 140 kΩ, output copies at 6/64 of a side, guard delay 10 kΩ with 8 fF |
 | Phase window (`phasewin`) | Window comparator that holds its edges in time. The buffer outputs are also sampled a quarter ring period after the edge, through capacitive taps that scale the swing by about 0.57, and each preamp compares the held sample with that second sample, so the thresholds follow the swing. Latches on the delayed clock decide each edge and hold both decisions for the cycle. | Seven-inverter delay from clk_b, 1.3 fF taps, 1-fin preamp pairs |
-| Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl and C1 to vdd/2 for the band search | R1 10 kΩ, C1 10 pF, C2 0.25 pF, preset divider 10 kΩ and 10 kΩ |
+| Loop filter (`loopfilter`) | R1 in series with C1, with C2 in parallel, and switches that preset vctrl and C1 to vdd/2 for the band search | R1 15 kΩ, C1 4.4 pF, C2 0.11 pF, preset divider 10 kΩ and 10 kΩ |
 | Divider (`divider`) | CML-to-CMOS converter from ring phase 2, then four TSPC divide-by-two stages | div4_clk after the second stage, div_clk after the fourth |
 | PFD (`pfd`) | Tri-state detector of two resettable flip-flops with a delayed reset | Reset delayed by four inverters |
 | Dead-zone pump (`dzpump`) | Passes only the part of an up or down pulse longer than the dead zone, and raises active while it pumps | Dead zone set by 28 kΩ into 24 NMOS and 24 PMOS fins of gate |
@@ -92,6 +92,62 @@ The analog top (`crissa` in `analog/crissa.sp`) and the control logic (`crissa_c
 
 Every output of the logic is reset. After reset the enable bit is set, so the start-up runs without any register access.
 
+## Electrical interface
+
+The figures in this section come from the schematic. Runs named `.ci/run` are the whole sign-off run on a clean clone of commit 3c89a41, whose circuits, benches and model are those of commit a6ef8b1. Its run folder is `build/signoff/crissa` of that clone.
+
+### Reference input
+
+Drive ref_in with a square wave at 250 MHz through 50 Ω. The input is AC coupled inside the reference buffer (Cc, 60 fF), so its DC level is free. Every bench of the sign-off drives it from 0 to vdd with 60 ps edges and a 50% duty cycle, and every loop, jitter and spur figure in this datasheet holds for that drive only.
+
+| Quantity | tt | ss | ff | Run |
+|---|---|---|---|---|
+| ref_in to ref_clk delay, rising, full swing | 10.5 ps | 18.5 ps | 4.5 ps | refbuf_tb |
+| ref_clk duty cycle with a 50% input | 50.1% | 50.1% | 50.1% | refbuf_tb |
+| Smallest input swing of those tried that toggled ref_clk | 250 mV | 200 mV | 250 mV | raw, amplitude |
+| ref_in to ref_clk delay, rising, at that swing | 43.8 ps | 74.4 ps | 39.5 ps | raw, amplitude |
+| ref_in to ref_clk delay, rising, at 300 mV | 34.9 ps | 40.7 ps | 30.5 ps | raw, amplitude |
+| ref_clk duty cycle with a 30% and a 70% input | 30.2%, 70.0% | 30.3%, 69.9% | 30.2%, 70.1% | raw, duty |
+
+The refbuf_tb rows come from `signoff sim signoff/crissa.toml refbuf_tb --corner C -j 1 --out build/work/integrator/refbuf-C`. The rows marked raw are outside CI. They are raw ngspice runs of a copy of the deck that signoff wrote for that refbuf_tb run, with only the running copy's reference source changed, in build/work/integrator/refbuf-raw/C-CASE. The amplitude runs centre the swing on vdd/2 and try 300, 250, 200 and 150 mV peak-to-peak, and at the next smaller swing ref_clk stopped following the reference at every corner, and the duty runs keep the full swing and set the high time to 30% or 70% of the period.
+
+Each input edge moves the buffer's input node by about two thirds of the swing, and the hysteresis needs about vdd/6 to cross the trip point, so a small swing first slows the buffer and then stops it. Below the full swing the delay grows, so the output's phase against the ref_in pin moves with the reference's amplitude. The phase error of the loop is taken from ref_clk, and does not move with it. The buffer passes a 30% to 70% duty cycle, but the sampling pump drives vctrl only during the high half of the reference period, so the detector gain and the loop bandwidth scale with the high time. No loop run covers a duty cycle other than 50%.
+
+### Output
+
+out_p and out_n come from a CML stage with 200 Ω loads, and are designed for 20 fF a side. The row `output_swing` is the smallest differential peak-to-peak of out_p minus out_n over each 250 ps ring period in the last 10 reference cycles of the loop bench's 120-cycle run, in lock, with 20 fF on each output. Each output on its own swings about half of that figure. The limit is at least 300 mV, and `.ci/run` gave 630.6, 632.9 and 567.4 mV at tt, ss and ff.
+
+| Quantity | tt | ss | ff |
+|---|---|---|---|
+| Common mode, mean of out_p and out_n | 0.543 V | 0.496 V | 0.597 V |
+| Duty cycle of out_p minus out_n | 50.0% | 50.0% | 50.0% |
+| Rise time, 20 to 80% of the differential swing | 25.4 ps | 30.7 ps | 21.7 ps |
+| Fall time, 20 to 80% of the differential swing | 25.4 ps | 30.7 ps | 21.7 ps |
+
+These figures come from the power bench's run in lock below, over the same 10 reference cycles as its power, with 20 fF on each output and a maximum time step of 4 ps as in the loop bench, which puts five to eight points on each edge. The output buffer's guide gives the common mode of the buffer alone, driven by ring-like sines (0.54, 0.50 and 0.60 V).
+
+### Power
+
+The power bench (`benches/power.py`) runs every block of `analog/crissa.sp` with the same connections as the top, each block's vdd pin through its own 0 V ammeter from the common supply. The logic's pins are held as the logic holds them. In lock the band is the corner's preset band, vctrl starts at the preset value, the sampling pump is enabled and the helper's PFD and pump are off. In power-down pd is high and both pumps are off. The reference is driven as in the loop bench. Each block's power is vdd times its mean supply current over 10 whole reference cycles, from the sixth rising edge of ref_clk, and the bench fails when the blocks' sum and the supply differ by more than 0.1%. The preset band and vctrl, the corner's header and the cells come from a model bench run, so the figures always belong to the cells that the model measured.
+
+| Block | tt, lock | ss, lock | ff, lock | tt, power-down | ss, power-down | ff, power-down |
+|---|---|---|---|---|---|---|
+| Ring (`ring`) | 3449.4 µW | 3071.7 µW | 4121.8 µW | 24.5 µW | 22.2 µW | 25.0 µW |
+| Output buffer (`outbuf`) | 1314.3 µW | 1131.3 µW | 1515.5 µW | under 0.1 µW | 0.3 µW | under 0.1 µW |
+| Bias (`bias`) | 477.7 µW | 473.5 µW | 530.1 µW | 6.0 µW | 16.3 µW | 8.9 µW |
+| Sampling detector with the phase window (`sspd`) | 288.4 µW | 237.2 µW | 349.8 µW | 61.9 µW | 46.3 µW | 86.4 µW |
+| Divider (`divider`) | 54.1 µW | 34.0 µW | 87.3 µW | under 0.1 µW | 14.7 µW | under 0.1 µW |
+| Reference buffer (`refbuf`) | 14.7 µW | 11.1 µW | 20.8 µW | 14.7 µW | 11.1 µW | 20.8 µW |
+| PFD, dead-zone pump, loop filter and the divider's enable gate | under 0.1 µW | 0.2 µW | under 0.1 µW | under 0.1 µW | 0.2 µW | under 0.1 µW |
+| Total | 5.599 mW | 4.959 mW | 6.625 mW | 0.107 mW | 0.111 mW | 0.141 mW |
+| Loop bench's `power_mw` | 5.599 mW | | | | | |
+
+The specification binds only the total at tt with the helper's PFD and pump off (at most 12.5 mW, the row `power`), which the loop bench measures on the whole transistor loop with the logic running. At tt the power bench's total in lock lies 0.002% from the loop bench's figure on the same cells. The bias block's figure includes the reference currents that it sends to the other blocks. Neither figure includes the control logic or the power that the reference source delivers into ref_in.
+
+In power-down the reference buffer keeps running, and the sampling detector, which takes its clock from ref_clk, draws the largest share. More than half of the ring's share comes from its band switches' 500 kΩ pull-ups into the switches that are on. At ss (125 °C) the divider draws 14.7 µW in power-down, against under 0.1 µW at tt and ff. No run has stopped the reference in power-down.
+
+Every figure comes from `make power CORNER=C MODEL_RUN=build/work/lead/model-C-bw/spec/model/C POWER_OUT=build/work/lead/power-C`, on the schematic of the ring scaled by four and the widened loop filter, with `LOOP_RUN=build/work/lead/loop-tt-bw/spec/loop/tt` at tt. Each corner took about 6.5 processor minutes. To measure them again, run the model bench at each corner and then `make power` on its run folder.
+
 ## Registers
 
 The bus is synchronous to ref_clk, so it works only while the reference runs. A write is taken on the rising edge of ref_clk with reg_write high. Addresses 5 to 15 read 0 and ignore writes.
@@ -112,7 +168,14 @@ The sampling loop that a bypass write starts is judged by the normal lock rules,
 
 ### Start-up
 
-The reset is released on the second ref_clk edge after rst_n rises. With the enable bit set, the sequencer then waits 25 reference cycles (100 ns) for the bias. The reference buffer's first edge after power-up leaves it early, so you should not rely on that edge for timing.
+Power Crissa up in this order:
+1. Hold rst_n low while vdd comes up. The reset acts asynchronously, so pd, vctrl_preset, helper_en and sspd_en are low from the start and the bias starts with the supply.
+2. Start the reference. The logic's clock is ref_clk_logic, which the reference buffer makes from ref_in, and the buffer runs whatever pd is. Its first edge after power-up leaves it early, so you should not rely on that edge for timing.
+3. Release rst_n. The reset is released on the second ref_clk edge after rst_n rises. With the enable bit set (its reset value), the sequencer then waits 25 reference cycles (100 ns) for the bias and starts the band search. No register access is needed.
+
+The bias reaches 90% of its final current within 100 ns of the start of a 100 ns supply ramp at the slow crossing (ss, -40 °C, 0.665 V), which is the row `bias_startup_cold`. The bias wait ends 27 reference cycles (108 ns) after rst_n rises, so you can release rst_n as soon as vdd is up and the reference runs.
+
+The row `cold_start` is timed from a moment when the supply is up, the reference is running and rst_n is still low. rst_n rises on the next falling edge of ref_clk, at most one reference period (4 ns) later. The lock time is the later of the rise of the lock flag and the time after which the plant's phase error stays within 10 ps of its final value. The plant does not model the supply ramp or the bias start-up, and its ring runs as soon as pd is low, so the time from the supply ramp adds the time that you take to start the reference and release rst_n.
 
 ### Band search
 
@@ -162,12 +225,13 @@ The ring descends from the three-stage fully differential ring with tail-current
 | Fine tuning by steering a nearly constant current between the signal pair and a cross-coupled pair on the same loads | More current in the cross-coupled pair raises the effective load resistance and lowers the frequency at a nearly constant swing. Only a small share of the current is steered, because equal shares latched the stage. |
 | One NMOS tail under each pair, with the two tail gate voltages (vbs and vbx) made once in a steering circuit that the three stages share | At 0.7 V there is no headroom for a steering pair stacked under each stage. |
 | Two degenerated steering pairs, an NMOS pair against 0.6·vdd and a PMOS pair against 0.4·vdd | A single pair against vdd/2 lost its tail headroom at one end of the 0.2 to 0.5 V window, and without degeneration it steered as tanh with a steep Kvco at mid vctrl. Each pair now works in its own half of the window. |
-| Unequal degeneration, 15 kΩ on the PMOS pair and 25 kΩ on the NMOS pair | A band chosen at one temperature and supply mostly runs faster at the others, so the tuning reaches further below mid vctrl than above it. |
-| Sizing in whole fins | Signal pairs are 80 fins of nmos_slvt, in weak inversion for enough gain at the stage current. Cross-coupled pairs are 16 fins. Mirror ratios are set by fin counts. Every device in the signal path and the mirrors has l=42n against flicker noise, because the node capacitance is set by the 24 fF capacitors and not by the devices. |
-| Mixed threshold flavours in the tails | The bias current rises nearly in proportion to absolute temperature, and tails that simply copied it made the ring faster when hot. The signal tail is 60 lvt and 19 slvt fins against the 40-fin lvt diode Nds, and the cross-coupled tail is 37 slvt and 30 lvt fins against the 16-fin slvt diode Ndx. The frequency at a fixed band and vctrl then stays nearly flat over temperature. Ndx is slvt so that vbx stays low enough for the PMOS steering pair that drains into it. |
-| Band switching, 32 bands of binary-weighted capacitors | The passive spread alone moves 1/(RC) from 0.69 to 1.56 of its typical value, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 2.7 fF onto each of the six ring nodes through an nmos_lvt switch of 3 fins a unit. |
+| Unequal degeneration, 3.75 kΩ on the PMOS pair and 6.25 kΩ on the NMOS pair | A band chosen at one temperature and supply mostly runs faster at the others, so the tuning reaches further below mid vctrl than above it. |
+| Sizing in whole fins | Signal pairs are 320 fins of nmos_slvt, in weak inversion for enough gain at the stage current. Cross-coupled pairs are 64 fins. Mirror ratios are set by fin counts. Every device in the signal path and the mirrors has l=42n against flicker noise, because the node capacitance is set by the 112 fF capacitors and not by the devices. |
+| Mixed threshold flavours in the tails | The bias current rises nearly in proportion to absolute temperature, and tails that simply copied it made the ring faster when hot. The signal tail is 240 lvt and 76 slvt fins against the lvt diode Nds of four 40-fin instances, and the cross-coupled tail is 148 slvt and 120 lvt fins against the slvt diode Ndx of four 16-fin instances. The frequency at a fixed band and vctrl then stays nearly flat over temperature. Ndx is slvt so that vbx stays low enough for the PMOS steering pair that drains into it. |
+| Band switching, 32 bands of binary-weighted capacitors | The passive spread alone moves 1/(RC) from 0.69 to 1.56 of its typical value, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 10.8 fF onto each of the six ring nodes through an nmos_lvt switch of 3 fins a unit. |
 | 500 kΩ from every band switch node to vdd | A floating switch node was charged by the off switch rectifying the swing, and the frequency drifted for tens of nanoseconds. |
-| Tail references fed from an 80 µA bias output, with the steering path at four times its first current | The shot noise of the reference chain moves every tail at once and led the first jitter estimate. |
+| Tail references fed from a 320 µA bias output, with every current-setting device of the reference path as four repeated instances | The shot noise of the reference chain moves every tail at once and led the first jitter estimate. |
+| The whole stage scaled by four in impedance (four times the currents, fins and capacitors, a quarter of the load resistance) | The ring's node noise carried the jitter estimate. Four times the current at the same swing cuts the ring's phase noise power by four, for about 2.6 mW more at tt. |
 
 The ring's range, band overlap and drift over temperature and supply are the rows `range_low`, `range_high`, `band_overlap`, `band_order` and `band_drift`, all from the oscillator bench with the real sampler, output buffer and divider as loads. The ring's guide (Ring oscillator) and its design notes (Ring oscillator design notes) give the attempts behind each change.
 
@@ -191,7 +255,35 @@ Sources at the ring are shaped by |1/(1 + L)|² and sources at the detector by |
 - The reference buffer counts only its input inverter and feedback resistor.
 - The ring is the linearised ring of the study. The row `ring_shaping` checks its node shaping with a small current tone injected at one ring node. The product ring limits hard, so the tone splits into two sidebands of nearly equal size, and the direct sideband alone misses the shaping.
 
-The rows `jitter` and `jitter_stretch` judge the estimate at every corner. The ring's own node noise is its largest source. The model's design notes (Phase-domain model, section Jitter misses the specification's limit) record the attempts, and Rows out of reach gives the analysis, which finds that meeting the limit needs a new ring with more signal current.
+The rows `jitter` and `jitter_stretch` judge the estimate at every corner, and both are met. The ring's own node noise is its largest source, then the bias on the ring's tail references. The model's design notes (Phase-domain model, sections Jitter misses the specification's limit and Bandwidth) record how the ring was scaled by four and the loop widened to reach them.
+
+A data converter sampled by this clock sees the jitter over its whole Nyquist band, which for a 4 GS/s converter reaches 2 GHz, far beyond the loop. The model bench therefore also prints `rj_2ghz_ps`, the jitter integrated from 10 kHz to 2 GHz, and `snr_2ghz_db`, the signal-to-noise ratio that this jitter allows for a full-scale sine at 2 GHz, -20·log10(2π·2 GHz·rj). Both are estimates of the same kind as the row `jitter`, and neither is a row. The sources are measured only up to 100 MHz. Past it each source follows the power law of its last segment, but never falls more slowly than 1/f² on the oscillator side or than a flat density on the detector side. The ring's node noise follows R²/27·(ω0/Δω)², which falls exactly as 1/f², and the loop gain is under 0.1 there, so the carried part is nearly all open-loop ring noise.
+
+| Corner | Jitter, 10 kHz to 100 MHz (row `jitter`, estimate) | Jitter, 10 kHz to 2 GHz (estimate) | SNR at a 2 GHz input (estimate) |
+|---|---|---|---|
+| tt | 2.30 ps | 2.41 ps | 30.4 dB |
+| ss | 2.84 ps | 2.93 ps | 28.7 dB |
+| ff | 2.58 ps | 2.66 ps | 29.5 dB |
+
+The ring's node noise from 100 MHz to 2 GHz adds 0.60, 0.62 and 0.53 ps rms in quadrature at tt, ss and ff. These figures come from the parameters.json of the model bench runs build/work/lead/model-C-bw (schematic of the ring scaled by four and the widened filter) through `model.noise.wide_jitter_budget`. The plots below are older and come from the run of `.ci/run` on a clean clone of commit 3c89a41, before the ring was scaled.
+
+### Second estimate by the impulse sensitivity function
+
+`make isf CORNER=C MODEL_RUN=DIR` gives a second estimate of the ring's own noise (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", section IV). One free-running transient of the ring with its loads, at the model run's preset band and vctrl, takes 33 small charge kicks across a cycle into one node and reads each kick's phase shift, which gives the ISF. A `.noise` run of one stage held at points of the cycle gives the noise current over the cycle. The ring's phase noise then follows from the ISF's rms and the noise current, for all six nodes, and is shaped by the model's closed loop. It gates nothing.
+
+| Corner | Ring's L at 1 MHz, ISF | Ring's L at 1 MHz, model | Model over ISF | Ring's jitter in the loop, ISF | Ring's jitter in the loop, model |
+|---|---|---|---|---|---|
+| tt | -84.2 dBc/Hz | -79.7 dBc/Hz | 4.4 dB | 1.14 ps | 1.90 ps |
+| ss | -83.3 dBc/Hz | -79.1 dBc/Hz | 4.1 dB | 1.49 ps | 2.40 ps |
+| ff | -85.5 dBc/Hz | -80.6 dBc/Hz | 5.0 dB | 1.21 ps | 2.15 ps |
+
+Both come from the schematic of the ring scaled by four (runs build/work/lead/isf-C on build/work/lead/model-C-bw). The linear model sits 4 to 5 dB above the ISF estimate because it takes every device's noise at the balanced point for the whole cycle, with the stage's full small-signal gain, while in the limiting ring the noise of a switched-off device and of a stage outside its crossing moves the phase far less. The jitter row stays on the model, which is the larger of the two.
+
+![Phase noise by source at tt](phase_noise.png)
+
+![Phase noise by source at ss, the worst corner](phase_noise_ss.png)
+
+The plots show each source's phase noise at the output at tt and at ss, where the jitter is largest, shaped by the closed loop. The shaded band past 100 MHz is the carried part. Each legend gives the sources' jitter from 10 kHz to 100 MHz, and the total's line also gives it to 2 GHz.
 
 ## Results
 
@@ -275,21 +367,19 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 
 ![Tuning curves](tuning.png)
 
-`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in a run of `.ci/run` on a clean clone of commit a6ef8b1.
+`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in the run of `.ci/run` on a clean clone of commit 3c89a41.
 
 ![Lock transient](lock.png)
 
-`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed. It comes from the schematic, by the loop bench in a run of `.ci/run` on a clean clone of commit a6ef8b1.
+`doc/lock.png` shows the phase error of each reference cycle and vctrl over time in the whole transistor loop at tt, ss and ff, with the model's trajectory from the same start dashed and the 15 ps static error limit shaded. It comes from the schematic, by the loop bench in the same run.
 
-![Phase noise by source](phase_noise.png)
-
-`doc/phase_noise.png` shows each source's phase noise at the output at tt, shaped by the closed loop, as an estimate from simulated sensitivities and device noise. It was drawn by `doc/phase_noise.py` from the model bench's run at tt in a run of `.ci/run` on a clean clone of commit a6ef8b1.
+`doc/phase_noise.png` (tt) and `doc/phase_noise_ss.png` (ss) are shown under Jitter and phase noise. They were drawn by `doc/phase_noise.py` from the parameters.json of the model bench at each corner in the same run, and are estimates from the model with parameters measured on the schematic.
 
 ![Routed logic](logic_layout.png)
 
-`doc/logic_layout.png` shows the control logic after routing in the kit's stock OpenROAD flow, drawn by `doc/logic_layout.py` from the flow run that it names on the plot.
+`doc/logic_layout.png` shows the metals of the control logic after routing in the kit's stock OpenROAD flow, from the GDS of the flow bench in the same run. It was drawn by `doc/logic_layout.py`, which takes the layout from the klayout module in `$PYTHON_EXE` and adds the title, legend and axes in Matplotlib.
 
-`make plots RUN="..."` draws the tuning and lock plots again from the last sign-off run, and each plot names the run that made it.
+Each plot names the run that made it. `make plots RUN="..."` draws the tuning and lock plots again from the last sign-off run in build/signoff/crissa. For the phase noise and the routed logic, run `.venv/bin/python doc/phase_noise.py PARAMETERS --run "..." --out PNG` and `.venv/bin/python doc/logic_layout.py GDS --run "..."`.
 
 ## Simulating the netlist
 
