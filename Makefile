@@ -21,6 +21,10 @@ help:
 	@echo "  make margins-table RUN=\"...\" SINGLE_RUN=\"...\"   the datasheet's results table"
 	@echo "  make -j4 mismatch-loop SEEDS=\"...\" CORNER=C     whole loop under mismatch seeds"
 	@echo "  make -j4 mismatch-shares CORNER=C               mismatch bench one device group at a time"
+	@echo "  make isf CORNER=C MODEL_RUN=DIR                ring phase noise by its ISF, against a finished model run"
+	@echo "  make bandwidth PARAMETERS=... TEMP=C         model jitter against bandwidth from a model run"
+	@echo "  make power CORNER=C MODEL_RUN=DIR               power by block in lock and in power-down, on a model run's cells"
+	@echo "  make -j2 agreement          model against transistors from 20 and 80 ps at tt and ss (about two processor hours)"
 	@echo "Block benches: $(BLOCK_BENCHES)"
 	@echo "Row benches:   $(ROW_BENCHES)"
 	@echo "Corners:       tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V, -40 C); CORNER defaults to tt"
@@ -103,7 +107,7 @@ $(MISMATCH_LOOP_RUNS): mismatch-loop-%: setup
 # Each group keeps its devices' offsets from the full draw and leaves the others out. The table of
 # mean, sigma and seeds without a lock point goes to SHARES/CORNER.md.
 SHARES ?= build/mismatch-shares
-SHARE_GROUPS := bias refbuf buffer samplers clocks pair loads sink source steering window
+SHARE_GROUPS := bias refbuf buffer samplers clocks pair loads sink source steering window ring
 SHARE_RUNS := $(foreach group,$(SHARE_GROUPS),mismatch-share-$(group))
 
 .PHONY: mismatch-shares $(SHARE_RUNS)
@@ -117,3 +121,60 @@ $(SHARE_RUNS): mismatch-share-%: setup
 	@CRISSA_MISMATCH_GROUP=$* signoff sim signoff/crissa.toml mismatch --corner $(CORNER) -j 1 \
 	  --out $(SHARES)/$(CORNER)-$* > $(SHARES)/$(CORNER)-$*.log 2>&1; \
 	  echo "mismatch-shares: group $* at $(CORNER) exited with $$?, log in $(SHARES)/$(CORNER)-$*.log"
+
+# Model against the transistor loop from start errors of 20 and 80 ps at tt and ss, outside CI, for
+# example make -j2 agreement. Each run is the loop bench with CRISSA_START_ERROR_PS set. A run that
+# misses a row exits 1 and the target goes on, and the table fails when a run gives no comparison.
+AGREEMENT := build/agreement
+AGREEMENT_CASES := tt-20ps tt-80ps ss-20ps ss-80ps
+AGREEMENT_RUNS := $(addprefix agreement-,$(AGREEMENT_CASES))
+
+.PHONY: agreement $(AGREEMENT_RUNS)
+
+agreement: $(AGREEMENT_RUNS)
+	$(PYTHON) benches/loop.py --agreement $(AGREEMENT) $(AGREEMENT_CASES)
+
+$(AGREEMENT_RUNS): agreement-%: setup
+	@mkdir -p $(AGREEMENT)
+	@echo "agreement: loop at $(firstword $(subst -, ,$*)) from $(lastword $(subst -, ,$*))"
+	@CRISSA_START_ERROR_PS=$(subst ps,,$(lastword $(subst -, ,$*))) signoff sim signoff/crissa.toml loop \
+	  --corner $(firstword $(subst -, ,$*)) -j 1 --out $(AGREEMENT)/$* > $(AGREEMENT)/$*.log 2>&1; \
+	  echo "agreement: $* exited with $$?, log in $(AGREEMENT)/$*.log"
+
+# Power of each block in lock and in power-down, outside CI, for example
+# make power CORNER=ss MODEL_RUN=build/signoff/crissa/spec/model/ss LOOP_RUN=build/signoff/crissa/spec/loop/ss
+# The preset band and vctrl, the corner's header and the cells come from the model run, the top from
+# analog/crissa.sp. LOOP_RUN is optional and compares the total in lock with that run's power_mw.
+MODEL_RUN ?=
+LOOP_RUN ?=
+POWER_OUT ?= build/power/$(CORNER)
+
+.PHONY: power
+
+power: setup
+	@[ -n "$(MODEL_RUN)" ] || { echo "power: name a model bench run, for example MODEL_RUN=build/signoff/crissa/spec/model/tt"; exit 1; }
+	$(PYTHON) benches/power.py $(MODEL_RUN) --corner $(CORNER) --out $(POWER_OUT) $(if $(LOOP_RUN),--loop-run $(LOOP_RUN))
+
+# Model jitter against loop bandwidth from one model bench run, for example
+# make bandwidth PARAMETERS=build/work/model-ss/spec/model/ss/parameters.json TEMP=125
+PARAMETERS ?=
+TEMP ?=
+
+.PHONY: bandwidth
+
+bandwidth: setup
+	@[ -n "$(PARAMETERS)" ] && [ -n "$(TEMP)" ] || { echo "bandwidth: name PARAMETERS and TEMP"; exit 1; }
+	$(PYTHON) -m model.bandwidth $(PARAMETERS) --temp $(TEMP)
+
+# Ring phase noise by its impulse sensitivity function, outside CI, for example
+# make isf CORNER=ss MODEL_RUN=build/work/model-ss ISF_OUT=build/isf/ss
+# MODEL_RUN is the --out folder of a finished model bench run at the same corner. Its header, cells and
+# parameters give the ring, the preset band and vctrl and the loop, so the ring is the one that run measured.
+MODEL_RUN ?=
+ISF_OUT ?= build/isf/$(CORNER)
+
+.PHONY: isf
+
+isf: setup
+	@[ -n "$(MODEL_RUN)" ] || { echo "isf: name a finished model run, for example MODEL_RUN=build/work/model-tt"; exit 1; }
+	$(PYTHON) benches/isf.py --corner $(CORNER) --model-run $(MODEL_RUN) --out $(ISF_OUT)

@@ -37,45 +37,50 @@ nothing analog is drawn on ASAP7, and it is not signed off while the rows below 
 ## Results
 
 Every figure below is the worst over the tt, ss and ff corners with the doubled wire load of
-0.3 fF a local net, from one run of `.ci/run` (the whole sign-off run) on a clean clone of commit
-a6ef8b1, alone on this machine. The circuits, benches and logic of that commit are the ones
-described here. "Schematic" figures come from ngspice, "model" figures from the phase-domain model
-with parameters that its bench measures on the schematic at the same corner. None comes from an
-extracted layout. The jitter is an estimate from simulated sensitivities and device noise, because
-ngspice has no periodic noise analysis.
+0.3 fF a local net. They come from `signoff sim signoff/crissa.toml BENCH --corner C -j 1` runs of
+each bench on the circuits described here (the ring scaled by four and the widened loop filter),
+named in the last column as build/work/lead/BENCH-C. "Schematic" figures come from ngspice, "model"
+figures from the phase-domain model with parameters that its bench measures on the schematic at the
+same corner. None comes from an extracted layout. The jitter is an estimate from simulated
+sensitivities and device noise, because ngspice has no periodic noise analysis. The loop bench
+and the pdcp bench ran at tt only in these runs; `.ci/run` runs both at every corner.
 
-| Figure | Limit | Worst figure | At | Source | Status |
-|---|---|---|---|---|---|
-| Output frequency in lock | 16 × 250 MHz | 4.00000 GHz | tt, ss, ff | schematic, loop bench | locked at every corner |
-| Output range, lowest band's lowest frequency | at most 3.5 GHz | 3.140 GHz | ff | schematic, osc bench | met |
-| Output range, highest band's highest frequency | at least 4.5 GHz | 5.370 GHz | ss | schematic, osc bench | met |
-| Random jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms | 6.94 ps | ss | model | **not met** |
-| Reference spur | at most -35 dBc | -56.5 dBc | tt | schematic, pdcp bench | met |
-| Static phase error | at most 15 ps | 1.49 ps | ss | schematic, loop bench | met |
-| Static phase error under mismatch (mean + 3σ, 30 seeds) | at most 15 ps | 7.80 ps | ff | schematic, mismatch bench | met |
-| Settling from a 40 ps error to within 10 ps | at most 40 cycles | 11 cycles | ff | schematic, loop bench | met |
-| Power in lock, helper off | at most 12.5 mW at tt | 2.69 mW | tt | schematic, loop bench | met |
-| Cold-start lock time, band search included | at most 3 µs | 2.66 µs | ss | model with the logic's RTL | met |
-| Loop bandwidth | 6 to 24 MHz | 8.89 to 12.14 MHz | ff, tt | model | met |
-| Phase margin | at least 50° | 66.0° | ff | model | met |
+| Figure | Limit | Worst figure | At | Source | Status | Runs |
+|---|---|---|---|---|---|---|
+| Output frequency in lock | 16 × 250 MHz | 4.00000 GHz | tt | schematic, loop bench | locked | loop-tt-bw |
+| Output range, lowest band's lowest frequency | at most 3.5 GHz | 3.086 GHz | ff | schematic, osc bench | met | osc-C-k4 |
+| Output range, highest band's highest frequency | at least 4.5 GHz | 5.050 GHz | ss | schematic, osc bench | met | osc-C-k4 |
+| Random jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms | 2.84 ps | ss | model | met, and the 4 ps stretch row | model-C-bw |
+| Reference spur | at most -35 dBc | -62.7 dBc | tt | schematic, pdcp bench | met | pdcp-tt-bw |
+| Static phase error | at most 15 ps | 0.81 ps | tt | schematic, loop bench | met | loop-tt-bw |
+| Static phase error under mismatch (mean + 3σ, 30 seeds) | at most 15 ps | 18.72 ps | ff | schematic, mismatch bench | **not met** | mismatch-C |
+| Settling from a 40 ps error to within 10 ps | at most 40 cycles | 4 cycles | tt | schematic, loop bench | met | loop-tt-bw |
+| Power in lock, helper off | at most 12.5 mW at tt | 5.60 mW | tt | schematic, loop bench | met | loop-tt-bw |
+| Cold-start lock time, band search included | at most 3 µs | 2.04 µs | ss | model with the logic's RTL | met | model-C-bw |
+| Loop bandwidth | 6 to 24 MHz | 11.33 to 18.80 MHz | ff, tt | model | met | model-C-bw |
+| Phase margin | at least 50° | 63.1° | ff | model | met | model-C-bw |
 
 The static phase error is taken between the detector's two inputs, from the mid-swing rise of
 ref_clk to ring phase 1's zero crossing. Against the sampling switches' own gate clock (`sck`, two
-inverters later) the loop bench gives -7.94, -10.46 and -6.64 ps at tt, ss and ff.
+inverters later) the loop bench gives 8.18 ps at tt.
 
 These rows are not met and stay in `signoff/pending`, the one list that CI prints:
 
 | Row | Limit | Worst figure | State |
 |---|---|---|---|
-| `jitter` (and the stretch row `jitter_stretch`, 4 ps) | at most 5 ps | 6.94 ps at ss | Unmet after three recorded attempts. Not out of reach, because a ring with more signal current, which the power limit allows, has not been tried (`doc/notes/model.md`). |
-| `ring_shaping` | at most 2 dB | 3.74 dB at ss | Out of reach after three recorded attempts. The ring limits hard, so a small current tone splits into two near-equal sidebands (`doc/notes/out_of_reach.md`). |
-| `bias_spread` (the project's own row) | at most 20% | 20.9% at ff | Unmet after three recorded attempts. More core current and a lower diode voltage are still to be tried (`doc/notes/bias.md`). |
+| `static_phase_error_mismatch` | at most 15 ps | 18.72 ps at ff | Unmet since the ring's reference devices carry mismatch offsets too. More repeated instances or degeneration in the ring's reference mirrors are still to be tried (`doc/notes/mismatch.md`). |
+| `ring_swing_mismatch` (the project's own row) | at least 80% | 46.1% at ff | Unmet for the same cause, first measured in the same runs. |
+| `ring_shaping` | at most 2 dB | 3.23 dB at ss | Out of reach after three recorded attempts. The ring limits hard, so a small current tone splits into two near-equal sidebands (`doc/notes/out_of_reach.md`). |
+| `bias_spread` (the project's own row) | at most 20% | 21.0% at ff | Unmet after four recorded attempts. More single-fin instances in every PMOS group are still to be tried (`doc/notes/bias.md`). |
 
 The pending list also holds the planted layout fault `layout_hold_margin_sign`, whose slip the
 present logic no longer turns into a hold miss (`doc/notes/faults.md`), and the passive crossings of
 three block benches, which signoff cannot run and which ran outside CI (`doc/crossings.md`).
 `signoff run signoff/crissa.toml` therefore ends with `SIGNOFF OPEN`: every miss is on the pending
 list, and the run is not a sign-off. Only a last line of `SIGNOFF PASS` is signed off.
+
+The plots below were drawn from the run of `.ci/run` on a clean clone of commit 3c89a41, before
+the ring was scaled.
 
 ![Tuning curves at tt, ss and ff](doc/tuning.png)
 

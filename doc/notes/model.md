@@ -200,9 +200,63 @@ The ring's operating point did not move. `ring_tb` at tt gives 3.921 GHz, a swin
 
 The model bench's other rows stay met at every corner: bandwidth 12.1, 10.8 and 7.18 MHz, phase margin 67.2°, 66.4° and 64.1°, and cold start 1.92, 2.45 and 2.07 µs at tt, ss and ff. It took 6.85, 6.60 and 8.25 CPU minutes with the stock build.
 
-### What remains
+### Attempt 4, the ring scaled by four
 
-The ring nodes now carry the estimate, and at ss and ff they alone exceed 5 ps. The signal pair gives 62% of the node noise at 4 GHz and the load resistors 29% (`.noise` of one stage at the balanced point, tt). Meeting the row needs a larger swing for the same noise, which means more signal tail current. With the load resistors kept, the model suggests about 1.5 times the signal current for ss and ff, which moves the ring's frequency by about 14%, its common-mode level and its tail headroom, and with them every band and the loop's preset. That is a new ring design with new oscillator and loop runs, and it was not tried here. The row stays unmet with 5.82, 6.79 and 6.92 ps at tt, ss and ff.
+After attempt 3 the ring nodes carried the estimate, and at ss and ff they alone exceeded 5 ps. The signal pair gave 62% of the node noise at 4 GHz and the load resistors 29% (`.noise` of one stage at the balanced point, tt). The ring was therefore scaled by four in impedance (the ring notes, The ring scaled by four for noise), with its reference path four times wider and at four times the current, and the bias core at 160 µA a branch with ib_ring at 320 µA, every device four times wider with the same current a fin. The bias outputs to the detector, the pump and the output buffer stay at 20 µA.
+
+| Run | rj_ps (tt, ss, ff) | Ring nodes | Bias | Bandwidth | Cold start |
+|---|---|---|---|---|---|
+| model-CORNER-k4 | 2.79, 3.43, 3.14 | 2.31, 2.92, 2.61 | 1.49, 1.70, 1.69 | 12.5, 8.9, 7.5 MHz | 2.25, 2.30, 1.92 µs |
+
+Each column comes from `signoff sim signoff/crissa.toml model --corner CORNER -j 1 --out build/work/lead/model-CORNER-k4` on the schematic, with the loop filter as before. The node noise current doubled (10.1 to 10.4 pA/√Hz against 5.1 to 5.2), and the ring's R fell to a quarter (385 Ω at tt), so the ring's share halved, as expected from a factor of four in noise power. The bias share halved as well, because every mirror from the bias core to the tails carries four times the current at the same ratio. Both the 5 ps row and the 4 ps stretch row are met at every corner. The bandwidth at ff came down to 7.5 MHz, because Kvco there fell to 1.47 GHz/V at the new preset band.
+
+## Bandwidth
+
+The detector's in-band noise is low, so the estimate falls as the loop widens. The loop was widened with the filter alone: R1 times a factor, and C1 and C2 over its square. The crossover then moves by the factor, and the zero and the pole move with it, so only the sample-to-pulse delay of about 1.1 ns costs phase margin. Kpd stays as the detector sets it, so the detector and its mismatch rows do not change. `make bandwidth PARAMETERS=... TEMP=...` (`model/bandwidth.py`) gives the sweep from one model run's `parameters.json`, with the loop filter resistor's noise taken again at each step and every other source as measured.
+
+On the runs of attempt 4 a factor of 1.5 gave 18.8, 13.4 and 11.3 MHz at tt, ss and ff, with a phase margin of 64.5°, 66.4° and 63.2° and 2.30, 2.84 and 2.58 ps. That factor was kept: R1 is 15 kΩ, C1 4.4 pF and C2 0.11 pF, and the widest corner, tt, keeps 2.2 MHz below the plan's 21 MHz. The model bench on the new filter (runs build/work/lead/model-CORNER-bw, schematic) confirms the sweep:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bw_mhz | 18.80 | 13.36 | 11.33 |
+| pm_deg | 64.5 | 66.5 | 63.1 |
+| lock_us | 2.012 | 2.040 | 1.836 |
+| rj_ps, estimate | 2.30 | 2.84 | 2.58 |
+| of which ring nodes, bias, filter R1 | 1.90, 1.22, 0.35 | 2.40, 1.39, 0.50 | 2.15, 1.38, 0.29 |
+
+The choice at the worst corner, ss, is shown below at both wire loads, from `make bandwidth PARAMETERS=.../parameters.json TEMP=125` on the runs build/work/lead/model-ss-bw (0.3 fF a local net, the corners' load) and build/work/lead/model-ss-single (`--at cwire=0.15e-15`). Factor 1 is the filter kept, and 0.667 the filter before it. Each row is the model's estimate.
+
+With the doubled wire load:
+
+| R1 factor | R1 (kOhm) | C1 (pF) | C2 (pF) | bandwidth (MHz) | phase margin (deg) | jitter (ps) | ring nodes (ps) |
+|---|---|---|---|---|---|---|---|
+| 0.667 | 11.92 | 11.90 | 0.298 | 8.91 | 68.3 | 3.43 | 2.92 |
+| 0.8 | 14.30 | 8.26 | 0.207 | 10.69 | 67.5 | 3.15 | 2.67 |
+| 1 | 17.88 | 5.29 | 0.132 | 13.36 | 66.5 | 2.84 | 2.40 |
+| 1.2 | 21.46 | 3.67 | 0.092 | 16.03 | 65.4 | 2.61 | 2.20 |
+| 1.4 | 25.03 | 2.70 | 0.068 | 18.70 | 64.3 | 2.44 | 2.04 |
+
+With the single wire load:
+
+| R1 factor | R1 (kOhm) | C1 (pF) | C2 (pF) | bandwidth (MHz) | phase margin (deg) | jitter (ps) | ring nodes (ps) |
+|---|---|---|---|---|---|---|---|
+| 0.667 | 11.92 | 11.90 | 0.298 | 9.31 | 68.0 | 3.38 | 2.87 |
+| 0.8 | 14.31 | 8.26 | 0.207 | 11.17 | 67.2 | 3.10 | 2.63 |
+| 1 | 17.88 | 5.29 | 0.132 | 13.96 | 66.1 | 2.80 | 2.36 |
+| 1.2 | 21.46 | 3.67 | 0.092 | 16.75 | 65.0 | 2.58 | 2.17 |
+| 1.4 | 25.04 | 2.70 | 0.068 | 19.55 | 63.9 | 2.41 | 2.01 |
+
+Past a factor of 1.4 the widest corner, tt, would pass the plan's 21 MHz at the crossings, while the jitter at ss falls by less than 0.2 ps a step. The crossings on the kept filter (model bench, schematic) stay inside every row:
+
+| Run | Condition | bw_mhz | pm_deg | lock_us | rj_ps |
+|---|---|---|---|---|---|
+| build/work/lead/model-tt-single | tt, cwire 0.15 fF | 18.88 | 64.6 | 2.172 | 2.30 |
+| build/work/lead/model-ss-single | ss, cwire 0.15 fF | 13.96 | 66.1 | 2.100 | 2.80 |
+| build/work/lead/model-sslow | ss, rscale and cscale 0.8 | 15.55 | 64.4 | 1.896 | 2.72 |
+| build/work/lead/model-ffhigh | ff, rscale and cscale 1.2 | 18.57 | 62.4 | 2.088 | 2.78 |
+
+The first sslow run stopped in the filter fit, which missed the sweep by 2.9% at 100 kHz. The off preset switches leak about 0.12 µS at 125 °C, 3% of the smaller C1's admittance there, where the 10 pF C1 had kept it under 2%. The fit now takes a shunt leak as a fourth element, which the loop model leaves out (`model.extract.fit_filter`).
+
 
 ## Agreement with the transistor loop
 
@@ -231,3 +285,89 @@ Each attempt was run by `build/work/agreement/attempt.py`, which rebuilds the be
 The lag alone makes the agreement worse, because it moves the settled error to that of the transistors while the model still corrects too fast in the first cycles. Together they keep the model within 2.5 ps of the transistors at every cycle at tt and within 1.6 ps at ff. The largest remaining difference is at ss, where the model gains about 0.8 ps a cycle on the transistors over the first 7 cycles and is 5.7 ps ahead at cycle 7. Its cause was not found. Two candidates remain. The buffer outputs reach -387 mV at the first sampling edge, past the ±0.36 V that the pump curve covers, so the model takes the curve's end charge there. And the ring was still slowing over the cycles before the loop closed (3.9987, 3.9980 and 3.9978 GHz over spans of 3 ns), so its offset may have grown after the measured cycle. The slope at the sampler, the pulse timing and the filter values were left as measured.
 
 A run of the bench as it now stands at tt (`FARM_NGSPICE=0 signoff sim signoff/crissa.toml loop --corner tt`, run `build/work/agreement/loop-tt`, on the working tree after commit 650d641 with 1 fF hold capacitors and the ring's tail-reference filters then in progress) measured a zero-charge phase of -5.94 ps, a lag of 5.78 ps and a ring offset of -2.38 MHz. It gave `model_error_pct` 6.30% with a static error of 5.78 ps, in 20.6 CPU minutes with the stock ngspice build. The bench was not run at ss or ff after this change. Their figures above come from the saved trajectories.
+
+### The detector's limiting
+
+The isolation buffer limits the held difference near ±0.4 V, while the sampled sine (S/ω0)·sin φ reaches about 0.59 V at tt. From 30 ps on, the sine therefore held more than the buffer can, and past about 35 ps it ran beyond the pump curve's end at ±0.415 V, where the model took the curve's end charge. The model now takes the detector's measured transfer, the held voltage against ring phase over the whole ring cycle, in place of the sine. Kpd, the bandwidth and the phase margin still use the slope S of `pump_sine`.
+
+The transfer comes from one walk of ring phase 1's crossing through the whole ring cycle (`crissa.pump.phase_walk`). The ring-like sine is a behavioural source whose crossing after each sampling edge follows a PWL node, so the walk can step finely through the phase window and coarsely elsewhere. Each cycle's held voltage is read 1 ns after its sampling edge, where the pump curve reads its own. The transfer is counted from its rising zero and wrapped into ±125 ps, and the model interpolates it linearly, with the wrap, at the ring's phase in cycles. Parameters fail when the transfer has fewer than 12 points, a gap wider than 31 ps, more than one rising zero, or a falling one at zero error, so a transfer turned over or half a cycle off is refused.
+
+| Bench | Walk | Amplitude | Used for |
+|---|---|---|---|
+| `model` (run `window`) | 3 lead-in cycles, 39 cycles 2 ps apart from 34 to -42 ps, 14 cycles 12 ps apart | `crissa.pump.RING_AMPLITUDE` | phase window edges (fine cycles only, since phase_ok opens again half a cycle away), the transfer in `parameters.json` and the window's held levels |
+| `loop` (run `walk`) | 3 lead-in cycles, 20 cycles 4 ps apart, 14 cycles 12 ps apart | the ring's own swing | the transfer and the detector lag of the comparison |
+
+The pump curve gains four levels at ±0.32 and ±0.40 V of differential input, past the ring's peak, so it reaches the buffer's limit. The time-domain model fails, and with it `model_agreement`, when the transfer holds a voltage past either end of the curve. The detector lag is now taken on the transfer: the pump curve's own zero is put on the transfer's rising stretch in place of dividing it by S.
+
+At tt the model bench (`signoff sim signoff/crissa.toml model --corner tt -j 1 --out build/work/limiting/runs/model-tt`, run from `build/work/limiting/tree`, a copy of commit 3c89a41 with these changes, schematic) gave:
+
+| Figure | Value |
+|---|---|
+| Held voltage over the cycle (`transfer_low_mv`, `transfer_high_mv`) | -388.9 and 389.9 mV |
+| Pump curve's ends (`pump_curve_low_mv`, `pump_curve_high_mv`) | -425.7 and 425.7 mV |
+| Slope of the transfer at its zero (`transfer_slope_mv_per_ps`) | 16.08 mV/ps |
+| Slope S of `pump_sine` (`sampler_slope_mv_per_ps`) | 14.77 mV/ps |
+| Phase window about the held zero | -19.2 to +16.6 ps, zero at +0.64 ps |
+| Window's held levels | -243.5 and 258.9 mV |
+| Bandwidth, phase margin, cold start, jitter | 12.14 MHz, 67.23°, 2.128 µs, 5.76 ps |
+| Processor minutes | 10.58 |
+
+The CI run of commit a6ef8b1 gave the window as -18.9 to +16.9 ps about a zero at +0.52 ps, and 10.75 processor minutes, and the other figures as above. The window run now has 56 measured and lead-in cycles where it had 42. The CI run's own window deck, run again alone (`build/work/limiting/scratch`), took 3.3 processor minutes, so the 14 added cycles cost about a minute a corner, within the swing of the bench's minutes between runs. The held voltage 1 ns after the edge rises 9% faster with phase than S, and only S enters Kpd, so the bandwidth figure may be 9% low. That difference was not looked into.
+
+The loop bench at tt from the CI start of 40 ps (`signoff sim signoff/crissa.toml loop --corner tt -j 1 --out build/work/limiting/runs/loop-tt-40ps`, same tree, schematic) gave `model_error_pct` 6.21% against 10.73% in the CI run of commit a6ef8b1. The first corrections were 1.86 ps for the transistors and 2.19 ps for the model (1.17 times), against 2.40 ps (1.29 times) before. The walk held -398.6 to 399.1 mV at the ring's own amplitude, with the pump curve to ±425.7 mV. The bench took 31.45 processor minutes against 27.24 in CI, of which the walk took about 3 minutes. The bench was not run at ss or ff from 40 ps with this change.
+
+`make -j2 agreement` runs the loop bench from 20 and 80 ps at tt and ss, each in its own folder under `build/agreement/` with `CRISSA_START_ERROR_PS` set, and `benches/loop.py --agreement` writes the table to `build/agreement/agreement.md`. The first correction is how far the error moves toward zero over the first reference cycle.
+
+## Phase noise by the impulse sensitivity function
+
+`make isf CORNER=C MODEL_RUN=DIR` estimates the ring's own phase noise with the time-variant model of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators", section IV), as a check on the linear ring-node term above. DIR is the `--out` folder of a finished model bench run at the same corner (its `spec/model/C` folder also works). The target reads that run's header, cells and `parameters.json`, so the ring it kicks is exactly the netlist that the run measured, at the run's preset band and vctrl. A missing or garbled file stops it with a message naming the file. The results go to `ISF_OUT` (default `build/isf/C`), with every kick and held point in `isf.json`. The target gates nothing.
+
+One transient of the ring with its loads (`isf_kicks`, the oscillator bench's ring deck, trap integration, steps of at most 1.25 ps and 200 a cycle) runs 24 free cycles and then 34 current pulses into p1, 7 cycles apart. Each pulse is a 4 ps trapezoid carrying 1% of C·V, with C the linear ring's node capacitance from `parameters.json` and V the peak-to-peak swing of p1 in the model run's lock run. The first two kicks land at the same phase near the peak of the ISF, the second with twice the charge, and the other 32 step through the cycle. For each kick, lines through the settled zero crossings of p1 - n1 in the 5 cycles before and after it (both edges, the 2 cycles after the kick left out while the amplitude recovers) give the lasting shift, and the shift over the charge is Γ/q_max at the kick's phase. Phases are counted from the rising crossing of p1 - n1. q_max cancels from every result, so only Γ/q_max is printed.
+
+One `.noise` deck (`isf_noise`) holds the stage that drives p1 at 12 even phases of the last free cycle. Every terminal, the outputs included, is held by a source at its voltage from the transient, so each device sits at the bias of that moment, and the noise current into an output is the current in its source near the carrier. This is the noise-modulating function of each output. The single-sideband noise is then
+
+    L(Δf) = Σ over the 2N nodes of (1/2π)·∫ (Γ(x)/q_max)²·S_i(x) dx / (2·(2πΔf)²)
+
+with S_i one-sided. This is the paper's equation with Γ_rms² replaced by the cycle average of Γ²·S_i, and it follows from the excess phase φ = (1/q_max)·∫Γ·i dτ. The six nodes are taken as uncorrelated. The partner output's ISF is that of p1 half a cycle later, by the ring's symmetry, and the other two stages contribute as the first. `isf_l_1mhz_correlated_dbc` keeps the correlation between the two outputs of a stage, from a third noise run of their difference. The estimate counts white noise near the carrier only. The up-conversion of flicker noise through the ISF's mean stays in the model's tail and bias terms.
+
+The closed-loop share shapes the ISF density by |1/(1 + L)|² with the run's loop parameters and integrates it from 10 kHz to 100 MHz, exactly as the model bench integrates its ring-node term, which is printed alongside.
+
+### Results on the ring of commit 3c89a41
+
+The working tree's ring was being redesigned, so the three model runs were made in a copy of commit 3c89a41 (`git archive 3c89a41`, in `build/work/isf/tree-3c89a41`) with `signoff sim signoff/crissa.toml model --corner C -j 1 --out build/work/isf/model-C`. The target then ran as `make isf CORNER=C MODEL_RUN=build/work/isf/model-C ISF_OUT=build/work/isf/isf-C`. Every figure comes from the schematic, and the phase noise and jitter are estimates.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band, vctrl | 12, 0.3775 V | 5, 0.3757 V | 24, 0.3301 V |
+| Kick charge | 0.0900 fC | 0.0811 fC | 0.1003 fC |
+| Γ_rms/q_max of p1 | 6.86e13 rad/C | 7.59e13 rad/C | 5.68e13 rad/C |
+| Mean of Γ/q_max (c0/2) | 5.6e11 rad/C | 1.3e12 rad/C | 1.8e11 rad/C |
+| Shift at twice the charge over twice the shift | 0.994 | 0.997 | 0.996 |
+| Crossing fit, rms | 0.09 fs | 0.21 fs | 0.09 fs |
+| Noise current into p1 over the cycle | 4.2 to 8.3 pA/√Hz | 4.6 to 8.3 pA/√Hz | 4.0 to 8.6 pA/√Hz |
+| L at 1 MHz, ISF (outputs correlated) | -78.0 dBc/Hz (-77.9) | -76.9 dBc/Hz (-76.8) | -79.5 dBc/Hz (-79.4) |
+| L at 10 MHz, ISF | -98.0 dBc/Hz | -96.9 dBc/Hz | -99.5 dBc/Hz |
+| L at 1 MHz, model's ring-node term | -73.3 dBc/Hz | -72.3 dBc/Hz | -73.9 dBc/Hz |
+| Model over ISF, 1 MHz to 100 MHz | 4.75 dB | 4.61 dB | 5.62 dB |
+| Ring nodes' jitter in the closed loop, ISF | 2.84 ps | 3.58 ps | 2.72 ps |
+| Ring nodes' jitter, model (`rj_ring_nodes_ps`) | 4.91 ps | 6.09 ps | 5.19 ps |
+| Processor minutes of the target | 6.7 | 6.6 | 7.4 |
+
+The model bench runs took 9.7, 10.0 and 15.0 processor minutes at tt, ss and ff on a shared machine, and gave total jitter estimates of 5.76, 6.94 and 6.08 ps. The linear model's ring-node term therefore sits 4.6 to 5.6 dB above the ISF estimate at every offset, because both fall as 1/f², and the ring's share of the jitter would be 0.52 to 0.59 of the model's. The model bench's figures stay as they are, because the ISF estimate leaves out flicker up-conversion and the correlation between nodes of different stages, and it has not been checked against a periodic noise analysis, which ngspice lacks.
+
+### Design failures met
+
+- A single line with a quadratic drift through every crossing of the run left 36 fs rms of misfit at tt, because the period settles by a few parts in 10⁵ over the 60 ns. Lines local to each kick fit within 0.1 fs.
+- The first schedule put the double kick after the others. The ring ran 2·10⁻⁴ faster than in the model's lock run, so it landed 16° away from its partner on a steep part of the ISF and read a ratio of 0.39. The double kick now follows the first kick by 7 cycles, within about a degree of it.
+- At ss one kick's pulse was centred on a falling crossing, which it moved by part of its shift, and that crossing entered the line before the kick (4.8 fs rms of misfit, and that kick's shift read 0.67 of its value). Crossings within 5% of a cycle before a kick are now left out.
+
+The four runs were made on the same tree by the target's run rules, two at a time (`make -o .venv/ready agreement-CORNER-Nps` in `build/work/limiting/tree`, runs in `build/work/limiting/tree/build/agreement/`, schematic), and the table by its last step. Each `model_error_pct` is a share of that run's own start error.
+
+| Corner | Start error | model_error_pct | First correction, transistors | First correction, model | Model over transistors |
+|---|---|---|---|---|---|
+| tt | 20 ps | 8.99% | 1.10 ps | 1.51 ps | 1.37 |
+| tt | 80 ps | 7.19% | 1.74 ps | 2.17 ps | 1.25 |
+| ss | 20 ps | 3.22% | 0.49 ps | 0.68 ps | 1.39 |
+| ss | 80 ps | 5.00% | 1.09 ps | 1.40 ps | 1.27 |
+
+From 80 ps at ss the agreement is 5.00%, where the sampled sine gave 19.96%. At ss the walk held -320.8 to 320.8 mV against a pump curve to ±408 mV. The model still corrects 1.25 to 1.39 times as fast as the transistors in the first cycle, and most so from 20 ps, where the held voltage lies on the transfer's straight part. The rest of that excess therefore does not come from the limiting, and its cause was not found. The four runs took 32.42, 30.79, 33.51 and 34.67 processor minutes. The table will change with the new ring and should be made again on it.
