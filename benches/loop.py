@@ -56,6 +56,16 @@ KVCO_SPAN = 0.01
 SLOPE_WINDOW = 1.5 * MAX_STEP
 LOAD = 20e-15
 
+# Loads: converter input on the outputs, flip-flop clock pins on the logic inputs
+TOP_LOADS = f"""* Loads: converter input on the outputs, flip-flop clock pins on the logic inputs
+Cout_p out_p 0 {LOAD:.3e}
+Cout_n out_n 0 {LOAD:.3e}
+Clogic_clk ref_clk_logic 0 1f
+Cdiv4 div4_clk 0 1f
+Cactive active 0 1f
+Cphase_ok phase_ok 0 1f
+"""
+
 # Loop filter AC sweep. It starts at 100 kHz because at ss the leakage of the preset switches
 # showed at 10 kHz, and the fit missed the sweep there by 9.4%.
 FILTER_SWEEP = (1e5, 1e10, 10)
@@ -102,14 +112,7 @@ Vpd pd 0 0
 Xdut vdd 0 ref_in out_p out_n band4 band3 band2 band1 band0 vctrl_preset helper_en sspd_en pd
 + ref_clk_logic div4_clk active phase_ok crissa
 
-* Loads: converter input on the outputs, flip-flop clock pins on the logic inputs
-Cout_p out_p 0 {LOAD:.3e}
-Cout_n out_n 0 {LOAD:.3e}
-Clogic_clk ref_clk_logic 0 1f
-Cdiv4 div4_clk 0 1f
-Cactive active 0 1f
-Cphase_ok phase_ok 0 1f
-Clocked logic_locked 0 1f
+{TOP_LOADS}Clocked logic_locked 0 1f
 
 * Preset vctrl on both filter nodes, kick the ring, and set the reference buffer's latch low
 * The buffer's hysteresis makes it bistable at the operating point, and a reference that has been

@@ -159,7 +159,10 @@ def ring_point(netlist, band, vctrl, kvco, name):
     for attempt in range(1, BAND_TRIES + 1):
         if oscillator.WINDOW[0] <= locking <= oscillator.WINDOW[1]:
             break
-        lock_band = mismatch.next_band(lock_band, lock_freq, OSC_HZ, BAND_STEP)
+        stepped = mismatch.next_band(lock_band, lock_freq, OSC_HZ, BAND_STEP)
+        if stepped == lock_band:
+            break
+        lock_band = stepped
         lock_freq, point["lock_swing"], _, _ = oscillator.biased_run(lock_band, vctrl, netlist,
                                                                      f"{name}_band{attempt}", OSC_HZ, SEED_RING)
         if not np.isfinite(lock_freq):

@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import loop as loop_bench  # noqa: E402
 from crissa import measure, oscillator, spice  # noqa: E402
 from model import extract  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
@@ -19,7 +21,6 @@ TOP = ROOT / "analog" / "crissa.sp"
 REF_PERIOD = 4e-9
 TARGET_HZ = 4.0e9
 FIRST_EDGE = 3e-9
-LOAD = 20e-15
 
 # The first reference edge leaves the buffer early and the loop pulls in from the model's preset,
 # so the average starts WARM_CYCLES edges later and spans CYCLES whole reference cycles.
@@ -183,14 +184,7 @@ Rs src ref_in 50
 
 Xdut {instance} crissa_power
 
-* Loads: converter input on the outputs, flip-flop clock pins on the logic inputs
-Cout_p out_p 0 {LOAD:.3e}
-Cout_n out_n 0 {LOAD:.3e}
-Clogic_clk ref_clk_logic 0 1f
-Cdiv4 div4_clk 0 1f
-Cactive active 0 1f
-Cphase_ok phase_ok 0 1f
-
+{loop_bench.TOP_LOADS}
 * Preset vctrl, kick the ring and set the reference buffer's latch low, as in the loop bench
 .ic v(xdut.vctrl)={run['vctrl']:.6f} v(xdut.xfilter.zero)={run['vctrl']:.6f}
 .ic v(xdut.p1)={{vdd-0.1}} v(xdut.n1)={{vdd-0.25}} v(xdut.xrefbuf.second)=0
