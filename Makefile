@@ -25,6 +25,7 @@ help:
 	@echo "  make bandwidth PARAMETERS=... TEMP=C         model jitter against bandwidth from a model run"
 	@echo "  make power CORNER=C MODEL_RUN=DIR               power by block in lock and in power-down, on a model run's cells"
 	@echo "  make -j2 agreement          model against transistors from 20 and 80 ps at tt and ss (about two processor hours)"
+	@echo "  make -j7 acquire MODEL_RUNS=DIR   whole top with the control logic from reset at tt, ss and ff (about ten processor hours)"
 	@echo "Block benches: $(BLOCK_BENCHES)"
 	@echo "Row benches:   $(ROW_BENCHES)"
 	@echo "Corners:       tt (0.70 V, 25 C), ss (0.665 V, 125 C), ff (0.735 V, -40 C); CORNER defaults to tt"
@@ -178,3 +179,28 @@ ISF_OUT ?= build/isf/$(CORNER)
 isf: setup
 	@[ -n "$(MODEL_RUN)" ] || { echo "isf: name a finished model run, for example MODEL_RUN=build/work/model-tt"; exit 1; }
 	$(PYTHON) benches/isf.py --corner $(CORNER) --model-run $(MODEL_RUN) --out $(ISF_OUT)
+
+# Acquisition of the whole transistor top with the control logic from its reset, outside CI, for
+# example make -j7 acquire MODEL_RUNS=build/signoff/crissa/spec/model
+# MODEL_RUNS/CORNER is a finished model bench run: its header sets the corner and its cold start's band
+# search chooses the band. Each corner starts at vdd/2 on that band and on its faster neighbour, and
+# one run at tt goes through the band search itself. The figures of each run go to ACQUIRE/RUN/acquire.json.
+MODEL_RUNS ?= build/signoff/crissa/spec/model
+ACQUIRE ?= build/acquire
+ACQUIRE_CYCLES ?= 250
+ACQUIRE_SEARCH_CYCLES ?= 500
+ACQUIRE_CASES := tt-chosen tt-faster ss-chosen ss-faster ff-chosen ff-faster tt-search
+ACQUIRE_RUNS := $(addprefix acquire-,$(ACQUIRE_CASES))
+
+.PHONY: acquire $(ACQUIRE_RUNS)
+
+acquire: $(ACQUIRE_RUNS)
+
+$(ACQUIRE_RUNS): acquire-%: setup
+	@mkdir -p $(ACQUIRE)
+	@echo "acquire: $(firstword $(subst -, ,$*)) from the $(lastword $(subst -, ,$*)) start"
+	@$(PYTHON) benches/acquire.py --model-run $(MODEL_RUNS)/$(firstword $(subst -, ,$*)) \
+	  --start $(lastword $(subst -, ,$*)) \
+	  --cycles $(if $(filter search,$(lastword $(subst -, ,$*))),$(ACQUIRE_SEARCH_CYCLES),$(ACQUIRE_CYCLES)) \
+	  --out $(ACQUIRE)/$* > $(ACQUIRE)/$*.log 2>&1; \
+	  echo "acquire: $* exited with $$?, log in $(ACQUIRE)/$*.log"

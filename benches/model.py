@@ -15,7 +15,8 @@ from crissa import detector, helper, measure, pump, spice  # noqa: E402
 from crissa.measure import MeasurementError, crossings  # noqa: E402
 from model import extract, loop, noise, plant, sampling  # noqa: E402
 from model import ring as linear_ring  # noqa: E402
-from model.parameters import BANDS, HARMONIC, REF_HZ, TRANSFER_GAP, ParameterError, Parameters  # noqa: E402
+from model.parameters import (BANDS, HARMONIC, REF_HZ, RING_PERIOD, TRANSFER_GAP, ParameterError,  # noqa: E402
+                              Parameters)
 
 TARGET_HZ = HARMONIC * REF_HZ
 REF_PERIOD = 1 / REF_HZ
@@ -51,6 +52,9 @@ SOURCES = {
                                                                            "HELPER_OFFSETS_PS, one a reference cycle",
     "divider_limit_hz": "divider: the plant's fastest ring frequency at two input levels (divider_lower below it "
                         "if the divider miscounts there)",
+    "helper_centre_s": "handoff: the whole loop with the ring free at the preset band and vctrl, the PFD's offset "
+                       f"against the ring's phase error at the sampler in each of {helper.HANDOFF_CYCLES} reference "
+                       "cycles, the error counted from the held sample's zero in window",
     "noise": "ring_bias_noise, stage, refbuf_noise, refbuf_edges, pump_noise; flicker from the BSIM-CMG defaults",
 }
 
@@ -660,6 +664,14 @@ def main():
     helper_figures = helper_parameters(vdd)
     progress("divider: count at the plant's fastest ring frequency")
     divider_hz = divider_limit(vdd, table)
+    progress("handoff: the PFD's offset against the ring's phase at the sampler, the whole loop with the ring free")
+    handoff = helper.handoff_phase(vdd, ring["band"], ring["vctrl"], held_zero, "handoff")
+    centre = handoff["centre_s"]
+    progress(f"  centre offset {centre * 1e12:+.2f} ps, every cycle within {handoff['spread_s'] * 1e12:.2f} ps of it, "
+             f"the ring at {handoff['ring_hz'] / 1e9:.4f} GHz")
+
+    # Put the centre offset in the model's sign, positive when the ring is early
+    helper_figures["helper_centre_s"] = -float(helper.wrap(centre, RING_PERIOD))
 
     # Measure the noise at the lock point
     progress("noise: ring references, one stage, reference buffer and pump")
@@ -742,6 +754,10 @@ def main():
         "helper_dead_zone_up_ps": params.dead_zone_up_s * 1e12,
         "helper_dead_zone_dn_ps": params.dead_zone_dn_s * 1e12,
         "divider_limit_ghz": params.divider_limit_hz / 1e9,
+        "helper_centre_ps": centre * 1e12,
+        "helper_centre_spread_ps": handoff["spread_s"] * 1e12,
+        "handoff_up_ps": float(helper.wrap(centre + params.dead_zone_up_s, RING_PERIOD)) * 1e12,
+        "handoff_dn_ps": float(helper.wrap(centre - params.dead_zone_dn_s, RING_PERIOD)) * 1e12,
     }
     progress("rj_2ghz_ps (10 kHz to 2 GHz) and snr_2ghz_db (a 2 GHz input) are estimates from the same sources, "
              "each carried past 100 MHz on its last segment's power law")

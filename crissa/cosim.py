@@ -157,3 +157,55 @@ def lock_logic(folder, band, vdd, nodes, name="crissa_lock", delay=10e-12, relat
     for pin in outputs:
         lines.append(f"a{name}_{pin} [{name}_{pin}] [{nodes[pin]}] {name}_out")
     return lines
+
+
+CONTROL_INPUTS = ("ref_clk", "div4_clk", "active", "phase_ok")
+CONTROL_OUTPUTS = ("band4", "band3", "band2", "band1", "band0", "vctrl_preset", "helper_en", "sspd_en", "pd", "locked")
+
+
+def control_logic(folder, vdd, nodes, band=None, name="crissa_acquire", delay=10e-12, relative_to=None):
+    """Compile the whole control logic for ngspice's d_cosim into folder and return its netlist lines.
+
+    nodes maps the inputs ref_clk, div4_clk, active, phase_ok and the outputs band4 to band0,
+    vctrl_preset, helper_en, sspd_en, pd and locked to the deck's node names. With band given the
+    logic writes it over the bus with its override bit after the reset, so the helper starts on it;
+    with band None it writes nothing and runs the band search from its reset.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    library = bridge()
+    if library.as_posix() != library.as_posix().lower():
+        raise CosimError(f"ngspice would lower the case of the bridge's path {library}")
+    if band is not None and not 0 <= int(band) < 32:
+        raise CosimError(f"band {band} is not a band code")
+    if set(nodes) != set(CONTROL_INPUTS + CONTROL_OUTPUTS):
+        raise CosimError(f"nodes must name exactly {', '.join(CONTROL_INPUTS + CONTROL_OUTPUTS)}")
+    settings = [f"-P{name}.BAND={int(band) if band is not None else 16}",
+                f"-P{name}.WRITE_BAND={int(band is not None)}"]
+    compiled = subprocess.run(["iverilog", "-g2012", *settings, "-s", name, "-o", str(folder / name)]
+                              + [str(path) for path in rtl_sources() + [BENCH / "acquire_top.sv"]],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise CosimError(f"iverilog: {compiled.stdout}{compiled.stderr}")
+    compiled_path = folder / name
+    if relative_to is not None:
+        compiled_path = Path(os.path.relpath(compiled_path, Path(relative_to).resolve()))
+
+    half = vdd / 2
+    what = f"band {int(band)} written" if band is not None else "band search from reset"
+    lines = [
+        f"* Control logic in Icarus, {what}",
+        f".model {name}_in adc_bridge(in_low={half:.6g} in_high={half:.6g} "
+        f"rise_delay={delay:.3g} fall_delay={delay:.3g})",
+        f".model {name}_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} "
+        f"t_rise=20p t_fall=20p)",
+        f".model {name}_model d_cosim simulation=\"{library.with_suffix('')}\" sim_args=[\"{compiled_path}\"] "
+        f"delay={delay:.3g}",
+    ]
+    for pin in CONTROL_INPUTS:
+        lines.append(f"a{name}_{pin} [{nodes[pin]}] [{name}_{pin}] {name}_in")
+    lines.append(f"a{name} [{' '.join(f'{name}_{pin}' for pin in CONTROL_INPUTS)}] "
+                 f"[{' '.join(f'{name}_{pin}' for pin in CONTROL_OUTPUTS)}] {name}_model")
+    for pin in CONTROL_OUTPUTS:
+        lines.append(f"a{name}_{pin} [{name}_{pin}] [{nodes[pin]}] {name}_out")
+    return lines

@@ -2,11 +2,13 @@
 
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from crissa import spice
 from crissa.measure import MeasurementError, crossings
+from crissa.oscillator import band_bits
 
 REF_PERIOD = 4e-9
 
@@ -433,3 +435,207 @@ def divider_counts(vdd, frequencies_ghz=DIVIDER_GHZ, name="divider"):
         passed[ghz] = passed.get(ghz, True) and ok
     limit = highest_passing(list(passed), list(passed.values()))
     return {"passed": passed, "f_max_ghz": limit}
+
+
+# Handoff phase
+# The helper settles with the PFD's offset on an edge of its dead zone, so the ring's phase at the
+# sampler at the handoff is the centre offset plus or minus a dead zone. The whole loop runs with
+# the ring free at the preset band and vctrl, and each reference cycle gives the PFD's offset and
+# the ring's phase error at the sampler.
+
+HANDOFF_FIRST = 1e-9
+HANDOFF_WARM = 1
+HANDOFF_CYCLES = 7
+HANDOFF_STEP = 4e-12
+HANDOFF_SPREAD = 2e-12
+HANDOFF_LEAST = 4
+DIVIDE = 16
+TARGET_HZ = 4e9
+RING_REACH = 0.02
+TOP = Path(__file__).resolve().parents[1] / "analog" / "crissa.sp"
+
+HANDOFF_DECK = """\
+* helper and sampler phases of the whole loop, ring free-running at the preset
+{includes}.include "{top}"
+
+* supply and reference through 50 ohms
+Vdd vdd 0 {{vdd}}
+Vref src 0 PULSE(0 {{vdd}} {first} 60p 60p 1.94n 4n)
+Rs src ref_in 50
+
+* preset band, helper on, sampling pump off
+{bands}
+Vpreset vctrl_preset 0 0
+Vhelper helper_en 0 {{vdd}}
+Vsspd sspd_en 0 0
+Vpd pd 0 0
+Xdut vdd 0 ref_in out_p out_n band4 band3 band2 band1 band0 vctrl_preset helper_en sspd_en pd
++ ref_clk_logic div4_clk active phase_ok crissa
+
+* Hold vctrl with a source, so that the dead-zone pump's pulses leave the ring's frequency alone
+Vhold xdut.vctrl 0 {vctrl:.6f}
+
+* loads of the pins, as in the loop bench
+Cout_p out_p 0 20f
+Cout_n out_n 0 20f
+Clogic_clk ref_clk_logic 0 1f
+Cdiv4 div4_clk 0 1f
+Cactive active 0 1f
+Cphase_ok phase_ok 0 1f
+
+* kick the ring and start the reference buffer's latch low
+.ic v(xdut.p1)={{vdd-0.1}} v(xdut.n1)={{vdd-0.25}} v(xdut.xrefbuf.second)=0
+
+.options method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
+{transient}.end
+"""
+
+HANDOFF_PROBES = {"sampling": "v(xdut.ref_clk)", "reference": "v(xdut.ref_clk_pfd)", "divided": "v(xdut.div_clk)",
+                  "p1": "v(xdut.p1)", "n1": "v(xdut.n1)"}
+
+
+def wrap(values, period):
+    """Times (s) wrapped into [-period/2, period/2)."""
+    values = np.asarray(values, float)
+    return values - period * np.floor(values / period + 0.5)
+
+
+def _pair(edges, targets, reach, what):
+    """The edge nearest each target, each within reach (s) and none taken twice."""
+    index = np.searchsorted(edges, targets)
+    before = np.clip(index - 1, 0, edges.size - 1)
+    after = np.clip(index, 0, edges.size - 1)
+    chosen = np.where(np.abs(edges[after] - targets) < np.abs(edges[before] - targets), after, before)
+    far = np.abs(edges[chosen] - targets) > reach
+    if np.any(far):
+        raise MeasurementError(f"no {what} edge within {reach * 1e12:.0f} ps of the reference edge at "
+                               f"{targets[far][0] * 1e9:.3f} ns")
+    if np.unique(chosen).size != chosen.size:
+        raise MeasurementError(f"two reference edges take the same {what} edge")
+    return edges[chosen]
+
+
+def handoff_cycles(sampling, reference, divided, ring, zero_s, period_s):
+    """PFD offset, ring phase error at the sampler and centre offset (s) at each reference edge.
+
+    reference holds ref_clk_pfd's rising edges and divided div_clk's, both at the PFD, sampling
+    ref_clk's at the sampler and ring the rising zero crossings of ring phase 1. The PFD offset is
+    div_clk's rise less ref_clk_pfd's, positive when the divided clock lags. The ring's error runs
+    from ref_clk's rise to the nearest crossing, less zero_s (the crossing at which the held sample
+    is zero), positive when the ring is late. The error and the centre offset, the error less the
+    PFD offset, are wrapped into the ring's period period_s.
+    """
+    sampling, reference, divided, ring = (_edges(edges, what) for edges, what in
+                                          ((sampling, "ref_clk"), (reference, "ref_clk_pfd"),
+                                           (divided, "div_clk"), (ring, "ring")))
+    for edges, what in ((sampling, "ref_clk"), (reference, "ref_clk_pfd"), (divided, "div_clk"), (ring, "ring")):
+        if edges.size == 0 or not np.all(np.isfinite(edges)):
+            raise MeasurementError(f"no finite {what} edges")
+    if not (np.isfinite(period_s) and period_s > 0):
+        raise MeasurementError(f"the ring's period must be a positive time, not {period_s!r}")
+    if not (np.isfinite(zero_s) and abs(zero_s) < period_s / 2):
+        raise MeasurementError(f"a held sample's zero of {zero_s!r} s is not within half a ring period")
+
+    # Pair every reference edge with its own edge of each signal
+    paired = _pair(divided, reference, REF_PERIOD / 2, "div_clk")
+    inside = divided[(divided >= paired[0]) & (divided <= paired[-1])]
+    ratios = np.diff(inside) / period_s
+    if ratios.size == 0 or np.any(np.abs(ratios / DIVIDE - 1) > 0.1):
+        low, high = np.min(ratios, initial=0), np.max(ratios, initial=0)
+        raise MeasurementError(f"div_clk rises every {low:.2f} to {high:.2f} ring periods, not every {DIVIDE}")
+    offsets = paired - reference
+    sampled = _pair(sampling, reference, REF_PERIOD / 4, "ref_clk")
+    errors = wrap(_pair(ring, sampled, period_s, "ring") - sampled - zero_s, period_s)
+    return offsets, errors, wrap(errors - offsets, period_s)
+
+
+def centre_offset(centres, period_s, spread_s=HANDOFF_SPREAD, least=HANDOFF_LEAST):
+    """Mean of the cycles' centre offsets (s), wrapped into period_s, and the farthest cycle's distance from it.
+
+    The cycles are unwrapped about the first, so that an offset near half a period reads as one
+    value. A cycle farther than spread_s from the mean fails.
+    """
+    centres = np.asarray(centres, float)
+    if centres.ndim != 1 or centres.size < least or not np.all(np.isfinite(centres)):
+        raise MeasurementError(f"the centre offset needs {least} or more finite cycles, not {centres.size}")
+    if not (np.isfinite(period_s) and period_s > 0 and np.isfinite(spread_s) and spread_s > 0):
+        raise MeasurementError("the ring's period and the spread allowed must be positive times")
+    unwrapped = centres[0] + wrap(centres - centres[0], period_s)
+    mean = float(np.mean(unwrapped))
+    farthest = float(np.max(np.abs(unwrapped - mean)))
+    if farthest > spread_s:
+        worst = int(np.argmax(np.abs(unwrapped - mean)))
+        raise MeasurementError(f"the centre offset moves: cycle {worst} lies {farthest * 1e12:.2f} ps from the mean of "
+                               f"{mean * 1e12:.2f} ps, more than {spread_s * 1e12:g} ps")
+    return float(wrap(mean, period_s)), farthest
+
+
+def ring_period(ring, start, stop):
+    """Mean period (s) of the ring's crossings from start to stop."""
+    ring = _edges(ring, "ring")
+    inside = ring[(ring >= start) & (ring <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} ring crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def _rises(wave, key, level):
+    probe = HANDOFF_PROBES[key]
+    edges = crossings(wave["time"], wave[probe], level, "rise")
+    if edges.size == 0:
+        raise MeasurementError(f"{probe} never rises through {level:g} V")
+    return edges
+
+
+def handoff_edges(wave, vdd, first=HANDOFF_FIRST, warm=HANDOFF_WARM, cycles=HANDOFF_CYCLES):
+    """Edges of a handoff run by HANDOFF_PROBES' names, with the reference cut to the measured cycles,
+    and the ring's mean period over them.
+
+    Reference edges from first (s) on count, the first warm of them are passed over, and the next
+    cycles are measured. A ring more than RING_REACH from 4.0 GHz fails, because the preset is then wrong.
+    """
+    missing = [probe for probe in ["time", *HANDOFF_PROBES.values()] if probe not in wave]
+    if missing:
+        raise MeasurementError(f"the handoff run recorded no {', '.join(missing)}")
+    edges = {key: _rises(wave, key, vdd / 2) for key in ("sampling", "reference", "divided")}
+    reference = edges["reference"]
+    reference = reference[reference > first - 0.2e-9][warm:warm + cycles]
+    if reference.size < cycles:
+        raise MeasurementError(f"{reference.size} measured reference edges, {cycles} expected")
+    edges["reference"] = reference
+    edges["ring"] = crossings(wave["time"], wave[HANDOFF_PROBES["p1"]] - wave[HANDOFF_PROBES["n1"]], 0.0, "rise")
+    period = ring_period(edges["ring"], reference[0] - REF_PERIOD / 2, reference[-1])
+    if abs(period * TARGET_HZ - 1) > RING_REACH:
+        raise MeasurementError(f"the ring runs at {1 / period / 1e9:.4f} GHz, more than {RING_REACH:.0%} from "
+                               f"{TARGET_HZ / 1e9:g} GHz")
+    return edges, period
+
+
+def handoff_phase(vdd, band, vctrl, zero_s, name="handoff"):
+    """Centre offset of the helper (s) from one run of the whole loop at the preset band and vctrl.
+
+    zero_s is the crossing of ring phase 1 after ref_clk's rise at which the held sample is zero,
+    from the detector's phase walk. The run goes to NAME.
+    """
+    bits = band_bits(band)
+    bands = "\n".join(f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in zip((4, 3, 2, 1, 0), bits))
+    stop = round(HANDOFF_FIRST + (HANDOFF_WARM + HANDOFF_CYCLES - 1) * REF_PERIOD + 0.55 * REF_PERIOD, 12)
+    probes = list(HANDOFF_PROBES.values())
+
+    # Run again with half the step if ngspice stops early
+    decks = [HANDOFF_DECK.format(includes=spice.includes(), top=TOP, first=f"{HANDOFF_FIRST:.4g}", bands=bands,
+                                 vctrl=vctrl, transient=spice.transient(step, stop, name, probes))
+             for step in (HANDOFF_STEP, HANDOFF_STEP / 2)]
+    spice.run_first_passing(decks, name, "with half the step")
+    wave = spice.read_wrdata(spice.folder() / f"{name}.txt", stop)
+
+    # Take the centre offset from every measured cycle
+    edges, period = handoff_edges(wave, vdd)
+    offsets, errors, centres = handoff_cycles(edges["sampling"], edges["reference"], edges["divided"], edges["ring"],
+                                              zero_s, period)
+    for cycle, (offset, error, centre) in enumerate(zip(offsets, errors, centres)):
+        log(f"  {name} cycle {cycle}: PFD offset {offset * 1e12:+8.2f} ps, ring error {error * 1e12:+7.2f} ps, "
+            f"centre {centre * 1e12:+7.2f} ps")
+    centre, spread = centre_offset(centres, period)
+    return {"centre_s": centre, "spread_s": spread, "ring_hz": 1 / period, "offsets_s": offsets,
+            "errors_s": errors, "centres_s": centres}

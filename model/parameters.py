@@ -126,6 +126,10 @@ class Parameters:
     transfer_error_s: list = field(default_factory=list)
     transfer_held_v: list = field(default_factory=list)
 
+    # helper loop, the ring's phase error at the sampler when div_clk's rise meets ref_clk_pfd's at the
+    # PFD (the centre offset); files written before the model bench measured it load with 0
+    helper_centre_s: float = 0.0
+
     def __post_init__(self):
         table = self.band_table_hz
         if len(table) != BANDS or any(len(row) != len(self.vctrl_points) for row in table):
@@ -143,6 +147,8 @@ class Parameters:
         for name in ("ring_offset_hz", "detector_lag_s"):
             if not math.isfinite(getattr(self, name)):
                 raise ParameterError(f"{name} must be a finite number, not {getattr(self, name)!r}")
+        if not (isinstance(self.helper_centre_s, (int, float)) and abs(self.helper_centre_s) <= RING_PERIOD / 2):
+            raise ParameterError(f"helper_centre_s must lie within half a ring period, not {self.helper_centre_s!r}")
         if self.transfer_error_s or self.transfer_held_v:
             check_transfer(self.transfer_error_s, self.transfer_held_v)
             check_reach(self.transfer_held_v, self.pump_curve_v)

@@ -34,6 +34,7 @@ class Options:
     divider_limit_hz: float | None = None  # in place of the parameters' limit
     handoff_residual_hz: float = 0.0  # ring frequency error put in at the handoff
     ring_phase: float = 0.0           # ring phase at the start, in cycles
+    helper_centre_s: float | None = None  # in place of the parameters' centre offset
     seed: int = 1
 
 
@@ -111,7 +112,12 @@ class Plant:
         self.filter = PlantFilter(params, self.mid)
         self.time = time_ps
         self.ring = options.ring_phase
-        self.counted = 0.0
+
+        # Start the count so that the divided edge falls at the centre offset's ring phase
+        # The divider counts the ring's own cycles, so the edge keeps that phase until a count is lost above
+        # the divider's limit.
+        centre = options.helper_centre_s if options.helper_centre_s is not None else params.helper_centre_s
+        self.counted = (self.ring - centre * HARMONIC * REF_HZ) % 1.0
         self.next_divided = DIVIDE * (math.floor(self.counted / DIVIDE) + 1)
         self.up_since = None
         self.dn_since = None
@@ -250,7 +256,7 @@ class Plant:
                     self.filter.v, self.filter.w, self.time, self.ring, self.counted = saved
                     cycles, counted = self._step(edge_time - self.time)
                 self.ring += cycles
-                self.counted = max(self.counted + counted, self.next_divided)
+                self.counted += counted
                 self.next_divided += DIVIDE
                 self._divided_edge()
             else:

@@ -51,7 +51,7 @@ module crissa_ctrl (
 
     sequencer control (
         .ref_clk, .rst_n(por_n), .loop_rst_n, .enable, .timeout_units,
-        .band_write, .band_wdata(reg_wdata), .active, .search_done, .search_band,
+        .band_write, .band_wdata(reg_wdata), .active, .phase_ok, .search_done, .search_band,
         .locked, .lost, .search_start, .searching, .sampling, .band, .vctrl_preset,
         .helper_en, .sspd_en, .pd, .calibrated, .cal_failed, .loss_event
     );

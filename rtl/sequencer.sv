@@ -3,6 +3,8 @@
 module sequencer #(
     parameter int BIAS_CYCLES = 25,
     parameter int QUIET_CYCLES = 64,
+    parameter int WINDOW_CYCLES = 10,
+    parameter int FALLBACK_CYCLES = 128,
     parameter int CAPTURE_CYCLES = 256,
     parameter int CONFIRM_CYCLES = 1024,
     parameter int RETRIES = 2
@@ -15,6 +17,7 @@ module sequencer #(
     input  logic       band_write,
     input  logic [7:0] band_wdata,
     input  logic       active,
+    input  logic       phase_ok,
     input  logic       search_done,
     input  logic [4:0] search_band,
     input  logic       locked,
@@ -92,6 +95,19 @@ module sequencer #(
     logic [6:0]  quiet;
     logic        timed_out, early_loss, capture_missed, bypassed;
 
+    // Ten samples in a row inside the window, at most 40 ps wide (ss), bound the drift to 40/9 = 4.4 ps
+    // a cycle, about 4.4 MHz, below the 4.69 MHz that the sampling loop pulls in from the widest dead
+    // zone. A drift of 2.9 ps a cycle still gives ten samples in the narrowest window (31.7 ps at ff).
+    // The run also needs the helper pump idle, because the window repeats at every harmonic of the
+    // reference, and a ring on another harmonic (or a divider that miscounts) keeps the pump busy.
+    logic [$clog2(WINDOW_CYCLES + 1)-1:0] window_run;
+    logic                                 in_window, window_handoff, quiet_handoff;
+    assign in_window = phase_ok && !active_seen;
+    assign window_handoff = in_window && window_run == WINDOW_CYCLES - 1;
+
+    // The quiet count hands over only after the wait, so that a slow drift can reach the window first
+    assign quiet_handoff = !active_seen && quiet == QUIET_CYCLES - 1 && timer >= FALLBACK_CYCLES - 1;
+
     // A lock lost within CONFIRM_CYCLES of the handoff counts as a failed capture, because a slow
     // drift through the phase window can pass the good run and then leave the window. Sampling
     // started by a bypass write had no handoff, so its missed capture or loss only falls back to
@@ -112,6 +128,7 @@ module sequencer #(
             state        <= IDLE;
             timer        <= '0;
             quiet        <= '0;
+            window_run   <= '0;
             search_start <= 1'b0;
             vctrl_preset <= 1'b0;
             helper_en    <= 1'b0;
@@ -132,6 +149,7 @@ module sequencer #(
                 // A written band restarts the helper, or goes straight to the sampling loop when bypassed
                 timer        <= '0;
                 quiet        <= '0;
+                window_run   <= '0;
                 vctrl_preset <= 1'b0;
                 bypassed     <= band_wdata[7] && band_wdata[6];
                 if (!band_wdata[7]) begin
@@ -152,8 +170,9 @@ module sequencer #(
             end else begin
                 case (state)
                     IDLE: begin
-                        timer <= '0;
-                        quiet <= '0;
+                        timer      <= '0;
+                        quiet      <= '0;
+                        window_run <= '0;
                         if (cal_failed) begin
                             state     <= FAILED;
                             helper_en <= 1'b1;
@@ -177,12 +196,19 @@ module sequencer #(
                             state        <= HELPER;
                             timer        <= '0;
                             quiet        <= '0;
+                            window_run   <= '0;
                             vctrl_preset <= 1'b0;
                             helper_en    <= 1'b1;
                         end
 
-                    // Hand over after QUIET_CYCLES cycles with no pump pulse, in one edge
-                    HELPER:
+                    // Hand over on a run inside the phase window, or on the quiet count after the wait
+                    HELPER: begin
+                        window_run <= in_window ? window_run + 1'b1 : '0;
+                        if (active_seen)
+                            quiet <= '0;
+                        else if (quiet != QUIET_CYCLES - 1)
+                            quiet <= quiet + 1'b1;
+
                         if (timed_out) begin
                             helper_en <= give_up;
                             state     <= give_up ? FAILED : SEARCH;
@@ -190,17 +216,14 @@ module sequencer #(
                                 search_start <= 1'b1;
                                 vctrl_preset <= 1'b1;
                             end
-                        end else if (active_seen) begin
-                            quiet <= '0;
-                        end else if (quiet == QUIET_CYCLES - 1) begin
+                        end else if (window_handoff || quiet_handoff) begin
                             state     <= SAMPLING;
                             timer     <= '0;
                             helper_en <= 1'b0;
                             sspd_en   <= 1'b1;
                             bypassed  <= 1'b0;
-                        end else begin
-                            quiet <= quiet + 1'b1;
                         end
+                    end
 
                     // Fall back to the helper on a loss of lock or a missed bypassed capture, or search
                     // again after a failed capture
@@ -218,11 +241,12 @@ module sequencer #(
                                 vctrl_preset <= 1'b1;
                             end
                         end else if (lost || capture_missed) begin
-                            state     <= HELPER;
-                            timer     <= '0;
-                            quiet     <= '0;
-                            sspd_en   <= 1'b0;
-                            helper_en <= 1'b1;
+                            state      <= HELPER;
+                            timer      <= '0;
+                            quiet      <= '0;
+                            window_run <= '0;
+                            sspd_en    <= 1'b0;
+                            helper_en  <= 1'b1;
                         end
                     end
 

@@ -13,7 +13,7 @@ import pytest
 
 from crissa import cosim
 from model.parameters import Parameters
-from model.plant import Options, cold_start, scaled
+from model.plant import Options, Plant, cold_start, scaled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "logic"
@@ -201,6 +201,180 @@ def test_drift_needs_the_pump_off_and_a_rate():
 def test_drift_on_a_band_that_cannot_reach_fails():
     with pytest.raises(ValueError):
         drift_errors(1e-12, band=0)
+
+
+def test_drift_frequency_of_one_picosecond():
+    # 16 ring cycles in 4 ns less 1 ps
+    assert plants.drift_frequency(1e-12) == pytest.approx(16 / (4e-9 - 1e-12), rel=1e-12)
+    assert plants.drift_frequency(-2.9e-12) < 4e9 < plants.drift_frequency(2.9e-12)
+
+
+def edge_pins(**changes):
+    pins = dict(band=11, vctrl_preset=0, helper_en=1, sspd_en=0, pd=0)
+    pins.update(changes)
+    return pins
+
+
+def sampled(plant, error_s, **changes):
+    """The plant's phase_ok at one reference edge with the ring error_s from its stable point."""
+    frequency = plant.frequency(plant.vctrl) or 4e9
+    plant.ring = math.floor(plant.ring + 0.5) + error_s * frequency
+    plant.edge(edge_pins(**changes))
+    return plant.ok
+
+
+def test_window_closed_near_the_falling_crossing():
+    params = typical()
+    plain = Plant(params, Options(), 0)
+    windowed = plants.WindowPlant(params, Options(), 0)
+    for plant in (plain, windowed):
+        plant.pins.update(edge_pins())
+    # The model's sine is inside its window in volts near both crossings
+    assert sampled(plain, 0.0) and sampled(plain, 124e-12)
+    assert sampled(windowed, 0.0) and sampled(windowed, 5e-12)
+    assert not sampled(windowed, 124e-12) and not sampled(windowed, -120e-12)
+    assert not sampled(windowed, 40e-12)
+
+
+def test_tune_runs_the_band_at_the_frequency():
+    plant = plants.WindowPlant(typical(), Options(), 0)
+    plant.pins.update(edge_pins())
+    plant.filter.hold(plant.tune(4.002e9))
+    assert plant.frequency(plant.vctrl) == pytest.approx(4.002e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        plant.tune(9e9)
+
+
+def run_plant(plant, pin_rows):
+    """Step a plant over one reference edge for each row of pins, and return its errors."""
+    for cycle, pins in enumerate(pin_rows):
+        plant.edge(pins)
+        plant.advance(4000 * (cycle + 1))
+    return [error for _, error in plant.errors]
+
+
+@pytest.mark.parametrize("error_s, wrapped_s", [(104e-12, 104e-12), (-166e-12, 84e-12), (136e-12, -114e-12)])
+def test_handoff_placed_at_its_error(error_s, wrapped_s):
+    plant = plants.HandoffPlant(typical(), Options(), 0, error_s=error_s)
+    helper, sampling = edge_pins(), edge_pins(helper_en=0, sspd_en=1)
+    errors = run_plant(plant, [helper, helper, sampling])
+    assert errors[2] == pytest.approx(wrapped_s, abs=0.01e-12)
+    assert plant.handoffs == 1
+
+
+def test_handoff_sets_its_residual():
+    plant = plants.HandoffPlant(typical(), Options(), 0, error_s=-166e-12, residual_hz=3e6)
+    run_plant(plant, [edge_pins()] * 2)
+    plant.edge(edge_pins(helper_en=0, sspd_en=1))
+    assert plant.frequency(plant.vctrl) == pytest.approx(4.003e9, rel=1e-9)
+    # The wrap is one ring period at the residual's frequency
+    assert plant.errors[-1][1] == pytest.approx(-166e-12 + 1 / 4.003e9, abs=0.01e-12)
+
+
+def test_handoff_plant_never_shows_the_window_to_the_helper():
+    plant = plants.HandoffPlant(typical(), Options(), 0, error_s=0.0)
+    plant.pins.update(edge_pins())
+    plant.filter.hold(plant.tune(4e9))
+    assert not sampled(plant, 0.0)
+    assert sampled(plant, 0.0, helper_en=0, sspd_en=1)
+
+
+def test_handoff_needs_finite_figures():
+    with pytest.raises(ValueError):
+        plants.HandoffPlant(typical(), Options(), 0, error_s=float("nan"))
+
+
+@pytest.mark.parametrize("drift_s", [2.9e-12, -2.9e-12])
+def test_window_drift_enters_from_outside(drift_s):
+    plant = plants.WindowDriftPlant(typical(), Options(), 0, drift_s=drift_s, lead_cycles=3)
+    search = edge_pins(helper_en=0)
+    errors = run_plant(plant, [search] + [edge_pins()] * 8)
+    steps = [later - earlier for earlier, later in zip(errors[1:], errors[2:])]
+    assert steps == pytest.approx([drift_s] * len(steps), abs=0.01e-12)
+    low, high = plant.window
+    assert errors[1] == pytest.approx(low - 3 * drift_s if drift_s > 0 else high - 3 * drift_s, abs=0.01e-12)
+    # Three samples outside, then five inside, and no helper charge while it drifts
+    assert plant.samples == [False] * 3 + [True] * 5
+    assert plant.active == []
+
+
+def test_window_drift_counts_the_run_before_the_handoff():
+    plant = plants.WindowDriftPlant(typical(), Options(), 0, drift_s=2.9e-12, lead_cycles=2)
+    run_plant(plant, [edge_pins(helper_en=0)] + [edge_pins()] * 6 + [edge_pins(helper_en=0, sspd_en=1)])
+    assert plant.run_at_handoff == 4
+    assert not plant.drifting
+
+
+def test_trailing_run():
+    assert plants.trailing_run([True, False, True, True]) == 2
+    assert plants.trailing_run([True, True, False]) == 0
+    assert plants.trailing_run([]) == 0
+    with pytest.raises(ValueError):
+        plants.trailing_run([True, 1])
+
+
+def test_runt_share_counts_cycles_once():
+    # Two runts in one cycle, one in another, one after the end and one before the span
+    runts = [100, 200, 4100 * 3, 40_000, -8000 - 1]
+    assert plants.runt_share(runts, 40_000, 10) == pytest.approx(0.2)
+    assert plants.runt_share([], 40_000, 10) == 0.0
+    with pytest.raises(ValueError):
+        plants.runt_share(runts, 40_000, 0)
+
+
+def test_settled_after_the_last_error_outside():
+    assert plants.settled_after([40e-12, -12e-12, 3e-12, 11e-12, 2e-12], 10e-12) == 4
+    assert plants.settled_after([1e-12, -2e-12], 10e-12) == 0
+    with pytest.raises(ValueError):
+        plants.settled_after([1e-12, float("nan")], 10e-12)
+    with pytest.raises(ValueError):
+        plants.settled_after([], 10e-12)
+
+
+def runt_plant(width_ps, up=True):
+    """A runt plant with one PFD pulse of width_ps, up (reference first) or down."""
+    plant = plants.RuntPlant(typical(), Options(helper_centre_s=0.0), 0)
+    plant.pins.update(edge_pins())
+    plant.filter.hold(plant.tune(4e9))
+    if up:
+        plant.up_since = plant.time - width_ps
+        plant.dn_since = None
+        plant._divided_edge()
+    else:
+        plant.dn_since = plant.time - width_ps
+        plant.edge(edge_pins())
+    plant.advance(4000)
+    return plant
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_runt_just_inside_the_dead_zone(up):
+    params = typical()
+    dead_zone = round(1e12 * (params.dead_zone_up_s if up else params.dead_zone_dn_s))
+    plant = runt_plant(dead_zone - 1, up)
+    assert len(plant.runts) == 1
+    start, end = plant.active[0]
+    assert end - start == 10
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_short_pulse_gives_no_runt(up):
+    plant = runt_plant(40, up)
+    assert plant.runts == [] and plant.active == []
+
+
+def test_runt_length_grows_towards_the_edge():
+    dead_zone = round(typical().dead_zone_up_s * 1e12)
+    lengths = []
+    for short in (20, 10, 0):
+        start, end = runt_plant(dead_zone - short).active[0]
+        lengths.append(end - start)
+    assert lengths == [4, 7, 10]
+
+
+def test_runt_span_must_be_positive():
+    with pytest.raises(ValueError):
+        plants.RuntPlant(typical(), Options(), 0, runt_span_s=0.0)
 
 
 # Reset log

@@ -1,6 +1,7 @@
 """Self-checking cases of the logic against the plant"""
 
 import json
+import math
 import os
 import random
 from dataclasses import replace
@@ -13,7 +14,8 @@ from closed_loop import (BAND, CONTROL, MANUAL_BAND, SEARCH_COUNTING, SEARCH_SET
                          cold_start, now_ps)
 from model.parameters import Parameters
 from model.plant import REF_PERIOD_PS, Options, scaled
-from plants import DriftPlant, SettlingPlant, kept_bands, phase_window_s, preset_counts, preset_tau_s
+from plants import (DriftPlant, HandoffPlant, RuntPlant, SettlingPlant, WindowDriftPlant, drift_frequency, kept_bands,
+                    phase_window_s, preset_counts, preset_tau_s, runt_share, settled_after)
 
 CASES = Path(os.environ.get("CRISSA_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases" / "logic"))
 SEED = 20261222
@@ -21,6 +23,12 @@ LOCK_LIMIT = 2500
 FAIL_LIMIT = 6000
 BIAS_CYCLES = 25
 GOOD_CYCLES = 64
+QUIET_CYCLES = 64
+WINDOW_CYCLES = 10
+FALLBACK_CYCLES = 128
+CAPTURE_CYCLES = 256
+# Reset value of the helper timeout, 32 units of 16 cycles
+HELPER_TIMEOUT_CYCLES = 512
 
 # At this scale of the typical table band 14 counts 128.9 and band 15 124.5, so the search keeps band 14
 NEAR_PAIR_SCALE = 1.125
@@ -31,7 +39,12 @@ WIDE_WINDOW = ("the window set in volts spans 91 ps at 5 mV/ps, so a drift of 0.
 WINDOW_IN_TIME = ("the window held in time spans -16.8 to 18.9 ps, wide enough for a locked die's static error under "
                   "mismatch, so a 0.4 ps drift stays inside it for 89 cycles, longer than the 64-cycle good run, and "
                   "the flag rises before calibration fails")
+ON_EDGE = ("the plant's helper reaches its dead-zone edge from outside and stays on it, so a runt comes in every "
+           "cycle, the quiet count never completes and no run inside the window is seen; each helper run times out and "
+           "the third sets calibration failed")
 LISTED_MISSES = {
+    "helper_on_edge_tt_locks_in_3us": ON_EDGE,
+    "helper_on_edge_ss_locks_in_3us": ON_EDGE,
     "slow_drift_1.0ps_rising_never_flagged": WIDE_WINDOW,
     "slow_drift_1.0ps_falling_never_flagged": WIDE_WINDOW,
     "slow_drift_0.4ps_rising_never_flagged": WIDE_WINDOW,
@@ -46,14 +59,22 @@ def corner(name):
 
 
 class Record:
-    def __init__(self):
+    def __init__(self, loop):
         self.rows = []
+        self.loop = loop
 
     def add(self, name, passed, detail):
         listed = name in LISTED_MISSES
+        if self.loop.handoffs:
+            detail += "; handoffs " + ", ".join(handoff_text(handoff) for handoff in self.loop.handoffs)
         self.rows.append(dict(name=name, passed=bool(passed), detail=detail, listed=listed))
         outcome = "pass" if passed else f"listed miss, {LISTED_MISSES[name]}" if listed else "miss"
         print(f"{name}: {outcome} ({detail})", flush=True)
+
+
+def handoff_text(handoff):
+    return (f"{handoff['path']} after {handoff['helper_cycles']} helper cycles at {handoff['error_ps']:+.1f} ps, "
+            f"drift {handoff['drift_ps']:+.2f} ps a cycle")
 
 
 def rules(loop):
@@ -502,12 +523,152 @@ async def preset_settling(loop, record, generator):
                + ("; " + "; ".join(problems) if problems else ""))
 
 
+def capture_problems(loop, handoff):
+    """A capture after a handoff must flag lock within the capture timeout, with no second helper run."""
+    problems = []
+    if not loop.lock_rises:
+        return ["never locked"], None
+    cycles = round((loop.lock_rises[0] - handoff["time_ps"]) / REF_PERIOD_PS)
+    if cycles > CAPTURE_CYCLES:
+        problems.append(f"locked {cycles} cycles after the handoff, past the {CAPTURE_CYCLES}-cycle capture timeout")
+    if loop.retries() or loop.helper_starts != 1:
+        problems.append(f"{loop.retries()} retries and {loop.helper_starts} helper starts")
+    return problems, cycles
+
+
+def pull_in_cycles(loop, handoff, tolerance_ps=10.0):
+    """Cycles from the handoff until the plant's phase error stays within tolerance_ps of zero."""
+    errors = [error for time, error in loop.plant.errors if time >= handoff["time_ps"]]
+    return settled_after(errors, tolerance_ps * 1e-12)
+
+
+async def fallback_handoff(loop, record, generator, corner_name, error_ps, outward=False):
+    # A helper that never sees the window hands over on its quiet count after the wait, with the ring
+    # at error_ps from the stable point. The outward rows add the largest drift that a quiet run of
+    # 64 cycles inside the dead zone allows, away from the helper's centre.
+    params = corner(corner_name)
+    drift_ps = math.copysign(2 * abs(error_ps) / QUIET_CYCLES, error_ps) if outward else 0.0
+    residual = drift_frequency(drift_ps * 1e-12) - TARGET_HZ
+    options = Options(ring_phase=generator.random(), seed=22)
+    await loop.restart(params, options,
+                       plant=lambda p, o, t: HandoffPlant(p, o, t, error_s=error_ps * 1e-12, residual_hz=residual))
+    await loop.until(loop.locked, LOCK_LIMIT)
+    problems = rules(loop)
+    wrapped = error_ps - 250.0 * math.floor(error_ps / 250.0 + 0.5)
+    detail = f"handoff at {error_ps:+.0f} ps ({wrapped:+.0f} ps wrapped), residual {residual / 1e6:+.2f} MHz"
+    if len(loop.handoffs) != 1:
+        problems.append(f"{len(loop.handoffs)} handoffs")
+    if loop.handoffs:
+        handoff = loop.handoffs[0]
+        if handoff["path"] != "quiet" or handoff["helper_cycles"] < FALLBACK_CYCLES:
+            problems.append(f"{handoff['path']} handoff after {handoff['helper_cycles']} helper cycles, not the quiet "
+                            f"count after the {FALLBACK_CYCLES}-cycle wait")
+        if abs((handoff["error_ps"] - wrapped + 125.0) % 250.0 - 125.0) > 0.5:
+            problems.append(f"handoff error {handoff['error_ps']:+.1f} ps, so the case tests nothing")
+        captured, cycles = capture_problems(loop, handoff)
+        problems += captured
+        if cycles is not None:
+            detail += f", locked {cycles} cycles after the handoff, within 10 ps after {pull_in_cycles(loop, handoff)}"
+    name = f"fallback_handoff_{corner_name}_{error_ps:+.0f}ps" + ("_outward" if outward else "")
+    record.add(name, not problems, "; ".join([detail] + problems))
+
+
+async def window_handoff_drift(loop, record, generator, corner_name, drift_ps):
+    # The helper's phase drifts through the window at drift_ps a cycle with its pump idle, so the
+    # handoff must come on the tenth sample in a row inside the window, before the quiet count's wait
+    params = corner(corner_name)
+    options = Options(ring_phase=generator.random(), seed=21)
+    await loop.restart(params, options, plant=lambda p, o, t: WindowDriftPlant(p, o, t, drift_s=drift_ps * 1e-12))
+    await loop.until(loop.locked, LOCK_LIMIT)
+    plant = loop.plant
+    problems = rules(loop)
+    detail = "no drift started"
+    if plant.window:
+        low, high = (edge * 1e12 for edge in plant.window)
+        detail = f"window {low:.1f} to {high:.1f} ps, {(high - low) / abs(drift_ps):.1f} cycles inside"
+    if len(loop.handoffs) != 1:
+        problems.append(f"{len(loop.handoffs)} handoffs")
+    if loop.handoffs and plant.window:
+        handoff = loop.handoffs[0]
+        detail += f", handoff at {handoff['error_ps']:+.1f} ps after {plant.run_at_handoff} samples inside"
+        if handoff["path"] != "window":
+            problems.append(f"{handoff['path']} handoff after {handoff['helper_cycles']} helper cycles")
+        if plant.run_at_handoff != WINDOW_CYCLES:
+            problems.append(f"handoff after {plant.run_at_handoff} samples in a row inside the window, not {WINDOW_CYCLES}")
+        # The handoff's own sample is one drift step past the last one that the logic saw
+        if not low - abs(drift_ps) <= handoff["error_ps"] <= high + abs(drift_ps):
+            problems.append(f"handoff at {handoff['error_ps']:+.1f} ps, outside the window")
+        captured, cycles = capture_problems(loop, handoff)
+        problems += captured
+        if cycles is not None:
+            detail += f", locked {cycles} cycles after the handoff, within 10 ps after {pull_in_cycles(loop, handoff)}"
+    direction = "rising" if drift_ps > 0 else "falling"
+    record.add(f"window_handoff_{corner_name}_{abs(drift_ps)}ps_{direction}", not problems, "; ".join([detail] + problems))
+
+
+async def helper_on_edge(loop, record, generator, corner_name, window_seen=True):
+    # The helper settles on an edge of its dead zone, where every PFD pulse within 20 ps of the edge
+    # raises active for a runt, so the quiet count keeps starting again. Each helper run must hand
+    # over on the window, or on a quiet count with no runt, or time out and search again, and the
+    # third timeout must report the failure.
+    params = corner(corner_name)
+    options = Options(ring_phase=generator.random(), seed=23)
+    await loop.restart(params, options, plant=lambda p, o, t: RuntPlant(p, o, t, window_seen=window_seen))
+    ended = await loop.until(lambda: loop.locked() or loop.failed(), FAIL_LIMIT)
+    await loop.cycles_pass(8)
+    status = await loop.status()
+    problems = rules(loop)
+    if not ended:
+        problems.append(f"neither lock nor failure in {FAIL_LIMIT} cycles")
+    if not loop.plant.runts:
+        problems.append("no runt at all, so the case tests nothing")
+
+    # Judge every helper run by how it ended
+    runs = list(loop.helper_runs)
+    if status["failed"]:
+        runs.append((loop.failed_helper_cycles, "failed", loop.failed_time))
+    texts = []
+    for cycles, how, time in runs:
+        share = runt_share(loop.plant.runts, time, QUIET_CYCLES)
+        texts.append(f"{how} after {cycles} cycles with runts in {share:.0%} of the last {QUIET_CYCLES}")
+        if how in ("search", "failed"):
+            if cycles != HELPER_TIMEOUT_CYCLES + 1:
+                problems.append(f"a helper run ended after {cycles} cycles, not on the timeout")
+            if share < 0.5:
+                problems.append("a helper run timed out with runts in fewer than half of its last cycles")
+        elif how == "off":
+            problems.append("a helper run ended with no handoff or search")
+    for handoff in loop.handoffs:
+        if handoff["path"] == "quiet" and runt_share(loop.plant.runts, handoff["time_ps"], QUIET_CYCLES) > 0:
+            problems.append("handed over on the quiet count after a runt")
+    if status["failed"]:
+        if loop.retries() != 2 or loop.helper_starts != 3:
+            problems.append(f"failed after {loop.helper_starts} helper runs, not three")
+        if status["locked"] or loop.lock_rises or loop.handoffs:
+            problems.append("handed over or locked before the failure")
+    elif not status["locked"] or not loop.handoffs:
+        problems.append("not locked after a handoff")
+    else:
+        problems += capture_problems(loop, loop.handoffs[-1])[0]
+    if not window_seen and (not status["failed"] or loop.handoffs):
+        problems.append("handed over with the window never seen")
+    name = f"helper_on_edge_{corner_name}" + ("" if window_seen else "_window_never_seen")
+    detail = "helper runs " + ", ".join(texts)
+    record.add(name, not problems, "; ".join([detail] + problems))
+    if window_seen:
+        # The same start judged against the cold start row
+        lock_us = (loop.lock_rises[-1] - loop.started) / 1e6 if loop.lock_rises else None
+        late = lock_us is None or lock_us > 3.0
+        record.add(f"{name}_locks_in_3us", not late and not problems,
+                   "never locked" if lock_us is None else f"locked at {lock_us:.2f} us")
+
+
 @cocotb.test()
 async def logic_cases(dut):
     """Every case in turn; the outcome of each goes to CRISSA_RESULT."""
-    record = Record()
     generator = random.Random(SEED)
     loop = Loop(dut)
+    record = Record(loop)
     only = os.environ.get("CRISSA_ONLY", "")
     steps = [
         ("corners", corner_cold_starts),
@@ -542,6 +703,16 @@ async def logic_cases(dut):
         ("enable", lambda l, r, g: enable_cleared(l, r, g, "cycle_142")),
         ("enable", lambda l, r, g: enable_cleared(l, r, g, "third_count", low_cycles=100)),
     ]
+    for name, error_ps in (("tt", 104), ("tt", -104), ("ss", 125), ("ss", -125), ("ss", 136), ("ss", -136),
+                           ("ss", 166), ("ss", -166)):
+        for outward in (False, True):
+            steps.append(("fallback", lambda l, r, g, c=name, e=error_ps, o=outward: fallback_handoff(l, r, g, c, e, o)))
+    for name in ("tt", "ss", "ff"):
+        for drift_ps in (2.9, -2.9):
+            steps.append(("window", lambda l, r, g, c=name, d=drift_ps: window_handoff_drift(l, r, g, c, d)))
+    for name in ("tt", "ss", "ff"):
+        steps.append(("edge", lambda l, r, g, c=name: helper_on_edge(l, r, g, c)))
+    steps.append(("edge", lambda l, r, g: helper_on_edge(l, r, g, "tt", window_seen=False)))
     for name, step in steps:
         if only and name not in only.split(","):
             continue

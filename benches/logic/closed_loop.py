@@ -10,7 +10,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.parameters import HARMONIC, REF_HZ, Parameters
-from model.plant import COMPARATOR_PS, REF_PERIOD_PS, Options, Plant, lock_time
+from model.plant import COMPARATOR_PS, REF_PERIOD_PS, Options, lock_time
+from plants import WindowPlant
 
 PINS = ("band", "vctrl_preset", "helper_en", "sspd_en", "pd")
 TARGET_HZ = HARMONIC * REF_HZ
@@ -32,6 +33,7 @@ class Loop:
         self.clock = None
         self.task = None
         self.plant = None
+        self.handoffs = []
 
     def start_clock(self):
         self.clock = Clock(self.dut.ref_clk, REF_PERIOD_PS, unit="ps")
@@ -42,7 +44,7 @@ class Loop:
         self.clock = None
         self.dut.ref_clk.value = 0
 
-    async def restart(self, params, options=None, plant=Plant):
+    async def restart(self, params, options=None, plant=WindowPlant):
         """Reset the logic and start a fresh plant, made by plant(params, options, time_ps)."""
         dut = self.dut
         if self.task:
@@ -73,6 +75,10 @@ class Loop:
         self.locked_off_cycles = 0
         self.failed_cycles = 0
         self.div4_dither_ps = None
+        self.handoffs = []
+        self.helper_runs = []
+        self.failed_helper_cycles = self.failed_time = None
+        self.helper_cycles = 0
         self.started = now_ps()
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
@@ -107,10 +113,23 @@ class Loop:
                 self.lock_falls.append(time)
             if pins["helper_en"] and not self.was_helper:
                 self.helper_starts += 1
+                self.helper_cycles = 0
+            handoff = pins["sspd_en"] and self.was_helper
+            # The run counts on through the handoff's edge, so only a window handoff leaves it full
+            control = dut.dut.control
+            path = "window" if int(control.window_run.value) == int(control.WINDOW_CYCLES.value) else "quiet"
+            if self.was_helper and not pins["helper_en"]:
+                ended = "handoff" if handoff else "search" if int(dut.dut.searching.value) else "off"
+                self.helper_runs.append((self.helper_cycles, ended, time))
+            self.helper_cycles += pins["helper_en"]
             self.was_locked, self.was_helper = locked, pins["helper_en"]
             if int(dut.dut.count_valid.value):
                 self.window_counts.append(int(dut.dut.count.value))
-            self.failed_cycles += int(dut.dut.cal_failed.value)
+            failed = int(dut.dut.cal_failed.value)
+            if failed and not self.failed_cycles:
+                self.failed_helper_cycles = self.helper_cycles - pins["helper_en"]
+                self.failed_time = time
+            self.failed_cycles += failed
 
             # A band trial may run only while the sequencer searches, and count on the band at the pins
             trial = int(dut.dut.search.state.value)
@@ -124,6 +143,8 @@ class Loop:
             # Run the plant over the next reference period
             plant.advance(time)
             plant.edge(pins)
+            if handoff:
+                self.record_handoff(path)
             counted = plant.advance(time + REF_PERIOD_PS)
             pulses = [list(pulse) for pulse in plant.active]
 
@@ -145,6 +166,14 @@ class Loop:
                 dut.active.value = 1
                 await Timer(end - start, "ps")
                 dut.active.value = 0
+
+    def record_handoff(self, path):
+        """Keep the path, the helper's cycles and the plant's phase error and drift at a handoff."""
+        plant = self.plant
+        frequency = plant.frequency(plant.vctrl)
+        self.handoffs.append(dict(path=path, helper_cycles=self.helper_cycles, error_ps=plant.errors[-1][1] * 1e12,
+                                  drift_ps=(REF_PERIOD_PS * 1e-12 - HARMONIC / frequency) * 1e12,
+                                  time_ps=plant.time))
 
     def dither_div4(self, spread_ps, seed):
         """Hold the nearest rising edge of div4_clk on the reference edge, moved each cycle by a
