@@ -126,7 +126,10 @@ hours), and `make margins-table RUN="..." SINGLE_RUN="..."` then writes the data
 table from the last sign-off run and those runs. `make -j4 mismatch-loop SEEDS="18 9 10 4"` runs the
 whole transistor loop with the threshold offsets of those mismatch seeds, and
 `make -j4 mismatch-shares CORNER=tt` runs the mismatch bench with the offsets on one device group at
-a time (about 25 processor minutes a seed).
+a time (about 25 processor minutes a seed). `make -j7 acquire MODEL_RUNS=build/signoff/crissa/spec/model`
+runs the whole transistor top with the control logic from its reset at tt, ss and ff, from the band
+that the model's search chose and from its faster neighbour, and once through the band search at tt
+(about 75 processor minutes a run, and twice that for the search).
 
 ## Release check
 

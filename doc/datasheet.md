@@ -183,7 +183,7 @@ The sequencer raises vctrl_preset, which holds vctrl at vdd/2, and searches the 
 
 ### Handoff
 
-When the search is done, vctrl_preset falls and helper_en rises. The PFD compares the reference with div_clk, and the dead-zone pump pulls vctrl until the remaining phase difference stays inside the dead zone. After 64 consecutive reference cycles (256 ns) in which active was never seen, helper_en falls and sspd_en rises on the same ref_clk edge. The two detectors therefore never drive vctrl together. The sampling loop then pulls the phase to the nearest zero crossing of the oscillator.
+When the search is done, vctrl_preset falls and helper_en rises. The PFD compares the reference with div_clk, and the dead-zone pump pulls vctrl until the remaining phase difference stays inside the dead zone. The sampling detector's phase window runs meanwhile. When phase_ok has been high on 10 consecutive reference edges (40 ns) with active not seen on any of them, helper_en falls and sspd_en rises on the same ref_clk edge. The ring is then inside the window around the sampler's stable point and within about 4.4 MHz of 4.0 GHz. The helper can also come to rest on an edge of its dead zone, outside the window, so from 128 cycles (512 ns) after helper_en rose the handoff also takes place after 64 consecutive cycles (256 ns) in which active was never seen. A helper that does neither before the helper timeout starts the search again. The two detectors never drive vctrl together. The sampling loop then pulls the phase to the nearest zero crossing of the oscillator.
 
 ### Lock and loss of lock
 
@@ -205,7 +205,9 @@ A watchdog clocked by div4_clk counts its cycles since the last reference edge. 
 | Bias wait | 25 | 100 ns |
 | One band trial (counting window) | 38 (32) | 152 ns (128 ns) |
 | Band search, 5 to 7 trials, and one more for each trial that read slow | 190 to 266, or more | 0.76 to 1.06 µs, or more |
-| Quiet cycles before the handoff | 64 | 256 ns |
+| Run inside the phase window before the handoff | 10 | 40 ns |
+| Wait in the helper before the quiet-count handoff | 128 | 512 ns |
+| Quiet cycles before the quiet-count handoff | 64 | 256 ns |
 | Helper timeout | 16 × register 2 | 2.048 µs after reset |
 | Good cycles before lock | 64 | 256 ns |
 | Capture timeout after the handoff or a bypass write | 256 | 1.024 µs |

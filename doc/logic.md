@@ -5,7 +5,7 @@ The control logic starts Crissa from reset, finds the oscillator band, hands the
 | Module | Contents |
 |---|---|
 | crissa_ctrl | Pins, reset synchronisers for the power-on reset and the loop reset |
-| sequencer | Start-up states, helper and handoff, retries, timeouts, the catcher for active |
+| sequencer | Start-up states, helper and handoff on the phase window or the quiet count, retries, timeouts, the catcher for active |
 | band_search | Successive approximation over band[4:0] and the neighbour check, cleared whenever the sequencer leaves the search |
 | freq_count | Gray counter of div4_clk in its own domain, two-flip-flop synchroniser, 32-cycle window |
 | lock_detect | Lock and loss of lock from phase_ok and the window count, reference watchdog on div4_clk |
@@ -19,7 +19,7 @@ The control logic starts Crissa from reset, finds the oscillator band, hands the
 | rst_n | input | Active-low reset, asserted asynchronously |
 | div4_clk | input | Ring divided by 4 (1 GHz in lock), counted in its own domain |
 | active | input | High while the dead-zone pump passes a pulse, caught by a flip-flop |
-| phase_ok | input | Window comparator on the held sample, valid for the whole reference cycle |
+| phase_ok | input | Window comparator on the held sample, valid for the whole reference cycle, read by the handoff and the lock detector |
 | reg_addr[3:0], reg_wdata[7:0], reg_write | input | Register bus, synchronous to ref_clk |
 | reg_rdata[7:0] | output | Read data, registered, one cycle after the address |
 | band[4:0] | output | Ring band, band 0 the fastest (reset 16) |
@@ -51,7 +51,11 @@ A failed calibration reads calibration failed alone, because status bit 1 is cle
 
 With the enable bit set (its reset value), the sequencer waits 25 reference cycles for the bias. It then raises vctrl_preset and searches the band. Each step sets a band, waits 4 cycles and counts div4_clk over 32 reference cycles, where 128 counts is the target. The search keeps a bit while the count is at least 128, so after five steps it holds the slowest band that still runs at or above the target. It then counts the next slower band and keeps the one whose count is nearer 128. When no trial reaches 128, band 0 is counted before the neighbour check. If the neighbour also counts at least 128, an earlier trial read slow, as the first one can while vctrl still settles after the preset. The search then takes the neighbour as its result and counts the next slower band, at the cost of one trial for each such step. The result is compared only with its slower neighbour, because the bands are in order at every corner on transistors (the row band_order), so the faster neighbour always counts farther from 128.
 
-The helper then pulls vctrl. After 64 reference cycles in which active was never seen, helper_en falls and sspd_en rises on the same edge. Lock is flagged after 64 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. The run is this long so that a phase drifting slowly through the window leaves it before lock is flagged. Lock is lost on 4 bad phase_ok cycles among the last 16 or on a window count outside 128 ± 1. The sticky loss-of-lock bit is then set, the sampling pump is turned off and the helper and handoff repeat.
+The helper then pulls vctrl, and the handoff watches phase_ok, which the sampling detector gives in every cycle while the helper runs. When phase_ok has been high on 10 consecutive reference edges, with active not seen on any of them, helper_en falls and sspd_en rises on the same edge. Ten samples inside a window at most 40 ps wide bound the drift to 4.4 ps a cycle, which is a frequency error of about 4.4 MHz, so the sampling loop starts inside its window with no more error than the quiet count used to leave. The run needs the helper pump idle because the window opens at every harmonic of the reference, and a ring on the 15th or 17th harmonic keeps the pump busy.
+
+The helper settles on an edge of its dead zone, which can lie outside the window, so the quiet count stays as a fallback. After 128 cycles in the helper, the handoff also takes place on any edge that ends 64 consecutive cycles in which active was never seen. A helper that never shows a run in the window and never goes quiet times out, and the search runs again as below. Note that a helper timeout of 7 units (112 cycles) or less leaves only the window handoff.
+
+Lock is flagged after 64 consecutive cycles with phase_ok high, provided the last window count was 128 ± 1. The run is this long so that a phase drifting slowly through the window leaves it before lock is flagged. Lock is lost on 4 bad phase_ok cycles among the last 16 or on a window count outside 128 ± 1. The sticky loss-of-lock bit is then set, the sampling pump is turned off and the helper and handoff repeat.
 
 If the helper does not hand over within the helper timeout, or the sampling loop does not lock within 256 cycles of the handoff, the search runs again. A lock that is lost within 1024 cycles of the handoff counts the same way, because a drift too slow for the 64-cycle run is flagged and then leaves the window. After two repeats the calibration-failed bit is set, the calibration-done bit is cleared and the loop is left on the helper with the lock flag low. A manual band does not repeat the search and fails at its first timeout. A lock that is still held 1024 cycles after the handoff clears the repeat count.
 
@@ -60,7 +64,9 @@ If the helper does not hand over within the helper timeout, or the sampling loop
 | Bias wait | 25 | 100 ns |
 | One band trial (counting window) | 38 (32) | 152 ns (128 ns) |
 | Band search | 5 to 7 trials, and one more for each trial that read slow | 0.76 µs or more |
-| Quiet cycles before the handoff | 64 | 256 ns |
+| Run inside the phase window before the handoff | 10 | 40 ns |
+| Wait in the helper before the quiet-count handoff | 128 | 512 ns |
+| Quiet cycles before the fallback handoff | 64 | 256 ns |
 | Good cycles before lock | 64 | 256 ns |
 | Capture timeout after the handoff or a bypass write | 256 | 1.024 µs |
 | Lock that clears the repeat count, and before which a loss is a failed capture | 1024 after the handoff | 4.096 µs |
@@ -73,7 +79,9 @@ Note that sspd_en cannot rise before the third ref_clk edge after reset, because
 
 ## Logic bench
 
-The bench `logic` closes the logic's loops around the plant in `model/plant.py`, a cycle-accurate behavioural PLL built on the model's sampling loop. It runs in Icarus under cocotb and is run by `signoff sim signoff/crissa.toml logic --corner tt` (`no_corners`, because the cases carry their own corner parameters). It prints each case as it runs, then `failures = N`, the number of missed cases and missed sweep points.
+The bench `logic` closes the logic's loops around the plant in `model/plant.py`, a cycle-accurate behavioural PLL built on the model's sampling loop. It runs in Icarus under cocotb and is run by `signoff sim signoff/crissa.toml logic --corner tt` (`no_corners`, because the cases carry their own corner parameters). It prints each case as it runs, with the path, helper cycles, phase error and drift of every handoff, then `failures = N`, the number of missed cases and missed sweep points.
+
+Every case runs the plant through `WindowPlant` in `benches/logic/plants.py`, which closes the phase window where the ring is more than a quarter period from its stable point. The model's window in volts also opens near the falling zero crossing, half a ring period from lock, where the transistor window is empty. The handoff reads phase_ok while the helper runs, so the window of the model would let it hand over near that unstable point, which the transistor detector cannot do.
 
 The plant's parameters for tt, ss and ff are typed in `tests/cases/logic/` with the bench run that gave each figure. The band table is not a measured table. It is a 1/(c0 + band) curve through the oscillator bench's lowest and highest frequency at the corner, with the fine span of the band nearest 4 GHz. The helper current is the smaller of the up and down currents from the helper testbench, and the divider limit is the highest frequency that the divider testbench tries (10 GHz).
 
@@ -98,14 +106,19 @@ The plant's parameters for tt, ss and ff are typed in `tests/cases/logic/` with 
 | div4_on_reference_edge | after lock, div4_clk's rising edge is held on the reference edge within ±10 ps, so the window counts read 127 to 129, and the lock holds for 1500 cycles |
 | neighbour_nearer | with the table at 0.71, the neighbour of the search's result counts nearer 128, and the search keeps it |
 | preset_settling_ss | at ss the preset pulls vctrl up from 0 V with a 95 ns time constant while the first trial counts, and the search still keeps the nearer band |
+| fallback_handoff_tt_+104ps, _-104ps, fallback_handoff_ss_±125ps, ±136ps, ±166ps, each also `_outward` | the helper never sees the window (`HandoffPlant`), hands over on the quiet count after the 128-cycle wait, and the ring is put at that error from the stable point (wrapped), with no frequency error or, in the `_outward` rows, with the drift of 2 × error / 64 ps a cycle away from the helper's centre. The loop must flag lock within the 256-cycle capture timeout with one helper run |
+| window_handoff_tt, _ss, _ff, each 2.9ps_rising and 2.9ps_falling | from the helper's first cycle the phase drifts through the window at 2.9 ps a cycle with the helper pump idle (`WindowDriftPlant`), entering 3 cycles outside. The handoff must come on the window path after exactly 10 samples in a row inside, and the loop must flag lock within the capture timeout with one helper run |
+| helper_on_edge_tt, _ss, _ff | every PFD pulse within 20 ps short of the dead zone raises active for a runt of 4 to 10 ps that carries no charge (`RuntPlant`). Every helper run must hand over on the window, or on a quiet count with no runt in its last 64 cycles, or time out after exactly 512 cycles with runts in at least half of its last 64. Three timeouts must end in calibration failed with no handoff, and a handoff must lead to lock within the capture timeout |
+| helper_on_edge_tt_window_never_seen | as above with phase_ok held low while the helper runs, which must end in three timeouts and calibration failed |
+| helper_on_edge_tt, _ss, _ff, each `_locks_in_3us` | the same starts judged as cold starts, which must lock within 3 µs |
 
 Every case that must lock also fails if the search kept a band other than the nearer of its result and the slower neighbour, judged on each band's true count at the preset vctrl and allowing for one count of error in each reading. Every case that must end in a failed calibration reads the status, and fails unless calibration failed is set with calibration done and locked clear. Every case also fails if helper_en and sspd_en are ever high together, if the lock flag stays high for more than 16 cycles while the ring is more than 0.1% from 4.0 GHz, or if a band trial runs while the sequencer is not searching or counts on a band other than the one on the band pins. Above its limit the plant's divider passes a random 30 to 70% of the ring's cycles, so its counts are erratic.
 
 The bench does not cover gate-level timing, metastability of the synchronisers, leakage on vctrl, or the helper pump's charge curve beyond a constant current past the dead zone. A divider that halved the count cleanly at a frequency that some band reaches (8 GHz) could not be told apart from a good lock by counting, and no case tries it.
 
-A case that misses on the present design can be listed in `LISTED_MISSES` in `benches/logic/cases.py` with its reason. The bench prints it as a listed miss and leaves it out of `failures`. Six rows are listed, every `_never_flagged` row of the slow drifts. The logic parameters now carry the phase window held in time, which at tt spans -16.8 to 18.9 ps so that it holds a locked die's static error under mismatch. A drift of 0.4 ps a cycle stays inside it for 89 cycles, and inside the same window set in volts at 5 mV/ps (91 ps) a drift of 0.4 or 1.0 ps a cycle stays for 91 to 228 cycles. Each is longer than the 64-cycle good run, so the flag rises and then falls before calibration fails. The `_ends_unlocked` rows of the same drifts pass.
+A case that misses on the present design can be listed in `LISTED_MISSES` in `benches/logic/cases.py` with its reason. The bench prints it as a listed miss and leaves it out of `failures`. Eight rows are listed, every `_never_flagged` row of the slow drifts, and `helper_on_edge_tt_locks_in_3us` and `_ss_locks_in_3us`. In those two the plant's helper reaches an edge of its dead zone from outside and stays on it, so a runt comes in every cycle, the quiet count never completes and no run in the window is seen. Each helper run times out and the third sets calibration failed, which is the designed outcome but not a lock. The logic parameters now carry the phase window held in time, which at tt spans -16.8 to 18.9 ps so that it holds a locked die's static error under mismatch. A drift of 0.4 ps a cycle stays inside it for 89 cycles, and inside the same window set in volts at 5 mV/ps (91 ps) a drift of 0.4 or 1.0 ps a cycle stays for 91 to 228 cycles. Each is longer than the 64-cycle good run, so the flag rises and then falls before calibration fails. The `_ends_unlocked` rows of the same drifts pass.
 
-The last measured run (`signoff sim signoff/crissa.toml logic --corner tt -j 1`, run `build/work/logic/bench`) is quoted in the logic notes.
+The last measured run (`signoff sim signoff/crissa.toml logic --corner tt -j 1`, run `build/work/handoff/logic`) is quoted in the logic notes.
 
 ## Reset test
 
@@ -113,7 +126,7 @@ The bench `reset` runs `benches/reset/reset_tb.sv` in Icarus and prints `unknown
 
 ## Cold start for the model
 
-`model.plant.cold_start(params, folder)` runs the RTL against the plant with one corner's parameters and returns `lock_us`, the later of the last rise of the lock flag and the time after which the plant's sampled phase error stays within 10 ps of its mean over the last 32 cycles. It also returns the band, vctrl, the ring frequency, the static error and the counts of repeats, helper starts, overlapping pump cycles and false lock cycles. It raises when the loop does not lock in 3000 cycles. One call takes about 4 s, most of it starting Icarus.
+`model.plant.cold_start(params, folder)` runs the RTL against the plant, with the window closed near the falling crossing as in the bench, and one corner's parameters and returns `lock_us`, the later of the last rise of the lock flag and the time after which the plant's sampled phase error stays within 10 ps of its mean over the last 32 cycles. It also returns the band, vctrl, the ring frequency, the static error and the counts of repeats, helper starts, overlapping pump cycles and false lock cycles. It raises when the loop does not lock in 3000 cycles. One call takes about 4 s, most of it starting Icarus.
 
 ## Lock logic in the transistor loop
 

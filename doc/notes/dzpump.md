@@ -111,3 +111,9 @@ The first draft buffered the NAND of the two active-low pass signals through one
 The model bench measured the dead zone at offsets 50 ps apart around the window (100, 125, 150 and 200 ps), and kept its figure between the last quiet offset and the first pumping one. At ss with the 36 kΩ delay the +150 ps cycle moved only 0.018 fC, under the 0.1 fC floor, so the figure was clipped to exactly 150 ps. The row was met only by the clip, and the true dead zone was within a picosecond or two of the limit.
 
 The helper run, now in the helper bench, sweeps 50 to 200 ps in 20 ps steps on both sides, so the figure is bracketed within 20 ps and can't meet a limit only by being clipped to a quiet offset. With the resistor at 30 kΩ the dead zone came to about 110 ps at tt, 137 ps at ss and 91 ps at ff (runs `signoff sim signoff/crissa.toml model --corner CORNER --out build/work/lead/model-dz-CORNER` on the uncommitted work tree of 2026-12-22, from the line through the first two pumping offsets). The resistor is now 28 kΩ, which moves both ends by about the same few picoseconds towards the middle of 70 to 150 ps. The sign-off run with `--release` on the uncommitted work tree of 2026-12-22 (the same circuits as the next commit) gave 110.0 ps at tt, 131.8 ps (up) and 136.0 ps (dn) at ss, and 90.0 ps at ff. A figure that equals an offset of the sweep, as at tt and ff, is the quiet end of its bracket, because the line through the first two pumping offsets fell below it. The dead zone then lies between that offset and the next one, 110 to 130 ps at tt and 90 to 110 ps at ff, so every bracket lies inside 70 to 150 ps.
+
+## active missed runts of the switch gates
+
+In acquisition runs of the whole top, a switch gate crossed vdd/2 for 4 to 16 ps in most of the 64 quiet cycles before the handoff, while active stayed below 50 mV, so the quiet count was not quiet. A latch set directly by either switch gate was tried (a sense PMOS on up_pass_b, a sense NMOS on dn_pass, released about 0.3 ns later through 100 kΩ into 24 NMOS and 24 PMOS fins of gate). In the helper bench (`build/work/active/helper-CORNER`, schematic) it kept every row met at tt, ss and ff, with dead zones of 110, 133.4/139.3 and 90 ps, and a planted 10 ps gate pulse raised a full active pulse where the present circuit peaks at 4.6 mV. It still missed runts of under about 6 ps.
+
+The latch was taken out again, because the operating point of the whole top failed with it. In the model bench's handoff run at tt (`build/work/lead/model-tt-swap`) ngspice reported singular matrices on the internal nodes of the release delay's gate capacitors (`nhp`) and of the pass stage's (`ncp`), and dynamic gmin, true gmin and source stepping all failed, where the present circuit converges after gmin stepping. The model bench and the loop bench both need that operating point. The fix still to be made is either a release delay without floating gate capacitors, or whole-top decks that start from a ramped supply with `uic`, as the acquisition runs already do. This is listed as `active-runts` in `signoff/pending`.

@@ -154,3 +154,49 @@ These runs are on the present RTL, with `signoff sim signoff/crissa.toml BENCH -
 The reset test now also clears the enable in the band search, writes 0xCF and lets the reference stop while the loop samples on the bypassed band. Its count includes the bypass flag, and a test plants the flag left out of the reset and checks that the count rises.
 
 The old RTL (commit 33601b8) with the new bench, on a copy outside the work tree (`benches/logic/run.py`, log `build/work/logic/old-rtl/bench.log`), gave failures = 20: the 12 failed-calibration rows, `band_write_in_lock`, both bypass rows and the five enable rows. Every sweep point passed there as here. The planted fault (Planted faults, Band search keeps the farther band) applied with a 14-line offset to a copy of the work tree gave failures = 224 (`signoff sim signoff/crissa.toml logic --corner tt -j 1`, cases in `build/work/logic/planted`), the 219 rows that it missed before and the five enable rows, which check the kept band too.
+
+## Handoff on an edge of the dead zone
+
+Whole-top acquisition runs on transistors, with the RTL in d_cosim, showed that the helper settles on an edge of its dead zone. The quiet-count handoff therefore landed the centre's offset plus the widest dead zone away from the sampler's stable point, +104 ps at tt and -87 ps at ff. At ss the dead zone is 132 to 136 ps, past the detector's ±125 ps wrap, so the sampling loop would start outside its fast pull-in region. At ff the helper left the ring 2.9 MHz fast, and the phase drifted 2.9 ps a cycle across the dead zone, from +101 to -96 ps in 66 cycles, so the handoff came a few cycles before a down pulse would have restarted the count. Those runs are not reproduced in this note. Once active reports every runt of the pump's switches, a helper that sits on an edge with a runt in most cycles (56 of 64 at tt) never completes the quiet count.
+
+The sequencer now hands over when phase_ok has been high on 10 consecutive reference edges with active not seen on any of them. A run of 10 inside the window, at most 40 ps wide (ss), bounds the drift to 40/9 = 4.4 ps a cycle, or about 4.4 MHz, under the 4.69 MHz that `handoff_residual_low_gain` shows the sampling loop pulling in. A drift of 2.9 ps a cycle still gives 10 samples in the narrowest window (31.7 ps at ff). The quiet count stays as the fallback, but acts only from 128 cycles after the helper starts. The helper timeout and the retries are as before, so a helper that never shows a run in the window and never goes quiet times out and searches again.
+
+The first version counted phase_ok alone. In its bench run (`build/work/handoff/first`, outside signoff), `divider_miscounts_above_5ghz` handed over with the ring near 8 GHz while the helper pump was busy, and the flag stood high for 358 cycles past the loss window. The run now also needs active low, because a ring on another harmonic keeps the helper pump busy. The same run missed 11 sweep points, each of which handed over on the window, 9 of them with the ring 99 to 124 ps from its stable point, and then missed its capture. The model's window in volts is open near the falling zero crossing, where the transistor window is empty. The bench and the model's cold start now run the plant through `WindowPlant`, which closes the window more than a quarter ring period from the stable point. Both changes were made before the next run (`build/work/handoff/second`), which gave `failures = 0`, so their separate effects were not measured.
+
+## Cases of the handoff
+
+The new cases and their plants are described in the logic's user guide (Logic bench). In the bench run below every one of them passed, except the two listed rows.
+
+| Cases | Outcome |
+|---|---|
+| fallback_handoff, 16 rows at ±104 ps (tt) and ±125, ±136 and ±166 ps (ss), each with and without the outward drift | locked 71 to 94 cycles after the handoff, within 10 ps after 9 to 46 cycles, with one helper run |
+| window_handoff at tt, ss and ff, 2.9 ps a cycle each way | handed over after exactly 10 samples inside, 13 cycles into the helper, at -12.7 to +13.7 ps, and locked 65 cycles later |
+| helper_on_edge_tt, _ss, _tt_window_never_seen | three helper runs of 513 cycles each (the entry edge and the 512-cycle timeout), runts in every one of their last 64 cycles, then calibration failed with no handoff |
+| helper_on_edge_ff | the helper came to rest inside the dead zone with no runt, handed over on the quiet count after 401 cycles and locked at 2.92 µs |
+| helper_on_edge_tt_locks_in_3us, _ss_locks_in_3us | listed misses, never locked |
+
+This leaves a fault open. The plant's helper reaches its dead-zone edge from outside and stops on it, with each pulse a little wider than the dead zone until the last one. It seldom crosses the window slowly on the way. In the final run only 7 of the 401 sweep points handed over on the window. With a runt for every PFD pulse within 20 ps of the dead zone, a scratch run of the same 401 sweep points (`build/work/handoff/trace/sweep-new`, outside the bench) locked 12 of them within 3 µs and 38 within 2500 cycles. The other 363 had not locked after 2500 cycles and had used both repeats. The old RTL was not run with runts, but its quiet count restarts on the same runts. The handoff must therefore still be made to work for a helper at rest on its edge, for example by an active that reports only switch pulses that move charge, or by a dead zone inside the wrap in the ring's phase. The plant's runt model is a guess fitted to the transistor report of runts in most cycles and has not been compared with the pump.
+
+## Runs of the handoff change
+
+These ran on the work tree of this change, which also held another engineer's uncommitted changes to `model/plant.py` and `model/parameters.py` (the helper's centre offset), and the plant's handoff phases moved between the runs as those changed. The flow's figures come from the routed layout, the others from RTL simulation against the plant.
+
+| Run | Figures | Folder |
+|---|---|---|
+| `signoff sim signoff/crissa.toml logic --corner tt -j 1` | failures = 0 over 66 case rows and 401 sweep points, eight listed misses, 1.86 CPU minutes | `build/work/handoff/logic` |
+| `signoff sim signoff/crissa.toml reset --corner tt -j 1` | unknown_outputs = 0 | `build/work/handoff/reset` |
+| `signoff sim signoff/crissa.toml flow --corner tt -j 1` | violations = 0, setup slack 0.055 ns slow and 0.3253 ns fast, hold slack 0.0487 ns slow and 0.0205 ns fast, 8.32 CPU minutes | `build/work/handoff/flow` |
+| The planted fault (Planted faults, Band search keeps the farther band) on a copy of the work tree, `benches/logic/run.py` | failures = 225 | `build/work/handoff/planted` |
+
+The worst setup slack at the slow corner, 0.055 ns against 0.0947 ns in the last flow run above, is on a path of the div4_clk counter (`counter.binary[1]` to `counter.gray[8]`), which this change does not touch.
+
+`model.plant.cold_start` ran on the parameters of the model bench runs (`build/work/lead/model-C-bw`) and on those in `tests/cases/logic/`, once with this RTL and once with the RTL before it on a copy of the same work tree (`build/work/handoff/cold` and `cold-oldrtl`). Only the start on the model bench's ff parameters moved, by 72 ns (18 cycles).
+
+| Parameters | Before | With the window handoff |
+|---|---|---|
+| model bench, tt | 2.040 µs | 2.040 µs |
+| model bench, ss | 2.092 µs | 2.092 µs |
+| model bench, ff | 1.740 µs | 1.812 µs |
+| logic bench, tt | 2.112 µs | 2.112 µs |
+| logic bench, ss | 2.284 µs | 2.284 µs |
+| logic bench, ff | 2.380 µs | 2.380 µs |

@@ -176,3 +176,54 @@ error settled to -3.5 ps where the transistors settled to -8.2 ps, a largest dif
 the 40 ps step against the specification's 20%. The model lacked the ring's frequency offset in
 the loop (about 2 MHz slow against the preset search) and the detector's own lag. Both are now
 measured by the bench, and the figure is 3.6 to 13.6% (Results above).
+
+## Acquisition from reset
+
+`make -j7 acquire MODEL_RUNS=DIR` runs the whole transistor top with the whole control logic (`crissa_ctrl` in Icarus through d_cosim, wrapper `benches/logic/acquire_top.sv`) from its reset, outside CI, one ngspice thread a run. Each corner starts at vdd/2 on the band that the model's cold start chose in the model bench run `DIR/CORNER`, and on its faster neighbour (one code lower), and one run at tt writes no band, so the logic goes through the bias wait and the band search itself. A manual run lasts 250 reference cycles and the search run 500. The deck starts from a ramped supply with `uic` and no operating point, because the operating point of the whole top needed gmin stepping with singular matrices in the dead-zone pump, the PFD and the detector. With the ramp no gmin stepping is needed (scratch run `build/work/acquire/try-tt`). `benches/acquire.py` writes `acquire.json` with the figures below, measured by `crissa.acquire` and `crissa.measure` (tests in `tests/test_acquire.py`). Phases are ring phase 1's crossing against the sampling switches' clock (`sck`), positive when the ring is late, so the stable point of a run is its final phase.
+
+| Figure | Meaning |
+|---|---|
+| handoff_ns, handoff_phase_ps | the ref_clk edge at which sspd_en opens the first sampling pulse, and the phase there |
+| gate_pulses_before_handoff | cycles among the last 64 before the handoff in which a helper switch gate crossed vdd/2 |
+| pull_in_cycles, true_lock_ns | first cycle after the handoff from which the phase stays within 10 ps of its mean over the last 32 cycles |
+| flag_ns | time from which the lock flag stays high to the end of the run |
+| slips | steps of over half a ring period between cycles after the handoff |
+| enables_overlap_ps, pumps_overlap_ps | time with helper_en, or a helper switch gate, and sspd_en both high |
+
+### Runs on the design before the window handoff
+
+These three runs used the circuits and RTL of commit fc7ea5c, started from an operating point (which needed gmin stepping), 300 cycles, bands 11, 3 and 24 from the model runs `build/work/lead/model-CORNER-bw` (runs `build/work/acquire/base-CORNER-bBAND`, schematic, about 75 processor minutes each). Every run locked with the flag true, with no slip and no overlap of the pumps or the enables.
+
+| | tt, band 11 | ss, band 3 | ff, band 24 |
+|---|---|---|---|
+| Handoff | 335.0 ns | 563.1 ns | 443.0 ns |
+| Phase at the handoff | -116.9 ps | +66.3 ps | +51.9 ps |
+| Final phase (stable point) | -8.2 ps | -12.6 ps | -7.2 ps |
+| Handoff from the stable point | -108.7 ps | +78.9 ps | +59.2 ps |
+| Drift before the handoff | -3.1 ps a cycle | 0.0 ps a cycle | -0.55 ps a cycle |
+| Gate pulses in the last 64 cycles | 0 | 64 | 1 |
+| Pull-in | 13 cycles | 7 cycles | 22 cycles |
+| True lock | 387 ns | 591 ns | 531 ns |
+| Lock flag | 647 ns | 843 ns | 727 ns |
+
+At tt the helper left the ring about 3 MHz off and the quiet count ran out while the phase crossed the dead zone, 109 ps from the stable point. At ss the helper sat on the edge of its dead zone with a gate pulse in every one of its last 64 cycles, none of which raised active, and handed over 79 ps from the stable point. The model bench's handoff run gives the same geometry (doc/notes/model.md, Handoff phase): the dead-zone edges lie +103 and -117 ps from the stable point at tt, +101 and +83 ps (-167 ps before wrapping) at ss, and +99 and -81 ps at ff.
+
+### A first attempt at landing the handoff near lock
+
+The handoff must land near the stable point wherever the helper rests. Because the dead zone at tt is about one ring period wide (110 ps each way), both its edges can be moved near stable points of the sampling loop at once by shifting the helper's zero by half a ring period. The attempt counted ring phase 2 inverted in the divider (n2 on its positive input), which puts the edges at -22 and +8 ps at tt, -24 and -42 ps at ss and -26 and +44 ps at ff from the figures above, and handed over after a 128-cycle wait on the first cycle with active seen (a helper at an edge) or after 16 quiet cycles, each with the last two window counts in range. It ran together with the latch for active (doc/notes/dzpump.md). The model bench's handoff run of that top failed its operating point at tt through the latch, so the attempt was taken out before its transistor runs ended, and the submitted design keeps the window handoff with the quiet count after the wait (doc/logic.md). The acquisition runs of the attempt (`build/work/acquire/run1`, `make acquire` from the model runs `build/work/lead/model-CORNER-bw`, 250 cycles, schematic) are given below. The runs from the faster neighbour and through the band search were stopped unfinished to free the machine.
+
+| | tt, band 11 | ss, band 3 | ff, band 24 |
+|---|---|---|---|
+| Handoff | 443.0 ns | 527.1 ns | 523.0 ns |
+| Phase at the handoff | -8.1 ps | +11.3 ps | -26.1 ps |
+| Final phase (stable point) | -8.1 ps | -11.4 ps | -7.2 ps |
+| Handoff from the stable point | 0.0 ps | +22.7 ps | -18.9 ps |
+| Drift before the handoff | -1.7 ps a cycle | -1.7 ps a cycle | 0.0 ps a cycle |
+| Gate pulses in the last 64 cycles | 64 | 64 | 55 |
+| Pull-in | 8 cycles | 31 cycles | 3 cycles |
+| True lock | 475 ns | 651 ns | 535 ns |
+| Lock flag | 703 ns | 871 ns | 791 ns |
+| gmin stepping | none | none | none |
+| Processor minutes | 58.6 | 57.4 | 63.8 |
+
+Every run locked with the flag true, with no slip and no overlap of the pumps or the enables, and the handoff came 19 to 23 ps from the stable point against 59 to 109 ps before. At every corner the helper pumped in most of its last 64 cycles, so it handed over at an edge of its dead zone, as the attempt intends. The geometry therefore works on transistors. What blocks it is the operating point of the decks in CI with the latch (Dead-zone pump design notes), and the next step is to give the loop bench and the model bench's handoff run the same ramped start as these runs, or a latch without floating gate capacitors, and then to rerun the model, loop and logic benches and the whole of `make acquire`.

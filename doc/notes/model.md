@@ -55,6 +55,7 @@ Stage `.noise` runs use ngspice's default solver, because KLU breaks `.noise`.
 | R1, C1, C2 | `filter` | AC impedance at vctrl from 100 kHz to 10 GHz, fitted within 2% |
 | Helper current, dead zones, polarity | `helper` | `crissa.helper.pump_sweep`: one transient, one offset of the divided clock a reference cycle, 17 of the helper bench's 21 offsets |
 | Divider limit | `divider` | `crissa.helper.divider_counts` at the plant's fastest ring frequency, at two input levels, 40 steps an input cycle |
+| Helper's centre offset | `handoff` | `crissa.helper.handoff_phase`: the whole top with the ring free at the preset band and vctrl, 7 measured reference cycles at 4 ps steps (Handoff phase, below) |
 | Cold start | `cold_start/` | `model.plant.cold_start` with the corner's parameters |
 
 Benches share no results. The bench writes its parameters to `parameters.json` in its own folder for the record and for the phase-noise plot.
@@ -74,6 +75,37 @@ At tt (runs `signoff sim signoff/crissa.toml model --corner tt -j 1 --out build/
 
 At ss and ff the bench ran only with the planted filter fault (runs `build/work/helperbench/fault-filter-ss` and `fault-filter-ff`, planted faults note), which leaves the helper and divider decks alone. The short helper run gave dead zones of 131.86 and 136.16 ps and 30.91 µA at ss, and 90 and 90 ps and 39.64 µA at ff, against 131.86 and 136.16 ps and 30.76 µA, and 90 and 90 ps and 39.60 µA, in the helper bench. The divider counted at 5.37 GHz at ss and at 10.55 GHz at ff, so `divider_lower` did not run. The earlier bench took the highest frequency of its grid that counted, 7 GHz at ss and 10 GHz at ff. At ss the plant's ring stays below both, and at ff only band 0 runs between 10 and 10.55 GHz, where the count is now shown to be right. At ff the short helper run also stopped with KLU and with the default solver and finished with 1 ps steps. Its helper and divider runs took 172 s and 7 s against 189 s and 53 s in the helper bench, and the whole model bench took 12.02 and 11.62 processor minutes at ss and ff.
 
+## Handoff phase
+
+The helper settles with the PFD's offset on an edge of its dead zone. At the handoff the ring's phase against the sampler's stable point is therefore the helper's centre offset plus the up dead zone, when the ring came up from slow, or the centre offset less the down dead zone, when it came down from fast. The centre offset is the ring's phase error at the sampler at which div_clk's rise reaches the PFD together with ref_clk_pfd's. It is set by the divider's delay, ring phase 2 against phase 1, the reference buffer's two outputs and the sampler's clock path. The error runs from ref_clk's rise at the detector to ring phase 1's nearest rising zero crossing, less the crossing at which the held sample is zero (`window_zero_ps`). It is positive when the ring is late and is wrapped into ±125 ps, because the sampling loop's stable points repeat every ring period.
+
+The bench measures the offset in the `handoff` run (`crissa.helper.handoff_phase`). The whole top (`analog/crissa.sp`) runs from its operating point with the preset band on its pins, helper_en high, sspd_en low and vctrl held by a source at the preset vctrl, so the dead-zone pump's pulses leave the ring alone. The reference's first edge comes at 1 ns, the first cycle is passed over and the next 7 are measured, with steps of at most 4 ps. In each cycle the PFD offset is div_clk's rise less ref_clk_pfd's, both at the PFD, and the centre offset is the ring's error less the PFD offset, wrapped into the ring's own period. The preset ring runs up to 0.4% away from 4.0 GHz, so both terms move by up to 15 ps a cycle while their difference holds. The bench fails when any cycle lies more than 2 ps from the mean, when div_clk does not rise once every 16 ring periods, and when the ring runs more than 2% from 4.0 GHz.
+
+The bench prints the offset as `helper_centre_ps`, the farthest cycle's distance from it as `helper_centre_spread_ps`, and the two handoff phases that it implies, `handoff_up_ps` (the offset plus the up dead zone) and `handoff_dn_ps` (the offset less the down dead zone), each wrapped into ±125 ps. No row judges them.
+
+The parameter `helper_centre_s` holds the offset in the model's sign, positive when the ring is early, so it is the negative of `helper_centre_ps`. A parameter file written before the bench measured it loads with 0. The plant starts the divider's count so that every divided edge falls at that phase of the ring, and its helper therefore settles with the sampled error at the offset plus or minus the PFD's offset. `Options.helper_centre_s` puts another offset in place of the parameters'. Until this change each divided edge fell at the ring's start phase (`Options.ring_phase`, 0.37 of a cycle in the cold start, in effect an offset of -92.5 ps), and the count drifted against the ring while the helper pumped (Design failures met). Note that counts lost above the divider's limit still move the divided edge off its phase. The cold start never meets this, because the bench puts the limit at the plant's fastest frequency.
+
+The figures below come from `signoff sim signoff/crissa.toml model --corner CORNER -j 1 --out build/work/offset/model-CORNER` on the working tree after commit fc7ea5c, model with parameters from the schematic. Each run's `handoff` deck included the top as committed, with the divider on ring phase 2.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band and vctrl | 11, 0.3643 V | 4, 0.4018 V | 24, 0.3631 V |
+| Ring in the `handoff` run | 4.0044 GHz | 4.0149 GHz | 3.9992 GHz |
+| Centre offset (`helper_centre_ps`) | -7.24 ps | -31.17 ps | +9.25 ps |
+| Farthest cycle from it (`helper_centre_spread_ps`) | 0.25 ps | 0.04 ps | 0.24 ps |
+| Dead zone up and down | 110, 110 ps | 131.9, 136.2 ps | 90, 90 ps |
+| Handoff from slow (`handoff_up_ps`) | +102.76 ps | +100.75 ps | +99.25 ps |
+| Handoff from fast (`handoff_dn_ps`) | -117.24 ps | +82.60 ps | -80.75 ps |
+| Cold start (`lock_us`) | 2.048 µs | 1.616 µs | 1.808 µs |
+| Cold start, logic of commit fc7ea5c | 2.048 µs | 2.060 µs | 1.736 µs |
+| Cold start, logic of commit fc7ea5c, plant before this change | 2.020 µs | 2.048 µs | 1.836 µs |
+| Wall time of the `handoff` run | 133 s | 123 s | 99 s |
+| Processor minutes of the bench | 18.97 | 20.03 | 21.55 |
+
+At ss the handoff from fast lands at -167.4 ps, past the wrap, and so 82.6 ps late against the next stable point. The cold starts in the bench runs used the logic and its closed-loop bench as they stood in the working tree, which then held uncommitted changes to both. The two rows below them come from `model.plant.cold_start` on each run's `parameters.json` in copies of commit fc7ea5c, with this change and without it (runs build/work/offset/cold/mine-CORNER and head-CORNER, the second with `helper_centre_s` left out of the file). A plant with only its helper, started from the preset on the cold start's band (band 11, 3 and 24) and handed over after 64 quiet cycles, gave -117.31, +82.14 and +81.32 ps at tt, ss and ff (scratch runs on the same parameters). At tt and ss this is the handoff from fast. At ff the helper went quiet with the PFD's offset at +72 ps, inside the 90 ps up dead zone, because the ring's residual of 0.28 MHz moves it by only 18 ps in 64 cycles.
+
+The `handoff` run took 99 to 133 s of wall time on the shared machine, about 2 processor minutes a corner. Each ngspice run is one thread, so these wall times are close to the runs' processor times.
+
 ## Run lengths and their errors
 
 A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. The table now takes the oscillator bench's sweep runs, one short run a band and control voltage (one crossing passed over, two cycles measured at 50 steps a cycle up to 6 ps, each run started from the node voltages of the run before it). Their errors against runs of 20 cycles at 125 steps a cycle are -0.17% to -0.05% (the ring notes, "The oscillator bench took too long again"), within the earlier table's below, and the model's table and the oscillator bench's are the same runs at a corner. At tt the 98 sweep runs took 201 s of processor time where the segmented table below took 300 s (runs build/work/klu/osc and build/work/klu/model, schematic, seven benches sharing the machine). The lock point moved with the table: at tt the preset vctrl from 0.3747 to 0.3775 V, where the lock run read 4.005 GHz (4.000 before), and the cold start from 2.064 to 2.128 µs (run build/work/cut/model); at ss the lock run read 4.013 GHz at 0.3757 V, the cold start 2.608 µs against 2.38 before (0.39 µs inside its 3 µs limit, where 0.62 µs was), the jitter 6.97 ps and the window -17.3/+22.5 ps as before (run build/work/ss/model).
@@ -92,6 +124,7 @@ The helper's offsets run in one transient, one offset a reference cycle. At tt t
 
 ## Design failures met
 
+- The plant's divided edge drifted against the ring while the helper pumped. When the step to a divided edge was taken again, its count could fall short of the edge, because vctrl moved inside the step, and the count was then raised to the edge's value while the ring kept its own cycles. Over 400 helper cycles at tt the divided edge moved 0.006 of a ring cycle (1.6 ps) off its phase. The count now keeps the cycles of its own step.
 - ngspice names the plots of a control section with one counter for every analysis, so a noise run after AC runs does not leave its density in `noise1`. The bench writes each noise run from `setplot previous`, the plot before the integrated one.
 - A noise run needs an AC magnitude on its input source, even when the output is all that is used.
 - The helper deck stalls on a time step too small during the supply ramp with a 10 ps maximum step, and runs with 2 ps. At ff it stalled with 2 ps at 27 ns on the supply node, so a failed helper run is repeated once with 1 ps, and a failed divider run once with half its steps.
