@@ -187,8 +187,8 @@ isf: setup
 # one run at tt goes through the band search itself. The figures of each run go to ACQUIRE/RUN/acquire.json.
 MODEL_RUNS ?= build/signoff/crissa/spec/model
 ACQUIRE ?= build/acquire
-ACQUIRE_CYCLES ?= 250
-ACQUIRE_SEARCH_CYCLES ?= 500
+ACQUIRE_CYCLES ?= 360
+ACQUIRE_SEARCH_CYCLES ?= 750
 ACQUIRE_CASES := tt-chosen tt-faster ss-chosen ss-faster ff-chosen ff-faster tt-search
 ACQUIRE_RUNS := $(addprefix acquire-,$(ACQUIRE_CASES))
 

@@ -117,3 +117,13 @@ The helper run, now in the helper bench, sweeps 50 to 200 ps in 20 ps steps on b
 In acquisition runs of the whole top, a switch gate crossed vdd/2 for 4 to 16 ps in most of the 64 quiet cycles before the handoff, while active stayed below 50 mV, so the quiet count was not quiet. A latch set directly by either switch gate was tried (a sense PMOS on up_pass_b, a sense NMOS on dn_pass, released about 0.3 ns later through 100 kΩ into 24 NMOS and 24 PMOS fins of gate). In the helper bench (`build/work/active/helper-CORNER`, schematic) it kept every row met at tt, ss and ff, with dead zones of 110, 133.4/139.3 and 90 ps, and a planted 10 ps gate pulse raised a full active pulse where the present circuit peaks at 4.6 mV. It still missed runts of under about 6 ps.
 
 The latch was taken out again, because the operating point of the whole top failed with it. In the model bench's handoff run at tt (`build/work/lead/model-tt-swap`) ngspice reported singular matrices on the internal nodes of the release delay's gate capacitors (`nhp`) and of the pass stage's (`ncp`), and dynamic gmin, true gmin and source stepping all failed, where the present circuit converges after gmin stepping. The model bench and the loop bench both need that operating point. The fix still to be made is either a release delay without floating gate capacitors, or whole-top decks that start from a ramped supply with `uic`, as the acquisition runs already do. This is listed as `active-runts` in `signoff/pending`.
+
+## Why the whole top needs gmin stepping
+
+Part of the fix for the latch is an operating point that the whole top finds without gmin stepping. Scratch runs at tt on the schematic looked for the cause; their folders were lost when the machine restarted, so only the findings below remain, and step by step they were not rerun.
+
+- The singular matrices are not floating nodes. Every node that ngspice named had a DC path; the nodes it named were the BSIM-CMG devices' internal nodes, which OSDI lists shifted by one (a name ending in `#di` is the internal source, `#t` the internal drain).
+- The BSIM-CMG model loaded through OSDI has no Newton limiting, and the first iteration starts with every node at 0 V, so direct Newton throws nodes far outside the rails and stops on a singular matrix. This is not the size of the top: every block alone needs gmin stepping, and so does one inverter with its input at 0 V and `rshunt` at 1 GΩ.
+- A `.nodeset` of every named node to the solution that gmin stepping finds lets direct Newton converge; it still converges with 30 mV rms of random error on every value, or with every value rounded to a 50 mV grid, but not to a 100 mV grid. A nodeset of only the logic's output bridges, of only the supply-side nodes, or of the values at the end of a 2 ns ramp with `uic`, did not converge.
+
+So an initial state of the logic's reset values alone does not remove the gmin stepping: the operating point needs a guess for every node within about 50 mV, or a ramped start with `uic` (as `make acquire` does), or it keeps gmin stepping (as the model and loop benches do today, where it converges). The latch's failure differs from this: there gmin and source stepping both failed. The next step is the ramped start in the model bench's handoff run and in the loop bench, which needs their measurement windows to start after the ramp settles.

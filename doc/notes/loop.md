@@ -179,7 +179,7 @@ measured by the bench, and the figure is 3.6 to 13.6% (Results above).
 
 ## Acquisition from reset
 
-`make -j7 acquire MODEL_RUNS=DIR` runs the whole transistor top with the whole control logic (`crissa_ctrl` in Icarus through d_cosim, wrapper `benches/logic/acquire_top.sv`) from its reset, outside CI, one ngspice thread a run. Each corner starts at vdd/2 on the band that the model's cold start chose in the model bench run `DIR/CORNER`, and on its faster neighbour (one code lower), and one run at tt writes no band, so the logic goes through the bias wait and the band search itself. A manual run lasts 250 reference cycles and the search run 500. The deck starts from a ramped supply with `uic` and no operating point, because the operating point of the whole top needed gmin stepping with singular matrices in the dead-zone pump, the PFD and the detector. With the ramp no gmin stepping is needed (scratch run `build/work/acquire/try-tt`). `benches/acquire.py` writes `acquire.json` with the figures below, measured by `crissa.acquire` and `crissa.measure` (tests in `tests/test_acquire.py`). Phases are ring phase 1's crossing against the sampling switches' clock (`sck`), positive when the ring is late, so the stable point of a run is its final phase.
+`make -j7 acquire MODEL_RUNS=DIR` runs the whole transistor top with the whole control logic (`crissa_ctrl` in Icarus through d_cosim, wrapper `benches/logic/acquire_top.sv`) from its reset, outside CI, one ngspice thread a run. Each corner starts at vdd/2 on the band that the model's cold start chose in the model bench run `DIR/CORNER`, and on its faster neighbour (one code lower), and one run at tt writes no band, so the logic goes through the bias wait and the band search itself. A manual run lasts 360 reference cycles (1.44 µs) and the search run 750 (3.0 µs, the cold start's limit). The first runs of the window handoff lasted 250 and 500 cycles, and at tt and ss they ended before the lock flag rose, because the handoff came on the quiet count after the 128-cycle wait, at 763 and 911 ns (Runs of the window handoff, below). The deck starts from a ramped supply with `uic` and no operating point, because the operating point of the whole top needed gmin stepping with singular matrices in the dead-zone pump, the PFD and the detector. With the ramp no gmin stepping is needed (scratch run `build/work/acquire/try-tt`). `benches/acquire.py` writes `acquire.json` with the figures below, measured by `crissa.acquire` and `crissa.measure` (tests in `tests/test_acquire.py`). Phases are ring phase 1's crossing against the sampling switches' clock (`sck`), positive when the ring is late, so the stable point of a run is its final phase.
 
 | Figure | Meaning |
 |---|---|
@@ -207,6 +207,32 @@ These three runs used the circuits and RTL of commit fc7ea5c, started from an op
 | Lock flag | 647 ns | 843 ns | 727 ns |
 
 At tt the helper left the ring about 3 MHz off and the quiet count ran out while the phase crossed the dead zone, 109 ps from the stable point. At ss the helper sat on the edge of its dead zone with a gate pulse in every one of its last 64 cycles, none of which raised active, and handed over 79 ps from the stable point. The model bench's handoff run gives the same geometry (doc/notes/model.md, Handoff phase): the dead-zone edges lie +103 and -117 ps from the stable point at tt, +101 and +83 ps (-167 ps before wrapping) at ss, and +99 and -81 ps at ff.
+
+### Runs of the window handoff
+
+These runs used the circuits and RTL of commit 9e0f520 (handoff on a run of 10 cycles inside the phase window with the helper quiet, or on the quiet count after a 128-cycle wait), started with `uic` from the ramped supply, from the model bench runs `build/work/lead/model-CORNER` of the same commit (bands 11, 3 and 24 chosen at tt, ss and ff; schematic). The runs at ff lasted 250 cycles (`build/work/acquire/win/ff-*`) and the others 360 (`build/work/acquire/long/*`), one ngspice thread each.
+
+| | tt, band 11 | tt, band 10 | ss, band 3 | ss, band 2 | ff, band 24 | ff, band 23 |
+|---|---|---|---|---|---|---|
+| Handoff | 763.0 ns | 767.0 ns | see below | 907.1 ns | 539.0 ns | 587.0 ns |
+| Handoff by | quiet count | quiet count | | quiet count | quiet count | quiet count |
+| Phase at the handoff | +96.6 ps | +96.8 ps | | +96.0 ps | +98.7 ps | +98.4 ps |
+| Final phase (stable point) | -8.2 ps | -9.9 ps | | -24.9 ps, still moving | -7.2 ps | -9.5 ps |
+| Handoff from the stable point | +104.8 ps | +106.7 ps | | about +121 ps | +105.9 ps | +107.9 ps |
+| Cycles to the phase's first zero crossing | 9 | 8 | | 10 | 11 | 8 |
+| Gate pulses in the last 64 cycles | 61 | 57 | | 51 | 51 | 41 |
+| Pull-in | 16 cycles | 19 cycles | | 70 cycles | 30 cycles | 24 cycles |
+| True lock | 827 ns | 843 ns | | 1187 ns | 659 ns | 683 ns |
+| Lock flag | 1059 ns | 1055 ns | never (run to 1443 ns) | never (run to 1443 ns) | 915 ns | 943 ns |
+| Final vctrl | 0.362 V | 0.283 V | | 0.185 V | 0.363 V | 0.301 V |
+| gmin stepping | none | none | | none | none | none |
+| Processor minutes | 73.4 | 74.7 | | 73.9 | 59.2 | 61.4 |
+
+No run slipped a cycle, and in none were the pumps or the enables on together. The window handoff never acted: at every corner and from both starts the helper came to rest on the up edge of its dead zone, 96 to 99 ps late, where the model bench's handoff run puts it (`handoff_up_ps` +102.8, +100.7 and +99.2 ps), far outside the phase window (about -19 to +17 ps), so every handoff came on the quiet count after the 128-cycle wait. A switch gate still crossed vdd/2 in 41 to 61 of the 64 quiet cycles, unseen by active. From there the sampling loop crossed the stable point within 8 to 11 cycles at every corner and settled without a slip, so a handoff about 100 ps from the stable point lies inside the region from which the loop pulls in quickly, with about 20 ps to spare before the unstable point half a ring period away. The wait of 128 cycles makes the acquisition about 430 ns longer than on commit fc7ea5c (tt, band 11: handoff 763 against 335 ns, flag 1059 against 647 ns).
+
+The run at ss on band 2, the faster neighbour, ended with vctrl at 0.185 V, under the 0.2 to 0.5 V window of the band table, in which band 2 does not reach 4.0 GHz at ss. There the phase settled 25 ps early and still moved 0.05 ps a cycle at the end of the run, outside the phase window (-17.2 to +22.7 ps at ss), so the flag stayed low, truthfully; the logic would have failed the manual band at its capture timeout. The sampling loop's pump near its lower compliance at 0.185 V is the likely cause of the larger static error; it was not simulated separately.
+
+The first runs of 250 cycles at tt and ss (`build/work/acquire/win/tt-*` and `ss-*`) handed off at the same times and phases and ended 60 and 23 cycles after the handoff, before the flag. The first run at ss on band 3 with 360 cycles and the first search run with 500 cycles were killed by the machine's memory limit (each ngspice run kept every node, 3.7 GB after an hour), so the acquisition deck now keeps only its probes (`.save`), and the run at ss on band 3 was started again with it. A search run of 750 cycles, started before that change, runs on (`build/work/acquire/long/tt-search`).
 
 ### A first attempt at landing the handoff near lock
 

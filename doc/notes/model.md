@@ -106,6 +106,23 @@ At ss the handoff from fast lands at -167.4 ps, past the wrap, and so 82.6 ps la
 
 The `handoff` run took 99 to 133 s of wall time on the shared machine, about 2 processor minutes a corner. Each ngspice run is one thread, so these wall times are close to the runs' processor times.
 
+## Cold start beside the acquisition runs
+
+The model's cold start runs the RTL against the plant from reset through the band search, with the helper's centre offset and dead zones measured at the corner. The acquisition runs (Loop bench design notes, section "Runs of the window handoff") run the whole transistor top with the same RTL from reset, on a written band or through the search. The model figures come from `signoff sim signoff/crissa.toml model --corner CORNER -j 1 --out build/work/lead/model-CORNER` on commit 9e0f520 (model with parameters from the schematic), the transistor figures from `make acquire` on the same commit (schematic).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Band chosen by the model's search | 11 | 3 | 24 |
+| Model: cold start from reset, flag and settled phase | 2.048 µs | 2.060 µs | 1.808 µs |
+| Model: handoff from slow (`handoff_up_ps`) | +102.8 ps | +100.7 ps | +99.2 ps |
+| Model: handoff from fast (`handoff_dn_ps`) | -117.2 ps | +82.6 ps | -80.8 ps |
+| Transistors: phase at the handoff, chosen band and faster neighbour | +96.6, +96.8 ps | band 2: +96.0 ps | +98.7, +98.4 ps |
+| Transistors: handoff from the stable point | +104.8, +106.7 ps | band 2: about +121 ps | +105.9, +107.9 ps |
+| Transistors: handoff after the band write | 763, 767 ns | band 2: 907 ns | 539, 587 ns |
+| Transistors: lock flag after the band write | 1059, 1055 ns | band 2: none | 915, 943 ns |
+
+On transistors the helper came to rest on its up edge from both starts, 4 to 6 ps before the model's `handoff_up_ps`, which holds the centre offset as measured in the handoff run and the dead zone of the short helper run. The transistor runs write the band, so they leave out the bias wait and the search, and their flag times are not the model's cold start; the search run at tt (750 cycles, `build/work/acquire/long/tt-search`) is the one to set beside the model's 2.048 µs, and had not finished when this was written.
+
 ## Run lengths and their errors
 
 A ring run costs about 4 ms a time point with the loads in place, so the band table is the bench's largest part. The table now takes the oscillator bench's sweep runs, one short run a band and control voltage (one crossing passed over, two cycles measured at 50 steps a cycle up to 6 ps, each run started from the node voltages of the run before it). Their errors against runs of 20 cycles at 125 steps a cycle are -0.17% to -0.05% (the ring notes, "The oscillator bench took too long again"), within the earlier table's below, and the model's table and the oscillator bench's are the same runs at a corner. At tt the 98 sweep runs took 201 s of processor time where the segmented table below took 300 s (runs build/work/klu/osc and build/work/klu/model, schematic, seven benches sharing the machine). The lock point moved with the table: at tt the preset vctrl from 0.3747 to 0.3775 V, where the lock run read 4.005 GHz (4.000 before), and the cold start from 2.064 to 2.128 µs (run build/work/cut/model); at ss the lock run read 4.013 GHz at 0.3757 V, the cold start 2.608 µs against 2.38 before (0.39 µs inside its 3 µs limit, where 0.62 µs was), the jitter 6.97 ps and the window -17.3/+22.5 ps as before (run build/work/ss/model).
