@@ -214,25 +214,25 @@ These runs used the circuits and RTL of commit 9e0f520 (handoff on a run of 10 c
 
 | | tt, band 11 | tt, band 10 | ss, band 3 | ss, band 2 | ff, band 24 | ff, band 23 |
 |---|---|---|---|---|---|---|
-| Handoff | 763.0 ns | 767.0 ns | see below | 907.1 ns | 539.0 ns | 587.0 ns |
-| Handoff by | quiet count | quiet count | | quiet count | quiet count | quiet count |
-| Phase at the handoff | +96.6 ps | +96.8 ps | | +96.0 ps | +98.7 ps | +98.4 ps |
-| Final phase (stable point) | -8.2 ps | -9.9 ps | | -24.9 ps, still moving | -7.2 ps | -9.5 ps |
-| Handoff from the stable point | +104.8 ps | +106.7 ps | | about +121 ps | +105.9 ps | +107.9 ps |
-| Cycles to the phase's first zero crossing | 9 | 8 | | 10 | 11 | 8 |
-| Gate pulses in the last 64 cycles | 61 | 57 | | 51 | 51 | 41 |
-| Pull-in | 16 cycles | 19 cycles | | 70 cycles | 30 cycles | 24 cycles |
-| True lock | 827 ns | 843 ns | | 1187 ns | 659 ns | 683 ns |
-| Lock flag | 1059 ns | 1055 ns | never (run to 1443 ns) | never (run to 1443 ns) | 915 ns | 943 ns |
-| Final vctrl | 0.362 V | 0.283 V | | 0.185 V | 0.363 V | 0.301 V |
-| gmin stepping | none | none | | none | none | none |
-| Processor minutes | 73.4 | 74.7 | | 73.9 | 59.2 | 61.4 |
+| Handoff | 763.0 ns | 767.0 ns | 911.1 ns | 907.1 ns | 539.0 ns | 587.0 ns |
+| Handoff by | quiet count | quiet count | quiet count | quiet count | quiet count | quiet count |
+| Phase at the handoff | +96.6 ps | +96.8 ps | +96.1 ps | +96.0 ps | +98.7 ps | +98.4 ps |
+| Final phase (stable point) | -8.2 ps | -9.9 ps | -12.7 ps | -24.9 ps, still moving | -7.2 ps | -9.5 ps |
+| Handoff from the stable point | +104.8 ps | +106.7 ps | +108.8 ps | about +121 ps | +105.9 ps | +107.9 ps |
+| Cycles to the phase's first zero crossing | 9 | 8 | 9 | 10 | 12 | 8 |
+| Gate pulses in the last 64 cycles | 61 | 57 | 56 | 51 | 51 | 41 |
+| Pull-in | 16 cycles | 19 cycles | 10 cycles | 70 cycles | 30 cycles | 24 cycles |
+| True lock | 827 ns | 843 ns | 951 ns | 1187 ns | 659 ns | 683 ns |
+| Lock flag | 1059 ns | 1055 ns | 1207 ns | never (run to 1443 ns) | 915 ns | 943 ns |
+| Final vctrl | 0.362 V | 0.283 V | 0.294 V | 0.185 V | 0.363 V | 0.301 V |
+| gmin stepping | none | none | none | none | none | none |
+| Processor minutes | 73.4 | 74.7 | 74.6 | 73.9 | 59.2 | 61.4 |
 
-No run slipped a cycle, and in none were the pumps or the enables on together. The window handoff never acted: at every corner and from both starts the helper came to rest on the up edge of its dead zone, 96 to 99 ps late, where the model bench's handoff run puts it (`handoff_up_ps` +102.8, +100.7 and +99.2 ps), far outside the phase window (about -19 to +17 ps), so every handoff came on the quiet count after the 128-cycle wait. A switch gate still crossed vdd/2 in 41 to 61 of the 64 quiet cycles, unseen by active. From there the sampling loop crossed the stable point within 8 to 11 cycles at every corner and settled without a slip, so a handoff about 100 ps from the stable point lies inside the region from which the loop pulls in quickly, with about 20 ps to spare before the unstable point half a ring period away. The wait of 128 cycles makes the acquisition about 430 ns longer than on commit fc7ea5c (tt, band 11: handoff 763 against 335 ns, flag 1059 against 647 ns).
+No run slipped a cycle, and in none were the pumps or the enables on together. The window handoff never acted: at every corner and from both starts the helper came to rest on the up edge of its dead zone, 96 to 99 ps late, where the model bench's handoff run puts it (`handoff_up_ps` +102.8, +100.7 and +99.2 ps), far outside the phase window (about -19 to +17 ps), so every handoff came on the quiet count after the 128-cycle wait. A switch gate still crossed vdd/2 in 41 to 61 of the 64 quiet cycles, unseen by active. From there the sampling loop crossed the stable point within 8 to 12 cycles at every corner and settled without a slip, so a handoff about 100 ps from the stable point lies inside the region from which the loop pulls in quickly, with about 20 ps to spare before the unstable point half a ring period away. The wait of 128 cycles makes the acquisition about 430 ns longer than on commit fc7ea5c (tt, band 11: handoff 763 against 335 ns, flag 1059 against 647 ns).
 
 The run at ss on band 2, the faster neighbour, ended with vctrl at 0.185 V, under the 0.2 to 0.5 V window of the band table, in which band 2 does not reach 4.0 GHz at ss. There the phase settled 25 ps early and still moved 0.05 ps a cycle at the end of the run, outside the phase window (-17.2 to +22.7 ps at ss), so the flag stayed low, truthfully; the logic would have failed the manual band at its capture timeout. The sampling loop's pump near its lower compliance at 0.185 V is the likely cause of the larger static error; it was not simulated separately.
 
-The first runs of 250 cycles at tt and ss (`build/work/acquire/win/tt-*` and `ss-*`) handed off at the same times and phases and ended 60 and 23 cycles after the handoff, before the flag. The first run at ss on band 3 with 360 cycles and the first search run with 500 cycles were killed by the machine's memory limit (each ngspice run kept every node, 3.7 GB after an hour), so the acquisition deck now keeps only its probes (`.save`), and the run at ss on band 3 was started again with it. A search run of 750 cycles, started before that change, runs on (`build/work/acquire/long/tt-search`).
+The first runs of 250 cycles at tt and ss (`build/work/acquire/win/tt-*` and `ss-*`) handed off at the same times and phases and ended 60 and 23 cycles after the handoff, before the flag. The first run at ss on band 3 with 360 cycles and the first search run with 500 cycles were killed by the machine's memory limit (each ngspice run kept every node, 3.7 GB after an hour), so the acquisition deck now keeps only its probes (`.save`), and the run at ss on band 3 was started again with it (33 MB in place of 3.7 GB). A search run of 750 cycles, started before that change, ran on with every node kept (`build/work/acquire/long/tt-search`, 160.6 processor minutes): the search ended at 1031 ns on band 11, the band that the model's search chose, the helper handed over on the quiet count at 1543 ns at +96.0 ps, 104.2 ps from the stable point of -8.2 ps, with 19 gate pulses in the last 64 cycles, the phase crossed zero 9 cycles later and pulled in within 16 cycles (true lock 1607 ns), and the flag rose at 1835 ns and held, with vctrl at 0.362 V, no slip, no overlap and no gmin stepping. The model's cold start at tt flags at 2.048 µs.
 
 ### A first attempt at landing the handoff near lock
 

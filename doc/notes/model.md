@@ -116,12 +116,12 @@ The model's cold start runs the RTL against the plant from reset through the ban
 | Model: cold start from reset, flag and settled phase | 2.048 µs | 2.060 µs | 1.808 µs |
 | Model: handoff from slow (`handoff_up_ps`) | +102.8 ps | +100.7 ps | +99.2 ps |
 | Model: handoff from fast (`handoff_dn_ps`) | -117.2 ps | +82.6 ps | -80.8 ps |
-| Transistors: phase at the handoff, chosen band and faster neighbour | +96.6, +96.8 ps | band 2: +96.0 ps | +98.7, +98.4 ps |
-| Transistors: handoff from the stable point | +104.8, +106.7 ps | band 2: about +121 ps | +105.9, +107.9 ps |
-| Transistors: handoff after the band write | 763, 767 ns | band 2: 907 ns | 539, 587 ns |
-| Transistors: lock flag after the band write | 1059, 1055 ns | band 2: none | 915, 943 ns |
+| Transistors: phase at the handoff, chosen band and faster neighbour | +96.6, +96.8 ps | +96.1, +96.0 ps | +98.7, +98.4 ps |
+| Transistors: handoff from the stable point | +104.8, +106.7 ps | +108.8, about +121 ps | +105.9, +107.9 ps |
+| Transistors: handoff after the band write | 763, 767 ns | 911, 907 ns | 539, 587 ns |
+| Transistors: lock flag after the band write | 1059, 1055 ns | 1207 ns, none | 915, 943 ns |
 
-On transistors the helper came to rest on its up edge from both starts, 4 to 6 ps before the model's `handoff_up_ps`, which holds the centre offset as measured in the handoff run and the dead zone of the short helper run. The transistor runs write the band, so they leave out the bias wait and the search, and their flag times are not the model's cold start; the search run at tt (750 cycles, `build/work/acquire/long/tt-search`) is the one to set beside the model's 2.048 µs, and had not finished when this was written.
+On transistors the helper came to rest on its up edge from both starts, 4 to 6 ps before the model's `handoff_up_ps`, which holds the centre offset as measured in the handoff run and the dead zone of the short helper run. The transistor runs write the band, so they leave out the bias wait and the search, and their flag times are not the model's cold start; the search run at tt (750 cycles, `build/work/acquire/long/tt-search`) is the one to set beside the model's 2.048 µs: its search ended at 1031 ns on band 11, as the model's did, it handed over at 1543 ns at +96.0 ps, and its flag rose at 1835 ns, 0.21 µs before the model's.
 
 ## Run lengths and their errors
 
