@@ -198,8 +198,8 @@ def main():
     deck = DECK.format(corner=corner, what=what, header=header.resolve(), cells=cells, root=ROOT,
                        first=FIRST_EDGE, logic="\n".join(logic), mid=vdd / 2, tolerances=TOLERANCES,
                        transient=spice.transient(MAX_STEP, stop, "acquire", probes))
-    # Keep only the probes: with every node kept, a run of 250 cycles held 3.4 GB and a run of
-    # 500 cycles was killed by the machine's memory limit with six others beside it
+    # Keep only the probes: with every node kept, a run held 3.7 GB after an hour, and a run of
+    # 500 cycles was killed by the machine's memory limit at 6.3 GB with other runs beside it
     deck = deck.replace(f".tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}\n",
                         f".save {' '.join(probes)}\n.tran {MAX_STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e} uic\n")
     if " uic\n" not in deck:
