@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CORNER ?= tt
 BLOCK_BENCHES := bias_tb refbuf_tb ring_tb loopfilter_tb outbuf_tb sspd_tb
-ROW_BENCHES := osc tone pdcp model helper loop logic reset flow mismatch
+ROW_BENCHES := osc tone pdcp model loopgain helper loop logic reset flow mismatch
 
 .PHONY: help setup test main signoff pending plots $(BLOCK_BENCHES) $(ROW_BENCHES)
 
@@ -63,7 +63,7 @@ plots: setup
 # The benches with no_corners simulate no circuit, so they are not run again and the table repeats their figure.
 # The pump curves of loop, model, pdcp and sspd_tb run two ngspice processes for a while, so leave cores spare.
 MARGINS := build/margins
-MARGIN_BENCHES := osc tone pdcp model helper loop mismatch
+MARGIN_BENCHES := osc tone pdcp model loopgain helper loop mismatch
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,margins-$(bench)-$(corner))) \
   margins-sspd_tb-ss margins-sspd_tb-ff margins-bias_tb-ss
 
@@ -108,7 +108,7 @@ $(MISMATCH_LOOP_RUNS): mismatch-loop-%: setup
 # Each group keeps its devices' offsets from the full draw and leaves the others out. The table of
 # mean, sigma and seeds without a lock point goes to SHARES/CORNER.md.
 SHARES ?= build/mismatch-shares
-SHARE_GROUPS := bias refbuf buffer samplers clocks pair loads sink source steering window ring
+SHARE_GROUPS := bias refbuf buffer samplers clocks pair loads sink source steering window ring stage
 SHARE_RUNS := $(foreach group,$(SHARE_GROUPS),mismatch-share-$(group))
 
 .PHONY: mismatch-shares $(SHARE_RUNS)

@@ -268,7 +268,7 @@ def main():
 
 
 def ring_figures(figures, rings, nominal_ring):
-    """Add the bias spread, the smallest ring swing and the range of lock points over the seeds."""
+    """Add the bias spread, the smallest ring swing, the ring's frequency spread and the range of lock points."""
     try:
         spread_ring = mismatch.spread_pct([ring["ib_ring"] for ring in rings])
         spread_sspd = mismatch.spread_pct([ring["ib_sspd"] for ring in rings])
@@ -281,6 +281,16 @@ def ring_figures(figures, rings, nominal_ring):
     figures.update(ring_min_swing_mv=swings[smallest] * 1e3,
                    ring_min_swing_pct=100 * swings[smallest] / nominal_ring["swing"],
                    ring_min_swing_seed=SEEDS[smallest])
+
+    # Count a ring that does not oscillate, or whose run failed, as 0 Hz, so it shows as 100% slow
+    stopped = [seed for seed, ring in zip(SEEDS, rings) if not np.isfinite(ring["freq"])]
+    if stopped:
+        log(f"mismatch: seeds {', '.join(map(str, stopped))} count as 0 Hz in the frequency spread")
+    frequencies = [ring["freq"] if np.isfinite(ring["freq"]) else 0.0 for ring in rings]
+    sigma, low, high, slowest, fastest = mismatch.frequency_spread(frequencies, nominal_ring["freq"])
+    figures.update(ring_nominal_ghz=nominal_ring["freq"] / 1e9, ring_freq_sigma_pct=sigma,
+                   ring_freq_low_pct=low, ring_freq_low_seed=SEEDS[slowest],
+                   ring_freq_high_pct=high, ring_freq_high_seed=SEEDS[fastest])
     locking = [ring["vctrl"] for ring in rings if np.isfinite(ring["vctrl"])]
     if locking:
         figures.update(lock_vctrl_low_v=min(locking), lock_vctrl_high_v=max(locking))

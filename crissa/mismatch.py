@@ -11,14 +11,14 @@ from crissa import detector
 from crissa.measure import MeasurementError, crossings, series
 
 # Threshold offset of every device in the reference buffer, the detector with its phase window, the bias
-# and the ring's references, 30 fixed seeds
+# and the ring with its stages, 30 fixed seeds
 SIGMA = 15e-3
 SEEDS = range(1, 31)
 BLOCKS = ("sspd", "phasewin", "refbuf", "bias", "ring")
 
-# Vary the ring's own devices and leave ring_stage alone. Its three instances share one definition,
-# so an offset written there would repeat in every stage.
-OWN_ONLY = ("ring",)
+# Subcircuits that the draw expects to copy, one copy for each instance. The ring's three stages share
+# one definition, and an offset written there would repeat in every stage.
+REPEATED = {"ring_stage": 3}
 
 INSTANCE = re.compile(r"^N\S*", re.I)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
@@ -26,8 +26,9 @@ ENDS = re.compile(r"^\.ends\b", re.I)
 CALL = re.compile(r"^X\S*", re.I)
 
 # Device groups of the shares runs, each a block and a pattern of whole device names in lower case.
-# Only the bias, the isolation buffer and the ring's references reach the ring's run: the reference
-# buffer is not in it, and the rest of the detector sits behind the buffer.
+# A stage device's name is its instance path (ring.x1.nsp). Only the bias, the isolation buffer and the
+# ring reach the ring's run: the reference buffer is not in it, and the rest of the detector sits behind
+# the buffer.
 GROUPS = {
     "bias": ("bias", r".+"),
     "refbuf": ("refbuf", r".+"),
@@ -41,8 +42,9 @@ GROUPS = {
     "steering": ("sspd", r"nx[sk]\d+"),
     "window": ("phasewin", r".+"),
     "ring": ("ring", r".+"),
+    "stage": ("ring_stage", r".+"),
 }
-RING_GROUPS = ("bias", "buffer", "ring")
+RING_GROUPS = ("bias", "buffer", "ring", "stage")
 
 
 def _logical_lines(text):
@@ -61,10 +63,13 @@ def _code(line):
     return re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
 
 
-def subcircuits(text):
-    """Each subcircuit's name, with the subcircuits its X lines call, from a netlist's text."""
+def _definitions(groups):
+    """Each subcircuit by lower-case name: the indices of its .subckt and .ends lines and its calls.
+
+    A call is (index of its line, instance name, subcircuit called), both names in lower case.
+    """
     found, inside = {}, None
-    for group in _logical_lines(text):
+    for index, group in enumerate(groups):
         code = " ".join(_code(line).strip().lstrip("+") for line in group)
         words = code.split()
         if not words:
@@ -75,34 +80,33 @@ def subcircuits(text):
             inside = opened[1].lower()
             if inside in found:
                 raise MeasurementError(f"subcircuit {inside} is defined twice")
-            found[inside] = set()
+            found[inside] = {"start": index, "end": None, "calls": []}
         elif ENDS.match(words[0]):
             if inside is None:
                 raise MeasurementError(".ends with no subcircuit open")
+            found[inside]["end"] = index
             inside = None
         elif inside is not None and CALL.match(words[0]):
             called = [word for word in words[1:] if "=" not in word]
             if len(called) < 2:
                 raise MeasurementError(f"the call {words[0]} in {inside} names no subcircuit")
-            found[inside].add(called[-1].lower())
+            found[inside]["calls"].append((index, words[0].lower(), called[-1].lower()))
     if inside is not None:
         raise MeasurementError(f"subcircuit {inside} has no .ends")
     return found
 
 
-def blocks(text, names, own_only=()):
-    """The named subcircuits and every subcircuit that they call, directly or deeper down.
+def subcircuits(text):
+    """Each subcircuit's name, with the subcircuits its X lines call, from a netlist's text."""
+    return {name: {call[2] for call in definition["calls"]}
+            for name, definition in _definitions(_logical_lines(text)).items()}
 
-    The calls of a block in own_only are not followed, so the subcircuits below it are left out
-    unless another named block calls them.
-    """
-    found = subcircuits(text)
+
+def _reach(found, names):
+    """The named subcircuits and every subcircuit that they call, directly or deeper down."""
     wanted, queue = set(), [name.lower() for name in names]
-    shallow = {name.lower() for name in own_only}
     if not queue:
         raise MeasurementError("no block is named")
-    if stray := sorted(shallow - set(queue)):
-        raise MeasurementError(f"the block {', '.join(stray)} is kept to its own devices but not named")
     while queue:
         name = queue.pop()
         if name in wanted:
@@ -110,9 +114,84 @@ def blocks(text, names, own_only=()):
         if name not in found:
             raise MeasurementError(f"the netlist has no subcircuit {name}")
         wanted.add(name)
-        if name not in shallow:
-            queue.extend(found[name])
+        queue.extend(call[2] for call in found[name]["calls"])
     return wanted
+
+
+def blocks(text, names):
+    """The named subcircuits and every subcircuit that they call, directly or deeper down."""
+    return _reach(_definitions(_logical_lines(text)), names)
+
+
+def _instance_paths(found, wanted, names):
+    """Instance paths of each wanted subcircuit, or [None] for one that is instantiated once.
+
+    A path starts at the nearest subcircuit above that is instantiated once and adds each X line on
+    the way down, all in lower case (ring.x1).
+    """
+    callers = {name: [] for name in wanted}
+    for caller, definition in found.items():
+        if caller in wanted:
+            for _, instance, called in definition["calls"]:
+                callers[called].append((caller, instance))
+    paths = {}
+
+    def resolve(name, chain):
+        if name in chain:
+            raise MeasurementError(f"subcircuit {name} calls itself")
+        if name not in paths:
+            found_paths = [f"{path or caller}.{instance}" for caller, instance in callers[name]
+                           for path in resolve(caller, chain + (name,))]
+            paths[name] = found_paths if len(found_paths) > 1 else [None]
+        return paths[name]
+
+    for name in sorted(wanted):
+        resolve(name, ())
+
+    # Refuse a named block that is copied, since its original may still be called from the top level
+    named = sorted({name.lower() for name in names} & {name for name, found_paths in paths.items()
+                                                      if found_paths != [None]})
+    if named:
+        raise MeasurementError(f"the named block {', '.join(named)} is instantiated more than once under the "
+                               f"named blocks; name its caller alone")
+    return paths
+
+
+def instances(text, names):
+    """How many times each subcircuit under the named blocks is instantiated there, a named block once."""
+    found = _definitions(_logical_lines(text))
+    wanted = _reach(found, names)
+    return {name: len(paths) for name, paths in _instance_paths(found, wanted, names).items()}
+
+
+def copy_name(name, path):
+    """Name of the copy of a subcircuit for one instance path (ring_stage, ring.x1 gives ring_stage_ring_x1)."""
+    return f"{name}_{path.replace('.', '_')}"
+
+
+def _rename(group, pattern, name):
+    """A .subckt or .ends line with the name after its keyword replaced."""
+    renamed = re.sub(pattern, lambda match: match[1] + name, group[0], count=1, flags=re.I)
+    return [renamed, *group[1:]]
+
+
+def _retarget(group, old, new):
+    """An X line that calls new in place of old."""
+    group = list(group)
+    for number in range(len(group) - 1, -1, -1):
+        code = _code(group[number])
+        for word in reversed(list(re.finditer(r"\S+", code))):
+            text, start = word[0], word.start()
+            if number > 0 and start == len(code) - len(code.lstrip()) and text.startswith("+"):
+                text, start = text[1:], start + 1
+            if not text or "=" in text:
+                continue
+            if text.lower() != old:
+                raise MeasurementError(f"the call {group[0].split()[0]} names {text}, not {old}")
+            line = group[number]
+            group[number] = line[:start] + new + line[start + len(text):]
+            return group
+    raise MeasurementError(f"the call {group[0].split()[0]} names no subcircuit")
 
 
 def offset(seed, block, device, sigma):
@@ -140,40 +219,72 @@ def group_of(block, device):
     return found[0]
 
 
-def vary(text, names, seed, sigma, only=None, own_only=()):
+def vary(text, names, seed, sigma, only=None):
     """The netlist with delvtrand (V) drawn from N(0, sigma) on every device of the named blocks.
 
     Each device's value is offset()'s for the seed, its subcircuit and its name. A subcircuit that
-    is instantiated more than once carries the same offsets in every instance, because the values
-    are written into its definition. The named blocks in own_only get offsets on their own devices
-    and not on those of the subcircuits they call. With only, the name of a group in GROUPS, that
-    group's devices get their offsets and the others none. Returns the new text and a list of
-    (subcircuit, device, delvtrand).
+    is instantiated more than once under the named blocks is written out again after its
+    definition, once for each instance (copy_name), and each X line calls its own copy. A device
+    of a copy is drawn under its subcircuit's name, with the instance path ahead of its own name
+    (ring_stage, ring.x1.Nsp). The original definition stays as it was and is no longer called from
+    the named blocks. With only, the name of a group in GROUPS, that group's devices get their
+    offsets and the others none. Returns the new text and a list of (subcircuit, device, delvtrand).
     """
     if not (np.isfinite(sigma) and sigma > 0):
         raise MeasurementError(f"the sigma must be a positive number, not {sigma!r}")
     if only is not None and only not in GROUPS:
         raise MeasurementError(f"no device group {only!r}; the groups are {', '.join(GROUPS)}")
-    wanted = blocks(text, names, own_only)
     groups = _logical_lines(text)
+    found = _definitions(groups)
+    wanted = _reach(found, names)
+    paths = _instance_paths(found, wanted, names)
+    for name, found_paths in paths.items():
+        for path in found_paths:
+            if path is not None and copy_name(name, path) in found:
+                raise MeasurementError(f"the copy {copy_name(name, path)} of {name} has the name of a subcircuit "
+                                       f"in the netlist")
 
-    # Find the devices of the wanted blocks
-    targets, inside, seen = [], None, set()
-    for index, group in enumerate(groups):
-        first = group[0].strip()
-        if opened := SUBCKT.match(first):
-            inside = opened[1].lower()
-        elif ENDS.match(first):
-            inside = None
-        elif inside in wanted and INSTANCE.match(first):
-            code = " ".join(_code(line) for line in group).lower()
-            device = first.split()[0]
-            if "delvtrand" in code:
-                raise MeasurementError(f"device {device} in {inside} already has a delvtrand")
-            if (inside, device.lower()) in seen:
-                raise MeasurementError(f"device {device} appears twice in {inside}")
-            seen.add((inside, device.lower()))
-            targets.append((index, inside, device))
+    # Write every definition under the blocks once for each instance, and find its devices
+    written, targets, seen = [], [], set()
+
+    def write(name, path):
+        definition = found[name]
+        calls = {call[0]: call[1:] for call in definition["calls"]}
+        prefix = "" if path is None else f"{path}."
+        for index in range(definition["start"], definition["end"] + 1):
+            group = groups[index]
+            if path is not None and index == definition["start"]:
+                group = _rename(group, r"^(\s*\.subckt\s+)\S+", copy_name(name, path))
+            elif path is not None and index == definition["end"]:
+                group = _rename(group, r"^(\s*\.ends\s+)\S+", copy_name(name, path))
+            elif index in calls and paths[calls[index][1]] != [None]:
+                instance, called = calls[index]
+                group = _retarget(group, called, copy_name(called, f"{path or name}.{instance}"))
+            elif INSTANCE.match(group[0].strip()):
+                device = group[0].strip().split()[0]
+                if "delvtrand" in " ".join(_code(line) for line in group).lower():
+                    raise MeasurementError(f"device {device} in {name} already has a delvtrand")
+                if (name, prefix + device.lower()) in seen:
+                    raise MeasurementError(f"device {device} appears twice in {name}")
+                seen.add((name, prefix + device.lower()))
+                targets.append((len(written), name, prefix + device))
+            written.append(group)
+
+    starts = {definition["start"]: name for name, definition in found.items()}
+    index = 0
+    while index < len(groups):
+        name = starts.get(index)
+        if name not in wanted:
+            written.append(groups[index])
+            index += 1
+            continue
+        if paths[name] == [None]:
+            write(name, None)
+        else:
+            written.extend(groups[index:found[name]["end"] + 1])
+            for path in paths[name]:
+                write(name, path)
+        index = found[name]["end"] + 1
     if not targets:
         raise MeasurementError(f"no device line in {', '.join(sorted(wanted))}")
 
@@ -187,16 +298,23 @@ def vary(text, names, seed, sigma, only=None, own_only=()):
     assigned = []
     for index, block, device in targets:
         value = offset(seed, block, device, sigma)
-        last = groups[index][-1]
-        code = _code(last)
-        groups[index][-1] = f"{code} delvtrand={value:.6e}{last[len(code):]}"
+        group = list(written[index])
+        code = _code(group[-1])
+        group[-1] = f"{code} delvtrand={value:.6e}{group[-1][len(code):]}"
+        written[index] = group
         assigned.append((block, device, value))
-    return "\n".join(line for group in groups for line in group) + "\n", assigned
+    return "\n".join(line for group in written for line in group) + "\n", assigned
 
 
 def draw(text, seed, only=None):
-    """The bench's draw: vary() on BLOCKS with SIGMA, the blocks in OWN_ONLY kept to their own devices."""
-    return vary(text, BLOCKS, seed, SIGMA, only, OWN_ONLY)
+    """The bench's draw: vary() on BLOCKS with SIGMA, once the copies it makes are exactly those of REPEATED."""
+    counts = instances(text, BLOCKS)
+    repeated = {name: count for name, count in counts.items() if count > 1}
+    if repeated != REPEATED:
+        expected = ", ".join(f"{name} {count} times" for name, count in REPEATED.items())
+        seen = ", ".join(f"{name} {counts.get(name, 0)} times" for name in sorted(set(REPEATED) | set(repeated)))
+        raise MeasurementError(f"the draw expects {expected} under {', '.join(BLOCKS)}, and the netlist has {seen}")
+    return vary(text, BLOCKS, seed, SIGMA, only)
 
 
 def seeded_cells(source, seed, folder):
@@ -303,6 +421,24 @@ def spread_pct(values):
     if not mean > 0:
         raise MeasurementError(f"the mean must be positive, not {mean!r}")
     return 300 * sigma / mean
+
+
+def frequency_spread(frequencies, nominal):
+    """The seeds' ring frequencies against the nominal ring's, in percent off nominal.
+
+    Returns the sample sigma, the lowest and the highest, and the indices of the lowest and the
+    highest. A ring that does not oscillate must be given as 0 Hz, so it counts as 100% slow.
+    """
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise MeasurementError(f"the nominal frequency must be a positive number, not {nominal!r}")
+    values = np.asarray(frequencies, float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("a frequency spread needs one list of two or more frequencies")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasurementError("a frequency is nan, inf or negative (give a ring that does not oscillate as 0 Hz)")
+    off = 100 * (values / nominal - 1)
+    low, high = int(np.argmin(off)), int(np.argmax(off))
+    return float(np.std(off, ddof=1)), float(off[low]), float(off[high]), low, high
 
 
 def lock_vctrl(vctrl, frequency, target, kvco):

@@ -31,11 +31,12 @@ def joined(text):
 # Netlist with offsets
 
 def test_every_device_of_the_blocks_and_their_calls_gets_an_offset():
-    print("vary: blocks sspd, refbuf and bias with the core that two of them call")
+    print("vary: blocks sspd, refbuf and bias with the core that two of them call, one copy of it for each")
     text, assigned = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 1, SIGMA)
     varied = offsets_by_device(joined(text))
     assert sorted(varied) == ["Na1", "Na2", "Nb1", "Nc1", "Ni1", "Ni2", "Nt"]
-    assert [device for _, device, _ in assigned] == ["Na1", "Na2", "Nt", "Nc1", "Ni1", "Ni2", "Nb1"]
+    assert [device for _, device, _ in assigned] == ["Na1", "Na2", "Nt", "sspd.xcore.Nc1", "bias.xload.Nc1", "Ni1",
+                                                     "Ni2", "Nb1"]
     assert {block for block, _, _ in assigned} == {"sspd", "core", "refbuf", "bias"}
 
 
@@ -43,10 +44,10 @@ def test_other_lines_are_left_as_they_were():
     original = (CASES / "mismatch_cells.sp").read_text()
     text, _ = mismatch.vary(original, BLOCKS, 1, SIGMA)
     kept = [line for line in text.splitlines() if "delvtrand" not in line]
-    for device in ("Nr1", "Nr2", "Ntop", "Rl", "Cc", "Xcore", "Xs"):
+    for device in ("Nr1", "Nr2", "Ntop", "Rl", "Cc", "Xs", ".subckt core", ".ends core"):
         line = next(line for line in original.splitlines() if line.startswith(device))
         assert line in kept
-    assert len(text.splitlines()) == len(original.splitlines())
+    assert len(text.splitlines()) == len(original.splitlines()) + 2 * 4
 
 
 def test_the_offset_goes_ahead_of_a_comment_and_after_a_continuation():
@@ -146,58 +147,151 @@ def test_no_named_block_raises():
         mismatch.vary((CASES / "mismatch_cells.sp").read_text(), [], 1, SIGMA)
 
 
-# Blocks kept to their own devices
+# One copy of a repeated subcircuit for each instance
 
 STAGE_DEVICES = ("Nsp", "Nsn", "Nts")
+STAGES = ("x1", "x2", "x3")
 
 
 def ring_text():
     return (CASES / "mismatch_ring.sp").read_text()
 
 
-def test_a_block_kept_to_its_own_devices_leaves_its_stage_alone():
-    print("vary: ring kept to its own devices, ring_stage called three times and left without offsets")
-    text, assigned = mismatch.vary(ring_text(), ["ring"], 3, SIGMA, own_only=["ring"])
-    assert [(block, device) for block, device, _ in assigned] == [("ring", "Nib_1"), ("ring", "Nib_2"),
-                                                                   ("ring", "Nsf_1"), ("ring", "Nds_1")]
-    assert [value for *_, value in assigned] == [mismatch.offset(3, "ring", device, SIGMA)
-                                                 for _, device, _ in assigned]
-    assert sorted(offsets_by_device(joined(text))) == ["Nds_1", "Nib_1", "Nib_2", "Nsf_1"]
-    for device in STAGE_DEVICES:
-        line = next(line for line in ring_text().splitlines() if line.startswith(device + " "))
-        assert line in text.splitlines()
-    assert len(text.splitlines()) == len(ring_text().splitlines())
+def definitions(text):
+    """Each subcircuit's lines, from .subckt to .ends, by name."""
+    found, inside = {}, None
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            inside = line.split()[1]
+            found[inside] = []
+        if inside is not None:
+            found[inside].append(line)
+        if line.lower().startswith(".ends"):
+            inside = None
+    return found
 
 
-def test_without_own_only_the_stage_definition_takes_one_draw_for_three_calls():
-    print("vary: ring followed into ring_stage, whose three calls then share one set of offsets")
+def stage_offsets(text):
+    """Offsets of the stage devices by copy and device name."""
+    return {(name, device): value for name, lines in definitions(text).items() if name.startswith("ring_stage_")
+            for device, value in offsets_by_device(joined("\n".join(lines))).items()}
+
+
+def test_each_stage_carries_its_own_offsets():
+    print("vary: ring_stage called three times, one copy each, every stage device drawn by its instance path")
     text, assigned = mismatch.vary(ring_text(), ["ring"], 3, SIGMA)
-    stage = [device for block, device, _ in assigned if block == "ring_stage"]
-    assert stage == list(STAGE_DEVICES)
-    assert sum("delvtrand" in line for line in text.splitlines()) == 7
+    stage = [(block, device) for block, device, _ in assigned if block == "ring_stage"]
+    assert stage == [("ring_stage", f"ring.{instance}.{device}") for instance in STAGES for device in STAGE_DEVICES]
+    found = stage_offsets(text)
+    for instance in STAGES:
+        for device in STAGE_DEVICES:
+            expected = mismatch.offset(3, "ring_stage", f"ring.{instance}.{device}", SIGMA)
+            assert found[(f"ring_stage_ring_{instance}", device)] == pytest.approx(expected, rel=1e-6)
+    for device in STAGE_DEVICES:
+        values = [found[(f"ring_stage_ring_{instance}", device)] for instance in STAGES]
+        print(f"  {device}: {', '.join(f'{value * 1e3:+.2f}' for value in values)} mV")
+        assert len(set(values)) == 3
 
 
-def test_own_only_matches_the_block_in_any_case():
-    _, lower = mismatch.vary(ring_text(), ["ring"], 6, SIGMA, own_only=["ring"])
-    _, upper = mismatch.vary(ring_text(), ["Ring"], 6, SIGMA, own_only=["RING"])
-    assert [value for *_, value in upper] == [value for *_, value in lower]
-    assert len(lower) == 4
+def test_the_copies_are_well_formed():
+    text, _ = mismatch.vary(ring_text(), ["ring"], 3, SIGMA)
+    found = definitions(text)
+    assert sorted(found) == ["ring", "ring_stage", "ring_stage_ring_x1", "ring_stage_ring_x2", "ring_stage_ring_x3"]
+    for name, lines in found.items():
+        assert lines[0].split()[:2] == [".subckt", name]
+        assert lines[-1].split() == [".ends", name]
+    calls = [line.split() for line in found["ring"] if line.startswith("X")]
+    assert [(words[0], words[-1]) for words in calls] == [(f"X{number}", f"ring_stage_ring_x{number}")
+                                                          for number in (1, 2, 3)]
+    called = {name for callers in mismatch.subcircuits(text).values() for name in callers}
+    assert "ring_stage" not in called
+    assert "delvtrand" not in "\n".join(found["ring_stage"])
+    assert found["ring_stage"] == definitions(ring_text())["ring_stage"]
 
 
-def test_a_stage_named_beside_its_caller_is_varied():
-    _, assigned = mismatch.vary(ring_text(), ["ring", "ring_stage"], 3, SIGMA, own_only=["ring"])
-    assert sorted(device for block, device, _ in assigned if block == "ring_stage") == sorted(STAGE_DEVICES)
+def test_a_call_over_a_continuation_line_is_pointed_at_its_copy():
+    split = "X2 vdd vss p1 n1 n2 p2 vbs\n+ ring_stage  $ middle"
+    text = ring_text().replace("X2 vdd vss p1 n1 n2 p2 vbs ring_stage", split)
+    varied, _ = mismatch.vary(text, ["ring"], 3, SIGMA)
+    assert "+ ring_stage_ring_x2  $ middle" in varied.splitlines()
 
 
-@pytest.mark.parametrize("names, own_only, match", [
-    (["ring"], ["rng"], "rng is kept to its own devices but not named"),
-    (["ring"], ["ring_stage"], "ring_stage is kept to its own devices but not named"),
-    (["rng"], ["rng"], "no subcircuit rng"),
-    (["ring", "rng"], ["ring"], "no subcircuit rng"),
-])
-def test_a_wrong_block_name_raises(names, own_only, match):
+def test_a_subcircuit_inside_a_copied_one_is_copied_for_each_path():
+    print("vary: a latch called once in each stage gets three copies, ring.x1.xl to ring.x3.xl")
+    latch = ".subckt latch a b\nNl1 a b 0 0 nmos_lvt nfin=1\n.ends latch\n"
+    text = latch + ring_text().replace("Nts ts vbs", "Xl op on latch\nNts ts vbs")
+    varied, assigned = mismatch.vary(text, ["ring"], 3, SIGMA)
+    assert [device for block, device, _ in assigned if block == "latch"] == [f"ring.{instance}.xl.Nl1"
+                                                                            for instance in STAGES]
+    found = definitions(varied)
+    for instance in STAGES:
+        assert f"Xl op on latch_ring_{instance}_xl" in found[f"ring_stage_ring_{instance}"]
+    assert mismatch.instances(text, ["ring"]) == {"ring": 1, "ring_stage": 3, "latch": 3}
+
+
+def test_two_callers_each_get_their_own_copy():
+    _, assigned = mismatch.vary((CASES / "mismatch_cells.sp").read_text(), BLOCKS, 2, SIGMA)
+    core = {device: value for block, device, value in assigned if block == "core"}
+    assert sorted(core) == ["bias.xload.Nc1", "sspd.xcore.Nc1"]
+    assert core["bias.xload.Nc1"] != core["sspd.xcore.Nc1"]
+
+
+def test_one_seed_gives_the_same_text_twice():
+    first, _ = mismatch.draw(group_text(), 11)
+    second, _ = mismatch.draw(group_text(), 11)
+    other, _ = mismatch.draw(group_text(), 12)
+    assert first.encode() == second.encode()
+    assert other != first
+
+
+# Written by the draw of the ring kept to its own devices, seed 5
+KEPT = {"Nib_1": "delvtrand=4.346101e-03", "Np1": "delvtrand=-1.083879e-03", "Nsm1": "delvtrand=9.064066e-03",
+        "Nwa1": "delvtrand=1.972997e-02"}
+
+
+def test_a_device_drawn_before_the_stages_keeps_its_offset():
+    print("draw: the ring's references, the bias, the detector and the window keep the values of the earlier draw")
+    text, _ = mismatch.draw(group_text(), 5)
+    for device, value in KEPT.items():
+        line = next(line for line in text.splitlines() if line.startswith(device + " "))
+        assert value in line.split()
+
+
+@pytest.mark.parametrize("case, count", [("mismatch_ring_no_stage.sp", 0), ("mismatch_ring_two_stages.sp", 2)])
+def test_a_ring_without_its_three_stages_fails_the_draw(case, count):
+    text = (CASES / "mismatch_groups.sp").read_text() + (CASES / case).read_text()
+    with pytest.raises(MeasurementError, match=f"the netlist has ring_stage {count} times"):
+        mismatch.draw(text, 1)
+
+
+def test_another_repeated_subcircuit_fails_the_draw():
+    text = group_text().replace("Nlat la_x", "Xk1 a b core\nXk2 b a core\nNlat la_x", 1)
+    text += ".subckt core a b\nNc1 a b 0 0 nmos_lvt nfin=1\n.ends core\n"
+    with pytest.raises(MeasurementError, match="core 2 times, ring_stage 3 times"):
+        mismatch.draw(text, 1)
+
+
+def test_a_named_block_that_is_copied_raises():
+    with pytest.raises(MeasurementError, match="ring_stage is instantiated more than once"):
+        mismatch.vary(ring_text(), ["ring", "ring_stage"], 3, SIGMA)
+
+
+def test_a_copy_named_like_a_subcircuit_raises():
+    text = ring_text() + ".subckt ring_stage_ring_x2 a\nNq a a 0 0 nmos_lvt nfin=1\n.ends\n"
+    with pytest.raises(MeasurementError, match="copy ring_stage_ring_x2"):
+        mismatch.vary(text, ["ring"], 3, SIGMA)
+
+
+def test_a_subcircuit_that_calls_itself_raises():
+    text = ring_text().replace("Nts ts vbs", "Xloop a b c d e f g ring_stage\nNts ts vbs")
+    with pytest.raises(MeasurementError, match="calls itself"):
+        mismatch.vary(text, ["ring"], 3, SIGMA)
+
+
+@pytest.mark.parametrize("names, match", [(["rng"], "no subcircuit rng"), (["ring", "rng"], "no subcircuit rng")])
+def test_a_wrong_block_name_raises(names, match):
     with pytest.raises(MeasurementError, match=match):
-        mismatch.vary(ring_text(), names, 1, SIGMA, own_only=own_only)
+        mismatch.vary(ring_text(), names, 1, SIGMA)
 
 
 # Includes
@@ -399,6 +493,34 @@ def test_a_garbled_spread_raises(values):
         mismatch.spread_pct(values)
 
 
+@pytest.mark.parametrize("frequencies, low, high", [([3.6e9, 4.0e9, 4.4e9], 0, 2), ([4.4e9, 4.0e9, 3.6e9], 2, 0)])
+def test_the_frequency_spread_is_in_percent_of_the_nominal_ring(frequencies, low, high):
+    print("frequency spread: 3.6, 4.0 and 4.4 GHz against 4.0 GHz give 10% sigma, -10% and +10%")
+    assert mismatch.frequency_spread(frequencies, 4.0e9) == (pytest.approx(10.0), pytest.approx(-10.0),
+                                                             pytest.approx(10.0), low, high)
+
+
+def test_the_frequency_spread_is_taken_off_nominal_not_the_mean():
+    sigma, low, high, _, _ = mismatch.frequency_spread([4.2e9, 4.6e9, 4.4e9], 4.0e9)
+    assert (sigma, low, high) == (pytest.approx(5.0), pytest.approx(5.0), pytest.approx(15.0))
+    assert mismatch.frequency_spread([3.6e9, 4.0e9, 4.4e9], 2.0e9)[:3] == (pytest.approx(20.0), pytest.approx(80.0),
+                                                                           pytest.approx(120.0))
+
+
+def test_a_ring_that_does_not_oscillate_counts_as_100_percent_slow():
+    sigma, low, high, slowest, fastest = mismatch.frequency_spread([4.0e9, 0.0, 4.0e9], 4.0e9)
+    assert (low, high, slowest) == (pytest.approx(-100.0), pytest.approx(0.0), 1)
+    assert sigma == pytest.approx(100 / np.sqrt(3))
+
+
+@pytest.mark.parametrize("frequencies, nominal", [([4e9, float("nan")], 4e9), ([4e9, float("inf")], 4e9),
+                                                  ([4e9, -1e9], 4e9), ([4e9], 4e9), ([], 4e9), ([[4e9, 4.1e9]], 4e9),
+                                                  ([4e9, 4.1e9], 0.0), ([4e9, 4.1e9], float("nan"))])
+def test_a_garbled_frequency_spread_raises(frequencies, nominal):
+    with pytest.raises(MeasurementError):
+        mismatch.frequency_spread(frequencies, nominal)
+
+
 def test_a_slow_ring_locks_higher_on_a_rising_tuning_line():
     print("lock vctrl: 3.9 GHz at 0.35 V with 2 GHz/V reaches 4.0 GHz at 0.40 V")
     assert mismatch.lock_vctrl(0.35, 3.9e9, 4.0e9, 2e9) == pytest.approx(0.40)
@@ -417,29 +539,29 @@ def test_a_garbled_lock_point_raises(arguments):
 def test_seeded_cells_are_the_benchs_draw(tmp_path):
     print("seeded cells: seed 4 written beside the source with the bench's blocks and sigma")
     source = tmp_path / "cells.spice"
-    source.write_text((CASES / "mismatch_cells.sp").read_text())
+    source.write_text(group_text())
     path = mismatch.seeded_cells(source, "4", tmp_path)
     assert path.name == "cells_seed4.spice"
     expected, _ = mismatch.draw(source.read_text(), 4)
     assert path.read_text() == expected
 
 
-def test_seeded_cells_vary_the_rings_own_devices_and_not_its_stages(tmp_path):
-    print("seeded cells: the ring's references carry offsets, its stage none")
+def test_seeded_cells_vary_the_rings_references_and_each_stage(tmp_path):
+    print("seeded cells: the ring's references and each of its three stages carry offsets")
     source = tmp_path / "cells.spice"
     source.write_text(group_text())
     text = mismatch.seeded_cells(source, 4, tmp_path).read_text()
     varied = offsets_by_device(joined(text))
     for device in ("Nib_1", "Nib_2", "Nsf_1", "Nds_1"):
         assert varied[device] == pytest.approx(mismatch.offset(4, "ring", device, SIGMA), rel=1e-6)
-    assert not set(STAGE_DEVICES) & set(varied)
+    assert len(stage_offsets(text)) == 9
 
 
 @pytest.mark.parametrize("seed", ["", "x", "-3", "2.5"])
 def test_a_garbled_seed_for_the_cells_raises(tmp_path, seed):
     source = tmp_path / "cells.spice"
-    source.write_text((CASES / "mismatch_cells.sp").read_text())
-    with pytest.raises(MeasurementError):
+    source.write_text(group_text())
+    with pytest.raises(MeasurementError, match="seed"):
         mismatch.seeded_cells(source, seed, tmp_path)
 
 
@@ -447,7 +569,6 @@ def test_a_garbled_seed_for_the_cells_raises(tmp_path, seed):
 
 ROOT = Path(__file__).resolve().parents[1]
 GROUP_BLOCKS = ("sspd", "refbuf", "bias", "phasewin", "ring")
-OWN = ("ring",)
 
 
 def group_text():
@@ -455,7 +576,7 @@ def group_text():
 
 
 def group_vary(seed, only=None, text=None):
-    return mismatch.vary(group_text() if text is None else text, GROUP_BLOCKS, seed, SIGMA, only, OWN)
+    return mismatch.vary(group_text() if text is None else text, GROUP_BLOCKS, seed, SIGMA, only)
 
 
 def test_a_group_keeps_exactly_its_own_draws():
@@ -472,7 +593,9 @@ def test_a_group_keeps_exactly_its_own_draws():
 @pytest.mark.parametrize("group, devices", [("samplers", ["Nshp", "Nsdn"]), ("window", ["Nwa1", "Nlat"]),
                                             ("clocks", ["Nck1p", "Nsc2n", "Ngd2n", "Nfn1", "Nfip"]), ("bias", ["Np1", "Nn1"]),
                                             ("buffer", ["Nbias1", "Nbin1", "Nbip1", "Nbt1"]),
-                                            ("ring", ["Nib_1", "Nib_2", "Nsf_1", "Nds_1"])])
+                                            ("ring", ["Nib_1", "Nib_2", "Nsf_1", "Nds_1"]),
+                                            ("stage", [f"ring.{instance}.{device}" for instance in STAGES
+                                                       for device in STAGE_DEVICES])])
 def test_each_group_takes_its_own_devices(group, devices):
     _, kept = group_vary(2, group)
     assert [device for _, device, _ in kept] == devices
@@ -483,12 +606,7 @@ def test_the_groups_split_the_full_draw_exactly():
     _, full = group_vary(9)
     parts = [entry for group in mismatch.GROUPS for entry in group_vary(9, group)[1]]
     assert sorted(parts) == sorted(full)
-    assert len(parts) == len(full) == 30
-
-
-def test_a_stage_device_reached_without_own_only_falls_in_no_group():
-    with pytest.raises(MeasurementError, match="Nsp of ring_stage falls in no group"):
-        mismatch.vary(group_text(), GROUP_BLOCKS, 1, SIGMA, "ring")
+    assert len(parts) == len(full) == 39
 
 
 def project_cells():
@@ -502,18 +620,20 @@ def test_every_device_of_the_project_cells_falls_in_one_group():
     counts = {group: len(mismatch.draw(text, 1, group)[1]) for group in mismatch.GROUPS}
     print(f"groups on the project's cells: {counts}")
     assert sum(counts.values()) == len(full)
-    assert sorted({block for block, _, _ in full}) == sorted(mismatch.BLOCKS)
+    assert sorted({block for block, _, _ in full}) == sorted([*mismatch.BLOCKS, *mismatch.REPEATED])
 
 
-def test_the_project_ring_varies_its_64_reference_devices_and_no_stage():
-    print("draw: the ring's sixteen reference devices, four instances each, and nothing of ring_stage")
+def test_the_project_ring_varies_its_references_and_each_stage():
+    print("draw: the ring's sixteen reference devices, four instances each, and 18 devices in each of three stages")
     _, full = mismatch.draw(project_cells(), 1)
     ring = [device.lower() for block, device, _ in full if block == "ring"]
     assert len(ring) == 64
     assert {device.rsplit("_", 1)[0] for device in ring} == {
         "nib", "npf", "npfd", "ntn", "ncn", "nrn", "npcn", "nprn", "npcn2", "nprn2", "ntp", "ncp", "nrp", "nsf",
         "nds", "ndx"}
-    assert "RING_STAGE" not in {block.upper() for block, _, _ in full}
+    stage = [device.lower().split(".") for block, device, _ in full if block == "ring_stage"]
+    assert len(stage) == 3 * 18
+    assert sorted({tuple(path[:2]) for path in stage}) == [("ring", instance) for instance in STAGES]
 
 
 @pytest.mark.parametrize("seed", [1, 17])
@@ -521,7 +641,7 @@ def test_adding_the_ring_keeps_every_other_devices_draw(seed):
     text = project_cells()
     _, before = mismatch.vary(text, ("sspd", "phasewin", "refbuf", "bias"), seed, SIGMA)
     _, after = mismatch.draw(text, seed)
-    assert [entry for entry in after if entry[0] != "ring"] == before
+    assert [entry for entry in after if entry[0] not in ("ring", "ring_stage")] == before
 
 
 def test_the_makefile_runs_every_group():
@@ -649,6 +769,23 @@ def test_a_cycle_with_vctrl_off_its_source_fails(monkeypatch, tmp_path):
     print("mismatch run: vctrl at 0.715 V where 0.3812 V was set")
     with pytest.raises(MeasurementError, match=r"vctrl is 0\.7150 V at 1\.040 ns where it is set to 0\.3812 V"):
         cycle_run(monkeypatch, tmp_path, "mismatch_cycle_dropped.txt")
+
+
+def test_the_bench_counts_a_ring_that_stopped_in_the_frequency_spread(monkeypatch, tmp_path):
+    print("mismatch figures: seed 2's ring gave nan, so it is 100% slow and the lowest")
+    for key, value in CORNER_ENV.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench = mismatch_bench()
+    ring = {"swing": 0.2, "ib_ring": 320e-6, "ib_sspd": 20e-6, "vctrl": 0.35}
+    rings = [dict(ring, freq=frequency) for frequency in (4.2e9, float("nan"), 3.8e9)]
+    monkeypatch.setattr(bench, "SEEDS", range(1, 4))
+    figures = {}
+    bench.ring_figures(figures, rings, dict(ring, freq=4.0e9))
+    assert figures["ring_freq_low_pct"] == pytest.approx(-100.0)
+    assert figures["ring_freq_low_seed"] == 2
+    assert (figures["ring_freq_high_pct"], figures["ring_freq_high_seed"]) == (pytest.approx(5.0), 1)
+    assert figures["ring_freq_sigma_pct"] == pytest.approx(np.std([5.0, -100.0, -5.0], ddof=1))
 
 
 # Band of a seed's lock point

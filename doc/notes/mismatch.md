@@ -1,8 +1,8 @@
 # Mismatch bench
 
-The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It also gives the bias outputs' spread and the ring's smallest swing over the same seeds, which the project's own rows bias_spread and ring_swing_mismatch judge. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds (1 to 30), in which every device of the detector (`sspd`), its phase window (`phasewin`), the reference buffer (`refbuf`) and the bias (`bias`) gets its own `delvtrand`. The loop filter, the ring and the ring's loads carry no mismatch.
+The bench `mismatch` (`benches/mismatch.py`) measures the detector's zero-charge phase under threshold mismatch and gives the figure of the specification's row static_phase_error_mismatch. It also gives the bias outputs' spread and the ring's smallest swing over the same seeds, which the project's own rows bias_spread and ring_swing_mismatch judge. It takes the netlist that signoff hands it and writes one copy for each of 30 fixed seeds (1 to 30), in which every device of the detector (`sspd`), its phase window (`phasewin`), the reference buffer (`refbuf`), the bias (`bias`) and the ring (`ring`, each of its three stages included) gets its own `delvtrand`. The loop filter, the output buffer and the divider carry no mismatch.
 
-Each device's offset is drawn from a normal distribution with a sigma of 15 mV by `crissa.mismatch.offset`, from the seed and a hash of the device's subcircuit and name. A seed therefore means the same offsets in every netlist, so the loop bench (`make mismatch-loop`) and this bench put the same offsets on the same devices. A subcircuit that is instantiated more than once carries the same offsets in each instance, because the values are written into its definition. None of the four cells is instantiated more than once today.
+Each device's offset is drawn from a normal distribution with a sigma of 15 mV by `crissa.mismatch.offset`, from the seed and a hash of the device's subcircuit and name. A seed therefore means the same offsets in every netlist, so the loop bench (`make mismatch-loop`) and this bench put the same offsets on the same devices. The values are written into the subcircuits' definitions, so a subcircuit that is instantiated more than once under the varied blocks is written out again once for each instance, and each X line is pointed at its own copy (Offsets on every ring stage, below). `ring_stage` is the only such subcircuit today.
 
 For each seed the bench first runs the ring with its real loads (sampler, output buffer and divider) on the seed's bias, at the corner's preset band and vctrl, which it finds as the loop bench does. That run gives the ring's frequency, the single-ended swing of phase 1, and the bias currents into the ring (`ib_ring`) and the detector (`ib_sspd`). The seed's lock point is the vctrl at which its ring runs at 4.0 GHz, taken on the line of the nominal ring's Kvco. The detector's zero-charge phase is then measured at that vctrl, with the fixture's ring phase set to half the seed's swing on each side.
 
@@ -18,6 +18,8 @@ The figure is the magnitude of the mean plus three times the sample sigma of the
 | `bias_spread_pct` | three sigma over the mean of `ib_ring` and of `ib_sspd` over the seeds, the larger of the two (`bias_spread_ring_pct`, `bias_spread_sspd_pct`) |
 | `ring_min_swing_mv`, `ring_min_swing_seed` | smallest swing of phase 1 over the seeds, and its seed (0 where a ring does not oscillate) |
 | `ring_min_swing_pct` | that swing as a share of the nominal ring's (`ring_nominal_swing_mv`) |
+| `ring_freq_sigma_pct` | sample sigma of the seeds' ring frequencies at the preset band and vctrl, in percent of the nominal ring's (`ring_nominal_ghz`) |
+| `ring_freq_low_pct`, `ring_freq_high_pct` | the slowest and the fastest of those rings in percent off nominal, with their seeds (`ring_freq_low_seed`, `ring_freq_high_seed`) |
 | `lock_vctrl_low_v`, `lock_vctrl_high_v` | range of the seeds' lock points |
 | `preset_band`, `preset_vctrl_v`, `kvco_ghz_per_v` | the corner's preset and the nominal Kvco there |
 | `seeds_without_lock_point` | seeds whose charge never crosses zero within a quarter period, or whose ring does not oscillate |
@@ -193,8 +195,10 @@ The pump curve now crosses zero once, near +0.04 V held, and its gain at zero is
 | source | sspd | source copies (`Nso`) |
 | steering | sspd | steering switches (`Nxs`, `Nxk`) |
 | window | phasewin | every device |
+| ring | ring | every device of `ring` itself (its references) |
+| stage | ring_stage | every device of the three stage copies |
 
-Only the bias and buffer groups run each seed's ring. The reference buffer is not in the ring's run, and the rest of the detector sits behind the isolation buffer, so for the other groups every seed takes the nominal ring's swing and lock point. Those runs print no bias spread or ring swing, and signoff then reports the two rows as not measured and exits with 1, which the target reports and passes over. A group run takes 8 to 10 processor minutes at tt.
+Only the bias, buffer, ring and stage groups run each seed's ring. The reference buffer is not in the ring's run, and the rest of the detector sits behind the isolation buffer, so for the other groups every seed takes the nominal ring's swing and lock point. Those runs print no bias spread or ring swing, and signoff then reports the two rows as not measured and exits with 1, which the target reports and passes over. A group run takes 8 to 10 processor minutes at tt.
 
 ### Shares at tt before the sampling clock
 
@@ -314,15 +318,15 @@ The four runs shared the machine with a sign-off run, so their processor minutes
 
 ## Offsets on the ring's references
 
-The ring's own devices now carry offsets too. These are the 64 devices of the subcircuit `ring` outside its stages: the input diodes and copies (`Nib`, `Npf`, `Npfd`), the two steering pairs with their tails and mirrors (`Ntn`, `Ncn`, `Nrn`, `Npcn`, `Nprn`, `Npcn2`, `Nprn2`, `Ntp`, `Ncp`, `Nrp`) and the tail references (`Nsf`, `Nds`, `Ndx`), each four instances of one size. The devices of `ring_stage` and of the ring's loads still carry none. `ring_stage` is instantiated three times, and an offset written into its definition would give the three stages the same offsets, which is not mismatch.
+The ring's own devices were the next to carry offsets. These are the 64 devices of the subcircuit `ring` outside its stages: the input diodes and copies (`Nib`, `Npf`, `Npfd`), the two steering pairs with their tails and mirrors (`Ntn`, `Ncn`, `Nrn`, `Npcn`, `Nprn`, `Npcn2`, `Nprn2`, `Ntp`, `Ncp`, `Nrp`) and the tail references (`Nsf`, `Nds`, `Ndx`), each four instances of one size. In that draw the devices of `ring_stage` and of the ring's loads carried none. `ring_stage` is instantiated three times, and an offset written into its definition would have given the three stages the same offsets, which is not mismatch.
 
-`crissa.mismatch.vary` takes the blocks to keep to their own devices (`own_only`). It varies such a block's device lines and does not follow its X lines into the subcircuits it calls, unless another named block calls them. A block in `own_only` that is not among the named blocks, or that the netlist does not define, fails the draw. `crissa.mismatch.draw` is the draw that the bench, the shares runs and `make mismatch-loop` use: the blocks `sspd`, `phasewin`, `refbuf`, `bias` and `ring`, with `ring` kept to its own devices. Offsets are still drawn by seed, block and device name, so every other device keeps the offset it had before, and the draw now holds 414 devices in place of 350.
+For these runs `crissa.mismatch.vary` took blocks to keep to their own devices (`own_only`), and `crissa.mismatch.draw` kept `ring` to its own devices. The stage copies described under Offsets on every ring stage have since replaced that option. Offsets are still drawn by seed, block and device name, so every other device keeps the offset it had before, and the draw now holds 414 devices in place of 350.
 
 | Group | Block | Devices |
 |---|---|---|
 | ring | ring | every device of `ring` itself, none of `ring_stage` |
 
-The ring group runs each seed's ring, as the bias and buffer groups do. Note that the Makefile's list of share groups (`SHARE_GROUPS`) does not name `ring` yet, so `make mismatch-shares` does not run it, the shares table gives the ring as "no figure" and exits with 1, and the project test that compares the two lists fails until the Makefile names the group.
+The ring group runs each seed's ring, as the bias and buffer groups do. The Makefile's list of share groups (`SHARE_GROUPS`) names `ring`, and now `stage` too, and a project test checks that the list matches the groups.
 
 ### Results on the scaled ring
 
@@ -395,3 +399,41 @@ The bench with this change (`signoff sim signoff/crissa.toml mismatch --corner C
 
 Every seed now has a lock point, but the static error under mismatch misses its 15 ps at ff, and the ring's smallest swing misses its 80% at every corner. Both come from the ring's references: the seeds whose rings swing least hold the detector's offset over the smallest slope. This is the first run of these rows with the references varied, and the references were not yet changed for it. More repeated instances (16 in place of 4 would halve the spread) or degeneration in the mirrors from Nds and Ndx to the stage tails are the remedies to try. The closed loop under seed 8 at tt and seed 16 at ff (runs above) locked with 2.13 and 4.25 ps at ref_clk, well inside the row, so the bench's figure, which puts each seed's detector at the nominal Kvco line with a sine of the seed's swing, may read high for the seeds far from nominal. That was not checked with a loop run of seed 12 at ff.
 
+
+## Offsets on every ring stage
+
+The draw now covers every device of the ring, and each of its three stages carries its own offsets. `crissa.mismatch.vary` writes a subcircuit that is instantiated more than once under the varied blocks out again after its definition, once for each instance, and points each X line at its own copy. The original definition stays in the netlist without offsets, and no varied block calls it any more. For the ring this gives `ring_stage_ring_x1`, `ring_stage_ring_x2` and `ring_stage_ring_x3`, called by X1, X2 and X3 of `ring`. A subcircuit called inside a copied one is copied for each path in the same way.
+
+A device in a copy is drawn under its subcircuit's name, with its instance path ahead of its own name. The path starts at the nearest subcircuit above that is instantiated once, so the signal pair device of the first stage is drawn as block `ring_stage`, device `ring.x1.Nsp`. Every device that the earlier draw varied keeps its block and name, and with them exactly its offset. The draw now holds 468 devices: the 414 of before and 18 in each stage.
+
+`crissa.mismatch.draw` checks the copies before it draws. It expects `ring_stage` three times under the varied blocks (`REPEATED`) and fails when the netlist has another count, for example a ring with no stage, or when another subcircuit under the varied blocks is instantiated more than once. No other such subcircuit exists today. The divider repeats `divider_tspc` and `divider_inv`, but the divider is not varied. The option to keep a block to its own devices (`own_only`) has been removed, and a named block that is itself instantiated more than once under the named blocks fails the draw, because the top level may still call its original. The loop bench's seeded runs (`CRISSA_MISMATCH_SEED`, `make mismatch-loop`) and the shares runs use the same draw.
+
+| Group | Block | Devices |
+|---|---|---|
+| stage | ring_stage | every device of the three stage copies (pairs, tails and band switches) |
+
+The bench also prints the spread of the seeds' ring frequencies at the preset band and vctrl (`ring_freq_sigma_pct`, `ring_freq_low_pct`, `ring_freq_high_pct`), in percent of the nominal ring's frequency, as a figure of the project's own with no row. A ring that does not oscillate, or whose run fails, counts as 0 Hz, which is 100% slow. It therefore sets the lowest figure and widens the sigma, and the bench logs its seed.
+
+### Results
+
+The runs below are on the working tree of 25 December 2026 (commit 6e96bd7 with this change and other uncommitted edits, among them one to `benches/loop.py`, which the bench imports), from the schematic, by `signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/CORNER`. The three corners ran at once, beside other benches. The work tree at their start is kept as build/work/mismatch/start.diff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 0 | 0 | 1 (14) |
+| \|mean\| + 3 sigma (`static_error_ps`) | 9.24 ps | 9.86 ps | not printed (bench failed), 23.21 ps over the 29 seeds that lock, computed from `seeds.txt` |
+| mean and sigma | -0.63 and 2.87 ps | -1.89 and 2.65 ps | -2.59 and 6.87 ps (29 seeds) |
+| nominal zero-charge phase | -1.37 ps | -3.07 ps | -2.04 ps |
+| worst seeds | 7 (-6.36 ps), 8 (-6.03), 12 (-5.76) | 27 (-6.11 ps), 19 (-5.63), 8 (-5.25) | 12 (-24.45 ps), 23 (-16.32), 8 (-13.65), from `seeds.txt` |
+| `bias_spread_pct` | 16.44% | 11.15% | 20.98% |
+| `ring_min_swing_pct` (seed) | 56.67% (1) | 68.93% (30) | 47.63% (1) |
+| seeds under 80% of the nominal swing | 11 | 8 | 10 |
+| `ring_freq_sigma_pct` | 8.31% | 6.30% | 9.92% |
+| `ring_freq_low_pct` (seed) | -19.82% (14) | -13.53% (14) | -25.27% (14) |
+| `ring_freq_high_pct` (seed) | +14.28% (29) | +12.64% (29) | +14.79% (29) |
+| lock points | 0.205 to 0.476 V | 0.210 to 0.431 V | 0.203 to 0.516 V |
+| processor minutes | 17.05 | 18.13 | 26.75 |
+
+Against the draw with the stages left out (9.32, 12.77 and 18.72 ps, smallest swing 54.6, 67.9 and 46.1%, bias spread 16.4, 11.1 and 21.0% at tt, ss and ff), the static error fell slightly at tt and by 2.9 ps at ss, and rose at ff, where one seed now has no lock point. The smallest swing moved by 1 to 2% at each corner and still misses its 80% at all three. The bias spread is the bias block's own and did not change. The frequency sigma rose from 7.7, 5.8 and 9.1% to 8.3, 6.3 and 9.9%, and the slowest ring is seed 14's at every corner. The seeds that move the static error at ff (12, 23, 8 and 22) all lock between 0.203 and 0.218 V, at the bottom of the tuning window. Why they do was not investigated.
+
+Seed 14 fails at ff because the bench stops searching too early. Its ring runs at 2.989 GHz on the preset band 24, 25% slow. The bench's two band steps took it to band 18 (3.548 GHz) and band 16 (3.779 GHz), where the lock point of 0.516 V lies above the 0.5 V end of the tuning window. The bench allows two steps (`BAND_TRIES`), so the band that the loop's own search would reach next was not tried. A third step was not run here.
