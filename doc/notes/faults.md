@@ -4,7 +4,7 @@ Each planted fault is a patch in `tests/cases/faults/` whose first lines say tha
 
 | Fault | Slip | Row (figure, limit) | Clean | With the slip |
 |---|---|---|---|---|
-| `filter_shunt_decade_high` | The loop filter's shunt capacitor C2 is written 2.5 pF in place of 0.25 pF (`analog/loopfilter.sp`) | phase_margin (`model.pm_deg`, at least 50°, from the model) | 67.2 at tt | 31.8, 30.3 and 38.8 at tt, ss and ff |
+| `filter_shunt_decade_high` | The loop filter's shunt capacitor C2 is written 1.1 pF in place of 0.11 pF (`analog/loopfilter.sp`) | phase_margin (`loopgain.pm_deg`, at least 50°, from the model on the loop-gain bench's parameters) | 63.85, 62.22 and 63.15 at tt, ss and ff | 29.08, 26.13 and 38.42 at tt, ss and ff |
 | `active_flag_inverted` | The output inverter of active is driven from act in place of act_b (`analog/dzpump.sp`) | helper_active (`helper.active_ok`, at least 1, from the schematic) | 1 | 0 |
 | `band_search_farther_band` | The two results of the band search's last comparison are swapped (`rtl/band_search.sv`) | logic_bench (`logic.failures`, at most 0) | 0 | 224 |
 | `layout_adder_map_dropped` | The line that clears ADDER_MAP_FILE is missing from `flow/config.mk`, so synthesis maps the div4_clk Gray counter's increment to the kit's half-adder cells | setup_slow (`flow.setup_slack_slow_ns`, at least 0 ns, from the layout) | 0.0947 | -0.034 |
@@ -14,9 +14,11 @@ The faults are checked in every whole `signoff run`. Note that `signoff run sign
 
 ## Loop filter shunt capacitor a decade high
 
-C2 sets, with R1 and the series of C1 and C2, the pole above the filter's zero. Written as 2.5 pF, it moves that pole from about 65 MHz to 8 MHz at tt, near the loop's bandwidth, and the zero's phase lead is lost. The ratio of pole to zero is (C1 + C2)/C2, which rscale and cscale do not change, so with the slip the loop's phase can rise at most 41.8° above -180° before the sample-to-pulse delay takes its share, and the phase margin misses its 50° at every corner. The model bench's filter run fits R1, C1 and C2 to the impedance at vctrl, and with the patch it reads C2 as 2.500 pF at tt.
+C2 sets, with R1 and the series of C1 and C2, the pole above the filter's zero. Written as 1.1 pF, it moves that pole from about 99 MHz to 12 MHz at tt, onto the loop's crossover, and the zero's phase lead is lost. The ratio of pole to zero is (C1 + C2)/C2, which rscale and cscale do not change, so with the slip the loop's phase can rise at most 41.8° above -180° before the sample-to-pulse delay takes its share, and the phase margin misses its 50° at every corner.
 
-The patched bench runs to the end at every corner and prints every figure. The slower loop still locks in the cold start, in 2.20 µs at tt against 2.128 µs clean. The bandwidth falls to 7.48 MHz at tt, still inside its 6 to 24 MHz, and the jitter estimate rises from 5.76 to 9.88 ps, most of it in the ring's share (4.91 to 8.44 ps), which the closed loop now lifts near its bandwidth. The fault reruns the model bench at tt, ss and ff, which took 10.55, 12.02 and 11.62 processor minutes with the patch. The bandwidth also falls below its 6 MHz at ss (5.86 MHz), and the cold start locks in 1.92 µs at ss and 2.14 µs at ff.
+The fault reruns the loop-gain bench, because the phase_margin row reads `loopgain.pm_deg`. Its filter run fits R1, C1 and C2 to the impedance at vctrl, and with the patch it reads C2 as 1.100 pF at tt. The patched bench runs to the end at every corner and prints every figure, and only the phase margin misses. The bandwidth falls to 12.00, 10.17 and 8.80 MHz at tt, ss and ff, still inside its 6 to 24 MHz. A corner costs 2.4 to 2.7 processor minutes with the patch, so the fault's three corners take about 8 processor minutes where the model bench took about 34.
+
+Before the rows moved to the loop-gain bench, the fault reran the whole model bench, and the slip was 2.5 pF in place of 0.25 pF on the earlier filter (10 kΩ, 10 pF). The model bench then ran to the end at every corner with 31.84°, 30.33° and 38.83° at tt, ss and ff, in 10.55, 12.02 and 11.62 processor minutes. Its slower loop still locked in the cold start (2.20 µs at tt against 2.128 µs clean), the bandwidth fell to 7.48 MHz at tt and 5.86 MHz at ss, and the jitter estimate rose from 5.76 to 9.88 ps at tt.
 
 ## Active flag inverted
 
@@ -50,6 +52,9 @@ The clean runs of the two circuit faults were made in the working tree after com
 
 | Fault | Bench and corner | Clean | With the slip | Processor minutes, clean and with the slip |
 |---|---|---|---|---|
+| `filter_shunt_decade_high` | loopgain, tt (runs build/work/loopgain/tt, fault-tt) | pm_deg = 63.85 | pm_deg = 29.08 | 2.68 and 2.36 |
+| `filter_shunt_decade_high` | loopgain, ss (runs build/work/loopgain/ss, fault-ss) | pm_deg = 62.22 | pm_deg = 26.13 | 3.07 and 2.71 |
+| `filter_shunt_decade_high` | loopgain, ff (runs build/work/loopgain/ff, fault-ff) | pm_deg = 63.15 | pm_deg = 38.42 | 2.65 and 2.38 |
 | `filter_shunt_decade_high` | model, tt (runs model-tt, fault-filter-tt) | pm_deg = 67.23 | pm_deg = 31.84 | 10.49 and 10.55 |
 | `filter_shunt_decade_high` | model, ss (run fault-filter-ss) | not run | pm_deg = 30.33 | 12.02 |
 | `filter_shunt_decade_high` | model, ff (run fault-filter-ff) | not run | pm_deg = 38.83 | 11.62 |
@@ -58,7 +63,7 @@ The clean runs of the two circuit faults were made in the working tree after com
 | `active_flag_inverted` | helper, ff (runs helper-ff, fault-active-ff) | active_ok = 1 | active_ok = 0 | 5.33 and 6.00 |
 | `band_search_farther_band` | logic, tt | failures = 0 | failures = 1 | 1.0 |
 
-The band search fault's runs were made earlier in copies of commit 8f8314e taken with `git archive`. In signoff's own check of that fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above. The model bench was not run clean at ss and ff for this note. The datasheet's results table gives its phase margin there as 67.01° and 65.44° (sign-off run of the circuits of commit 863b0de).
+The loop-gain runs of the filter fault were made later, on the working tree of 2026-12-25 after commit 6e96bd7 (clean) and on a copy of it with the patch applied by `patch -p1` (model with parameters from the schematic, model notes, Loop-gain bench). The model bench rows of that fault come from the earlier filter and its earlier slip, when the row read the model bench. The band search fault's runs were made earlier in copies of commit 8f8314e taken with `git archive`. In signoff's own check of that fault, the run with the patch failed logic_bench with 1 against at most 0. The whole `--only faults` run was not made, for the reason given above. The model bench was not run clean at ss and ff for this note. The datasheet's results table gives its phase margin there as 67.01° and 65.44° (sign-off run of the circuits of commit 863b0de).
 
 In the fault phase of `.ci/run` on a clean clone of commit a6ef8b1, signoff caught the filter slip by phase_margin (30.33° at ss, 31.84° at tt, 38.83° at ff), the active slip by helper_active (0 at every corner) and the band search slip by logic_bench (224), and the hold margin slip left hold_slow at 0.0071 ns, not caught. The adder map slip was run after that, in a copy of commit 3885f9a with the line deleted (`signoff sim signoff/crissa.toml flow --corner tt -j 1 --out build/work/flowB`, from the layout), beside a copy with ABC's period at 4000 ps (`build/work/flowA`).
 

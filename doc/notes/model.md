@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model is the sampling loop in the phase of the ring, with no divider in its path, so the loop gain has no 1/N. Its parameters come from ngspice runs that the `model` bench makes at the corner being judged, and the bench then gives the bandwidth, the phase margin, the cold start and the random jitter. Every figure below comes from the model with parameters measured on the schematic. None comes from an extracted layout.
+The model is the sampling loop in the phase of the ring, with no divider in its path, so the loop gain has no 1/N. Its parameters come from ngspice runs that the `model` bench makes at the corner being judged, and the bench then gives the cold start and the random jitter, with its own bandwidth and phase margin beside them. The bandwidth and phase-margin rows read the loop-gain bench, which closes the same loop on the few parameters that it measures itself (Loop-gain bench, below). Every figure below comes from the model with parameters measured on the schematic. None comes from an extracted layout.
 
 ## Equations
 
@@ -307,6 +307,72 @@ Past a factor of 1.4 the widest corner, tt, would pass the plan's 21 MHz at the 
 
 The first sslow run stopped in the filter fit, which missed the sweep by 2.9% at 100 kHz. The off preset switches leak about 0.12 µS at 125 °C, 3% of the smaller C1's admittance there, where the 10 pF C1 had kept it under 2%. The fit now takes a shunt leak as a fourth element, which the loop model leaves out (`model.extract.fit_filter`).
 
+
+## Loop-gain bench
+
+The bandwidth and phase-margin rows read `loopgain.bw_mhz` and `loopgain.pm_deg`. The loop-gain bench (`benches/loopgain.py`) measures on the schematic at the corner only the parameters of the loop gain, and closes the model's loop on them with `model.loop.margins`, exactly as the model bench does. It runs no band table, cold start, noise run or phase walk, so a corner costs about 3 processor minutes where the model bench took 12.9 to 14.4 in CI. You run it as `signoff sim signoff/crissa.toml loopgain --corner C -j 1`.
+
+| Parameter | Run | How |
+|---|---|---|
+| Preset band | `ring_b08`, `ring_b20`, then one or two runs `ring_bBB` | the band nearest 4.0 GHz at mid vctrl (vdd/2), the loop bench's choice |
+| Preset vctrl, Kvco | `ring_bBB` of the chosen band | a parabola through the three vctrl points nearest the lock point, its root at 4.0 GHz and its slope there |
+| Sampler slope S | the same run | median slope of v(hp) - v(hn) at its rising zero crossings in the segment nearest the lock point, fitted over the samples within 6 ps, with the sampler tracking because ref_clk is held low |
+| Pump curve slope at zero, pulse delay | `pump_levels`, `pump_sine` | `crissa.pump.charge_curve` at the preset vctrl without the window, the sine at half the ring's swing |
+| R1, C1, C2 | `filter` | the loop bench's `filter_values`, AC from 100 kHz to 10 GHz |
+
+### Ring runs
+
+Every ring run is the oscillator bench's ring deck with its loads, stepped at 4 ps with the loop deck's tolerances, and its first segment measures 6 cycles after 0.3 ns at mid vctrl, as the loop bench's band runs do. The first two runs hold bands 8 and 20 at mid vctrl. The bench puts 4.0 GHz on the line of period against band code through them and runs the band whose estimate lies nearest. That run holds mid vctrl and then three vctrl segments, 35 mV below mid, 35 mV above and 70 mV above (mirrored when the band is estimated fast), each measured over 6 cycles after a wait of 0.6 ns. The lock point may lie up to 35 mV beyond them, which covers half a band step at the lowest Kvco.
+
+The choice is settled when the measured band's neighbour toward 4.0 GHz has also been run, or when the measured band lies within 0.325 of the estimated step from 4.0 GHz. Otherwise the neighbour runs next with the same segments. The bench counts its runs and stops with an error where it would need a fifth ring run, a third detector run or a second AC run, and a stop is a failed run. A run that ngspice fails is repeated once with half the step and gmin stepping, and the repeat counts as the same run.
+
+Note that a band that is settled without its neighbour rests on an estimate. In the tests the target swept bands 3 to 28 of made-up tables with steps from 2 to 7%, and the bench took the loop bench's band within four runs at every point. A table bent so far that the line through bands 8 and 20 misplaces the target by several bands needs a fifth run, and the bench refuses it.
+
+### Slope at the sampler
+
+Kpd takes S from the ring run, not from the sine of `pump_sine`. The ring crosses zero slower than a sine of its own swing, 4.63 against 5.27 mV/ps differentially at tt, so the sine at half the ring's swing read 17.61 mV/ps at the hold capacitors where the ring gave 15.65 mV/ps. These two figures come from a scratch run of the ring deck at band 11 and 0.3623 V with 1 ps steps (build/work/loopgain/scratch, outside the project) and from run build/work/loopgain/tt. The ring's own slope is what the loop bench's sampler_slope row measures in lock, at the buffer outputs, which at tt tracked the hold capacitors to within 0.1%. The sine's slope is printed beside it as `sine_slope_mv_per_ps`.
+
+### Results
+
+The runs were made with `signoff sim signoff/crissa.toml loopgain --corner C -j 1 --out build/work/loopgain/C` on the working tree of 2026-12-25 after commit 6e96bd7, which also held other changes in progress to the loop bench and `crissa.pump`. The bandwidth and margin come from the model with parameters from the schematic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth (`bw_mhz`) | 19.98 MHz | 18.58 MHz | 11.43 MHz |
+| Phase margin (`pm_deg`) | 63.85° | 62.22° | 63.15° |
+| Preset band and vctrl | 11, 0.3619 V | 3, 0.2937 V | 24, 0.3637 V |
+| Kvco (`kvco_ghz_per_v`) | 1.878 GHz/V | 2.073 GHz/V | 1.495 GHz/V |
+| Ring swing, phase 1 peak to peak | 211 mV | 232 mV | 201 mV |
+| S from the ring (`sampler_slope_mv_per_ps`) | 15.65 mV/ps | 14.88 mV/ps | 15.90 mV/ps |
+| S from the sine (`sine_slope_mv_per_ps`) | 17.61 mV/ps | 15.37 mV/ps | 18.15 mV/ps |
+| Pump curve slope at zero | -4.73 fC/V | -3.58 fC/V | -3.93 fC/V |
+| Kpd (`kpd_ua_per_rad`) | 0.737 µA/rad | 0.530 µA/rad | 0.622 µA/rad |
+| Sample to pulse middle (`pulse_delay_ps`) | 1087 ps | 1124 ps | 1060 ps |
+| R1, C1, C2 | 15.00 kΩ, 4.40 pF, 0.110 pF | 17.87 kΩ, 5.27 pF, 0.132 pF | 12.00 kΩ, 3.52 pF, 0.088 pF |
+| Ring runs | 3 | 4 | 3 |
+| Processor minutes (`bench_cpu_minutes`) | 2.68 | 3.07 | 2.65 |
+
+At ss bands 4 and 3 ran at 3.878 and 4.083 GHz at mid vctrl, so the bench ran the neighbour and took band 3.
+
+### Against the model bench
+
+The model bench gave 18.80, 13.36 and 11.33 MHz and 64.5°, 66.5° and 63.1° at tt, ss and ff (Bandwidth, above, runs build/work/lead/model-C-bw). It was not run again for this comparison. Two differences in what the benches measure explain most of the gap:
+
+- The model bench takes S from `pump_sine` at `crissa.pump.RING_AMPLITUDE` (87.5 mV a side), the loop-gain bench from the ring itself. With each run's sine slope scaled to 87.5 mV a side and every other parameter kept, the loop closes at 18.70, 14.71 and 11.38 MHz with 64.6°, 65.5° and 63.1°. At tt and ff the slope therefore accounts for the whole difference. This scaling is a calculation on the runs' figures, not a simulation.
+- At ss the benches close the loop on different bands. The loop-gain bench chooses at vdd/2 (0.3325 V at ss) and locks band 3 at 0.294 V, low in the tuning range. The model bench chooses at 0.35 V from its band table, which put ss on band 4 near 0.40 V in the runs of Handoff phase above. Kvco falls as vctrl rises (1.98, 1.86 and 1.71 GHz/V over the three 35 mV spans from 0.315 to 0.42 V in run tt), so band 3 at 0.294 V has the larger gain. The model bench's Kvco at ss was not at hand, so this share is inferred, not measured.
+
+The loop bench chooses its band as the loop-gain bench does, so the loop-gain bench's figures describe the loop that the loop bench closes on transistors. The phase margin is 1 to 4° lower than the model bench's, because the wider crossover sits closer to the filter's pole and the sample-to-pulse delay. Every corner keeps 4 MHz or more inside the row's 6 to 24 MHz.
+
+### Planted filter fault
+
+With `filter_shunt_decade_high` applied by `patch -p1` to a copy of the same tree (copied with `rsync` to /tmp/loopgain-fault, without build and .venv), the bench misses phase_margin at every corner (runs build/work/loopgain/fault-C):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| C2 as fitted | 1.100 pF | 1.320 pF | 0.880 pF |
+| Phase margin (`pm_deg`) | 29.08° | 26.13° | 38.42° |
+| Bandwidth (`bw_mhz`) | 12.00 MHz | 10.17 MHz | 8.80 MHz |
+| Processor minutes | 2.36 | 2.71 | 2.38 |
 
 ## Agreement with the transistor loop
 
