@@ -87,6 +87,9 @@ margins-table: setup
 # Whole transistor loop under mismatch seeds, outside CI, for example make -j3 mismatch-loop SEEDS="3 5 17"
 # Each run takes one seed's offsets from crissa.mismatch, as the mismatch bench draws them, and
 # finds its own preset band and vctrl. A run that does not lock exits 1, and the target goes on.
+# These runs and the agreement runs keep 120 cycles, longer than CI's loop bench, because a seed or
+# a start error of 80 ps can settle too late for CI's count.
+LONG_LOOP_CYCLES := 120
 SEEDS ?=
 MISMATCH_LOOPS := build/mismatch-loop
 MISMATCH_LOOP_RUNS := $(foreach seed,$(SEEDS),mismatch-loop-$(seed))
@@ -99,7 +102,7 @@ mismatch-loop: $(MISMATCH_LOOP_RUNS)
 $(MISMATCH_LOOP_RUNS): mismatch-loop-%: setup
 	@mkdir -p $(MISMATCH_LOOPS)
 	@echo "mismatch-loop: seed $* at $(CORNER)"
-	@CRISSA_MISMATCH_SEED=$* signoff sim signoff/crissa.toml loop --corner $(CORNER) -j 1 \
+	@CRISSA_MISMATCH_SEED=$* CRISSA_LOOP_CYCLES=$(LONG_LOOP_CYCLES) signoff sim signoff/crissa.toml loop --corner $(CORNER) -j 1 \
 	  --out $(MISMATCH_LOOPS)/$(CORNER)-seed$* > $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log 2>&1; \
 	  echo "mismatch-loop: seed $* at $(CORNER) exited with $$?, log in $(MISMATCH_LOOPS)/$(CORNER)-seed$*.log"
 
@@ -138,7 +141,8 @@ agreement: $(AGREEMENT_RUNS)
 $(AGREEMENT_RUNS): agreement-%: setup
 	@mkdir -p $(AGREEMENT)
 	@echo "agreement: loop at $(firstword $(subst -, ,$*)) from $(lastword $(subst -, ,$*))"
-	@CRISSA_START_ERROR_PS=$(subst ps,,$(lastword $(subst -, ,$*))) signoff sim signoff/crissa.toml loop \
+	@CRISSA_START_ERROR_PS=$(subst ps,,$(lastword $(subst -, ,$*))) CRISSA_LOOP_CYCLES=$(LONG_LOOP_CYCLES) \
+	  signoff sim signoff/crissa.toml loop \
 	  --corner $(firstword $(subst -, ,$*)) -j 1 --out $(AGREEMENT)/$* > $(AGREEMENT)/$*.log 2>&1; \
 	  echo "agreement: $* exited with $$?, log in $(AGREEMENT)/$*.log"
 

@@ -15,7 +15,11 @@ from model import extract, sampling  # noqa: E402
 from model.parameters import TRANSFER_GAP, ParameterError, check_reach  # noqa: E402
 
 REF_PERIOD = 4e-9
-CYCLES = 120
+# Run until the logic's flag, which rose 68 to 69 cycles after the closing edge in CI, has been held
+# for 16 cycles, one whole span of its bad-phase history. The settling, the two 10-cycle blocks and
+# the 40 cycles that locked() holds fit inside that.
+CYCLES = 85
+LONGEST_CYCLES = 1000
 MODEL_CYCLES = 40
 TARGET_HZ = 4.0e9
 START_ERROR = 40e-12
@@ -250,13 +254,20 @@ def model_parts(vctrl, swing):
         zero_charge = pump.zero_charge_phase(vctrl, swing / 2, curve.first_edge_s, name="zero")
         errors, held, _, _ = pump.phase_walk(vctrl, curve.first_edge_s, swing / 2, WALK_STEP, "walk")
         transfer_error, transfer_held, _ = extract.detector_transfer(errors, held, 1 / TARGET_HZ, TRANSFER_GAP)
+        measured = curve.pump_curve_v[0], curve.pump_curve_v[-1]
+        curve = pump.reach_transfer(curve, transfer_held)
         filter_rc = filter_values()
     except MODEL_ERRORS as error:
         log(f"loop: no model, so no model_agreement: {error}")
         return None
     log(f"loop: R1 {filter_rc[0] / 1e3:.2f} kohm, C1 {filter_rc[1] * 1e12:.3f} pF, C2 {filter_rc[2] * 1e12:.4f} pF")
     log(f"loop: held voltage from {transfer_held.min() * 1e3:.1f} to {transfer_held.max() * 1e3:.1f} mV over the "
-        f"ring cycle, pump curve from {curve.pump_curve_v[0] * 1e3:.1f} to {curve.pump_curve_v[-1] * 1e3:.1f} mV")
+        f"ring cycle, pump curve measured from {measured[0] * 1e3:.1f} to {measured[1] * 1e3:.1f} mV")
+    for point in curve.extrapolated_v:
+        log(f"loop: pump curve extended to {point * 1e3:.1f} mV on the line through its two outermost points")
+    print(f"pump_curve_low_mv = {measured[0] * 1e3:.2f}")
+    print(f"pump_curve_high_mv = {measured[1] * 1e3:.2f}")
+    print(f"pump_curve_extrapolated = {len(curve.extrapolated_v)}")
     return curve, zero_charge, filter_rc, (transfer_error, transfer_held)
 
 
@@ -309,6 +320,20 @@ def start_error(environ):
     return value
 
 
+def loop_cycles(environ):
+    """Reference cycles of the loop run after the closing edge: CRISSA_LOOP_CYCLES outside CI, else CYCLES."""
+    text = environ.get("CRISSA_LOOP_CYCLES")
+    if text is None:
+        return CYCLES
+    try:
+        value = int(text)
+    except ValueError:
+        raise measure.MeasurementError(f"CRISSA_LOOP_CYCLES is {text!r}, not a whole number of cycles") from None
+    if not CYCLES <= value <= LONGEST_CYCLES:
+        raise measure.MeasurementError(f"a loop run of {value} cycles is not within {CYCLES} to {LONGEST_CYCLES}")
+    return value
+
+
 def settled(errors, where):
     """settling() of a phase error trajectory (s), or None after logging why it has not settled."""
     try:
@@ -318,12 +343,12 @@ def settled(errors, where):
         return None
 
 
-def switch_gate_errors(waves, closing, level):
+def switch_gate_errors(waves, closing, level, cycles):
     """Phase errors (s) of the measured cycles from sck's rise, and sck's mean delay (s) after ref_clk."""
     time_axis = waves["time"]
     delays = measure.edge_delays(time_axis, waves["clock"], waves["sck"], level, SCK_DELAY)
     errors = measure.phase_errors(time_axis, waves["sck"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
-    return errors[closing:closing + CYCLES], float(np.mean(delays[closing:closing + CYCLES]))
+    return errors[closing:closing + cycles], float(np.mean(delays[closing:closing + cycles]))
 
 
 def free_running(waves, closing, level):
@@ -410,6 +435,9 @@ def main():
     step = start_error(os.environ)
     if step != START_ERROR:
         log(f"loop: start error {step * 1e12:g} ps from CRISSA_START_ERROR_PS")
+    cycles = loop_cycles(os.environ)
+    if cycles != CYCLES:
+        log(f"loop: {cycles} cycles from CRISSA_LOOP_CYCLES")
 
     # Put one mismatch seed's offsets on the cells when asked, for runs outside sign-off
     if seed := os.environ.get("CRISSA_MISMATCH_SEED"):
@@ -446,8 +474,8 @@ def main():
         log(f"loop: no ring frequency for the model, so no model_agreement: {error}")
         ring_hz = None
 
-    stop = delay + (closing + CYCLES) * REF_PERIOD + 0.5e-9
-    log(f"loop: running {closing} + {CYCLES} reference cycles to {stop * 1e9:.1f} ns")
+    stop = delay + (closing + cycles) * REF_PERIOD + 0.5e-9
+    log(f"loop: running {closing} + {cycles} reference cycles to {stop * 1e9:.1f} ns")
     waves = simulate(corner, band, vctrl, delay, stop, "loop", logic)
     time_axis = waves["time"]
     again = measure.enabled_edge(time_axis, waves["clock"], waves["sspd_en"], level, PUMP_OPENS)
@@ -457,7 +485,7 @@ def main():
     pump.check_vctrl(waves, vctrl, edges[closing])
 
     errors = measure.phase_errors(time_axis, waves["clock"], waves["p1"], waves["n1"], level, 1 / TARGET_HZ)
-    errors = errors[closing:closing + CYCLES]
+    errors = errors[closing:closing + cycles]
     np.savetxt(spice.folder() / "phase_errors_ps.txt", errors * 1e12, fmt="%.4f")
     if abs(errors[0] - step) > START_TOLERANCE:
         raise measure.MeasurementError(f"the first phase error is {errors[0] * 1e12:.2f} ps, not {step * 1e12:g} ps")
@@ -472,7 +500,7 @@ def main():
         print(f"logic_lock_cycles = {(flag_from - edges[closing]) / REF_PERIOD:.1f}")
 
     # Judge the flag against the bench's own verdict, one reading a cycle in the middle of the cycle
-    flags = measure.flags_per_cycle(time_axis, waves["locked"], edges[closing:closing + CYCLES], REF_PERIOD / 2, level)
+    flags = measure.flags_per_cycle(time_axis, waves["locked"], edges[closing:closing + cycles], REF_PERIOD / 2, level)
     print(f"logic_flag_agrees = {measure.flag_agrees(errors, flags)}")
     print(f"logic_flag_cycles = {int(flags.sum())}")
     closed = time_axis > edges[closing] + PUMP_OPENS
@@ -481,6 +509,7 @@ def main():
     print(f"logic_helper_on = {int(helper_on)}")
     print(f"logic_sspd_dropped = {int(sspd_off)}")
     print(f"logic_close_edge = {closing}")
+    print(f"loop_cycles = {cycles}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
@@ -495,7 +524,7 @@ def main():
     # These figures judge no row, so a failure here leaves them nan and keeps the loop's own figures.
     final_sck = float("nan")
     try:
-        errors_sck, sck_delay = switch_gate_errors(waves, closing, level)
+        errors_sck, sck_delay = switch_gate_errors(waves, closing, level, cycles)
         print(f"sck_delay_ps = {sck_delay * 1e12:.3f}")
         if found := settled(errors_sck, "sck"):
             final_sck = found[1]

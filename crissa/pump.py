@@ -2,7 +2,7 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -47,6 +47,14 @@ INPUTS = np.sort(np.concatenate([CURVE_INPUTS, -WINDOW_STEPS, WINDOW_STEPS]))
 # 16 at ff the transfer held 2 mV more than the 0.40 V level.
 REACH_INPUTS = (-0.56, -0.40, -0.32, 0.32, 0.40, 0.56)
 
+# The isolation buffer holds little more past these levels (at ff, inputs of 0.56 to 0.96 V moved the
+# held voltage by 1.6 mV), but a ring's sine held 4 mV past the curve's end under seed 47 at ff. The
+# ends are therefore extrapolated to REACH_MARGIN past the transfer's extremes, on the line through
+# the two outermost points of each end, where the charge still rose by about 5.4 fC/V. An extension of
+# more than REACH_LIMIT fails.
+REACH_MARGIN = 5e-3
+REACH_LIMIT = 20e-3
+
 # Phase walk: ring phase 1's crossing after the sampling edge, one position a reference cycle. It
 # walks in fine steps from WALK_FIRST to WALK_LAST through the phase window, then in WALK_COARSE
 # steps through the rest of the ring cycle. WALK_WARM cycles lead in and are passed over: at ss,
@@ -76,6 +84,7 @@ class Curve:
     first_edge_s: float = 0.0
     charge_off_c: float = 0.0
     runs: list = field(default_factory=list)
+    extrapolated_v: list = field(default_factory=list)
 
     def parameters(self):
         """The fields of the model's Parameters, by name."""
@@ -298,6 +307,45 @@ def charge_curve(vctrl=0.35, amplitude=RING_AMPLITUDE, name="pump", off_cycles=0
                  linearity_error_pct=detector.linearity_error_pct(points_v, points_c, SPAN),
                  first_edge_s=float(edges[0]), charge_off_c=float(charge_off),
                  runs=[f"{name}_levels", f"{name}_sine"])
+
+
+def reach_transfer(curve, held_v, margin=REACH_MARGIN, limit=REACH_LIMIT):
+    """A copy of curve whose ends lie margin (V) or more past the lowest and highest of held_v.
+
+    An end that falls short gets one extrapolated point on the line through its two outermost
+    points, at most limit (V) past the measured end. The added voltages go to extrapolated_v.
+    """
+    held = np.asarray(held_v, float)
+    if held.ndim != 1 or held.size == 0 or not np.all(np.isfinite(held)):
+        raise MeasurementError("extending the pump curve needs one or more finite held voltages")
+    if not (np.isfinite(margin) and np.isfinite(limit) and 0 <= margin < limit):
+        raise MeasurementError(f"a reach margin of {margin!r} V and limit of {limit!r} V are not 0 <= margin < limit")
+    points_v, points_c = np.asarray(curve.pump_curve_v, float), np.asarray(curve.pump_curve_c, float)
+    if points_v.ndim != 1 or points_v.shape != points_c.shape or points_v.size < 3:
+        raise MeasurementError("the pump curve needs three or more pairs of held voltage and charge")
+    if not (np.all(np.isfinite(points_v)) and np.all(np.isfinite(points_c))):
+        raise MeasurementError("the pump curve holds nan or inf")
+    if np.any(np.diff(points_v) <= 0):
+        raise MeasurementError("the pump curve's held voltages must rise")
+
+    # Extend each end that falls short, on the line through its two outermost points
+    ends = []
+    if held.min() - margin < points_v[0]:
+        ends.append((held.min(), held.min() - margin, 0, 1))
+    if held.max() + margin > points_v[-1]:
+        ends.append((held.max(), held.max() + margin, -1, -2))
+    added_v, added_c = [], []
+    for extreme, target, outer, inner in ends:
+        if abs(target - points_v[outer]) > limit:
+            raise MeasurementError(f"the transfer holds {extreme * 1e3:.1f} mV, too far past the pump curve's end at "
+                                   f"{points_v[outer] * 1e3:.1f} mV for an extension of at most {limit * 1e3:g} mV")
+        slope = (points_c[outer] - points_c[inner]) / (points_v[outer] - points_v[inner])
+        added_v.append(target)
+        added_c.append(points_c[outer] + slope * (target - points_v[outer]))
+    points_v, points_c = np.append(points_v, added_v), np.append(points_c, added_c)
+    order = np.argsort(points_v)
+    return replace(curve, pump_curve_v=[float(v) for v in points_v[order]],
+                   pump_curve_c=[float(c) for c in points_c[order]], extrapolated_v=sorted(float(v) for v in added_v))
 
 
 def offset_and_charge(waves, vdd):

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from crissa import pump  # noqa: E402
 from crissa.measure import MeasurementError  # noqa: E402
 from crissa.spice import read_wrdata  # noqa: E402
+from model.parameters import ParameterError, check_reach  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 
@@ -180,3 +181,135 @@ def test_a_pump_curve_that_never_crosses_zero_gives_no_model_agreement(capsys):
     assert "cross zero charge exactly once" in capsys.readouterr().err
     assert np.isnan(bench.model_error(None, 1.4e9, 0.39, 4e9, errors, 40e-12))
     assert np.isnan(bench.model_error(parts, 1.4e9, 0.39, None, errors, 40e-12))
+
+
+# Pump curve's ends against the detector's transfer
+
+def reach_case():
+    """Inputs (V), held voltages (V) and charges (C) of the stepped levels recorded at ff."""
+    return np.loadtxt(CASES / "pump_curve_reach_ff.txt", unpack=True)
+
+
+def measured_curve(largest_input=0.56):
+    inputs, held, charge = reach_case()
+    kept = np.abs(inputs) <= largest_input + 1e-9
+    return pump.Curve(list(held[kept]), list(charge[kept]), 1.4e10, 1.09e-9, np.nan, np.nan, pulse_width_s=1.9e-9)
+
+
+def test_larger_inputs_hold_little_more_and_the_charge_stays_on_its_line():
+    print("reach: ff levels from 0.56 to 0.96 V of input")
+    inputs, held, charge = reach_case()
+    assert held[-1] - held[inputs == 0.56][0] < 2e-3
+    assert held[inputs == -0.56][0] - held[0] < 2e-3
+    assert np.all(np.diff(held) > 0) and np.all(np.diff(charge[inputs >= 0.24]) < 0)
+
+
+def test_a_transfer_past_the_curve_gets_extrapolated_ends():
+    print("reach: a transfer from -380.0 to 375.4 mV against a curve measured from -379.4 to 379.3 mV")
+    curve = measured_curve()
+    transfer = np.array([-0.3800, -0.2, 0.0, 0.2, 0.3754])
+    with pytest.raises(ParameterError, match="past the pump"):
+        check_reach(transfer, curve.pump_curve_v)
+    extended = pump.reach_transfer(curve, transfer)
+    check_reach(transfer, extended.pump_curve_v)
+    assert extended.extrapolated_v == pytest.approx([-0.3850, 0.3804], abs=1e-9)
+    assert extended.pump_curve_v[0] == pytest.approx(-0.3850, abs=1e-9)
+    assert extended.pump_curve_v[-1] == pytest.approx(0.3804, abs=1e-9)
+    assert len(extended.pump_curve_v) == len(curve.pump_curve_v) + 2
+    assert curve.extrapolated_v == []
+
+    # The levels past 0.56 V that the curve left out must lie on the extension
+    inputs, held, charge = reach_case()
+    beyond = (np.abs(inputs) > 0.57) & (held > extended.pump_curve_v[0]) & (held < extended.pump_curve_v[-1])
+    assert np.count_nonzero(beyond) == 6
+    found = np.interp(held[beyond], extended.pump_curve_v, extended.pump_curve_c)
+    assert found == pytest.approx(charge[beyond], abs=0.2e-18)
+    held_flat = np.interp(held[beyond], curve.pump_curve_v, curve.pump_curve_c)
+    assert np.max(np.abs(held_flat - charge[beyond])) > 2e-18
+
+
+def test_review_case_of_seed_47_at_ff():
+    print("reach: the transfer held -332.9 to 326.6 mV against a curve of -328.9 to 328.4 mV")
+    curve = pump.Curve([-0.3289, -0.3200, 0.0, 0.3200, 0.3284], [1.60e-15, 1.55e-15, 0.0, -1.45e-15, -1.50e-15],
+                       1.4e10, 1.09e-9, np.nan, np.nan)
+    extended = pump.reach_transfer(curve, [-0.3329, 0.0, 0.3266])
+    assert extended.pump_curve_v[0] == pytest.approx(-0.3379, abs=1e-9)
+    assert extended.pump_curve_v[-1] == pytest.approx(0.3316, abs=1e-9)
+    assert extended.pump_curve_c[0] == pytest.approx(1.60e-15 + 0.05e-15 / 0.0089 * 0.009, abs=1e-21)
+    assert extended.pump_curve_c[-1] == pytest.approx(-1.50e-15 - 0.05e-15 / 0.0084 * 0.0032, abs=1e-21)
+
+
+@pytest.mark.parametrize("transfer, expected", [([-0.3830, 0.0, 0.3700], [-0.3880]),
+                                                ([-0.3700, 0.0, 0.3830], [0.3880])])
+def test_only_the_end_that_falls_short_is_extended(transfer, expected):
+    print(f"reach: transfer from {transfer[0] * 1e3:.1f} to {transfer[-1] * 1e3:.1f} mV")
+    curve = measured_curve()
+    extended = pump.reach_transfer(curve, transfer)
+    assert extended.extrapolated_v == pytest.approx(expected, abs=1e-9)
+    kept = extended.pump_curve_v[1:] if expected[0] < 0 else extended.pump_curve_v[:-1]
+    assert kept == pytest.approx(curve.pump_curve_v)
+
+
+def test_a_transfer_inside_the_curve_by_the_margin_leaves_it_alone():
+    curve = measured_curve()
+    extended = pump.reach_transfer(curve, [-0.3740, 0.0, 0.3740])
+    assert extended.pump_curve_v == curve.pump_curve_v and extended.pump_curve_c == curve.pump_curve_c
+    assert extended.extrapolated_v == []
+
+
+@pytest.mark.parametrize("transfer", [[-0.3960, 0.0, 0.3700], [-0.3700, 0.0, 0.3950]])
+def test_a_transfer_too_far_past_either_end_fails(transfer):
+    print("reach: 16 mV past an end, more than the extension allows")
+    with pytest.raises(MeasurementError, match="too far past"):
+        pump.reach_transfer(measured_curve(), transfer)
+
+
+@pytest.mark.parametrize("transfer, points_v, points_c, margin", [
+    ([], [-0.3, 0.0, 0.3], [1e-15, 0.0, -1e-15], 5e-3),
+    ([-0.31, np.nan, 0.31], [-0.3, 0.0, 0.3], [1e-15, 0.0, -1e-15], 5e-3),
+    ([-0.31, 0.31], [0.3, 0.0, -0.3], [-1e-15, 0.0, 1e-15], 5e-3),
+    ([-0.31, 0.31], [-0.3, 0.3], [1e-15, -1e-15], 5e-3),
+    ([-0.31, 0.31], [-0.3, 0.0, 0.3], [1e-15, np.nan, -1e-15], 5e-3),
+    ([-0.31, 0.31], [-0.3, 0.0, 0.3], [1e-15, 0.0], 5e-3),
+    ([-0.31, 0.31], [-0.3, 0.0, 0.3], [1e-15, 0.0, -1e-15], -1e-3),
+    ([-0.31, 0.31], [-0.3, 0.0, 0.3], [1e-15, 0.0, -1e-15], 0.02),
+])
+def test_garbled_inputs_of_the_extension_fail(transfer, points_v, points_c, margin):
+    curve = pump.Curve(points_v, points_c, 1.4e10, 1.09e-9, np.nan, np.nan)
+    with pytest.raises(MeasurementError):
+        pump.reach_transfer(curve, transfer, margin=margin)
+
+
+def walk_past(low, high):
+    phase = np.arange(-125e-12, 125e-12, 4e-12)
+    return -phase, np.clip(0.5 * np.sin(2 * np.pi * 4e9 * phase), low, high)
+
+
+def stub_model_runs(monkeypatch, bench, curve, walk):
+    monkeypatch.setattr(bench.pump, "charge_curve", lambda *args, **kwargs: curve)
+    monkeypatch.setattr(bench.pump, "zero_charge_phase", lambda *args, **kwargs: -2e-12)
+    monkeypatch.setattr(bench.pump, "phase_walk", lambda *args, **kwargs: (*walk, None, None))
+    monkeypatch.setattr(bench, "filter_values", lambda: (10e3, 10e-12, 0.25e-12))
+
+
+def test_the_loop_bench_extends_the_curve_to_its_own_transfer(monkeypatch, capsys, tmp_path):
+    print("loop bench: a walk that holds 0.6 mV past the measured curve's low end")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench = loop_bench()
+    curve = measured_curve()
+    stub_model_runs(monkeypatch, bench, curve, walk_past(-0.3800, 0.3740))
+    parts = bench.model_parts(0.39, 0.2)
+    assert parts is not None
+    assert parts[0].extrapolated_v == pytest.approx([-0.3850], abs=1e-9)
+    assert "pump_curve_extrapolated = 1" in capsys.readouterr().out
+    errors = 40e-12 * 0.7 ** np.arange(85)
+    assert np.isfinite(bench.model_error(parts, 1.4e9, 0.39, 4e9, errors, 40e-12))
+    assert (tmp_path / "model_errors_ps.txt").is_file()
+
+
+def test_the_loop_bench_has_no_model_for_a_transfer_far_past_the_curve(monkeypatch, capsys):
+    print("loop bench: a walk that holds 20 mV past the measured curve's high end")
+    bench = loop_bench()
+    stub_model_runs(monkeypatch, bench, measured_curve(), walk_past(-0.3700, 0.3993))
+    assert bench.model_parts(0.39, 0.2) is None
+    assert "too far past" in capsys.readouterr().err

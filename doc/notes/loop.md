@@ -1,7 +1,7 @@
 # Loop bench design notes
 
-The loop bench runs the whole transistor loop for 120 reference cycles from a preset band and
-vctrl with a 40 ps phase error, with the lock logic running in Icarus inside the deck. It also
+The loop bench runs the whole transistor loop for 85 reference cycles after the closing edge, from a
+preset band and vctrl with a 40 ps phase error, with the lock logic running in Icarus inside the deck. It also
 measures the blocks that the phase-domain model needs at the same corner and runs the model's
 sampling loop from the same start. The figures in these notes come from
 `signoff sim signoff/crissa.toml loop --corner CORNER` on the schematic, and from scratch decks
@@ -16,12 +16,80 @@ cut from those runs.
 | Detector and pump | `crissa.pump.charge_curve` and `zero_charge_phase` with vctrl held by a source at the preset vctrl, and the ring's swing | pump curve, slope at the hold capacitors, pulse delay and width, zero-charge phase |
 | Loop filter | AC sweep of the filter's vctrl node, 100 kHz to 10 GHz | R1, C1 and C2, fitted |
 | Alignment | the whole deck for 5 reference cycles (the logic closed the loop at edge 2 at tt) | the reference edge at which the logic closes the loop, and the reference delay that puts ring phase 1 40 ps after it |
-| Loop | the whole deck for the closing edge plus 120 cycles | every loop figure |
+| Loop | the whole deck for the closing edge plus 85 cycles (`CRISSA_LOOP_CYCLES` outside CI) | every loop figure |
 | Model | `model.sampling.step_response` from the first measured error, 40 cycles | model_error_pct |
 
 Every ring run steps and converges exactly as the loop deck does (4 ps, `abstol=1e-10 vntol=1e-5`),
 because the ring's frequency moves with both. The bench notes give the error of this setting
 against 2 ps steps and default tolerances.
+
+## Run length
+
+The loop run lasts 85 reference cycles after the closing edge, which is what it must show: the
+settling (4 to 5 cycles from 40 ps in CI, 21 cycles from 60 ps at ff), the two 10-cycle blocks of
+the static error after it, the 40 cycles that `crissa.measure.locked` holds, and the logic's lock
+flag after its 64-cycle count. The flag rose 68 to 69 cycles after the closing edge in CI, so 85
+cycles hold it for 16 more, one whole span of the logic's bad-phase history. A flag that rises
+after the last cycle leaves `logic_flag_agrees` at 0, and a phase error that has not settled gives
+no `settle_cycles` and `locked = 0`, so both still fail. The bench ran 120 cycles before and took
+27.8 to 30.1 processor minutes a corner in CI (30.7 minutes of wall time at ff), past the 30
+minutes a corner after which the specification replaces the whole transistor loop by two shorter
+runs.
+
+Runs outside CI keep 120 cycles, because a mismatch seed or a start error of 80 ps can settle too
+late for 85. `make mismatch-loop` and `make agreement` set `CRISSA_LOOP_CYCLES=120`. The bench
+takes a whole number from 85 to 1000 there, fails on anything else, and prints the count as
+`loop_cycles`.
+
+### Run at ff with 85 cycles
+
+You can repeat this run with `signoff sim signoff/crissa.toml loop --corner ff -j 1 --out
+build/work/loop/ff`. It ran on the working tree of 25 December 2026 (commit 6e96bd7 with the cut
+and the pump curve's extension below), on the schematic, and met every row of the bench. It was
+not run at tt or ss.
+
+| Figure | Value |
+|---|---|
+| locked, logic_locked, logic_flag_agrees | 1, 1, 1 |
+| logic_lock_cycles, logic_flag_cycles | 69.0, 16 |
+| settle_cycles | 5 |
+| static_error_ps (final_error_ps) | 1.596 (-1.596) |
+| static_error_sck_ps, sck_delay_ps | 7.205, 5.597 |
+| model_error_pct | 4.56 |
+| first_correction_ps, model_first_correction_ps | 5.839, 6.040 |
+| power_mw | 6.626 |
+| out_swing_mv | 567.2 |
+| sampler_slope_mv_per_ps | 15.86 |
+| preset band, vctrl, Kvco | 24, 0.3633 V, 1.449 GHz/V |
+| zero_charge_ps, model_detector_lag_ps, model_ring_offset_mhz | -2.476, 0.259, -0.533 |
+| model_transfer_low_mv, model_transfer_high_mv | -378.55, 379.13 |
+| pump_curve_low_mv, pump_curve_high_mv, pump_curve_extrapolated | -379.40, 379.32, 2 |
+| bench_minutes, bench_cpu_minutes | 35.89, 37.51 |
+
+The loop run (closing edge 2 plus 85 cycles) took 24.7 minutes for 88,971 time points, and the
+preset search, pump curve, zero-charge runs, walk and alignment took about 13 minutes together.
+The same steps with 120 cycles would have taken about 48 minutes at this pace against CI's 27.8 to
+30.1, so the machine ran about 1.6 times slower than in CI's run. The cut is therefore stated by
+count: the loop run has 87 cycles in place of 122, 29% fewer time points. At the pace of the bench
+notes' profile (21.4 minutes for the 120-cycle run at tt) that is about 6 processor minutes less a
+corner, an estimate that no CI run has checked yet.
+
+The loop deck holds 657 transistors, counted from the run's cells and the top (`analog/crissa.sp`)
+with each subcircuit's devices once for every instance.
+
+| Block | Transistors |
+|---|---|
+| Detector (sspd, with the phase window's 68) | 228 |
+| Ring | 118 |
+| Bias | 106 |
+| Dead-zone pump | 73 |
+| Divider | 58 |
+| PFD | 40 |
+| Reference buffer | 16 |
+| Loop filter | 8 |
+| Output buffer | 8 |
+| Divider enable in the top | 2 |
+| Total | 657 |
 
 ## Lock logic in the loop
 
@@ -37,14 +105,14 @@ power_mw.
 | Figure | Meaning |
 |---|---|
 | logic_flag_agrees | 1 when the lock flag agrees with the bench's own verdict (below), else 0 |
-| logic_flag_cycles | reference cycles of the 120 in which the flag was high |
+| logic_flag_cycles | reference cycles of the run in which the flag was high |
 | logic_locked | 1 when the lock flag rises and stays high to the end of the run |
 | logic_lock_cycles | reference cycles from the closing edge to the flag's last rise |
 | logic_close_edge | reference edge at which sspd_en first opens a pump pulse |
 | logic_helper_on | 1 if helper_en was ever high |
 | logic_sspd_dropped | 1 if sspd_en fell after the loop closed |
 
-The row on the lock logic judges `logic_flag_agrees`, not the flag alone, because a window that widens when the detector's slope falls let the flag rise over a loop that drifted and never locked. The flag is read once a cycle, in the middle of each of the 120 reference cycles from the closing edge (`crissa.measure.flags_per_cycle`), and `crissa.measure.flag_agrees` compares it with the phase error of the same cycles. The two agree when the flag is high in the last cycle exactly when `locked` is 1, and the flag is never high before the cycle from which `settling` has the phase error settled. A run that never settles must never see the flag high. A record of flags that is missing, short or not at logic levels fails the bench.
+The row on the lock logic judges `logic_flag_agrees`, not the flag alone, because a window that widens when the detector's slope falls let the flag rise over a loop that drifted and never locked. The flag is read once a cycle, in the middle of each reference cycle of the run from the closing edge (`crissa.measure.flags_per_cycle`), and `crissa.measure.flag_agrees` compares it with the phase error of the same cycles. The two agree when the flag is high in the last cycle exactly when `locked` is 1, and the flag is never high before the cycle from which `settling` has the phase error settled. A run that never settles must never see the flag high. A record of flags that is missing, short or not at logic levels fails the bench.
 
 ## Model comparison
 
@@ -63,6 +131,32 @@ loop figure and `model_error_pct = nan`, and exits 0, so that signoff reports mo
 having no value and keeps the loop's other rows. A failure of the loop's own runs or figures still
 exits 1.
 
+## Pump curve's ends
+
+The model looks up the pump's charge on the pump curve at every held voltage of the detector's
+transfer, and `model.parameters.check_reach` fails the model when the transfer holds a voltage past
+either end of the curve. The curve's stepped levels run to ±0.56 V of differential input, past the
+ring's peak, but the isolation buffer limits the held voltage there. A scratch run of the pump
+fixture at ff with vctrl held at 0.39 V (build/work/loop/reach, schematic, working tree of 25
+December 2026) held 379.3 mV at 0.56 V and 381.0 mV at 0.96 V, so a larger DC input would carry
+the curve only 1.6 mV further. A ring's sine can hold a little more than any DC level. Under
+mismatch seed 47 at ff the walk held -332.9 mV against the curve's end at -328.9 mV, and
+model_agreement had no value.
+
+The bench therefore extends the curve to the transfer that it measures itself
+(`crissa.pump.reach_transfer`), after the walk and with no further run. An end that lies less than
+5 mV past the transfer's extreme gets one extrapolated point 5 mV past that extreme, on the line
+through the end's two outermost measured points. In the scratch run the charge stayed on that line
+within 0.1 aC from 0.40 to 0.96 V of input, at 5.3 to 5.5 fC/V (`tests/cases/pump_curve_reach_ff.txt`
+holds its levels). An extension of more than 20 mV past the measured end fails, and model_agreement
+then has no value. `check_reach` is unchanged and still judges the extended curve.
+
+The bench prints the measured ends (`pump_curve_low_mv`, `pump_curve_high_mv`) and the number of
+extrapolated points (`pump_curve_extrapolated`). In the run at ff above the transfer held -378.55
+to 379.13 mV against a measured curve of -379.40 to 379.32 mV, so both ends gained a point (-383.5
+and 384.1 mV) that the model never reaches. Note that the model bench still uses its measured
+curve alone. `make mismatch-loop SEEDS=47 CORNER=ff` has not been run since the change.
+
 ## Static error at the switch gate
 
 The rows count the phase error from the mid-swing rise of ref_clk, the detector's clock input,
@@ -74,14 +168,14 @@ measure them leaves them nan and does not fail the bench.
 
 | Figure | Meaning |
 |---|---|
-| `static_error_ps`, `final_error_ps` | magnitude and signed mean of the last 10 of 120 cycles, from ref_clk (row static_phase_error) |
+| `static_error_ps`, `final_error_ps` | magnitude and signed mean of the last 10 cycles of the run, from ref_clk (row static_phase_error) |
 | `static_error_sck_ps`, `final_error_sck_ps` | the same from sck's mid-swing rise |
-| `sck_delay_ps` | mean delay of sck's rise after ref_clk's over the 120 cycles (`crissa.measure.edge_delays`, which fails when the two clocks do not rise in pairs within 30 ps) |
+| `sck_delay_ps` | mean delay of sck's rise after ref_clk's over the run's cycles (`crissa.measure.edge_delays`, which fails when the two clocks do not rise in pairs within 30 ps) |
 
 ## Results
 
 These figures come from `signoff sim signoff/crissa.toml loop --corner CORNER` on the schematic at
-commit ad9fd9b, with ngspice's stock build. doc/lock.png is drawn from the same runs.
+commit ad9fd9b, with ngspice's stock build and the 120 cycles that the bench ran then. doc/lock.png is drawn from the same runs.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
