@@ -115,7 +115,7 @@ Each input edge moves the buffer's input node by about two thirds of the swing, 
 
 ### Output
 
-out_p and out_n come from a CML stage with 200 Ω loads, and are designed for 20 fF a side. The row `output_swing` is the smallest differential peak-to-peak of out_p minus out_n over each 250 ps ring period in the last 10 reference cycles of the loop bench's 120-cycle run, in lock, with 20 fF on each output. Each output on its own swings about half of that figure. The limit is at least 300 mV, and `.ci/run` gave 630.6, 632.9 and 567.4 mV at tt, ss and ff.
+out_p and out_n come from a CML stage with 200 Ω loads, and are designed for 20 fF a side. The row `output_swing` is the smallest differential peak-to-peak of out_p minus out_n over each 250 ps ring period in the last 10 reference cycles of the loop bench's 85-cycle run, in lock, with 20 fF on each output. Each output on its own swings about half of that figure. The limit is at least 300 mV, and `.ci/run` gave 630.6, 632.9 and 567.4 mV at tt, ss and ff.
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
@@ -237,6 +237,22 @@ The ring descends from the three-stage fully differential ring with tail-current
 
 The ring's range, band overlap and drift over temperature and supply are the rows `range_low`, `range_high`, `band_overlap`, `band_order` and `band_drift`, all from the oscillator bench with the real sampler, output buffer and divider as loads. The ring's guide (Ring oscillator) and its design notes (Ring oscillator design notes) give the attempts behind each change.
 
+## Loop gain
+
+The loop gain is Kpd·Kvco·Z(s)/s with the sample-to-pulse delay, and no 1/N, because the detector sees the ring's own phase. The rows `bandwidth` and `phase_margin` come from the loop-gain bench, which closes the model's loop on parameters that it measures on the schematic at the corner: Kvco at the preset band and the vctrl that puts it at 4.0 GHz, the slope at the sampler in the ring run itself, the pump curve's slope at zero held voltage, the pulse timing and R1, C1 and C2 fitted to the filter's impedance. The model bench closes the same loop on its own parameters and prints its figures beside the jitter and the cold start.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bandwidth, loop-gain bench | 19.98 MHz | 18.58 MHz | 11.43 MHz | 6 to 24 MHz |
+| Bandwidth, model bench | 18.80 MHz | 13.36 MHz | 11.33 MHz | none |
+| Phase margin, loop-gain bench | 63.85° | 62.22° | 63.15° | at least 50° |
+| Phase margin, model bench | 64.5° | 66.5° | 63.1° | none |
+| Preset band, loop-gain bench | 11 | 3 | 24 | |
+| Kvco, loop-gain bench | 1.878 GHz/V | 2.073 GHz/V | 1.495 GHz/V | |
+| Kpd, loop-gain bench | 0.737 µA/rad | 0.530 µA/rad | 0.622 µA/rad | |
+
+The loop-gain figures come from runs build/work/loopgain/C on commit f06fc23's bench, and the model bench's from the earlier runs build/work/lead/model-C-bw on the same filter and ring. Both are the model with parameters from the schematic. Two differences in what the benches measure explain the gap. The model bench takes the slope at the sampler from a sine of fixed amplitude, while the loop-gain bench takes it from the ring, whose slope at the crossing differs from a sine's of the same swing. Scaled to the same sine, the loop-gain bench's parameters give 18.70, 14.71 and 11.38 MHz, which accounts for tt and ff. At ss the model bench also chooses its band at 0.35 V from its band table, where the loop-gain and loop benches choose at vdd/2 (0.3325 V) and close the loop on band 3 low in its tuning range, where Kvco is higher. The loop-gain bench therefore describes the loop that the loop bench closes on transistors. The model's design notes (Phase-domain model, section Loop-gain bench) give every parameter and run.
+
 ## Jitter and phase noise
 
 The random jitter is an estimate from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of a noiseless transient is never given as random jitter. The model bench measures each source's noise with `.noise` and its sensitivity with short AC and transient runs, on the schematic at the corner being judged. It shapes every source through the closed loop and integrates the output phase noise from 10 kHz to 100 MHz.
@@ -304,11 +320,12 @@ The benches below make the figures of the rows.
 | osc | `range_low`, `range_high`, `band_overlap`, `band_order`, `band_drift` | The ring with its real loads and the bias, every band at vctrl 0.2, 0.35 and 0.5 V, and the two bands nearest 4.0 GHz over -40 to 125 °C and the supply's 5% | Schematic |
 | tone | `ring_shaping` | A small current tone at one node of the free-running ring | Schematic |
 | pdcp | `spur`, `spur_stretch` | Ring, reference buffer, detector, pump and loop filter in lock, with the vctrl ripple at 250 MHz taken through the simulated Kvco | Schematic |
-| loop | `lock_typical`, `lock`, `settling`, `static_phase_error`, `power`, `output_swing`, `model_agreement`, `sampler_slope`, `logic_lock_flag` | The whole transistor loop for 120 reference cycles from a preset band and vctrl with a 40 ps phase error, the helper off, with the lock logic running in Icarus inside the deck | Schematic, with the model's step response for `model_agreement` |
-| model | `bandwidth`, `phase_margin`, `cold_start`, `jitter`, `jitter_stretch` | The phase-domain model with every parameter measured on the schematic at the same corner | Model |
+| loop | `lock_typical`, `lock`, `settling`, `static_phase_error`, `power`, `output_swing`, `model_agreement`, `sampler_slope`, `logic_lock_flag` | The whole transistor loop for 85 reference cycles after the closing edge from a preset band and vctrl with a 40 ps phase error, the helper off, with the lock logic running in Icarus inside the deck | Schematic, with the model's step response for `model_agreement` |
+| model | `cold_start`, `jitter`, `jitter_stretch` | The phase-domain model with every parameter measured on the schematic at the same corner, with its own bandwidth and phase margin printed beside them | Model |
+| loopgain | `bandwidth`, `phase_margin` | Kvco at the preset band and vctrl, the detector's slope and pump gain near zero, the pulse timing and the filter's impedance, in at most four ring runs, two detector runs and one AC run, then the model's loop on them | Model, with parameters from the schematic |
 | helper | `divider_count`, `helper_polarity`, `helper_active`, `helper_dead_zone_up`, `helper_dead_zone_dn` | Transients of the divider over frequency and input level, and of the helper's PFD and dead-zone pump over the divided clock's offset | Schematic |
 | sspd_tb | `sampler_slope_crossings`, `sampler_slope_fast_hot` | The detector from a ring-like source at the crossings named in its rows | Schematic |
-| mismatch | `static_phase_error_mismatch`, `bias_spread`, `ring_swing_mismatch` | Over 30 fixed seeds of a 15 mV sigma threshold offset on the bias, the reference buffer and the detector, each seed's ring on its own bias at the preset band and vctrl, and the detector's zero-charge phase where that ring runs at 4.0 GHz | Schematic |
+| mismatch | `static_phase_error_mismatch`, `bias_spread`, `ring_swing_mismatch` | Over 30 fixed seeds of a 15 mV sigma threshold offset on every device of the bias, the reference buffer, the detector and the ring, each ring stage with its own offsets, each seed's ring on its own bias at the preset band and vctrl, and the detector's zero-charge phase where that ring runs at 4.0 GHz | Schematic |
 | logic, reset | `logic_bench`, `logic_reset` | The logic's self-checking bench against the model's plant, and the reset test | RTL in Icarus |
 | flow | `route`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` | The logic through the kit's stock OpenROAD flow, with slack at the slow and fast corners under a 5% derate | Routed logic |
 

@@ -37,7 +37,7 @@ The lock logic now guards against a drift in two ways.
 | Lock needs 64 consecutive good cycles (was 32), twice the count window | A drift faster than W/64 leaves the window before the flag rises: 0.73 ps a cycle for the 46.5 ps window, 0.33 ps a cycle for the typical window held in time (-9.2 to +12.0 ps) |
 | A lock lost within 1024 cycles of the handoff counts as a failed capture | The search runs again, as after the capture timeout, and the third failed capture sets calibration failed. Only a lock that is still held 1024 cycles after the handoff clears the repeat count. A drift slower than W/64 is flagged, but it leaves the window inside that time and ends in a failed calibration, not in a loop that locks and falls back to the helper without end. A drift whose lock outlasts 1024 cycles (below about 0.05 ps a cycle in the 46.5 ps window) is taken as a lock |
 
-A run longer than 64 cycles was not chosen, because every 32 cycles add 128 ns to every lock, the cold start at ss has little margin left (below), and the whole transistor loop runs only 120 cycles, in which the flag must rise. Tying lock to the count over several windows was not chosen, because the count cannot see a drift below 1 ns over its span. The remaining gap is a drift slower than W/64, which is still flagged for up to W/d - 64 cycles before it leaves the window. Only a window that holds in time closes it, and the bench keeps that case as a listed miss (below).
+A run longer than 64 cycles was not chosen, because every 32 cycles add 128 ns to every lock, the cold start at ss has little margin left (below), and the whole transistor loop runs only 85 cycles after the closing edge (120 when these runs were made), in which the flag must rise. Tying lock to the count over several windows was not chosen, because the count cannot see a drift below 1 ns over its span. The remaining gap is a drift slower than W/64, which is still flagged for up to W/d - 64 cycles before it leaves the window. Only a window that holds in time closes it, and the bench keeps that case as a listed miss (below).
 
 The lock now comes one count window later. In the d_cosim deck of `tests/test_logic_cosim.py`, with phase_ok held high, the flag rises 65 reference cycles (260 ns) after sspd_en. The cold start, run by `model.plant.cold_start` outside signoff on the parameters that the last model bench runs saved in `build/work/model-CORNER`, moved as below. The model bench, run on a copy of commit fec59ef with the present RTL (`signoff sim signoff/crissa.toml model --corner C`, runs `build/work/logic/model-C-copy`), gave the same three figures, and the cold start row is met at each corner. At ss it is met with only 60 ns to spare.
 
@@ -47,7 +47,7 @@ The lock now comes one count window later. In the d_cosim deck of `tests/test_lo
 | ss | 2.812 µs | 2.940 µs |
 | ff | 1.708 µs | 1.836 µs |
 
-The whole transistor loop flagged lock 65 cycles after the loop closed, at the end of the second count window. With the 64-cycle run the loop bench at tt, on a copy of commit fec59ef with the present RTL (`signoff sim signoff/crissa.toml loop --corner tt`, run `build/work/logic/loop-tt-copy`), gave logic_lock_cycles = 75 and logic_locked = 1, so the flag rises and holds inside the 120-cycle run (settling 9 cycles, static error 6.71 ps, every row of the bench met). The loop bench was not run at ss and ff.
+The whole transistor loop flagged lock 65 cycles after the loop closed, at the end of the second count window. With the 64-cycle run the loop bench at tt, on a copy of commit fec59ef with the present RTL (`signoff sim signoff/crissa.toml loop --corner tt`, run `build/work/logic/loop-tt-copy`), gave logic_lock_cycles = 75 and logic_locked = 1, so the flag rose and held inside the 120-cycle run of that time (settling 9 cycles, static error 6.71 ps, every row of the bench met). The loop bench was not run at ss and ff.
 
 ## Drift cases
 
