@@ -412,8 +412,8 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 ## Open items
 
-`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. Two rows of the specification, `jitter` and `ring_shaping`, are not met after three recorded attempts each. Rows out of reach shows `ring_shaping` out of reach. `jitter` is not, because a ring with more signal current is a remedy that the power limit allows and has not been tried. The project's own row `bias_spread` is not met at ff, where the spread of `ib_ring` over the mismatch bench's seeds is 20.9% against at most 20%, after three recorded attempts in the bias notes.
+`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's row `ring_shaping` is out of reach after three recorded attempts. The rows under mismatch are not met on the draw that puts offsets on every ring device, each stage with its own. On that draw (mismatch bench, runs build/work/mismatch/C on commit 24fe881, schematic) the static phase error under mismatch is 9.24 and 9.86 ps at tt and ss, and at ff seed 14's ring runs 25% slow and finds no lock point inside the tuning window, while the 29 seeds that lock give 23.21 ps. The smallest ring swing is 56.7%, 68.9% and 47.6% of nominal, the bias spread 16.4%, 11.2% and 21.0%, and the ring runs 8.3%, 6.3% and 9.9% sigma off its nominal frequency at the preset band and vctrl. The mismatch notes give every figure.
 
-The bias, the sampling clock, the phase window, the pump fixture, the helper bench and the logic changed after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de, and `make margins` has not been run again. The README's results table gives the worst figure of every headline row from one run of `.ci/run` on a clean clone of commit a6ef8b1, from the schematic and the model. That run gave a static phase error under mismatch of 6.15, 7.06 and 7.80 ps at tt, ss and ff, a bias spread of 16.3%, 10.8% and 20.9%, and a smallest ring swing of 93.2%, 95.4% and 91.9% of the nominal ring's. The whole transistor loop locked at tt, ss and ff with its lock flag agreeing. The phase window's edges lie 14.9 to 22.5 ps from the held sample's zero over the three corners in the same run's model bench. The mismatch, detector and phase window notes give every figure and run.
+The circuits changed after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de, and `make margins` has not been run again.
 
 The planned quadrature output for a time-interleaved converter is later work.
