@@ -251,7 +251,7 @@ The loop gain is Kpd·Kvco·Z(s)/s with the sample-to-pulse delay, and no 1/N, b
 | Kvco, loop-gain bench | 1.878 GHz/V | 2.073 GHz/V | 1.495 GHz/V | |
 | Kpd, loop-gain bench | 0.737 µA/rad | 0.530 µA/rad | 0.622 µA/rad | |
 
-The loop-gain figures come from runs build/work/loopgain/C on commit f06fc23's bench, and the model bench's from the earlier runs build/work/lead/model-C-bw on the same filter and ring. Both are the model with parameters from the schematic. Two differences in what the benches measure explain the gap. The model bench takes the slope at the sampler from a sine of fixed amplitude, while the loop-gain bench takes it from the ring, whose slope at the crossing differs from a sine's of the same swing. Scaled to the same sine, the loop-gain bench's parameters give 18.70, 14.71 and 11.38 MHz, which accounts for tt and ff. At ss the model bench also chooses its band at 0.35 V from its band table, where the loop-gain and loop benches choose at vdd/2 (0.3325 V) and close the loop on band 3 low in its tuning range, where Kvco is higher. The loop-gain bench therefore describes the loop that the loop bench closes on transistors. The model's design notes (Phase-domain model, section Loop-gain bench) give every parameter and run.
+Both benches' figures come from the sign-off run of `.ci/run` on a clean clone of commit 1fc6dd5 (build/signoff/crissa/spec/BENCH/C in that clone), which gave the same figures as the loop-gain runs build/work/loopgain/C and the earlier model runs build/work/lead/model-C-bw. Both are the model with parameters from the schematic. Two differences in what the benches measure explain the gap. The model bench takes the slope at the sampler from a sine of fixed amplitude, while the loop-gain bench takes it from the ring, whose slope at the crossing differs from a sine's of the same swing. Scaled to the same sine, the loop-gain bench's parameters give 18.70, 14.71 and 11.38 MHz, which accounts for tt and ff. At ss the model bench also chooses its band at 0.35 V from its band table, where the loop-gain and loop benches choose at vdd/2 (0.3325 V) and close the loop on band 3 low in its tuning range, where Kvco is higher. The loop-gain bench therefore describes the loop that the loop bench closes on transistors. The model's design notes (Phase-domain model, section Loop-gain bench) give every parameter and run.
 
 ## Jitter and phase noise
 

@@ -72,7 +72,31 @@ The same steps with 120 cycles would have taken about 48 minutes at this pace ag
 30.1, so the machine ran about 1.6 times slower than in CI's run. The cut is therefore stated by
 count: the loop run has 87 cycles in place of 122, 29% fewer time points. At the pace of the bench
 notes' profile (21.4 minutes for the 120-cycle run at tt) that is about 6 processor minutes less a
-corner, an estimate that no CI run has checked yet.
+corner.
+
+### The sign-off run with 85 cycles
+
+A clean clone of commit 1fc6dd5, run with `.ci/run` alone on the machine, gave the figures below (schematic,
+build/signoff/crissa/spec/loop/C in that clone). Every row of the bench was met at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_cycles | 4 | 4 | 5 |
+| static_error_ps | 0.831 | 3.764 | 1.596 |
+| logic_lock_cycles | 68.0 | 68.0 | 69.0 |
+| logic_flag_agrees | 1 | 1 | 1 |
+| model_error_pct | 4.53 | 2.30 | 4.56 |
+| power_mw | 5.599 | 4.991 | 6.626 |
+| bench_cpu_minutes | 46.15 | 47.38 | 47.31 |
+
+These minutes are not inside the specification's 30 minutes a corner. The sign-off kept all eight
+cores busy for most of its hour, and every bench ran slower than in the run of commit 6e96bd7, where
+about four cores were busy: the model bench took 25.3 to 28.9 processor minutes against 12.9 to 14.4,
+and the loop bench's 87-cycle run at tt alone took 30.4 minutes of wall time (09:27 to 09:58), where
+the 122-cycle run took 21.4 in the profile. The preset search, pump curve, zero-charge runs, phase
+walk and alignment run took 16 minutes at tt before the loop run began, the walk alone 7.5. The
+cut by count stands, but a loop bench inside 30 processor minutes a corner is not shown on this
+machine's present pace, and the pending list holds it (`loop-minutes`).
 
 The loop deck holds 657 transistors, counted from the run's cells and the top (`analog/crissa.sp`)
 with each subcircuit's devices once for every instance.
