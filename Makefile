@@ -61,7 +61,7 @@ plots: setup
 
 # Every row's bench at the single wire load of 0.15 fF, for example make -j6 margins
 # The benches with no_corners simulate no circuit, so they are not run again and the table repeats their figure.
-# The pump curves of loop, model, pdcp and sspd_tb run two ngspice processes for a while, so leave cores spare.
+# The pump curves of loop, model, loopgain, pdcp and sspd_tb run two ngspice processes for a while, so leave cores spare.
 MARGINS := build/margins
 MARGIN_BENCHES := osc tone pdcp model loopgain helper loop mismatch
 MARGIN_RUNS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,tt ss ff,margins-$(bench)-$(corner))) \

@@ -132,7 +132,7 @@ The loop bench of the same run locked at every corner with `logic_flag_agrees` 1
 
 ## Whole loop under mismatch
 
-`make mismatch-loop SEEDS="..."` runs the loop bench at the corner given by `CORNER` (tt by default) once for each seed, outside CI, with that seed's offsets on the bias, the reference buffer and the detector, drawn by `crissa.mismatch` exactly as this bench draws them. Each run finds its own preset band and vctrl on the varied ring, closes the loop with the lock logic in Icarus, and runs the 120 reference cycles. The loop bench prints the seed (`mismatch_seed`) and the signed mean error of the last 10 cycles (`final_error_ps`), whose sign follows this bench's zero-charge phase. The runs are in build/mismatch-loop/CORNER-seedSEED.
+`make mismatch-loop SEEDS="..."` runs the loop bench at the corner given by `CORNER` (tt by default) once for each seed, outside CI, with that seed's offsets on every device of the bias, the reference buffer, the detector and the ring (each stage its own), drawn by `crissa.mismatch` exactly as this bench draws them. Each run finds its own preset band and vctrl on the varied ring, closes the loop with the lock logic in Icarus, and runs the 120 reference cycles. The loop bench prints the seed (`mismatch_seed`) and the signed mean error of the last 10 cycles (`final_error_ps`), whose sign follows this bench's zero-charge phase. The runs are in build/mismatch-loop/CORNER-seedSEED.
 
 On commit 518e107 (the bias with repeated instances), from the schematic, with `make -j4 mismatch-loop SEEDS="19 6 8 4"` at tt:
 
