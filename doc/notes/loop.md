@@ -98,6 +98,11 @@ walk and alignment run took 16 minutes at tt before the loop run began, the walk
 cut by count stands, but a loop bench inside 30 processor minutes a corner is not shown on this
 machine's present pace, and the pending list holds it (`loop-minutes`).
 
+A second clean clone, of commit ac40936 with nothing beside it, gave the same loop figures in 49.38,
+48.35 and 51.97 processor minutes at tt, ss and ff. In that run the model bench took 31.24 minutes of
+wall time at ff and the mismatch bench 36.82, past the 30 minutes that a run got by default before
+their time-outs were raised to 60 and 45 minutes.
+
 The loop deck holds 657 transistors, counted from the run's cells and the top (`analog/crissa.sp`)
 with each subcircuit's devices once for every instance.
 
