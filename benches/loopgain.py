@@ -324,7 +324,7 @@ def main():
     # Measure the pump curve and the pulse timing
     # The sine run's slope is printed beside the ring's. Kpd takes the ring's, because at tt the ring
     # crossed 12% slower than a sine of its own swing (4.63 against 5.27 mV/ps differential), and
-    # the sine at half the swing read 17.4 mV/ps at the hold capacitors where the ring gave 15.7.
+    # the sine at half the swing read 17.61 mV/ps at the hold capacitors where the ring gave 15.65.
     budget.take("detector", 2)
     curve = pump.charge_curve(vctrl, amplitude=swing / 2, name="pump", window=False)
 
