@@ -34,35 +34,39 @@ Nn2_11 pg na ns vss nmos_slvt nfin=576 l=42n
 Nn2_12 pg na ns vss nmos_slvt nfin=576 l=42n
 Rs ns vss {927.5*rscale}                            $ 0.15 V at tt, about twice the first core's drop
 Rp1 vsw sp1 {531.25*rscale}                         $ 85 mV at 160 uA, as every mirror's own resistor
-Rp2 vsw sp2 {531.25*rscale}
-Np1_1 na pg sp1 vdd pmos_slvt nfin=32 l=42n         $ 4 x 32 fins: its offset reaches the outputs only through Nn1's small 1/gm
-Np1_2 na pg sp1 vdd pmos_slvt nfin=32 l=42n
-Np1_3 na pg sp1 vdd pmos_slvt nfin=32 l=42n
-Np1_4 na pg sp1 vdd pmos_slvt nfin=32 l=42n
-Np2_1 pg pg sp2 vdd pmos_slvt nfin=8 l=42n         $ 24 instances, 128 fins: 1.25 uA a fin, the density of every output
-Np2_2 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_3 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_4 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_5 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_6 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_7 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_8 pg pg sp2 vdd pmos_slvt nfin=8 l=42n
-Np2_9 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_10 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_11 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_12 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_13 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_14 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_15 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_16 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_17 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_18 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_19 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_20 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_21 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_22 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_23 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
-Np2_24 pg pg sp2 vdd pmos_slvt nfin=4 l=42n
+Np1_1 na pg sp1 vdd pmos_slvt nfin=64 l=42n         $ 4 x 64 fins: 0.63 uA a fin, the density of every degenerated mirror
+Np1_2 na pg sp1 vdd pmos_slvt nfin=64 l=42n
+Np1_3 na pg sp1 vdd pmos_slvt nfin=64 l=42n
+Np1_4 na pg sp1 vdd pmos_slvt nfin=64 l=42n
+* Np2 has no source resistor, while every copy of it keeps 85 mV on its own. A change of the core
+* current then reaches the outputs at about 40% at ff, which cuts the share of Nn1, Nn2 and Np1 in
+* the outputs' spread as much, and the drop goes back to Nn2 as drain-source headroom.
+* Np2 mixes lvt and slvt instances to hold the outputs near tt at ss and ff. All slvt put ss 14% over tt,
+* and all lvt put ff 12% over tt.
+Np2_1 pg pg vsw vdd pmos_lvt nfin=6 l=42n           $ 12 x 6 fins: lvt part, a fixed threshold step over the outputs
+Np2_2 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_3 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_4 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_5 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_6 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_7 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_8 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_9 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_10 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_11 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_12 pg pg vsw vdd pmos_lvt nfin=6 l=42n
+Np2_13 pg pg vsw vdd pmos_slvt nfin=3 l=42n         $ 12 x 3 fins: slvt part, the outputs' own threshold
+Np2_14 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_15 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_16 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_17 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_18 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_19 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_20 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_21 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_22 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_23 pg pg vsw vdd pmos_slvt nfin=3 l=42n
+Np2_24 pg pg vsw vdd pmos_slvt nfin=3 l=42n
 
 * start-up
 Nsu1 su1 vss vdd vdd pmos_rvt nfin=1 l=42n          $ 1 fin, three in series: weak pull-up
@@ -80,55 +84,55 @@ Npd1 na pd vss vss nmos_lvt nfin=8                  $ 8 fins: pulls na to vss ag
 Npd2 pg pdb vdd vdd pmos_lvt nfin=8                 $ 8 fins: turns every PMOS mirror off
 Npd3 su pd vss vss nmos_lvt nfin=2                  $ 2 fins: keeps the start-up from fighting Npd2
 * The mirrors are slvt for headroom, and an slvt output leaks about 13 nA a fin at ss with its
-* gate at vdd. Npd4 cuts the feed of every mirror resistor instead.
+* gate at vdd. Npd4 cuts the feed of Np2 and of every mirror resistor instead.
 Npd4 vsw pd vdd vdd pmos_lvt nfin=512               $ 512 fins: about 12 mV drop at 0.7 mA
 Npd5 vsw pd vss vss nmos_lvt nfin=1                 $ 1 fin: holds vsw at vss, so Npd4's own leak has no way to the outputs
 
 * outputs, 320 uA to the ring and 20 uA to the others
 Rp3 vsw sp3 {265.625*rscale}                        $ 85 mV at 320 uA
-Np3_1 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n    $ 16 x 16 fins: twice Np2
-Np3_2 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_3 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_4 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_5 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_6 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_7 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_8 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_9 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_10 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_11 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_12 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_13 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_14 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_15 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
-Np3_16 ib_ring pg sp3 vdd pmos_slvt nfin=16 l=42n
+Np3_1 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n    $ 16 x 32 fins: twice Np1
+Np3_2 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_3 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_4 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_5 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_6 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_7 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_8 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_9 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_10 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_11 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_12 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_13 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_14 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_15 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
+Np3_16 ib_ring pg sp3 vdd pmos_slvt nfin=32 l=42n
 Rp4 vsw sp4 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np4_1 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n     $ 16 x 1 fin: an eighth of Np2, one instance a fin
-Np4_2 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_3 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_4 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_5 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_6 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_7 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_8 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_9 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_10 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_11 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_12 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_13 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_14 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_15 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
-Np4_16 ib_sspd pg sp4 vdd pmos_slvt nfin=1 l=42n
+Np4_1 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n     $ 16 x 2 fins: an eighth of Np1
+Np4_2 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_3 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_4 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_5 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_6 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_7 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_8 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_9 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_10 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_11 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_12 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_13 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_14 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_15 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
+Np4_16 ib_sspd pg sp4 vdd pmos_slvt nfin=2 l=42n
 Rp5 vsw sp5 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np5_1 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: an eighth of Np2
-Np5_2 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
-Np5_3 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
-Np5_4 ib_dzpump pg sp5 vdd pmos_slvt nfin=4 l=42n
+Np5_1 ib_dzpump pg sp5 vdd pmos_slvt nfin=8 l=42n   $ 4 x 8 fins: an eighth of Np1
+Np5_2 ib_dzpump pg sp5 vdd pmos_slvt nfin=8 l=42n
+Np5_3 ib_dzpump pg sp5 vdd pmos_slvt nfin=8 l=42n
+Np5_4 ib_dzpump pg sp5 vdd pmos_slvt nfin=8 l=42n
 Rp6 vsw sp6 {4.25k*rscale}                          $ 85 mV at 20 uA
-Np6_1 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n   $ 4 x 4 fins: an eighth of Np2
-Np6_2 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n
-Np6_3 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n
-Np6_4 ib_outbuf pg sp6 vdd pmos_slvt nfin=4 l=42n
+Np6_1 ib_outbuf pg sp6 vdd pmos_slvt nfin=8 l=42n   $ 4 x 8 fins: an eighth of Np1
+Np6_2 ib_outbuf pg sp6 vdd pmos_slvt nfin=8 l=42n
+Np6_3 ib_outbuf pg sp6 vdd pmos_slvt nfin=8 l=42n
+Np6_4 ib_outbuf pg sp6 vdd pmos_slvt nfin=8 l=42n
 
 * wire load
 Cw_na na vss {cwire}
@@ -140,7 +144,6 @@ Cw_su su vss {cwire}
 Cw_pdb pdb vss {cwire}
 Cw_vsw vsw vss {cwire}
 Cw_sp1 sp1 vss {cwire}
-Cw_sp2 sp2 vss {cwire}
 Cw_sp3 sp3 vss {cwire}
 Cw_sp4 sp4 vss {cwire}
 Cw_sp5 sp5 vss {cwire}

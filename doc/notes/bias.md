@@ -1,24 +1,26 @@
 # Bias
 
-The bias block is a beta multiplier. Nn1 and Nn2 run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (3.71 kΩ, about 0.15 V at tt). Each core branch carries about 40 µA. Four PMOS outputs source current into the diode-connected NMOS of the receiving blocks: 80 µA to the ring and 20 µA to each of the others. A receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
+The bias block is a beta multiplier. Nn1 and Nn2 run at equal currents set by the PMOS mirror Np1/Np2, so the difference of their gate-source voltages appears across Rs (927.5 Ω, about 0.15 V at tt). Each core branch carries about 160 µA. Four PMOS outputs source current into the diode-connected NMOS of the receiving blocks: 320 µA to the ring and 20 µA to each of the others. A receiving block's gm follows 1/Rs and with it the resistor loads that share the same rscale.
 
-Every group of the core and of the mirrors is written as separate instances, because the mismatch model gives each instance its own 15 mV threshold offset whatever its size. N instances in parallel average the offset to about 15 mV/√N, while one wide device keeps all of it.
+Every group of the core and of the mirrors is written as separate instances, because the mismatch model gives each instance its own 15 mV threshold offset whatever its size. N instances in parallel average the offset to about 15 mV/√N, while one wide device keeps all of it. A wider instance does not help, so the fins of a group only set its current density.
 
 | Group | Instances | Fins | Role |
 |---|---|---|---|
-| Nn1 | 14 | 4 each | NMOS diode, weak inversion at 0.7 µA a fin |
-| Nn2 | 12 | 9 lvt of 600, 3 slvt of 144 | wide side of the pair, source on Rs |
-| Np1 | 4 | 8 each | PMOS mirror, drives na |
-| Np2 | 24 | 8 of 2, 16 of 1 | PMOS diode on pg, 1.25 µA a fin |
-| Np3 (ib_ring) | 16 | 4 each | twice Np2 |
-| Np4 (ib_sspd) | 16 | 1 each | half of Np2 |
-| Np5 (ib_dzpump), Np6 (ib_outbuf) | 4 each | 4 each | half of Np2 |
+| Nn1 | 14 | 16 each | NMOS diode, weak inversion at 0.7 µA a fin |
+| Nn2 | 12 | 9 lvt of 2400, 3 slvt of 576 | wide side of the pair, source on Rs |
+| Np1 | 4 | 64 each | PMOS mirror into na, on Rp1 |
+| Np2 | 24 | 12 lvt of 6, 12 slvt of 3 | PMOS diode on pg, no source resistor |
+| Np3 (ib_ring) | 16 | 32 each | twice Np1, on Rp3 |
+| Np4 (ib_sspd) | 16 | 2 each | an eighth of Np1, on Rp4 |
+| Np5 (ib_dzpump), Np6 (ib_outbuf) | 4 each | 8 each | an eighth of Np1, on Rp5 and Rp6 |
 
-Every PMOS group has its own source resistor (Rp1 to Rp6, scaled by rscale) with 85 mV across it at tt. The degeneration divides the effect of a PMOS offset on the copy and also raises the output resistance of the mirrors. The mirrors are pmos_slvt, because the lvt mirrors with their degeneration left Nn2 only 55 mV of drain-source voltage at ss. Nn2 mixes lvt and slvt instances. With all lvt the drop across Rs follows temperature and the output rose by 9% at ss, and with all slvt the fixed threshold step took over and the output rose by 8% at ff. Nsd of the start-up is nmos_slvt for the reason given under the failures below.
+Np1 and every output have their own source resistor (Rp1 and Rp3 to Rp6, scaled by rscale) with 85 mV across it at tt, and they run at 0.63 µA a fin. The degeneration divides the effect of a PMOS offset on the copy and also raises the output resistance of the mirrors. Np2, the diode that sets pg, has no resistor. Each output then settles where its own drop balances the difference of its gate voltage from Np2's, so it follows the core current only logarithmically. A change of the core current reaches the outputs reduced to about 40% at ff, and the offsets of Nn1, Nn2 and Np1 are reduced with it. The offsets of Np2 and of each output's own group still count in full.
+
+The mirrors are pmos_slvt for headroom. Np2 mixes lvt and slvt instances, because an output held against an undegenerated diode behaves like a second beta multiplier. With all of Np2 slvt the outputs followed temperature over R and rose 14% from tt to ss, and with all of Np2 lvt the fixed threshold step took over and ff came out 12% above tt (DC runs /work/scratch/bias/fast/g_9_CORNER and k_24_2_CORNER). Nn2 mixes lvt and slvt instances for the same reason in the core (all lvt gave +9% at ss and all slvt +8% at ff). Nsd of the start-up is nmos_slvt for the reason given under the failures below.
 
 The block has 106 BSIM-CMG devices, against 18 in the first core.
 
-A weak start-up pulls current from the PMOS diode into na while na is low. Once the core runs, Nsd holds su near vss and only the small current of the series pull-up flows. pd high pulls na to vss, pulls the PMOS gate pg to vdd and holds su low. It also turns off Npd4, which feeds every mirror resistor from vdd, and Npd5 holds that feed (vsw) at vss, so every output is off.
+A weak start-up pulls current from the PMOS diode into na while na is low. Once the core runs, Nsd holds su near vss and only the small current of the series pull-up flows. pd high pulls na to vss, pulls the PMOS gate pg to vdd and holds su low. It also turns off Npd4, which feeds Np2 and every mirror resistor from vdd, and Npd5 holds that feed (vsw) at vss, so every output is off.
 
 ## Ports
 
@@ -26,12 +28,104 @@ A weak start-up pulls current from the PMOS diode into na while na is low. Once 
 |---|---|---|
 | vdd, vss | supply | 0.7 V supply and ground |
 | pd | input | power-down, CMOS level, high turns every output off |
-| ib_ring | output | 80 µA at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
+| ib_ring | output | 320 µA at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
 | ib_sspd, ib_dzpump, ib_outbuf | output | 20 µA each at tt, sourced from vdd into a diode-connected NMOS at 0.3 to 0.45 V |
 
 ## Results
 
-Every figure comes from the schematic. The currents and the spread were measured into loads like the real ones: ib_ring into a 32-fin nmos_lvt diode with l=42n (the ring's Nib), ib_sspd into two 1-fin nmos_lvt diodes, ib_dzpump into a 4-fin diode with l=42n and ib_outbuf into a 2-fin diode. Each run is a 300 ns transient with the supply ramped over the first 100 ns, and the values are read at its end. The spread runs apply `crissa.mismatch.vary(text, ["bias"], seed, 0.015)` for seeds 1 to 30 and put no offset on the loads. The runs are in build/work/bias/mc-final (this design) and build/work/bias/mc-before (the committed 19-device bias). The cold crossing is ss at -40 °C and 0.665 V.
+Every figure comes from the schematic, in the working tree of 25 December 2026. The rows marked "before" are the committed design of commit 8e7d31b, measured by the same method. The cold crossing is ss at -40 °C and 0.665 V with the passives at 1.2, and the hot crossing is ff at 125 °C and 0.665 V with the passives at 0.8.
+
+The currents and the headroom come from DC operating points of the block alone into loads like the real ones: ib_ring into four 32-fin nmos_lvt diodes with l=42n (the ring's Nib), ib_sspd into two 1-fin nmos_lvt diodes, and ib_dzpump and ib_outbuf into 2-fin diodes (runs /work/scratch/bias/fast/prod_CONDITION, and base_CONDITION before). ib_dzpump and ib_outbuf come out equal to ib_sspd within 0.01 µA.
+
+| Current (µA) | tt | ss | ff | cold | hot |
+|---|---|---|---|---|---|
+| ib_ring | 309.6 | 324.0 | 327.6 | 220.7 | 476.2 |
+| ib_ring, before | 318.0 | 332.3 | 334.2 | 219.8 | 502.1 |
+| ib_sspd | 19.17 | 19.50 | 20.35 | 13.69 | 28.97 |
+| ib_sspd, before | 19.62 | 19.50 | 20.75 | 13.60 | 29.87 |
+
+The spread is three sigma over the mean for seeds 1 to 30. Two methods were used. The first varies the bias alone with `crissa.mismatch.vary(text, ["bias"], seed, 0.015)` in the DC runs above (runs /work/scratch/bias/fast/prod_sN_CONDITION and base_sN_CONDITION). For the committed design at ff it gives 20.89% and 20.29%, the same figures as ring runs that vary the bias group alone. The second applies the mismatch bench's draw to every block and reads the bias currents while the ring runs at its preset band and vctrl with the detector and the output buffer as its loads, as the bench does (scratch ring runs, /work/scratch/bias/new_CORNER_all).
+
+| Spread (%) | tt | ss | ff | cold | hot |
+|---|---|---|---|---|---|
+| ib_ring, bias varied | 12.95 | 9.59 | 15.81 | 15.61 | 9.90 |
+| ib_sspd, bias varied | 12.97 | 8.33 | 16.09 | 15.74 | 9.14 |
+| ib_ring, bias varied, before | 16.33 | 10.85 | 20.89 | 20.72 | 11.28 |
+| ib_sspd, bias varied, before | 15.62 | 8.35 | 20.29 | 19.98 | 9.23 |
+| ib_ring, every block varied | 13.05 | 9.81 | 15.90 | not run | not run |
+| ib_sspd, every block varied | 12.85 | 7.91 | 16.01 | not run | not run |
+| ib_ring, every block varied, before | not run | not run | 20.98 | not run | not run |
+| ib_sspd, every block varied, before | not run | not run | 20.21 | not run | not run |
+| the larger, mismatch bench, before | 16.44 | 11.15 | 20.98 | not run | not run |
+
+The ring runs of the committed design at ff are in /work/scratch/bias/base_ff_all, and they match the mismatch bench's 20.98%. Every ring run took the cells of the mismatch bench's own runs (build/work/mismatch/CORNER/spec/mismatch/CORNER/cells.spice) with only the bias replaced.
+
+The bias_spread row (at most 20%) is met at tt, ss and ff by both methods, with 4 points to spare at ff. The mismatch bench itself has not been run on this design, so the row's own figure is still the committed one until the next sign-off run. With 30 seeds the estimate of a sigma carries about ±13% of its own, so 16% at ff is clear of the limit but not by a wide margin.
+
+The testbench was run with `signoff sim signoff/crissa.toml bias_tb --corner CORNER -j 1`, which applies the bias_startup_cold row's -40 °C and 0.665 V at every corner (runs build/work/bias/tb5-CORNER), and again with `--at temp` and `--at vdd` set to the corner's own values (runs build/work/bias/tb5-CORNER-own). The rows marked "before" are raw ngspice runs of the same decks with the committed bias in place (/work/scratch/bias/tb_before/RUN).
+
+| bias_tb figure | tt | ss | ff | tt, -40 °C, 0.665 V | ss, -40 °C, 0.665 V | ff, -40 °C, 0.665 V |
+|---|---|---|---|---|---|---|
+| startup_ns | 86.1 | 93.5 | 75.5 | 83.5 | 85.5 | 82.5 |
+| startup_ns, before | 88.2 | 93.8 | 78.0 | 85.4 | 86.9 | 84.7 |
+| ib_pd_na | 0.017 | 0.031 | 0.010 | 0.008 | 0.008 | 0.009 |
+| ib_pd_na, before | 0.008 | 0.015 | 0.005 | 0.004 | 0.004 | 0.004 |
+| idd_ua | 678.2 | 658.9 | 726.0 | 574.9 | 483.2 | 714.9 |
+| idd_ua, before | 687.6 | 657.8 | 736.7 | 576.1 | 479.4 | 721.4 |
+
+The bias_startup_cold row (at most 100 ns at ss) is met with 85.5 ns. The power-down leakage doubled with the outputs' fins and stays below 0.04 nA. Note that bias_tb loads ib_ring with a 16-fin diode, which is too small for 320 µA, so its ib_ring_ua reads low and is not the ring's current.
+
+The noise of the outputs and their supply sensitivity were not measured again on this design. The core's noise reaches the outputs reduced in the same way as its offsets, and Np2's own noise in full.
+
+## Headroom
+
+The figures come from the DC runs of the Results section. The earlier table of these notes (0.126 V on Np4 and 0.125 V on Nn2 at ss) was taken with the loads of the 80 µA version, so the committed design was measured again here.
+
+| Voltage (V) | tt | ss | ff | cold | hot |
+|---|---|---|---|---|---|
+| Np3 source-drain, into the ring's load | 0.285 | 0.218 | 0.337 | 0.251 | 0.238 |
+| Np3, before | 0.281 | 0.214 | 0.334 | 0.251 | 0.229 |
+| Np4 source-drain, into the detector's load | 0.215 | 0.129 | 0.280 | 0.193 | 0.148 |
+| Np4, before | 0.210 | 0.129 | 0.277 | 0.194 | 0.140 |
+| Nn2 drain-source | 0.250 | 0.185 | 0.299 | 0.225 | 0.193 |
+| Nn2, before | 0.211 | 0.129 | 0.270 | 0.198 | 0.134 |
+
+Np4 at ss keeps its 0.129 V, and the cold crossing loses 1 mV. Every other figure is the same or higher, and Nn2 gains the 56 mV that Rp2 used to take at ss. The sspd output at ss is still in the soft knee of the FinFET output curve, so Rp4 cannot grow.
+
+## Spread attempts
+
+At -40 °C with the passives at 0.8 the drops across Rs and across the mirror resistors are smallest and gm/I is largest, so every offset counts most at ff and at the cold crossing. Because the drops are set by the core, which holds gm·R, each drop at ff is about 0.85 of its tt value and at ss about 1.2, whatever the resistor. A resistor that gives more degeneration at ff therefore takes the same share of headroom at ss, where Np4 and Nn2 have none to spare.
+
+Five versions were measured on the same 30 seeds, from the schematic. The first three were measured with scratch ring runs that varied the bias alone, the fourth with the mismatch bench and the fifth with the DC runs of the Results section.
+
+| Attempt | Devices | Change | ib_ring spread tt, ss, ff | ib_sspd spread tt, ss, ff | Run |
+|---|---|---|---|---|---|
+| 1 | 87 | 10 instances each in Nn1 and Nn2, 16 in Np2, 12 in Np3, Rs 4.05 kΩ | not kept, 11.8%, 23.6% | not kept, 8.7%, 22.3% | build/work/bias/mc-h1 |
+| 2 | 106 | every group degenerated by 85 mV, at 80 µA on ib_ring | 16.3%, 10.8%, 20.9% | 15.6%, 8.2%, 20.3% | build/work/bias/mc-final |
+| 3 | 156 | twice the instances in Nn1 and Nn2 (28 and 24), Np2 as 32 single fins, Np3 as 32 instances of 2 fins | 15.1%, 9.3%, 20.4% | 15.4%, 7.7%, 21.0% | build/work/bias/mc-v2 |
+| 4 | 106 | the second at four times the core current (160 µA a branch, 320 µA on ib_ring), every core instance four times wider | 16.4%, 11.2%, 21.0% (the larger of the two outputs) | | build/work/mismatch/k4-CORNER |
+| 5 | 106 | the fourth with Rp2 removed, Np2 as 12 lvt and 12 slvt instances, Np1 and the outputs at half the density | 13.0%, 9.6%, 15.8% | 13.0%, 8.3%, 16.1% | /work/scratch/bias/fast/prod_sN_CORNER |
+
+The fifth is kept. It meets the row at every corner, adds no device and keeps every device name, so each seed draws the same offsets as before.
+
+A sensitivity run at ff, varying one group at a time over the 30 seeds in the DC runs, shows where the gain came from (three sigma, %, runs /work/scratch/bias/fast/base_GROUP_sN_ff and prod_GROUP_sN_ff).
+
+| Group | Nn1 | Nn2 | Np1 | Np2 | Np3 | Np4 |
+|---|---|---|---|---|---|---|
+| fourth attempt | 11.2 | 10.1 | 4.2 | 10.3 | 10.7 (ib_ring) | 11.4 (ib_sspd) |
+| fifth attempt | 4.6 | 4.3 | 1.9 | 9.4 | 11.7 (ib_ring) | 12.5 (ib_sspd) |
+
+The core groups and Np1 now reach the outputs at about 40% of their former share. With Np2 in weak inversion the ratio would be n·UT/(n·UT + I·R), about 0.27 at ff, and Np2's moderate inversion makes it larger. Np3 and Np4 rose a little, because at half the density their gm/I is larger. Np2, Np3 and Np4 are what remains. Np4 cannot take more degeneration at ss, and more instances of Np3 and Np4 would add devices to every ring deck of the project. The lvt share of Np2 was chosen for the headroom above. With 16 of the 24 instances lvt the spread at ff fell to 15.2% and 15.3%, but ff and the cold crossing gave 3 to 5% more current and Np4 lost 8 mV at the cold crossing (runs /work/scratch/bias/fast/m_16_6_3_CONDITION).
+
+The same draw depends on the device names. A copy of the second attempt whose devices had other names (No_ring in place of Np3, Nsw in place of Npd4), and so other offsets for the same seeds, gave 19.9% and 18.7% at ff (build/work/bias/mc-k1).
+
+An earlier sensitivity run of the third attempt at ff (15 mV on one instance of each group, scaled by the square root of the group's count, build/work/bias/sens-v2ff) predicted a sigma of 5.6% on ib_ring and 6.1% on ib_sspd, made of Np4 (3.6%), Np2 (3.1%), Nn1 (2.8%), Np3 (2.6%), Nn2 (2.0%) and Np1 (1.7%). It explains why more instances in the core did not help while every mirror carried the core's current one for one. The fourth attempt scaled the core by four for the ring's noise. A wider instance carries the same 15 mV offset as a narrow one in this draw, so the spread did not move (`signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/k4-CORNER`, with the offsets on the ring's references as well).
+
+## Results of the 80 µA version
+
+The figures below were measured on the second attempt, with 40 µA a core branch and 80 µA on ib_ring, before the core was scaled by four. They are kept for the comparison with the first core.
+
+Every figure comes from the schematic. The currents and the spread were measured into loads like the real ones: ib_ring into a 32-fin nmos_lvt diode with l=42n (the ring's Nib), ib_sspd into two 1-fin nmos_lvt diodes, ib_dzpump into a 4-fin diode with l=42n and ib_outbuf into a 2-fin diode. Each run is a 300 ns transient with the supply ramped over the first 100 ns, and the values are read at its end. The spread runs apply `crissa.mismatch.vary(text, ["bias"], seed, 0.015)` for seeds 1 to 30 and put no offset on the loads. The runs are in build/work/bias/mc-final (that version) and build/work/bias/mc-before (the 19-device first core). The cold crossing is ss at -40 °C and 0.665 V.
 
 | Figure | tt | ss | ff | cold |
 |---|---|---|---|---|
@@ -47,18 +141,18 @@ Every figure comes from the schematic. The currents and the spread were measured
 
 The bias_tb figures come from `signoff sim signoff/crissa.toml bias_tb --corner CORNER` with `--at temp` and `--at vdd` set to the corner's own values (runs build/work/bias/tb-tt, tb-ss and tb-ff), and without them for the cold crossing, which is the row's own condition (run build/work/bias/tb-cold). At the hot crossing (ff, 125 °C, 0.665 V) the outputs give 125.3 µA and 29.77 µA, with a spread of 11.2% and 9.1%.
 
-Note that bias_tb still loads every output with a 4-fin diode. That diode is too small for 80 µA, so its ib_ring_ua reads low (75.6, 63.2, 82.1 and 53.2 µA at tt, ss, ff and cold) and is not the ring's current.
+Note that bias_tb then loaded every output with a 4-fin diode. That diode is too small for 80 µA, so its ib_ring_ua reads low (75.6, 63.2, 82.1 and 53.2 µA at tt, ss, ff and cold) and is not the ring's current.
 
-## Against the first core
+### Against the first core
 
-The committed bias was measured first, on a copy in build/work/bias/before, with the same loads and method (run build/work/bias/mc-before).
+The first core was measured on a copy in build/work/bias/before, with the same loads and method (run build/work/bias/mc-before).
 
 | Figure | tt | ss | ff | cold |
 |---|---|---|---|---|
 | ib_ring, first core (µA) | 80.58 | 81.64 | 82.38 | 52.27 |
-| ib_ring, this design | -1.4% | +1.5% | +1.4% | +5.1% |
+| ib_ring, 80 µA version | -1.4% | +1.5% | +1.4% | +5.1% |
 | ib_sspd, first core (µA) | 19.62 | 19.07 | 20.30 | 12.82 |
-| ib_sspd, this design | 0.0% | +1.8% | +2.2% | +6.1% |
+| ib_sspd, 80 µA version | 0.0% | +1.8% | +2.2% | +6.1% |
 | ib_ring spread, first core | 174.5% | 112.5% | 221.9% | 220.4% |
 | ib_sspd spread, first core | 149.5% | 95.2% | 189.7% | 187.2% |
 
@@ -66,40 +160,9 @@ With the first core some seeds put ib_ring anywhere from 14 µA to 183 µA at tt
 
 The current noise into the ring's load at tt fell from 19.2 to 7.5 pA/√Hz at 1 MHz and from 17.0 to 7.4 pA/√Hz at 10 MHz (`.noise` with the default sparse solver, output taken as the current of the load through a 1 Ω CCVS, run build/work/bias/noise). The larger drop across Rs lowers the core's share and the degeneration lowers that of the PMOS mirrors.
 
-Over a ±5% supply at tt the outputs now move by -1.0% and +0.8% (ib_ring) and -1.4% and +1.0% (ib_sspd), against -4.3% and +3.9% and -4.6% and +4.2% before (runs build/work/bias/supply-final-VDD and supply-bias-VDD).
+Over a ±5% supply at tt the outputs of the 80 µA version moved by -1.0% and +0.8% (ib_ring) and -1.4% and +1.0% (ib_sspd), against -4.3% and +3.9% and -4.6% and +4.2% before (runs build/work/bias/supply-final-VDD and supply-bias-VDD).
 
-The start-up took 91.3, 94.3 and 87.5 ns at tt, ss and ff and 90.6 ns at the cold crossing before (runs build/work/jitter/bias_tb-CORNER and the crossings runs). The output leaked 1.21, 54.7 and 0.02 nA with pd high.
-
-## Spread at ff misses by a small margin
-
-The 20% row (bias_spread) is met at tt and ss, but at ff the spread is 20.9% on ib_ring and 20.2% on ib_sspd in the mismatch bench, where each seed's bias feeds the ring and the detector themselves (runs build/work/mismatch/new-CORNER, `doc/notes/mismatch.md`). The cold crossing is at the limit too. At -40 °C with the passives at 0.8 the drops across Rs and across the mirror resistors are smallest and gm/I is largest, so every offset counts most there. With 30 seeds the estimate of a sigma carries about ±13% of its own, so the ff figures are at the limit rather than clearly out.
-
-Three versions were measured on the same 30 seeds with the scratch spread runs described above, from the schematic.
-
-| Attempt | Devices | Change | ib_ring spread tt, ss, ff | ib_sspd spread tt, ss, ff | Run |
-|---|---|---|---|---|---|
-| 1 | 87 | 10 instances each in Nn1 and Nn2, 16 in Np2, 12 in Np3, Rs 4.05 kΩ | not kept, 11.8%, 23.6% | not kept, 8.7%, 22.3% | build/work/bias/mc-h1 |
-| 2 | 106 | this design | 16.3%, 10.8%, 20.9% | 15.6%, 8.2%, 20.3% | build/work/bias/mc-final |
-| 3 | 156 | twice the instances in Nn1 and Nn2 (28 and 24), Np2 as 32 single fins, Np3 as 32 instances of 2 fins | 15.1%, 9.3%, 20.4% | 15.4%, 7.7%, 21.0% | build/work/bias/mc-v2 |
-| 4 | 106 | this design at four times the core current (160 µA a branch, 320 µA on ib_ring), every core instance four times wider, the same instances | 16.4%, 11.2%, 21.0% (the larger of the two outputs) | | build/work/mismatch/k4-CORNER |
-
-The draw by device name also shows how far 30 seeds can be trusted. A copy of the second version whose devices had other names (No_ring in place of Np3, Nsw in place of Npd4), and so other offsets for the same seeds, gave 19.9% and 18.7% at ff (build/work/bias/mc-k1). The row is judged on the committed names, and the true three-sigma spread of this design at ff lies near 20%.
-
-The second is kept, because the others add devices to every bench of the project and gain nothing at ff within the estimate's error.
-
-A sensitivity run of the third version at ff (15 mV on one instance of each group, scaled by the square root of the group's count, build/work/bias/sens-v2ff) explains why more instances of the core did not help. It predicts a sigma of 5.6% on ib_ring and 6.1% on ib_sspd, made of Np4 (3.6%, ib_sspd only), Np2 (3.1%), Nn1 (2.8%), Np3 (2.6%, ib_ring only), Nn2 (2.0%) and Np1 (1.7%). Np4 is already 16 single fins at the mirrors' density of 1.25 µA a fin, so it cannot be split further, and Np2's offset counts twice, once through the mirror ratio of the core and once through the ratio of each output to Np2. Neither voltage can grow at 0.665 V. At ss the sspd output already has only 0.126 V across it and Nn2 0.125 V.
-
-The remedies that remain are more current in the core, so that every PMOS group has more single-fin instances at the same density (80 µA a branch would double them for about 0.1 mW), and a lower voltage on the detector's bias diode, which would leave room for more degeneration on Np4. Neither was tried here, because the first adds about 150 devices to every bench and the second changes the detector's mirrors.
-
-## Headroom
-
-| Voltage (V) | tt | ss | ff | cold | hot |
-|---|---|---|---|---|---|
-| Np3 source-drain, into the ring's load | 0.278 | 0.210 | 0.333 | 0.249 | 0.226 |
-| Np4 source-drain, into the detector's load | 0.207 | 0.126 | 0.275 | 0.192 | 0.137 |
-| Nn2 drain-source | 0.208 | 0.125 | 0.268 | 0.197 | 0.131 |
-
-The sspd output at ss is in the soft knee of the FinFET output curve. The degeneration keeps the resulting error small (the ss figure is within 2% of the first core's).
+With the first core the start-up took 91.3, 94.3 and 87.5 ns at tt, ss and ff and 90.6 ns at the cold crossing (runs build/work/jitter/bias_tb-CORNER and the crossings runs). The output leaked 1.21, 54.7 and 0.02 nA with pd high.
 
 ## Output current does not follow 1/R over the corners
 
@@ -129,6 +192,3 @@ An RC low-pass on the ring's copy of the bias was tried first and dropped. With 
 At ss, -40 °C and 0.665 V the transient of bias_tb stopped with a time step too small at 55.9 ns, on the node of the supply ramp. The ramp had reached 0.37 V there, and the core was just leaving its zero-current state. The same netlist ran through with 10 ps steps and with gear integration. In the 10 ps run su fell from 0.34 V to 2 mV within 0.5 ns, most of it in 0.15 ns, na rose from 0.21 V to 0.31 V within 0.6 ns, and the core then followed the ramp. The circuit therefore starts, and the stall came from the bench's 0.2 ns steps, which trapezoidal integration could not cut short enough across this edge. A 1 Ω resistance in series with the ramp source did not help.
 
 Over a sweep of tt, ss and ff at -40, 0, 25, 85 and 125 °C and 0.665, 0.7 and 0.735 V (raw ngspice with the bench deck), the old bench stalled at 2 of the 45 points with the passives at 1.2 (ss at -40 °C with 0.665 and 0.735 V) and at 2 with the passives at 0.8 (ss at -40 °C with 0.735 V, ff at -40 °C with 0.665 V). With the step held to 50 ps every point of both sweeps ran, and so did every point of the first sweep with 100 ps. The bench now holds the step to 50 ps. That sweep was made with the first core and has not been repeated for this design.
-
-The fourth attempt came with the ring scaled by four for noise, which needs 320 µA on ib_ring. The core was scaled with it, every device four times wider and its resistors a quarter, so the current a fin and every voltage stay where they were. The mismatch bench on that design (`signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/mismatch/k4-CORNER`, schematic, with the offsets on the ring's references as well) gave a spread of 16.4%, 11.2% and 21.0% at tt, ss and ff. A wider instance carries the same 15 mV offset as a narrow one in this draw, so the spread did not move, as the sensitivity run above predicts. The part of the remedy that counts, more single-fin instances in every PMOS group, would put about 450 devices into the core at this current and was not tried, because every ring deck of the project carries the bias. The row stays unmet at ff.
-
