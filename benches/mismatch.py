@@ -50,10 +50,13 @@ RUNS = 5
 # about 0.05%, and the first 6 cycles of the long runs read within 0.02% of all 12 at every corner.
 SEED_RING = oscillator.Run(0.5e-9, 6, step=loop_bench.MAX_STEP, options=loop_bench.TOLERANCES)
 
-# A seed's ring may run a band or more away from the nominal one, as the band search would find.
-# The bands step by 5.1 to 5.4% near 4.0 GHz at the three corners (oscillator bench).
+# A seed's ring may run bands away from the nominal one, so its lock band is the one that the band search
+# keeps, the band nearest 4.0 GHz at vdd/2. The bands step by 5.1 to 5.4% near 4.0 GHz at the three corners
+# (oscillator bench), and at ff a seed 25% slow needs five codes. A band is kept without its neighbour
+# only when it lies within (1 - BAND_DOUBT)/2 of a step, as in the loop-gain bench.
 BAND_STEP = 0.053
-BAND_TRIES = 2
+BAND_DOUBT = 0.35
+BAND_TRIES = 4
 
 # Beyond a quarter of the ring's period the held voltage falls with a later crossing, so a zero
 # there is no lock point
@@ -142,35 +145,44 @@ def zero_charge(netlist, point, edge, offsets, slope, name, lead=0.0):
     raise MeasurementError(f"{name}: none of {RUNS} runs came within {NEAR * 1e12:g} ps of the zero-charge phase")
 
 
-def ring_point(netlist, band, vctrl, kvco, name):
+def ring_point(netlist, band, vctrl, kvco, name, search=True):
     """The ring on a netlist's bias at the preset band and vctrl: frequency, swing, bias currents, and where it runs at 4.0 GHz.
 
-    A ring whose lock point falls outside the tuning window is run again on the band that the
-    search would take, stepped by the band step from its frequency, up to BAND_TRIES times. Its
-    lock band, vctrl and swing there ("lock_band", "vctrl", "lock_swing") are where its detector
-    is measured. The swing and currents at the preset band stay the seed's figures.
+    With search, the lock band is the one that the band search keeps, the band nearest 4.0 GHz at vdd/2,
+    and without it the preset band, which the loop bench found nearest on the nominal cells. Every band
+    runs at the preset vctrl, and its frequency at vdd/2 is taken on the preset band's Kvco. Its lock
+    band, vctrl and swing there ("lock_band", "vctrl", "lock_swing") are where its detector is measured.
+    The swing and currents at the preset band stay the seed's figures.
     """
     freq, swing, ring_a, sspd_a = oscillator.biased_run(band, vctrl, netlist, name, OSC_HZ, SEED_RING)
     point = {"freq": freq, "swing": swing, "ib_ring": ring_a, "ib_sspd": sspd_a, "vctrl": float("nan"),
              "lock_band": band, "lock_swing": swing}
     if not np.isfinite(freq):
         return point
-    locking, lock_band, lock_freq = mismatch.lock_vctrl(vctrl, freq, OSC_HZ, kvco), band, freq
-    for attempt in range(1, BAND_TRIES + 1):
-        if oscillator.WINDOW[0] <= locking <= oscillator.WINDOW[1]:
-            break
-        stepped = mismatch.next_band(lock_band, lock_freq, OSC_HZ, BAND_STEP)
-        if stepped == lock_band:
-            break
-        lock_band = stepped
-        lock_freq, point["lock_swing"], _, _ = oscillator.biased_run(lock_band, vctrl, netlist,
-                                                                     f"{name}_band{attempt}", OSC_HZ, SEED_RING)
-        if not np.isfinite(lock_freq):
-            return point
-        locking = mismatch.lock_vctrl(vctrl, lock_freq, OSC_HZ, kvco)
+    runs = {band: (freq, swing)}
+    shift = kvco * (spice.corner()["vdd"] / 2 - vctrl)
+
+    # Run each band that the search visits
+    def at_mid(code):
+        if code not in runs:
+            found, found_swing, _, _ = oscillator.biased_run(code, vctrl, netlist, f"{name}_band{code}", OSC_HZ,
+                                                             SEED_RING)
+            if not np.isfinite(found):
+                raise MeasurementError(f"{name}: the ring does not oscillate on band {code}")
+            runs[code] = (found, found_swing)
+        return runs[code][0] + shift
+
+    try:
+        tries = BAND_TRIES if search else 0
+        lock_band, _ = mismatch.nearest_band(at_mid, band, OSC_HZ, BAND_STEP, BAND_DOUBT, tries)
+    except MeasurementError as error:
+        log(f"mismatch: {error}")
+        return point
+    lock_freq, point["lock_swing"] = runs[lock_band]
+    point.update(vctrl=mismatch.lock_vctrl(vctrl, lock_freq, OSC_HZ, kvco), lock_band=lock_band)
+    if lock_band != band:
         log(f"mismatch: {name} runs at {freq / 1e9:.3f} GHz on band {band}, so its lock point is taken on band "
-            f"{lock_band} at {lock_freq / 1e9:.3f} GHz")
-    point.update(vctrl=locking, lock_band=lock_band)
+            f"{lock_band} at {lock_freq / 1e9:.3f} GHz, after {len(runs) - 1} more band runs")
     return point
 
 
@@ -187,7 +199,7 @@ def main():
 
     # Find the preset band and vctrl as the loop bench does
     band, vctrl, kvco, _ = loop_bench.preset(corner)
-    nominal_ring = ring_point(source, band, vctrl, kvco, "ring_nominal")
+    nominal_ring = ring_point(source, band, vctrl, kvco, "ring_nominal", search=False)
     log(f"mismatch: preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, nominal swing "
         f"{nominal_ring['swing'] * 1e3:.1f} mV")
 

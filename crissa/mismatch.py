@@ -467,6 +467,32 @@ def next_band(band, frequency, target, step):
     return int(min(31, max(0, band + moves)))
 
 
+def nearest_band(frequency, band, target, step, doubt, tries):
+    """The band whose frequency is nearest target, as the band search keeps it, and every band run (code: Hz).
+
+    frequency(code) gives a band's frequency at the search's vctrl, and band is the first one run. The
+    code jumps by the steps that its frequency lies from target, and a band within (1 - doubt)/2 of a
+    step from target is kept without its neighbour toward target, which is run otherwise. At most tries
+    more bands are run, and the nearest of those run is kept.
+    """
+    if not (np.isfinite(doubt) and 0 <= doubt < 1):
+        raise MeasurementError(f"the doubt must lie from 0 to below 1, not {doubt!r}")
+    known = {band: frequency(band)}
+    current = band
+    for _ in range(tries):
+        found = known[current]
+        stepped = next_band(current, found, target, step)
+        close = abs(math.log(found / target)) < (1 - doubt) / 2 * math.log(1 + step)
+        if abs(stepped - current) == 1 and close:
+            break
+        if stepped in known or stepped == current:
+            break
+        known[stepped] = frequency(stepped)
+        current = stepped
+    kept = min(known, key=lambda code: (abs(known[code] - target), code))
+    return kept, known
+
+
 def statistic(phases):
     """Mean, sample sigma and |mean| + 3 sigma (s) of the seeds' zero-charge phases."""
     mean, sigma = _sample(phases, "phase sigma")

@@ -624,7 +624,7 @@ def test_every_device_of_the_project_cells_falls_in_one_group():
 
 
 def test_the_project_ring_varies_its_references_and_each_stage():
-    print("draw: the ring's sixteen reference devices, four instances each, and 18 devices in each of three stages")
+    print("draw: the ring's sixteen reference devices, four instances each, and 34 devices in each of three stages")
     _, full = mismatch.draw(project_cells(), 1)
     ring = [device.lower() for block, device, _ in full if block == "ring"]
     assert len(ring) == 64
@@ -807,3 +807,97 @@ def test_next_band_moves_at_least_one_code_and_stays_in_the_table():
 def test_next_band_rejects_bad_inputs(band, frequency, step):
     with pytest.raises(MeasurementError):
         mismatch.next_band(band, frequency, 4.0e9, step)
+
+
+# Band that the search keeps
+
+def band_table(fastest_band_hz, step=0.053):
+    """A ring whose band k runs at fastest_band_hz / (1 + step)^k, and the codes that were run."""
+    runs = []
+
+    def frequency(code):
+        runs.append(code)
+        return fastest_band_hz / (1 + step) ** code
+
+    return frequency, runs
+
+
+@pytest.mark.parametrize("first, nearest", [(24, 19), (11, 14), (3, 3)])
+def test_the_kept_band_is_the_one_nearest_the_target(first, nearest):
+    # Place band nearest 1% above 4.0 GHz, so its slower neighbour lies 4.1% below
+    frequency, runs = band_table(4.0e9 * 1.053 ** nearest * 1.01)
+    kept, known = mismatch.nearest_band(frequency, first, 4.0e9, 0.053, 0.35, 6)
+    assert kept == nearest
+    assert runs[0] == first and set(known) == set(runs)
+    print(f"nearest band: from {first} kept {kept} after {len(runs)} runs")
+
+
+def test_a_band_between_two_runs_its_neighbour_and_keeps_the_nearer():
+    # 4.0 GHz lies 0.4 of a step above band 14, so band 15 is run and band 14 is kept
+    frequency, runs = band_table(4.0e9 * 1.053 ** 14.4)
+    kept, known = mismatch.nearest_band(frequency, 14, 4.0e9, 0.053, 0.35, 6)
+    assert (kept, runs) == (14, [14, 15])
+
+    # 0.6 of a step above band 14 is nearer band 15
+    frequency, runs = band_table(4.0e9 * 1.053 ** 14.6)
+    kept, known = mismatch.nearest_band(frequency, 14, 4.0e9, 0.053, 0.35, 6)
+    assert kept == 15 and runs[0] == 14 and 15 in runs
+
+
+def test_a_close_band_is_kept_without_its_neighbour():
+    frequency, runs = band_table(4.0e9 * 1.053 ** 14.1)
+    assert mismatch.nearest_band(frequency, 14, 4.0e9, 0.053, 0.35, 6)[0] == 14
+    assert runs == [14]
+
+
+def test_no_tries_keeps_the_first_band_and_few_tries_keep_the_nearest_run():
+    frequency, runs = band_table(4.0e9 * 1.053 ** 20)
+    assert mismatch.nearest_band(frequency, 11, 4.0e9, 0.053, 0.35, 0)[0] == 11
+    assert runs == [11]
+
+    # A table whose steps are twice the assumed one needs more jumps than one try allows
+    frequency, runs = band_table(4.0e9 * 1.106 ** 20, step=0.106)
+    kept, known = mismatch.nearest_band(frequency, 10, 4.0e9, 0.053, 0.35, 1)
+    assert len(runs) == 2 and kept == runs[1] and kept != 20
+
+
+def test_the_search_stops_at_the_table_ends():
+    frequency, runs = band_table(4.0e9 * 1.053 ** 40)
+    assert mismatch.nearest_band(frequency, 28, 4.0e9, 0.053, 0.35, 6)[0] == 31
+    frequency, runs = band_table(4.0e9 / 1.053 ** 3)
+    assert mismatch.nearest_band(frequency, 2, 4.0e9, 0.053, 0.35, 6)[0] == 0
+
+
+@pytest.mark.parametrize("doubt", [float("nan"), -0.1, 1.0])
+def test_the_band_search_rejects_a_bad_doubt(doubt):
+    frequency, _ = band_table(4.0e9 * 1.053 ** 14)
+    with pytest.raises(MeasurementError):
+        mismatch.nearest_band(frequency, 14, 4.0e9, 0.053, doubt, 6)
+
+
+def test_a_band_that_does_not_oscillate_fails_the_search():
+    with pytest.raises(MeasurementError):
+        mismatch.nearest_band(lambda code: float("nan"), 14, 4.0e9, 0.053, 0.35, 6)
+
+
+def test_the_bench_takes_a_seeds_lock_point_on_the_nearest_band_at_mid_vctrl(monkeypatch):
+    bench = mismatch_bench()
+
+    # Band k runs at 4.0 GHz (1.053)^(16 - k) at vdd/2, and 100 MHz slower at the preset vctrl 0.05 V below
+    def run(band, vctrl, netlist, name, guess, settings):
+        at_mid = 4.0e9 * 1.053 ** (16.3 - band)
+        return at_mid - 2.0e9 * (0.35 - vctrl), 0.2 + 0.001 * band, 320e-6, 20e-6
+
+    monkeypatch.setattr(bench.oscillator, "biased_run", run)
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7})
+    point = bench.ring_point("cells.spice", 11, 0.30, 2.0e9, "ring_seed1")
+    assert point["lock_band"] == 16
+    assert point["lock_swing"] == pytest.approx(0.216)
+    assert point["swing"] == pytest.approx(0.211)
+    at_preset = 4.0e9 * 1.053 ** 0.3 - 2.0e9 * 0.05
+    assert point["vctrl"] == pytest.approx(0.30 + (4.0e9 - at_preset) / 2.0e9)
+
+    # Without the search the preset band is kept
+    point = bench.ring_point("cells.spice", 11, 0.30, 2.0e9, "ring_nominal", search=False)
+    assert point["lock_band"] == 11
+    print(f"bench lock point: band 16 at {point['vctrl']:.4f} V")
