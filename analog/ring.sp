@@ -14,18 +14,36 @@ Cn on vss {112f*cscale}
 * signal pair and its tail
 * The tail mixes flavours against the lvt diode Nds. The slvt fins carry a current that hardly
 * rises with temperature, so the stage current and the ring speed up less when hot.
-Nsp on ip ts vss nmos_slvt nfin=320 l=42n     $ 320 fins: weak inversion at 0.7 mA, small-signal gain near 3
-Nsn op in ts vss nmos_slvt nfin=320 l=42n     $ 320 fins: matches Nsp
-Nts ts vbs vss vss nmos_lvt nfin=240 l=42n    $ 240 fins: 1.5 times Nds, about 0.76 mA that tracks the bias
-Nts2 ts vbs vss vss nmos_slvt nfin=76 l=42n   $ 76 fins: about 0.52 mA, 41% of the tail, sets the weaker rise when hot
+* Every device that carries the tail current or the signal is split into equal instances, so
+* that their threshold offsets average. The fin totals are those of the single devices.
+Nsp_1 on ip ts vss nmos_slvt nfin=160 l=42n   $ 2 x 160 fins: weak inversion at 0.7 mA, small-signal gain near 3
+Nsp_2 on ip ts vss nmos_slvt nfin=160 l=42n
+Nsn_1 op in ts vss nmos_slvt nfin=160 l=42n   $ 2 x 160 fins: matches Nsp
+Nsn_2 op in ts vss nmos_slvt nfin=160 l=42n
+Nts_1 ts vbs vss vss nmos_lvt nfin=60 l=42n   $ 4 x 60 fins: 1.5 times Nds, about 0.76 mA that tracks the bias
+Nts_2 ts vbs vss vss nmos_lvt nfin=60 l=42n
+Nts_3 ts vbs vss vss nmos_lvt nfin=60 l=42n
+Nts_4 ts vbs vss vss nmos_lvt nfin=60 l=42n
+Nts2_1 ts vbs vss vss nmos_slvt nfin=19 l=42n $ 4 x 19 fins: about 0.52 mA, 41% of the tail, sets the weaker rise when hot
+Nts2_2 ts vbs vss vss nmos_slvt nfin=19 l=42n
+Nts2_3 ts vbs vss vss nmos_slvt nfin=19 l=42n
+Nts2_4 ts vbs vss vss nmos_slvt nfin=19 l=42n
 
 * cross-coupled pair and its tail
 * The lvt fins against the slvt diode Ndx gain current faster than the bias when hot, which
 * keeps the negative conductance, and with it the frequency, steady over temperature.
-Nxp op on tx vss nmos_slvt nfin=64 l=42n      $ 64 fins: weak inversion over the whole tuning range
-Nxn on op tx vss nmos_slvt nfin=64 l=42n      $ 64 fins: matches Nxp
-Ntx tx vbx vss vss nmos_slvt nfin=148 l=42n   $ 148 fins: about 2.3 times Ndx, the share that tracks the steering
-Ntx2 tx vbx vss vss nmos_lvt nfin=120 l=42n   $ 120 fins: a tenth of the tail at 25 C, a sixth at 125 C
+Nxp_1 op on tx vss nmos_slvt nfin=32 l=42n    $ 2 x 32 fins: weak inversion over the whole tuning range
+Nxp_2 op on tx vss nmos_slvt nfin=32 l=42n
+Nxn_1 on op tx vss nmos_slvt nfin=32 l=42n    $ 2 x 32 fins: matches Nxp
+Nxn_2 on op tx vss nmos_slvt nfin=32 l=42n
+Ntx_1 tx vbx vss vss nmos_slvt nfin=37 l=42n  $ 4 x 37 fins: about 2.3 times Ndx, the share that tracks the steering
+Ntx_2 tx vbx vss vss nmos_slvt nfin=37 l=42n
+Ntx_3 tx vbx vss vss nmos_slvt nfin=37 l=42n
+Ntx_4 tx vbx vss vss nmos_slvt nfin=37 l=42n
+Ntx2_1 tx vbx vss vss nmos_lvt nfin=30 l=42n  $ 4 x 30 fins: a tenth of the tail at 25 C, a sixth at 125 C
+Ntx2_2 tx vbx vss vss nmos_lvt nfin=30 l=42n
+Ntx2_3 tx vbx vss vss nmos_lvt nfin=30 l=42n
+Ntx2_4 tx vbx vss vss nmos_lvt nfin=30 l=42n
 
 * band capacitors, bit k switches 2^k units of 10.8 fF
 * Each switch node is held at vdd through 500k while its bit is low. A floating node

@@ -632,7 +632,7 @@ def test_the_project_ring_varies_its_references_and_each_stage():
         "nib", "npf", "npfd", "ntn", "ncn", "nrn", "npcn", "nprn", "npcn2", "nprn2", "ntp", "ncp", "nrp", "nsf",
         "nds", "ndx"}
     stage = [device.lower().split(".") for block, device, _ in full if block == "ring_stage"]
-    assert len(stage) == 3 * 18
+    assert len(stage) == 3 * 34
     assert sorted({tuple(path[:2]) for path in stage}) == [("ring", instance) for instance in STAGES]
 
 
