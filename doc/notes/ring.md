@@ -205,3 +205,87 @@ The oscillator bench keeps every row on the scaled ring (`signoff sim signoff/cr
 | processor minutes | 5.56 | 6.06 | 5.55 | 3.60, 4.64, 3.99 |
 
 The ring is now slightly slower than before at every band, about 2.5% at the ends of the table, because the extra 16 fF was sized against the `ring_tb` stand-in loads, which are a little lighter than the real ones. The band nearest 4.0 GHz moves down by one code at tt and ss, and the drift margins stay positive with at least 23.6 mV.
+
+## Swing under mismatch
+
+The project's row `ring_swing_mismatch` asks that the single-ended swing of p1, at the corner's preset band and vctrl, stays at least 80% of the nominal ring's for every one of the 30 seeds of the mismatch bench. Each device carries its own 15 mV threshold offset, whatever its width, so only more instances average it. Before these attempts the bench gave 56.67, 68.93 and 47.63% at tt, ss and ff (runs build/work/mismatch/CORNER, in the mismatch notes).
+
+The figures below come from a scratch script that makes only the bench's ring runs, with the bench's draw, loads, presets and decks (/work/scratch/ring_spread.py, which gave the bench's own figures on seeds 1 and 2). Every run is from the schematic, on the working tree of 2026-12-25 with the bias block before its fifth attempt (commit d3e7f40), and its folder is under /work/scratch/ring/. The presets are band 11 at 0.3616 V (tt), band 3 at 0.2936 V (ss) and band 24 at 0.3633 V (ff). The swing sigma is the sample sigma of the 30 swings in percent of the nominal swing, and the frequency sigma is that of the frequencies.
+
+### Budget at ff
+
+You can split the draw by keeping the offsets of some devices and dropping the rest (/work/scratch/ring/budget.py). At ff, -40 °C, the parts of the ring before these attempts gave:
+
+| Devices drawn | Swing sigma | Smallest swing (seed) | Frequency sigma | Run |
+|---|---|---|---|---|
+| Nib, Npf, Npfd (input mirror) | 23.73% | 56.8% (1) | 5.79% | budget_input |
+| Nsf, Nds (signal share) | 14.34% | 71.9% (9) | 4.79% | budget_signal_ref |
+| Ndx (cross-coupled reference) | 4.16% | 91.6% (8) | 3.30% | budget_cross_ref |
+| Ntn to Nrp (steering pairs and their mirrors) | 5.56% | 91.5% (27) | 4.17% | budget_steering |
+| every device of `ring` (group ring) | 25.2% | 48.6% | 9.0% | /work/scratch/grp_ff_ring |
+| every device of the stages (group stage) | 16.7% | 66.7% | 5.5% | /work/scratch/grp_ff_stage |
+| the bias block (group bias) | 5.35% | 91.9% | 0.47% | /work/scratch/grp_ff_bias |
+
+The four parts of the references add up to 28.6% in quadrature, against 25.2% drawn together, so they are close to independent. With the stages and the bias the ring carries about 30.7% sigma at ff, while the row allows about 9% (the smallest of 30 draws lies near 2.1 sigma below the mean). The input mirror carries most of it, because its output is cascaded through two more mirrors and the swing follows the tail current. The signal share and the stage devices come next. The cross-coupled reference and the steering path move the swing by 4 to 6% each.
+
+### Attempt A: stage devices in instances
+
+Every stage device that carries the tail current or the signal was split into instances with the same total fins: Nts, Nts2, Ntx and Ntx2 into four quarters, and Nsp, Nsn, Nxp and Nxn into two halves. This adds 16 devices a stage, 48 in all, which takes the ring from 118 to 166 devices and the loop deck from 657 to 705 (about 1.5 processor minutes a corner on the loop bench). The nominal ring is the same (4.0001 GHz and 200.9 mV at ff, as before). The reference mirrors were not split further. At four instances a side the input mirror alone would need about eleven times as many instances to come down to 7%, which is far past the device budget.
+
+| Corner | Swing sigma | Smallest swing (seed) | Frequency sigma | Smallest swing before | Run |
+|---|---|---|---|---|---|
+| tt | 21.97% | 59.4% (1) | 8.28% | 56.67% | spread_a1_tt |
+| ss | 14.49% | 71.7% (1) | 6.39% | 68.93% | spread_a1_ss |
+| ff | 27.78% | 51.4% (1) | 9.73% | 47.63% | spread_a1_ff |
+
+Attempt A is kept in `analog/ring.sp`, since it costs no nominal figure. It gains only a few percent, because the references still set most of the spread.
+
+### Attempt B: degenerated mirrors
+
+Every mirror on the path from the ring's input to the stage tails got a source resistor that drops about 50 mV at tt: Nib and Npf, Npfd and Nsf, Nds and the stage tails (one resistor under the four Nts and four Nts2 instances of each stage). Each resistor is sized to its group's current, so the mirror ratios stay. Ntn and Ntp share the gates of Nib and Npfd and got the same drop. The steering output Nrp drained into vbs with 45 mV to spare at ss, 0.665 V, 125 °C and vctrl 0.2 V, and Rds would raise vbs by about 55 mV, so Nrp now drains into a diode of its own (Nrd, slvt) that is copied into the signal share. The cross-coupled reference Ndx was left as it was.
+
+Every drop was checked at ss, 0.665 V and 125 °C on a ring run with the oscillator bench's loads (bands 3 and 4, vctrl 0.2 and 0.5 V, runs hr_b1_ss_0.2, hr_b1_ss_0.5 and hr_b2_ss_0.5). The drops there are 50 to 60 mV. The source of Nsf was not probed, and with a drop like the others it keeps about 210 mV.
+
+| Device | Least voltage across it at ss | Before |
+|---|---|---|
+| Nts and Nts2 (drain to sts) | 173 mV | 202 mV |
+| Ntn | 157 mV | 211 mV |
+| Ntp | 213 mV | 249 mV |
+| Nrp | 184 mV | 45 mV |
+| Npcn2 and Nrq2, from vdd into vbs | 266 mV | 315 mV |
+
+The first version (B1, /work/scratch/ring/ring_b1.sp) folded Nrp's current into Npcn, the diode of the NMOS pair's signal share, with an NMOS copy (Nrm) from Nrd. It adds 4 devices to attempt A. At ff it cut the swing sigma from 27.8 to 19.2% and raised the smallest swing from 51.4 to 67.9% (seed 30), with a frequency sigma of 7.83% (run spread_b1_ff). The nominal ring became 2% slower at the ff preset (3.917 GHz) and swung 187.6 mV, 7% less than before. The oscillator bench kept every row at tt and ff but missed the drift at ss. There band 4 stalled near 3.99 GHz at the top of vctrl, because Nrp's current, passing through Npcn, pulled pcn from 0.40 to 0.30 V and left Ncn with almost no drain voltage, so the NMOS pair stopped steering.
+
+The second version (B2, /work/scratch/ring/ring_b2.sp) copies Nrd into a PMOS diode of its own (Nrq) and from there into vbs (Nrq2), so pcn is as before (0.403 V at band 4 and 0.5 V at ss). It adds 8 devices to attempt A, which takes the ring to 174 devices and the loop deck to 713. The oscillator bench keeps every row at the three corners, and the drift margin grows at tt and ss.
+
+| Figure | A tt | A ss | A ff | B1 tt | B1 ss | B1 ff | B2 tt | B2 ss | B2 ff |
+|---|---|---|---|---|---|---|---|---|---|
+| f_low_ghz | 2.002 | 1.413 | 3.086 | 1.967 | 1.392 | 3.010 | 1.967 | 1.392 | 3.010 |
+| f_high_ghz | 7.012 | 5.050 | 10.29 | 6.874 | 4.854 | 10.13 | 6.936 | 4.970 | 10.15 |
+| overlap_pct | 60.0 | 59.4 | 61.7 | 57.6 | 46.8 | 62.7 | 60.8 | 58.0 | 63.3 |
+| kvco_ghz_per_v | 1.910 | 2.011 | 1.635 | 1.939 | 1.743 | 1.697 | 1.983 | 1.950 | 1.714 |
+| band_4ghz | 11 | 4 | 24 | 10 | 3 | 23 | 10 | 3 | 23 |
+| swing_vlow_mv | 226 | 240 | 215 | 215 | 224 | 201 | 215 | 224 | 201 |
+| swing_vhigh_mv | 199 | 207 | 192 | 190 | 199 | 179 | 188 | 193 | 179 |
+| drift_margin_mv | 35.2 | 23.6 | 81.6 | 67.4 | -487.3 | 49.2 | 67.3 | 53.3 | 81.8 |
+| processor minutes | 11.58 | 11.93 | 10.87 | 11.93 | 14.01 | 11.93 | 11.24 | 12.62 | 11.07 |
+
+Each column is `signoff sim signoff/crissa.toml osc --corner CORNER -j 1`, from the schematic. The A columns are runs build/work/ringdoc/CORNER of the ring just before attempt A, whose nominal circuit is the same. The B runs are build/work/ring/osc-b1-CORNER and build/work/ring/osc-b2-CORNER, made from a copy of the working tree of 2026-12-25 with the B ring in `analog/ring.sp`. All of them use the bias block as it was before its fifth attempt (commit d3e7f40), and B was not run on the new bias. Several benches shared the machine, so the minutes are only a guide.
+
+At ff B2 gives a swing sigma of 19.47% and a smallest swing of 65.1% (seed 30), with a frequency sigma of 7.89% (run spread_b2_ff), nearly the figures of B1. The nominal ring at the ff preset runs at 3.918 GHz with 187.6 mV of swing. At tt it gives 15.67% and 69.1% (seed 30), with a frequency sigma of 6.60% (run spread_b2_tt), against 21.97% and 59.4% for attempt A.
+
+The tone bench (`signoff sim signoff/crissa.toml tone --corner CORNER -j 1`, runs build/work/ring/tone-b2-CORNER on the same copy) reads the shaping error against attempt A's runs build/work/ringdoc/tone-CORNER.
+
+| Corner | Attempt A | B2 |
+|---|---|---|
+| tt | 2.78 dB | 2.86 dB |
+| ss | 3.22 dB | 3.28 dB |
+| ff | 2.50 dB | 2.60 dB |
+
+The ff figure of attempt A comes from a run on the new bias (build/work/ringdoc/tone-ff), which moved the tt and ss figures by under 0.02 dB (runs tone-tt2 and tone-ss2 there).
+
+Attempt B is not in `analog/ring.sp`. The shaping error is 0.06 to 0.10 dB worse at every corner, and B2 moves the nominal operating point that every other bench shares, so it can land only with the tone, model, loop-gain, loop and mismatch benches rerun on it. Its spread at ss was not measured.
+
+### What remains
+
+Neither attempt meets the row. With B2 the input mirror is still the largest part, and its drop is limited by Ntn, which shares the gate of Nib and keeps 157 mV at ss against the 137 mV it needs. Giving the steering tails a reference of their own would let the input mirrors take a larger drop, and a replica of one stage half against a resistor-divider reference would take the swing off the whole chain and the bias, provided the steering still reaches the signal share. Neither was tried here.
