@@ -36,7 +36,7 @@ Each analog block is one hand-written subcircuit under `analog/`, and `analog/cr
 
 | Block | Function | Main design values |
 |---|---|---|
-| Bias (`bias`) | Beta multiplier with start-up and power-down. Every group is split into repeated instances, so that their threshold offsets average out, and every PMOS mirror has its own source resistor. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 3.71 kΩ (0.15 V at tt), 40 µA a core branch, 85 mV across each mirror resistor, 80 µA to the ring and 20 µA to each other block, 106 devices |
+| Bias (`bias`) | Beta multiplier with start-up and power-down. Every group is split into repeated instances, so that their threshold offsets average out. The core's PMOS diode has no source resistor, and every mirror copy of it has its own. A receiving block's gm follows 1/R of the same ideal resistors as the loads. | Rs 927.5 Ω (0.15 V at tt), 160 µA a core branch, 85 mV across each output's resistor, 320 µA to the ring and 20 µA to each other block, 106 devices |
 | Reference buffer (`refbuf`) | AC coupling into an inverter held at its trip point, hysteresis so that a held reference leaves defined levels, then three branches for the sampler, the PFD and the logic | Cc 60 fF, Ca 30 fF, Rf 20 kΩ, Rh 10 kΩ |
 | Ring (`ring`) | Three differential CML stages. Fine tuning steers tail current between the signal pair and a cross-coupled pair, and 32 bands switch capacitors on every node. | 275 Ω loads, 112 fF a node, band unit 10.8 fF |
 | Sampling detector and pump (`sspd`) | Isolation buffer from ring phase 1, PMOS sampling switches onto hold capacitors, their gates on ref_clk through two inverters (`sck`) whose delay follows the buffer's, dummy samplers one inverter later (`sck_d`), a degenerated transconductor whose mirrored outputs drive vctrl during a pulse, and the phase window on the held sample | Buffer loads 1.2 kΩ, hold capacitors 1 fF, sampling clock inverters of 6 and 14/8 fins, degeneration 140 kΩ, output copies at 6/64 of a side, guard delay 10 kΩ with 8 fF |
@@ -230,7 +230,7 @@ The ring descends from the three-stage fully differential ring with tail-current
 | Unequal degeneration, 3.75 kΩ on the PMOS pair and 6.25 kΩ on the NMOS pair | A band chosen at one temperature and supply mostly runs faster at the others, so the tuning reaches further below mid vctrl than above it. |
 | Sizing in whole fins | Signal pairs are 320 fins of nmos_slvt, in weak inversion for enough gain at the stage current. Cross-coupled pairs are 64 fins. Mirror ratios are set by fin counts. Every device in the signal path and the mirrors has l=42n against flicker noise, because the node capacitance is set by the 112 fF capacitors and not by the devices. |
 | Mixed threshold flavours in the tails | The bias current rises nearly in proportion to absolute temperature, and tails that simply copied it made the ring faster when hot. The signal tail is 240 lvt and 76 slvt fins against the lvt diode Nds of four 40-fin instances, and the cross-coupled tail is 148 slvt and 120 lvt fins against the slvt diode Ndx of four 16-fin instances. The frequency at a fixed band and vctrl then stays nearly flat over temperature. Ndx is slvt so that vbx stays low enough for the PMOS steering pair that drains into it. |
-| Band switching, 32 bands of binary-weighted capacitors | The passive spread alone moves 1/(RC) from 0.69 to 1.56 of its typical value, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 10.8 fF onto each of the six ring nodes through an nmos_lvt switch of 3 fins a unit. |
+| Band switching, 32 bands of binary-weighted capacitors | The passive spread alone moves 1/(RC) from 0.69 to 1.56 of its typical value, far beyond a fine span that keeps Kvco within ±25%. Bit k switches 2^k units of 10.8 fF onto each of the six ring nodes through an nmos_lvt switch of 12 fins a unit. |
 | 500 kΩ from every band switch node to vdd | A floating switch node was charged by the off switch rectifying the swing, and the frequency drifted for tens of nanoseconds. |
 | Tail references fed from a 320 µA bias output, with every current-setting device of the reference path as four repeated instances | The shot noise of the reference chain moves every tail at once and led the first jitter estimate. |
 | The whole stage scaled by four in impedance (four times the currents, fins and capacitors, a quarter of the load resistance) | The ring's node noise carried the jitter estimate. Four times the current at the same swing cuts the ring's phase noise power by four, for about 2.6 mW more at tt. |
