@@ -437,3 +437,22 @@ The runs below are on the working tree of 25 December 2026 (commit 6e96bd7 with 
 Against the draw with the stages left out (9.32, 12.77 and 18.72 ps, smallest swing 54.6, 67.9 and 46.1%, bias spread 16.4, 11.1 and 21.0% at tt, ss and ff), the static error fell slightly at tt and by 2.9 ps at ss, and rose at ff, where one seed now has no lock point. The smallest swing moved by 1 to 2% at each corner and still misses its 80% at all three. The bias spread is the bias block's own and did not change. The frequency sigma rose from 7.7, 5.8 and 9.1% to 8.3, 6.3 and 9.9%, and the slowest ring is seed 14's at every corner. The seeds that move the static error at ff (12, 23, 8 and 22) all lock between 0.203 and 0.218 V, at the bottom of the tuning window. Why they do was not investigated.
 
 Seed 14 fails at ff because the bench stops searching too early. Its ring runs at 2.989 GHz on the preset band 24, 25% slow. The bench's two band steps took it to band 18 (3.548 GHz) and band 16 (3.779 GHz), where the lock point of 0.516 V lies above the 0.5 V end of the tuning window. The bench allows two steps (`BAND_TRIES`), so the band that the loop's own search would reach next was not tried. A third step was not run here.
+
+## Each seed on the band that the search keeps
+
+The band search of the control logic holds vctrl at vdd/2 and keeps the band whose count lies nearest 128, which is the band nearest 4.0 GHz at vdd/2 (datasheet, Band search). The bench now does the same for every seed (`crissa.mismatch.nearest_band`). Every band runs at the preset vctrl, and its frequency at vdd/2 is taken on the preset band's Kvco line. The code first jumps by the number of 5.3% band steps that the frequency lies from 4.0 GHz. A band that lies within (1 - 0.35)/2 of a step from 4.0 GHz is kept at once, as in the loop-gain bench, and otherwise its neighbour toward 4.0 GHz is run and the nearer of the two is kept. At most four more bands run for a seed. The nominal ring keeps the preset band, which the loop bench found nearest on the nominal cells.
+
+Before, a seed stepped bands only while its lock point lay outside 0.2 to 0.5 V, at most twice. Seeds then locked anywhere in the window, and the static error followed the lock point: at ff the four seeds that locked between 0.203 and 0.218 V gave -11.9 to -24.4 ps, while no seed that locked between 0.25 and 0.45 V gave more than 7.5 ps. A chip's own search never leaves its loop there, so the bench judged seeds at lock points that the product does not reach.
+
+The bench with this change alone, on the circuits of commit 8e7d31b (`signoff sim signoff/crissa.toml mismatch --corner CORNER -j 1 --out build/work/lead/mm-CORNER`, schematic, beside other benches) gave:
+
+| Figure | ss | ff |
+|---|---|---|
+| seeds without a lock point | 0 | 0 |
+| \|mean\| + 3 sigma (`static_error_ps`) | 8.12 ps | 9.43 ps |
+| mean and sigma | -1.50 and 2.21 ps | -1.01 and 2.81 ps |
+| worst seed | 27, 6.11 ps | 11, 7.08 ps |
+| lock points | 0.293 to 0.380 V | 0.323 to 0.413 V |
+| processor minutes | 25.22 | 34.87 |
+
+Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost about 7 to 8 processor minutes a corner, so the bench's time-out is 60 minutes.
