@@ -16,7 +16,7 @@ Cn on vss {112f*cscale}
 * rises with temperature, so the stage current and the ring speed up less when hot.
 * Every device that carries the tail current or the signal is split into equal instances, so
 * that their threshold offsets average. The fin totals are those of the single devices.
-Nsp_1 on ip ts vss nmos_slvt nfin=160 l=42n   $ 2 x 160 fins: weak inversion at 0.7 mA, small-signal gain near 3
+Nsp_1 on ip ts vss nmos_slvt nfin=160 l=42n   $ 2 x 160 fins: weak inversion at 0.7 mA, GmR 3.9 to 5.6 at the zero crossing
 Nsp_2 on ip ts vss nmos_slvt nfin=160 l=42n
 Nsn_1 op in ts vss nmos_slvt nfin=160 l=42n   $ 2 x 160 fins: matches Nsp
 Nsn_2 op in ts vss nmos_slvt nfin=160 l=42n
