@@ -220,7 +220,9 @@ def lock_point(vdd, table):
 NOISE_SWEEP = "dec 10 1k 100meg"
 WIDE_SWEEP = "dec 10 1k 200g"
 CARRIER_SWEEP = "lin 21 3.5g 4.5g"
-TAIL_DEVICES = {"ts": ("nts", "nts2"), "tx": ("ntx", "ntx2")}
+# Each tail group of a stage is four instances, whose noise adds in power
+TAIL_DEVICES = {"ts": tuple(f"{name}_{index}" for name in ("nts", "nts2") for index in range(1, 5)),
+                "tx": tuple(f"{name}_{index}" for name in ("ntx", "ntx2") for index in range(1, 5))}
 
 
 def noise_control(runs):
