@@ -455,4 +455,4 @@ The bench with this change alone, on the circuits of commit 8e7d31b (`signoff si
 | lock points | 0.293 to 0.380 V | 0.323 to 0.413 V |
 | processor minutes | 25.22 | 34.87 |
 
-Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost about 7 to 8 processor minutes a corner, so the bench's time-out is 60 minutes.
+Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost about 7 to 8 processor minutes a corner, so the bench's time-out is 90 minutes, as the loop bench's.
