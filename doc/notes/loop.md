@@ -300,6 +300,10 @@ the 40 ps step against the specification's 20%. The model lacked the ring's freq
 the loop (about 2 MHz slow against the preset search) and the detector's own lag. Both are now
 measured by the bench, and the figure is 3.6 to 13.6% (Results above).
 
+## The first deck stopped at ff with 0.15 fF a local net
+
+With the stages split into instances, the loop run at ff in the margins run at 0.15 fF a local net (make margins of commit ab695b8) stopped with "Timestep too small" at 2.149 ns under KLU and at 2.753 ns with the default solver, and the bench went on with half the step, which costs about twice the processor time. A copy of that deck stopped at 6 ns with `stop when` showed the same stop at 2.149 ns, and the same copy with the bias before its fifth attempt stopped at 1.249 ns, so the bias change is not the cause. With the wire load at 0.3 fF, as in sign-off, the same copy ran past 6 ns with the 4 ps step. Which node made the step collapse was not found.
+
 ## Acquisition from reset
 
 `make -j7 acquire MODEL_RUNS=DIR` runs the whole transistor top with the whole control logic (`crissa_ctrl` in Icarus through d_cosim, wrapper `benches/logic/acquire_top.sv`) from its reset, outside CI, one ngspice thread a run. Each corner starts at vdd/2 on the band that the model's cold start chose in the model bench run `DIR/CORNER`, and on its faster neighbour (one code lower), and one run at tt writes no band, so the logic goes through the bias wait and the band search itself. A manual run lasts 360 reference cycles (1.44 µs) and the search run 750 (3.0 µs, the cold start's limit). The first runs of the window handoff lasted 250 and 500 cycles, and at tt and ss they ended before the lock flag rose, because the handoff came on the quiet count after the 128-cycle wait, at 763 and 911 ns (Runs of the window handoff, below). The deck starts from a ramped supply with `uic` and no operating point, because the operating point of the whole top needed gmin stepping with singular matrices in the dead-zone pump, the PFD and the detector. With the ramp no gmin stepping is needed (scratch run `build/work/acquire/try-tt`). `benches/acquire.py` writes `acquire.json` with the figures below, measured by `crissa.acquire` and `crissa.measure` (tests in `tests/test_acquire.py`). Phases are ring phase 1's crossing against the sampling switches' clock (`sck`), positive when the ring is late, so the stable point of a run is its final phase.

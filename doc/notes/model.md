@@ -487,3 +487,7 @@ The four runs were made on the same tree by the target's run rules, two at a tim
 | ss | 80 ps | 5.00% | 1.09 ps | 1.40 ps | 1.27 |
 
 From 80 ps at ss the agreement is 5.00%, where the sampled sine gave 19.96%. At ss the walk held -320.8 to 320.8 mV against a pump curve to ±408 mV. The model still corrects 1.25 to 1.39 times as fast as the transistors in the first cycle, and most so from 20 ps, where the held voltage lies on the transfer's straight part. The rest of that excess therefore does not come from the limiting, and its cause was not found. The four runs took 32.42, 30.79, 33.51 and 34.67 processor minutes. The table will change with the new ring and should be made again on it.
+
+## The stage's noise probes after the tails were split
+
+The model bench reads the noise of each stage tail device by name from a noise run of one stage (`onoise_n.xs.nts` and so on). When the stage's tails and pairs were split into instances, the names became Nts_1 to Nts_4 and the run stopped with "no such vector onoise_n.xs.nts" (margins run of commit ab695b8 at tt, build/margins/model-tt in that tree). The bench now probes every instance of the two tail groups and adds their noise in power, which is the noise of the single device it replaced. A test checks the probed names against every device of `ring_stage` whose gate is vbs or vbx, so a renamed tail fails in the tests and not in a sign-off run.
