@@ -37,33 +37,31 @@ nothing analog is drawn on ASAP7, and it is not signed off while the rows below 
 ## Results
 
 Every figure below is the worst over the tt, ss and ff corners with the doubled wire load of
-0.3 fF a local net. They come from `signoff sim signoff/crissa.toml BENCH --corner C -j 1` runs of
-each bench on the circuits described here (the ring scaled by four and the widened loop filter),
-named in the last column as build/work/lead/BENCH-C, except the loop-gain and mismatch benches,
-whose runs on the present benches and draw are build/work/loopgain/C and build/work/mismatch/C. "Schematic" figures come from ngspice, "model"
-figures from the phase-domain model with parameters that its bench measures on the schematic at the
-same corner. None comes from an extracted layout. The jitter is an estimate from simulated
-sensitivities and device noise, because ngspice has no periodic noise analysis. The loop bench
-and the pdcp bench ran at tt only in these runs; `.ci/run` runs both at every corner.
+0.3 fF a local net. They come from the sign-off run of `.ci/run` on a clean clone of commit f2aea48
+(build/signoff/crissa/spec/BENCH/C in that clone), on the circuits described here. "Schematic"
+figures come from ngspice, "model" figures from the phase-domain model with parameters that its
+bench measures on the schematic at the same corner. None comes from an extracted layout. The jitter
+is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise
+analysis.
 
-| Figure | Limit | Worst figure | At | Source | Status | Runs |
-|---|---|---|---|---|---|---|
-| Output frequency in lock | 16 × 250 MHz | 4.00000 GHz | tt | schematic, loop bench | locked | loop-tt-bw |
-| Output range, lowest band's lowest frequency | at most 3.5 GHz | 3.086 GHz | ff | schematic, osc bench | met | osc-C-k4 |
-| Output range, highest band's highest frequency | at least 4.5 GHz | 5.050 GHz | ss | schematic, osc bench | met | osc-C-k4 |
-| Random jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms | 2.84 ps | ss | model | met, and the 4 ps stretch row | model-C-bw |
-| Reference spur | at most -35 dBc | -62.7 dBc | tt | schematic, pdcp bench | met | pdcp-tt-bw |
-| Static phase error | at most 15 ps | 0.81 ps | tt | schematic, loop bench | met | loop-tt-bw |
-| Static phase error under mismatch (mean + 3σ, 30 seeds) | at most 15 ps | 23.21 ps over 29 seeds, seed 14 without a lock point | ff | schematic, mismatch bench | **not met** | mismatch/C |
-| Settling from a 40 ps error to within 10 ps | at most 40 cycles | 4 cycles | tt | schematic, loop bench | met | loop-tt-bw |
-| Power in lock, helper off | at most 12.5 mW at tt | 5.60 mW | tt | schematic, loop bench | met | loop-tt-bw |
-| Cold-start lock time, band search included | at most 3 µs | 2.04 µs | ss | model with the logic's RTL | met | model-C-bw |
-| Loop bandwidth | 6 to 24 MHz | 11.43 to 19.98 MHz | ff, tt | model on the loop-gain bench's parameters | met | loopgain/C |
-| Phase margin | at least 50° | 62.2° | ss | model on the loop-gain bench's parameters | met | loopgain/C |
+| Figure | Limit | Worst figure | At | Source | Status |
+|---|---|---|---|---|---|
+| Output frequency in lock | 16 × 250 MHz | 4.00000 GHz | every corner | schematic, loop bench | locked |
+| Output range, lowest band's lowest frequency | at most 3.5 GHz | 3.081 GHz | ff | schematic, osc bench | met |
+| Output range, highest band's highest frequency | at least 4.5 GHz | 5.043 GHz | ss | schematic, osc bench | met |
+| Random jitter, 10 kHz to 100 MHz (estimate) | at most 5 ps rms | 2.87 ps | ss | model | met, and the 4 ps stretch row |
+| Reference spur | at most -35 dBc | -59.8 dBc | ss | schematic, pdcp bench | met |
+| Static phase error | at most 15 ps | 3.64 ps | ss | schematic, loop bench | met |
+| Static phase error under mismatch (mean + 3σ, 30 seeds) | at most 15 ps | 9.28 ps | ff | schematic, mismatch bench | met |
+| Settling from a 40 ps error to within 10 ps | at most 40 cycles | 5 cycles | ff | schematic, loop bench | met |
+| Power in lock, helper off | at most 12.5 mW at tt | 5.49 mW | tt | schematic, loop bench | met |
+| Cold-start lock time, band search included | at most 3 µs | 2.22 µs | ss | model with the logic's RTL | met |
+| Loop bandwidth | 6 to 24 MHz | 10.61 to 19.19 MHz | ff, tt | model on the loop-gain bench's parameters | met |
+| Phase margin | at least 50° | 62.3° | ss | model on the loop-gain bench's parameters | met |
 
 The static phase error is taken between the detector's two inputs, from the mid-swing rise of
 ref_clk to ring phase 1's zero crossing. Against the sampling switches' own gate clock (`sck`, two
-inverters later) the loop bench gives 8.18 ps at tt.
+inverters later) the loop bench gives -8.08 ps at tt.
 
 The bandwidth and phase margin rows are judged on the loop-gain bench, which measures Kvco at the
 preset band and vctrl, the detector's gain, the pulse timing and the filter in a few short runs. The
@@ -74,10 +72,8 @@ These rows are not met and stay in `signoff/pending`, the one list that CI print
 
 | Row | Limit | Worst figure | State |
 |---|---|---|---|
-| `static_phase_error_mismatch` | at most 15 ps | 23.21 ps at ff over 29 seeds | Unmet since the ring's references and then each ring stage carry their own offsets. At ff seed 14's ring runs 25% slow and finds no lock point inside the tuning window. The reference mirrors and stage tails still run in weak inversion with no degeneration (`doc/notes/mismatch.md`). |
-| `ring_swing_mismatch` (the project's own row) | at least 80% | 47.6% at ff | Unmet for the same cause. The ring also runs 6.3 to 9.9% sigma off its nominal frequency at the preset band and vctrl. |
+| `ring_swing_mismatch` (the project's own row) | at least 80% | 50.9% at ff | Unmet. The ring's reference mirrors still carry most of the swing's spread, and the ring runs 6.4 to 9.7% sigma off its nominal frequency at the preset band and vctrl. Two recorded attempts in `doc/notes/ring.md` (Swing under mismatch), the first of them in the circuit. |
 | `ring_shaping` | at most 2 dB | 3.23 dB at ss | Out of reach after three recorded attempts. The ring limits hard, so a small current tone splits into two near-equal sidebands (`doc/notes/out_of_reach.md`). |
-| `bias_spread` (the project's own row) | at most 20% | 20.98% at ff | Unmet after four recorded attempts. More single-fin instances in every PMOS group are still to be tried (`doc/notes/bias.md`). |
 
 The pending list also holds the planted layout fault `layout_hold_margin_sign`, whose slip the
 present logic no longer turns into a hold miss (`doc/notes/faults.md`), and the passive crossings of

@@ -412,8 +412,6 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 ## Open items
 
-`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's row `ring_shaping` is out of reach after three recorded attempts. The rows under mismatch are not met on the draw that puts offsets on every ring device, each stage with its own. On that draw (mismatch bench, runs build/work/mismatch/C on commit 24fe881, schematic) the static phase error under mismatch is 9.24 and 9.86 ps at tt and ss, and at ff seed 14's ring runs 25% slow and finds no lock point inside the tuning window, while the 29 seeds that lock give 23.21 ps. The smallest ring swing is 56.7%, 68.9% and 47.6% of nominal, the bias spread 16.4%, 11.2% and 21.0%, and the ring runs 8.3%, 6.3% and 9.9% sigma off its nominal frequency at the preset band and vctrl. The mismatch notes give every figure.
-
-The circuits changed after the sign-off run that the margins table comes from, so the table's figures are those of commit 863b0de, and `make margins` has not been run again.
+`signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's row `ring_shaping` is out of reach after three recorded attempts. Under the draw that puts offsets on every device, each ring stage with its own, every seed now locks on the band that the band search keeps, and the static phase error under mismatch is 6.70, 8.37 and 9.28 ps at tt, ss and ff, with the bias spread at 13.1, 9.8 and 16.0% (mismatch bench in the sign-off run of `.ci/run` on a clean clone of commit f2aea48, schematic). The project's own row on the ring's swing under mismatch is not met. Its smallest swing is 58.6%, 70.7% and 50.9% of nominal, and the ring runs 8.2%, 6.4% and 9.7% sigma off its nominal frequency at the preset band and vctrl. The ring's notes (Swing under mismatch) give the budget by part and the attempts.
 
 The planned quadrature output for a time-interleaved converter is later work.

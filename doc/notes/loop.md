@@ -98,6 +98,20 @@ walk and alignment run took 16 minutes at tt before the loop run began, the walk
 cut by count stands, but a loop bench inside 30 processor minutes a corner is not shown on this
 machine's present pace, and the pending list holds it (`loop-minutes`).
 
+With the bias's fifth attempt and the ring's stage devices split into instances (the loop deck at 705
+transistors, ring 166), the sign-off run of `.ci/run` on a clean clone of commit f2aea48 gave the
+figures below. That run shared the machine with margin runs at low priority for most of its spec
+phase, at a load of 11 to 19 on the eight cores.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_cycles | 4 | 4 | 5 |
+| static_error_ps | 0.710 | 3.636 | 1.514 |
+| logic_lock_cycles | 68.0 | 68.0 | 70.0 |
+| model_error_pct | 5.50 | 2.13 | 4.73 |
+| power_mw | 5.491 | 4.930 | 6.525 |
+| bench_cpu_minutes | 62.77 | 62.91 | 60.22 |
+
 A second clean clone, of commit ac40936 with nothing beside it, gave the same loop figures in 49.38,
 48.35 and 51.97 processor minutes at tt, ss and ff. In that run the model bench took 31.24 minutes of
 wall time at ff and the mismatch bench 36.82, past the 30 minutes that a run got by default before

@@ -456,3 +456,21 @@ The bench with this change alone, on the circuits of commit 8e7d31b (`signoff si
 | processor minutes | 25.22 | 34.87 |
 
 Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost about 7 to 8 processor minutes a corner, so the bench's time-out is 90 minutes, as the loop bench's.
+
+### On the final ring and bias
+
+With the bias's fifth attempt and the ring's stage devices split into instances, the draw holds 516 devices. The sign-off run of `.ci/run` on a clean clone of commit f2aea48 (build/signoff/crissa/spec/mismatch/CORNER in that clone, schematic) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds without a lock point | 0 | 0 | 0 |
+| \|mean\| + 3 sigma (`static_error_ps`) | 6.70 ps | 8.37 ps | 9.28 ps |
+| mean and sigma | -0.76 and 1.98 ps | -1.67 and 2.23 ps | -1.18 and 2.70 ps |
+| worst seed | 6, 4.80 ps | 6, 6.28 ps | 19, 7.38 ps |
+| `bias_spread_pct` | 13.05% | 9.81% | 16.01% |
+| `ring_min_swing_pct` (seed) | 58.62% (1) | 70.70% (30) | 50.91% (1) |
+| `ring_freq_sigma_pct` | 8.23% | 6.38% | 9.67% |
+| lock points | 0.309 to 0.387 V | 0.293 to 0.379 V | 0.319 to 0.402 V |
+| processor minutes | 37.28 | 40.42 | 45.51 |
+
+The static error under mismatch and the bias spread are met at every corner, and the swing is not. The run shared the machine with margin runs at low priority, so its minutes are high.
