@@ -301,7 +301,7 @@ Both come from the schematic of the ring scaled by four (runs build/work/lead/is
 
 ![Phase noise by source at ss, the worst corner](phase_noise_ss.png)
 
-The plots show each source's phase noise at the output at tt and at ss, where the jitter is largest, shaped by the closed loop. The shaded band past 100 MHz is the carried part. Each legend gives the sources' jitter from 10 kHz to 100 MHz, and the total's line also gives it to 2 GHz.
+The plots show each source's phase noise at the output at tt and at ss, where the jitter is largest, shaped by the closed loop. The shaded band past 100 MHz is the carried part. Each legend gives the sources' jitter from 10 kHz to 100 MHz, and the total's line also gives it to 2 GHz. Both plots come from the model with the parameters that the model bench measured on the schematic in the run of `.ci/run` on a clean clone of commit f2aea48.
 
 ## Results
 
@@ -386,7 +386,7 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 
 ![Tuning curves](tuning.png)
 
-`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in the run of `.ci/run` on a clean clone of commit 3c89a41.
+`doc/tuning.png` shows the frequency of every band at vctrl 0.2, 0.35 and 0.5 V at tt, ss and ff, with the 3.5 to 4.5 GHz output range shaded. It comes from the schematic, by the osc bench in the run of `.ci/run` on a clean clone of commit f2aea48.
 
 ![Lock transient](lock.png)
 
