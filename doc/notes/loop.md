@@ -110,7 +110,8 @@ phase, at a load of 11 to 19 on the eight cores.
 | logic_lock_cycles | 68.0 | 68.0 | 70.0 |
 | model_error_pct | 5.50 | 2.13 | 4.73 |
 | power_mw | 5.491 | 4.930 | 6.525 |
-| bench_cpu_minutes | 62.77 | 62.91 | 60.22 |
+| bench_cpu_minutes | 45.79 | 45.69 | 48.01 |
+| bench_minutes (wall) | 62.77 | 62.91 | 60.22 |
 
 A second clean clone, of commit ac40936 with nothing beside it, gave the same loop figures in 49.38,
 48.35 and 51.97 processor minutes at tt, ss and ff. In that run the model bench took 31.24 minutes of

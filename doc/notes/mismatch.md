@@ -453,9 +453,9 @@ The bench with this change alone, on the circuits of commit 8e7d31b (`signoff si
 | mean and sigma | -1.50 and 2.21 ps | -1.01 and 2.81 ps |
 | worst seed | 27, 6.11 ps | 11, 7.08 ps |
 | lock points | 0.293 to 0.380 V | 0.323 to 0.413 V |
-| processor minutes | 25.22 | 34.87 |
+| processor minutes | 24.91 | 34.58 |
 
-Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost about 7 to 8 processor minutes a corner, so the bench's time-out is 90 minutes, as the loop bench's.
+Seed 14 at ff, 25% slow on band 24, now locks on band 14 at 0.329 V with -1.28 ps. The swing and bias rows are taken at the preset band and do not change with the band search. The extra band runs cost a few processor minutes a corner, and the bench's time-out is 90 minutes, as the loop bench's.
 
 ### On the final ring and bias
 
@@ -471,6 +471,7 @@ With the bias's fifth attempt and the ring's stage devices split into instances,
 | `ring_min_swing_pct` (seed) | 58.62% (1) | 70.70% (30) | 50.91% (1) |
 | `ring_freq_sigma_pct` | 8.23% | 6.38% | 9.67% |
 | lock points | 0.309 to 0.387 V | 0.293 to 0.379 V | 0.319 to 0.402 V |
-| processor minutes | 37.28 | 40.42 | 45.51 |
+| processor minutes | 25.10 | 28.02 | 38.79 |
+| wall minutes | 37.28 | 40.42 | 45.51 |
 
-The static error under mismatch and the bias spread are met at every corner, and the swing is not. The run shared the machine with margin runs at low priority, so its minutes are high.
+The static error under mismatch and the bias spread are met at every corner, and the swing is not. The run shared the machine with margin runs at low priority, so its wall minutes are high.
