@@ -416,6 +416,6 @@ The whole transistor loop runs the lock logic through ngspice's d_cosim with Ica
 
 `signoff/pending` is the one list of rows that are not met, and every sign-off run prints it. Only a run whose last line is `SIGNOFF PASS` is signed off. The specification's row `ring_shaping` is out of reach after three recorded attempts. Under the draw that puts offsets on every device, each ring stage with its own, every seed now locks on the band that the band search keeps, and the static phase error under mismatch is 6.70, 8.37 and 9.28 ps at tt, ss and ff, with the bias spread at 13.1, 9.8 and 16.0% (mismatch bench in the sign-off run of `.ci/run` on a clean clone of commit f2aea48, schematic). The project's own row on the ring's swing under mismatch is not met. Its smallest swing is 58.6%, 70.7% and 50.9% of nominal, and the ring runs 8.2%, 6.4% and 9.7% sigma off its nominal frequency at the preset band and vctrl. The ring's notes (Swing under mismatch) give the budget by part and the attempts.
 
-The margins table's column A (0.15 fF a local net) comes from `make margins` of commit ab695b8, whose circuits are those of the sign-off run in column B. It has no figure where a margin run did not finish: the model bench at every corner, whose first runs stopped on a noise probe named after a tail device that the ring's split had renamed (fixed in the model bench since), and the loop, mismatch, osc and helper benches at ff and the detector bench's crossings, which ran past their time-outs while the machine was shared with the sign-off runs. At ff the loop's first deck also stopped at 2.149 ns with this wire load (loop notes, The first deck stopped at ff with 0.15 fF a local net). Those cells read "not run".
+The margins table's column A (0.15 fF a local net) comes from `make margins` of commit ab695b8, whose circuits are those of the sign-off run in column B. It has no figure where a margin run did not finish: the model bench at every corner, whose first runs stopped on a noise probe named after a tail device that the ring's split had renamed (fixed in the model bench since) and whose reruns had not finished when the table was made, the loop, mismatch and osc benches at ff, which ran past their time-outs while the machine was shared with the sign-off runs, and the helper bench at ff and the detector bench's crossings, which were stopped to leave the machine to the sign-off run. At ff the loop's first deck also stopped at 2.149 ns with this wire load (loop notes, The first deck stopped at ff with 0.15 fF a local net). Those cells read "not run".
 
 The planned quadrature output for a time-interleaved converter is later work.
