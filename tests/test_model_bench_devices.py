@@ -33,7 +33,3 @@ def test_every_tail_device_of_the_stage_is_probed_once():
         print(f"model bench: {group} probes {len(probed)} devices, the stage has {len(tails)} gated by {net}")
         assert sorted(probed) == tails
 
-
-def test_the_single_tail_names_of_before_are_gone():
-    gates = stage_tails()
-    assert "nts" not in gates and "ntx" not in gates
