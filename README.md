@@ -56,7 +56,7 @@ analysis.
 | Settling from a 40 ps error to within 10 ps | at most 40 cycles | 5 cycles | ff | schematic, loop bench | met |
 | Power in lock, helper off | at most 12.5 mW at tt | 5.49 mW | tt | schematic, loop bench | met |
 | Cold-start lock time, band search included | at most 3 µs | 2.22 µs | ss | model with the logic's RTL | met |
-| Loop bandwidth | 6 to 24 MHz | 10.61 to 19.19 MHz | ff, tt | model on the loop-gain bench's parameters | met |
+| Loop bandwidth (open loop's unity-gain frequency) | 6 to 24 MHz | 10.61 to 19.19 MHz | ff, tt | model on the loop-gain bench's parameters | met |
 | Phase margin | at least 50° | 62.3° | ss | model on the loop-gain bench's parameters | met |
 
 The static phase error is taken between the detector's two inputs, from the mid-swing rise of

@@ -239,7 +239,7 @@ The ring's range, band overlap and drift over temperature and supply are the row
 
 ## Loop gain
 
-The loop gain is Kpd·Kvco·Z(s)/s with the sample-to-pulse delay, and no 1/N, because the detector sees the ring's own phase. The rows `bandwidth` and `phase_margin` come from the loop-gain bench, which closes the model's loop on parameters that it measures on the schematic at the corner: Kvco at the preset band and the vctrl that puts it at 4.0 GHz, the slope at the sampler in the ring run itself, the pump curve's slope at zero held voltage, the pulse timing and R1, C1 and C2 fitted to the filter's impedance. The model bench closes the same loop on its own parameters and prints its figures beside the jitter and the cold start.
+The loop gain is Kpd·Kvco·Z(s)/s with the sample-to-pulse delay, and no 1/N, because the detector sees the ring's own phase. The bandwidth in this section and in the results table is the open loop's unity-gain frequency. The closed loop's -3 dB frequency, which no row judges, lies above it. The rows `bandwidth` and `phase_margin` come from the loop-gain bench, which closes the model's loop on parameters that it measures on the schematic at the corner: Kvco at the preset band and the vctrl that puts it at 4.0 GHz, the slope at the sampler in the ring run itself, the pump curve's slope at zero held voltage, the pulse timing and R1, C1 and C2 fitted to the filter's impedance. The model bench closes the same loop on its own parameters and prints its figures beside the jitter and the cold start.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
